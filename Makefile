@@ -1,0 +1,43 @@
+PYTHON ?= python3
+VENV := .venv
+ANVET := $(VENV)/bin/anvet
+CORNER ?= typ_1p20V_25C
+SAMPLE_CORNERS := typ_1p20V_25C
+MAP_CELLS := sg13g2_dfrbp_2
+
+corner_args = $(shell $(VENV)/bin/python -c "from anvet.corner import parse_corner; c = parse_corner('$(1)'); print(f'--vdd {c.vdd:g} --temp {c.temp:g} --process {c.process}')")
+
+.PHONY: setup test lib sample sample-corner map clean
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e .
+	touch $@
+
+test: setup
+	$(VENV)/bin/python -m pytest -q
+
+lib: setup
+	$(ANVET) corner $(call corner_args,$(CORNER)) --cells cells/sign_off.txt || true
+	$(ANVET) merge $(CORNER) --cells cells/sign_off.txt
+	$(MAKE) map LIBERTY=build/lib/anvet_sg13g2_$(CORNER).lib
+
+sample: setup
+	for corner in $(SAMPLE_CORNERS); do \
+	  $(MAKE) --no-print-directory sample-corner CORNER=$$corner || exit 1; \
+	done
+
+sample-corner:
+	$(ANVET) corner $(call corner_args,$(CORNER)) --cells cells/sample.txt || true
+	$(ANVET) merge $(CORNER) --cells cells/sample.txt
+	$(MAKE) --no-print-directory map LIBERTY=build/lib/anvet_sg13g2_$(CORNER).lib
+
+map:
+	mkdir -p build/map
+	TMPDIR=/tmp yosys -q -c synth/map.tcl -- $(LIBERTY) build/map/$(notdir $(basename $(LIBERTY))).v $(MAP_CELLS)
+
+clean:
+	rm -rf build

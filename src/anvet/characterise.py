@@ -1,0 +1,273 @@
+import json
+import time
+from collections import Counter
+from pathlib import Path
+
+import numpy as np
+
+from . import arcs as arc_rules
+from . import grid, kit, liberty, measure
+from .jobs import run_jobs
+from .spice import child_cpu_seconds
+
+NS = 1e-9
+PF = 1e-12
+CLOCK_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+CONSTRAINT_SEARCHES = (
+    ("setup", "rise", "still"), ("setup", "fall", "still"),
+    ("hold", "rise", "still"), ("hold", "fall", "still"),
+    ("hold", "rise", "capture"), ("hold", "fall", "capture"),
+)
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+def settle_time(corner):
+    # slower corners need longer windows after each measured edge
+    scale = (1.2 / corner.vdd) ** 3 * (1.5 if corner.process == "ss" else 1.0)
+    return 3.0 * NS * scale
+
+
+def thresholds(kit_library):
+    low = float(kit_library["slew_lower_threshold_pct_rise"]) / 100
+    high = float(kit_library["slew_upper_threshold_pct_rise"]) / 100
+    return low, high
+
+
+def delay_job(paths, corner, structure, slew, loads, folder, fast_slew, settle, levels):
+    out, runs = measure.delay_point_session(paths, corner, structure, slew * NS, [load * PF for load in loads],
+                                            folder, fast_slew * NS, settle, levels)
+    converted = {}
+    for load, tables in zip(loads, out.values()):
+        converted[(slew, load)] = {key: (value["delay"] / NS, value["transition"] / NS)
+                                   for key, value in tables.items()}
+    return converted, runs
+
+
+def constraint_job(paths, corner, structure, search, index_1, index_2, folder, fast_slew, settle, levels):
+    kind, edge, variant = search
+    values = np.full((len(index_1), len(index_2)), np.nan)
+    runs = 0
+    seed = None
+    for i, j in measure.snake_order(len(index_1), len(index_2)):
+        plan = measure.flipflop_constraint_plan(structure, kind, edge, variant, index_1[i] * NS,
+                                                index_2[j] * NS, fast_slew * NS, settle)
+        search_run = measure.ConstraintSearch(paths, corner, structure, plan,
+                                              Path(folder) / f"point_{i}_{j}", levels)
+        try:
+            value, _ = measure.bisect_constraint(search_run.passes, seed)
+        except measure.MeasureError as error:
+            raise CharacterisationError(f"{kind} {edge} ({variant}) at constrained slew {index_1[i]} ns, "
+                                        f"related slew {index_2[j]} ns: {error}") from error
+        finally:
+            search_run.close()
+            runs += search_run.session.runs
+        values[i, j] = value / NS
+        seed = value
+    return search, values, runs
+
+
+def capacitance_job(paths, corner, structure, pin, slew, folder):
+    values, runs = measure.pin_capacitance(paths, corner, structure, pin, slew * NS, folder)
+    return pin, {name: value / PF for name, value in values.items()}, runs
+
+
+def group_by_slew(points):
+    by_slew = {}
+    for slew, load in sorted(points):
+        by_slew.setdefault(slew, []).append(load)
+    return by_slew
+
+
+class DelayGrid:
+    def __init__(self, context, index_1, index_2):
+        self.context = context
+        self.index_1, self.index_2 = list(index_1), list(index_2)
+        self.points = {}
+        self.counts = Counter()
+
+    def simulate(self, points, kind):
+        missing = sorted(set(points) - set(self.points))
+        if not missing:
+            return
+        paths, corner, structure, folder, fast_slew, settle, levels = self.context
+        jobs = []
+        for slew, loads in group_by_slew(missing).items():
+            run_folder = Path(folder) / f"delay_{kind}_{slew:.6g}_{len(self.points)}"
+            jobs.append((paths, corner, structure, slew, loads, run_folder, fast_slew, settle, levels))
+        for converted, runs in run_jobs(delay_job, jobs):
+            self.points.update(converted)
+            self.counts[kind] += runs
+
+    def grid_points(self):
+        return [(x, y) for x in self.index_1 for y in self.index_2]
+
+    def tables(self):
+        keys = sorted({key for values in self.points.values() for key in values})
+        tables = {}
+        for key in keys:
+            for position, suffix in ((0, "delay"), (1, "transition")):
+                table = np.empty((len(self.index_1), len(self.index_2)))
+                for i, x in enumerate(self.index_1):
+                    for j, y in enumerate(self.index_2):
+                        table[i, j] = self.points[(x, y)][key][position]
+                tables[(key, suffix)] = table
+        return tables
+
+    def misses(self):
+        tables = self.tables()
+        found = []
+        for axis, points in (("slew", [(x, y) for x in grid.midpoints(self.index_1) for y in self.index_2]),
+                             ("load", [(x, y) for x in self.index_1 for y in grid.midpoints(self.index_2)])):
+            self.simulate(points, "refinement")
+            for x, y in points:
+                for (key, suffix), table in tables.items():
+                    measured = self.points[(x, y)][key][0 if suffix == "delay" else 1]
+                    predicted = grid.bilinear(self.index_1, self.index_2, table, x, y)
+                    limit = grid.allowed_error(measured, grid.REFINE_SHARE)
+                    error = abs(predicted - measured)
+                    if error > limit:
+                        found.append({"table": (key, suffix), "axis": axis, "point": (x, y),
+                                      "measured": measured, "predicted": predicted,
+                                      "error": error, "excess": error / limit})
+        return found
+
+    def refine(self):
+        self.simulate(self.grid_points(), "delay")
+        for _ in range(grid.REFINE_ROUNDS):
+            found = self.misses()
+            if not found:
+                return None
+            for miss in found:
+                x, y = miss["point"]
+                if miss["axis"] == "slew" and x not in self.index_1:
+                    self.index_1 = sorted(self.index_1 + [x])
+                if miss["axis"] == "load" and y not in self.index_2:
+                    self.index_2 = sorted(self.index_2 + [y])
+            self.simulate(self.grid_points(), "delay")
+        return grid.worst_miss(self.misses())
+
+
+def kit_grid(paths, cell, structure):
+    delay_arc = next(a for a in structure.arcs if a.timing_type in ("rising_edge", "falling_edge"))
+    constraint_arc = next(a for a in structure.arcs if a.timing_type.startswith("setup"))
+    table_name = "cell_rise" if "cell_rise" in delay_arc.tables else delay_arc.tables[0]
+    delay_1, delay_2, _ = kit.kit_table(paths, "typ_1p20V_25C", cell, delay_arc.pin, delay_arc.related_pin,
+                                        delay_arc.timing_type, table_name)
+    constraint_1, constraint_2, _ = kit.kit_table(paths, "typ_1p20V_25C", cell, constraint_arc.pin,
+                                                  constraint_arc.related_pin, constraint_arc.timing_type,
+                                                  "rise_constraint")
+    return (delay_1, delay_2), (constraint_1, constraint_2)
+
+
+def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
+    started, cpu_started = time.time(), child_cpu_seconds()
+    structure = kit.read_cell(paths, cell)
+    derived = arc_rules.derive_arcs(structure)
+    differences = arc_rules.compare_with_kit(derived, structure.arcs)
+    for key in differences["only_derived"]:
+        log(f"{cell}: arc {key} follows from the state group but the kit has none")
+    for key in differences["only_kit"]:
+        log(f"{cell}: the kit has arc {key} that the state group does not give")
+    if differences["only_kit"] or differences["sense_differs"]:
+        raise CharacterisationError(f"{cell}: arcs disagree with the kit: {differences}")
+
+    kit_library = kit.read_library(paths.typical_liberty)
+    levels = thresholds(kit_library)
+    (delay_1, delay_2), (constraint_1, constraint_2) = kit_grid(paths, cell, structure)
+    fast_slew = delay_1[0]
+    settle = settle_time(corner)
+    run_folder = Path(run_folder)
+    counts = Counter()
+
+    # delay and transition tables
+    delays = DelayGrid((paths, corner, structure, run_folder, fast_slew, settle, levels), delay_1, delay_2)
+    worst = delays.refine()
+    counts.update(delays.counts)
+    if worst:
+        raise CharacterisationError(
+            f"{cell}: {worst['table']} still misses after {grid.REFINE_ROUNDS} rounds at slew "
+            f"{worst['point'][0]:.4g} ns, load {worst['point'][1]:.4g} pF: table {worst['predicted']:.4f} ns, "
+            f"ngspice {worst['measured']:.4f} ns")
+    log(f"{cell}: delay grid {len(delays.index_1)} by {len(delays.index_2)}")
+
+    # constraints and capacitance
+    jobs = [(paths, corner, structure, search, constraint_1, constraint_2,
+             run_folder / ("constraint_" + "_".join(search)), fast_slew, settle / 2, levels)
+            for search in CONSTRAINT_SEARCHES]
+    constraints = {}
+    for search, values, runs in run_jobs(constraint_job, jobs):
+        constraints[search] = values
+        counts["constraint step"] += runs
+    capacitance_jobs = [(paths, corner, structure, pin.name, fast_slew, run_folder / f"capacitance_{pin.name}")
+                        for pin in structure.inputs]
+    capacitances = {}
+    for pin, values, runs in run_jobs(capacitance_job, capacitance_jobs):
+        capacitances[pin] = values
+        counts["capacitance"] += runs
+
+    model = cell_model(structure, derived, delays, constraints, capacitances, constraint_1, constraint_2)
+    out_folder = Path(out_folder)
+    out_folder.mkdir(parents=True, exist_ok=True)
+    liberty.write_file(out_folder / f"{cell}.lib", kit_library, corner, [model])
+    record = {"cell": cell, "corner": corner.name, "runs": dict(counts),
+              "core_seconds": round(child_cpu_seconds() - cpu_started, 1),
+              "wall_seconds": round(time.time() - started, 1),
+              "delay_grid": [delays.index_1, delays.index_2],
+              "constraint_grid": [constraint_1, constraint_2],
+              "hold_variants": {f"{edge}": {"still": constraints[("hold", edge, "still")].tolist(),
+                                            "capture": constraints[("hold", edge, "capture")].tolist()}
+                                for edge in ("rise", "fall")}}
+    (out_folder / f"{cell}.json").write_text(json.dumps(record, indent=1))
+    return record
+
+
+def cell_model(structure, derived, delays, constraints, capacitances, constraint_1, constraint_2):
+    tables = delays.tables()
+    timings = {}
+    for arc in derived:
+        arc_key = (arc.pin, arc.related_pin, arc.timing_type)
+        if arc.timing_type in ("rising_edge", "falling_edge", "clear", "preset"):
+            model_tables = {}
+            for edge in ("rise", "fall"):
+                key = (arc_key, edge)
+                if (key, "delay") not in tables:
+                    continue
+                delay_name, transition_name = CLOCK_TABLES[edge]
+                model_tables[delay_name] = liberty.Table("delay", delays.index_1, delays.index_2, tables[(key, "delay")])
+                model_tables[transition_name] = liberty.Table("delay", delays.index_1, delays.index_2,
+                                                              tables[(key, "transition")])
+            if model_tables:
+                timings.setdefault(arc.pin, []).append(liberty.TimingModel(
+                    arc.related_pin, arc.timing_type, arc.timing_sense, sdf_edges="start_edge", tables=model_tables))
+        elif arc.timing_type.startswith("setup") or arc.timing_type.startswith("hold"):
+            kind = "setup" if arc.timing_type.startswith("setup") else "hold"
+            model_tables = {}
+            for edge in ("rise", "fall"):
+                if kind == "setup":
+                    values = constraints[("setup", edge, "still")]
+                else:
+                    values = np.maximum(constraints[("hold", edge, "still")], constraints[("hold", edge, "capture")])
+                model_tables[f"{edge}_constraint"] = liberty.Table("constraint", constraint_1, constraint_2, values)
+            timings.setdefault(arc.pin, []).append(liberty.TimingModel(
+                arc.related_pin, arc.timing_type, sdf_edges="both_edges", tables=model_tables))
+
+    last_slew, last_load, first_load = delays.index_1[-1], delays.index_2[-1], delays.index_2[0]
+    pins = []
+    for pin in structure.pins:
+        model = liberty.PinModel(pin.name, pin.direction, function=pin.function, clock=pin.clock,
+                                 nextstate_type=pin.nextstate_type, timings=timings.get(pin.name, []))
+        if pin.direction == "input":
+            values = capacitances[pin.name]
+            model.capacitance = values["capacitance"]
+            model.rise_capacitance = values["rise_capacitance"]
+            model.fall_capacitance = values["fall_capacitance"]
+            model.max_transition = last_slew
+        else:
+            model.max_capacitance = last_load
+            model.min_capacitance = first_load
+        pins.append(model)
+    state = structure.state
+    return liberty.CellModel(structure.name, structure.area, state.kind, state.args, state.attributes, pins)

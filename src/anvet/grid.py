@@ -1,0 +1,67 @@
+import bisect
+
+import numpy as np
+
+DELAY_BOUND_PCT = 5.0
+DELAY_BOUND_PS = 2.0
+REFINE_SHARE = 0.5
+REFINE_ROUNDS = 3
+
+
+class GridError(Exception):
+    pass
+
+
+def bilinear(index_1, index_2, values, x, y):
+    index_1 = np.asarray(index_1, dtype=float)
+    index_2 = np.asarray(index_2, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(index_1), len(index_2)):
+        raise GridError(f"table shape {values.shape} does not match its index ({len(index_1)}, {len(index_2)})")
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise GridError("a table needs two points on each axis")
+    if not (np.all(np.isfinite(index_1)) and np.all(np.isfinite(index_2))):
+        raise GridError("table index holds a value that is not a number")
+    if np.any(np.diff(index_1) <= 0) or np.any(np.diff(index_2) <= 0):
+        raise GridError("table index is not strictly increasing")
+    if np.any(~np.isfinite(values)):
+        raise GridError("table holds a value that is not a number")
+
+    # outside the grid Liberty readers extrapolate from the end interval
+    i = min(max(bisect.bisect_right(index_1, x) - 1, 0), len(index_1) - 2)
+    j = min(max(bisect.bisect_right(index_2, y) - 1, 0), len(index_2) - 2)
+    x0, x1 = index_1[i], index_1[i + 1]
+    y0, y1 = index_2[j], index_2[j + 1]
+    u = (x - x0) / (x1 - x0)
+    v = (y - y0) / (y1 - y0)
+    return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+                 + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+def allowed_error(reference, share=1.0, bound_pct=DELAY_BOUND_PCT, bound_ps=DELAY_BOUND_PS):
+    return share * max(abs(reference) * bound_pct / 100.0, bound_ps * 1e-3)
+
+
+def midpoints(index):
+    return [(a + b) / 2 for a, b in zip(index[:-1], index[1:])]
+
+
+def worst_miss(misses):
+    if not misses:
+        return None
+    return max(misses, key=lambda miss: miss["excess"])
+
+
+def midpoint_misses(index_1, index_2, tables, simulated, axis, threshold):
+    misses = []
+    for (x, y), measured in simulated.items():
+        for name, value in measured.items():
+            if name not in tables:
+                continue
+            predicted = bilinear(index_1, index_2, tables[name], x, y)
+            error = abs(predicted - value)
+            limit = threshold(value)
+            if error > limit:
+                misses.append({"table": name, "axis": axis, "point": (x, y), "measured": value,
+                               "predicted": predicted, "error": error, "excess": error / limit})
+    return misses

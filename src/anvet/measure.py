@@ -1,0 +1,430 @@
+from dataclasses import dataclass, field
+
+from .arcs import flipflop_roles
+from .spice import RunError, Session, cell_deck
+
+NS = 1e-9
+SLEW_SHARE = 0.6
+PREPARE_GAP = 1.0 * NS
+PASS_PUSH_OUT = 1.10
+DISTURB_SHARE = 0.10
+REFERENCE_SEPARATION = 2.0 * NS
+BISECTION_STEPS = 16
+BISECTION_WIDTH = 0.25e-12
+SEED_WIDTH = 100e-12
+WIDENINGS = 4
+FIRST_BRACKET = (-1.5 * NS, 2.0 * NS)
+
+
+class MeasureError(Exception):
+    pass
+
+
+def full_ramp(slew):
+    return slew / SLEW_SHARE
+
+
+class Wave:
+    def __init__(self, level):
+        self.level = level
+        self.points = [(0.0, level)]
+
+    def move(self, start, level, ramp):
+        if level == self.level:
+            return
+        if start < self.points[-1][0]:
+            raise MeasureError(f"edge at {start} s comes before the previous one")
+        self.points.append((start, self.level))
+        self.points.append((start + ramp, level))
+        self.level = level
+
+    def pwl(self, vdd, symbolic=None):
+        parts = []
+        for time, level in self.points:
+            parts.append(f"{time:.6e} {level * vdd:.6g}")
+        if symbolic:
+            parts.extend(symbolic)
+        return "pwl(" + " ".join(parts) + ")"
+
+
+@dataclass
+class Event:
+    pin: str
+    edge: str
+    start: float
+    ramp: float
+    end: float
+    outputs: list = field(default_factory=list)
+    side: dict = field(default_factory=dict)
+
+
+def edge_name(level):
+    return "rise" if level == 1 else "fall"
+
+
+def flipflop_delay_plan(structure, slew, fast_slew, settle):
+    roles = flipflop_roles(structure)
+    ramp, fast = full_ramp(slew), full_ramp(fast_slew)
+    inactive_clock = 0 if roles.clock_edge == "rise" else 1
+    waves = {pin.name: Wave(0) for pin in structure.inputs}
+    for pin, level in ((roles.clear, roles.clear_level), (roles.preset, roles.preset_level)):
+        if pin:
+            waves[pin] = Wave(1 - level)
+    waves[roles.clock] = Wave(inactive_clock)
+    if roles.clear:
+        waves[roles.clear] = Wave(roles.clear_level)
+    events = []
+    now = PREPARE_GAP
+
+    def move(pin, level, measured=False, outputs=(), side=None):
+        nonlocal now
+        if measured:
+            waves[pin].move(now, level, ramp)
+            end = now + ramp + settle
+            events.append(Event(pin, edge_name(level), now, ramp, end, list(outputs), dict(side or {})))
+            now = end
+        else:
+            waves[pin].move(now, level, fast)
+            now += fast + PREPARE_GAP
+
+    def outputs_for(q_level, arc_type, related, inverted_type=None):
+        found = []
+        for output in roles.true_outputs:
+            found.append((output, edge_name(q_level), (output, related, arc_type)))
+        for output in roles.inverted_outputs:
+            found.append((output, edge_name(1 - q_level), (output, related, inverted_type or arc_type)))
+        return found
+
+    # release the clear that set Q to 0
+    if roles.clear:
+        move(roles.clear, 1 - roles.clear_level)
+    clock_type = "rising_edge" if roles.clock_edge == "rise" else "falling_edge"
+
+    # clock to output, both edges
+    move(roles.data, 1)
+    move(roles.clock, 1 - inactive_clock, True, outputs_for(1, clock_type, roles.clock))
+    move(roles.clock, inactive_clock)
+    move(roles.data, 0)
+    move(roles.clock, 1 - inactive_clock, True, outputs_for(0, clock_type, roles.clock))
+    move(roles.clock, inactive_clock)
+
+    # asynchronous pins under every side state
+    for pin, level, arc_type, q_after, other in (
+            (roles.clear, roles.clear_level, "clear", 0, "preset"),
+            (roles.preset, roles.preset_level, "preset", 1, "clear")):
+        if pin is None:
+            continue
+        for clock_level in (0, 1):
+            for data_level in (0, 1):
+                move(roles.data, 1 - q_after)
+                move(roles.clock, 1 - inactive_clock)
+                move(roles.clock, inactive_clock)
+                move(roles.clock, clock_level)
+                move(roles.data, data_level)
+                move(pin, level, True, outputs_for(q_after, arc_type, pin, other),
+                     {roles.clock: clock_level, roles.data: data_level})
+                move(pin, 1 - level)
+                move(roles.clock, inactive_clock)
+    return waves, events, now
+
+
+def event_measures(events, vdd, low_share, high_share):
+    lines = []
+    for k, event in enumerate(events):
+        lines.append(f"meas tran e{k}_ref when v({event.pin.lower()})={vdd * 0.5:.6g} "
+                     f"{event.edge}=1 td={event.start:.6e}")
+        for output, edge, _ in event.outputs:
+            node = output.lower()
+            for suffix, share in (("mid", 0.5), ("low", low_share), ("high", high_share)):
+                lines.append(f"meas tran e{k}_{node}_{suffix} when v({node})={vdd * share:.6g} "
+                             f"{edge}=1 td={event.start:.6e}")
+    return lines
+
+
+def read_events(events, values):
+    results = []
+    for k, event in enumerate(events):
+        reference = values[f"e{k}_ref"]
+        for output, edge, arc in event.outputs:
+            node = output.lower()
+            times = {s: values[f"e{k}_{node}_{s}"] for s in ("mid", "low", "high")}
+            if not all(event.start <= t <= event.end for t in times.values()):
+                raise MeasureError(f"{output} {edge} after {event.pin} at {event.start:.3e} s "
+                                   f"falls outside its window ending {event.end:.3e} s")
+            results.append({"arc": arc, "edge": edge, "delay": times["mid"] - reference,
+                            "transition": abs(times["high"] - times["low"]), "side": event.side})
+    return results
+
+
+def slowest(results):
+    tables = {}
+    for result in results:
+        key = (result["arc"], result["edge"])
+        best = tables.get(key)
+        if best is None:
+            tables[key] = dict(result)
+            continue
+        best["delay"] = max(best["delay"], result["delay"])
+        best["transition"] = max(best["transition"], result["transition"])
+    return tables
+
+
+def loads_for(structure, load):
+    return [f"cload_{p.name.lower()} {p.name.lower()} 0 {{load}}" for p in structure.outputs]
+
+
+def delay_point_session(paths, corner, structure, slew, loads, folder, fast_slew, settle, thresholds):
+    waves, events, stop = flipflop_delay_plan(structure, slew, fast_slew, settle)
+    sources = [f"v{pin.lower()} {pin.lower()} 0 {wave.pwl(corner.vdd)}" for pin, wave in waves.items()]
+    deck = cell_deck(paths, corner, structure.name, structure.ports, sources,
+                     loads_for(structure, loads[0]), {"load": loads[0]},
+                     f"{structure.name} delay and transition at slew {slew * 1e12:.1f} ps, {corner.name}")
+    measures = event_measures(events, corner.vdd, thresholds[0], thresholds[1])
+    step = min(full_ramp(slew) / 20, 5e-12)
+    out = {}
+    with Session(paths, folder, deck, name="delay") as session:
+        for load in loads:
+            values, _ = session.transient(step, stop, measures, params={"load": load},
+                                          temp=corner.temp, maximum_step=max(step, 10e-12))
+            out[load] = slowest(read_events(events, values))
+        runs = session.runs
+    return out, runs
+
+
+def flipflop_constraint_plan(structure, kind, data_edge, variant, constrained_slew, related_slew,
+                             fast_slew, settle):
+    roles = flipflop_roles(structure)
+    inactive_clock = 0 if roles.clock_edge == "rise" else 1
+    new_level = 1 if data_edge == "rise" else 0
+    old_level = 1 - new_level
+    fast = full_ramp(fast_slew)
+    constrained_ramp, related_ramp = full_ramp(constrained_slew), full_ramp(related_slew)
+
+    # the capture variant of hold starts the output at the new level, so that the clock
+    # edge must flip it back to the old data while the data is already moving
+    start_q = old_level if variant == "still" else new_level
+    waves = {pin.name: Wave(0) for pin in structure.inputs}
+    waves[roles.clock] = Wave(inactive_clock)
+    if roles.clear:
+        waves[roles.clear] = Wave(roles.clear_level)
+    if roles.preset:
+        waves[roles.preset] = Wave(1 - roles.preset_level)
+    now = PREPARE_GAP / 2
+    if roles.clear:
+        waves[roles.clear].move(now, 1 - roles.clear_level, fast)
+        now += fast + PREPARE_GAP / 2
+    waves[roles.data].move(now, start_q, fast)
+    now += fast + PREPARE_GAP / 2
+    waves[roles.clock].move(now, 1 - inactive_clock, fast)
+    now += fast + PREPARE_GAP / 2
+    waves[roles.clock].move(now, inactive_clock, fast)
+    now += fast + PREPARE_GAP / 2
+    waves[roles.data].move(now, old_level, fast)
+    now += fast + PREPARE_GAP / 2
+    prepared = now
+
+    vdd_symbol = "{vdd}"
+    clock_levels = (inactive_clock, 1 - inactive_clock)
+    clock_tail = [f"{{tc}} {vdd_symbol if clock_levels[0] else 0}",
+                  f"{{tc+{related_ramp:.6e}}} {vdd_symbol if clock_levels[1] else 0}"]
+    data_tail = [f"{{td}} {vdd_symbol if old_level else 0}",
+                 f"{{td+{constrained_ramp:.6e}}} {vdd_symbol if new_level else 0}"]
+    return {
+        "roles": roles, "waves": waves, "prepared": prepared, "clock_tail": clock_tail,
+        "data_tail": data_tail, "constrained_ramp": constrained_ramp, "related_ramp": related_ramp,
+        "kind": kind, "variant": variant, "new_level": new_level, "old_level": old_level,
+        "settle": settle,
+    }
+
+
+def separation_times(plan, separation):
+    # data's midpoint sits `separation` before the clock's midpoint for setup, after it for hold
+    offset = -separation if plan["kind"] == "setup" else separation
+    half_data, half_clock = plan["constrained_ramp"] / 2, plan["related_ramp"] / 2
+    clock_mid = max(plan["prepared"] + PREPARE_GAP / 2 + half_clock,
+                    plan["prepared"] + PREPARE_GAP / 2 + half_data - offset)
+    data_start = clock_mid + offset - half_data
+    clock_start = clock_mid - half_clock
+    stop = max(clock_start + plan["related_ramp"], data_start + plan["constrained_ramp"]) + plan["settle"]
+    return clock_start, data_start, stop
+
+
+def setup_passes(captured, clock_to_output, reference):
+    return bool(captured) and clock_to_output is not None and clock_to_output <= PASS_PUSH_OUT * reference
+
+
+def hold_still_passes(excursion, vdd):
+    return excursion is not None and excursion <= DISTURB_SHARE * vdd
+
+
+class ConstraintSearch:
+    def __init__(self, paths, corner, structure, plan, folder, thresholds):
+        self.corner, self.plan, self.structure = corner, plan, structure
+        roles = plan["roles"]
+        self.output = (roles.true_outputs or roles.inverted_outputs)[0]
+        self.output_inverted = not roles.true_outputs
+        waves = plan["waves"]
+        sources = []
+        for pin, wave in waves.items():
+            tail = None
+            if pin == roles.clock:
+                tail = plan["clock_tail"]
+            elif pin == roles.data:
+                tail = plan["data_tail"]
+            sources.append(f"v{pin.lower()} {pin.lower()} 0 {wave.pwl(corner.vdd, tail)}")
+        clock_start, data_start, _ = separation_times(plan, REFERENCE_SEPARATION)
+        deck = cell_deck(paths, corner, structure.name, structure.ports, sources,
+                         loads_for(structure, None), {"load": 1e-15, "tc": clock_start, "td": data_start},
+                         f"{structure.name} {plan['kind']} of {roles.data} {edge_name(plan['new_level'])}, {corner.name}")
+        self.session = Session(paths, folder, deck, name="constraint")
+        self.reference = None
+
+    def close(self):
+        self.session.close()
+
+    def step(self, separation):
+        plan, vdd = self.plan, self.corner.vdd
+        clock_start, data_start, stop = separation_times(plan, separation)
+        node = self.output.lower()
+        target = plan["new_level"] if plan["kind"] == "setup" else plan["old_level"]
+        start = plan["new_level"] if plan["variant"] == "capture" else plan["old_level"]
+        if self.output_inverted:
+            target, start = 1 - target, 1 - start
+        measures = [
+            f"meas tran clock_mid when v({plan['roles'].clock.lower()})={vdd / 2:.6g} cross=1 td={clock_start:.6e}",
+            f"meas tran output_max max v({node}) from={clock_start:.6e} to={stop:.6e}",
+            f"meas tran output_min min v({node}) from={clock_start:.6e} to={stop:.6e}",
+            f"meas tran output_end find v({node}) at={stop - 1e-12:.9e}",
+        ]
+        may_fail = ()
+        if target != start:
+            direction = "rise" if target == 1 else "fall"
+            measures.append(f"meas tran output_mid when v({node})={vdd / 2:.6g} {direction}=1 td={clock_start:.6e}")
+            may_fail = ("output_mid",)
+        step = min(plan["related_ramp"], plan["constrained_ramp"]) / 20
+        step = min(max(step, 0.2e-12), 5e-12)
+        values, missing = self.session.transient(step, stop, measures, may_fail=may_fail,
+                                                 params={"tc": clock_start, "td": data_start},
+                                                 temp=self.corner.temp, maximum_step=10e-12)
+        end_level = values["output_end"] / vdd
+        captured = (end_level > 1 - DISTURB_SHARE) if target == 1 else (end_level < DISTURB_SHARE)
+        clock_to_output = None
+        if target != start and "output_mid" not in missing:
+            clock_to_output = values["output_mid"] - values["clock_mid"]
+        excursion = values["output_max"] if start == 0 else vdd - values["output_min"]
+        return {"captured": captured, "clock_to_output": clock_to_output, "excursion": excursion}
+
+    def passes(self, separation):
+        result = self.step(separation)
+        plan = self.plan
+        if plan["kind"] == "setup" or plan["variant"] == "capture":
+            if self.reference is None:
+                reference = self.step(REFERENCE_SEPARATION)
+                if not reference["captured"] or reference["clock_to_output"] is None:
+                    raise MeasureError(f"the reference run at {REFERENCE_SEPARATION * 1e9:g} ns did not capture")
+                self.reference = reference["clock_to_output"]
+            return setup_passes(result["captured"], result["clock_to_output"], self.reference)
+        return hold_still_passes(result["excursion"], self.corner.vdd)
+
+
+def bisect_constraint(passes, seed=None, steps=BISECTION_STEPS, width=BISECTION_WIDTH):
+    if seed is None:
+        low, high = FIRST_BRACKET
+    else:
+        low, high = seed - SEED_WIDTH / 2, seed + SEED_WIDTH / 2
+    runs = 0
+    for widening in range(WIDENINGS + 1):
+        low_passes, high_passes = passes(low), passes(high)
+        runs += 2
+        if not low_passes and high_passes:
+            break
+        span = high - low
+        if low_passes:
+            low -= span
+        if not high_passes:
+            high += span
+    else:
+        raise MeasureError(f"no bracket with one failing and one passing end after {WIDENINGS} widenings "
+                           f"(last {low * 1e12:.1f} ps to {high * 1e12:.1f} ps)")
+    for _ in range(steps):
+        if high - low <= width:
+            break
+        middle = (low + high) / 2
+        runs += 1
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    if high - low > width:
+        raise MeasureError(f"bracket still {(high - low) * 1e12:.2f} ps wide after {steps} steps")
+    return high, runs
+
+
+def snake_order(rows, columns):
+    order = []
+    for i in range(rows):
+        cols = range(columns) if i % 2 == 0 else reversed(range(columns))
+        order.extend((i, j) for j in cols)
+    return order
+
+
+def capacitance_plan(structure, pin, slew, settle):
+    roles = flipflop_roles(structure)
+    ramp = full_ramp(slew)
+    inactive_clock = 0 if roles.clock_edge == "rise" else 1
+    levels = {p.name: 0 for p in structure.inputs}
+    levels[roles.clock] = inactive_clock
+    if roles.clear:
+        levels[roles.clear] = 1 - roles.clear_level
+    if roles.preset:
+        levels[roles.preset] = 1 - roles.preset_level
+    waves = {name: Wave(level) for name, level in levels.items()}
+    if roles.clear:
+        waves[roles.clear] = Wave(roles.clear_level)
+        waves[roles.clear].move(PREPARE_GAP / 2, 1 - roles.clear_level, ramp)
+
+    # data held at the stored value keeps the outputs still while any pin moves
+    start = PREPARE_GAP * 2
+    if pin == roles.clear or pin == roles.preset:
+        waves[pin] = Wave(0)
+        if pin == roles.clear:
+            waves[pin].move(PREPARE_GAP / 2, 1, ramp)
+            waves[pin].move(start, 0, ramp)
+            first, second = "fall", "rise"
+            waves[pin].move(start + ramp + settle, 1, ramp)
+        else:
+            first, second = "rise", "fall"
+            waves[pin].move(start, 1, ramp)
+            waves[pin].move(start + ramp + settle, 0, ramp)
+    else:
+        first, second = "rise", "fall"
+        waves[pin].move(start, 1, ramp)
+        waves[pin].move(start + ramp + settle, 0, ramp)
+    windows = {first: (start, start + ramp + settle), second: (start + ramp + settle, start + 2 * (ramp + settle))}
+    return waves, windows, start + 2 * (ramp + settle)
+
+
+def pin_capacitance(paths, corner, structure, pin, slew, folder, settle=1.0 * NS):
+    waves, windows, stop = capacitance_plan(structure, pin, slew, settle)
+    sources = [f"v{name.lower()} {name.lower()} 0 {wave.pwl(corner.vdd)}" for name, wave in waves.items()]
+    deck = cell_deck(paths, corner, structure.name, structure.ports, sources,
+                     loads_for(structure, None), {"load": 1e-15},
+                     f"{structure.name} capacitance of {pin}, {corner.name}")
+    node = f"v{pin.lower()}"
+    measures = []
+    for edge, (begin, end) in windows.items():
+        measures.append(f"meas tran charge_{edge} integ i({node}) from={begin:.6e} to={end:.6e}")
+    for output in structure.outputs:
+        measures.append(f"meas tran {output.name.lower()}_high max v({output.name.lower()}) from={windows['rise'][0]:.6e} to={stop:.6e}")
+        measures.append(f"meas tran {output.name.lower()}_low min v({output.name.lower()}) from={windows['rise'][0]:.6e} to={stop:.6e}")
+    step = min(full_ramp(slew) / 20, 5e-12)
+    with Session(paths, folder, deck, name="capacitance") as session:
+        values, _ = session.transient(step, stop, measures, temp=corner.temp, maximum_step=10e-12)
+        runs = session.runs
+    for output in structure.outputs:
+        swing = values[f"{output.name.lower()}_high"] - values[f"{output.name.lower()}_low"]
+        if swing > DISTURB_SHARE * corner.vdd:
+            raise MeasureError(f"{output.name} moved by {swing:.3f} V while {pin} was measured")
+    rise = abs(values["charge_rise"]) / corner.vdd
+    fall = abs(values["charge_fall"]) / corner.vdd
+    return {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}, runs

@@ -1,0 +1,57 @@
+import numpy as np
+import pytest
+
+from anvet import characterise, kit
+from anvet.corner import parse_corner
+from anvet.jobs import run_jobs
+
+CELL = "sg13g2_dfrbp_2"
+CORNER = "typ_1p20V_25C"
+
+# points where the kit's rise and fall tables lie far apart, so a swapped edge shows
+POINTS = {
+    ("setup_rising", "setup"): (2.5074, 0.0186),
+    ("hold_rising", "hold"): (0.0186, 2.5074),
+}
+
+
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    paths = kit.kit_paths()
+    corner = parse_corner(CORNER)
+    structure = kit.read_cell(paths, CELL)
+    levels = characterise.thresholds(kit.read_library(paths.typical_liberty))
+    settle = characterise.settle_time(corner) / 2
+    folder = tmp_path_factory.mktemp("constraints")
+    jobs = []
+    for (timing_type, kind), (constrained, related) in POINTS.items():
+        for search in characterise.CONSTRAINT_SEARCHES:
+            if search[0] == kind:
+                jobs.append((paths, corner, structure, search, [constrained], [related],
+                             folder / "_".join(search), 0.0186, settle, levels))
+    results = {search: values[0, 0] for search, values, _ in run_jobs(characterise.constraint_job, jobs)}
+    return paths, results
+
+
+def written(results, kind, edge):
+    if kind == "setup":
+        return results[("setup", edge, "still")]
+    return max(results[("hold", edge, "still")], results[("hold", edge, "capture")])
+
+
+@pytest.mark.parametrize("timing_type, kind", list(POINTS))
+def test_pass_rule_against_kit_typical(measured, timing_type, kind):
+    paths, results = measured
+    constrained, related = POINTS[(timing_type, kind)]
+    kit_values = {}
+    for edge in ("rise", "fall"):
+        index_1, index_2, values = kit.kit_table(paths, CORNER, CELL, "D", "CLK", timing_type, f"{edge}_constraint")
+        kit_values[edge] = float(values[index_1.index(constrained), index_2.index(related)])
+    spread = abs(kit_values["rise"] - kit_values["fall"])
+
+    for edge in ("rise", "fall"):
+        ours = written(results, kind, edge)
+        limit = min(spread / 2, 0.25 * abs(kit_values[edge]))
+        assert abs(ours - kit_values[edge]) < limit, (edge, ours, kit_values)
+    assert np.sign(written(results, kind, "fall") - written(results, kind, "rise")) == \
+        np.sign(kit_values["fall"] - kit_values["rise"])

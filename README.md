@@ -1,0 +1,53 @@
+# ANVET
+
+ANVET re-characterises the sequential cells of the IHP SG13G2 standard-cell library (`sg13g2_stdcell`) at supply and temperature corners that the kit's shipped Liberty files do not cover. It serves a reliability engineer who must time a design at reduced supply and at hot and cold extremes. Every delay, transition, constraint and pin capacitance that it writes comes from its own ngspice runs on the kit's SPICE netlists with the kit's PSP models. Only structure (pins, functions, state groups, the arc list, index grids and the header's units and thresholds) is read from the shipped Liberty.
+
+The output is one Liberty library per corner, `build/lib/anvet_sg13g2_<corner>.lib`, which OpenSTA and Yosys read. The method is described in `doc/method.rst`, and its review in `doc/design_review.rst`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every simulation |
+| the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | cell netlists, device models, LEF and the typical Liberty |
+| Python 3.11 with `venv` | the `anvet` package and its tests |
+| Yosys | mapping a small design onto each written library |
+| OpenSTA (`sta`) | reading each written library in the tests |
+| `signoff` | the project's sign-off, which re-simulates the written libraries |
+
+`signoff` is the machine's sign-off command and the project does not rebuild any of its checks. A library is signed off only when the last line of `signoff run` is `SIGNOFF PASS`.
+
+The Python packages are numpy, scipy, matplotlib, liberty-parser and pytest. `make` installs them into `.venv`.
+
+## Use
+
+Two commands do all set-up on a fresh machine. The first characterises the sample cell, sg13g2_dfrbp_2, at typ_1p20V_25C, merges it into `build/lib/anvet_sg13g2_typ_1p20V_25C.lib` and maps a small register design onto it with Yosys.
+
+    make sample
+
+The second installs the same environment and passes the tests.
+
+    make test
+
+Other corners and cells are characterised with the command itself or through make.
+
+    .venv/bin/anvet corner --vdd 1.2 --temp 25 --process tt --cells cells/sample.txt
+    .venv/bin/anvet merge typ_1p20V_25C --cells cells/sample.txt
+    make lib CORNER=typ_1p20V_25C
+
+`ANVET_JOBS` sets the number of worker processes, which defaults to the number of cores. Each worker runs one single-threaded ngspice process at a time in its own folder under `build/runs/`.
+
+## Commands
+
+| command | writes | exit status |
+|---|---|---|
+| `anvet corner --vdd V --temp T [--process ss] --cells FILE` | `build/cells/<corner>/<cell>.lib` and a run record `<cell>.json` for each cell | 0, or 1 when any cell failed (the other cells are still written) |
+| `anvet merge CORNER [--cells FILE]` | `build/lib/anvet_sg13g2_<corner>.lib` | 0, or 1 when no cell was found or a listed cell was left out with no `signoff/pending` row |
+
+A cell list holds one cell name per line, and `#` starts a comment.
+
+## Sign-off
+
+    signoff run signoff/sample.toml
+
+`signoff/sample.toml` judges the sample library built by `make sample`. `signoff/pending` lists every part of the specification that is not built yet, and CI prints it. CI runs `.ci/run`, which installs what it uses, runs `make test` and `make sample`, and then runs `signoff` whole.
