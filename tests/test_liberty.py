@@ -165,13 +165,33 @@ def test_merge_rejects_other_corner(kit, tmp_path):
     assert "typical.lib" in str(caught.value) and "slow.lib" in str(caught.value)
 
 
-def test_merge_rejects_other_grid_under_one_name(kit, tmp_path):
+def test_merge_renames_other_grid_under_one_name(kit, tmp_path):
     first = tmp_path / "first.lib"
     second = tmp_path / "second.lib"
     write_file(first, kit, TYPICAL, [flip_flop(kit, "anvet_test_dff_1")])
     write_file(second, kit, TYPICAL, [flip_flop(kit, "anvet_test_dff_2", grown_point=0.5)])
 
-    with pytest.raises(LibertyError, match="delay_template_8x7_1"):
+    merge([first, second], tmp_path / "merged.lib")
+
+    merged = read_library(tmp_path / "merged.lib")
+    grids = {}
+    for template in merged.get_groups("lu_table_template"):
+        grids[str(template.args[0])] = [float(x) for x in template["index_1"][0].value.split(",")]
+    assert 0.25 in grids["delay_template_8x7_1"] and 0.5 in grids["delay_template_8x7_2"]
+    for cell, point in (("anvet_test_dff_1", 0.25), ("anvet_test_dff_2", 0.5)):
+        table = merged.get_group("cell", cell).get_group("pin", "Q").get_groups("timing")[0] \
+            .get_group("rise_transition")
+        assert point in grids[str(table.args[0])]
+
+
+def test_merge_rejects_other_grid_under_a_kit_name(kit, tmp_path):
+    first = tmp_path / "first.lib"
+    second = tmp_path / "second.lib"
+    write_file(first, kit, TYPICAL, [flip_flop(kit, "anvet_test_dff_1")])
+    write_file(second, kit, TYPICAL, [flip_flop(kit, "anvet_test_dff_2")])
+    second.write_text(second.read_text().replace("0.0186, 0.51636, 1.263, 2.5074", "0.0186, 0.51636, 1.263, 2.6", 1))
+
+    with pytest.raises(LibertyError, match="CONSTRAINT_4x4"):
         merge([first, second], tmp_path / "merged.lib")
 
 

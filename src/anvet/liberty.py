@@ -201,12 +201,22 @@ def merge(paths: Iterable[str | Path], out_path: str | Path) -> None:
             line = _first_difference(first_header, header)
             raise LibertyError(f"the header of {path} differs from the header of {first_path} at '{line}'")
 
-        # templates
+        # templates, renaming a grown grid that another cell grew differently
+        renamed = {}
         for template in library.get_groups("lu_table_template"):
             name = str(template.args[0])
-            if name in templates and str(templates[name][1]) != str(template):
-                raise LibertyError(f"template {name} has one grid in {templates[name][0]} and another in {path}")
+            if name in templates and _grid_text(templates[name][1]) != _grid_text(template):
+                if name in KIT_TEMPLATES.values():
+                    raise LibertyError(f"kit template {name} has one grid in {templates[name][0]} and another in {path}")
+                new_name = _free_template_name(name, template, templates)
+                renamed[name] = new_name
+                template = copy.deepcopy(template)
+                template.args[0] = new_name
+                name = new_name
             templates.setdefault(name, (path, template))
+        if renamed:
+            for cell in library.get_groups("cell"):
+                _rename_tables(cell, renamed)
 
         # cells
         for cell in library.get_groups("cell"):
@@ -219,7 +229,30 @@ def merge(paths: Iterable[str | Path], out_path: str | Path) -> None:
     merged.groups += [group for group in first.groups if group.group_name not in ("cell", "lu_table_template")]
     merged.groups += [templates[name][1] for name in sorted(templates)]
     merged.groups += [cells[name][1] for name in sorted(cells)]
-    Path(out_path).write_text(str(merged) + "\n")
+    note = f'/* Generated file, written by "anvet merge {first_corner}" from per-cell files of "anvet corner". */'
+    Path(out_path).write_text(note + "\n" + str(merged) + "\n")
+
+
+def _grid_text(template: Group) -> str:
+    return str(Group("lu_table_template", ["grid"], attributes=list(template.attributes)))
+
+
+def _free_template_name(name: str, template: Group, templates: dict) -> str:
+    for other, (_, group) in templates.items():
+        if _grid_text(group) == _grid_text(template):
+            return other
+    stem = re.sub(r"_\d+$", "", name)
+    number = 1
+    while f"{stem}_{number}" in templates:
+        number += 1
+    return f"{stem}_{number}"
+
+
+def _rename_tables(group: Group, renamed: dict) -> None:
+    for child in group.groups:
+        if child.group_name in TABLE_KINDS and child.args and str(child.args[0]) in renamed:
+            child.args[0] = renamed[str(child.args[0])]
+        _rename_tables(child, renamed)
 
 
 class _TemplateSet:

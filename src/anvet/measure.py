@@ -6,6 +6,7 @@ from .spice import RunError, Session, cell_deck
 NS = 1e-9
 SLEW_SHARE = 0.6
 PREPARE_GAP = 1.0 * NS
+SETTLE_SHARE_OF_GAP = 6
 PASS_PUSH_OUT = 1.10
 DISTURB_SHARE = 0.10
 REFERENCE_SEPARATION = 2.0 * NS
@@ -14,6 +15,7 @@ BISECTION_WIDTH = 0.25e-12
 SEED_WIDTH = 100e-12
 WIDENINGS = 4
 FIRST_BRACKET = (-1.5 * NS, 2.0 * NS)
+MAXIMUM_STEP = 50e-12
 
 
 class MeasureError(Exception):
@@ -31,12 +33,13 @@ class Wave:
 
     def move(self, start, level, ramp):
         if level == self.level:
-            return
+            return False
         if start < self.points[-1][0]:
             raise MeasureError(f"edge at {start} s comes before the previous one")
         self.points.append((start, self.level))
         self.points.append((start + ramp, level))
         self.level = level
+        return True
 
     def pwl(self, vdd, symbolic=None):
         parts = []
@@ -65,6 +68,7 @@ def edge_name(level):
 def flipflop_delay_plan(structure, slew, fast_slew, settle):
     roles = flipflop_roles(structure)
     ramp, fast = full_ramp(slew), full_ramp(fast_slew)
+    gap = settle / SETTLE_SHARE_OF_GAP
     inactive_clock = 0 if roles.clock_edge == "rise" else 1
     waves = {pin.name: Wave(0) for pin in structure.inputs}
     for pin, level in ((roles.clear, roles.clear_level), (roles.preset, roles.preset_level)):
@@ -76,16 +80,15 @@ def flipflop_delay_plan(structure, slew, fast_slew, settle):
     events = []
     now = PREPARE_GAP
 
-    def move(pin, level, measured=False, outputs=(), side=None):
+    def move(pin, level, measured=False, outputs=(), side=None, wait=None):
         nonlocal now
         if measured:
             waves[pin].move(now, level, ramp)
             end = now + ramp + settle
             events.append(Event(pin, edge_name(level), now, ramp, end, list(outputs), dict(side or {})))
             now = end
-        else:
-            waves[pin].move(now, level, fast)
-            now += fast + PREPARE_GAP
+        elif waves[pin].move(now, level, fast):
+            now += fast + (wait or gap)
 
     def outputs_for(q_level, arc_type, related, inverted_type=None):
         found = []
@@ -116,8 +119,9 @@ def flipflop_delay_plan(structure, slew, fast_slew, settle):
             continue
         for clock_level in (0, 1):
             for data_level in (0, 1):
+                # the outputs swing fully before the asynchronous edge
                 move(roles.data, 1 - q_after)
-                move(roles.clock, 1 - inactive_clock)
+                move(roles.clock, 1 - inactive_clock, wait=settle)
                 move(roles.clock, inactive_clock)
                 move(roles.clock, clock_level)
                 move(roles.data, data_level)
@@ -185,7 +189,7 @@ def delay_point_session(paths, corner, structure, slew, loads, folder, fast_slew
     with Session(paths, folder, deck, name="delay") as session:
         for load in loads:
             values, _ = session.transient(step, stop, measures, params={"load": load},
-                                          temp=corner.temp, maximum_step=max(step, 10e-12))
+                                          temp=corner.temp, maximum_step=MAXIMUM_STEP)
             out[load] = slowest(read_events(events, values))
         runs = session.runs
     return out, runs
@@ -198,6 +202,7 @@ def flipflop_constraint_plan(structure, kind, data_edge, variant, constrained_sl
     new_level = 1 if data_edge == "rise" else 0
     old_level = 1 - new_level
     fast = full_ramp(fast_slew)
+    gap = settle / 3
     constrained_ramp, related_ramp = full_ramp(constrained_slew), full_ramp(related_slew)
 
     # the capture variant of hold starts the output at the new level, so that the clock
@@ -209,18 +214,18 @@ def flipflop_constraint_plan(structure, kind, data_edge, variant, constrained_sl
         waves[roles.clear] = Wave(roles.clear_level)
     if roles.preset:
         waves[roles.preset] = Wave(1 - roles.preset_level)
-    now = PREPARE_GAP / 2
+    now = gap
     if roles.clear:
         waves[roles.clear].move(now, 1 - roles.clear_level, fast)
-        now += fast + PREPARE_GAP / 2
+        now += fast + gap
     waves[roles.data].move(now, start_q, fast)
-    now += fast + PREPARE_GAP / 2
+    now += fast + gap
     waves[roles.clock].move(now, 1 - inactive_clock, fast)
-    now += fast + PREPARE_GAP / 2
+    now += fast + gap
     waves[roles.clock].move(now, inactive_clock, fast)
-    now += fast + PREPARE_GAP / 2
+    now += fast + gap
     waves[roles.data].move(now, old_level, fast)
-    now += fast + PREPARE_GAP / 2
+    now += fast + gap
     prepared = now
 
     vdd_symbol = "{vdd}"
@@ -233,7 +238,7 @@ def flipflop_constraint_plan(structure, kind, data_edge, variant, constrained_sl
         "roles": roles, "waves": waves, "prepared": prepared, "clock_tail": clock_tail,
         "data_tail": data_tail, "constrained_ramp": constrained_ramp, "related_ramp": related_ramp,
         "kind": kind, "variant": variant, "new_level": new_level, "old_level": old_level,
-        "settle": settle,
+        "settle": settle, "gap": gap,
     }
 
 
@@ -241,8 +246,8 @@ def separation_times(plan, separation):
     # data's midpoint sits `separation` before the clock's midpoint for setup, after it for hold
     offset = -separation if plan["kind"] == "setup" else separation
     half_data, half_clock = plan["constrained_ramp"] / 2, plan["related_ramp"] / 2
-    clock_mid = max(plan["prepared"] + PREPARE_GAP / 2 + half_clock,
-                    plan["prepared"] + PREPARE_GAP / 2 + half_data - offset)
+    clock_mid = max(plan["prepared"] + plan["gap"] + half_clock,
+                    plan["prepared"] + plan["gap"] + half_data - offset)
     data_start = clock_mid + offset - half_data
     clock_start = clock_mid - half_clock
     stop = max(clock_start + plan["related_ramp"], data_start + plan["constrained_ramp"]) + plan["settle"]
@@ -305,7 +310,7 @@ class ConstraintSearch:
         step = min(max(step, 0.2e-12), 5e-12)
         values, missing = self.session.transient(step, stop, measures, may_fail=may_fail,
                                                  params={"tc": clock_start, "td": data_start},
-                                                 temp=self.corner.temp, maximum_step=10e-12)
+                                                 temp=self.corner.temp, maximum_step=MAXIMUM_STEP)
         end_level = values["output_end"] / vdd
         captured = (end_level > 1 - DISTURB_SHARE) if target == 1 else (end_level < DISTURB_SHARE)
         clock_to_output = None
@@ -419,7 +424,7 @@ def pin_capacitance(paths, corner, structure, pin, slew, folder, settle=1.0 * NS
         measures.append(f"meas tran {output.name.lower()}_low min v({output.name.lower()}) from={windows['rise'][0]:.6e} to={stop:.6e}")
     step = min(full_ramp(slew) / 20, 5e-12)
     with Session(paths, folder, deck, name="capacitance") as session:
-        values, _ = session.transient(step, stop, measures, temp=corner.temp, maximum_step=10e-12)
+        values, _ = session.transient(step, stop, measures, temp=corner.temp, maximum_step=MAXIMUM_STEP)
         runs = session.runs
     for output in structure.outputs:
         swing = values[f"{output.name.lower()}_high"] - values[f"{output.name.lower()}_low"]

@@ -160,6 +160,7 @@ class Session:
         commands.append("meas tran anvet_temp avg v(tprobe)")
         commands.append("let anvet_end = time[length(time)-1]")
         commands.append("print anvet_end")
+        commands.append("destroy all")
         needed = [m.split()[2] for m in measures if m.startswith("meas")]
         lines = self._exchange(commands)
         self.runs += 1
