@@ -1,0 +1,65 @@
+import pytest
+
+from anvet import arcs, kit
+from anvet.kit import Arc, CellStructure, KitError, Pin, StateGroup
+
+CELL = "sg13g2_dfrbp_2"
+
+
+@pytest.fixture(scope="module")
+def paths():
+    return kit.kit_paths()
+
+
+def test_cell_found_in_every_kit_file(paths):
+    ports, area = kit.confirm_cell(paths, CELL)
+    assert ports == ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]
+    assert area == pytest.approx(54.432)
+
+
+def test_missing_cell_names_the_file(paths):
+    with pytest.raises(KitError, match="sg13g2_stdcell.spice"):
+        kit.confirm_cell(paths, "sg13g2_nosuchcell_1")
+
+
+def test_cell_missing_from_lef_names_the_file(paths, tmp_path):
+    lef = tmp_path / "cells.lef"
+    lef.write_text("MACRO other_cell\n  SIZE 1.0 BY 2.0 ;\nEND other_cell\n")
+    with pytest.raises(KitError, match="cells.lef"):
+        kit.cell_area(lef, CELL)
+
+
+def test_derived_arcs_match_the_kit(paths):
+    structure = kit.read_cell(paths, CELL)
+    difference = arcs.compare_with_kit(arcs.derive_arcs(structure), structure.arcs)
+    assert difference == {"only_derived": [], "only_kit": [], "sense_differs": []}
+
+
+def preset_flip_flop():
+    pins = [Pin("Q", "output", "IQ"), Pin("Q_N", "output", "IQN"), Pin("CLK", "input", clock=True),
+            Pin("D", "input"), Pin("SET_B", "input")]
+    state = StateGroup("ff", ["IQ", "IQN"], [("clocked_on", "CLK"), ("next_state", "D"), ("preset", "!SET_B")])
+    return CellStructure("made_up_dfsbp", pins, state)
+
+
+def test_preset_senses():
+    derived = {(a.pin, a.related_pin, a.timing_type): a for a in arcs.derive_arcs(preset_flip_flop())}
+    assert derived[("Q", "SET_B", "preset")].timing_sense == "negative_unate"
+    assert derived[("Q", "SET_B", "preset")].tables == ("cell_rise", "rise_transition")
+    assert derived[("Q_N", "SET_B", "clear")].timing_sense == "positive_unate"
+    assert derived[("Q_N", "SET_B", "clear")].tables == ("cell_fall", "fall_transition")
+
+
+def test_kit_arc_missing_from_the_state_group_is_reported():
+    structure = preset_flip_flop()
+    extra = Arc("Q", "D", "combinational", "positive_unate")
+    difference = arcs.compare_with_kit(arcs.derive_arcs(structure), [extra])
+    assert ("Q", "D", "combinational") in difference["only_kit"]
+    assert ("Q", "CLK", "rising_edge") in difference["only_derived"]
+
+
+def test_latch_is_refused_until_built():
+    structure = CellStructure("made_up_latch", [Pin("Q", "output", "IQ")],
+                              StateGroup("latch", ["IQ", "IQN"], [("enable", "GATE"), ("data_in", "D")]))
+    with pytest.raises(arcs.ArcError):
+        arcs.derive_arcs(structure)
