@@ -28,7 +28,7 @@ First review
    * - DR-3
      - high
      - Plain bisection costs about 16 runs a constraint point, which puts one flip-flop at one corner near 38 core-minutes.
-     - Run counts are recorded by kind for every characterisation. Brackets are seeded from the neighbouring point in snake order. The transient step limit and the settling windows were shortened after measuring their effect.
+     - Run counts are recorded by kind for every characterisation. Brackets are centred on a straight-line prediction from the points already found in snake order, and a widening simulates only its new end. The step limit, the settling gaps and the preparing edges were cut after their effect on the results was measured.
      - ``reports/first-slice.md`` gives the counts, the core-minutes and the CI time on two cores. The cost above the budget stands under ``anvet:budget:cell-corner``.
    * - DR-4
      - high
@@ -88,7 +88,7 @@ Second review
      - ``anvet:unbuilt:cell/sg13g2_slgcp_1``.
    * - 2
      - Flip-flop hold tested only with Q already at the old data cannot see a weakened master that must still flip the slave.
-     - Holds, and is fixed. Each hold point is also searched with Q starting opposite to the old data, which must then be captured with clock-to-output at most 10% above its value at a 2 ns hold. The larger hold is written. At typ_1p20V_25C with D falling at a 1.263 ns slew and CLK at 18.6 ps, the first rule alone gives -426.8 ps and the capture rule -248.4 ps.
+     - Holds, and is fixed. Each hold point is also searched with Q starting opposite to the old data, which must then be captured with clock-to-output at most 10% above its value at a 2 ns hold. The larger hold is written. The second search gave the larger hold at every point of the sample cell, as ``reports/first-slice.md`` shows.
      - ``tests/test_constraints.py``. The two hold tables of each search are kept in the run record ``build/cells/<corner>/<cell>.json``.
    * - 3
      - Refined constraint tables cannot be built within the CI limit.

@@ -55,7 +55,7 @@ The grid starts as the kit's 7 by 7 index of the cell. For each table, the middl
 Setup and hold
 --------------
 
-A constraint is the separation between the 50% crossings of the data pin and the clock, searched by bisection in one ngspice session per table point. Both ends of the starting bracket are simulated first, and a bracket that does not hold one failing and one passing end is widened by doubling, at most four times. The bracket is 100 ps wide around the neighbouring point's result, with the points taken in snake order, and -1.5 ns to 2 ns at the first point. Bisection stops when the bracket is 0.25 ps wide, within 16 steps, and the passing end is written.
+A constraint is the separation between the 50% crossings of the data pin and the clock, searched by bisection in one ngspice session per table point. The points of a table are taken in snake order, so that each has a neighbour already found. The starting bracket is 100 ps wide around a prediction, which is the straight line through the two results before it along its row or down its column, or the neighbour's result where only one is known. The first point starts from -1.5 ns to 2 ns. Both ends of the bracket are simulated first. A bracket that does not hold one failing and one passing end is widened at most four times. Each widening keeps the end already simulated and places a new end twice the last width beyond it. Bisection stops when the bracket is 0.25 ps wide, within 16 steps, and the passing end is written.
 
 .. list-table::
    :header-rows: 1

@@ -157,13 +157,13 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.28352, 0.28827, 0.29246, 0.30331, 0.3273, 0.36087, 0.41702, 0.51142, 0.66899, 0.92975", \
-            "0.31669, 0.32144, 0.32562, 0.33648, 0.36049, 0.39404, 0.45018, 0.54459, 0.70213, 0.96326", \
-            "0.34546, 0.35021, 0.35439, 0.36525, 0.38924, 0.42282, 0.47894, 0.57336, 0.73083, 0.99229", \
-            "0.38833, 0.39308, 0.39874, 0.41121, 0.43621, 0.47031, 0.52677, 0.62155, 0.77916, 1.04152", \
-            "0.47676, 0.48418, 0.49029, 0.50275, 0.52774, 0.56183, 0.61829, 0.71288, 0.87065, 1.13321", \
-            "0.60291, 0.61026, 0.61632, 0.62875, 0.65371, 0.68778, 0.74417, 0.83901, 0.99654, 1.25927", \
-            "0.7712, 0.77841, 0.78439, 0.79675, 0.82165, 0.85571, 0.91211, 1.0069, 1.16437, 1.42728" \
+            "0.28352, 0.28827, 0.29246, 0.30331, 0.32731, 0.36087, 0.41702, 0.51142, 0.66901, 0.92973", \
+            "0.31669, 0.32144, 0.32563, 0.33648, 0.36049, 0.39404, 0.45019, 0.54461, 0.70212, 0.96326", \
+            "0.34546, 0.35021, 0.35439, 0.36525, 0.38925, 0.42281, 0.47894, 0.57335, 0.73093, 0.99229", \
+            "0.38833, 0.39308, 0.39865, 0.41112, 0.43612, 0.47022, 0.52663, 0.62147, 0.77909, 1.03917", \
+            "0.47662, 0.48405, 0.49015, 0.50261, 0.52761, 0.56168, 0.61816, 0.71281, 0.87057, 1.13188", \
+            "0.60273, 0.61008, 0.61614, 0.62855, 0.65353, 0.6876, 0.74399, 0.83883, 0.99644, 1.25876", \
+            "0.77096, 0.77817, 0.78416, 0.7965, 0.82141, 0.85547, 0.91184, 1.00665, 1.16415, 1.42702" \
           );
         }
         fall_transition (delay_template_7x10_1) {
@@ -174,13 +174,13 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.02018, 0.02944, 0.03621, 0.05029, 0.08156, 0.12649, 0.2025, 0.33098, 0.54471, 0.90018", \
-            "0.02018, 0.02943, 0.03621, 0.05029, 0.08155, 0.12646, 0.20251, 0.33097, 0.54473, 0.90019", \
-            "0.02017, 0.02942, 0.03622, 0.0503, 0.08157, 0.12647, 0.2025, 0.33097, 0.5447, 0.90015", \
-            "0.02019, 0.02944, 0.03621, 0.05028, 0.08156, 0.12647, 0.2025, 0.3309, 0.54473, 0.90016", \
-            "0.02021, 0.02942, 0.03622, 0.0503, 0.08147, 0.1264, 0.20246, 0.33099, 0.54491, 0.90033", \
-            "0.02024, 0.02947, 0.03625, 0.05035, 0.08158, 0.12649, 0.20255, 0.3309, 0.54462, 0.90023", \
-            "0.02029, 0.02955, 0.0363, 0.05037, 0.08159, 0.12648, 0.20252, 0.33089, 0.54467, 0.9004" \
+            "0.02018, 0.02942, 0.03621, 0.05025, 0.08157, 0.12649, 0.20251, 0.33088, 0.54473, 0.9003", \
+            "0.02018, 0.02941, 0.03621, 0.05028, 0.08157, 0.12649, 0.20252, 0.33092, 0.54464, 0.90017", \
+            "0.02018, 0.02944, 0.03622, 0.05028, 0.08155, 0.12646, 0.2025, 0.33097, 0.54465, 0.90022", \
+            "0.02018, 0.02944, 0.03621, 0.05029, 0.08158, 0.12649, 0.20251, 0.33093, 0.5449, 0.90033", \
+            "0.02019, 0.02942, 0.03622, 0.05025, 0.08147, 0.1264, 0.20231, 0.33099, 0.54488, 0.90029", \
+            "0.02023, 0.02947, 0.03625, 0.05031, 0.08158, 0.12649, 0.20253, 0.3309, 0.54451, 0.9003", \
+            "0.02028, 0.02955, 0.0363, 0.05037, 0.08159, 0.12648, 0.20253, 0.33094, 0.54461, 0.90027" \
           );
         }
       }
@@ -277,13 +277,13 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.2018, 0.22462, 0.24107, 0.26724, 0.30902, 0.35704, 0.43057, 0.55063, 0.7493, 1.07987", \
-            "0.23497, 0.25779, 0.27424, 0.30042, 0.3422, 0.3902, 0.46374, 0.5838, 0.78258, 1.11304", \
-            "0.26374, 0.28657, 0.30301, 0.32918, 0.37095, 0.41897, 0.49249, 0.61256, 0.81133, 1.1418", \
-            "0.32341, 0.3405, 0.3531, 0.37415, 0.4138, 0.46182, 0.53534, 0.65541, 0.8542, 1.18467", \
-            "0.41472, 0.43194, 0.44459, 0.46567, 0.50182, 0.54662, 0.61853, 0.73818, 0.93645, 1.26681", \
-            "0.54018, 0.55769, 0.57046, 0.59165, 0.62783, 0.67263, 0.74446, 0.86401, 1.06227, 1.39273", \
-            "0.70724, 0.72528, 0.73826, 0.75964, 0.7959, 0.84072, 0.91255, 1.03196, 1.23057, 1.56081" \
+            "0.20181, 0.22463, 0.24107, 0.26724, 0.30903, 0.35704, 0.43057, 0.55063, 0.74929, 1.07985", \
+            "0.23497, 0.25779, 0.27424, 0.30041, 0.3422, 0.39021, 0.46374, 0.5838, 0.78257, 1.11304", \
+            "0.26374, 0.28657, 0.30301, 0.32918, 0.37095, 0.41897, 0.49249, 0.61255, 0.81124, 1.14181", \
+            "0.32332, 0.34042, 0.35301, 0.37407, 0.4138, 0.46182, 0.53534, 0.65541, 0.8542, 1.18467", \
+            "0.41458, 0.43181, 0.44445, 0.46553, 0.50168, 0.54649, 0.61839, 0.73804, 0.93634, 1.26665", \
+            "0.53999, 0.55752, 0.57028, 0.59145, 0.62766, 0.67245, 0.74428, 0.86381, 1.06208, 1.39254", \
+            "0.707, 0.72504, 0.73803, 0.75939, 0.79566, 0.84048, 0.91227, 1.0319, 1.23032, 1.5606" \
           );
         }
         rise_transition (delay_template_7x10_1) {
@@ -294,13 +294,13 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.0355, 0.05116, 0.06372, 0.08615, 0.12709, 0.18307, 0.27997, 0.44863, 0.73504, 1.2139", \
-            "0.0355, 0.05116, 0.06375, 0.08615, 0.12706, 0.18306, 0.27998, 0.44863, 0.73498, 1.2139", \
-            "0.03551, 0.05114, 0.06372, 0.08616, 0.12711, 0.18306, 0.27997, 0.44861, 0.73503, 1.21388", \
-            "0.03554, 0.0512, 0.06379, 0.08616, 0.12711, 0.18308, 0.27997, 0.44861, 0.73509, 1.21387", \
-            "0.03565, 0.05132, 0.0639, 0.08623, 0.12707, 0.18298, 0.27986, 0.4485, 0.73529, 1.21402", \
-            "0.03601, 0.05157, 0.06413, 0.08646, 0.12728, 0.18317, 0.28007, 0.44828, 0.73495, 1.21384", \
-            "0.03676, 0.05226, 0.0647, 0.08686, 0.12752, 0.18329, 0.28014, 0.44857, 0.73498, 1.2136" \
+            "0.03552, 0.05117, 0.0637, 0.08612, 0.12707, 0.18307, 0.27996, 0.44863, 0.73508, 1.21388", \
+            "0.03552, 0.05116, 0.06375, 0.08614, 0.12707, 0.18307, 0.28008, 0.44861, 0.73503, 1.2139", \
+            "0.03551, 0.05116, 0.06371, 0.08615, 0.1271, 0.18306, 0.27997, 0.44861, 0.73505, 1.21388", \
+            "0.03554, 0.0512, 0.06379, 0.08616, 0.1271, 0.18308, 0.27997, 0.44867, 0.73509, 1.21387", \
+            "0.0357, 0.05133, 0.06389, 0.08622, 0.12707, 0.18299, 0.2797, 0.44866, 0.73527, 1.21386", \
+            "0.03601, 0.05159, 0.06415, 0.08644, 0.12728, 0.18316, 0.28007, 0.44828, 0.73499, 1.21388", \
+            "0.03675, 0.05225, 0.06469, 0.08687, 0.12752, 0.18329, 0.28014, 0.44864, 0.73495, 1.21358" \
           );
         }
       }
@@ -332,10 +332,10 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.0186, 0.51636, 1.263, 2.5074" \
           );
           values ( \
-            "0.117126, 0.046228, 0.00618896, -0.0354126", \
-            "0.278259, 0.192712, 0.146228, 0.101306", \
-            "0.414783, 0.313416, 0.257947, 0.207751", \
-            "0.557166, 0.443103, 0.37865, 0.322791" \
+            "0.116699, 0.0459961, 0.00595703, -0.0357747", \
+            "0.277832, 0.19235, 0.145866, 0.100944", \
+            "0.414453, 0.313281, 0.257422, 0.207292", \
+            "0.556803, 0.442858, 0.378288, 0.322428" \
           );
         }
         fall_constraint (CONSTRAINT_4x4) {
@@ -346,10 +346,10 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.0186, 0.51636, 1.263, 2.5074" \
           );
           values ( \
-            "0.119476, -0.00669556, -0.0861877, -0.166852", \
-            "0.297601, 0.173187, 0.0905701, 0.00658569", \
-            "0.452484, 0.330023, 0.249164, 0.164984", \
-            "0.624945, 0.498383, 0.422015, 0.340765" \
+            "0.119476, -0.00669556, -0.0861877, -0.166722", \
+            "0.297666, 0.173317, 0.090505, 0.00652059", \
+            "0.452452, 0.330186, 0.249131, 0.165017", \
+            "0.62501, 0.498435, 0.42195, 0.3407" \
           );
         }
       }
@@ -365,10 +365,10 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.0186, 0.51636, 1.263, 2.5074" \
           );
           values ( \
-            "-0.0418091, 0.00174561, 0.0318237, 0.0667847", \
-            "-0.152356, -0.127747, -0.0984497, -0.0634888", \
-            "-0.212903, -0.22052, -0.194153, -0.159973", \
-            "-0.261536, -0.30802, -0.292004, -0.260364" \
+            "-0.0418091, 0.00174561, 0.0319214, 0.0667847", \
+            "-0.152291, -0.127825, -0.0984497, -0.0634888", \
+            "-0.21274, -0.220553, -0.194185, -0.15981", \
+            "-0.261557, -0.308081, -0.292026, -0.260385" \
           );
         }
         fall_constraint (CONSTRAINT_4x4) {
@@ -379,10 +379,10 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.0186, 0.51636, 1.263, 2.5074" \
           );
           values ( \
-            "-0.0227966, 0.0764221, 0.141656, 0.211578", \
-            "-0.164203, -0.0796326, -0.0165466, 0.0541565", \
-            "-0.247992, -0.201312, -0.147601, -0.0809998", \
-            "-0.328656, -0.328461, -0.290375, -0.231976" \
+            "-0.0227966, 0.0764221, 0.141656, 0.211513", \
+            "-0.164073, -0.0795414, -0.0166117, 0.0540914", \
+            "-0.248057, -0.201377, -0.147569, -0.08113", \
+            "-0.328634, -0.32853, -0.290288, -0.232085" \
           );
         }
       }

@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 import pytest
@@ -6,11 +7,13 @@ import pytest
 from anvet.cli import CellListError, parser, read_cell_list
 from anvet.corner import Corner, CornerError, parse_corner
 from anvet.grid import GridError, allowed_error, bilinear, worst_miss
+from anvet.jobs import worker_count
 from anvet.kit import KitError, kit_paths
 from anvet.measure import (
     MeasureError,
     bisect_constraint,
     hold_still_passes,
+    predicted_seed,
     setup_passes,
     slowest,
     snake_order,
@@ -162,8 +165,8 @@ class Threshold:
             return self.everywhere
         return separation >= self.threshold
 
-    def bracket_widths(self, pairs):
-        return [self.calls[2 * k + 1] - self.calls[2 * k] for k in range(pairs)]
+    def widening_ends(self, widenings):
+        return self.calls[2:2 + widenings]
 
 
 def test_bisect_without_seed():
@@ -188,31 +191,43 @@ def test_bisect_with_seed():
     assert runs <= 2 + 16
 
 
-@pytest.mark.parametrize(("seed", "threshold", "widenings"), [
-    pytest.param(0.0, 137.3 * PS, 1, id="above"),
-    pytest.param(0.0, 1000.0 * PS, 4, id="far above"),
-    pytest.param(800.0 * PS, 137.3 * PS, 3, id="below"),
+@pytest.mark.parametrize(("seed", "threshold", "ends"), [
+    pytest.param(0.0, 137.3 * PS, [250.0 * PS], id="above"),
+    pytest.param(0.0, 1000.0 * PS, [250.0 * PS, 650.0 * PS, 1450.0 * PS], id="far above"),
+    pytest.param(800.0 * PS, 137.3 * PS, [550.0 * PS, 150.0 * PS, -650.0 * PS], id="below"),
 ])
-def test_bisect_widens_seeded_bracket(seed, threshold, widenings):
+def test_bisect_widens_seeded_bracket(seed, threshold, ends):
     passes = Threshold(threshold)
 
     value, runs = bisect_constraint(passes, seed)
 
-    # each widening runs both ends again over twice the span
-    widths = passes.bracket_widths(widenings + 1)
-    assert widths == pytest.approx([100 * PS * 2 ** k for k in range(widenings + 1)])
+    # each widening runs one new end, twice the last span beyond the old one
+    assert passes.widening_ends(len(ends)) == pytest.approx(ends)
     assert threshold <= value <= threshold + 0.25 * PS
     assert runs == len(passes.calls)
-    assert runs <= 2 + 16 + 2 * widenings
+    assert runs <= 2 + 16 + len(ends)
 
 
 def test_bisect_threshold_beyond_four_widenings():
-    # the fourth widening reaches 1550 ps above a seed of 0
-    passes = Threshold(2000.0 * PS)
+    # the fourth widening reaches 3050 ps above a seed of 0
+    passes = Threshold(4000.0 * PS)
 
     with pytest.raises(MeasureError):
         bisect_constraint(passes, 0.0)
-    assert len(passes.calls) == 2 * 5
+    assert len(passes.calls) == 2 + 4
+
+
+def test_bisect_threshold_just_inside_four_widenings():
+    passes = Threshold(3000.0 * PS)
+
+    value, runs = bisect_constraint(passes, 0.0)
+
+    assert passes.threshold <= value <= passes.threshold + 0.25 * PS
+
+
+def test_bisect_refuses_a_rule_that_passes_low_and_fails_high():
+    with pytest.raises(MeasureError, match="not monotonic"):
+        bisect_constraint(lambda separation: separation < 0, 0.0)
 
 
 @pytest.mark.parametrize("everywhere", [True, False])
@@ -455,3 +470,44 @@ def test_command_line_process_defaults_to_slow():
 
     assert arguments.process == "ss"
     assert arguments.temp == 125.0
+
+
+def test_workers_follow_the_cores_this_process_may_use(monkeypatch):
+    monkeypatch.delenv("ANVET_JOBS", raising=False)
+    assert worker_count() == len(os.sched_getaffinity(0))
+    monkeypatch.setenv("ANVET_JOBS", "3")
+    assert worker_count() == 3
+    for garbled in ("0", "two", "-1"):
+        monkeypatch.setenv("ANVET_JOBS", garbled)
+        with pytest.raises(ValueError):
+            worker_count()
+
+
+# seed prediction along the snake
+
+def test_seed_extrapolates_along_the_row():
+    index_1, index_2 = [0.0, 1.0], [0.0, 1.0, 3.0]
+    values = [[0.10, 0.16, None], [None, None, None]]
+    order = snake_order(2, 3)
+
+    # through (0, 0.10) and (1, 0.16) to 3: 0.16 + 0.06 * 2
+    assert predicted_seed(values, index_1, index_2, order, 2) == pytest.approx(0.28)
+
+
+def test_seed_extrapolates_down_the_column():
+    index_1, index_2 = [0.0, 0.5, 2.0], [0.0, 1.0]
+    values = [[0.10, 0.20], [0.30, 0.25], [None, None]]
+    order = snake_order(3, 2)
+    position = order.index((2, 0))
+
+    # through (0, 0.10) and (0.5, 0.30) at 2.0: 0.30 + 0.4 * 1.5
+    assert predicted_seed(values, index_1, index_2, order, position) == pytest.approx(0.90)
+
+
+def test_seed_falls_back_to_the_neighbour():
+    order = snake_order(2, 2)
+    values = [[0.10, 0.12], [None, None]]
+
+    assert predicted_seed(values, [0.0, 1.0], [0.0, 1.0], order, 0) is None
+    assert predicted_seed(values, [0.0, 1.0], [0.0, 1.0], order, 1) == pytest.approx(0.10)
+    assert predicted_seed(values, [0.0, 1.0], [0.0, 1.0], order, 2) == pytest.approx(0.12)

@@ -48,10 +48,12 @@ def delay_job(paths, corner, structure, slew, loads, folder, fast_slew, settle, 
 
 def constraint_job(paths, corner, structure, search, index_1, index_2, folder, fast_slew, settle, levels):
     kind, edge, variant = search
-    values = np.full((len(index_1), len(index_2)), np.nan)
+    values = [[None] * len(index_2) for _ in index_1]
     runs = 0
-    seed = None
-    for i, j in measure.snake_order(len(index_1), len(index_2)):
+    order = measure.snake_order(len(index_1), len(index_2))
+    for position, (i, j) in enumerate(order):
+        seed = measure.predicted_seed(values, index_1, index_2, order, position)
+        seed = None if seed is None else seed * NS
         plan = measure.flipflop_constraint_plan(structure, kind, edge, variant, index_1[i] * NS,
                                                 index_2[j] * NS, fast_slew * NS, settle)
         search_run = measure.ConstraintSearch(paths, corner, structure, plan,
@@ -64,9 +66,8 @@ def constraint_job(paths, corner, structure, search, index_1, index_2, folder, f
         finally:
             search_run.close()
             runs += search_run.session.runs
-        values[i, j] = value / NS
-        seed = value
-    return search, values, runs
+        values[i][j] = value / NS
+    return search, np.array(values, dtype=float), runs
 
 
 def capacitance_job(paths, corner, structure, pin, slew, folder):

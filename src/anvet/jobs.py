@@ -5,7 +5,7 @@ from concurrent.futures import ProcessPoolExecutor
 def worker_count():
     text = os.environ.get("ANVET_JOBS")
     if text is None:
-        return os.cpu_count() or 1
+        return len(os.sched_getaffinity(0))
     try:
         count = int(text)
     except ValueError as error:

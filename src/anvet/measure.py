@@ -117,18 +117,19 @@ def flipflop_delay_plan(structure, slew, fast_slew, settle):
             (roles.preset, roles.preset_level, "preset", 1, "clear")):
         if pin is None:
             continue
-        for clock_level in (0, 1):
-            for data_level in (0, 1):
-                # the outputs swing fully before the asynchronous edge
-                move(roles.data, 1 - q_after)
-                move(roles.clock, 1 - inactive_clock, wait=settle)
-                move(roles.clock, inactive_clock)
-                move(roles.clock, clock_level)
-                move(roles.data, data_level)
-                move(pin, level, True, outputs_for(q_after, arc_type, pin, other),
-                     {roles.clock: clock_level, roles.data: data_level})
-                move(pin, 1 - level)
-                move(roles.clock, inactive_clock)
+
+        # side states in the order that needs the fewest preparing edges
+        active = 1 - inactive_clock
+        for clock_level, data_level in ((active, 1 - q_after), (active, q_after),
+                                        (inactive_clock, 1 - q_after), (inactive_clock, q_after)):
+            move(roles.data, 1 - q_after)
+            move(roles.clock, inactive_clock)
+            move(roles.clock, active, wait=settle)
+            move(roles.clock, clock_level)
+            move(roles.data, data_level)
+            move(pin, level, True, outputs_for(q_after, arc_type, pin, other),
+                 {roles.clock: clock_level, roles.data: data_level})
+            move(pin, 1 - level)
     return waves, events, now
 
 
@@ -218,14 +219,13 @@ def flipflop_constraint_plan(structure, kind, data_edge, variant, constrained_sl
     if roles.clear:
         waves[roles.clear].move(now, 1 - roles.clear_level, fast)
         now += fast + gap
-    waves[roles.data].move(now, start_q, fast)
-    now += fast + gap
-    waves[roles.clock].move(now, 1 - inactive_clock, fast)
-    now += fast + gap
-    waves[roles.clock].move(now, inactive_clock, fast)
-    now += fast + gap
-    waves[roles.data].move(now, old_level, fast)
-    now += fast + gap
+    # a clock pulse sets the output unless the clear already left it at its start level
+    pulse = [(roles.data, start_q), (roles.clock, 1 - inactive_clock), (roles.clock, inactive_clock)]
+    if roles.clear and start_q == 0:
+        pulse = []
+    for pin, level in pulse + [(roles.data, old_level)]:
+        if waves[pin].move(now, level, fast):
+            now += fast + gap
     prepared = now
 
     vdd_symbol = "{vdd}"
@@ -337,20 +337,28 @@ def bisect_constraint(passes, seed=None, steps=BISECTION_STEPS, width=BISECTION_
         low, high = FIRST_BRACKET
     else:
         low, high = seed - SEED_WIDTH / 2, seed + SEED_WIDTH / 2
-    runs = 0
-    for widening in range(WIDENINGS + 1):
-        low_passes, high_passes = passes(low), passes(high)
-        runs += 2
+    low_passes, high_passes = passes(low), passes(high)
+    runs = 2
+
+    # widen by doubling, keeping the end already simulated as the new near end
+    for _ in range(WIDENINGS):
         if not low_passes and high_passes:
             break
+        if low_passes and not high_passes:
+            raise MeasureError(f"the step passes at {low * 1e12:.1f} ps and fails at {high * 1e12:.1f} ps, "
+                               "so the pass rule is not monotonic there")
         span = high - low
         if low_passes:
-            low -= span
-        if not high_passes:
-            high += span
-    else:
+            low, high = low - 2 * span, low
+            low_passes, high_passes = passes(low), True
+        else:
+            low, high = high, high + 2 * span
+            low_passes, high_passes = False, passes(high)
+        runs += 1
+    if low_passes or not high_passes:
         raise MeasureError(f"no bracket with one failing and one passing end after {WIDENINGS} widenings "
                            f"(last {low * 1e12:.1f} ps to {high * 1e12:.1f} ps)")
+
     for _ in range(steps):
         if high - low <= width:
             break
@@ -363,6 +371,25 @@ def bisect_constraint(passes, seed=None, steps=BISECTION_STEPS, width=BISECTION_
     if high - low > width:
         raise MeasureError(f"bracket still {(high - low) * 1e12:.2f} ps wide after {steps} steps")
     return high, runs
+
+
+def predicted_seed(values, index_1, index_2, order, position):
+    if position == 0:
+        return None
+    i, j = order[position]
+    k, m = order[position - 1]
+    nearest = values[k][m]
+
+    # extrapolate along the line through the two points before this one
+    if k == i:
+        n = 2 * m - j
+        if 0 <= n < len(index_2) and values[i][n] is not None:
+            slope = (nearest - values[i][n]) / (index_2[m] - index_2[n])
+            return nearest + slope * (index_2[j] - index_2[m])
+    elif k >= 1 and values[k - 1][m] is not None:
+        slope = (nearest - values[k - 1][m]) / (index_1[k] - index_1[k - 1])
+        return nearest + slope * (index_1[i] - index_1[k])
+    return nearest
 
 
 def snake_order(rows, columns):
