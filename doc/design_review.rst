@@ -39,7 +39,7 @@ First review
      - high
      - A cell that misses after refinement stops make before the merge, and a cell that fails the unseen-point check still ships.
      - ``anvet corner`` writes no file for a failed cell and still writes the others. ``anvet merge --cells`` merges the cells that have a file and fails when a listed cell is left out without a ``signoff/pending`` row. The build never edits that list. The unseen-point check before the merge comes with the new-corner work.
-     - The merge tests in ``tests/test_liberty.py``. CI runs ``make sample``, which calls ``anvet merge --cells``.
+     - ``tests/test_commands.py`` leaves a failing cell out, writes and merges the others, and fails the merge until the left-out cell has its pending row. CI runs ``make sample``, which calls ``anvet merge --cells``.
    * - DR-6
      - medium
      - The failing end of every setup search leaves Q still, so a measure on Q is missing. Treating that as a run error fails every point, and treating any missing measure as a failing step hides an aborted run.

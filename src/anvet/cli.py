@@ -4,8 +4,10 @@ import sys
 from pathlib import Path
 
 from . import kit, liberty
+from .arcs import ArcError
 from .characterise import CharacterisationError, characterise_cell
 from .corner import Corner, CornerError, parse_corner
+from .grid import GridError
 from .measure import MeasureError
 from .spice import RunError
 
@@ -59,7 +61,8 @@ def command_corner(arguments):
         shutil.rmtree(run_folder, ignore_errors=True)
         try:
             record = characterise_cell(paths, corner, cell, out_folder, run_folder)
-        except (CharacterisationError, MeasureError, RunError, kit.KitError) as error:
+        except (CharacterisationError, MeasureError, RunError, GridError, ArcError, kit.KitError,
+                liberty.LibertyError) as error:
             print(f"{cell} at {corner.name} failed: {error}")
             failed.append(cell)
             continue
