@@ -21,6 +21,8 @@ $(VENV)/.installed: pyproject.toml
 test: setup
 	$(VENV)/bin/python -m pytest -q
 
+# a failed cell writes no file and merge then fails unless signoff/pending holds its row,
+# so the status of corner itself is left to merge
 lib: setup
 	$(ANVET) corner $(call corner_args,$(CORNER)) --cells cells/sign_off.txt || true
 	$(ANVET) merge $(CORNER) --cells cells/sign_off.txt
@@ -31,6 +33,7 @@ sample: setup
 	  $(MAKE) --no-print-directory sample-corner CORNER=$$corner || exit 1; \
 	done
 
+# the corner's status is left to merge, as in lib
 sample-corner:
 	$(ANVET) corner $(call corner_args,$(CORNER)) --cells cells/sample.txt || true
 	$(ANVET) merge $(CORNER) --cells cells/sample.txt

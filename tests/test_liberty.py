@@ -1,12 +1,11 @@
-import os
 import shutil
 import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from anvet.corner import parse_corner
+from anvet.kit import kit_paths
 from anvet.liberty import (
     CellModel,
     LibertyError,
@@ -19,7 +18,6 @@ from anvet.liberty import (
     write_file,
 )
 
-KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 TYPICAL = parse_corner("typ_1p20V_25C")
 SLOW = parse_corner("slow_0p90V_m40C")
 LIBRARY = "anvet_sg13g2_typ_1p20V_25C"
@@ -27,7 +25,7 @@ LIBRARY = "anvet_sg13g2_typ_1p20V_25C"
 
 @pytest.fixture(scope="module")
 def kit():
-    return read_library(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LIBERTY)
+    return read_library(kit_paths().typical_liberty)
 
 
 def template_index(kit, name, key):

@@ -75,8 +75,14 @@ def flipflop_delay_plan(structure, slew, fast_slew, settle):
         if pin:
             waves[pin] = Wave(1 - level)
     waves[roles.clock] = Wave(inactive_clock)
-    if roles.clear:
-        waves[roles.clear] = Wave(roles.clear_level)
+
+    # the run starts in clear, or in preset where the cell has no clear
+    start_pin, start_level, start_q = roles.clear, roles.clear_level, 0
+    if start_pin is None:
+        start_pin, start_level, start_q = roles.preset, roles.preset_level, 1
+    if start_pin is None:
+        raise MeasureError(f"{structure.name} has no clear or preset to start from a known state")
+    waves[start_pin] = Wave(start_level)
     events = []
     now = PREPARE_GAP
 
@@ -98,18 +104,15 @@ def flipflop_delay_plan(structure, slew, fast_slew, settle):
             found.append((output, edge_name(1 - q_level), (output, related, inverted_type or arc_type)))
         return found
 
-    # release the clear that set Q to 0
-    if roles.clear:
-        move(roles.clear, 1 - roles.clear_level)
+    # release the starting pin
+    move(start_pin, 1 - start_level)
     clock_type = "rising_edge" if roles.clock_edge == "rise" else "falling_edge"
 
     # clock to output, both edges
-    move(roles.data, 1)
-    move(roles.clock, 1 - inactive_clock, True, outputs_for(1, clock_type, roles.clock))
-    move(roles.clock, inactive_clock)
-    move(roles.data, 0)
-    move(roles.clock, 1 - inactive_clock, True, outputs_for(0, clock_type, roles.clock))
-    move(roles.clock, inactive_clock)
+    for captured in (1 - start_q, start_q):
+        move(roles.data, captured)
+        move(roles.clock, 1 - inactive_clock, True, outputs_for(captured, clock_type, roles.clock))
+        move(roles.clock, inactive_clock)
 
     # asynchronous pins under every side state
     for pin, level, arc_type, q_after, other in (
