@@ -11,14 +11,14 @@ CASES = ROOT / "tests" / "cases" / "mapping"
 CELL = "sg13g2_dfrbp_2"
 
 
-def map_register(liberty, netlist):
+def map_register(liberty, netlist, script=SCRIPT):
     yosys = shutil.which("yosys")
     assert yosys, "yosys is not on PATH"
 
     # abc hangs under a long TMPDIR when TERM is unset or dumb.
     environment = dict(os.environ, TMPDIR="/tmp")
 
-    command = [yosys, "-q", "-c", str(SCRIPT), "--", str(liberty), str(netlist), CELL]
+    command = [yosys, "-q", "-c", str(script), "--", str(liberty), str(netlist), CELL]
     return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
 
 
@@ -61,3 +61,22 @@ def test_garbled_liberty_fails(tmp_path):
 
     assert result.returncode != 0
     assert "cannot read Liberty file" in result.stderr
+
+
+@pytest.mark.parametrize(
+    ("patch", "message"),
+    [
+        ("map_without_dfflibmap.patch", "left unmapped"),
+        ("map_forgets_library_cells.patch", "neither library cells nor generic gates"),
+    ],
+)
+def test_planted_script_fault_is_caught(tmp_path, patch, message):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "synth", copy / "synth")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=copy, check=True)
+
+    result = map_register(CASES / "dfrbp.lib", tmp_path / "reset_register.v", copy / "synth" / "map.tcl")
+
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "reset_register.v").exists()
