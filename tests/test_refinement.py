@@ -1,7 +1,5 @@
 import math
 
-import pytest
-
 from anvet.characterise import DelayGrid
 
 KEY = (("Q", "CLK", "rising_edge"), "rise")

@@ -2,7 +2,6 @@ import re
 from dataclasses import dataclass
 
 PROCESS_PREFIX = {"tt": "typ", "ss": "slow", "ff": "fast"}
-SHIPPED = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 MODEL_RANGE_C = (-40.0, 125.0)
 NAME_PATTERN = re.compile(r"^(typ|slow|fast)_(\d+)p(\d+)V_(m?)(\d+)C$")
 
@@ -32,10 +31,6 @@ class Corner:
     @property
     def extrapolated(self):
         return not (MODEL_RANGE_C[0] <= self.temp <= MODEL_RANGE_C[1])
-
-    @property
-    def shipped(self):
-        return self.name in SHIPPED
 
     def warning(self):
         if self.extrapolated:

@@ -51,17 +51,3 @@ def worst_miss(misses):
         return None
     return max(misses, key=lambda miss: miss["excess"])
 
-
-def midpoint_misses(index_1, index_2, tables, simulated, axis, threshold):
-    misses = []
-    for (x, y), measured in simulated.items():
-        for name, value in measured.items():
-            if name not in tables:
-                continue
-            predicted = bilinear(index_1, index_2, tables[name], x, y)
-            error = abs(predicted - value)
-            limit = threshold(value)
-            if error > limit:
-                misses.append({"table": name, "axis": axis, "point": (x, y), "measured": value,
-                               "predicted": predicted, "error": error, "excess": error / limit})
-    return misses

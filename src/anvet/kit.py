@@ -73,10 +73,6 @@ class Arc:
     sdf_edges: str | None = None
     tables: tuple = ()
 
-    @property
-    def key(self):
-        return (self.pin, self.related_pin, self.timing_type, self.when)
-
 
 @dataclass
 class Pin:
@@ -201,15 +197,6 @@ def read_cell(paths, cell, liberty=None):
                             tables=tables))
 
     return CellStructure(name=cell, pins=pins, state=state, arcs=arcs, ports=ports, area=area)
-
-
-def template(library, name):
-    for group in library.get_groups("lu_table_template"):
-        if _text(group.args[0]) == name:
-            index_1 = [float(v) for v in group.get_array("index_1").flatten()]
-            index_2 = [float(v) for v in group.get_array("index_2").flatten()] if group.get("index_2") else []
-            return index_1, index_2
-    raise KitError(f"template {name} not found")
 
 
 def kit_table(paths, corner_name, cell, pin, related_pin, timing_type, table):

@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from .arcs import flipflop_roles
-from .spice import RunError, Session, cell_deck
+from .spice import Session, cell_deck
 
 NS = 1e-9
 SLEW_SHARE = 0.6

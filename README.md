@@ -50,4 +50,4 @@ A cell list holds one cell name per line, and `#` starts a comment.
 
     signoff run signoff/sample.toml
 
-`signoff/sample.toml` judges the sample library built by `make sample`. `signoff/pending` lists every part of the specification that is not built yet, and CI prints it. CI runs `.ci/run`, which installs what it uses, runs `make test` and `make sample`, and then runs `signoff` whole.
+`signoff/sample.toml` judges the sample library built by `make sample`. `samples/` holds a committed copy of that library, and `signoff`'s `rebuilt` check compares it with each fresh build. `signoff/pending` lists every part of the specification that is not built yet, and CI prints it. CI runs `.ci/run`, which installs what it uses, runs `make test` and `make sample`, and then runs `signoff` whole.
