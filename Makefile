@@ -2,13 +2,13 @@ PYTHON ?= python3
 VENV := .venv
 ANVET := $(VENV)/bin/anvet
 CORNER ?= typ_1p20V_25C
-SAMPLE_CORNERS := typ_1p20V_25C
+SAMPLE_CORNERS := typ_1p20V_25C slow_0p90V_m40C
 MAP_CELLS := sg13g2_dfrbp_2
 LIBERTY ?= build/lib/anvet_sg13g2_$(CORNER).lib
 
 corner_args = $(shell $(VENV)/bin/python -c "from anvet.corner import parse_corner; c = parse_corner('$(1)'); print(f'--vdd {c.vdd:g} --temp {c.temp:g} --process {c.process}')")
 
-.PHONY: setup test lib sample sample-corner map clean
+.PHONY: setup test lib sample sample-corner map path clean
 
 setup: $(VENV)/.installed
 
@@ -21,10 +21,11 @@ $(VENV)/.installed: pyproject.toml
 test: setup
 	$(VENV)/bin/python -m pytest -q
 
-# a failed cell writes no file and merge then fails unless signoff/pending holds its row,
-# so the status of corner itself is left to merge
+# A cell that fails or misses the check is left out by merge, which then fails unless
+# signoff/pending holds its row, so the status of corner and check is left to merge.
 lib: setup
 	$(ANVET) corner $(call corner_args,$(CORNER)) --cells cells/sign_off.txt || true
+	$(ANVET) check $(CORNER) --cells cells/sign_off.txt || true
 	$(ANVET) merge $(CORNER) --cells cells/sign_off.txt
 	$(MAKE) map LIBERTY=build/lib/anvet_sg13g2_$(CORNER).lib
 
@@ -33,15 +34,20 @@ sample: setup
 	  $(MAKE) --no-print-directory sample-corner CORNER=$$corner || exit 1; \
 	done
 
-# the corner's status is left to merge, as in lib
+# the status of corner and check is left to merge, as in lib
 sample-corner:
 	$(ANVET) corner $(call corner_args,$(CORNER)) --cells cells/sample.txt || true
+	$(ANVET) check $(CORNER) --cells cells/sample.txt || true
 	$(ANVET) merge $(CORNER) --cells cells/sample.txt
 	$(MAKE) --no-print-directory map LIBERTY=build/lib/anvet_sg13g2_$(CORNER).lib
+	$(MAKE) --no-print-directory path CORNER=$(CORNER)
 
 map:
 	mkdir -p build/map
 	TMPDIR=/tmp yosys -q -c synth/map.tcl -- $(LIBERTY) build/map/$(notdir $(basename $(LIBERTY))).v $(MAP_CELLS)
+
+path:
+	$(ANVET) path --corner $(CORNER) --liberty build/lib/anvet_sg13g2_$(CORNER).lib
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from anvet import cli, kit, liberty
+from anvet import check, cli, kit, liberty
 from anvet.characterise import CharacterisationError
 from anvet.corner import parse_corner
 
@@ -42,6 +42,14 @@ def project(tmp_path, monkeypatch):
         return {"runs": {"delay": 1}, "core_seconds": 1.0, "wall_seconds": 1.0}
 
     monkeypatch.setattr(cli, "characterise_cell", characterise)
+
+    # the check passes every cell but one named to miss it
+    def check_cell(paths, corner, cell, cell_folder, run_folder, seed=check.GATE_SEED):
+        library = cell_folder / f"{cell}.lib"
+        return {"cell": cell, "seed": seed, "sha256": check.library_digest(library), "tables": [],
+                "passed": cell != "missing_cell"}
+
+    monkeypatch.setattr(check, "check_cell", check_cell)
     return tmp_path
 
 
@@ -60,6 +68,7 @@ def test_failing_cell_is_left_out_and_the_others_written(project):
 
 def test_merge_fails_on_a_left_out_cell_without_a_pending_row(project):
     run("corner", "--vdd", "1.2", "--temp", "25", "--process", "tt", "--cells", "cells.txt")
+    run("check", CORNER)
 
     assert run("merge", CORNER, "--cells", "cells.txt") == 1
     merged = liberty.read_library(project / "build/lib/anvet_sg13g2_typ_1p20V_25C.lib")
@@ -68,6 +77,7 @@ def test_merge_fails_on_a_left_out_cell_without_a_pending_row(project):
 
 def test_merge_accepts_a_left_out_cell_with_its_pending_row(project):
     run("corner", "--vdd", "1.2", "--temp", "25", "--process", "tt", "--cells", "cells.txt")
+    run("check", CORNER)
     (project / "signoff/pending").write_text(
         f"sample:liberty:bad_cell/{CORNER}/present   misses its delay bound by 7%\n")
 
@@ -76,3 +86,43 @@ def test_merge_accepts_a_left_out_cell_with_its_pending_row(project):
 
 def test_merge_with_no_cell_fails(project):
     assert run("merge", CORNER, "--cells", "cells.txt") == 1
+
+
+def test_cell_that_misses_the_check_is_left_out_and_the_others_merged(project):
+    (project / "cells.txt").write_text("good_cell_a\nmissing_cell\ngood_cell_b\n")
+    run("corner", "--vdd", "1.2", "--temp", "25", "--process", "tt", "--cells", "cells.txt")
+
+    assert run("check", CORNER) == 1
+    assert run("merge", CORNER, "--cells", "cells.txt") == 1
+    merged = liberty.read_library(project / "build/lib/anvet_sg13g2_typ_1p20V_25C.lib")
+    assert sorted(str(c.args[0]) for c in merged.get_groups("cell")) == ["good_cell_a", "good_cell_b"]
+
+    (project / "signoff/pending").write_text(
+        f"sample:liberty:missing_cell/{CORNER}/present   misses the check by 4.1 ps\n")
+    assert run("merge", CORNER, "--cells", "cells.txt") == 0
+
+
+def test_unchecked_cell_is_not_merged(project):
+    run("corner", "--vdd", "1.2", "--temp", "25", "--process", "tt", "--cells", "cells.txt")
+
+    assert run("merge", CORNER, "--cells", "cells.txt") == 1
+    assert not (project / "build/lib/anvet_sg13g2_typ_1p20V_25C.lib").exists()
+
+
+def test_cell_written_again_after_its_check_is_not_merged(project):
+    run("corner", "--vdd", "1.2", "--temp", "25", "--process", "tt", "--cells", "cells.txt")
+    run("check", CORNER)
+    library = project / "build/cells" / CORNER / "good_cell_b.lib"
+    library.write_text(library.read_text().replace("54.432", "54.433"))
+
+    assert run("merge", CORNER, "--cells", "cells.txt") == 1
+    merged = liberty.read_library(project / "build/lib/anvet_sg13g2_typ_1p20V_25C.lib")
+    assert [str(c.args[0]) for c in merged.get_groups("cell")] == ["good_cell_a"]
+
+
+def test_score_of_another_seed_writes_no_verdict(project):
+    run("corner", "--vdd", "1.2", "--temp", "25", "--process", "tt", "--cells", "cells.txt")
+
+    assert run("check", CORNER, "--seed", "7") == 0
+    assert (project / "build/check" / CORNER / "seed_7" / "good_cell_a.json").exists()
+    assert not (project / "build/check" / CORNER / "good_cell_a.json").exists()

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from anvet import characterise, kit
+from anvet import characterise, constraints, kit
 from anvet.corner import parse_corner
 from anvet.jobs import run_jobs
 
@@ -21,22 +21,15 @@ def measured(tmp_path_factory):
     corner = parse_corner(CORNER)
     structure = kit.read_cell(paths, CELL)
     levels = characterise.thresholds(kit.read_library(paths.typical_liberty))
-    settle = characterise.settle_time(corner) / 2
+    context = (paths, corner, structure, 0.0186, characterise.settle_time(corner) / 2, levels)
     folder = tmp_path_factory.mktemp("constraints")
     jobs = []
     for (timing_type, kind), (constrained, related) in POINTS.items():
-        for search in characterise.CONSTRAINT_SEARCHES:
-            if search[0] == kind:
-                jobs.append((paths, corner, structure, search, [constrained], [related],
-                             folder / "_".join(search), 0.0186, settle, levels))
-    results = {search: values[0, 0] for search, values, _ in run_jobs(characterise.constraint_job, jobs)}
-    return paths, results
-
-
-def written(results, kind, edge):
-    if kind == "setup":
-        return results[("setup", edge, "still")]
-    return max(results[("hold", edge, "still")], results[("hold", edge, "capture")])
+        for edge in ("rise", "fall"):
+            jobs.append((context, (kind, edge), constrained, related, constraints.Seeds(),
+                         folder / f"{kind}_{edge}"))
+    results = run_jobs(constraints.point_job, jobs)
+    return paths, {(job[1][0], job[1][1]): result.value for job, result in zip(jobs, results)}
 
 
 @pytest.mark.parametrize("timing_type, kind", list(POINTS))
@@ -50,8 +43,8 @@ def test_pass_rule_against_kit_typical(measured, timing_type, kind):
     spread = abs(kit_values["rise"] - kit_values["fall"])
 
     for edge in ("rise", "fall"):
-        ours = written(results, kind, edge)
+        ours = results[(kind, edge)]
         limit = min(spread / 2, 0.25 * abs(kit_values[edge]))
         assert abs(ours - kit_values[edge]) < limit, (edge, ours, kit_values)
-    assert np.sign(written(results, kind, "fall") - written(results, kind, "rise")) == \
+    assert np.sign(results[(kind, "fall")] - results[(kind, "rise")]) == \
         np.sign(kit_values["fall"] - kit_values["rise"])

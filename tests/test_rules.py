@@ -11,7 +11,6 @@ from anvet.jobs import worker_count
 from anvet.kit import KitError, kit_paths
 from anvet.measure import (
     MeasureError,
-    bisect_constraint,
     hold_still_passes,
     predicted_seed,
     setup_passes,
@@ -149,92 +148,6 @@ def test_setup_passes(captured, clock_to_output, passes):
 ])
 def test_hold_still_passes(excursion, vdd, passes):
     assert hold_still_passes(excursion, vdd) is passes
-
-
-# constraint bisection
-
-class Threshold:
-    def __init__(self, threshold, everywhere=None):
-        self.threshold = threshold
-        self.everywhere = everywhere
-        self.calls = []
-
-    def __call__(self, separation):
-        self.calls.append(separation)
-        if self.everywhere is not None:
-            return self.everywhere
-        return separation >= self.threshold
-
-    def widening_ends(self, widenings):
-        return self.calls[2:2 + widenings]
-
-
-def test_bisect_without_seed():
-    passes = Threshold(137.3 * PS)
-
-    value, runs = bisect_constraint(passes)
-
-    assert passes.threshold <= value <= passes.threshold + 0.25 * PS
-    assert runs == len(passes.calls)
-    assert runs <= 2 + 16
-
-
-def test_bisect_with_seed():
-    passes = Threshold(137.3 * PS)
-    seed = 120.0 * PS
-
-    value, runs = bisect_constraint(passes, seed)
-
-    assert sorted(passes.calls[:2]) == pytest.approx([seed - 50 * PS, seed + 50 * PS])
-    assert passes.threshold <= value <= passes.threshold + 0.25 * PS
-    assert runs == len(passes.calls)
-    assert runs <= 2 + 16
-
-
-@pytest.mark.parametrize(("seed", "threshold", "ends"), [
-    pytest.param(0.0, 137.3 * PS, [250.0 * PS], id="above"),
-    pytest.param(0.0, 1000.0 * PS, [250.0 * PS, 650.0 * PS, 1450.0 * PS], id="far above"),
-    pytest.param(800.0 * PS, 137.3 * PS, [550.0 * PS, 150.0 * PS, -650.0 * PS], id="below"),
-])
-def test_bisect_widens_seeded_bracket(seed, threshold, ends):
-    passes = Threshold(threshold)
-
-    value, runs = bisect_constraint(passes, seed)
-
-    # each widening runs one new end, twice the last span beyond the old one
-    assert passes.widening_ends(len(ends)) == pytest.approx(ends)
-    assert threshold <= value <= threshold + 0.25 * PS
-    assert runs == len(passes.calls)
-    assert runs <= 2 + 16 + len(ends)
-
-
-def test_bisect_threshold_beyond_four_widenings():
-    # the fourth widening reaches 3050 ps above a seed of 0
-    passes = Threshold(4000.0 * PS)
-
-    with pytest.raises(MeasureError):
-        bisect_constraint(passes, 0.0)
-    assert len(passes.calls) == 2 + 4
-
-
-def test_bisect_threshold_just_inside_four_widenings():
-    passes = Threshold(3000.0 * PS)
-
-    value, runs = bisect_constraint(passes, 0.0)
-
-    assert passes.threshold <= value <= passes.threshold + 0.25 * PS
-
-
-def test_bisect_refuses_a_rule_that_passes_low_and_fails_high():
-    with pytest.raises(MeasureError, match="not monotonic"):
-        bisect_constraint(lambda separation: separation < 0, 0.0)
-
-
-@pytest.mark.parametrize("everywhere", [True, False])
-@pytest.mark.parametrize("seed", [None, 120.0 * PS])
-def test_bisect_without_a_threshold(everywhere, seed):
-    with pytest.raises(MeasureError):
-        bisect_constraint(Threshold(0.0, everywhere), seed)
 
 
 # neighbour seeding order

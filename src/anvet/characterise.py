@@ -6,18 +6,13 @@ from pathlib import Path
 import numpy as np
 
 from . import arcs as arc_rules
-from . import grid, kit, liberty, measure
+from . import constraints, grid, kit, liberty, measure
 from .jobs import run_jobs
 from .spice import child_cpu_seconds
 
 NS = 1e-9
 PF = 1e-12
 CLOCK_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
-CONSTRAINT_SEARCHES = (
-    ("setup", "rise", "still"), ("setup", "fall", "still"),
-    ("hold", "rise", "still"), ("hold", "fall", "still"),
-    ("hold", "rise", "capture"), ("hold", "fall", "capture"),
-)
 
 
 class CharacterisationError(Exception):
@@ -44,30 +39,6 @@ def delay_job(paths, corner, structure, slew, loads, folder, fast_slew, settle, 
         converted[(slew, load)] = {key: (value["delay"] / NS, value["transition"] / NS)
                                    for key, value in tables.items()}
     return converted, runs
-
-
-def constraint_job(paths, corner, structure, search, index_1, index_2, folder, fast_slew, settle, levels):
-    kind, edge, variant = search
-    values = [[None] * len(index_2) for _ in index_1]
-    runs = 0
-    order = measure.snake_order(len(index_1), len(index_2))
-    for position, (i, j) in enumerate(order):
-        seed = measure.predicted_seed(values, index_1, index_2, order, position)
-        seed = None if seed is None else seed * NS
-        plan = measure.flipflop_constraint_plan(structure, kind, edge, variant, index_1[i] * NS,
-                                                index_2[j] * NS, fast_slew * NS, settle)
-        search_run = measure.ConstraintSearch(paths, corner, structure, plan,
-                                              Path(folder) / f"point_{i}_{j}", levels)
-        try:
-            value, _ = measure.bisect_constraint(search_run.passes, seed)
-        except measure.MeasureError as error:
-            raise CharacterisationError(f"{kind} {edge} ({variant}) at constrained slew {index_1[i]} ns, "
-                                        f"related slew {index_2[j]} ns: {error}") from error
-        finally:
-            search_run.close()
-            runs += search_run.session.runs
-        values[i][j] = value / NS
-    return search, np.array(values, dtype=float), runs
 
 
 def capacitance_job(paths, corner, structure, pin, slew, folder):
@@ -194,14 +165,15 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
             f"ngspice {worst['measured']:.4f} ns")
     log(f"{cell}: delay grid {len(delays.index_1)} by {len(delays.index_2)}")
 
-    # constraints and capacitance
-    jobs = [(paths, corner, structure, search, constraint_1, constraint_2,
-             run_folder / ("constraint_" + "_".join(search)), fast_slew, settle / 2, levels)
-            for search in CONSTRAINT_SEARCHES]
-    constraints = {}
-    for search, values, runs in run_jobs(constraint_job, jobs):
-        constraints[search] = values
-        counts["constraint step"] += runs
+    # setup and hold, refined
+    context = (paths, corner, structure, fast_slew, settle / 2, levels)
+    tables = refine_constraints(context, constraint_1, constraint_2, run_folder / "constraint")
+    for table in tables.values():
+        counts["constraint step"] += sum(record["transients"] for record in table.rounds)
+        log(f"{cell}: {table.name} grid {len(table.index_1)} by {len(table.index_2)}, "
+            f"{sum(record['searches'] for record in table.rounds)} searches")
+
+    # pin capacitance
     capacitance_jobs = [(paths, corner, structure, pin.name, fast_slew, run_folder / f"capacitance_{pin.name}")
                         for pin in structure.inputs]
     capacitances = {}
@@ -209,7 +181,7 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
         capacitances[pin] = values
         counts["capacitance"] += runs
 
-    model = cell_model(structure, derived, delays, constraints, capacitances, constraint_1, constraint_2)
+    model = cell_model(structure, derived, delays, tables, capacitances)
     out_folder = Path(out_folder)
     out_folder.mkdir(parents=True, exist_ok=True)
     liberty.write_file(out_folder / f"{cell}.lib", kit_library, corner, [model])
@@ -217,16 +189,46 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
               "core_seconds": round(child_cpu_seconds() - cpu_started, 1),
               "wall_seconds": round(time.time() - started, 1),
               "delay_grid": [delays.index_1, delays.index_2],
-              "constraint_grid": [constraint_1, constraint_2],
-              "hold_variants": {f"{edge}": {"still": constraints[("hold", edge, "still")].tolist(),
-                                            "capture": constraints[("hold", edge, "capture")].tolist()}
-                                for edge in ("rise", "fall")}}
+              "constraint_tables": {table.name: table_record(table, constraint_1, constraint_2)
+                                    for table in tables.values()}}
     (out_folder / f"{cell}.json").write_text(json.dumps(record, indent=1))
     return record
 
 
-def cell_model(structure, derived, delays, constraints, capacitances, constraint_1, constraint_2):
-    tables = delays.tables()
+def refine_constraints(context, index_1, index_2, folder):
+    folder = Path(folder)
+    jobs = [(context, table, index_1, index_2, folder / "grid" / constraints.table_name(table))
+            for table in constraints.TABLES]
+    tables = {table.table: table for table in run_jobs(constraints.grid_job, jobs)}
+
+    def evaluate(requests, stage):
+        point_jobs = [(context, table, x, y, seeds, folder / stage / f"{constraints.table_name(table)}_{number}", decide)
+                      for number, (table, (x, y), seeds, decide) in enumerate(requests)]
+        return run_jobs(constraints.point_job, point_jobs)
+
+    worst = constraints.Refinement(list(tables.values()), evaluate).run()
+    if worst:
+        raise CharacterisationError(
+            f"{worst['table']} still misses after {grid.REFINE_ROUNDS} rounds at constrained slew "
+            f"{worst['point'][0]:.4g} ns, related slew {worst['point'][1]:.4g} ns: table {worst['predicted']:.4f} ns, "
+            f"ngspice {worst['measured']:.4f} ns")
+    return tables
+
+
+def table_record(table, start_1, start_2):
+    return {
+        "grid": [table.index_1, table.index_2],
+        "start_grid": [list(start_1), list(start_2)],
+        "values": table.values().tolist(),
+        "capture": table.values("capture").tolist() if table.table[0] == "hold" else None,
+        "still": {f"{x:.6g},{y:.6g}": r.still for (x, y), r in table.points.items() if r.still is not None},
+        "tested": [list(point) for point in table.extra],
+        "rounds": table.rounds,
+    }
+
+
+def cell_model(structure, derived, delays, tables, capacitances):
+    delay_tables = delays.tables()
     timings = {}
     for arc in derived:
         arc_key = (arc.pin, arc.related_pin, arc.timing_type)
@@ -234,12 +236,13 @@ def cell_model(structure, derived, delays, constraints, capacitances, constraint
             model_tables = {}
             for edge in ("rise", "fall"):
                 key = (arc_key, edge)
-                if (key, "delay") not in tables:
+                if (key, "delay") not in delay_tables:
                     continue
                 delay_name, transition_name = CLOCK_TABLES[edge]
-                model_tables[delay_name] = liberty.Table("delay", delays.index_1, delays.index_2, tables[(key, "delay")])
+                model_tables[delay_name] = liberty.Table("delay", delays.index_1, delays.index_2,
+                                                         delay_tables[(key, "delay")])
                 model_tables[transition_name] = liberty.Table("delay", delays.index_1, delays.index_2,
-                                                              tables[(key, "transition")])
+                                                              delay_tables[(key, "transition")])
             if model_tables:
                 timings.setdefault(arc.pin, []).append(liberty.TimingModel(
                     arc.related_pin, arc.timing_type, arc.timing_sense, sdf_edges="start_edge", tables=model_tables))
@@ -247,11 +250,9 @@ def cell_model(structure, derived, delays, constraints, capacitances, constraint
             kind = "setup" if arc.timing_type.startswith("setup") else "hold"
             model_tables = {}
             for edge in ("rise", "fall"):
-                if kind == "setup":
-                    values = constraints[("setup", edge, "still")]
-                else:
-                    values = np.maximum(constraints[("hold", edge, "still")], constraints[("hold", edge, "capture")])
-                model_tables[f"{edge}_constraint"] = liberty.Table("constraint", constraint_1, constraint_2, values)
+                table = tables[(kind, edge)]
+                model_tables[f"{edge}_constraint"] = liberty.Table("constraint", table.index_1, table.index_2,
+                                                                   table.values())
             timings.setdefault(arc.pin, []).append(liberty.TimingModel(
                 arc.related_pin, arc.timing_type, sdf_edges="both_edges", tables=model_tables))
 

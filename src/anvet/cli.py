@@ -1,18 +1,24 @@
 import argparse
+import json
 import shutil
 import sys
 from pathlib import Path
 
-from . import kit, liberty
+from . import check, kit, liberty, timed_path
 from .arcs import ArcError
 from .characterise import CharacterisationError, characterise_cell
-from .corner import Corner, CornerError, parse_corner
+from .constraints import ConstraintError
+from .corner import Corner, CornerError, check_supply, check_temperature, parse_corner
 from .grid import GridError
 from .measure import MeasureError
 from .spice import RunError
 
 BUILD = Path("build")
 PENDING = Path("signoff/pending")
+
+
+CELL_ERRORS = (CharacterisationError, ConstraintError, MeasureError, RunError, GridError, ArcError, kit.KitError,
+               liberty.LibertyError, check.CheckError)
 
 
 class CellListError(Exception):
@@ -47,6 +53,24 @@ def pending_keys(path=PENDING):
     return keys
 
 
+def supply_argument(text):
+    try:
+        return check_supply(float(text))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"supply {text!r} is not a number of volts") from None
+    except CornerError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def temperature_argument(text):
+    try:
+        return check_temperature(float(text))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"temperature {text!r} is not a number of degrees Celsius") from None
+    except CornerError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
 def command_corner(arguments):
     corner = Corner(arguments.process, arguments.vdd, arguments.temp)
     if corner.warning():
@@ -61,8 +85,7 @@ def command_corner(arguments):
         shutil.rmtree(run_folder, ignore_errors=True)
         try:
             record = characterise_cell(paths, corner, cell, out_folder, run_folder)
-        except (CharacterisationError, MeasureError, RunError, GridError, ArcError, kit.KitError,
-                liberty.LibertyError) as error:
+        except CELL_ERRORS as error:
             print(f"{cell} at {corner.name} failed: {error}")
             failed.append(cell)
             continue
@@ -72,32 +95,86 @@ def command_corner(arguments):
     return 1 if failed else 0
 
 
+def command_check(arguments):
+    corner = parse_corner(arguments.corner)
+    if corner.warning():
+        print(corner.warning())
+    cell_folder = BUILD / "cells" / corner.name
+    cells = list(arguments.cell) + (read_cell_list(arguments.cells) if arguments.cells else [])
+    cells = cells or sorted(path.stem for path in cell_folder.glob("*.lib"))
+    if not cells:
+        print(f"no per-cell Liberty file under {cell_folder}")
+        return 1
+    gate = arguments.seed is None
+    seed = check.GATE_SEED if gate else arguments.seed
+    out_folder = BUILD / "check" / corner.name
+    if not gate:
+        out_folder = out_folder / f"seed_{seed}"
+    out_folder.mkdir(parents=True, exist_ok=True)
+    paths = kit.kit_paths()
+
+    status = 0
+    for cell in cells:
+        (out_folder / f"{cell}.json").unlink(missing_ok=True)
+        run_folder = BUILD / "runs" / corner.name / cell / ("check" if gate else f"check_seed_{seed}")
+        shutil.rmtree(run_folder, ignore_errors=True)
+        try:
+            report = check.check_cell(paths, corner, cell, cell_folder, run_folder, seed)
+        except CELL_ERRORS as error:
+            print(f"{cell} at {corner.name}: check did not run: {error}")
+            status = 1
+            continue
+        (out_folder / f"{cell}.json").write_text(json.dumps(report, indent=1))
+        for kind, row in sorted(check.worst_by_kind(report).items()):
+            print(f"{cell} at {corner.name}: {kind} worst {row['error_ns'] * 1e3:.2f} ps against "
+                  f"{row['bound_ns'] * 1e3:.2f} ps in {row['table']}")
+        verdict = "passed" if report["passed"] else "missed"
+        print(f"{cell} at {corner.name}: {verdict} the check of seed {seed}")
+        if gate and not report["passed"]:
+            status = 1
+    return status
+
+
 def command_merge(arguments):
     corner = parse_corner(arguments.corner)
     if corner.warning():
         print(corner.warning())
     folder = BUILD / "cells" / corner.name
+    check_folder = BUILD / "check" / corner.name
     wanted = read_cell_list(arguments.cells) if arguments.cells else None
     files = sorted(folder.glob("*.lib"))
     if wanted is not None:
         files = [f for f in files if f.stem in wanted]
-    if not files:
-        print(f"no per-cell Liberty file under {folder}")
+
+    # only cells that passed the check on this very file are merged
+    merged, reasons = [], {}
+    for path in files:
+        passed, reason = check.passed_check(check_folder, path.stem, path)
+        if passed:
+            merged.append(path)
+        else:
+            reasons[path.stem] = reason
+    if not merged:
+        print(f"no per-cell Liberty file under {folder} passed anvet check")
+        for cell, reason in sorted(reasons.items()):
+            print(f"{cell}: {reason}")
         return 1
     out = BUILD / "lib" / f"{corner.library_name}.lib"
     out.parent.mkdir(parents=True, exist_ok=True)
-    liberty.merge(files, out)
-    print(f"wrote {out} with {len(files)} cells")
+    liberty.merge(merged, out)
+    print(f"wrote {out} with {len(merged)} cells")
+
     status = 0
-    if wanted is not None:
-        keys = pending_keys()
-        for cell in wanted:
-            if cell in {f.stem for f in files}:
-                continue
-            listed = [k for k in keys if k.endswith(f":liberty:{cell}/{corner.name}/present")]
-            print(f"{cell} left out of {out}" + ("" if listed else " with no signoff/pending row"))
-            if not listed:
-                status = 1
+    keys = pending_keys()
+    names = {path.stem for path in merged}
+    for cell in sorted(set(wanted or []) | set(reasons)):
+        if cell in names:
+            continue
+        listed = [k for k in keys if k.endswith(f":liberty:{cell}/{corner.name}/present")]
+        reason = reasons.get(cell, "no per-cell file")
+        print(f"{cell} left out of {out} ({reason})" + ("" if listed else " with no signoff/pending row"))
+        if not listed:
+            status = 1
     return status
 
 
@@ -107,11 +184,25 @@ def parser():
 
     corner = commands.add_parser("corner", allow_abbrev=False,
                                  help="characterise cells at one supply, temperature and process")
-    corner.add_argument("--vdd", type=float, required=True)
-    corner.add_argument("--temp", type=float, required=True)
+
+    # both are checked while parsing, so a refused value removes no earlier result
+    corner.add_argument("--vdd", type=supply_argument, required=True)
+    corner.add_argument("--temp", type=temperature_argument, required=True)
     corner.add_argument("--process", choices=("tt", "ss", "ff"), default="ss")
     corner.add_argument("--cells", required=True)
     corner.set_defaults(handler=command_corner)
+
+    check_command = commands.add_parser("check", allow_abbrev=False,
+                                        help="compare per-cell tables with direct runs at off-grid points")
+    check_command.add_argument("corner")
+    check_command.add_argument("cell", nargs="*")
+    check_command.add_argument("--cells", help="a cell list, read as corner reads it")
+    check_command.add_argument("--seed", type=int, help="draw another list of points, as a score and not the gate")
+    check_command.set_defaults(handler=command_check)
+
+    # listed for the help only, since main hands the whole command line to the timed-path gate
+    commands.add_parser("path", add_help=False,
+                        help="time two flip-flops joined by an RC wire with OpenSTA and with ngspice")
 
     merge = commands.add_parser("merge", allow_abbrev=False, help="merge per-cell files into one library")
     merge.add_argument("corner")
@@ -121,6 +212,9 @@ def parser():
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["path"]:
+        return timed_path.main(argv[1:])
     arguments = parser().parse_args(argv)
     try:
         return arguments.handler(arguments)

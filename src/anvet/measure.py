@@ -1,6 +1,7 @@
 from dataclasses import dataclass, field
 
 from .arcs import flipflop_roles
+from .search import Outcome
 from .spice import Session, cell_deck
 
 NS = 1e-9
@@ -10,11 +11,6 @@ SETTLE_SHARE_OF_GAP = 6
 PASS_PUSH_OUT = 1.10
 DISTURB_SHARE = 0.10
 REFERENCE_SEPARATION = 2.0 * NS
-BISECTION_STEPS = 16
-BISECTION_WIDTH = 0.25e-12
-SEED_WIDTH = 100e-12
-WIDENINGS = 4
-FIRST_BRACKET = (-1.5 * NS, 2.0 * NS)
 MAXIMUM_STEP = 50e-12
 
 
@@ -265,6 +261,19 @@ def hold_still_passes(excursion, vdd):
     return excursion is not None and excursion <= DISTURB_SHARE * vdd
 
 
+def capture_figure(level_at_deadline, target, vdd):
+    # positive once the output has crossed half the supply toward its target by the deadline
+    if level_at_deadline is None:
+        return None
+    return (level_at_deadline - vdd / 2) if target == 1 else (vdd / 2 - level_at_deadline)
+
+
+def still_figure(excursion, vdd):
+    if excursion is None:
+        return None
+    return DISTURB_SHARE * vdd - excursion
+
+
 class ConstraintSearch:
     def __init__(self, paths, corner, structure, plan, folder, thresholds):
         self.corner, self.plan, self.structure = corner, plan, structure
@@ -290,20 +299,36 @@ class ConstraintSearch:
     def close(self):
         self.session.close()
 
-    def step(self, separation):
-        plan, vdd = self.plan, self.corner.vdd
-        clock_start, data_start, stop = separation_times(plan, separation)
-        node = self.output.lower()
+    @property
+    def runs(self):
+        return self.session.runs
+
+    def levels(self):
+        plan = self.plan
         target = plan["new_level"] if plan["kind"] == "setup" else plan["old_level"]
         start = plan["new_level"] if plan["variant"] == "capture" else plan["old_level"]
         if self.output_inverted:
             target, start = 1 - target, 1 - start
+        return target, start
+
+    def step(self, separation, deadline_after_clock=None):
+        plan, vdd = self.plan, self.corner.vdd
+        clock_start, data_start, stop = separation_times(plan, separation)
+        clock_mid = clock_start + plan["related_ramp"] / 2
+        node = self.output.lower()
+        target, start = self.levels()
         measures = [
             f"meas tran clock_mid when v({plan['roles'].clock.lower()})={vdd / 2:.6g} cross=1 td={clock_start:.6e}",
             f"meas tran output_max max v({node}) from={clock_start:.6e} to={stop:.6e}",
             f"meas tran output_min min v({node}) from={clock_start:.6e} to={stop:.6e}",
             f"meas tran output_end find v({node}) at={stop - 1e-12:.9e}",
         ]
+        deadline = None
+        if deadline_after_clock is not None:
+            deadline = clock_mid + deadline_after_clock
+            if deadline >= stop - 1e-12:
+                raise MeasureError(f"the deadline {deadline:.3e} s lies past the end of the run at {stop:.3e} s")
+            measures.append(f"meas tran output_at find v({node}) at={deadline:.9e}")
         may_fail = ()
         if target != start:
             direction = "rise" if target == 1 else "fall"
@@ -320,60 +345,29 @@ class ConstraintSearch:
         if target != start and "output_mid" not in missing:
             clock_to_output = values["output_mid"] - values["clock_mid"]
         excursion = values["output_max"] if start == 0 else vdd - values["output_min"]
-        return {"captured": captured, "clock_to_output": clock_to_output, "excursion": excursion}
+        return {"captured": captured, "clock_to_output": clock_to_output, "excursion": excursion,
+                "level_at_deadline": values.get("output_at") if deadline is not None else None}
+
+    def needs_reference(self):
+        return self.plan["kind"] == "setup" or self.plan["variant"] == "capture"
+
+    def outcome(self, separation):
+        vdd = self.corner.vdd
+        if not self.needs_reference():
+            result = self.step(separation)
+            return Outcome(hold_still_passes(result["excursion"], vdd), still_figure(result["excursion"], vdd))
+        if self.reference is None:
+            reference = self.step(REFERENCE_SEPARATION)
+            if not reference["captured"] or reference["clock_to_output"] is None:
+                raise MeasureError(f"the reference run at {REFERENCE_SEPARATION * 1e9:g} ns did not capture")
+            self.reference = reference["clock_to_output"]
+        result = self.step(separation, PASS_PUSH_OUT * self.reference)
+        target, _ = self.levels()
+        return Outcome(setup_passes(result["captured"], result["clock_to_output"], self.reference),
+                       capture_figure(result["level_at_deadline"], target, vdd))
 
     def passes(self, separation):
-        result = self.step(separation)
-        plan = self.plan
-        if plan["kind"] == "setup" or plan["variant"] == "capture":
-            if self.reference is None:
-                reference = self.step(REFERENCE_SEPARATION)
-                if not reference["captured"] or reference["clock_to_output"] is None:
-                    raise MeasureError(f"the reference run at {REFERENCE_SEPARATION * 1e9:g} ns did not capture")
-                self.reference = reference["clock_to_output"]
-            return setup_passes(result["captured"], result["clock_to_output"], self.reference)
-        return hold_still_passes(result["excursion"], self.corner.vdd)
-
-
-def bisect_constraint(passes, seed=None, steps=BISECTION_STEPS, width=BISECTION_WIDTH):
-    if seed is None:
-        low, high = FIRST_BRACKET
-    else:
-        low, high = seed - SEED_WIDTH / 2, seed + SEED_WIDTH / 2
-    low_passes, high_passes = passes(low), passes(high)
-    runs = 2
-
-    # widen by doubling, keeping the end already simulated as the new near end
-    for _ in range(WIDENINGS):
-        if not low_passes and high_passes:
-            break
-        if low_passes and not high_passes:
-            raise MeasureError(f"the step passes at {low * 1e12:.1f} ps and fails at {high * 1e12:.1f} ps, "
-                               "so the pass rule is not monotonic there")
-        span = high - low
-        if low_passes:
-            low, high = low - 2 * span, low
-            low_passes, high_passes = passes(low), True
-        else:
-            low, high = high, high + 2 * span
-            low_passes, high_passes = False, passes(high)
-        runs += 1
-    if low_passes or not high_passes:
-        raise MeasureError(f"no bracket with one failing and one passing end after {WIDENINGS} widenings "
-                           f"(last {low * 1e12:.1f} ps to {high * 1e12:.1f} ps)")
-
-    for _ in range(steps):
-        if high - low <= width:
-            break
-        middle = (low + high) / 2
-        runs += 1
-        if passes(middle):
-            high = middle
-        else:
-            low = middle
-    if high - low > width:
-        raise MeasureError(f"bracket still {(high - low) * 1e12:.2f} ps wide after {steps} steps")
-    return high, runs
+        return self.outcome(separation).passes
 
 
 def predicted_seed(values, index_1, index_2, order, position):

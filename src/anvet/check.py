@@ -1,0 +1,283 @@
+import hashlib
+import json
+import random
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import arcs as arc_rules
+from . import characterise, constraints, grid, kit, liberty
+from .jobs import run_jobs
+
+GATE_SEED = 1
+DELAY_POINTS = 8
+CONSTRAINT_POINTS = 4
+SHARE_RANGE = (0.15, 0.85)
+DELAY_TABLES = {"cell_rise": ("rise", 0), "cell_fall": ("fall", 0),
+                "rise_transition": ("rise", 1), "fall_transition": ("fall", 1)}
+CONSTRAINT_TABLES = {"rise_constraint": "rise", "fall_constraint": "fall"}
+DELAY_TYPES = ("rising_edge", "falling_edge", "clear", "preset")
+CONSTRAINT_TYPES = {"setup_rising": "setup", "setup_falling": "setup", "hold_rising": "hold", "hold_falling": "hold"}
+SAME_POINT = 1e-9
+
+
+class CheckError(Exception):
+    pass
+
+
+@dataclass
+class WrittenTable:
+    pin: str
+    related_pin: str
+    timing_type: str
+    name: str
+    index_1: list
+    index_2: list
+    values: list
+
+    @property
+    def label(self):
+        return f"{self.pin} {self.timing_type} from {self.related_pin} {self.name}"
+
+    def interpolate(self, x, y):
+        try:
+            return grid.bilinear(self.index_1, self.index_2, self.values, x, y)
+        except grid.GridError as error:
+            raise CheckError(f"{self.label}: {error}") from error
+
+
+def written_tables(path, cell):
+    library = liberty.read_library(path)
+    group = kit.find_cell_group(library, cell, path)
+    tables = []
+    for pin in group.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            timing_type = str(timing.get("timing_type") or "combinational").strip('"')
+            related = str(timing.get("related_pin")).strip('"')
+            for table in timing.groups:
+                try:
+                    index_1 = [float(v) for v in table.get_array("index_1").flatten()]
+                    index_2 = [float(v) for v in table.get_array("index_2").flatten()]
+                    values = table.get_array("values").astype(float).tolist()
+                except (KeyError, TypeError, ValueError, AttributeError) as error:
+                    raise CheckError(f"{path}: {table.group_name} of {pin.args[0]} from {related} "
+                                     f"cannot be read: {error}") from error
+                tables.append(WrittenTable(str(pin.args[0]), related, timing_type, table.group_name,
+                                           index_1, index_2, values))
+    return tables
+
+
+def expected_tables(structure):
+    expected = set()
+    for arc in arc_rules.derive_arcs(structure):
+        if arc.timing_type in DELAY_TYPES:
+            expected |= {(arc.pin, arc.related_pin, arc.timing_type, name) for name in arc.tables}
+        elif arc.timing_type in CONSTRAINT_TYPES:
+            expected |= {(arc.pin, arc.related_pin, arc.timing_type, name) for name in CONSTRAINT_TABLES}
+    return expected
+
+
+def near(point, others, index_1, index_2):
+    span_1, span_2 = index_1[-1] - index_1[0], index_2[-1] - index_2[0]
+    for other in others:
+        if abs(point[0] - other[0]) <= SAME_POINT * span_1 and abs(point[1] - other[1]) <= SAME_POINT * span_2:
+            return True
+    return False
+
+
+def check_points(index_1, index_2, count, seed, label, avoid=()):
+    """Draw the fixed off-grid points of one table: one in the last interval of both axes, one in the
+    last interval of each axis alone, and the rest in cells drawn at random."""
+    draw = random.Random(f"{seed}:{label}")
+    last_1, last_2 = len(index_1) - 2, len(index_2) - 2
+    if last_1 < 0 or last_2 < 0:
+        raise CheckError(f"{label}: a table needs two points on each axis")
+    cells = [(last_1, last_2)]
+    if last_2 > 0:
+        cells.append((last_1, draw.randrange(last_2)))
+    if last_1 > 0:
+        cells.append((draw.randrange(last_1), last_2))
+    if last_1 > 0 and last_2 > 0:
+        cells.append((draw.randrange(last_1), draw.randrange(last_2)))
+    while len(cells) < count:
+        cells.append((draw.randrange(last_1 + 1), draw.randrange(last_2 + 1)))
+
+    points = []
+    for i, j in cells[:count]:
+        while True:
+            u, v = draw.uniform(*SHARE_RANGE), draw.uniform(*SHARE_RANGE)
+            point = (index_1[i] + u * (index_1[i + 1] - index_1[i]), index_2[j] + v * (index_2[j + 1] - index_2[j]))
+            if not near(point, list(avoid) + points, index_1, index_2):
+                break
+        points.append(point)
+    return points
+
+
+def delay_bound(measured):
+    return grid.allowed_error(measured)
+
+
+def constraint_bound(measured):
+    return constraints.CHECK_BOUND
+
+
+def judge(table, points, measured, bound, kind, before=None):
+    rows = []
+    for point, value in zip(points, measured):
+        written = table.interpolate(*point)
+        error = abs(written - value)
+        limit = bound(value)
+        row = {"point": list(point), "table_ns": written, "ngspice_ns": value, "error_ns": error,
+               "bound_ns": limit, "passed": error <= limit}
+        if before is not None:
+            row["before_ns"] = before.interpolate(*point)
+            row["error_before_ns"] = abs(row["before_ns"] - value)
+        rows.append(row)
+    worst = max(rows, key=lambda row: row["error_ns"] / row["bound_ns"])
+    return {"table": table.label, "kind": kind, "grid": [len(table.index_1), len(table.index_2)],
+            "points": rows, "worst": worst, "passed": all(row["passed"] for row in rows)}
+
+
+def starting_table(table, start_grid):
+    # the starting grid is part of the refined one, so its values stand in the written table
+    def position(index, value):
+        for k, point in enumerate(index):
+            if abs(point - value) <= 1e-9 * max(1.0, abs(value)):
+                return k
+        raise CheckError(f"{table.label}: starting index value {value} is not in the written grid")
+
+    rows = [position(table.index_1, x) for x in start_grid[0]]
+    columns = [position(table.index_2, y) for y in start_grid[1]]
+    values = [[table.values[i][j] for j in columns] for i in rows]
+    return WrittenTable(table.pin, table.related_pin, table.timing_type, table.name,
+                        list(start_grid[0]), list(start_grid[1]), values)
+
+
+def library_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def check_job(kind, arguments):
+    if kind == "delay":
+        return characterise.delay_job(*arguments)
+    return constraints.point_job(*arguments)
+
+
+def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log=print):
+    library_path = Path(cell_folder) / f"{cell}.lib"
+    record_path = Path(cell_folder) / f"{cell}.json"
+    for path in (library_path, record_path):
+        if not path.exists():
+            raise CheckError(f"{path} not found")
+    try:
+        record = json.loads(record_path.read_text())
+        refinement = record["constraint_tables"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise CheckError(f"{record_path} is not a run record of anvet corner: {error}") from error
+
+    structure = kit.read_cell(paths, cell)
+    tables = written_tables(library_path, cell)
+    found = {(t.pin, t.related_pin, t.timing_type, t.name): t for t in tables}
+    missing = sorted(expected_tables(structure) - set(found))
+    if missing:
+        raise CheckError(f"{library_path} lacks {len(missing)} tables, first {' '.join(missing[0])}")
+    known_names = set(DELAY_TABLES) | set(CONSTRAINT_TABLES)
+    known_types = set(DELAY_TYPES) | set(CONSTRAINT_TYPES)
+    unknown = [t.label for t in tables if t.name not in known_names or t.timing_type not in known_types]
+    if unknown:
+        raise CheckError(f"{library_path}: no check measures {unknown[0]}")
+
+    levels = characterise.thresholds(kit.read_library(paths.typical_liberty))
+    kit_grid = characterise.kit_grid(paths, cell, structure)
+    fast_slew = kit_grid[0][0][0]
+    settle = characterise.settle_time(corner)
+    run_folder = Path(run_folder)
+
+    # delay points, one grid for all delay tables
+    delay_tables = [t for t in tables if t.timing_type in DELAY_TYPES]
+    grids = {(tuple(t.index_1), tuple(t.index_2)) for t in delay_tables}
+    if len(grids) != 1:
+        raise CheckError(f"{library_path}: delay tables use {len(grids)} grids where one was written")
+    index_1, index_2 = map(list, grids.pop())
+    delay_points = check_points(index_1, index_2, DELAY_POINTS, seed, f"{cell}:delay")
+    jobs = [("delay", (paths, corner, structure, x, [y], run_folder / f"delay_{n}", fast_slew, settle, levels))
+            for n, (x, y) in enumerate(delay_points)]
+
+    # constraint points, a list for each table
+    context = (paths, corner, structure, fast_slew, settle / 2, levels)
+    constraint_tables, constraint_points = [], []
+    for table in tables:
+        if table.timing_type not in CONSTRAINT_TYPES:
+            continue
+        key = (CONSTRAINT_TYPES[table.timing_type], CONSTRAINT_TABLES[table.name])
+        name = constraints.table_name(key)
+        if name not in refinement:
+            raise CheckError(f"{record_path} has no refinement record of {name}")
+        avoid = [tuple(point) for point in refinement[name]["tested"]]
+        points = check_points(table.index_1, table.index_2, CONSTRAINT_POINTS, seed, f"{cell}:{name}", avoid)
+        constraint_tables.append((table, key, points))
+        for n, (x, y) in enumerate(points):
+            predicted = table.interpolate(x, y)
+            width = constraints.bounded_width(constraints.CHECK_BOUND)
+            seeds = constraints.Seeds((predicted, width), (predicted, width))
+            jobs.append(("constraint", (context, key, x, y, seeds, run_folder / f"{name}_{n}")))
+            constraint_points.append((table, (x, y)))
+
+    results = run_jobs(check_job, jobs)
+    delay_results, constraint_results = results[:len(delay_points)], results[len(delay_points):]
+
+    # delay and transition against their tables
+    reports = []
+    for table in delay_tables:
+        edge, part = DELAY_TABLES[table.name]
+        arc = ((table.pin, table.related_pin, table.timing_type), edge)
+        measured = []
+        for (x, y), (converted, _) in zip(delay_points, delay_results):
+            values = converted.get((x, y), {})
+            if arc not in values:
+                raise CheckError(f"the direct run at slew {x:.6g} ns, load {y:.6g} pF did not measure {table.label}")
+            measured.append(values[arc][part])
+        reports.append(judge(table, delay_points, measured, delay_bound,
+                             "delay" if table.name.startswith("cell") else "transition"))
+
+    # setup and hold against their tables, before and after refinement
+    by_table = {}
+    for (table, point), result in zip(constraint_points, constraint_results):
+        by_table.setdefault(id(table), []).append(result.value)
+    for table, key, points in constraint_tables:
+        before = starting_table(table, refinement[constraints.table_name(key)]["start_grid"])
+        reports.append(judge(table, points, by_table[id(table)], constraint_bound, key[0], before))
+
+    transients = {"delay": sum(runs for _, runs in delay_results),
+                  "constraint": sum(result.transients for result in constraint_results)}
+    return {"cell": cell, "corner": corner.name, "seed": seed, "library": str(library_path),
+            "sha256": library_digest(library_path), "transients": transients, "tables": reports,
+            "passed": all(report["passed"] for report in reports)}
+
+
+def worst_by_kind(report):
+    worst = {}
+    for table in report["tables"]:
+        row = table["worst"]
+        best = worst.get(table["kind"])
+        if best is None or row["error_ns"] > best["error_ns"]:
+            worst[table["kind"]] = dict(row, table=table["table"])
+    return worst
+
+
+def passed_check(check_folder, cell, library_path):
+    """Whether the gate list passed on exactly this per-cell file, and why not."""
+    path = Path(check_folder) / f"{cell}.json"
+    if not path.exists():
+        return False, "not checked"
+    try:
+        report = json.loads(path.read_text())
+        passed, digest, seed = report["passed"], report["sha256"], report["seed"]
+    except (json.JSONDecodeError, KeyError, TypeError):
+        return False, f"{path} cannot be read"
+    if seed != GATE_SEED:
+        return False, f"{path} holds a score of seed {seed}, not the gate"
+    if digest != library_digest(library_path):
+        return False, "checked on another version of its file"
+    if not passed:
+        return False, "missed anvet check"
+    return True, "passed anvet check"

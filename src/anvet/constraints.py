@@ -1,0 +1,385 @@
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import grid, measure
+from .search import SEED_WIDTH, BracketSearch, SearchError, hold_value
+
+NS = 1e-9
+PS = 1e-3
+TABLES = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
+REFINE_BOUND = 1.5 * PS
+CHECK_BOUND = 3.0 * PS
+
+# test point of a grid cell, as shares of its two intervals; off the centre so that
+# equal and opposite curvatures along the two axes do not hide each other
+TEST_SHARES = (0.3, 0.55)
+WIDTH_PER_MISS = 4
+
+
+class ConstraintError(Exception):
+    pass
+
+
+def table_name(table):
+    kind, edge = table
+    return f"{kind}_{edge}"
+
+
+def rounded(value):
+    # index values are written with six significant digits, so they are simulated at that value
+    return float(f"{value:.6g}")
+
+
+@dataclass
+class Seeds:
+    main: tuple = (None, None)
+    still: tuple = (None, None)
+
+
+@dataclass
+class PointResult:
+    value: float | None
+    capture: float | None = None
+    still: float | None = None
+    searches: int = 0
+    transients: int = 0
+    fallbacks: int = 0
+    within: bool | None = None
+
+
+def constraint_session(context, table, variant, x, y, folder):
+    paths, corner, structure, fast_slew, settle, levels = context
+    kind, edge = table
+    plan = measure.flipflop_constraint_plan(structure, kind, edge, variant, x * NS, y * NS, fast_slew * NS, settle)
+    return measure.ConstraintSearch(paths, corner, structure, plan, folder, levels)
+
+
+def point_job(context, table, x, y, seeds, folder, decide=None):
+    """Search one point of a setup or hold table and return its written value in ns.
+
+    With decide, a bound in ns, the point is first only tested: where the written value lies
+    within that bound of the main seed, no more is simulated and the value stays unknown.
+    """
+    kind, _ = table
+    folder = Path(folder)
+    sessions, searches = {}, {}
+    counts = Counter()
+
+    def search(variant):
+        if variant not in searches:
+            sessions[variant] = constraint_session(context, table, variant, x, y, folder / variant)
+            searches[variant] = BracketSearch(sessions[variant].outcome)
+        return searches[variant]
+
+    def guarded(variant, action):
+        try:
+            return action(search(variant))
+        except (SearchError, measure.MeasureError) as error:
+            raise ConstraintError(f"{table_name(table)} ({variant}) at constrained slew {x:.6g} ns, "
+                                  f"related slew {y:.6g} ns: {error}") from error
+
+    def boundary(variant, seed, width, least_width=None):
+        seed = None if seed is None else seed * NS
+        width = None if width is None else width * NS
+        options = {} if least_width is None else {"least_width": least_width * NS}
+        found = guarded(variant, lambda run: run.find(seed, width, **options))
+        counts["searches"] += 1
+        counts["fallbacks"] += int(found.fallback)
+        return found.value / NS
+
+    def still_step(at):
+        return guarded("still", lambda run: run.run(at * NS).passes)
+
+    main_variant = "still" if kind == "setup" else "capture"
+    main, least_width = seeds.main, None
+    try:
+        result = None
+        if decide is not None:
+            centre = main[0]
+            within = guarded(main_variant, lambda run: run.within(centre * NS, decide * NS))
+            if within and kind == "hold":
+                within = still_step(centre + decide)
+            if within:
+                result = PointResult(None, within=True)
+            main, least_width = (centre, 2 * decide), 2 * decide
+        if result is None and kind == "setup":
+            result = PointResult(boundary("still", *main, least_width))
+        elif result is None:
+            value, capture, still = hold_value(lambda: boundary("capture", *main, least_width), still_step,
+                                               lambda: boundary("still", *seeds.still))
+            result = PointResult(value, capture, still)
+
+        # the test decides, since the passing end may lie up to the resolution past the true boundary
+        if decide is not None and result.within is None:
+            result.within = False
+    finally:
+        for run in sessions.values():
+            counts["transients"] += run.runs
+            run.close()
+    result.searches, result.transients, result.fallbacks = counts["searches"], counts["transients"], counts["fallbacks"]
+    return result
+
+
+def bounded_width(expected_miss):
+    if expected_miss is None:
+        return SEED_WIDTH / NS
+    return min(max(WIDTH_PER_MISS * abs(expected_miss), 0.0), SEED_WIDTH / NS)
+
+
+@dataclass
+class ConstraintTable:
+    table: tuple
+    index_1: list
+    index_2: list
+    points: dict = field(default_factory=dict)
+    extra: dict = field(default_factory=dict)
+    rounds: list = field(default_factory=list)
+    pending: list = field(default_factory=list)
+
+    @property
+    def name(self):
+        return table_name(self.table)
+
+    def grid_points(self):
+        return [(x, y) for x in self.index_1 for y in self.index_2]
+
+    def values(self, part="value"):
+        table = np.empty((len(self.index_1), len(self.index_2)))
+        for i, x in enumerate(self.index_1):
+            for j, y in enumerate(self.index_2):
+                table[i, j] = self._part(self.points[(x, y)], part)
+        return table
+
+    @staticmethod
+    def _part(result, part):
+        return result.capture if part == "capture" else result.value
+
+    def interpolate(self, x, y, part="value"):
+        return grid.bilinear(self.index_1, self.index_2, self.values(part), x, y)
+
+    def known(self, point):
+        return self.points.get(point) or self.extra.get(point)
+
+    def nearest_still(self, x, y):
+        found = [(p, r.still) for p, r in list(self.points.items()) + list(self.extra.items()) if r.still is not None]
+        if not found:
+            return None
+        span_1 = self.index_1[-1] - self.index_1[0]
+        span_2 = self.index_2[-1] - self.index_2[0]
+        point, value = min(found, key=lambda item: ((item[0][0] - x) / span_1) ** 2 + ((item[0][1] - y) / span_2) ** 2)
+        return value
+
+    def seeds(self, x, y, expected_miss):
+        width = bounded_width(expected_miss)
+        part = "capture" if self.table[0] == "hold" else "value"
+        main = (self.interpolate(x, y, part), width)
+        return Seeds(main, (self.nearest_still(x, y), None))
+
+    def cells(self):
+        return [(x0, x1, y0, y1) for x0, x1 in zip(self.index_1, self.index_1[1:])
+                for y0, y1 in zip(self.index_2, self.index_2[1:])]
+
+
+def cell_test_point(cell):
+    x0, x1, y0, y1 = cell
+    return x0 + TEST_SHARES[0] * (x1 - x0), y0 + TEST_SHARES[1] * (y1 - y0)
+
+
+def edge_points(cell):
+    x0, x1, y0, y1 = cell
+    middle_x, middle_y = rounded((x0 + x1) / 2), rounded((y0 + y1) / 2)
+    return {"constrained": [(middle_x, y0), (middle_x, y1)], "related": [(x0, middle_y), (x1, middle_y)]}
+
+
+def edge_error(table, cell, axis, point):
+    """The miss of an edge middle against the straight line between its ends, or None where only tested."""
+    x0, x1, y0, y1 = cell
+    result = table.known(point)
+    if result is None or result.value is None:
+        return None
+    if axis == "constrained":
+        ends = [(x0, point[1]), (x1, point[1])]
+    else:
+        ends = [(point[0], y0), (point[0], y1)]
+    line = (table.known(ends[0]).value + table.known(ends[1]).value) / 2
+    return abs(result.value - line)
+
+
+def grid_job(context, table, index_1, index_2, folder):
+    """Search every point of the starting grid in snake order, each seeded from the points before it."""
+    main = [[None] * len(index_2) for _ in index_1]
+    constraint = ConstraintTable(table, list(index_1), list(index_2))
+    order = measure.snake_order(len(index_1), len(index_2))
+    for position, (i, j) in enumerate(order):
+        x, y = index_1[i], index_2[j]
+        seed = measure.predicted_seed(main, index_1, index_2, order, position)
+        seeds = Seeds((seed, None), (constraint.nearest_still(x, y), None))
+        result = point_job(context, table, x, y, seeds, Path(folder) / f"point_{i}_{j}")
+        main[i][j] = result.capture if table[0] == "hold" else result.value
+        constraint.points[(x, y)] = result
+    return constraint
+
+
+def new_record(number):
+    return {"round": number, "tests": 0, "misses": 0, "worst_test_error": None, "edge_points": 0,
+            "inserted_constrained": [], "inserted_related": [], "grid_points": 0,
+            "searches": 0, "transients": 0, "fallbacks": 0}
+
+
+def grid_record(table):
+    record = new_record(0)
+    record["grid_points"] = len(table.points)
+    for result in table.points.values():
+        record["searches"] += result.searches
+        record["transients"] += result.transients
+        record["fallbacks"] += result.fallbacks
+    return record
+
+
+class Refinement:
+    """Grows constraint grids until one test point inside every grid cell agrees with interpolation.
+
+    Each round tests only the cells that the last insertion changed. A cell that misses is tested at
+    the middle of its four edges, and the axis whose edge misses gains that middle as an index value.
+    """
+
+    def __init__(self, tables, evaluate, bound=REFINE_BOUND, rounds=grid.REFINE_ROUNDS):
+        self.tables = {t.table: t for t in tables}
+        self.evaluate = evaluate
+        self.bound = bound
+        self.rounds = rounds
+        for table in self.tables.values():
+            missing = [point for point in table.grid_points() if point not in table.points]
+            if missing:
+                raise ConstraintError(f"{table.name}: the starting grid lacks {len(missing)} points")
+            if not table.rounds:
+                table.rounds.append(grid_record(table))
+            table.pending = table.cells()
+
+    def run_batch(self, requests, stage, round_number):
+        # each request is (table, point, seeds, where the result is kept, decision bound or None)
+        jobs = [(table.table, point, seeds, decide) for table, point, seeds, _, decide in requests]
+        results = self.evaluate(jobs, f"{stage}_{round_number}") if jobs else []
+        if len(results) != len(jobs):
+            raise ConstraintError(f"{stage} round {round_number}: {len(jobs)} searches gave {len(results)} results")
+        for (table, point, _, where, _), result in zip(requests, results):
+            getattr(table, where)[point] = result
+            record = table.rounds[round_number]
+            record["searches"] += result.searches
+            record["transients"] += result.transients
+            record["fallbacks"] += result.fallbacks
+        return results
+
+    def test(self, round_number):
+        requests = []
+        for table in self.tables.values():
+            table.rounds.append(new_record(round_number))
+            for cell in table.pending:
+                point = cell_test_point(cell)
+                requests.append((table, point, table.seeds(*point, None), "extra", self.bound))
+        results = self.run_batch(requests, "test", round_number)
+
+        misses = {}
+        for (table, point, _, _, _), result in zip(requests, results):
+            cell = next(c for c in table.pending if cell_test_point(c) == point)
+            record = table.rounds[round_number]
+            record["tests"] += 1
+            if result.within:
+                continue
+            predicted = table.interpolate(*point)
+            error = abs(result.value - predicted)
+            record["worst_test_error"] = max(error, record["worst_test_error"] or 0.0)
+            if result.within is False or error > self.bound:
+                record["misses"] += 1
+                misses.setdefault(table.table, []).append({"cell": cell, "point": point, "measured": result.value,
+                                                           "predicted": predicted, "error": error})
+        return misses
+
+    def edge_errors(self, table, cell):
+        errors = {}
+        for axis, points in edge_points(cell).items():
+            found = [edge_error(table, cell, axis, point) for point in points]
+            known = [error for error in found if error is not None]
+            errors[axis] = max(known) if known else None
+        return errors
+
+    def insert(self, misses, round_number):
+        # edge middles, first only tested against the straight line along their edge
+        requests = []
+        for key, found in misses.items():
+            table = self.tables[key]
+            for miss in found:
+                for points in edge_points(miss["cell"]).values():
+                    for point in points:
+                        queued = any(r[0] is table and r[1] == point for r in requests)
+                        if not table.known(point) and not queued:
+                            requests.append((table, point, table.seeds(*point, None), "extra", self.bound))
+                            table.rounds[round_number]["edge_points"] += 1
+        self.run_batch(requests, "edge", round_number)
+
+        # where no edge misses, the larger edge error chooses, so those edges are searched in full
+        requests = []
+        for key, found in misses.items():
+            table = self.tables[key]
+            for miss in found:
+                errors = self.edge_errors(table, miss["cell"])
+                if any(error is not None and error > self.bound for error in errors.values()):
+                    continue
+                for points in edge_points(miss["cell"]).values():
+                    for point in points:
+                        queued = any(r[0] is table and r[1] == point for r in requests)
+                        if table.known(point).value is None and not queued:
+                            requests.append((table, point, table.seeds(*point, self.bound), "extra", None))
+        self.run_batch(requests, "edge_full", round_number)
+
+        requests = []
+        for key, found in misses.items():
+            table = self.tables[key]
+            record = table.rounds[round_number]
+            old_cells = set(table.cells())
+            added = {"constrained": set(), "related": set()}
+            expected = {}
+            for miss in found:
+                edges = edge_points(miss["cell"])
+                errors = {axis: error or 0.0 for axis, error in self.edge_errors(table, miss["cell"]).items()}
+                chosen = [axis for axis, error in errors.items() if error > self.bound]
+                for axis in chosen or [max(errors, key=errors.get)]:
+                    added[axis].add(edges[axis][0][0] if axis == "constrained" else edges[axis][0][1])
+                    expected[axis] = max(expected.get(axis, 0.0), errors[axis])
+            record["inserted_constrained"] = sorted(added["constrained"])
+            record["inserted_related"] = sorted(added["related"])
+
+            # seeds come from the grid before the insertion, which holds every point it interpolates
+            index_1 = sorted(set(table.index_1) | added["constrained"])
+            index_2 = sorted(set(table.index_2) | added["related"])
+            for point in [(x, y) for x in index_1 for y in index_2]:
+                if point in table.points:
+                    continue
+                tested = table.extra.pop(point, None)
+                if tested is not None and tested.value is not None:
+                    table.points[point] = tested
+                    continue
+                axis = "constrained" if point[0] in added["constrained"] else "related"
+                requests.append((table, point, table.seeds(*point, expected.get(axis)), "points", None))
+                record["grid_points"] += 1
+            table.index_1, table.index_2 = index_1, index_2
+            table.pending = [cell for cell in table.cells() if cell not in old_cells]
+        self.run_batch(requests, "insert", round_number)
+
+    def run(self):
+        """Refine until no test misses, and return None, or the worst miss left after the last round."""
+        for round_number in range(1, self.rounds + 2):
+            misses = self.test(round_number)
+            for table in self.tables.values():
+                if table.table not in misses:
+                    table.pending = []
+            if not misses:
+                return None
+            if round_number > self.rounds:
+                key, worst = max(((k, m) for k, found in misses.items() for m in found), key=lambda item: item[1]["error"])
+                return {"table": table_name(key), **worst}
+            self.insert(misses, round_number)
+        return None

@@ -1,0 +1,169 @@
+import math
+from dataclasses import dataclass, field
+
+NS = 1e-9
+PS = 1e-12
+RESOLUTION = 0.25 * PS
+SEED_WIDTH = 100 * PS
+LEAST_WIDTH = 10 * PS
+FIRST_BRACKET = (-1.5 * NS, 2.0 * NS)
+STEP_LIMIT = 16
+
+# ITP settings of Oliveira and Takahashi: kappa1 as a share of the starting width, kappa2 and n0
+TRUNCATION_SHARE = 0.05
+TRUNCATION_POWER = 2.0
+SLACK_STEPS = 1
+
+
+class SearchError(Exception):
+    pass
+
+
+@dataclass
+class Outcome:
+    passes: bool
+    figure: float | None = None
+
+    def usable_figure(self):
+        # a figure whose sign disagrees with the pass rule cannot place a split point
+        if self.figure is None or not math.isfinite(self.figure):
+            return None
+        if self.passes != (self.figure > 0):
+            return None
+        return self.figure
+
+
+@dataclass
+class Boundary:
+    value: float
+    steps: int
+    bracket_steps: int
+    fallback: bool
+    history: list = field(default_factory=list)
+
+
+def search_span():
+    width = FIRST_BRACKET[1] - FIRST_BRACKET[0]
+    return FIRST_BRACKET[0] - width, FIRST_BRACKET[1] + width
+
+
+def itp_step_limit(width, resolution=RESOLUTION):
+    return max(math.ceil(math.log2(width / resolution)), 0) + SLACK_STEPS
+
+
+def itp_point(low, high, figure_low, figure_high, step, limit, first_width, resolution=RESOLUTION):
+    middle = (low + high) / 2
+    if figure_low is None or figure_high is None:
+        return middle
+    width = high - low
+    radius = resolution / 2 * 2 ** (limit - step) - width / 2
+    false_position = (high * figure_low - low * figure_high) / (figure_low - figure_high)
+    direction = math.copysign(1.0, middle - false_position)
+    truncation = TRUNCATION_SHARE * first_width * (width / first_width) ** TRUNCATION_POWER
+    if truncation <= abs(middle - false_position):
+        point = false_position + direction * truncation
+    else:
+        point = middle
+    if abs(point - middle) > radius:
+        point = middle - direction * radius
+    return point
+
+
+class BracketSearch:
+    """Finds the least passing separation of a pass rule that fails below its boundary and passes above."""
+
+    def __init__(self, evaluate, resolution=RESOLUTION):
+        self.evaluate = evaluate
+        self.resolution = resolution
+        self.history = []
+        self.outcomes = {}
+
+    def run(self, at):
+        # a separation already simulated in this search is not simulated again
+        if at in self.outcomes:
+            return self.outcomes[at]
+        outcome = self.evaluate(at)
+        if not isinstance(outcome, Outcome):
+            raise SearchError(f"the step at {at / PS:.2f} ps returned {outcome!r}, not an outcome")
+        self.history.append((at, outcome.passes, outcome.figure))
+        self.outcomes[at] = outcome
+        return outcome
+
+    def within(self, centre, half_width):
+        """Whether the boundary lies above centre - half_width and at or below centre + half_width."""
+        return not self.run(centre - half_width).passes and self.run(centre + half_width).passes
+
+    def bracket(self, seed, width, least_width=LEAST_WIDTH):
+        span_low, span_high = search_span()
+        if seed is None:
+            low, high = FIRST_BRACKET
+            fallback = False
+        else:
+            width = min(max(width or SEED_WIDTH, least_width), SEED_WIDTH)
+            low, high = seed - width / 2, seed + width / 2
+            fallback = width < SEED_WIDTH
+        low_outcome, high_outcome = self.run(low), self.run(high)
+        fell_back = False
+
+        while low_outcome.passes or not high_outcome.passes:
+            if low_outcome.passes and not high_outcome.passes:
+                raise SearchError(f"the step passes at {low / PS:.1f} ps and fails at {high / PS:.1f} ps, "
+                                  "so the pass rule is not monotonic there")
+
+            # a narrow bracket that misses falls back to the seed width, then doubles
+            if fallback:
+                step, fallback, fell_back = SEED_WIDTH, False, True
+            else:
+                step = 2 * (high - low)
+            if low_outcome.passes:
+                if low <= span_low:
+                    break
+                low, high, high_outcome = max(low - step, span_low), low, low_outcome
+                low_outcome = self.run(low)
+            else:
+                if high >= span_high:
+                    break
+                low, high, low_outcome = high, min(high + step, span_high), high_outcome
+                high_outcome = self.run(high)
+
+        if low_outcome.passes or not high_outcome.passes:
+            raise SearchError(f"no bracket with a failing and a passing end inside {span_low / PS:.0f} ps to "
+                              f"{span_high / PS:.0f} ps (last {low / PS:.1f} ps to {high / PS:.1f} ps)")
+        return low, high, low_outcome, high_outcome, fell_back
+
+    def find(self, seed=None, width=None, least_width=LEAST_WIDTH):
+        low, high, low_outcome, high_outcome, fell_back = self.bracket(seed, width, least_width)
+        bracket_steps = len(self.history)
+        first_width = high - low
+        limit = itp_step_limit(first_width, self.resolution)
+        if limit > STEP_LIMIT:
+            raise SearchError(f"a {first_width / PS:.1f} ps bracket needs up to {limit} steps, "
+                              f"more than the limit of {STEP_LIMIT}")
+        figure_low, figure_high = low_outcome.usable_figure(), high_outcome.usable_figure()
+        step = 0
+
+        # the last halving may leave the width a rounding error above the resolution
+        while high - low > self.resolution * (1 + 1e-9):
+            if step >= limit:
+                raise SearchError(f"bracket still {(high - low) / PS:.3f} ps wide after {limit} steps")
+            at = itp_point(low, high, figure_low, figure_high, step, limit, first_width, self.resolution)
+            outcome = self.run(at)
+            if outcome.passes:
+                high, figure_high = at, outcome.usable_figure()
+            else:
+                low, figure_low = at, outcome.usable_figure()
+            step += 1
+        return Boundary(high, len(self.history), bracket_steps, fell_back, list(self.history))
+
+
+def hold_value(capture_boundary, still_step, still_boundary):
+    """Return the written hold with the switching and output-still results, None where a search did not run.
+
+    The output-still boundary can lie above the switching one only where one still step at the
+    switching result fails, because both rules pass for every separation above their boundary.
+    """
+    capture = capture_boundary()
+    if still_step(capture):
+        return capture, capture, None
+    still = still_boundary()
+    return max(capture, still), capture, still

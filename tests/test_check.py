@@ -1,0 +1,292 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from anvet import check, kit
+from anvet.constraints import PointResult
+from anvet.corner import parse_corner
+
+ROOT = Path(__file__).resolve().parents[1]
+SAMPLE = ROOT / "samples" / "anvet_sg13g2_typ_1p20V_25C.lib"
+CELL = "sg13g2_dfrbp_2"
+CORNER = parse_corner("typ_1p20V_25C")
+START = [0.0186, 0.51636, 1.263, 2.5074]
+PS = 1e-3
+
+# every corner of this table differs, so a wrong cell or a swapped axis shows
+INDEX_1 = [0.0, 1.0, 3.0]
+INDEX_2 = [0.0, 2.0, 6.0]
+VALUES = [[1.0, 2.0, 4.0],
+          [3.0, 5.0, 9.0],
+          [6.0, 10.0, 17.0]]
+
+
+def table(index_1=INDEX_1, index_2=INDEX_2, values=VALUES, name="rise_constraint"):
+    return check.WrittenTable("D", "CLK", "setup_rising", name, index_1, index_2, values)
+
+
+@pytest.fixture
+def cell_folder(tmp_path):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    shutil.copy(SAMPLE, folder / f"{CELL}.lib")
+    record = {"constraint_tables": {name: {"start_grid": [START, START], "tested": [[0.1679, 0.2926]]}
+                                    for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")}}
+    (folder / f"{CELL}.json").write_text(json.dumps(record))
+    return folder
+
+
+class Direct:
+    """Stands in for the direct runs: each answers the written table's value plus a chosen offset."""
+
+    def __init__(self, library, offsets=None, drop=None):
+        self.tables = {(t.pin, t.related_pin, t.timing_type, t.name): t for t in check.written_tables(library, CELL)}
+        self.offsets = offsets or {}
+        self.drop = drop
+
+    def value(self, key, x, y):
+        written = self.tables[key].interpolate(x, y)
+        offset = self.offsets.get(key, 0.0)
+        return offset(written) if callable(offset) else written + offset
+
+    def __call__(self, function, jobs):
+        results = []
+        for kind, arguments in jobs:
+            if kind == "delay":
+                x, y = arguments[3], arguments[4][0]
+                measured = {}
+                for (pin, related, timing_type, name), written in self.tables.items():
+                    if name not in check.DELAY_TABLES or (pin, related, timing_type) == self.drop:
+                        continue
+                    edge, part = check.DELAY_TABLES[name]
+                    pair = list(measured.get(((pin, related, timing_type), edge), (None, None)))
+                    pair[part] = self.value((pin, related, timing_type, name), x, y)
+                    measured[((pin, related, timing_type), edge)] = tuple(pair)
+                results.append(({(x, y): measured}, 1))
+            else:
+                _, (kind_name, edge), x, y, _, _ = arguments
+                timing_type = f"{kind_name}_rising"
+                results.append(PointResult(self.value(("D", "CLK", timing_type, f"{edge}_constraint"), x, y),
+                                           searches=1, transients=5))
+        return results
+
+
+def run_check(monkeypatch, cell_folder, tmp_path, direct, seed=check.GATE_SEED):
+    monkeypatch.setattr(check, "run_jobs", direct)
+    return check.check_cell(kit.kit_paths(), CORNER, CELL, cell_folder, tmp_path / "runs", seed)
+
+
+# the whole check on the committed sample
+
+def test_tables_equal_to_their_runs_pass(monkeypatch, cell_folder, tmp_path):
+    report = run_check(monkeypatch, cell_folder, tmp_path, Direct(cell_folder / f"{CELL}.lib"))
+
+    assert report["passed"]
+    assert {t["kind"] for t in report["tables"]} == {"delay", "transition", "setup", "hold"}
+    assert len(report["tables"]) == 12 + 4
+
+
+DELAY_KEY = ("Q", "CLK", "rising_edge", "cell_rise")
+SETUP_KEY = ("D", "CLK", "setup_rising", "rise_constraint")
+
+
+@pytest.mark.parametrize(("key", "offset", "passed"), [
+    pytest.param(DELAY_KEY, lambda written: written / 1.0501, False, id="delay just past 5%"),
+    pytest.param(DELAY_KEY, lambda written: written / 1.0499, True, id="delay just inside 5%"),
+    pytest.param(SETUP_KEY, 3.01 * PS, False, id="setup just past 3 ps"),
+    pytest.param(SETUP_KEY, -2.99 * PS, True, id="setup just inside 3 ps"),
+    pytest.param(("D", "CLK", "hold_rising", "fall_constraint"), -3.01 * PS, False, id="hold just past 3 ps"),
+])
+def test_bounds_of_the_check(monkeypatch, cell_folder, tmp_path, key, offset, passed):
+    direct = Direct(cell_folder / f"{CELL}.lib", {key: offset})
+
+    report = run_check(monkeypatch, cell_folder, tmp_path, direct)
+
+    assert report["passed"] is passed
+    missed = [t["table"] for t in report["tables"] if not t["passed"]]
+    assert missed == ([] if passed else [f"{key[0]} {key[2]} from {key[1]} {key[3]}"])
+
+
+def test_transition_just_past_two_picoseconds(monkeypatch, cell_folder, tmp_path):
+    # Q's rise transition at the first loads lies near 40 ps, where 2 ps is more than 5%
+    key = ("Q", "CLK", "rising_edge", "rise_transition")
+    report = run_check(monkeypatch, cell_folder, tmp_path,
+                       Direct(cell_folder / f"{CELL}.lib", {key: -2.01 * PS}))
+
+    missed = [t for t in report["tables"] if not t["passed"]]
+    assert [t["table"] for t in missed] == ["Q rising_edge from CLK rise_transition"]
+    assert any(row["bound_ns"] == pytest.approx(2 * PS) and not row["passed"] for row in missed[0]["points"])
+
+
+def test_missing_table_fails(monkeypatch, cell_folder, tmp_path):
+    path = cell_folder / f"{CELL}.lib"
+    text = path.read_text()
+    start = text.index("        fall_constraint (CONSTRAINT_4x4) {")
+    end = text.index("        }\n", start) + len("        }\n")
+    path.write_text(text[:start] + text[end:])
+
+    with pytest.raises(check.CheckError, match="lacks 1 tables"):
+        run_check(monkeypatch, cell_folder, tmp_path, Direct(SAMPLE))
+
+
+def test_garbled_table_fails(monkeypatch, cell_folder, tmp_path):
+    path = cell_folder / f"{CELL}.lib"
+    text = path.read_text().replace('"0.116699, 0.0459961, 0.00595703, -0.0357747", \\\n', "", 1)
+    assert text != SAMPLE.read_text()
+    path.write_text(text)
+
+    with pytest.raises(check.CheckError):
+        run_check(monkeypatch, cell_folder, tmp_path, Direct(SAMPLE))
+
+
+def test_missing_direct_run_fails(monkeypatch, cell_folder, tmp_path):
+    direct = Direct(cell_folder / f"{CELL}.lib", drop=("Q_N", "RESET_B", "preset"))
+
+    with pytest.raises(check.CheckError, match="did not measure"):
+        run_check(monkeypatch, cell_folder, tmp_path, direct)
+
+
+@pytest.mark.parametrize("missing", [f"{CELL}.lib", f"{CELL}.json"])
+def test_missing_input_fails(monkeypatch, cell_folder, tmp_path, missing):
+    (cell_folder / missing).unlink()
+
+    with pytest.raises(check.CheckError, match="not found"):
+        run_check(monkeypatch, cell_folder, tmp_path, Direct(SAMPLE))
+
+
+def test_garbled_run_record_fails(monkeypatch, cell_folder, tmp_path):
+    (cell_folder / f"{CELL}.json").write_text("{\"runs\": ")
+
+    with pytest.raises(check.CheckError, match="not a run record"):
+        run_check(monkeypatch, cell_folder, tmp_path, Direct(SAMPLE))
+
+
+def test_other_seed_draws_other_points(monkeypatch, cell_folder, tmp_path):
+    gate = run_check(monkeypatch, cell_folder, tmp_path, Direct(cell_folder / f"{CELL}.lib"))
+    score = run_check(monkeypatch, cell_folder, tmp_path, Direct(cell_folder / f"{CELL}.lib"), seed=7)
+
+    assert gate["tables"][0]["points"] != score["tables"][0]["points"]
+    again = run_check(monkeypatch, cell_folder, tmp_path, Direct(cell_folder / f"{CELL}.lib"))
+    assert again["tables"] == gate["tables"]
+
+
+# point lists
+
+def test_points_cover_the_last_intervals_and_an_inner_cell():
+    points = check.check_points(INDEX_1, INDEX_2, 4, 1, "made-up")
+
+    def cell(point):
+        return (sum(point[0] > x for x in INDEX_1[1:-1]), sum(point[1] > y for y in INDEX_2[1:-1]))
+
+    cells = [cell(point) for point in points]
+    assert cells[0] == (1, 1)
+    assert cells[1][0] == 1 and cells[1][1] == 0
+    assert cells[2][0] == 0 and cells[2][1] == 1
+    assert cells[3] == (0, 0)
+    for x, y in points:
+        assert x not in INDEX_1 and y not in INDEX_2
+
+
+def test_points_avoid_the_refinement_tests():
+    first = check.check_points(INDEX_1, INDEX_2, 4, 1, "made-up")
+
+    moved = check.check_points(INDEX_1, INDEX_2, 4, 1, "made-up", avoid=[first[0]])
+
+    assert moved[0] != first[0]
+    assert first[0] not in moved
+
+
+def test_points_of_a_table_with_one_interval_on_an_axis():
+    points = check.check_points([0.0, 1.0], INDEX_2, 3, 1, "made-up")
+
+    assert len(points) == 3
+    assert all(0.0 < x < 1.0 for x, _ in points)
+
+
+def test_points_of_a_garbled_grid_fail():
+    with pytest.raises(check.CheckError):
+        check.check_points([0.5], INDEX_2, 4, 1, "made-up")
+
+
+# judging a table
+
+def test_worst_point_either_order():
+    written = table()
+    small, large = (0.5, 0.5), (2.0, 3.0)
+
+    for points in ([small, large], [large, small]):
+        measured = [written.interpolate(*p) + (0.001 if p == small else 0.0025) for p in points]
+        report = check.judge(written, points, measured, check.constraint_bound, "setup")
+        assert report["worst"]["point"] == list(large)
+        assert report["passed"]
+
+
+def test_larger_of_five_percent_and_two_picoseconds_either_order():
+    written = table(values=[[0.03, 0.03, 0.03], [0.03, 0.03, 0.03], [0.10, 0.10, 0.10]], name="cell_rise")
+    short, long = (0.5, 1.0), (2.9, 1.0)
+
+    for points in ([short, long], [long, short]):
+        values = [written.interpolate(*p) for p in points]
+        report = check.judge(written, points, values, check.delay_bound, "delay")
+        bounds = {tuple(row["point"]): row["bound_ns"] for row in report["points"]}
+        assert bounds[short] == pytest.approx(2 * PS)
+        assert bounds[long] == pytest.approx(0.05 * written.interpolate(*long))
+
+
+def test_interpolation_off_the_grid_and_in_the_last_interval():
+    # u = 0.5, v = 0.25 in the first cell: 0.375 * 1 + 0.375 * 3 + 0.125 * 2 + 0.125 * 5
+    assert table().interpolate(0.5, 0.5) == pytest.approx(2.375)
+    # u = 0.5, v = 0.25 in the last cell: 0.375 * 5 + 0.375 * 10 + 0.125 * 9 + 0.125 * 17
+    assert table().interpolate(2.0, 3.0) == pytest.approx(8.875)
+
+
+def test_starting_table_is_read_from_the_refined_one():
+    refined = table()
+
+    start = check.starting_table(refined, [[0.0, 3.0], [0.0, 6.0]])
+
+    assert start.values == [[1.0, 4.0], [6.0, 17.0]]
+    # u = 0.5, v = 0.5: (1 + 4 + 6 + 17) / 4
+    assert start.interpolate(1.5, 3.0) == pytest.approx(7.0)
+
+
+def test_starting_value_missing_from_the_refined_grid_fails():
+    with pytest.raises(check.CheckError, match="not in the written grid"):
+        check.starting_table(table(), [[0.0, 2.0], [0.0, 6.0]])
+
+
+# verdicts read by merge
+
+def write_report(folder, library, **changes):
+    report = {"passed": True, "sha256": check.library_digest(library), "seed": check.GATE_SEED}
+    report.update(changes)
+    (folder / f"{CELL}.json").write_text(json.dumps(report))
+
+
+@pytest.mark.parametrize(("changes", "passed", "reason"), [
+    pytest.param({}, True, "passed", id="passed"),
+    pytest.param({"passed": False}, False, "missed", id="missed"),
+    pytest.param({"sha256": "0" * 64}, False, "another version", id="stale"),
+    pytest.param({"seed": 7}, False, "score", id="score"),
+])
+def test_verdict(tmp_path, changes, passed, reason):
+    library = tmp_path / f"{CELL}.lib"
+    shutil.copy(SAMPLE, library)
+    write_report(tmp_path, library, **changes)
+
+    found, why = check.passed_check(tmp_path, CELL, library)
+
+    assert found is passed
+    assert reason in why
+
+
+def test_verdict_of_an_unchecked_or_garbled_report(tmp_path):
+    library = tmp_path / f"{CELL}.lib"
+    shutil.copy(SAMPLE, library)
+    assert check.passed_check(tmp_path, CELL, library) == (False, "not checked")
+
+    (tmp_path / f"{CELL}.json").write_text("[1, 2")
+    found, why = check.passed_check(tmp_path, CELL, library)
+    assert not found and "cannot be read" in why

@@ -1,0 +1,283 @@
+import math
+
+import pytest
+
+from anvet import constraints
+from anvet.search import Outcome
+from anvet.constraints import (
+    REFINE_BOUND,
+    TEST_SHARES,
+    ConstraintError,
+    ConstraintTable,
+    PointResult,
+    Refinement,
+    Seeds,
+    edge_points,
+    cell_test_point,
+)
+
+TABLE = ("setup", "rise")
+SLEWS = [0.0186, 0.51636, 1.263, 2.5074]
+
+
+class Stub:
+    """Stands in for the searches: a value from a formula in one search of five transients, or three for a test."""
+
+    def __init__(self, formula):
+        self.formula = formula
+        self.batches = []
+        self.results = []
+
+    def __call__(self, jobs, stage):
+        results = [answer(self.formula(*point), seeds, decide) for _, point, seeds, decide in jobs]
+        self.batches.append((stage, [point for _, point, _, _ in jobs]))
+        self.results.extend(results)
+        return results
+
+    def points(self, stage_prefix):
+        return [point for stage, points in self.batches if stage.startswith(stage_prefix) for point in points]
+
+
+def answer(value, seeds, decide):
+    # a tested point whose value lies within the bound of its seed stays unknown, as in the searches
+    if decide is not None and abs(value - seeds.main[0]) <= decide:
+        return PointResult(None, searches=0, transients=3, within=True)
+    within = None if decide is None else False
+    return PointResult(value, searches=1, transients=5, within=within)
+
+
+def started(formula, index_1=SLEWS, index_2=SLEWS, table=TABLE):
+    constraint = ConstraintTable(table, list(index_1), list(index_2))
+    for x in index_1:
+        for y in index_2:
+            constraint.points[(x, y)] = PointResult(formula(x, y), searches=1, transients=5)
+    return constraint
+
+
+def refine(formula, **options):
+    stub = Stub(formula)
+    table = started(formula)
+    worst = Refinement([table], stub, **options).run()
+    return table, stub, worst
+
+
+def test_test_point_lies_inside_its_cell_off_the_centre():
+    cell = (0.5, 1.5, 2.0, 6.0)
+
+    x, y = cell_test_point(cell)
+
+    assert 0.5 < x < 1.5 and 2.0 < y < 6.0
+    assert (x, y) != (1.0, 4.0)
+    assert TEST_SHARES[0] != TEST_SHARES[1]
+
+
+def test_edge_points_are_the_middles_of_the_four_edges():
+    edges = edge_points((0.5, 1.5, 2.0, 6.0))
+
+    assert edges == {"constrained": [(1.0, 2.0), (1.0, 6.0)], "related": [(0.5, 4.0), (1.5, 4.0)]}
+
+
+def test_bilinear_surface_needs_no_refinement():
+    table, stub, worst = refine(lambda x, y: 0.1 + 0.2 * x - 0.05 * y + 0.03 * x * y)
+
+    assert worst is None
+    assert table.index_1 == SLEWS and table.index_2 == SLEWS
+    assert [stage for stage, _ in stub.batches] == ["test_1"]
+    assert len(stub.points("test")) == 9
+    assert table.rounds[1]["misses"] == 0
+
+
+def test_curve_along_the_constrained_slew_gains_constrained_points_only():
+    table, stub, worst = refine(lambda x, y: 0.1 + 0.08 * (x - 1.3) ** 2 - 0.02 * y)
+
+    assert worst is None
+    assert table.index_2 == SLEWS
+    assert len(table.index_1) > len(SLEWS)
+    assert all(point in table.points for point in table.grid_points())
+
+
+def test_curve_along_the_related_slew_gains_related_points_only():
+    table, stub, worst = refine(lambda x, y: 0.1 + 0.02 * x - 0.08 * (y - 1.3) ** 2)
+
+    assert worst is None
+    assert table.index_1 == SLEWS
+    assert len(table.index_2) > len(SLEWS)
+
+
+@pytest.mark.parametrize(("formula", "axis"), [
+    pytest.param(lambda x, y: 0.1 + 0.010 * x * x + 0.006 * y * y, "constrained", id="constrained larger"),
+    pytest.param(lambda x, y: 0.1 + 0.006 * x * x + 0.010 * y * y, "related", id="related larger"),
+])
+def test_axis_of_the_larger_edge_miss_gains_the_point_when_neither_edge_misses(formula, axis):
+    # both edge misses stay under 1.5 ps in the first cell, where the test point misses by more
+    table = started(formula, [0.0, 1.0], [0.0, 1.0])
+    stub = Stub(formula)
+
+    Refinement([table], stub, bound=0.0018, rounds=1).run()
+
+    record = table.rounds[1]
+    assert record["misses"] == 1
+    inserted = record["inserted_constrained"] if axis == "constrained" else record["inserted_related"]
+    other = record["inserted_related"] if axis == "constrained" else record["inserted_constrained"]
+    assert inserted == [0.5] and other == []
+
+
+def test_only_changed_cells_are_tested_again():
+    # a bend in the first constrained interval only
+    table, stub, worst = refine(lambda x, y: 0.1 + 0.05 * min(x, 0.3) * 10 - 0.02 * y)
+
+    first_round = table.rounds[1]
+    second_round = table.rounds[2]
+    assert first_round["tests"] == 9
+    assert first_round["inserted_constrained"] and not first_round["inserted_related"]
+
+    # one new constrained value splits the three cells of its interval into six
+    assert second_round["tests"] == 6 * len(first_round["inserted_constrained"])
+
+
+def test_edge_points_become_grid_points_without_a_new_search():
+    table, stub, worst = refine(lambda x, y: 0.1 + 0.08 * (x - 1.3) ** 2 - 0.02 * y)
+
+    inserted_points = stub.points("insert")
+    for point in stub.points("edge"):
+        assert point not in inserted_points
+
+
+def test_miss_just_past_the_bound_inserts_and_just_inside_does_not():
+    # the test point of the only cell lies at shares 0.3 and 0.55; a bump there of a given size
+    cell_point = cell_test_point((0.0, 1.0, 0.0, 1.0))
+
+    def bump(size):
+        return lambda x, y: 0.1 + (size if (x, y) == cell_point else 0.0)
+
+    for size, misses in ((REFINE_BOUND * 1.01, 1), (REFINE_BOUND * 0.99, 0)):
+        table = started(bump(size), [0.0, 1.0], [0.0, 1.0])
+        Refinement([table], Stub(bump(size)), rounds=1).run()
+        assert table.rounds[1]["misses"] == misses
+
+
+def test_table_that_never_settles_returns_its_worst_point():
+    def step(x, y):
+        return 0.1 + (0.05 if x > 0.4 else 0.0) + (0.02 if y > 1.9 else 0.0)
+
+    table, stub, worst = refine(step)
+
+    assert worst is not None
+    assert worst["table"] == "setup_rise"
+    assert worst["error"] > REFINE_BOUND
+    assert len(table.rounds) == 1 + 4
+
+
+@pytest.mark.parametrize("order", [("small", "large"), ("large", "small")])
+def test_worst_of_several_tables_is_the_largest_miss(order):
+    sizes = {"small": 0.004, "large": 0.009}
+    tables = []
+    for name, kind in zip(order, (("setup", "rise"), ("setup", "fall"))):
+        size = sizes[name]
+
+        def formula(x, y, size=size):
+            return 0.1 + (size if x > 0.4 else 0.0)
+
+        tables.append((started(formula, table=kind), formula))
+
+    def evaluate(jobs, stage):
+        formulas = {table.table: formula for table, formula in tables}
+        return [answer(formulas[key](*point), seeds, decide) for key, point, seeds, decide in jobs]
+
+    worst = Refinement([table for table, _ in tables], evaluate, rounds=0).run()
+
+    large = "setup_rise" if order[0] == "large" else "setup_fall"
+    assert worst["table"] == large
+
+
+def test_starting_grid_with_a_missing_point_fails():
+    table = started(lambda x, y: 0.1)
+    del table.points[(SLEWS[1], SLEWS[2])]
+
+    with pytest.raises(ConstraintError, match="lacks 1 point"):
+        Refinement([table], Stub(lambda x, y: 0.1))
+
+
+def test_evaluation_that_loses_a_result_fails():
+    table = started(lambda x, y: 0.1 + 0.3 * math.sqrt(x))
+
+    def short(jobs, stage):
+        return [PointResult(0.1, searches=1, transients=5) for _ in jobs[1:]]
+
+    with pytest.raises(ConstraintError, match="gave"):
+        Refinement([table], short).run()
+
+
+def test_counts_add_up_by_round():
+    table, stub, worst = refine(lambda x, y: 0.1 + 0.08 * (x - 1.3) ** 2 - 0.02 * y)
+
+    searched = sum(result.searches for result in stub.results)
+    tested_only = sum(1 for result in stub.results if result.within)
+    assert searched + tested_only == sum(len(points) for _, points in stub.batches)
+    assert sum(record["searches"] for record in table.rounds[1:]) == searched
+    assert sum(record["transients"] for record in table.rounds) == 5 * (searched + 16) + 3 * tested_only
+
+
+# one point, tested or searched
+
+class FakeSession:
+    def __init__(self, boundary):
+        self.boundary = boundary
+        self.runs = 0
+
+    def outcome(self, separation):
+        self.runs += 1
+        passes = separation >= self.boundary * 1e-9
+        return Outcome(passes, math.tanh((separation - self.boundary * 1e-9) / 12e-12))
+
+    def close(self):
+        pass
+
+
+@pytest.fixture
+def sessions(monkeypatch):
+    made = {}
+
+    def boundaries(values):
+        def session(context, table, variant, x, y, folder):
+            made[variant] = FakeSession(values[variant])
+            return made[variant]
+        monkeypatch.setattr(constraints, "constraint_session", session)
+        return made
+    return boundaries
+
+
+@pytest.mark.parametrize(("boundary", "within"), [
+    pytest.param(0.1014, True, id="inside"),
+    pytest.param(0.1016, False, id="just past above"),
+    pytest.param(0.0984, False, id="just past below"),
+])
+def test_tested_setup_point_is_searched_only_when_it_misses(sessions, tmp_path, boundary, within):
+    made = sessions({"still": boundary})
+
+    result = constraints.point_job(None, ("setup", "rise"), 0.5, 0.5, Seeds((0.1, None)), tmp_path, decide=0.0015)
+
+    assert result.within is within
+    if within:
+        assert result.value is None and made["still"].runs == 2
+    else:
+        assert result.value == pytest.approx(boundary, abs=0.00025)
+        assert made["still"].runs > 2
+
+
+@pytest.mark.parametrize(("still", "within", "value"), [
+    pytest.param(0.0990, True, None, id="still below"),
+    pytest.param(0.1020, False, 0.1020, id="still above the tested span"),
+])
+def test_tested_hold_point_needs_the_still_rule_at_the_upper_end(sessions, tmp_path, still, within, value):
+    sessions({"capture": 0.1005, "still": still})
+
+    result = constraints.point_job(None, ("hold", "rise"), 0.5, 0.5, Seeds((0.1, None), (None, None)), tmp_path,
+                                   decide=0.0015)
+
+    assert result.within is within
+    if value is None:
+        assert result.value is None
+    else:
+        assert result.value == pytest.approx(value, abs=0.00025)
+        assert result.capture == pytest.approx(0.1005, abs=0.00025)

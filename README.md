@@ -41,7 +41,7 @@ Other corners and cells are characterised with the command itself or through mak
 
 | command | writes | exit status |
 |---|---|---|
-| `anvet corner --vdd V --temp T [--process ss] --cells FILE` | `build/cells/<corner>/<cell>.lib` and a run record `<cell>.json` for each cell | 0, or 1 when any cell failed (the other cells are still written) |
+| `anvet corner --vdd V --temp T [--process ss] --cells FILE` | `build/cells/<corner>/<cell>.lib` and a run record `<cell>.json` for each cell | 0, or 1 when any cell failed (the other cells are still written). A supply or temperature that the corner name cannot carry, or that cannot be simulated, exits 2 before anything runs. |
 | `anvet merge CORNER [--cells FILE]` | `build/lib/anvet_sg13g2_<corner>.lib` | 0, or 1 when no cell was found or a listed cell was left out with no `signoff/pending` row |
 
 A cell list holds one cell name per line, and `#` starts a comment.
