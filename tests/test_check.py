@@ -51,7 +51,7 @@ class Direct:
         offset = self.offsets.get(key, 0.0)
         return offset(written) if callable(offset) else written + offset
 
-    def __call__(self, function, jobs):
+    def __call__(self, function, jobs, **options):
         results = []
         for kind, arguments in jobs:
             if kind == "delay":

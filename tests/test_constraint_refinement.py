@@ -225,6 +225,9 @@ class FakeSession:
         self.boundary = boundary
         self.runs = 0
 
+    def use_point(self, constrained_slew, related_slew):
+        pass
+
     def outcome(self, separation):
         self.runs += 1
         passes = separation >= self.boundary * 1e-9
@@ -239,7 +242,7 @@ def sessions(monkeypatch):
     made = {}
 
     def boundaries(values):
-        def session(context, table, variant, x, y, folder):
+        def session(context, table, variant, folder):
             made[variant] = FakeSession(values[variant])
             return made[variant]
         monkeypatch.setattr(constraints, "constraint_session", session)

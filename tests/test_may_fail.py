@@ -12,10 +12,11 @@ def search(tmp_path):
     paths = kit.kit_paths()
     corner = parse_corner("typ_1p20V_25C")
     structure = kit.read_cell(paths, CELL)
-    plan = measure.flipflop_constraint_plan(structure, "setup", "rise", "still", 0.0186e-9, 0.0186e-9,
-                                            0.0186e-9, characterise.settle_time(corner) / 2)
+    plan = measure.flipflop_constraint_plan(structure, "setup", "rise", "still", 0.0186e-9,
+                                            characterise.settle_time(corner) / 2)
     levels = characterise.thresholds(kit.read_library(paths.typical_liberty))
     run = measure.ConstraintSearch(paths, corner, structure, plan, tmp_path, levels)
+    run.use_point(0.0186e-9, 0.0186e-9)
     yield run
     run.close()
 

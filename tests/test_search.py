@@ -3,11 +3,14 @@ import math
 import pytest
 
 from anvet.search import (
+    EXTRAPOLATION_LEAST_STEP,
     FIRST_BRACKET,
+    LEAST_WIDTH,
     RESOLUTION,
     SEED_WIDTH,
     STEP_LIMIT,
     BracketSearch,
+    extrapolated_step,
     Outcome,
     SearchError,
     hold_value,
@@ -60,9 +63,17 @@ def test_without_seed_starts_from_the_first_bracket():
 def test_seeded_bracket_is_centred_on_the_seed():
     rule = Boundary(137.3 * PS)
 
-    found(rule, 120 * PS)
+    found(rule, 120 * PS, 100 * PS)
 
     assert rule.calls[:2] == pytest.approx([70 * PS, 170 * PS])
+
+
+def test_seeded_bracket_is_the_least_width_by_default():
+    rule = Boundary(137.3 * PS)
+
+    found(rule, 137.0 * PS)
+
+    assert rule.calls[:2] == pytest.approx([137.0 * PS - LEAST_WIDTH / 2, 137.0 * PS + LEAST_WIDTH / 2])
 
 
 def test_written_value_is_the_passing_end():
@@ -128,9 +139,9 @@ def test_narrow_bracket_that_misses_falls_back_and_finds_the_boundary():
     pytest.param(800.0 * PS, 137.3 * PS, [550.0 * PS, 150.0 * PS, -650.0 * PS], id="below"),
 ])
 def test_seed_width_bracket_doubles_until_it_holds_the_boundary(seed, boundary, ends):
-    rule = Boundary(boundary)
+    rule = Boundary(boundary, figure=False)
 
-    found(rule, seed)
+    found(rule, seed, SEED_WIDTH)
 
     # each widening runs one new end, twice the last width beyond the old end
     assert rule.calls[2:2 + len(ends)] == pytest.approx(ends)
@@ -174,6 +185,39 @@ def test_rule_without_a_boundary_fails(everywhere, seed):
 def test_garbled_step_result_fails():
     with pytest.raises(SearchError, match="not an outcome"):
         BracketSearch(lambda separation: True).find(0.0)
+
+
+# widening from the figures of two ends on one side
+
+def test_failing_ends_whose_figures_rise_step_twice_their_reach():
+    # the line through (0, -0.4) and (10, -0.3) reaches zero at 40 ps, 30 ps past the upper end
+    step = extrapolated_step(0.0, 10 * PS, Outcome(False, -0.4), Outcome(False, -0.3), 100 * PS)
+
+    assert step == pytest.approx(60 * PS)
+
+
+def test_passing_ends_whose_figures_fall_step_twice_their_reach():
+    # the line through (0, 0.3) and (10, 0.4) reaches zero at -30 ps, 30 ps below the lower end
+    step = extrapolated_step(0.0, 10 * PS, Outcome(True, 0.3), Outcome(True, 0.4), 100 * PS)
+
+    assert step == pytest.approx(60 * PS)
+
+
+@pytest.mark.parametrize(("low", "high"), [
+    pytest.param(Outcome(False, -0.3), Outcome(False, -0.3), id="flat"),
+    pytest.param(Outcome(False, -0.3), Outcome(False, -0.4), id="falling away"),
+    pytest.param(Outcome(False, None), Outcome(False, -0.3), id="missing figure"),
+])
+def test_ends_that_point_nowhere_keep_the_step(low, high):
+    assert extrapolated_step(0.0, 10 * PS, low, high, 100 * PS) == 100 * PS
+
+
+def test_extrapolated_step_is_held_between_its_least_and_the_step():
+    near = extrapolated_step(0.0, 10 * PS, Outcome(False, -100.0), Outcome(False, -0.001), 100 * PS)
+    far = extrapolated_step(0.0, 10 * PS, Outcome(False, -0.31), Outcome(False, -0.3), 100 * PS)
+
+    assert near == EXTRAPOLATION_LEAST_STEP
+    assert far == 100 * PS
 
 
 # ITP split points

@@ -7,7 +7,7 @@ import numpy as np
 
 from . import arcs as arc_rules
 from . import constraints, grid, kit, liberty, measure
-from .jobs import run_jobs
+from .jobs import JobPool, run_jobs
 from .spice import child_cpu_seconds
 
 NS = 1e-9
@@ -197,16 +197,16 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
 
 def refine_constraints(context, index_1, index_2, folder):
     folder = Path(folder)
-    jobs = [(context, table, index_1, index_2, folder / "grid" / constraints.table_name(table))
-            for table in constraints.TABLES]
-    tables = {table.table: table for table in run_jobs(constraints.grid_job, jobs)}
+    with JobPool() as pool:
+        jobs = [(context, table, index_1, index_2, folder) for table in constraints.TABLES]
+        tables = {table.table: table for table in run_jobs(constraints.grid_job, jobs, pool=pool)}
 
-    def evaluate(requests, stage):
-        point_jobs = [(context, table, x, y, seeds, folder / stage / f"{constraints.table_name(table)}_{number}", decide)
-                      for number, (table, (x, y), seeds, decide) in enumerate(requests)]
-        return run_jobs(constraints.point_job, point_jobs)
+        def evaluate(requests, stage):
+            point_jobs = [(context, table, x, y, seeds, folder, decide) for table, (x, y), seeds, decide in requests]
+            return run_jobs(constraints.point_job, point_jobs, pool=pool)
 
-    worst = constraints.Refinement(list(tables.values()), evaluate).run()
+        worst = constraints.Refinement(list(tables.values()), evaluate).run()
+    constraints.close_sessions()
     if worst:
         raise CharacterisationError(
             f"{worst['table']} still misses after {grid.REFINE_ROUNDS} rounds at constrained slew "

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import arcs as arc_rules
 from . import characterise, constraints, grid, kit, liberty
-from .jobs import run_jobs
+from .jobs import JobPool, run_jobs
 
 GATE_SEED = 1
 DELAY_POINTS = 8
@@ -217,12 +217,13 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
         constraint_tables.append((table, key, points))
         for n, (x, y) in enumerate(points):
             predicted = table.interpolate(x, y)
-            width = constraints.bounded_width(constraints.CHECK_BOUND)
-            seeds = constraints.Seeds((predicted, width), (predicted, width))
-            jobs.append(("constraint", (context, key, x, y, seeds, run_folder / f"{name}_{n}")))
+            seeds = constraints.Seeds((predicted, None), (predicted, None))
+            jobs.append(("constraint", (context, key, x, y, seeds, run_folder / "constraint")))
             constraint_points.append((table, (x, y)))
 
-    results = run_jobs(check_job, jobs)
+    with JobPool() as pool:
+        results = run_jobs(check_job, jobs, pool=pool)
+    constraints.close_sessions()
     delay_results, constraint_results = results[:len(delay_points)], results[len(delay_points):]
 
     # delay and transition against their tables

@@ -1,11 +1,13 @@
-from collections import Counter
+import os
+from collections import Counter, OrderedDict
 from dataclasses import dataclass, field
+from multiprocessing.util import Finalize
 from pathlib import Path
 
 import numpy as np
 
 from . import grid, measure
-from .search import SEED_WIDTH, BracketSearch, SearchError, hold_value
+from .search import BracketSearch, SearchError, hold_value
 
 NS = 1e-9
 PS = 1e-3
@@ -16,7 +18,6 @@ CHECK_BOUND = 3.0 * PS
 # test point of a grid cell, as shares of its two intervals; off the centre so that
 # equal and opposite curvatures along the two axes do not hide each other
 TEST_SHARES = (0.3, 0.55)
-WIDTH_PER_MISS = 4
 
 
 class ConstraintError(Exception):
@@ -50,11 +51,41 @@ class PointResult:
     within: bool | None = None
 
 
-def constraint_session(context, table, variant, x, y, folder):
+SESSIONS = OrderedDict()
+SESSIONS_KEPT = 8
+FINALIZERS = []
+
+
+def close_sessions():
+    while SESSIONS:
+        _, run = SESSIONS.popitem()
+        run.close()
+
+
+def constraint_session(context, table, variant, folder):
+    """The ngspice session of this process for one search kind, kept from one point to the next."""
     paths, corner, structure, fast_slew, settle, levels = context
+    key = (str(Path(folder).resolve()), corner, structure.name, table, variant, fast_slew, settle)
+    if key in SESSIONS:
+        SESSIONS.move_to_end(key)
+        return SESSIONS[key]
+    if not FINALIZERS:
+        FINALIZERS.append(Finalize(None, close_sessions, exitpriority=10))
+    while len(SESSIONS) >= SESSIONS_KEPT:
+        _, oldest = SESSIONS.popitem(last=False)
+        oldest.close()
     kind, edge = table
-    plan = measure.flipflop_constraint_plan(structure, kind, edge, variant, x * NS, y * NS, fast_slew * NS, settle)
-    return measure.ConstraintSearch(paths, corner, structure, plan, folder, levels)
+    plan = measure.flipflop_constraint_plan(structure, kind, edge, variant, fast_slew * NS, settle)
+    run_folder = Path(folder) / f"worker_{os.getpid()}" / f"{table_name(table)}_{variant}"
+    SESSIONS[key] = measure.ConstraintSearch(paths, corner, structure, plan, run_folder, levels)
+    return SESSIONS[key]
+
+
+def drop_session(run):
+    for key, kept in list(SESSIONS.items()):
+        if kept is run:
+            del SESSIONS[key]
+    run.close()
 
 
 def point_job(context, table, x, y, seeds, folder, decide=None):
@@ -64,14 +95,15 @@ def point_job(context, table, x, y, seeds, folder, decide=None):
     within that bound of the main seed, no more is simulated and the value stays unknown.
     """
     kind, _ = table
-    folder = Path(folder)
-    sessions, searches = {}, {}
+    used, searches, started = {}, {}, {}
     counts = Counter()
 
     def search(variant):
         if variant not in searches:
-            sessions[variant] = constraint_session(context, table, variant, x, y, folder / variant)
-            searches[variant] = BracketSearch(sessions[variant].outcome)
+            run = constraint_session(context, table, variant, folder)
+            run.use_point(x * NS, y * NS)
+            used[variant], started[variant] = run, run.runs
+            searches[variant] = BracketSearch(run.outcome)
         return searches[variant]
 
     def guarded(variant, action):
@@ -95,6 +127,7 @@ def point_job(context, table, x, y, seeds, folder, decide=None):
 
     main_variant = "still" if kind == "setup" else "capture"
     main, least_width = seeds.main, None
+    finished = False
     try:
         result = None
         if decide is not None:
@@ -115,18 +148,16 @@ def point_job(context, table, x, y, seeds, folder, decide=None):
         # the test decides, since the passing end may lie up to the resolution past the true boundary
         if decide is not None and result.within is None:
             result.within = False
+        finished = True
     finally:
-        for run in sessions.values():
-            counts["transients"] += run.runs
-            run.close()
+        for variant, run in used.items():
+            counts["transients"] += run.runs - started[variant]
+
+            # a session that a failed point leaves behind is not trusted with the next one
+            if not finished:
+                drop_session(run)
     result.searches, result.transients, result.fallbacks = counts["searches"], counts["transients"], counts["fallbacks"]
     return result
-
-
-def bounded_width(expected_miss):
-    if expected_miss is None:
-        return SEED_WIDTH / NS
-    return min(max(WIDTH_PER_MISS * abs(expected_miss), 0.0), SEED_WIDTH / NS)
 
 
 @dataclass
@@ -172,11 +203,9 @@ class ConstraintTable:
         point, value = min(found, key=lambda item: ((item[0][0] - x) / span_1) ** 2 + ((item[0][1] - y) / span_2) ** 2)
         return value
 
-    def seeds(self, x, y, expected_miss):
-        width = bounded_width(expected_miss)
+    def seeds(self, x, y):
         part = "capture" if self.table[0] == "hold" else "value"
-        main = (self.interpolate(x, y, part), width)
-        return Seeds(main, (self.nearest_still(x, y), None))
+        return Seeds((self.interpolate(x, y, part), None), (self.nearest_still(x, y), None))
 
     def cells(self):
         return [(x0, x1, y0, y1) for x0, x1 in zip(self.index_1, self.index_1[1:])
@@ -217,7 +246,7 @@ def grid_job(context, table, index_1, index_2, folder):
         x, y = index_1[i], index_2[j]
         seed = measure.predicted_seed(main, index_1, index_2, order, position)
         seeds = Seeds((seed, None), (constraint.nearest_still(x, y), None))
-        result = point_job(context, table, x, y, seeds, Path(folder) / f"point_{i}_{j}")
+        result = point_job(context, table, x, y, seeds, folder)
         main[i][j] = result.capture if table[0] == "hold" else result.value
         constraint.points[(x, y)] = result
     return constraint
@@ -237,6 +266,31 @@ def grid_record(table):
         record["transients"] += result.transients
         record["fallbacks"] += result.fallbacks
     return record
+
+
+def inside(cell, parent):
+    return parent[0] <= cell[0] and cell[1] <= parent[1] and parent[2] <= cell[2] and cell[3] <= parent[3]
+
+
+def line_bends(table, added):
+    """How far each new line's searched points lie from the grid's straight-line value, as a function
+    along the line, interpolated between those points and held flat past the last of them."""
+    bends = {}
+    for axis, values in added.items():
+        for value in values:
+            found = []
+            for point, result in list(table.points.items()) + list(table.extra.items()):
+                on_line = point[0] == value if axis == "constrained" else point[1] == value
+                along = point[1] if axis == "constrained" else point[0]
+                index = table.index_2 if axis == "constrained" else table.index_1
+                if on_line and result.value is not None and along in index:
+                    found.append((along, result.value - table.interpolate(*point)))
+            if found:
+                found.sort()
+                positions, misses = [at for at, _ in found], [miss for _, miss in found]
+                bends[(axis, value)] = lambda at, positions=positions, misses=misses: float(
+                    np.interp(at, positions, misses))
+    return bends
 
 
 class Refinement:
@@ -279,7 +333,7 @@ class Refinement:
             table.rounds.append(new_record(round_number))
             for cell in table.pending:
                 point = cell_test_point(cell)
-                requests.append((table, point, table.seeds(*point, None), "extra", self.bound))
+                requests.append((table, point, table.seeds(*point), "extra", self.bound))
         results = self.run_batch(requests, "test", round_number)
 
         misses = {}
@@ -316,7 +370,7 @@ class Refinement:
                     for point in points:
                         queued = any(r[0] is table and r[1] == point for r in requests)
                         if not table.known(point) and not queued:
-                            requests.append((table, point, table.seeds(*point, None), "extra", self.bound))
+                            requests.append((table, point, table.seeds(*point), "extra", self.bound))
                             table.rounds[round_number]["edge_points"] += 1
         self.run_batch(requests, "edge", round_number)
 
@@ -332,7 +386,7 @@ class Refinement:
                     for point in points:
                         queued = any(r[0] is table and r[1] == point for r in requests)
                         if table.known(point).value is None and not queued:
-                            requests.append((table, point, table.seeds(*point, self.bound), "extra", None))
+                            requests.append((table, point, table.seeds(*point), "extra", None))
         self.run_batch(requests, "edge_full", round_number)
 
         requests = []
@@ -341,18 +395,17 @@ class Refinement:
             record = table.rounds[round_number]
             old_cells = set(table.cells())
             added = {"constrained": set(), "related": set()}
-            expected = {}
             for miss in found:
                 edges = edge_points(miss["cell"])
                 errors = {axis: error or 0.0 for axis, error in self.edge_errors(table, miss["cell"]).items()}
                 chosen = [axis for axis, error in errors.items() if error > self.bound]
                 for axis in chosen or [max(errors, key=errors.get)]:
                     added[axis].add(edges[axis][0][0] if axis == "constrained" else edges[axis][0][1])
-                    expected[axis] = max(expected.get(axis, 0.0), errors[axis])
             record["inserted_constrained"] = sorted(added["constrained"])
             record["inserted_related"] = sorted(added["related"])
 
-            # seeds come from the grid before the insertion, which holds every point it interpolates
+            # seeds come from the grid before the insertion, bent by the misses measured on the new lines
+            bends = line_bends(table, added)
             index_1 = sorted(set(table.index_1) | added["constrained"])
             index_2 = sorted(set(table.index_2) | added["related"])
             for point in [(x, y) for x in index_1 for y in index_2]:
@@ -362,11 +415,18 @@ class Refinement:
                 if tested is not None and tested.value is not None:
                     table.points[point] = tested
                     continue
-                axis = "constrained" if point[0] in added["constrained"] else "related"
-                requests.append((table, point, table.seeds(*point, expected.get(axis)), "points", None))
+                seeds = table.seeds(*point)
+                bend = bends.get(("constrained", point[0]), lambda at: 0.0)(point[1]) + \
+                    bends.get(("related", point[1]), lambda at: 0.0)(point[0])
+                seeds.main = (seeds.main[0] + bend, seeds.main[1])
+                requests.append((table, point, seeds, "points", None))
                 record["grid_points"] += 1
             table.index_1, table.index_2 = index_1, index_2
-            table.pending = [cell for cell in table.cells() if cell not in old_cells]
+
+            # the halves of a cell whose test passed are not tested again
+            missed = [miss["cell"] for miss in found]
+            table.pending = [cell for cell in table.cells()
+                             if cell not in old_cells and any(inside(cell, parent) for parent in missed)]
         self.run_batch(requests, "insert", round_number)
 
     def run(self):

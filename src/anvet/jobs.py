@@ -15,10 +15,35 @@ def worker_count():
     return count
 
 
-def run_jobs(function, jobs, workers=None):
+class JobPool:
+    """Worker processes kept for several batches, so that each can keep its ngspice sessions."""
+
+    def __init__(self, workers=None):
+        self.workers = workers or worker_count()
+        self.executor = None
+
+    def __enter__(self):
+        if self.workers > 1:
+            self.executor = ProcessPoolExecutor(max_workers=self.workers)
+        return self
+
+    def __exit__(self, *exc):
+        if self.executor is not None:
+            self.executor.shutdown()
+
+    def run(self, function, jobs):
+        if self.executor is None:
+            return [function(*job) for job in jobs]
+        futures = [self.executor.submit(function, *job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def run_jobs(function, jobs, workers=None, pool=None):
+    if pool is not None:
+        return pool.run(function, jobs)
     workers = workers or worker_count()
     if workers == 1 or len(jobs) <= 1:
         return [function(*job) for job in jobs]
-    with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
-        futures = [pool.submit(function, *job) for job in jobs]
+    with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as executor:
+        futures = [executor.submit(function, *job) for job in jobs]
         return [future.result() for future in futures]

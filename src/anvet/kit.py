@@ -146,6 +146,32 @@ def subckt_ports(netlist, cell):
     return match.group(1).split()
 
 
+def internal_nodes(netlist, cell):
+    """The nets inside a cell's subcircuit that are not its ports, in their order of first use."""
+    lines = Path(netlist).read_text().splitlines()
+    start = next((k for k, line in enumerate(lines)
+                  if re.match(rf"^\.subckt\s+{re.escape(cell)}\s", line, re.IGNORECASE)), None)
+    if start is None:
+        raise KitError(f"cell {cell} not found in {netlist}")
+    ports = {port.lower() for port in lines[start].split()[2:]}
+    nodes = []
+    for line in lines[start + 1:]:
+        if re.match(r"^\.ends\b", line, re.IGNORECASE):
+            return nodes
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].startswith("+"):
+            raise KitError(f"subcircuit {cell} in {netlist} continues a line, which is not read")
+
+        # a device line lists its nets, then its model, then parameters with '='
+        names = [field for field in fields[1:] if "=" not in field][:-1]
+        for name in names:
+            if name.lower() not in ports and name.lower() not in nodes:
+                nodes.append(name.lower())
+    raise KitError(f"subcircuit {cell} in {netlist} has no .ends")
+
+
 def cell_area(lef, cell):
     text = Path(lef).read_text()
     match = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$",

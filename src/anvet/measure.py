@@ -1,6 +1,8 @@
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from .arcs import flipflop_roles
+from .kit import internal_nodes
 from .search import Outcome
 from .spice import Session, cell_deck
 
@@ -195,15 +197,13 @@ def delay_point_session(paths, corner, structure, slew, loads, folder, fast_slew
     return out, runs
 
 
-def flipflop_constraint_plan(structure, kind, data_edge, variant, constrained_slew, related_slew,
-                             fast_slew, settle):
+def flipflop_constraint_plan(structure, kind, data_edge, variant, fast_slew, settle):
     roles = flipflop_roles(structure)
     inactive_clock = 0 if roles.clock_edge == "rise" else 1
     new_level = 1 if data_edge == "rise" else 0
     old_level = 1 - new_level
     fast = full_ramp(fast_slew)
     gap = settle / 3
-    constrained_ramp, related_ramp = full_ramp(constrained_slew), full_ramp(related_slew)
 
     # the capture variant of hold starts the output at the new level, so that the clock
     # edge must flip it back to the old data while the data is already moving
@@ -227,29 +227,29 @@ def flipflop_constraint_plan(structure, kind, data_edge, variant, constrained_sl
             now += fast + gap
     prepared = now
 
+    # the tested edges take their times and ramps from parameters, so one deck serves every point
     vdd_symbol = "{vdd}"
     clock_levels = (inactive_clock, 1 - inactive_clock)
     clock_tail = [f"{{tc}} {vdd_symbol if clock_levels[0] else 0}",
-                  f"{{tc+{related_ramp:.6e}}} {vdd_symbol if clock_levels[1] else 0}"]
+                  f"{{tc+rc}} {vdd_symbol if clock_levels[1] else 0}"]
     data_tail = [f"{{td}} {vdd_symbol if old_level else 0}",
-                 f"{{td+{constrained_ramp:.6e}}} {vdd_symbol if new_level else 0}"]
+                 f"{{td+rd}} {vdd_symbol if new_level else 0}"]
     return {
         "roles": roles, "waves": waves, "prepared": prepared, "clock_tail": clock_tail,
-        "data_tail": data_tail, "constrained_ramp": constrained_ramp, "related_ramp": related_ramp,
-        "kind": kind, "variant": variant, "new_level": new_level, "old_level": old_level,
-        "settle": settle, "gap": gap,
+        "data_tail": data_tail, "kind": kind, "variant": variant, "new_level": new_level,
+        "old_level": old_level, "settle": settle, "gap": gap,
     }
 
 
-def separation_times(plan, separation):
+def separation_times(plan, separation, constrained_ramp, related_ramp):
     # data's midpoint sits `separation` before the clock's midpoint for setup, after it for hold
     offset = -separation if plan["kind"] == "setup" else separation
-    half_data, half_clock = plan["constrained_ramp"] / 2, plan["related_ramp"] / 2
+    half_data, half_clock = constrained_ramp / 2, related_ramp / 2
     clock_mid = max(plan["prepared"] + plan["gap"] + half_clock,
                     plan["prepared"] + plan["gap"] + half_data - offset)
     data_start = clock_mid + offset - half_data
     clock_start = clock_mid - half_clock
-    stop = max(clock_start + plan["related_ramp"], data_start + plan["constrained_ramp"]) + plan["settle"]
+    stop = max(clock_start + related_ramp, data_start + constrained_ramp) + plan["settle"]
     return clock_start, data_start, stop
 
 
@@ -274,26 +274,67 @@ def still_figure(excursion, vdd):
     return DISTURB_SHARE * vdd - excursion
 
 
+def prepared_state(paths, corner, structure, plan, folder):
+    """Run the preparing edges once and read every net of the cell when they have settled."""
+    roles = plan["roles"]
+    parked = {roles.clock: plan["clock_tail"], roles.data: plan["data_tail"]}
+    sources = [f"v{pin.lower()} {pin.lower()} 0 {wave.pwl(corner.vdd, parked.get(pin))}"
+               for pin, wave in plan["waves"].items()]
+    settled = plan["prepared"] + plan["gap"]
+    ramp = full_ramp(0.1 * NS)
+
+    # the tested edges wait past the end of this run
+    params = {"load": 1e-15, "tc": 2 * settled, "td": 2 * settled, "rc": ramp, "rd": ramp}
+    deck = cell_deck(paths, corner, structure.name, structure.ports, sources, loads_for(structure, None), params,
+                     f"{structure.name} prepared for {plan['kind']} ({plan['variant']}), {corner.name}")
+    nodes = [f"xdut.{node}" for node in internal_nodes(paths.netlist, structure.name)]
+    nodes += [pin.name.lower() for pin in structure.outputs]
+    measures = [f"meas tran state_{k} find v({node}) at={settled - 1e-12:.9e}" for k, node in enumerate(nodes)]
+    with Session(paths, folder, deck, name="prepare") as session:
+        values, _ = session.transient(5e-12, settled, measures, temp=corner.temp, maximum_step=MAXIMUM_STEP)
+    return {node: values[f"state_{k}"] for k, node in enumerate(nodes)}
+
+
 class ConstraintSearch:
+    """The steps of one search kind, started from the state that the preparing edges leave.
+
+    The preparing edges run once, in their own run, and every step starts from their settled
+    state through .ic, stored charge on floating nets included. A step then simulates only the
+    tested edges, which makes it several times shorter.
+    """
+
     def __init__(self, paths, corner, structure, plan, folder, thresholds):
-        self.corner, self.plan, self.structure = corner, plan, structure
+        self.corner, self.structure = corner, structure
         roles = plan["roles"]
         self.output = (roles.true_outputs or roles.inverted_outputs)[0]
         self.output_inverted = not roles.true_outputs
-        waves = plan["waves"]
+        folder = Path(folder)
+        state = prepared_state(paths, corner, structure, plan, folder / "prepare")
+        self.prepare_runs = 1
+
+        # inputs held at their prepared levels, the tested edges from parameters
+        self.plan = dict(plan, prepared=0.0, waves={pin: Wave(wave.level) for pin, wave in plan["waves"].items()})
         sources = []
-        for pin, wave in waves.items():
+        for pin, wave in self.plan["waves"].items():
             tail = None
             if pin == roles.clock:
                 tail = plan["clock_tail"]
             elif pin == roles.data:
                 tail = plan["data_tail"]
             sources.append(f"v{pin.lower()} {pin.lower()} 0 {wave.pwl(corner.vdd, tail)}")
-        clock_start, data_start, _ = separation_times(plan, REFERENCE_SEPARATION)
-        deck = cell_deck(paths, corner, structure.name, structure.ports, sources,
-                         loads_for(structure, None), {"load": 1e-15, "tc": clock_start, "td": data_start},
+        sources.append(".ic " + " ".join(f"v({node})={value:.9g}" for node, value in state.items()))
+        ramp = full_ramp(0.1 * NS)
+        clock_start, data_start, _ = separation_times(self.plan, REFERENCE_SEPARATION, ramp, ramp)
+        params = {"load": 1e-15, "tc": clock_start, "td": data_start, "rc": ramp, "rd": ramp}
+        deck = cell_deck(paths, corner, structure.name, structure.ports, sources, loads_for(structure, None), params,
                          f"{structure.name} {plan['kind']} of {roles.data} {edge_name(plan['new_level'])}, {corner.name}")
         self.session = Session(paths, folder, deck, name="constraint")
+        self.point = None
+        self.reference = None
+
+    def use_point(self, constrained_slew, related_slew):
+        """Set the slews of the point searched next, which needs its own reference run."""
+        self.point = (full_ramp(constrained_slew), full_ramp(related_slew))
         self.reference = None
 
     def close(self):
@@ -301,7 +342,7 @@ class ConstraintSearch:
 
     @property
     def runs(self):
-        return self.session.runs
+        return self.session.runs + self.prepare_runs
 
     def levels(self):
         plan = self.plan
@@ -313,8 +354,11 @@ class ConstraintSearch:
 
     def step(self, separation, deadline_after_clock=None):
         plan, vdd = self.plan, self.corner.vdd
-        clock_start, data_start, stop = separation_times(plan, separation)
-        clock_mid = clock_start + plan["related_ramp"] / 2
+        if self.point is None:
+            raise MeasureError("no point chosen before the step")
+        constrained_ramp, related_ramp = self.point
+        clock_start, data_start, stop = separation_times(plan, separation, constrained_ramp, related_ramp)
+        clock_mid = clock_start + related_ramp / 2
         node = self.output.lower()
         target, start = self.levels()
         measures = [
@@ -334,10 +378,10 @@ class ConstraintSearch:
             direction = "rise" if target == 1 else "fall"
             measures.append(f"meas tran output_mid when v({node})={vdd / 2:.6g} {direction}=1 td={clock_start:.6e}")
             may_fail = ("output_mid",)
-        step = min(plan["related_ramp"], plan["constrained_ramp"]) / 20
+        step = min(related_ramp, constrained_ramp) / 20
         step = min(max(step, 0.2e-12), 5e-12)
-        values, missing = self.session.transient(step, stop, measures, may_fail=may_fail,
-                                                 params={"tc": clock_start, "td": data_start},
+        params = {"tc": clock_start, "td": data_start, "rc": related_ramp, "rd": constrained_ramp}
+        values, missing = self.session.transient(step, stop, measures, may_fail=may_fail, params=params,
                                                  temp=self.corner.temp, maximum_step=MAXIMUM_STEP)
         end_level = values["output_end"] / vdd
         captured = (end_level > 1 - DISTURB_SHARE) if target == 1 else (end_level < DISTURB_SHARE)

@@ -5,7 +5,8 @@ NS = 1e-9
 PS = 1e-12
 RESOLUTION = 0.25 * PS
 SEED_WIDTH = 100 * PS
-LEAST_WIDTH = 10 * PS
+LEAST_WIDTH = 3 * PS
+EXTRAPOLATION_LEAST_STEP = 2 * PS
 FIRST_BRACKET = (-1.5 * NS, 2.0 * NS)
 STEP_LIMIT = 16
 
@@ -69,6 +70,23 @@ def itp_point(low, high, figure_low, figure_high, step, limit, first_width, reso
     return point
 
 
+def extrapolated_step(low, high, low_outcome, high_outcome, step):
+    """Shorten a widening step to reach just past where the two ends' figures extend to zero.
+
+    Both ends lie on one side of the boundary. Where their figures rise toward it, the straight line
+    through them crosses zero beyond the nearer end, and the new end goes twice that far out, which
+    a figure that flattens away from the boundary only moves further.
+    """
+    figure_low, figure_high = low_outcome.usable_figure(), high_outcome.usable_figure()
+    if figure_low is None or figure_high is None or figure_high == figure_low:
+        return step
+    crossing = low - figure_low * (high - low) / (figure_high - figure_low)
+    reach = crossing - high if not high_outcome.passes else low - crossing
+    if reach <= 0:
+        return step
+    return min(max(2 * reach, EXTRAPOLATION_LEAST_STEP), step)
+
+
 class BracketSearch:
     """Finds the least passing separation of a pass rule that fails below its boundary and passes above."""
 
@@ -99,7 +117,7 @@ class BracketSearch:
             low, high = FIRST_BRACKET
             fallback = False
         else:
-            width = min(max(width or SEED_WIDTH, least_width), SEED_WIDTH)
+            width = min(max(width or least_width, least_width), SEED_WIDTH)
             low, high = seed - width / 2, seed + width / 2
             fallback = width < SEED_WIDTH
         low_outcome, high_outcome = self.run(low), self.run(high)
@@ -115,6 +133,7 @@ class BracketSearch:
                 step, fallback, fell_back = SEED_WIDTH, False, True
             else:
                 step = 2 * (high - low)
+            step = extrapolated_step(low, high, low_outcome, high_outcome, step)
             if low_outcome.passes:
                 if low <= span_low:
                     break
