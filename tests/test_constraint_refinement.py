@@ -8,12 +8,15 @@ from anvet.constraints import (
     REFINE_BOUND,
     TEST_SHARES,
     ConstraintError,
+    MOST_PARTS,
     ConstraintTable,
     PointResult,
     Refinement,
     Seeds,
     edge_points,
     cell_test_point,
+    cut_values,
+    parts_for,
 )
 
 TABLE = ("setup", "rise")
@@ -131,8 +134,8 @@ def test_only_changed_cells_are_tested_again():
     assert first_round["tests"] == 9
     assert first_round["inserted_constrained"] and not first_round["inserted_related"]
 
-    # one new constrained value splits the three cells of its interval into six
-    assert second_round["tests"] == 6 * len(first_round["inserted_constrained"])
+    # the new constrained values cut the three cells of their interval into that many parts more
+    assert second_round["tests"] == 3 * (len(first_round["inserted_constrained"]) + 1)
 
 
 def test_edge_points_become_grid_points_without_a_new_search():
@@ -284,3 +287,45 @@ def test_tested_hold_point_needs_the_still_rule_at_the_upper_end(sessions, tmp_p
     else:
         assert result.value == pytest.approx(value, abs=0.00025)
         assert result.capture == pytest.approx(0.1005, abs=0.00025)
+
+
+# cutting an interval that misses
+
+@pytest.mark.parametrize(("miss", "parts"), [
+    pytest.param(4.0 * REFINE_BOUND, 2, id="a parabola halved reaches the bound"),
+    pytest.param(4.01 * REFINE_BOUND, 3, id="just past needs thirds"),
+    pytest.param(0.5 * REFINE_BOUND, 2, id="least"),
+    pytest.param(1000 * REFINE_BOUND, MOST_PARTS, id="most"),
+])
+def test_parts_follow_the_edge_miss(miss, parts):
+    assert parts_for(miss, REFINE_BOUND) == parts
+
+
+def test_cut_values_keep_the_tested_middle():
+    assert cut_values(0.0186, 0.51636, 2) == [0.26748]
+    assert cut_values(0.0186, 0.51636, 4) == pytest.approx([0.14304, 0.26748, 0.39192])
+    assert 0.26748 in cut_values(0.0186, 0.51636, 4)
+    assert cut_values(0.0, 3.0, 3) == [1.0, 2.0]
+
+
+def test_new_line_is_seeded_from_the_measured_bend():
+    # a parabola along the constrained slew bends 50 ps at the middle, which asks for sixths, and each
+    # new line is seeded with the share 4t(1 - t) of that bend, so each seed lands on its value
+    def formula(x, y):
+        return 0.1 + 0.05 * (x - 0.0) * (1.0 - x) * 4 + 0.01 * y
+
+    table = started(formula, [0.0, 1.0], [0.0, 1.0])
+    seen = []
+
+    def evaluate(jobs, stage):
+        for _, point, seeds, decide in jobs:
+            if stage.startswith("insert"):
+                seen.append((point, seeds.main[0]))
+        return [answer(formula(*point), seeds, decide) for _, point, seeds, decide in jobs]
+
+    Refinement([table], evaluate, rounds=1).run()
+
+    assert table.rounds[1]["inserted_constrained"] == pytest.approx([k / 6 for k in range(1, 6)], abs=1e-6)
+    assert len(seen) == 4 * 2
+    for point, seed in seen:
+        assert seed == pytest.approx(formula(*point), abs=1e-6)

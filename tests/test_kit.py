@@ -63,3 +63,28 @@ def test_latch_is_refused_until_built():
                               StateGroup("latch", ["IQ", "IQN"], [("enable", "GATE"), ("data_in", "D")]))
     with pytest.raises(arcs.ArcError):
         arcs.derive_arcs(structure)
+
+
+# nets inside a cell
+
+def test_internal_nodes_of_the_flip_flop(paths):
+    nodes = kit.internal_nodes(paths.netlist, CELL)
+
+    # the slave latch, its feedback and the master's data net, none of them a port
+    assert {"net5", "net2", "db"} <= set(nodes)
+    assert not {"q", "q_n", "clk", "d", "reset_b", "vdd", "vss"} & set(nodes)
+    assert len(nodes) == len(set(nodes)) == 15
+
+
+@pytest.mark.parametrize(("text", "message"), [
+    pytest.param(".subckt made_up A Y VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos w=1u\n", "no .ends", id="no end"),
+    pytest.param(".subckt made_up A Y VDD VSS\nXN0 Y A\n+ VSS VSS sg13_lv_nmos w=1u\n.ends\n", "continues",
+                 id="continued line"),
+    pytest.param(".subckt other A Y VDD VSS\n.ends\n", "not found", id="other cell"),
+])
+def test_internal_nodes_of_a_garbled_netlist_fail(tmp_path, text, message):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+
+    with pytest.raises(KitError, match=message):
+        kit.internal_nodes(netlist, "made_up")

@@ -154,24 +154,50 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
     run_folder = Path(run_folder)
     counts = Counter()
 
+    out_folder = Path(out_folder)
+    out_folder.mkdir(parents=True, exist_ok=True)
+    record = {"cell": cell, "corner": corner.name, "runs": counts, "core_seconds_by_kind": {}}
+
+    def phase(kind, since):
+        record["core_seconds_by_kind"][kind] = round(child_cpu_seconds() - since, 1)
+        return child_cpu_seconds()
+
+    def write_record(**more):
+        record.update(more, core_seconds=round(child_cpu_seconds() - cpu_started, 1),
+                      wall_seconds=round(time.time() - started, 1))
+        (out_folder / f"{cell}.json").write_text(json.dumps(record, indent=1))
+
     # delay and transition tables
+    since = child_cpu_seconds()
     delays = DelayGrid((paths, corner, structure, run_folder, fast_slew, settle, levels), delay_1, delay_2)
     worst = delays.refine()
     counts.update(delays.counts)
+    since = phase("delay", since)
+    record["delay_grid"] = [delays.index_1, delays.index_2]
     if worst:
-        raise CharacterisationError(
-            f"{cell}: {worst['table']} still misses after {grid.REFINE_ROUNDS} rounds at slew "
-            f"{worst['point'][0]:.4g} ns, load {worst['point'][1]:.4g} pF: table {worst['predicted']:.4f} ns, "
-            f"ngspice {worst['measured']:.4f} ns")
+        message = (f"{cell}: {worst['table']} still misses after {grid.REFINE_ROUNDS} rounds at slew "
+                   f"{worst['point'][0]:.4g} ns, load {worst['point'][1]:.4g} pF: table {worst['predicted']:.4f} ns, "
+                   f"ngspice {worst['measured']:.4f} ns")
+        write_record(error=message)
+        raise CharacterisationError(message)
     log(f"{cell}: delay grid {len(delays.index_1)} by {len(delays.index_2)}")
 
     # setup and hold, refined
     context = (paths, corner, structure, fast_slew, settle / 2, levels)
-    tables = refine_constraints(context, constraint_1, constraint_2, run_folder / "constraint")
+    tables, worst = refine_constraints(context, constraint_1, constraint_2, run_folder / "constraint")
+    since = phase("constraint", since)
     for table in tables.values():
-        counts["constraint step"] += sum(record["transients"] for record in table.rounds)
+        counts["constraint step"] += sum(round_record["transients"] for round_record in table.rounds)
         log(f"{cell}: {table.name} grid {len(table.index_1)} by {len(table.index_2)}, "
-            f"{sum(record['searches'] for record in table.rounds)} searches")
+            f"{sum(round_record['searches'] for round_record in table.rounds)} searches")
+    record["constraint_tables"] = {table.name: table_record(table, constraint_1, constraint_2)
+                                   for table in tables.values()}
+    if worst:
+        message = (f"{cell}: {worst['table']} still misses after {grid.REFINE_ROUNDS} rounds at constrained slew "
+                   f"{worst['point'][0]:.4g} ns, related slew {worst['point'][1]:.4g} ns: table "
+                   f"{worst['predicted']:.4f} ns, ngspice {worst['measured']:.4f} ns")
+        write_record(error=message)
+        raise CharacterisationError(message)
 
     # pin capacitance
     capacitance_jobs = [(paths, corner, structure, pin.name, fast_slew, run_folder / f"capacitance_{pin.name}")
@@ -180,18 +206,11 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
     for pin, values, runs in run_jobs(capacitance_job, capacitance_jobs):
         capacitances[pin] = values
         counts["capacitance"] += runs
+    phase("capacitance", since)
 
     model = cell_model(structure, derived, delays, tables, capacitances)
-    out_folder = Path(out_folder)
-    out_folder.mkdir(parents=True, exist_ok=True)
     liberty.write_file(out_folder / f"{cell}.lib", kit_library, corner, [model])
-    record = {"cell": cell, "corner": corner.name, "runs": dict(counts),
-              "core_seconds": round(child_cpu_seconds() - cpu_started, 1),
-              "wall_seconds": round(time.time() - started, 1),
-              "delay_grid": [delays.index_1, delays.index_2],
-              "constraint_tables": {table.name: table_record(table, constraint_1, constraint_2)
-                                    for table in tables.values()}}
-    (out_folder / f"{cell}.json").write_text(json.dumps(record, indent=1))
+    write_record()
     return record
 
 
@@ -207,12 +226,7 @@ def refine_constraints(context, index_1, index_2, folder):
 
         worst = constraints.Refinement(list(tables.values()), evaluate).run()
     constraints.close_sessions()
-    if worst:
-        raise CharacterisationError(
-            f"{worst['table']} still misses after {grid.REFINE_ROUNDS} rounds at constrained slew "
-            f"{worst['point'][0]:.4g} ns, related slew {worst['point'][1]:.4g} ns: table {worst['predicted']:.4f} ns, "
-            f"ngspice {worst['measured']:.4f} ns")
-    return tables
+    return tables, worst
 
 
 def table_record(table, start_1, start_2):

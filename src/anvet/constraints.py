@@ -1,3 +1,4 @@
+import math
 import os
 from collections import Counter, OrderedDict
 from dataclasses import dataclass, field
@@ -18,6 +19,7 @@ CHECK_BOUND = 3.0 * PS
 # test point of a grid cell, as shares of its two intervals; off the centre so that
 # equal and opposite curvatures along the two axes do not hide each other
 TEST_SHARES = (0.3, 0.55)
+MOST_PARTS = 6
 
 
 class ConstraintError(Exception):
@@ -272,24 +274,44 @@ def inside(cell, parent):
     return parent[0] <= cell[0] and cell[1] <= parent[1] and parent[2] <= cell[2] and cell[3] <= parent[3]
 
 
-def line_bends(table, added):
-    """How far each new line's searched points lie from the grid's straight-line value, as a function
-    along the line, interpolated between those points and held flat past the last of them."""
+def parts_for(edge_miss, bound):
+    """Equal parts that an interval is cut into so that a parabola missing its middle by edge_miss
+    would miss by no more than the bound, at least two and at most MOST_PARTS."""
+    return min(max(math.ceil(math.sqrt(edge_miss / bound)), 2), MOST_PARTS)
+
+
+def cut_values(start, end, parts):
+    values = []
+    for k in range(1, parts):
+        # the middle is the edge point already searched, so it is taken exactly as tested
+        value = (start + end) / 2 if 2 * k == parts else start + k * (end - start) / parts
+        values.append(rounded(value))
+    return values
+
+
+def line_bends(table, cuts):
+    """For each new index value, how far the surface lies from the grid's straight line along the new
+    line: the misses measured at the middle of its interval, interpolated along the line and scaled
+    as a parabola to the new value's place in the interval."""
     bends = {}
-    for axis, values in added.items():
+    for (axis, start, end), values in cuts.items():
+        middle = rounded((start + end) / 2)
+        found = []
+        for point, result in list(table.points.items()) + list(table.extra.items()):
+            on_line = point[0] == middle if axis == "constrained" else point[1] == middle
+            along = point[1] if axis == "constrained" else point[0]
+            index = table.index_2 if axis == "constrained" else table.index_1
+            if on_line and result.value is not None and along in index:
+                found.append((along, result.value - table.interpolate(*point)))
+        if not found:
+            continue
+        found.sort()
+        positions, misses = [at for at, _ in found], [miss for _, miss in found]
         for value in values:
-            found = []
-            for point, result in list(table.points.items()) + list(table.extra.items()):
-                on_line = point[0] == value if axis == "constrained" else point[1] == value
-                along = point[1] if axis == "constrained" else point[0]
-                index = table.index_2 if axis == "constrained" else table.index_1
-                if on_line and result.value is not None and along in index:
-                    found.append((along, result.value - table.interpolate(*point)))
-            if found:
-                found.sort()
-                positions, misses = [at for at, _ in found], [miss for _, miss in found]
-                bends[(axis, value)] = lambda at, positions=positions, misses=misses: float(
-                    np.interp(at, positions, misses))
+            share = (value - start) / (end - start)
+            scale = 4 * share * (1 - share)
+            bends[(axis, value)] = lambda at, positions=positions, misses=misses, scale=scale: scale * float(
+                np.interp(at, positions, misses))
     return bends
 
 
@@ -394,18 +416,23 @@ class Refinement:
             table = self.tables[key]
             record = table.rounds[round_number]
             old_cells = set(table.cells())
-            added = {"constrained": set(), "related": set()}
+            parts = {}
             for miss in found:
-                edges = edge_points(miss["cell"])
+                x0, x1, y0, y1 = miss["cell"]
                 errors = {axis: error or 0.0 for axis, error in self.edge_errors(table, miss["cell"]).items()}
                 chosen = [axis for axis, error in errors.items() if error > self.bound]
                 for axis in chosen or [max(errors, key=errors.get)]:
-                    added[axis].add(edges[axis][0][0] if axis == "constrained" else edges[axis][0][1])
+                    interval = (axis, x0, x1) if axis == "constrained" else (axis, y0, y1)
+                    parts[interval] = max(parts.get(interval, 2), parts_for(errors[axis], self.bound))
+            cuts = {interval: cut_values(interval[1], interval[2], count) for interval, count in parts.items()}
+            added = {"constrained": set(), "related": set()}
+            for (axis, _, _), values in cuts.items():
+                added[axis] |= set(values)
             record["inserted_constrained"] = sorted(added["constrained"])
             record["inserted_related"] = sorted(added["related"])
 
-            # seeds come from the grid before the insertion, bent by the misses measured on the new lines
-            bends = line_bends(table, added)
+            # seeds come from the grid before the insertion, bent by the misses measured in the middles
+            bends = line_bends(table, cuts)
             index_1 = sorted(set(table.index_1) | added["constrained"])
             index_2 = sorted(set(table.index_2) | added["related"])
             for point in [(x, y) for x in index_1 for y in index_2]:
