@@ -1,7 +1,7 @@
 Method
 ======
 
-ANVET measures every table of a cell at one fixed supply and temperature with ngspice, and writes a Liberty file from the results. This page describes the fixed-supply path as built for flip-flops with an asynchronous clear or preset. The ramp sweep, the inversion search, latches and the clock gate are not built yet and stand on ``signoff/pending``.
+ANVET measures every table of a cell at one fixed supply and temperature with ngspice, and writes a Liberty file from the results. This page describes the fixed-supply path as built for flip-flops with an asynchronous clear or preset, and the checks that each library passes before it is merged. The ramp sweep, the inversion search, latches and the clock gate are not built yet and stand on ``signoff/pending``.
 
 Kit inputs
 ----------
@@ -26,6 +26,11 @@ Kit inputs
      - pins, functions, the ``ff`` group, the arc list, index grids, units and thresholds
 
 A cell missing from the netlist, the LEF or the typical Liberty stops the run with an error that names the file. No value inside a shipped table, and no shipped capacitance, is read except for comparison in the tests.
+
+Corners
+-------
+
+A corner is named as the kit names its libraries, for example ``slow_0p90V_m40C``: the process, the supply in volts with two decimals, and the temperature in whole degrees Celsius with ``m`` for minus. ``anvet corner`` accepts only a supply and temperature that its name carries exactly, so that the name read back gives the values simulated. A supply with more decimals, or a temperature that is not a whole degree, is refused with the nearest values that a name can carry. A supply that is not a finite positive number and a temperature that is not finite or lies below -273.15 C are refused too. Each refusal comes from the argument parser, exits 2 and happens before any file or run folder is touched. A temperature outside -40 C to 125 C is model extrapolation, and every command and the written library say so.
 
 Runs
 ----
@@ -55,7 +60,7 @@ The grid starts as the kit's 7 by 7 index of the cell. For each table, the middl
 Setup and hold
 --------------
 
-A constraint is the separation between the 50% crossings of the data pin and the clock, searched by bisection in one ngspice session per table point. The points of a table are taken in snake order, so that each has a neighbour already found. The starting bracket is 100 ps wide around a prediction, which is the straight line through the two results before it along its row or down its column, or the neighbour's result where only one is known. The first point starts from -1.5 ns to 2 ns. Both ends of the bracket are simulated first. A bracket that does not hold one failing and one passing end is widened at most four times. Each widening keeps the end already simulated and places a new end twice the last width beyond it. Bisection stops when the bracket is 0.25 ps wide, within 16 steps, and the passing end is written.
+A constraint is the separation between the 50% crossings of the data pin and the clock. It is found by a bracket search, one search for each table point.
 
 .. list-table::
    :header-rows: 1
@@ -73,9 +78,44 @@ A constraint is the separation between the 50% crossings of the data pin and the
      - opposite to the old data
      - the old data is captured and clock-to-output is at most 10% above its value at a 2 ns hold
 
-The written hold is the larger result of the two hold searches. The second search catches a master latch that the early data change has weakened, which shows only when the slave must flip.
+The written hold is the larger result of the two hold searches. The switching search runs at every point. One step of the output-still rule at its result decides the other search. When that step passes, the output-still boundary lies at or below the switching one and its search does not run. When it fails, the output-still search runs in full and its result is written. The second search catches a master latch that the early data change has weakened, which shows only when the slave must flip.
 
-The grid is the kit's 4 by 4 constraint index, with the data pin's slew on the first axis and the clock's on the second.
+Steps
+~~~~~
+
+The inputs that only prepare a state, such as releasing RESET_B or a clock pulse that sets Q, run once for each search kind, in a run of their own. The voltage of every net of the cell is read when they have settled. Every step then starts from that state through ``.ic``, so a step simulates only the two tested edges. The state includes the charge stored on floating nets of the cell, so a step reproduces the same step run after its preparing edges. ``tests/test_prepared.py`` compares the two. The slews and times of the tested edges are deck parameters, so each worker keeps one ngspice session for each search kind and changes them with ``alterparam`` from one point to the next.
+
+Each search first runs the reference step at a 2 ns separation, whose clock-to-output the setup and switching-hold rules compare against. Every step also gives a figure that is positive where the step passes and negative where it fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - search
+     - figure
+   * - setup, hold with the output switching
+     - V(Q) at the clock's 50% time plus 1.1 times the reference clock-to-output, less VDD/2, signed toward the captured value
+   * - hold with the output still
+     - 10% of VDD less the largest excursion of the output
+
+Brackets
+~~~~~~~~
+
+A search that has a prediction starts from a bracket 3 ps wide around it. Both ends are simulated first. Where they lie on one side of the boundary, the next end is placed twice as far as the straight line through the two ends' figures reaches zero, at least 2 ps and at most the usual widening step. The usual step is 100 ps after a narrow bracket and then twice the last width. Each widening keeps the end already simulated. A search with no prediction starts from -1.5 ns to 2 ns. No widening passes -5.0 ns or 5.5 ns, the first bracket plus its width on either side. A search that still holds no failing and passing end there fails.
+
+Inside the bracket the split points are chosen by ITP (interpolate, truncate, project), with a truncation of 0.05 times the first width times the square of the width's share of it, and one step of slack. A step whose figure is missing, or whose sign disagrees with its pass rule, leaves the false position out, and the next split is the middle. The search ends when the bracket is 0.25 ps wide and writes the passing end. ITP's bound on the steps, the halvings of the first width plus one, must not exceed 16, and a search that reaches it fails.
+
+Predictions come only from the same table. On the starting grid the points are taken in snake order, and the prediction is the straight line through the two results before a point along its row or down its column. In refinement the prediction is the table's bilinear interpolation. A new index value is predicted with the bend that the edge middles of its interval measured. The output-still search of a hold takes the nearest output-still result of its own table.
+
+Refinement
+~~~~~~~~~~
+
+The starting grid is the kit's 4 by 4 constraint index, with the data pin's slew on the first axis and the clock's on the second. Each of the four tables (setup and hold, with the data rising and falling) grows its own grid.
+
+Each grid cell is tested at one point inside it, at 0.3 of its constrained interval and 0.55 of its related one. A test only decides whether the written value at that point lies within 1.5 ps of the interpolated one. It takes the reference step and the two ends of a 3 ps bracket, and for a hold one output-still step at the upper end. A cell whose test misses is tested at the middles of its four edges against the straight line along each edge. An axis whose edge middle misses by more than 1.5 ps gains index values in that interval, and where neither does, the axis with the larger miss gains them. The interval is cut into equal parts, as many as a parabola with that middle miss needs to miss by 1.5 ps or less, at least two and at most six. Every new grid point is searched in full.
+
+After an insertion, only the parts of the cells that missed are tested in the next round. The parts of a cell whose test passed are not tested again. There are three rounds of insertion and a last round of tests. A table that still misses then stops the cell, naming its worst point.
+
+The run record ``build/cells/<corner>/<cell>.json`` keeps, for each table and round, the tests, the misses and the worst test error, the edge points, the new index values and grid points, the searches and the transients.
 
 Pin capacitance
 ---------------
@@ -88,3 +128,32 @@ Liberty
 The writer repeats the kit's header for units, thresholds, slew derate and the templates, and adds the corner's ``operating_conditions``, ``nom_voltage``, ``nom_temperature`` and ``voltage_map`` entries. The library is named ``anvet_sg13g2_<corner>``. A table whose grid gained points refers to a new template named for its kind and size. Each cell carries its ``ff`` group, its functions, ``pg_pin`` groups for VDD and VSS, and its timing groups with the kit's ``related_pin``, ``timing_type`` and ``timing_sense``. ``max_transition`` is the last slew of the grid and ``max_capacitance`` the last load, so no table is read beyond the points that were simulated.
 
 ``anvet corner`` writes one library file per cell under ``build/cells/<corner>/`` together with a run record that counts the runs by kind. A cell that fails writes no file, and the other cells are still written. ``anvet merge`` unites the files of one corner into ``build/lib/anvet_sg13g2_<corner>.lib``.
+
+Checks before the merge
+-----------------------
+
+``anvet check CORNER`` compares every table of each per-cell file with direct runs at fixed points off its grid. Each table's list holds one point in the last interval of both axes, one in the last interval of each axis alone, and the rest in cells drawn at random, at shares of their intervals between 0.15 and 0.85. The lists come from a fixed seed and never hold a point that refinement tested. The delay and transition tables of a cell share one list of eight points, and each setup and hold table has its own list of four.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tables
+     - direct run
+     - bound on the worst error
+   * - delay and transition
+     - one transient at the point's slew and load, measuring every arc
+     - 5% of the direct value or 2 ps, whichever is larger
+   * - setup and hold
+     - a full search at the point, seeded from the table
+     - 3 ps
+
+The table's value at a point is its bilinear interpolation, and a point outside the grid would be extrapolated from the end interval. For setup and hold the report also gives the error of the kit's 4 by 4 grid, read from the refined table, as the error before refinement. A missing or garbled table, a missing run record or a direct run that measures nothing fails the check. ``--seed N`` draws other lists and writes their report under ``build/check/<corner>/seed_N/`` as a score. It leaves the verdicts alone and exits 0 when it ran.
+
+The verdict of each cell, with the SHA-256 of the file it judged, is written to ``build/check/<corner>/<cell>.json``. ``anvet merge`` merges only the cells whose verdict passed on that very file, so a cell written again after its check is left out until it is checked again. A left-out cell needs its row ``NAME:liberty:CELL/CORNER/present`` in ``signoff/pending``, or the merge fails.
+
+Timed path
+----------
+
+``anvet path --corner CORNER --liberty FILE`` times two sg13g2_dfrbp_2 in series, u1's Q driving u2's D through an RC wire of 2 kOhm and 60 fF in four pi segments. ``tests/cases/path/wire.py`` writes the wire once as a SPEF and as SPICE elements. OpenSTA (``sta/path.tcl``) reads the library, the netlist ``tests/cases/path/path.v`` and the SPEF, and reports the arrival at u2/D for the rising and falling data edge. It writes the path's SDF with ``write_sdf``, and a second OpenSTA run reads the SDF back and must give the same arrivals. ngspice simulates the same netlist with the kit's cells. The clock and data slews are 0.1 ns at typ_1p20V_25C and scale with the corner's settling time.
+
+The arrival is taken from the clock's 50% crossing at u1/CLK to the 50% crossing at u2/D. Each edge passes when OpenSTA and ngspice agree within 10% of the ngspice path delay. Any warning or error line from OpenSTA, or a line that the gate does not parse, fails the gate.

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from anvet import kit, measure
@@ -49,3 +51,22 @@ def test_preset_only_flip_flop_starts_in_preset():
 def test_flip_flop_without_clear_or_preset_is_refused():
     with pytest.raises(measure.MeasureError, match="known state"):
         measure.flipflop_delay_plan(flip_flop([]), 0.1 * NS, 0.0186 * NS, 3 * NS)
+
+
+def test_windowed_sources_give_the_plan_of_each_window():
+    structure = kit.read_cell(kit.kit_paths(), "sg13g2_dfrbp_2")
+    sources = measure.windowed_sources(structure, 0.1 * NS, 0.0186 * NS, 3 * NS, 1.2)
+
+    for window in (0.75 * NS, 3 * NS):
+        waves, _, _ = measure.flipflop_delay_plan(structure, 0.1 * NS, 0.0186 * NS, window)
+        for line in sources:
+            pin = line.split()[0][1:].upper()
+            times = []
+            for start, per_window in re.findall(r"\{([-+0-9.e]+)\+([-+0-9.e]+)\*w\}", line):
+                times.append(float(start) + float(per_window) * window)
+            assert times == pytest.approx([time for time, _ in waves[pin].points], abs=1e-16)
+
+
+@pytest.mark.parametrize(("load", "share"), [(0.0, 0.25), (0.3e-12, 0.625), (0.6e-12, 1.0), (1.2e-12, 1.0)])
+def test_window_grows_with_the_load_up_to_the_settling_time(load, share):
+    assert measure.window_for(load, 0.6e-12, 3 * NS) == pytest.approx(share * 3 * NS)

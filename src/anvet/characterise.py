@@ -31,9 +31,9 @@ def thresholds(kit_library):
     return low, high
 
 
-def delay_job(paths, corner, structure, slew, loads, folder, fast_slew, settle, levels):
+def delay_job(paths, corner, structure, slew, loads, folder, fast_slew, settle, levels, largest_load):
     out, runs = measure.delay_point_session(paths, corner, structure, slew * NS, [load * PF for load in loads],
-                                            folder, fast_slew * NS, settle, levels)
+                                            folder, fast_slew * NS, settle, levels, largest_load * PF)
     converted = {}
     for load, tables in zip(loads, out.values()):
         converted[(slew, load)] = {key: (value["delay"] / NS, value["transition"] / NS)
@@ -57,6 +57,7 @@ class DelayGrid:
     def __init__(self, context, index_1, index_2):
         self.context = context
         self.index_1, self.index_2 = list(index_1), list(index_2)
+        self.largest_load = self.index_2[-1]
         self.points = {}
         self.counts = Counter()
 
@@ -68,7 +69,7 @@ class DelayGrid:
         jobs = []
         for slew, loads in group_by_slew(missing).items():
             run_folder = Path(folder) / f"delay_{kind}_{slew:.6g}_{len(self.points)}"
-            jobs.append((paths, corner, structure, slew, loads, run_folder, fast_slew, settle, levels))
+            jobs.append((paths, corner, structure, slew, loads, run_folder, fast_slew, settle, levels, self.largest_load))
         for converted, runs in run_jobs(delay_job, jobs):
             self.points.update(converted)
             self.counts[kind] += runs

@@ -199,8 +199,8 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
         raise CheckError(f"{library_path}: delay tables use {len(grids)} grids where one was written")
     index_1, index_2 = map(list, grids.pop())
     delay_points = check_points(index_1, index_2, DELAY_POINTS, seed, f"{cell}:delay")
-    jobs = [("delay", (paths, corner, structure, x, [y], run_folder / f"delay_{n}", fast_slew, settle, levels))
-            for n, (x, y) in enumerate(delay_points)]
+    jobs = [("delay", (paths, corner, structure, x, [y], run_folder / f"delay_{n}", fast_slew, settle, levels,
+                       index_2[-1])) for n, (x, y) in enumerate(delay_points)]
 
     # constraint points, a list for each table
     context = (paths, corner, structure, fast_slew, settle / 2, levels)

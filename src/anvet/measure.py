@@ -14,6 +14,8 @@ PASS_PUSH_OUT = 1.10
 DISTURB_SHARE = 0.10
 REFERENCE_SEPARATION = 2.0 * NS
 MAXIMUM_STEP = 50e-12
+LEAST_WINDOW_SHARE = 0.25
+PREPARED_LEAD = 0.2 * NS
 
 
 class MeasureError(Exception):
@@ -179,18 +181,45 @@ def loads_for(structure, load):
     return [f"cload_{p.name.lower()} {p.name.lower()} 0 {{load}}" for p in structure.outputs]
 
 
-def delay_point_session(paths, corner, structure, slew, loads, folder, fast_slew, settle, thresholds):
-    waves, events, stop = flipflop_delay_plan(structure, slew, fast_slew, settle)
-    sources = [f"v{pin.lower()} {pin.lower()} 0 {wave.pwl(corner.vdd)}" for pin, wave in waves.items()]
+def window_for(load, largest_load, settle):
+    """The settling window after each measured edge, from a floor at no load to settle at the largest."""
+    return settle * (LEAST_WINDOW_SHARE + (1 - LEAST_WINDOW_SHARE) * min(load / largest_load, 1.0))
+
+
+def windowed_sources(structure, slew, fast_slew, settle, vdd):
+    """PWL sources whose times follow the deck parameter w, the settling window.
+
+    Every time in the plan is a sum of ramps and of shares of the window, so it is a straight line in
+    the window, which two plans at different windows give.
+    """
+    first, _, _ = flipflop_delay_plan(structure, slew, fast_slew, settle)
+    second, _, _ = flipflop_delay_plan(structure, slew, fast_slew, 2 * settle)
+    sources = []
+    for pin, wave in first.items():
+        other = second[pin].points
+        if len(other) != len(wave.points):
+            raise MeasureError(f"the delay plan of {pin} changes shape with its window")
+        parts = []
+        for (time, level), (later, _) in zip(wave.points, other):
+            per_window = (later - time) / settle
+            parts.append(f"{{{time - per_window * settle:.12e}+{per_window:.12g}*w}} {level * vdd:.6g}")
+        sources.append(f"v{pin.lower()} {pin.lower()} 0 pwl(" + " ".join(parts) + ")")
+    return sources
+
+
+def delay_point_session(paths, corner, structure, slew, loads, folder, fast_slew, settle, thresholds, largest_load):
+    sources = windowed_sources(structure, slew, fast_slew, settle, corner.vdd)
     deck = cell_deck(paths, corner, structure.name, structure.ports, sources,
-                     loads_for(structure, loads[0]), {"load": loads[0]},
+                     loads_for(structure, loads[0]), {"load": loads[0], "w": settle},
                      f"{structure.name} delay and transition at slew {slew * 1e12:.1f} ps, {corner.name}")
-    measures = event_measures(events, corner.vdd, thresholds[0], thresholds[1])
     step = min(full_ramp(slew) / 20, 5e-12)
     out = {}
     with Session(paths, folder, deck, name="delay") as session:
         for load in loads:
-            values, _ = session.transient(step, stop, measures, params={"load": load},
+            window = window_for(load, largest_load, settle)
+            _, events, stop = flipflop_delay_plan(structure, slew, fast_slew, window)
+            measures = event_measures(events, corner.vdd, thresholds[0], thresholds[1])
+            values, _ = session.transient(step, stop, measures, params={"load": load, "w": window},
                                           temp=corner.temp, maximum_step=MAXIMUM_STEP)
             out[load] = slowest(read_events(events, values))
         runs = session.runs
@@ -237,7 +266,7 @@ def flipflop_constraint_plan(structure, kind, data_edge, variant, fast_slew, set
     return {
         "roles": roles, "waves": waves, "prepared": prepared, "clock_tail": clock_tail,
         "data_tail": data_tail, "kind": kind, "variant": variant, "new_level": new_level,
-        "old_level": old_level, "settle": settle, "gap": gap,
+        "old_level": old_level, "settle": settle, "gap": gap, "fast_slew": fast_slew,
     }
 
 
@@ -312,8 +341,9 @@ class ConstraintSearch:
         state = prepared_state(paths, corner, structure, plan, folder / "prepare")
         self.prepare_runs = 1
 
-        # inputs held at their prepared levels, the tested edges from parameters
-        self.plan = dict(plan, prepared=0.0, waves={pin: Wave(wave.level) for pin, wave in plan["waves"].items()})
+        # inputs held at their prepared levels, the tested edges from parameters after a short lead
+        self.plan = dict(plan, prepared=0.0, gap=min(plan["gap"], PREPARED_LEAD),
+                         waves={pin: Wave(wave.level) for pin, wave in plan["waves"].items()})
         sources = []
         for pin, wave in self.plan["waves"].items():
             tail = None
@@ -330,12 +360,27 @@ class ConstraintSearch:
                          f"{structure.name} {plan['kind']} of {roles.data} {edge_name(plan['new_level'])}, {corner.name}")
         self.session = Session(paths, folder, deck, name="constraint")
         self.point = None
-        self.reference = None
+        self.reference_ramp = full_ramp(plan["fast_slew"])
+        self.references = {}
 
     def use_point(self, constrained_slew, related_slew):
-        """Set the slews of the point searched next, which needs its own reference run."""
+        """Set the slews of the point searched next."""
         self.point = (full_ramp(constrained_slew), full_ramp(related_slew))
-        self.reference = None
+
+    def reference(self):
+        # The reference run takes the first kit slew on the data pin, so that all points of a clock slew
+        # share it. Across the data slews of the kit grid it moved by 0.07 ps at most (typ_1p20V_25C).
+        related_ramp = self.point[1]
+        if related_ramp not in self.references:
+            point, self.point = self.point, (self.reference_ramp, related_ramp)
+            try:
+                found = self.step(REFERENCE_SEPARATION)
+            finally:
+                self.point = point
+            if not found["captured"] or found["clock_to_output"] is None:
+                raise MeasureError(f"the reference run at {REFERENCE_SEPARATION * 1e9:g} ns did not capture")
+            self.references[related_ramp] = found["clock_to_output"]
+        return self.references[related_ramp]
 
     def close(self):
         self.session.close()
@@ -400,14 +445,10 @@ class ConstraintSearch:
         if not self.needs_reference():
             result = self.step(separation)
             return Outcome(hold_still_passes(result["excursion"], vdd), still_figure(result["excursion"], vdd))
-        if self.reference is None:
-            reference = self.step(REFERENCE_SEPARATION)
-            if not reference["captured"] or reference["clock_to_output"] is None:
-                raise MeasureError(f"the reference run at {REFERENCE_SEPARATION * 1e9:g} ns did not capture")
-            self.reference = reference["clock_to_output"]
-        result = self.step(separation, PASS_PUSH_OUT * self.reference)
+        reference = self.reference()
+        result = self.step(separation, PASS_PUSH_OUT * reference)
         target, _ = self.levels()
-        return Outcome(setup_passes(result["captured"], result["clock_to_output"], self.reference),
+        return Outcome(setup_passes(result["captured"], result["clock_to_output"], reference),
                        capture_figure(result["level_at_deadline"], target, vdd))
 
     def passes(self, separation):

@@ -12,7 +12,7 @@ The output is one Liberty library per corner, `build/lib/anvet_sg13g2_<corner>.l
 | the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | cell netlists, device models, LEF and the typical Liberty |
 | Python 3.11 with `venv` | the `anvet` package and its tests |
 | Yosys | mapping a small design onto each written library |
-| OpenSTA (`sta`) | reading each written library in the tests |
+| OpenSTA (`sta`) | reading each written library, and timing the path of the timed-path gate |
 | `signoff` | the project's sign-off, which re-simulates the written libraries |
 
 `signoff` is the machine's sign-off command and the project does not rebuild any of its checks. A library is signed off only when the last line of `signoff run` is `SIGNOFF PASS`.
@@ -21,7 +21,7 @@ The Python packages are numpy, scipy, matplotlib, liberty-parser and pytest. `ma
 
 ## Use
 
-Two commands do all set-up on a fresh machine. The first characterises the sample cell, sg13g2_dfrbp_2, at typ_1p20V_25C, merges it into `build/lib/anvet_sg13g2_typ_1p20V_25C.lib` and maps a small register design onto it with Yosys.
+Two commands do all set-up on a fresh machine. The first characterises the sample cell, sg13g2_dfrbp_2, at typ_1p20V_25C and at slow_0p90V_m40C. At each corner it checks the cell at points off its grids, merges it into `build/lib/anvet_sg13g2_<corner>.lib`, maps a small register design onto that library with Yosys and runs the timed-path gate.
 
     make sample
 
@@ -32,8 +32,10 @@ The second installs the same environment and passes the tests.
 Other corners and cells are characterised with the command itself or through make.
 
     .venv/bin/anvet corner --vdd 1.2 --temp 25 --process tt --cells cells/sample.txt
+    .venv/bin/anvet check typ_1p20V_25C --cells cells/sample.txt
     .venv/bin/anvet merge typ_1p20V_25C --cells cells/sample.txt
-    make lib CORNER=typ_1p20V_25C
+    .venv/bin/anvet path --corner typ_1p20V_25C --liberty build/lib/anvet_sg13g2_typ_1p20V_25C.lib
+    make lib CORNER=slow_0p90V_m40C
 
 `ANVET_JOBS` sets the number of worker processes, which defaults to the number of cores. Each worker runs one single-threaded ngspice process at a time in its own folder under `build/runs/`.
 
@@ -42,7 +44,9 @@ Other corners and cells are characterised with the command itself or through mak
 | command | writes | exit status |
 |---|---|---|
 | `anvet corner --vdd V --temp T [--process ss] --cells FILE` | `build/cells/<corner>/<cell>.lib` and a run record `<cell>.json` for each cell | 0, or 1 when any cell failed (the other cells are still written). A supply or temperature that the corner name cannot carry, or that cannot be simulated, exits 2 before anything runs. |
-| `anvet merge CORNER [--cells FILE]` | `build/lib/anvet_sg13g2_<corner>.lib` | 0, or 1 when no cell was found or a listed cell was left out with no `signoff/pending` row |
+| `anvet check CORNER [CELL ...] [--cells FILE] [--seed N]` | `build/check/<corner>/<cell>.json`, the errors at fixed points off each table's grid and the cell's verdict | 0, or 1 when a cell missed a bound or its check could not run; with `--seed` the report goes to `build/check/<corner>/seed_N/` as a score, no verdict is written, and the status is 0 when it ran |
+| `anvet merge CORNER [--cells FILE]` | `build/lib/anvet_sg13g2_<corner>.lib` from the cells whose check passed on their current file | 0, or 1 when no cell passed or a listed cell was left out with no `signoff/pending` row |
+| `anvet path --corner CORNER --liberty FILE [--out FOLDER]` | `build/path/<corner>/report.json`, the arrival at the second flip-flop of a timed path by OpenSTA and by ngspice | 0 when both edges agree within 10% of the path delay, 1 when either misses or the gate could not run, 2 on a usage error |
 
 A cell list holds one cell name per line, and `#` starts a comment.
 
@@ -50,4 +54,4 @@ A cell list holds one cell name per line, and `#` starts a comment.
 
     signoff run signoff/sample.toml
 
-`signoff/sample.toml` judges the sample library built by `make sample`. `samples/` holds a committed copy of that library, and `signoff`'s `rebuilt` check compares it with each fresh build. `signoff/pending` lists every part of the specification that is not built yet, and CI prints it. CI runs `.ci/run`, which installs what it uses, runs `make test` and `make sample`, and then runs `signoff` whole.
+`signoff/sample.toml` judges the two sample libraries built by `make sample`. `samples/` holds a committed copy of each, and `signoff`'s `rebuilt` check compares them with each fresh build. `signoff/pending` lists every part of the specification that is not built yet, and CI prints it. CI runs `.ci/run`, which installs what it uses, runs `make test` and `make sample`, and then runs `signoff` whole.
