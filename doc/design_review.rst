@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the design review of the plan, made before any design work. The second holds a later set of cases raised against the plan and the specification. This page records each finding, what the project did about it, and the test, run or pending row that covers it. A finding whose part is not built yet stands on ``signoff/pending`` under the row named here, and its rule is written into that row.
+The first table holds the findings of the design review of the plan, made before any design work. The second holds a set of cases raised against the plan and the specification after the first slice, and the third the findings DR-12 to DR-17. This page records each finding, what the project did about it, and the test, run or pending row that covers it. A finding whose part is not built yet stands on ``signoff/pending`` under the row named here, and its rule is written into that row.
 
 First review
 ------------
@@ -102,3 +102,48 @@ Second review
      - The sweep toggles a latch's data on the closing edge of its gate.
      - Holds by reading. For latch gate arcs D toggles a quarter period before the opening edge.
      - ``anvet:unbuilt:command/sweep``.
+
+Later findings
+--------------
+
+These cases were found after the first slice landed, DR-12 and DR-13 by measurement and DR-14 to DR-17 by reading the plan against the requirements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-12
+     - high
+     - On the kit's 4 by 4 grid, the typ_1p20V_25C sample's setup and hold miss direct runs inside grid cells by up to 12 ps and 14.5 ps, and setup is optimistic by up to 11 ps where the clock slew is above 0.5 ns.
+     - Every setup and hold table is refined at every corner that the project writes, the shipped ones included, and ``anvet check`` compares each table with direct runs at fixed points inside cells and in the last intervals before the merge. A cell that misses is left out of the library.
+     - ``make sample`` runs the check at both CI corners before the merge. ``reports/new-corner.md`` gives each table's worst check error before and after refinement. ``tests/test_check.py`` tests the bounds, the point lists and the verdicts.
+   * - DR-13
+     - high
+     - The first slice's method cost 1534 transients and 50 core-minutes at slow_0p90V_m40C on unrefined tables, so refined tables at two CI corners do not fit two cores for 60 minutes.
+     - Each search kind runs its preparing edges once and starts every step from their settled state through ``.ic``. Split points come from ITP on a figure, brackets start 3 ps wide around a prediction and widen from the figures of their ends, one reference run serves each clock slew, each worker keeps its ngspice sessions, and a refinement test only decides whether its point lies within 1.5 ps. The delay windows grow with the load.
+     - ``tests/test_prepared.py`` compares a prepared step with the same step after its preparing edges. ``reports/new-corner.md`` gives the transients by kind, the searches by table and round, and the CI time on two cores.
+   * - DR-14
+     - high
+     - Refining constraint tables by the delay rule, with the delay template's slews inserted first, needs about 176 searches a table and round.
+     - One test point inside each cell, off its centre. Edge middles are searched only for a cell that misses, and the axis whose edge misses gains values. After an insertion only the parts of the cells that missed are tested. No value is inserted before a test asks for it.
+     - ``tests/test_constraint_refinement.py``. The searches by table and round are in the run record and in ``reports/new-corner.md``.
+   * - DR-15
+     - high
+     - Seeding the output-switching hold search from the output-still result, which differs by up to 257 ps, leaves a narrow bracket that never reaches the answer.
+     - Each search takes its prediction only from its own table. A narrow bracket that misses widens from its ends' figures or by the 100 ps seed width, then doubles, up to a fixed span. One output-still step at the switching result decides whether the output-still search runs at all.
+     - ``tests/test_search.py``, the fallback case and the one-step decision with the output-still result below, equal to and above the switching one.
+   * - DR-16
+     - medium
+     - Illinois split points on a step-like pass rule take up to 23 steps from a 100 ps bracket, past the limit of 16.
+     - ITP on a figure that exists on both sides of the boundary and carries the pass rule's sign, halving where the figure is missing or of the wrong sign, and a step limit from ITP's bound.
+     - ``tests/test_search.py``, a figure that misleads the false position still ends within the bound. The transients per search are in ``reports/new-corner.md``.
+   * - DR-17
+     - high
+     - The two-search hold rule applied to RESET_B removal can never capture the opposite value, so the cell would fail at every corner once removal is built.
+     - The second search belongs to data-pin hold only. Removal keeps the single output-still rule.
+     - Removal is not built yet. The rule stands in the row ``anvet:unbuilt:arc/removal``.

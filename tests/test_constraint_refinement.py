@@ -116,7 +116,7 @@ def test_axis_of_the_larger_edge_miss_gains_the_point_when_neither_edge_misses(f
     table = started(formula, [0.0, 1.0], [0.0, 1.0])
     stub = Stub(formula)
 
-    Refinement([table], stub, bound=0.0018, rounds=1).run()
+    Refinement([table], stub, bound=0.0018, rounds=2).run()
 
     record = table.rounds[1]
     assert record["misses"] == 1
@@ -329,3 +329,18 @@ def test_new_line_is_seeded_from_the_measured_bend():
     assert len(seen) == 4 * 2
     for point, seed in seen:
         assert seed == pytest.approx(formula(*point), abs=1e-6)
+
+
+def test_last_insertion_cuts_four_times_finer():
+    # a parabola bending 5.9 ps in the middle: halves would miss by less than the bound, and the last
+    # round asks for ceil(sqrt(5.9 / (0.25 * 1.5))) = 4 parts
+    def formula(x, y):
+        return 0.1 + 0.0059 * 4 * x * (1.0 - x)
+
+    early = started(formula, [0.0, 1.0], [0.0, 1.0])
+    Refinement([early], Stub(formula), rounds=2).run()
+    last = started(formula, [0.0, 1.0], [0.0, 1.0])
+    Refinement([last], Stub(formula), rounds=1).run()
+
+    assert early.rounds[1]["inserted_constrained"] == [0.5]
+    assert last.rounds[1]["inserted_constrained"] == [0.25, 0.5, 0.75]

@@ -168,6 +168,13 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
                       wall_seconds=round(time.time() - started, 1))
         (out_folder / f"{cell}.json").write_text(json.dumps(record, indent=1))
 
+    def stop_at(worst, first, second):
+        message = (f"{cell}: {worst['table']} still misses after {grid.REFINE_ROUNDS} rounds at {first} "
+                   f"{worst['point'][0]:.4g} ns, {second[0]} {worst['point'][1]:.4g} {second[1]}: table "
+                   f"{worst['predicted']:.4f} ns, ngspice {worst['measured']:.4f} ns")
+        write_record(error=message)
+        raise CharacterisationError(message)
+
     # delay and transition tables
     since = child_cpu_seconds()
     delays = DelayGrid((paths, corner, structure, run_folder, fast_slew, settle, levels), delay_1, delay_2)
@@ -176,11 +183,7 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
     since = phase("delay", since)
     record["delay_grid"] = [delays.index_1, delays.index_2]
     if worst:
-        message = (f"{cell}: {worst['table']} still misses after {grid.REFINE_ROUNDS} rounds at slew "
-                   f"{worst['point'][0]:.4g} ns, load {worst['point'][1]:.4g} pF: table {worst['predicted']:.4f} ns, "
-                   f"ngspice {worst['measured']:.4f} ns")
-        write_record(error=message)
-        raise CharacterisationError(message)
+        stop_at(worst, "slew", ("load", "pF"))
     log(f"{cell}: delay grid {len(delays.index_1)} by {len(delays.index_2)}")
 
     # setup and hold, refined
@@ -194,11 +197,7 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
     record["constraint_tables"] = {table.name: table_record(table, constraint_1, constraint_2)
                                    for table in tables.values()}
     if worst:
-        message = (f"{cell}: {worst['table']} still misses after {grid.REFINE_ROUNDS} rounds at constrained slew "
-                   f"{worst['point'][0]:.4g} ns, related slew {worst['point'][1]:.4g} ns: table "
-                   f"{worst['predicted']:.4f} ns, ngspice {worst['measured']:.4f} ns")
-        write_record(error=message)
-        raise CharacterisationError(message)
+        stop_at(worst, "constrained slew", ("related slew", "ns"))
 
     # pin capacitance
     capacitance_jobs = [(paths, corner, structure, pin.name, fast_slew, run_folder / f"capacitance_{pin.name}")

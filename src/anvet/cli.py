@@ -53,22 +53,21 @@ def pending_keys(path=PENDING):
     return keys
 
 
-def supply_argument(text):
+def checked_argument(check, text, what):
     try:
-        return check_supply(float(text))
+        return check(float(text))
     except ValueError:
-        raise argparse.ArgumentTypeError(f"supply {text!r} is not a number of volts") from None
+        raise argparse.ArgumentTypeError(f"{what[0]} {text!r} is not a number of {what[1]}") from None
     except CornerError as error:
         raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def supply_argument(text):
+    return checked_argument(check_supply, text, ("supply", "volts"))
 
 
 def temperature_argument(text):
-    try:
-        return check_temperature(float(text))
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"temperature {text!r} is not a number of degrees Celsius") from None
-    except CornerError as error:
-        raise argparse.ArgumentTypeError(str(error)) from None
+    return checked_argument(check_temperature, text, ("temperature", "degrees Celsius"))
 
 
 def command_corner(arguments):

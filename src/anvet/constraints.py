@@ -20,6 +20,7 @@ CHECK_BOUND = 3.0 * PS
 # equal and opposite curvatures along the two axes do not hide each other
 TEST_SHARES = (0.3, 0.55)
 MOST_PARTS = 6
+LAST_CUT_SHARE = 0.25
 
 
 class ConstraintError(Exception):
@@ -416,6 +417,8 @@ class Refinement:
             table = self.tables[key]
             record = table.rounds[round_number]
             old_cells = set(table.cells())
+            # the last insertion has no round after it to mend a cut that was too coarse
+            target = self.bound * (LAST_CUT_SHARE if round_number == self.rounds else 1.0)
             parts = {}
             for miss in found:
                 x0, x1, y0, y1 = miss["cell"]
@@ -423,7 +426,7 @@ class Refinement:
                 chosen = [axis for axis, error in errors.items() if error > self.bound]
                 for axis in chosen or [max(errors, key=errors.get)]:
                     interval = (axis, x0, x1) if axis == "constrained" else (axis, y0, y1)
-                    parts[interval] = max(parts.get(interval, 2), parts_for(errors[axis], self.bound))
+                    parts[interval] = max(parts.get(interval, 2), parts_for(errors[axis], target))
             cuts = {interval: cut_values(interval[1], interval[2], count) for interval, count in parts.items()}
             added = {"constrained": set(), "related": set()}
             for (axis, _, _), values in cuts.items():
