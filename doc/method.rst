@@ -53,7 +53,7 @@ Delay and transition
 
 Delay runs from the input's 50% crossing to the output's 50% crossing. Transition runs between the 20% and 80% crossings, the thresholds of the kit's header, with a slew derate of 1. The measured input is a straight ramp whose 20% to 80% time is the index slew, so the full ramp takes the slew divided by 0.6. Each output is loaded with a capacitor equal to the index load.
 
-One transient at a slew and load measures every arc of a flip-flop. The window after each measured edge grows with the load, from a quarter of the corner's settling time at no load to the whole of it at the last load of the grid. The times of the plan are deck parameters of that window, so one session serves every load of a slew. Against whole windows at every load, the windows moved the typ_1p20V_25C delays by 0.5 ps at most. The clock rises twice, once capturing a 1 and once a 0. The clear pin then falls four times, once under each level of the clock and the data, each time with the output set to 1 by a clock edge before it. The slowest of the four is written, because a ``timing`` group without ``when`` must hold for every side state. The inputs that only prepare a state switch at the first index slew.
+One transient at a slew and load measures every arc of a flip-flop. The window after each measured edge grows with the load, from a quarter of the corner's settling time at no load to the whole of it at the last load of the grid. The times of the plan are deck parameters of that window, so one session serves every load of a slew. In a run at typ_1p20V_25C at the slew 0.3294 ns and the loads 1 fF, 46.8 fF and 0.6 pF, the delays and transitions with these windows lay within 0.46 ps of those with the whole window at every load. The clock rises twice, once capturing a 1 and once a 0. The clear pin then falls four times, once under each level of the clock and the data, each time with the output set to 1 by a clock edge before it. The slowest of the four is written, because a ``timing`` group without ``when`` must hold for every side state. The inputs that only prepare a state switch at the first index slew.
 
 The grid starts as the kit's 7 by 7 index of the cell. For each table, the middle of every slew interval at every load, and the middle of every load interval at every slew, is simulated. Where bilinear interpolation of the table misses the simulation by more than 2.5% or 1 ps, whichever is larger, that slew or load is added to its axis and the new row or column is simulated. There are three rounds of refinement, and the grid is checked once more after the third. A table that still misses then stops the cell, naming its worst point.
 
@@ -85,7 +85,7 @@ Steps
 
 The inputs that only prepare a state, such as releasing RESET_B or a clock pulse that sets Q, run once for each search kind, in a run of their own. The voltage of every net of the cell is read when they have settled. Every step then starts from that state through ``.ic``, so a step simulates only the two tested edges, 0.2 ns after its start. The state includes the charge stored on floating nets of the cell, so a step reproduces the same step run after its preparing edges. ``tests/test_prepared.py`` compares the two. The slews and times of the tested edges are deck parameters, so each worker keeps one ngspice session for each search kind and changes them with ``alterparam`` from one point to the next.
 
-The setup and switching-hold rules compare clock-to-output with its value at a 2 ns separation, the reference. A session runs the reference step once for each clock slew, with the data pin at the first kit slew, and every point of that clock slew uses it. Across the data slews of the kit grid the reference moved by 0.07 ps at most at typ_1p20V_25C, which moves a boundary by less than the 0.25 ps resolution. Every step also gives a figure that is positive where the step passes and negative where it fails.
+The setup and switching-hold rules compare clock-to-output with its value at a 2 ns separation, the reference. A session runs the reference step once for each clock slew, with the data pin at the first kit slew, and every point of that clock slew uses it. In a run at typ_1p20V_25C of the reference steps of setup with D rising and of hold with D falling, at the clock slews 0.0186 ns and 0.51636 ns and six data slews from 0.0186 ns to 2.5074 ns, the reference moved with the data slew by 0.07 ps at most, which moves a boundary by less than the 0.25 ps resolution. Every step also gives a figure that is positive where the step passes and negative where it fails.
 
 .. list-table::
    :header-rows: 1
