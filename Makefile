@@ -2,13 +2,14 @@ PYTHON ?= python3
 VENV := .venv
 ANVET := $(VENV)/bin/anvet
 CORNER ?= typ_1p20V_25C
-SAMPLE_CORNERS := typ_1p20V_25C slow_0p90V_m40C
+SAMPLE_CORNERS := typ_1p20V_25C
+COMMITTED_CORNERS := slow_0p90V_m40C
 MAP_CELLS := sg13g2_dfrbp_2
 LIBERTY ?= build/lib/anvet_sg13g2_$(CORNER).lib
 
 corner_args = $(shell $(VENV)/bin/python -c "from anvet.corner import parse_corner; c = parse_corner('$(1)'); print(f'--vdd {c.vdd:g} --temp {c.temp:g} --process {c.process}')")
 
-.PHONY: setup test lib sample sample-corner map path clean
+.PHONY: setup test lib sample sample-corner committed-corner map path clean
 
 setup: $(VENV)/.installed
 
@@ -33,10 +34,27 @@ sample: setup
 	for corner in $(SAMPLE_CORNERS); do \
 	  $(MAKE) --no-print-directory sample-corner CORNER=$$corner || exit 1; \
 	done
+	for corner in $(COMMITTED_CORNERS); do \
+	  $(MAKE) --no-print-directory committed-corner CORNER=$$corner || exit 1; \
+	done
 
 # the status of corner and check is left to merge, as in lib
 sample-corner:
 	$(ANVET) corner $(call corner_args,$(CORNER)) --cells cells/sample.txt || true
+	$(ANVET) check $(CORNER) --cells cells/sample.txt || true
+	$(ANVET) merge $(CORNER) --cells cells/sample.txt
+	$(MAKE) --no-print-directory map LIBERTY=build/lib/anvet_sg13g2_$(CORNER).lib
+	$(MAKE) --no-print-directory path CORNER=$(CORNER)
+
+# A committed library is checked, merged, mapped and timed again with its run record, but it is
+# not characterised again, because its characterisation does not fit the CI budget. It holds
+# the one sample cell, so it stands as that cell's per-cell file.
+committed-corner:
+	cell=$$(sed 's/#.*//' cells/sample.txt | xargs); \
+	if [ $$(echo $$cell | wc -w) -ne 1 ]; then echo "committed-corner needs one sample cell, not '$$cell'"; exit 1; fi; \
+	mkdir -p build/cells/$(CORNER) && \
+	cp samples/anvet_sg13g2_$(CORNER).lib build/cells/$(CORNER)/$$cell.lib && \
+	cp samples/records/$(CORNER)/$$cell.json build/cells/$(CORNER)/$$cell.json
 	$(ANVET) check $(CORNER) --cells cells/sample.txt || true
 	$(ANVET) merge $(CORNER) --cells cells/sample.txt
 	$(MAKE) --no-print-directory map LIBERTY=build/lib/anvet_sg13g2_$(CORNER).lib

@@ -111,7 +111,7 @@ Refinement
 
 The starting grid is the kit's 4 by 4 constraint index, with the data pin's slew on the first axis and the clock's on the second. Each of the four tables (setup and hold, with the data rising and falling) grows its own grid.
 
-Each grid cell is tested at one point inside it, at 0.3 of its constrained interval and 0.55 of its related one. A test only decides whether the written value at that point lies within 1.5 ps of the interpolated one. It takes the reference step and the two ends of a 3 ps bracket, and for a hold one output-still step at the upper end. A cell whose test misses is tested at the middles of its four edges against the straight line along each edge. An axis whose edge middle misses by more than 1.5 ps gains index values in that interval, and where neither does, the axis with the larger miss gains them. The interval is cut into equal parts, as many as a parabola with that middle miss needs to miss by 1.5 ps or less, at least two and at most six. In the third round, which has no round after it to mend a coarse cut, the parabola must miss by a quarter of 1.5 ps. Every new grid point is searched in full.
+Each grid cell is tested at one point inside it, at 0.3 of its constrained interval and 0.55 of its related one. A test only decides whether the written value at that point lies within 1.5 ps of the interpolated one. It takes the reference step and the two ends of a 3 ps bracket, and for a hold one output-still step at the upper end. A cell whose test misses is tested at the middles of its four edges against the straight line along each edge. An axis whose edge middle misses by more than 1.5 ps gains index values in that interval, and where neither does, the axis with the larger miss gains them. The interval is cut into equal parts, as many as a parabola with that middle miss needs to miss by 1.5 ps or less, at least two and at most six. A miss that outlives a round shows that the parabola understated the bend of its interval, so the second round cuts for half of 1.5 ps and the third for a quarter. Every new grid point is searched in full.
 
 After an insertion, only the parts of the cells that missed are tested in the next round. The parts of a cell whose test passed are not tested again. There are three rounds of insertion and a last round of tests. A table that still misses then stops the cell, naming its worst point.
 

@@ -8,6 +8,7 @@ from anvet.constraints import (
     REFINE_BOUND,
     TEST_SHARES,
     ConstraintError,
+    CUT_SHARE,
     MOST_PARTS,
     ConstraintTable,
     PointResult,
@@ -331,16 +332,23 @@ def test_new_line_is_seeded_from_the_measured_bend():
         assert seed == pytest.approx(formula(*point), abs=1e-6)
 
 
-def test_last_insertion_cuts_four_times_finer():
-    # a parabola bending 5.9 ps in the middle: halves would miss by less than the bound, and the last
-    # round asks for ceil(sqrt(5.9 / (0.25 * 1.5))) = 4 parts
+def test_each_round_cuts_for_half_the_miss_of_the_round_before(monkeypatch):
+    # a square root bends more near zero than a parabola, so misses outlive the first round
     def formula(x, y):
-        return 0.1 + 0.0059 * 4 * x * (1.0 - x)
+        return 0.1 + 0.05 * math.sqrt(x) + 0.01 * y
 
-    early = started(formula, [0.0, 1.0], [0.0, 1.0])
-    Refinement([early], Stub(formula), rounds=2).run()
-    last = started(formula, [0.0, 1.0], [0.0, 1.0])
-    Refinement([last], Stub(formula), rounds=1).run()
+    table = started(formula)
+    targets = []
+    cut = constraints.parts_for
 
-    assert early.rounds[1]["inserted_constrained"] == [0.5]
-    assert last.rounds[1]["inserted_constrained"] == [0.25, 0.5, 0.75]
+    def recorded(edge_miss, target):
+        targets.append((len(table.rounds) - 1, target))
+        return cut(edge_miss, target)
+
+    monkeypatch.setattr(constraints, "parts_for", recorded)
+    Refinement([table], Stub(formula)).run()
+
+    rounds = sorted({number for number, _ in targets})
+    assert rounds[:2] == [1, 2]
+    for number, target in targets:
+        assert target == pytest.approx(REFINE_BOUND * CUT_SHARE ** (number - 1))

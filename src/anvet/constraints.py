@@ -20,7 +20,7 @@ CHECK_BOUND = 3.0 * PS
 # equal and opposite curvatures along the two axes do not hide each other
 TEST_SHARES = (0.3, 0.55)
 MOST_PARTS = 6
-LAST_CUT_SHARE = 0.25
+CUT_SHARE = 0.5
 
 
 class ConstraintError(Exception):
@@ -417,8 +417,9 @@ class Refinement:
             table = self.tables[key]
             record = table.rounds[round_number]
             old_cells = set(table.cells())
-            # the last insertion has no round after it to mend a cut that was too coarse
-            target = self.bound * (LAST_CUT_SHARE if round_number == self.rounds else 1.0)
+            # A miss that outlives a round shows that the parabola understated its interval's bend,
+            # so each round cuts for half the miss of the round before.
+            target = self.bound * CUT_SHARE ** (round_number - 1)
             parts = {}
             for miss in found:
                 x0, x1, y0, y1 = miss["cell"]
