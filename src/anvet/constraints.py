@@ -11,7 +11,7 @@ from . import grid, measure
 from .search import BracketSearch, SearchError, hold_value
 
 NS = 1e-9
-PS = 1e-3
+PS = 1e-3  # table values are in ns
 TABLES = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
 REFINE_BOUND = 1.5 * PS
 CHECK_BOUND = 3.0 * PS
