@@ -223,6 +223,18 @@ def test_worst_point_either_order():
         assert report["passed"]
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_of_a_kind_is_the_largest_share_of_its_bound(order):
+    # 3 ps of a 60 ps bound is a smaller share than 2.5 ps of a 2 ps bound
+    large = {"table": "cell_rise", "kind": "delay", "worst": {"error_ns": 0.003, "bound_ns": 0.060}}
+    tight = {"table": "cell_fall", "kind": "delay", "worst": {"error_ns": 0.0025, "bound_ns": 0.002}}
+    tables = [large, tight] if order == 0 else [tight, large]
+
+    worst = check.worst_by_kind({"tables": tables})
+
+    assert worst["delay"]["table"] == "cell_fall"
+
+
 def test_larger_of_five_percent_and_two_picoseconds_either_order():
     written = table(values=[[0.03, 0.03, 0.03], [0.03, 0.03, 0.03], [0.10, 0.10, 0.10]], name="cell_rise")
     short, long = (0.5, 1.0), (2.9, 1.0)

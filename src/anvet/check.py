@@ -256,11 +256,12 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
 
 
 def worst_by_kind(report):
+    """The point of each arc class whose error takes the largest share of its bound."""
     worst = {}
     for table in report["tables"]:
         row = table["worst"]
-        best = worst.get(table["kind"])
-        if best is None or row["error_ns"] > best["error_ns"]:
+        found = worst.get(table["kind"])
+        if found is None or row["error_ns"] / row["bound_ns"] > found["error_ns"] / found["bound_ns"]:
             worst[table["kind"]] = dict(row, table=table["table"])
     return worst
 

@@ -125,7 +125,7 @@ def command_check(arguments):
             continue
         (out_folder / f"{cell}.json").write_text(json.dumps(report, indent=1))
         for kind, row in sorted(check.worst_by_kind(report).items()):
-            print(f"{cell} at {corner.name}: {kind} worst {row['error_ns'] * 1e3:.2f} ps against "
+            print(f"{cell} at {corner.name}: {kind} worst {row['error_ns'] * 1e3:.2f} ps against its bound of "
                   f"{row['bound_ns'] * 1e3:.2f} ps in {row['table']}")
         verdict = "passed" if report["passed"] else "missed"
         print(f"{cell} at {corner.name}: {verdict} the check of seed {seed}")
