@@ -9,7 +9,8 @@ from anvet.constraints import PointResult
 from anvet.corner import parse_corner
 
 ROOT = Path(__file__).resolve().parents[1]
-SAMPLE = ROOT / "samples" / "anvet_sg13g2_typ_1p20V_25C.lib"
+# the first slice's library, on the kit's 4 by 4 constraint grid
+SAMPLE = ROOT / "tests" / "cases" / "check" / "sg13g2_dfrbp_2.lib"
 CELL = "sg13g2_dfrbp_2"
 CORNER = parse_corner("typ_1p20V_25C")
 START = [0.0186, 0.51636, 1.263, 2.5074]
