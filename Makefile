@@ -55,6 +55,8 @@ committed-corner:
 	mkdir -p build/cells/$(CORNER) && \
 	cp samples/anvet_sg13g2_$(CORNER).lib build/cells/$(CORNER)/$$cell.lib && \
 	cp samples/records/$(CORNER)/$$cell.json build/cells/$(CORNER)/$$cell.json
+
+	# a miss is left to merge, which fails unless the cell's pending row stands
 	$(ANVET) check $(CORNER) --cells cells/sample.txt || true
 	$(ANVET) merge $(CORNER) --cells cells/sample.txt
 	$(MAKE) --no-print-directory map LIBERTY=build/lib/anvet_sg13g2_$(CORNER).lib

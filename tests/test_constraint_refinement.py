@@ -248,7 +248,7 @@ def sessions(monkeypatch):
     def boundaries(values):
         def session(context, table, variant, folder):
             made[variant] = FakeSession(values[variant])
-            return made[variant]
+            return made[variant], True
         monkeypatch.setattr(constraints, "constraint_session", session)
         return made
     return boundaries
@@ -352,3 +352,20 @@ def test_each_round_cuts_for_half_the_miss_of_the_round_before(monkeypatch):
     assert rounds[:2] == [1, 2]
     for number, target in targets:
         assert target == pytest.approx(REFINE_BOUND * CUT_SHARE ** (number - 1))
+
+
+def test_preparing_run_counts_for_the_point_that_opens_the_session(monkeypatch, tmp_path):
+    session = FakeSession(0.1005)
+    session.runs = 1
+    opened = [True, False]
+
+    def kept(context, table, variant, folder):
+        return session, opened.pop(0)
+
+    monkeypatch.setattr(constraints, "constraint_session", kept)
+    first = constraints.point_job(None, ("setup", "rise"), 0.5, 0.5, Seeds((0.1, None)), tmp_path)
+    before = session.runs
+    second = constraints.point_job(None, ("setup", "rise"), 0.6, 0.5, Seeds((0.1, None)), tmp_path)
+
+    assert first.transients == before
+    assert second.transients == session.runs - before

@@ -66,12 +66,13 @@ def close_sessions():
 
 
 def constraint_session(context, table, variant, folder):
-    """The ngspice session of this process for one search kind, kept from one point to the next."""
+    """The ngspice session of this process for one search kind, kept from one point to the next,
+    and whether this call opened it."""
     paths, corner, structure, fast_slew, settle, levels = context
     key = (str(Path(folder).resolve()), corner, structure.name, table, variant, fast_slew, settle)
     if key in SESSIONS:
         SESSIONS.move_to_end(key)
-        return SESSIONS[key]
+        return SESSIONS[key], False
     if not FINALIZERS:
         FINALIZERS.append(Finalize(None, close_sessions, exitpriority=10))
     while len(SESSIONS) >= SESSIONS_KEPT:
@@ -81,7 +82,7 @@ def constraint_session(context, table, variant, folder):
     plan = measure.flipflop_constraint_plan(structure, kind, edge, variant, fast_slew * NS, settle)
     run_folder = Path(folder) / f"worker_{os.getpid()}" / f"{table_name(table)}_{variant}"
     SESSIONS[key] = measure.ConstraintSearch(paths, corner, structure, plan, run_folder, levels)
-    return SESSIONS[key]
+    return SESSIONS[key], True
 
 
 def drop_session(run):
@@ -103,9 +104,11 @@ def point_job(context, table, x, y, seeds, folder, decide=None):
 
     def search(variant):
         if variant not in searches:
-            run = constraint_session(context, table, variant, folder)
+            run, opened = constraint_session(context, table, variant, folder)
+
+            # the preparing run of a session counts for the point that opened it
             run.use_point(x * NS, y * NS)
-            used[variant], started[variant] = run, run.runs
+            used[variant], started[variant] = run, 0 if opened else run.runs
             searches[variant] = BracketSearch(run.outcome)
         return searches[variant]
 
