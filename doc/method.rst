@@ -35,7 +35,7 @@ A corner is named as the kit names its libraries, for example ``slow_0p90V_m40C`
 Runs
 ----
 
-Each measurement is an ngspice session in its own folder under ``build/runs/<corner>/<cell>/``. The folder's ``.spiceinit`` loads the kit's four OSDI models and sets ``num_threads=1``, because ngspice otherwise starts a second thread. Python drives the session through ngspice's pipe mode. Each step sets its parameters with ``alterparam`` and ``reset``, runs one transient and reads its ``meas`` results.
+Each measurement is an ngspice session in its own folder under ``build/runs/<corner>/<cell>/``. The setup and hold searches keep one session for each search kind in each worker process, in the folder ``constraint/worker_<process>/`` of that worker. A session that a failed point leaves is closed and not used again. The folder's ``.spiceinit`` loads the kit's four OSDI models and sets ``num_threads=1``, because ngspice otherwise starts a second thread. Python drives the session through ngspice's pipe mode. Each step sets its parameters with ``alterparam`` and ``reset``, runs one transient and reads its ``meas`` results.
 
 The deck template is ``src/anvet/decks/cell.sp``. It loads ``mos_tt``, ``mos_ss`` or ``mos_ff`` from ``cornerMOSlv.lib`` and ``cornerMOShv.lib``, the typical resistor, capacitor and HBT sections, the diode section of the process, and the bond pad models, which is the set that ``signoff`` loads. Its numerical options are those of ``signoff``'s own decks (Gear integration, KLU, ``reltol=1e-3``), with the step limited to 50 ps.
 

@@ -80,13 +80,17 @@ The constraint transients of runs A and B leave out the preparing run that opens
 
 ## CI time
 
-| run | cores | `.ci/run` |
-|---|---|---|
-| D | 6 | CI_D |
-| E | 2 | CI_E |
+Runs D and E ran at the same time on disjoint cores of this 8-core machine. Both ended with `SIGNOFF PASS`, and the typ_1p20V_25C library that each built was identical, byte for byte, to the committed sample.
+
+| run | cores | whole `.ci/run` | characterisation of typ_1p20V_25C | its core-minutes |
+|---|---|---|---|---|
+| D | 6 | 15 min 54 s | 11.4 min | 57.3 |
+| E | 2 | 32 min 57 s | 27.1 min | 52.4 |
+
+The counts of constraint transients differ between runs, 5934 in run B, 5847 in run D and 5526 in run E, because each worker runs its own reference steps and fewer workers run fewer of them. The libraries of runs B, D and E are identical, so the number of workers did not change a written value.
 
 ## Budget
 
-Each constraint step starts from the prepared state and costs 0.42 to 0.47 core-seconds, and a delay transient about 5 core-seconds. The refined tables themselves are the cost. Their grids hold between 120 and 459 points, and each point needs a search. With refined tables the cell costs 58.2 core-minutes at typ_1p20V_25C and 88.6 to 93.3 at the two slow corners, against 15 budgeted. CI may spend about 120 core-minutes in all, so it cannot characterise the cell at typ_1p20V_25C and at either slow corner. The fallback that moves the new corner to slow_1p08V_m40C does not fit either, by run C.
+Each constraint step starts from the prepared state and costs 0.42 to 0.47 core-seconds, and a delay transient about 5 core-seconds. The refined tables themselves are the cost. Their grids hold between 120 and 459 points, and each point needs a search. With refined tables the cell costs 58.2 core-minutes at typ_1p20V_25C and 88.6 to 93.3 at the two slow corners, against 15 budgeted. Run E took 33 minutes on two cores with typ_1p20V_25C alone. The 93.3 core-minutes of slow_0p90V_m40C would add about 47 minutes there, and the 88.6 of slow_1p08V_m40C about 44, so CI cannot characterise the cell at typ_1p20V_25C and at either slow corner within 60 minutes. The fallback that moves the new corner to slow_1p08V_m40C does not fit either, by run C.
 
 CI therefore characterises the cell at typ_1p20V_25C only. At slow_0p90V_m40C it checks, merges, maps and times the committed library of run A with its run record, and `signoff` judges both libraries. The unseen-point check at slow_0p90V_m40C runs its direct simulations again in CI, but the characterisation of that corner is not repeated there. Both overruns stand on `signoff/pending` as `anvet:budget:cell-corner` and `anvet:budget:ci-sample`.
