@@ -16,7 +16,7 @@ Run A wrote the committed sample `samples/anvet_sg13g2_slow_0p90V_m40C.lib` and 
 
 ## Accuracy
 
-`anvet check` compared every table with direct fixed-supply runs at its fixed points off the grid, drawn with seed 1. The table below gives the worst point of each arc class, as the largest share of its bound, in run A at slow_0p90V_m40C and in run B at typ_1p20V_25C. Slews are in ns and loads in pF.
+`anvet check` compared every table with direct fixed-supply runs at its fixed points off the grid, drawn with seed 1. The table below gives the worst point of each arc class, as the largest share of its bound, in run A at slow_0p90V_m40C and in run B at typ_1p20V_25C. Slews are in ns and loads in pF, and a setup or hold point gives the data slew and then the clock slew.
 
 | corner | arc class | table | point | table value (ps) | ngspice (ps) | error (ps) | bound (ps) |
 |---|---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ Core-minutes are the CPU time of the ngspice runs of each kind, from the run rec
 | slow_0p90V_m40C | A | 193 | 16.1 | 9770 | 77.2 | 93.3 | 13.4 |
 | slow_1p08V_m40C | C | 193 | 15.7 | 8010 | 72.9 | 88.6 | 12.9 |
 
-The constraint transients of runs A and B leave out the preparing run that opens each ngspice session, one for each of the six search kinds in each of the eight workers, so at most 48 at a corner, and later commits count them. Pin capacitance took three transients at each corner. At typ_1p20V_25C the 5934 constraint transients served 703 searches and 458 tests, at 0.42 core-seconds each, and at slow_0p90V_m40C the 9770 served 1207 searches and 667 tests, at 0.47 core-seconds each. `anvet check` took 8 delay transients and 90 constraint transients at typ_1p20V_25C, and 8 and 88 at slow_0p90V_m40C.
+The constraint transients of runs A and B leave out the preparing run that opens each ngspice session, one for each of the six search kinds in each of the eight workers, so at most 48 at a corner, and later commits count them. Pin capacitance took three transients at each corner. At typ_1p20V_25C the 5934 constraint transients served 703 searches and 458 tests at 0.42 core-seconds a transient, and at slow_0p90V_m40C the 9770 served 1207 searches and 667 tests at 0.47 core-seconds a transient. `anvet check` took 8 delay transients and 90 constraint transients at typ_1p20V_25C, and 8 and 88 at slow_0p90V_m40C.
 
 ## CI time
 
