@@ -4,11 +4,12 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import check, kit, liberty, timed_path
+from . import check, kit, liberty, sweep, timed_path
 from .arcs import ArcError
 from .characterise import CharacterisationError, characterise_cell
 from .constraints import ConstraintError
-from .corner import Corner, CornerError, check_supply, check_temperature, parse_corner
+from .corner import MODEL_RANGE_C, Corner, CornerError, check_supply, check_temperature, parse_corner
+from .edges import ScanError
 from .grid import GridError
 from .measure import MeasureError
 from .spice import RunError
@@ -68,6 +69,75 @@ def supply_argument(text):
 
 def temperature_argument(text):
     return checked_argument(check_temperature, text, ("temperature", "degrees Celsius"))
+
+
+def arc_argument(text):
+    parts = text.split(":")
+    if len(parts) != 2 or not all(part and part.replace("_", "").isalnum() for part in parts):
+        raise argparse.ArgumentTypeError(f"arc {text!r} is not of the form FROM:TO, such as CLK:Q")
+    return tuple(parts)
+
+
+def positive_argument(what, unit):
+    def convert(text):
+        try:
+            value = float(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{what} {text!r} is not a number of {unit}") from None
+        if not (0 < value < float("inf")):
+            raise argparse.ArgumentTypeError(f"{what} {text!r} is not a positive number of {unit}")
+        return value
+    return convert
+
+
+def periods_argument(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"period count {text!r} is not a whole number") from None
+    if value < sweep.FIXED_PERIODS:
+        raise argparse.ArgumentTypeError(f"a sweep needs at least {sweep.FIXED_PERIODS} clock periods, not {value}")
+    return value
+
+
+def command_sweep(arguments):
+    start, end = arguments.arc
+    setting = sweep.Setting(arguments.cell, start, end, arguments.process, arguments.temp, arguments.vmin,
+                            arguments.vmax, arguments.periods, load=arguments.load)
+    if setting.extrapolated:
+        print(f"warning: {setting.temp:g} C lies outside {MODEL_RANGE_C[0]:g} C to {MODEL_RANGE_C[1]:g} C, "
+              "where the device models are extrapolated")
+    paths = kit.kit_paths()
+    run_folder = BUILD / "runs" / "sweep" / setting.stem
+    shutil.rmtree(run_folder, ignore_errors=True)
+    out_folder = BUILD / "sweep"
+    for suffix in (".csv", ".png"):
+        (out_folder / f"{setting.stem}{suffix}").unlink(missing_ok=True)
+    try:
+        result = sweep.sweep(paths, setting, run_folder)
+    except (sweep.SweepError, ScanError, RunError, ArcError) as error:
+        print(f"anvet sweep: {error}", file=sys.stderr)
+        return 1
+    csv_path, png_path = sweep.write_outputs(result, out_folder)
+    found = result.scan
+    print(f"wrote {csv_path} and {png_path}: {len(found.series('rise'))} rise and {len(found.series('fall'))} "
+          f"fall points, ramp run {result.ramp_seconds:.1f} CPU seconds")
+    for dropped in found.dropped:
+        print(f"dropped the {dropped.edge} reference edge at {dropped.vdd:.4f} V: {dropped.reason}")
+    if found.failed_in_span:
+        print(f"least working VDD {found.least_working_vdd:.4f} V, {len(found.failures)} reference edges failed")
+    else:
+        print(f"every reference edge from {setting.vmin:g} V produced its output")
+    if result.quasi_static:
+        print("quasi-static check passed")
+        return 0
+    print("the ramp is not quasi-static: " + "; ".join(
+        [f"{row.edge} at {row.vdd:.4f} V ramp {sweep._ps(row.ramp)} ps fixed {sweep._ps(row.fixed)} ps"
+         for row in result.comparisons if not row.passed]
+        + [f"fixed run at {supply:.4f} V {'works' if works else 'fails'}"
+           for supply, works, passed in result.boundary if not passed]
+        + result.problems))
+    return 1
 
 
 def command_corner(arguments):
@@ -203,6 +273,19 @@ def parser():
     commands.add_parser("path", add_help=False,
                         help="time two flip-flops joined by an RC wire with OpenSTA and with ngspice")
 
+    sweep_command = commands.add_parser("sweep", allow_abbrev=False,
+                                        help="delay against VDD from one transient with a slow supply ramp")
+    sweep_command.add_argument("cell")
+    sweep_command.add_argument("--arc", type=arc_argument, required=True, help="FROM:TO, such as CLK:Q")
+    sweep_command.add_argument("--temp", type=temperature_argument, required=True)
+    sweep_command.add_argument("--process", choices=("tt", "ss", "ff"), default=sweep.PROCESS)
+    sweep_command.add_argument("--vmin", type=positive_argument("supply", "volts"), default=sweep.VMIN)
+    sweep_command.add_argument("--vmax", type=positive_argument("supply", "volts"), default=sweep.VMAX)
+    sweep_command.add_argument("--periods", type=periods_argument, default=sweep.PERIODS)
+    sweep_command.add_argument("--load", type=positive_argument("load", "picofarads"),
+                               help="load on every output in pF (default: the kit table's first load)")
+    sweep_command.set_defaults(handler=command_sweep, subparser=sweep_command)
+
     merge = commands.add_parser("merge", allow_abbrev=False, help="merge per-cell files into one library")
     merge.add_argument("corner")
     merge.add_argument("--cells")
@@ -215,6 +298,8 @@ def main(argv=None):
     if argv[:1] == ["path"]:
         return timed_path.main(argv[1:])
     arguments = parser().parse_args(argv)
+    if arguments.command == "sweep" and not arguments.vmin < arguments.vmax:
+        arguments.subparser.error(f"--vmin {arguments.vmin:g} must lie below --vmax {arguments.vmax:g}")
     try:
         return arguments.handler(arguments)
     except (CellListError, CornerError, kit.KitError, liberty.LibertyError) as error:

@@ -81,6 +81,7 @@ class Pin:
     function: str | None = None
     clock: bool = False
     nextstate_type: str | None = None
+    clock_gate_enable: bool = False
 
 
 @dataclass
@@ -98,6 +99,7 @@ class CellStructure:
     arcs: list = field(default_factory=list)
     ports: list = field(default_factory=list)
     area: float = 0.0
+    clock_gate: str | None = None
 
     def pin(self, name):
         for pin in self.pins:
@@ -211,7 +213,8 @@ def read_cell(paths, cell, liberty=None):
                         direction=_text(pin_group.get("direction")),
                         function=_text(pin_group.get("function")),
                         clock=_text(pin_group.get("clock")) == "true",
-                        nextstate_type=_text(pin_group.get("nextstate_type"))))
+                        nextstate_type=_text(pin_group.get("nextstate_type")),
+                        clock_gate_enable=_text(pin_group.get("clock_gate_enable_pin")) == "true"))
         for timing in pin_group.get_groups("timing"):
             tables = tuple(g.group_name for g in timing.groups)
             arcs.append(Arc(pin=name,
@@ -222,7 +225,8 @@ def read_cell(paths, cell, liberty=None):
                             sdf_edges=_text(timing.get("sdf_edges")),
                             tables=tables))
 
-    return CellStructure(name=cell, pins=pins, state=state, arcs=arcs, ports=ports, area=area)
+    return CellStructure(name=cell, pins=pins, state=state, arcs=arcs, ports=ports, area=area,
+                         clock_gate=_text(group.get("clock_gating_integrated_cell")))
 
 
 def kit_table(paths, corner_name, cell, pin, related_pin, timing_type, table):
@@ -232,7 +236,8 @@ def kit_table(paths, corner_name, cell, pin, related_pin, timing_type, table):
         if _text(pin_group.args[0]) != pin:
             continue
         for timing in pin_group.get_groups("timing"):
-            if _text(timing.get("related_pin")) == related_pin and _text(timing.get("timing_type")) == timing_type:
+            if (_text(timing.get("related_pin")) == related_pin
+                    and (_text(timing.get("timing_type")) or "combinational") == timing_type):
                 for table_group in timing.get_groups(table):
                     index_1 = [float(v) for v in table_group.get_array("index_1").flatten()]
                     index_2 = [float(v) for v in table_group.get_array("index_2").flatten()]
