@@ -9,7 +9,7 @@ LIBERTY ?= build/lib/anvet_sg13g2_$(CORNER).lib
 
 corner_args = $(shell $(VENV)/bin/python -c "from anvet.corner import parse_corner; c = parse_corner('$(1)'); print(f'--vdd {c.vdd:g} --temp {c.temp:g} --process {c.process}')")
 
-.PHONY: setup test lib sample sample-corner committed-corner map path clean
+.PHONY: setup test lib sample sample-corner committed-corner map path sweep seed-deck clean
 
 setup: $(VENV)/.installed
 
@@ -68,6 +68,12 @@ map:
 
 path:
 	$(ANVET) path --corner $(CORNER) --liberty build/lib/anvet_sg13g2_$(CORNER).lib
+
+sweep: setup
+	$(ANVET) sweep sg13g2_dfrbp_2 --arc CLK:Q --temp 125
+
+seed-deck: setup
+	$(VENV)/bin/python -m anvet.seed_deck
 
 clean:
 	rm -rf build

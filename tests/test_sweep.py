@@ -196,3 +196,15 @@ def test_short_sweep_supply_column_by_hand(paths, tmp_path):
                                                    abs=2e-3)
     assert reference == pytest.approx(70 * NS, abs=1 * PS)
     assert result.quasi_static
+
+
+def test_default_sweep_is_quasi_static(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+
+    status = cli.main("sweep sg13g2_dfrbp_2 --arc CLK:Q --temp 125".split())
+
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 0
+    assert "quasi-static check passed" in out
+    assert (tmp_path / "build/sweep/sg13g2_dfrbp_2_CLK_Q_typ_125C.png").exists()

@@ -140,6 +140,7 @@ def scan(vectors, active, period):
 
     # judge each reference edge
     end = time[-1]
+    last_paired = max((k for k, r in enumerate(references) if r in paired), default=-1)
     for number, reference in enumerate(references):
         supply = value_at(time, vectors.vdd, reference.time)
         output = paired.get(reference)
@@ -155,7 +156,7 @@ def scan(vectors, active, period):
                                               "quarter period before it"))
                 continue
         if output is None:
-            if reference.time + period > end:
+            if number > last_paired and reference.time + period > end:
                 result.dropped.append(Dropped(reference.time, reference.edge, supply,
                                               "last reference edge: its output crossing would lie past the "
                                               "end of the run"))
@@ -166,9 +167,8 @@ def scan(vectors, active, period):
         result.points.append(Point(output.edge, supply, output.time - reference.time, reference.time, output.time))
 
     # least working supply
-    if result.points:
-        highest_failure = max((f.vdd for f in result.failures), default=None)
-        working = [p.vdd for p in result.points if highest_failure is None or p.vdd > highest_failure]
-        result.failed_in_span = highest_failure is not None
-        result.least_working_vdd = min(working) if working else None
+    highest_failure = max((f.vdd for f in result.failures), default=None)
+    working = [p.vdd for p in result.points if highest_failure is None or p.vdd > highest_failure]
+    result.failed_in_span = highest_failure is not None
+    result.least_working_vdd = min(working) if working else None
     return result
