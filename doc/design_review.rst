@@ -48,13 +48,13 @@ First review
    * - DR-7
      - medium
      - The quasi-static check points sit on the requested span, so a sweep whose arc stops working above the lowest check point fails exactly where the minimum working supply matters.
-     - Not built yet.
-     - ``anvet:unbuilt:check/quasi-static``.
+     - The three check points sit on the working span, from the least working VDD (or ``--vmin`` when no edge failed) to ``--vmax``. Two more fixed runs sit 10 mV above and below the least working VDD, and the upper one must work while the lower one fails.
+     - ``tests/test_sweep.py`` tests the check supplies and the boundary rule. Run S2 of ``reports/sweep.md`` swept sg13g2_dfrbp_2 at ss and -40 C from 0.3 V, where the arc fails, and passed both boundary runs.
    * - DR-8
      - medium
      - Toggling GATE every cycle in a clock-gate sweep gives a GCLK pulse every second cycle, and GCLK falling paired with the last rising CLK edge reads 5 ns too long.
-     - Not built yet.
-     - ``anvet:unbuilt:command/sweep``.
+     - The stimulus and the active reference edges follow the arc's ``timing_type`` and ``timing_sense``. A clock-gate sweep holds the enable pin high and pairs both clock edges with the output edge of the same direction.
+     - ``tests/test_edges.py`` pairs combinational positive-unate and negative-unate arcs. ``tests/test_sweep.py`` tests the clock-gate stimulus. Run S3 of ``reports/sweep.md`` swept sg13g2_slgcp_1 CLK to GCLK with every edge paired.
    * - DR-9
      - medium
      - The kit's sg13g2_dlhrq_1 has no arc for RESET_B released with GATE and D high, so copying the kit's arc list ships a library that cannot time that path.

@@ -1,7 +1,7 @@
 Method
 ======
 
-ANVET measures every table of a cell at one fixed supply and temperature with ngspice, and writes a Liberty file from the results. This page describes the fixed-supply path as built for flip-flops with an asynchronous clear or preset, and the checks that each library passes before it is merged. The ramp sweep, the inversion search, latches and the clock gate are not built yet and stand on ``signoff/pending``.
+ANVET measures every table of a cell at one fixed supply and temperature with ngspice, and writes a Liberty file from the results. This page describes the fixed-supply path as built for flip-flops with an asynchronous clear or preset, the checks that each library passes before it is merged, and the ramp sweep, which screens an arc's delay against the supply and never feeds a table. The inversion search, latches and the characterisation of the clock gate are not built yet and stand on ``signoff/pending``.
 
 Kit inputs
 ----------
@@ -157,3 +157,47 @@ Timed path
 ``anvet path --corner CORNER --liberty FILE`` times two sg13g2_dfrbp_2 in series, u1's Q driving u2's D through an RC wire of 2 kOhm and 60 fF in four pi segments. ``tests/cases/path/wire.py`` writes the wire once as a SPEF and as SPICE elements. OpenSTA (``sta/path.tcl``) reads the library, the netlist ``tests/cases/path/path.v`` and the SPEF, and reports the arrival at u2/D for the rising and falling data edge. It writes the path's SDF with ``write_sdf``, and a second OpenSTA run reads the SDF back and must give the same arrivals. ngspice simulates the same netlist with the kit's cells. The clock and data slews are 0.1 ns at typ_1p20V_25C and scale with the corner's settling time.
 
 The arrival is taken from the clock's 50% crossing at u1/CLK to the 50% crossing at u2/D. Each edge passes when OpenSTA and ngspice agree within 10% of the ngspice path delay. Any warning or error line from OpenSTA, or a line that the gate does not parse, fails the gate.
+
+Ramp sweep
+----------
+
+``anvet sweep CELL --arc FROM:TO --temp T`` runs one transient in which VDD rises on a straight PWL ramp from ``--vmin`` to ``--vmax`` while a steady clock of 10 ns exercises the arc. The defaults are 0.7 V, 1.5 V, 200 clock periods and process ``tt``. Every input is a behavioural source ``v(vdd)`` times a 0 to 1 shape, so that its swing follows the supply, and each shape's 20% to 80% time is the first slew of the arc's kit table. Each output carries the first load of that table unless ``--load`` gives another in pF. The deck template is ``src/anvet/decks/sweep.sp`` with the model set and options of the fixed-supply decks, a 10 ps step and a largest step of 1 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - stimulus
+     - active reference edges
+   * - flip-flop ``rising_edge`` or ``falling_edge``
+     - clear (or preset) held for a quarter period, then the data toggles half a cycle before each active clock edge
+     - the active clock edge, for both output edges
+   * - clock gate, combinational
+     - the ``clock_gate_enable_pin`` held high and every other input low
+     - both clock edges, each paired with the output edge that the timing sense gives
+
+Other arcs are refused with a message. Latch arcs are not built yet and stand on ``signoff/pending``.
+
+The ngspice control section runs ``reset``, ``option temp=T`` and ``run`` in that order, because ``reset`` restores the deck's options. It reads back the temperature probe and writes time, VDD, the reference pin and the output pin with ``wrdata``. The scanner ``src/anvet/edges.py`` then works on the stored vectors by these rules.
+
+#. The threshold at each sample is half of V(vdd) at that sample, and a crossing's time is interpolated linearly between the two samples around the sign change of ``v(node) - v(vdd)/2``.
+#. Each output edge is paired with the latest active reference edge of its matching direction. An output edge with no such edge within one clock period, or whose reference edge is already paired, is counted as unpaired.
+#. The supply of a point is V(vdd) interpolated at the reference crossing.
+#. The first reference edge is used only if the output held its previous level within 10% of VDD for a quarter period before it. A reference edge without an output edge after the last paired one is dropped when its period runs past the end of the run. Dropped edges are listed with their reason.
+#. Any other reference edge without an output edge within one period is a failure at its supply. The least working VDD is the lowest supply of a point above the highest failure.
+
+The CSV ``build/sweep/<cell>_<from>_<to>_<typ|slow|fast>_<temperature>C.csv`` has the columns ``edge``, ``vdd_v``, ``delay_ps``, ``reference_ns`` and ``output_ns``, with the command, ramp, clock, dropped, failed and unpaired edges and the check's rows as ``#`` lines above them. The PNG of the same name plots both series against VDD with the fixed-supply points. ``build/runs/sweep/<stem>/`` keeps the decks, logs and vectors.
+
+Quasi-static check
+~~~~~~~~~~~~~~~~~~
+
+Every sweep is followed by fixed-supply runs of the same deck with a DC supply and three clock periods. Each measures the last rise and the last fall of the output with ngspice ``.meas`` at ``vdd/2`` from the deck's own parameter, so the scanner plays no part in them. They sit at 10%, 50% and 90% of the working span, which runs from the least working VDD, or from ``--vmin`` when no edge failed, to ``--vmax``. The ramp curve, read linearly between its points at the same supply, must agree with each fixed run within 2% of the fixed delay or 2 ps, whichever is larger, for rise and fall separately.
+
+When an edge failed inside the span, two more fixed runs sit 10 mV above and below the least working VDD. The upper one must produce every measured edge within one period and the lower one must not. When no edge failed, these two runs are not made and the CSV says so.
+
+A check supply outside the ramp curve, a fixed run without an output edge at a check supply, or a missed bound marks the sweep as not quasi-static in the CSV, in the PNG's title and with exit status 1.
+
+Seed deck
+~~~~~~~~~
+
+``make seed-deck`` runs the six-stage inverter chain of the reference document "PropDelay_vs_VCC" (section Full_Netlist_For_Copy_Paste) from its copy in ``tests/fixtures``. Its circuit, ``.tran`` and level-8 models are used as they are, and only its control section is replaced by the sweep engine's ``wrdata``. The period comes from the deck's VCLK pulse. The scanner reads VIN against VR7 with the same rules, and ``build/sweep/seed_deck.csv`` lists the curve beside the document's annotated delays for information. The document's own Transfer_Arrays section copies its neighbour's value into the first point, which here is dropped by the first-point rule instead.

@@ -3,7 +3,7 @@ import csv
 import pytest
 
 from anvet import cli, kit, sweep
-from anvet.edges import Point, Scan
+from anvet.edges import Dropped, Point, Scan
 
 NS = 1e-9
 PS = 1e-12
@@ -208,3 +208,20 @@ def test_default_sweep_is_quasi_static(tmp_path, monkeypatch, capsys):
     assert status == 0
     assert "quasi-static check passed" in out
     assert (tmp_path / "build/sweep/sg13g2_dfrbp_2_CLK_Q_typ_125C.png").exists()
+
+
+def test_sweep_in_which_every_edge_failed_is_written_and_misses(tmp_path):
+    setting = sweep.Setting(CELL, "CLK", "Q", temp=125, periods=3)
+    plan = sweep.Plan("CLK", "Q", {"rise": "rise", "fall": "rise"}, {}, [], 10 * NS, 31 * PS, 40 * NS, "test")
+    found = Scan(failures=[Dropped(10 * NS, "rise", 0.7, "no output edge within one period")],
+                 failed_in_span=True)
+    result = sweep.Result(setting, plan, 0.001, 18.6 * PS, found, 1.0)
+    with pytest.raises(sweep.SweepError, match="no reference edge"):
+        sweep.check_supplies(found, setting)
+    result.problems.append("the arc worked at no reference edge of the ramp")
+
+    csv_path, png_path = sweep.write_outputs(result, tmp_path)
+
+    text = csv_path.read_text()
+    assert "# least working VDD: none" in text
+    assert "MISSED" in text and not result.quasi_static

@@ -477,7 +477,9 @@ def csv_text(result):
                      f"{failure.vdd:.4f} V: {failure.reason}")
     for output in found.unpaired:
         lines.append(f"# unpaired: {output.edge} output edge at {output.time / NS:.4f} ns")
-    if found.failed_in_span:
+    if found.failed_in_span and found.least_working_vdd is None:
+        lines.append("# least working VDD: none, no reference edge produced its output")
+    elif found.failed_in_span:
         lines.append(f"# least working VDD: {found.least_working_vdd:.4f} V")
     else:
         lines.append(f"# least working VDD: below the span, every reference edge from {setting.vmin:g} V "
@@ -517,7 +519,7 @@ def plot(result, path):
         checks = [row for row in result.comparisons if row.edge == edge and row.fixed]
         axes.plot([row.vdd for row in checks], [row.fixed / PS for row in checks], "o", color=colour,
                   markerfacecolor="none", label=f"fixed supply, output {edge}")
-    if result.scan.failed_in_span:
+    if result.scan.least_working_vdd is not None and result.scan.failed_in_span:
         axes.axvline(result.scan.least_working_vdd, color="grey", linestyle=":", label="least working VDD")
     title = f"{setting.cell} {setting.start} to {setting.end}, {setting.process}, {setting.temp:g} C"
     if not result.quasi_static:

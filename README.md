@@ -37,6 +37,10 @@ Other corners and cells are characterised with the command itself or through mak
     .venv/bin/anvet path --corner typ_1p20V_25C --liberty build/lib/anvet_sg13g2_typ_1p20V_25C.lib
     make lib CORNER=slow_0p90V_m40C
 
+The ramp sweep gives an arc's delay against VDD from one transient. `make sweep` runs it on sg13g2_dfrbp_2 CLK to Q at 125 C, and `make seed-deck` runs the reference inverter chain through the same scanner.
+
+    .venv/bin/anvet sweep sg13g2_dfrbp_2 --arc CLK:Q --temp 125
+
 `ANVET_JOBS` sets the number of worker processes, which defaults to the number of cores. Each worker runs one single-threaded ngspice process at a time in its own folder under `build/runs/`.
 
 ## Commands
@@ -47,6 +51,8 @@ Other corners and cells are characterised with the command itself or through mak
 | `anvet check CORNER [CELL ...] [--cells FILE] [--seed N]` | `build/check/<corner>/<cell>.json`, the errors at fixed points off each table's grid and the cell's verdict | 0, or 1 when a cell missed a bound or its check could not run; with `--seed` the report goes to `build/check/<corner>/seed_N/` as a score, no verdict is written, and the status is 0 when it ran |
 | `anvet merge CORNER [--cells FILE]` | `build/lib/anvet_sg13g2_<corner>.lib` from the cells whose check passed on their current file | 0, or 1 when no cell passed or a listed cell was left out with no `signoff/pending` row |
 | `anvet path --corner CORNER --liberty FILE [--out FOLDER]` | `build/path/<corner>/report.json`, the arrival at the second flip-flop of a timed path by OpenSTA and by ngspice | 0 when both edges agree within 10% of the path delay, 1 when either misses or the gate could not run, 2 on a usage error |
+
+| `anvet sweep CELL --arc FROM:TO --temp T [--process tt] [--vmin 0.7 --vmax 1.5] [--periods 200] [--load PF]` | `build/sweep/<cell>_<from>_<to>_<typ|slow|fast>_<temperature>C.csv` and `.png`, the delay of each output edge against the supply at its reference edge | 0, or 1 when a run failed or the quasi-static check missed; 2 on a usage error |
 
 A cell list holds one cell name per line, and `#` starts a comment.
 
