@@ -48,7 +48,7 @@ First review
    * - DR-7
      - medium
      - The quasi-static check points sit on the requested span, so a sweep whose arc stops working above the lowest check point fails exactly where the minimum working supply matters.
-     - The three check points sit on the working span, from the least working VDD (or ``--vmin`` when no edge failed) to ``--vmax``. Two more fixed runs sit 10 mV above and below the least working VDD, and the upper one must work while the lower one fails.
+     - The three check points sit on the working span, from the minimum working VDD (or ``--vmin`` when no edge failed) to ``--vmax``. Two more fixed runs sit 10 mV above and below the minimum working VDD, and the upper one must work while the lower one fails.
      - ``tests/test_sweep.py`` tests the check supplies and the boundary rule. Run S2 of ``reports/sweep.md`` swept sg13g2_dfrbp_2 at ss and -40 C from 0.3 V, where the arc fails, and passed both boundary runs.
    * - DR-8
      - medium

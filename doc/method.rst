@@ -184,16 +184,16 @@ The ngspice control section runs ``reset``, ``option temp=T`` and ``run`` in tha
 #. Each output edge is paired with the latest active reference edge of its matching direction. An output edge with no such edge within one clock period, or whose reference edge is already paired, is counted as unpaired.
 #. The supply of a point is V(vdd) interpolated at the reference crossing.
 #. The first reference edge is used only if the output held its previous level within 10% of VDD for a quarter period before it. A reference edge without an output edge after the last paired one is dropped when its period runs past the end of the run. Dropped edges are listed with their reason.
-#. Any other reference edge without an output edge within one period is a failure at its supply. The least working VDD is the lowest supply of a point above the highest failure.
+#. Any other reference edge without an output edge within one period is a failure at its supply. The minimum working VDD is the lowest supply of a point above the highest failure.
 
 The CSV ``build/sweep/<cell>_<from>_<to>_<typ|slow|fast>_<temperature>C.csv`` has the columns ``edge``, ``vdd_v``, ``delay_ps``, ``reference_ns`` and ``output_ns``, with the command, ramp, clock, dropped, failed and unpaired edges and the check's rows as ``#`` lines above them. The PNG of the same name plots both series against VDD with the fixed-supply points. ``build/runs/sweep/<stem>/`` keeps the decks, logs and vectors.
 
 Quasi-static check
 ~~~~~~~~~~~~~~~~~~
 
-Every sweep is followed by fixed-supply runs of the same deck with a DC supply and three clock periods. Each measures the last rise and the last fall of the output with ngspice ``.meas`` at ``vdd/2`` from the deck's own parameter, so the scanner plays no part in them. They sit at 10%, 50% and 90% of the working span, which runs from the least working VDD, or from ``--vmin`` when no edge failed, to ``--vmax``. The ramp curve, read linearly between its points at the same supply, must agree with each fixed run within 2% of the fixed delay or 2 ps, whichever is larger, for rise and fall separately.
+Every sweep is followed by fixed-supply runs of the same deck with a DC supply and three clock periods. Each measures the last rise and the last fall of the output with ngspice ``.meas`` at ``vdd/2`` from the deck's own parameter, so the scanner plays no part in them. They sit at 10%, 50% and 90% of the working span, which runs from the minimum working VDD, or from ``--vmin`` when no edge failed, to ``--vmax``. The ramp curve, read linearly between its points at the same supply, must agree with each fixed run within 2% of the fixed delay or 2 ps, whichever is larger, for rise and fall separately.
 
-When an edge failed inside the span, two more fixed runs sit 10 mV above and below the least working VDD. The upper one must produce every measured edge within one period and the lower one must not. When no edge failed, these two runs are not made and the CSV says so.
+When an edge failed inside the span, two more fixed runs sit 10 mV above and below the minimum working VDD. The upper one must produce every measured edge within one period and the lower one must not. When no edge failed, these two runs are not made and the CSV says so.
 
 A check supply outside the ramp curve, a fixed run without an output edge at a check supply, or a missed bound marks the sweep as not quasi-static in the CSV, in the PNG's title and with exit status 1.
 

@@ -167,10 +167,10 @@ def test_last_reference_edge_cut_off_is_dropped_not_failed():
     assert result.dropped[0].reference == pytest.approx(30 * NS, rel=1e-9)
     assert not result.failures and not result.failed_in_span
     assert delays(result) == [(10, "rise", 1), (20, "fall", 1)]
-    assert result.least_working_vdd == pytest.approx(1.2)
+    assert result.minimum_working_vdd == pytest.approx(1.2)
 
 
-# failures and the least working supply
+# failures and the minimum working supply
 
 
 def flop_outputs(rises, failing, delay=1):
@@ -186,7 +186,7 @@ def supply_at(low, high, end, t):
     (0.8, 1.3, [20, 40], 50),  # rising supply: the last failure is the highest, the first point above it the least
     (1.3, 0.8, [50, 70], 40),  # falling supply: the first failure is the highest, the last point above it the least
 ], ids=["rising-supply", "falling-supply"])
-def test_middle_failure_and_least_working_vdd(low, high, failing, least_at):
+def test_middle_failure_and_minimum_working_vdd(low, high, failing, least_at):
     end, rises = 90, [10, 20, 30, 40, 50, 60, 70, 80]
     data = vectors(end, clock(rises), flop_outputs(rises, failing), supply=[(0, low), (end, high)])
     result = scan(data, RISING_EDGE, PERIOD)
@@ -199,7 +199,7 @@ def test_middle_failure_and_least_working_vdd(low, high, failing, least_at):
         assert p.vdd == pytest.approx(supply_at(low, high, end, p.reference / NS), rel=1e-6)
         assert p.vdd != pytest.approx(supply_at(low, high, end, p.output / NS), rel=1e-6)
     assert result.failed_in_span
-    assert result.least_working_vdd == pytest.approx(supply_at(low, high, end, least_at), rel=1e-6)
+    assert result.minimum_working_vdd == pytest.approx(supply_at(low, high, end, least_at), rel=1e-6)
     assert not result.dropped and not result.unpaired
 
 
@@ -208,14 +208,14 @@ def test_no_failure_gives_the_lowest_point():
     data = vectors(end, clock(rises), flop_outputs(rises, []), supply=[(0, 1.3), (end, 0.8)])
     result = scan(data, RISING_EDGE, PERIOD)
     assert not result.failed_in_span
-    assert result.least_working_vdd == pytest.approx(supply_at(1.3, 0.8, end, 40), rel=1e-6)
+    assert result.minimum_working_vdd == pytest.approx(supply_at(1.3, 0.8, end, 40), rel=1e-6)
 
 
 def test_every_edge_failing_is_still_a_failure_in_span():
     # Q never moves: every clock rise is a failure, and no supply works
     result = scan(vectors(50, clock([10, 20, 30]), []), RISING_EDGE, PERIOD)
     assert len(result.failures) == 3 and not result.points
-    assert result.least_working_vdd is None
+    assert result.minimum_working_vdd is None
     assert result.failed_in_span
 
 

@@ -168,7 +168,7 @@ def test_check_supplies_on_the_working_span():
 
     assert sweep.check_supplies(found, setting) == pytest.approx([0.6, 1.0, 1.4])
 
-    found.least_working_vdd, found.failed_in_span = 0.7, True
+    found.minimum_working_vdd, found.failed_in_span = 0.7, True
     assert sweep.check_supplies(found, setting) == pytest.approx([0.78, 1.1, 1.42])
 
 
@@ -223,5 +223,5 @@ def test_sweep_in_which_every_edge_failed_is_written_and_misses(tmp_path):
     csv_path, png_path = sweep.write_outputs(result, tmp_path)
 
     text = csv_path.read_text()
-    assert "# least working VDD: none" in text
+    assert "# minimum working VDD: none" in text
     assert "MISSED" in text and not result.quasi_static

@@ -124,10 +124,10 @@ def command_sweep(arguments):
           f"fall points, ramp run {result.ramp_seconds:.1f} CPU seconds")
     for dropped in found.dropped:
         print(f"dropped the {dropped.edge} reference edge at {dropped.vdd:.4f} V: {dropped.reason}")
-    if found.failed_in_span and found.least_working_vdd is None:
+    if found.failed_in_span and found.minimum_working_vdd is None:
         print(f"no reference edge produced its output, {len(found.failures)} failed")
     elif found.failed_in_span:
-        print(f"least working VDD {found.least_working_vdd:.4f} V, {len(found.failures)} reference edges failed")
+        print(f"minimum working VDD {found.minimum_working_vdd:.4f} V, {len(found.failures)} reference edges failed")
     else:
         print(f"every reference edge from {setting.vmin:g} V produced its output")
     if result.quasi_static:

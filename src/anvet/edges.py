@@ -38,7 +38,7 @@ class Scan:
     dropped: list = field(default_factory=list)
     failures: list = field(default_factory=list)
     unpaired: list = field(default_factory=list)
-    least_working_vdd: float | None = None
+    minimum_working_vdd: float | None = None
     failed_in_span: bool = False
 
     def series(self, edge):
@@ -166,9 +166,9 @@ def scan(vectors, active, period):
             continue
         result.points.append(Point(output.edge, supply, output.time - reference.time, reference.time, output.time))
 
-    # least working supply
+    # minimum working supply
     highest_failure = max((f.vdd for f in result.failures), default=None)
     working = [p.vdd for p in result.points if highest_failure is None or p.vdd > highest_failure]
     result.failed_in_span = highest_failure is not None
-    result.least_working_vdd = min(working) if working else None
+    result.minimum_working_vdd = min(working) if working else None
     return result

@@ -160,20 +160,10 @@ def csv_text(result):
         f"# clock: period {result.seed.period / NS:g} ns, the seventh value of the {CLOCK.upper()} PULSE",
         f"# run: {result.seconds:.1f} CPU seconds of ngspice",
     ]
-    for dropped in found.dropped:
-        lines.append(f"# dropped: {dropped.edge} reference edge at {dropped.reference / NS:.4f} ns, "
-                     f"{dropped.vdd:.4f} V: {dropped.reason}")
-    for failure in found.failures:
-        lines.append(f"# failed: {failure.edge} reference edge at {failure.reference / NS:.4f} ns, "
-                     f"{failure.vdd:.4f} V: {failure.reason}")
-    for output in found.unpaired:
-        lines.append(f"# unpaired: {output.edge} output edge at {output.time / NS:.4f} ns")
+    lines += sweep.edge_lines(found)
     for stages, supply, delay in result.seed.annotated:
         lines.append(f"# annotated, for information: {annotation_text(result, stages, supply, delay)}")
-    lines.append("edge,vdd_v,delay_ps,reference_ns,output_ns")
-    for point in sorted(found.points, key=lambda p: p.reference):
-        lines.append(f"{point.edge},{point.vdd:.6f},{point.delay / PS:.3f},{point.reference / NS:.6f},"
-                     f"{point.output / NS:.6f}")
+    lines += sweep.point_rows(found)
     return "\n".join(lines) + "\n"
 
 

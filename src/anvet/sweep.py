@@ -389,7 +389,7 @@ def compare(scan_result, run, period):
 
 
 def check_supplies(scan_result, setting):
-    low = scan_result.least_working_vdd if scan_result.failed_in_span else setting.vmin
+    low = scan_result.minimum_working_vdd if scan_result.failed_in_span else setting.vmin
     if low is None:
         raise SweepError("the arc worked at no reference edge of the ramp")
     return [low + share * (setting.vmax - low) for share in CHECK_SHARES]
@@ -421,9 +421,9 @@ def quasi_static_check(paths, structure, setting, scan_result, short_plan, load,
         result.fixed_seconds.append(run.seconds)
         result.comparisons.extend(compare(scan_result, run, short_plan.period))
 
-    # the ramp reaches the least working supply with the largest lag
+    # the ramp reaches the minimum working supply with the largest lag
     if scan_result.failed_in_span:
-        least = scan_result.least_working_vdd
+        least = scan_result.minimum_working_vdd
         for name, supply, must_work in (("above", least + BOUNDARY_OFFSET, True),
                                         ("below", least - BOUNDARY_OFFSET, False)):
             run = fixed_run(paths, structure, setting, short_plan, load, supply, folder / f"boundary_{name}")
@@ -452,6 +452,28 @@ def _ps(value):
     return "none" if value is None else f"{value / PS:.2f}"
 
 
+def edge_lines(found):
+    """Comment lines for the dropped, failed and unpaired edges of a scan."""
+    lines = []
+    for dropped in found.dropped:
+        lines.append(f"# dropped: {dropped.edge} reference edge at {dropped.reference / NS:.4f} ns, "
+                     f"{dropped.vdd:.4f} V: {dropped.reason}")
+    for failure in found.failures:
+        lines.append(f"# failed: {failure.edge} reference edge at {failure.reference / NS:.4f} ns, "
+                     f"{failure.vdd:.4f} V: {failure.reason}")
+    for output in found.unpaired:
+        lines.append(f"# unpaired: {output.edge} output edge at {output.time / NS:.4f} ns")
+    return lines
+
+
+def point_rows(found):
+    lines = ["edge,vdd_v,delay_ps,reference_ns,output_ns"]
+    for point in sorted(found.points, key=lambda p: p.reference):
+        lines.append(f"{point.edge},{point.vdd:.6f},{point.delay / PS:.3f},{point.reference / NS:.6f},"
+                     f"{point.output / NS:.6f}")
+    return lines
+
+
 def csv_text(result):
     setting, plan, found = result.setting, result.plan, result.scan
     rate = (setting.vmax - setting.vmin) / plan.stop
@@ -469,20 +491,13 @@ def csv_text(result):
     if setting.extrapolated:
         lines.append(f"# warning: {setting.temp:g} C lies outside {MODEL_RANGE_C[0]:g} C to {MODEL_RANGE_C[1]:g} C, "
                      "where the device models are extrapolated")
-    for dropped in found.dropped:
-        lines.append(f"# dropped: {dropped.edge} reference edge at {dropped.reference / NS:.4f} ns, "
-                     f"{dropped.vdd:.4f} V: {dropped.reason}")
-    for failure in found.failures:
-        lines.append(f"# failed: {failure.edge} reference edge at {failure.reference / NS:.4f} ns, "
-                     f"{failure.vdd:.4f} V: {failure.reason}")
-    for output in found.unpaired:
-        lines.append(f"# unpaired: {output.edge} output edge at {output.time / NS:.4f} ns")
-    if found.failed_in_span and found.least_working_vdd is None:
-        lines.append("# least working VDD: none, no reference edge produced its output")
+    lines += edge_lines(found)
+    if found.failed_in_span and found.minimum_working_vdd is None:
+        lines.append("# minimum working VDD: none, no reference edge produced its output")
     elif found.failed_in_span:
-        lines.append(f"# least working VDD: {found.least_working_vdd:.4f} V")
+        lines.append(f"# minimum working VDD: {found.minimum_working_vdd:.4f} V")
     else:
-        lines.append(f"# least working VDD: below the span, every reference edge from {setting.vmin:g} V "
+        lines.append(f"# minimum working VDD: below the span, every reference edge from {setting.vmin:g} V "
                      "produced its output")
     for row in result.comparisons:
         verdict = "agrees" if row.passed else "MISSES"
@@ -499,10 +514,7 @@ def csv_text(result):
         lines.append(f"# quasi-static check could not be judged: {problem}")
     lines.append(f"# quasi-static check: {'passed' if result.quasi_static else 'MISSED, the ramp is not quasi-static'}"
                  f"; fixed runs {sum(result.fixed_seconds):.1f} CPU seconds")
-    lines.append("edge,vdd_v,delay_ps,reference_ns,output_ns")
-    for point in sorted(found.points, key=lambda p: p.reference):
-        lines.append(f"{point.edge},{point.vdd:.6f},{point.delay / PS:.3f},{point.reference / NS:.6f},"
-                     f"{point.output / NS:.6f}")
+    lines += point_rows(found)
     return "\n".join(lines) + "\n"
 
 
@@ -519,8 +531,8 @@ def plot(result, path):
         checks = [row for row in result.comparisons if row.edge == edge and row.fixed]
         axes.plot([row.vdd for row in checks], [row.fixed / PS for row in checks], "o", color=colour,
                   markerfacecolor="none", label=f"fixed supply, output {edge}")
-    if result.scan.least_working_vdd is not None and result.scan.failed_in_span:
-        axes.axvline(result.scan.least_working_vdd, color="grey", linestyle=":", label="least working VDD")
+    if result.scan.minimum_working_vdd is not None and result.scan.failed_in_span:
+        axes.axvline(result.scan.minimum_working_vdd, color="grey", linestyle=":", label="minimum working VDD")
     title = f"{setting.cell} {setting.start} to {setting.end}, {setting.process}, {setting.temp:g} C"
     if not result.quasi_static:
         title += "\nquasi-static check MISSED"
