@@ -51,6 +51,37 @@ def flipflop_roles(structure):
                          preset, preset_level, true_outputs, inverted_outputs)
 
 
+@dataclass(frozen=True)
+class LatchRoles:
+    enable: str
+    enable_level: int
+    data: str
+    clear: str | None
+    clear_level: int | None
+    preset: str | None
+    preset_level: int | None
+    true_outputs: tuple
+    inverted_outputs: tuple
+
+
+def latch_roles(structure):
+    state = structure.state
+    if state is None or state.kind != "latch":
+        raise ArcError(f"{structure.name} has no latch group")
+    attributes = dict(state.attributes)
+    enable, enable_level = literal(attributes["enable"])
+    data, _ = literal(attributes["data_in"])
+    clear, clear_level = literal(attributes["clear"]) if "clear" in attributes else (None, None)
+    preset, preset_level = literal(attributes["preset"]) if "preset" in attributes else (None, None)
+    true_name, inverted_name = state.args[0], state.args[1] if len(state.args) > 1 else None
+    true_outputs = tuple(p.name for p in structure.outputs if p.function == true_name)
+    inverted_outputs = tuple(p.name for p in structure.outputs if inverted_name and p.function == inverted_name)
+    if not true_outputs and not inverted_outputs:
+        raise ArcError(f"{structure.name} has no output driven by its latch group")
+    return LatchRoles(enable, enable_level, data, clear, clear_level, preset, preset_level,
+                      true_outputs, inverted_outputs)
+
+
 def flipflop_arcs(structure):
     roles = flipflop_roles(structure)
     edge = "rising" if roles.clock_edge == "rise" else "falling"

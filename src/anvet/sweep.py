@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit
-from .arcs import flipflop_roles
+from .arcs import flipflop_roles, latch_roles
 from .corner import MODEL_RANGE_C, PROCESS_PREFIX
 from .edges import ScanError, Vectors, scan
 from .spice import (ERROR_WORDS, MISSING_MEASURE, OPTIONS, TEMPERATURE_TOLERANCE, RunError, child_cpu_seconds,
@@ -127,18 +127,73 @@ def flipflop_plan(structure, arc, periods, period, ramp):
                 f"{arc.timing_type} arc, data toggled half a cycle before each active clock edge")
 
 
-def clock_gate_plan(structure, arc, periods, period, ramp):
-    enables = [p.name for p in structure.inputs if p.clock_gate_enable]
-    if len(enables) != 1:
-        raise SweepError(f"{structure.name} has {len(enables)} clock_gate_enable_pin inputs, not one")
+def latch_gate_plan(structure, arc, periods, period, ramp):
+    roles = latch_roles(structure)
+    if arc.related_pin != roles.enable:
+        raise SweepError(f"{arc.related_pin} is not the enable of {structure.name}")
+    if arc.pin not in roles.true_outputs + roles.inverted_outputs:
+        raise SweepError(f"{arc.pin} is not driven by the latch group of {structure.name}")
+    opening = edge_name(roles.enable_level)
+    if arc.timing_type != f"{'rising' if opening == 'rise' else 'falling'}_edge":
+        raise SweepError(f"{structure.name} opens on the {opening} of {roles.enable}, not on its {arc.timing_type}")
+    shapes = {pin.name: Shape(0) for pin in structure.inputs}
+    for pin, level in ((roles.clear, roles.clear_level), (roles.preset, roles.preset_level)):
+        if pin:
+            shapes[pin] = Shape(1 - level)
+
+    # start closed in clear, or in preset where the cell has no clear
+    start_pin, start_level, state = roles.clear, roles.clear_level, 0
+    if start_pin is None:
+        start_pin, start_level, state = roles.preset, roles.preset_level, 1
+    if start_pin is None:
+        raise SweepError(f"{structure.name} has no clear or preset to start from a known state")
+    shapes[start_pin] = Shape(start_level)
+    shapes[start_pin].move(period / 4, 1 - start_level, ramp)
+
+    # half a cycle before the opening edge is the closing edge, where capture is a race, so the data
+    # toggles a quarter period before it, in the middle of the closed phase
+    enable, data = Shape(1 - roles.enable_level), Shape(state)
+    shapes[roles.enable], shapes[roles.data] = enable, data
+    events = []
+    for k in range(1, periods + 1):
+        state = 1 - state
+        data.move(k * period - period / 4, state, ramp)
+        enable.move(k * period, roles.enable_level, ramp)
+        enable.move(k * period + period / 2, 1 - roles.enable_level, ramp)
+        level = state if arc.pin in roles.true_outputs else 1 - state
+        events.append((k * period, opening, edge_name(level)))
+    active = {"rise": opening, "fall": opening}
+    return Plan(arc.related_pin, arc.pin, active, shapes, events, period, ramp, (periods + 1) * period,
+                f"{arc.timing_type} arc, data toggled a quarter period before each opening edge")
+
+
+def enabling_levels(structure, arc):
+    """Side inputs that let every edge of the related pin through, and a description of them."""
+    if structure.clock_gate:
+        enables = [p.name for p in structure.inputs if p.clock_gate_enable]
+        if len(enables) != 1:
+            raise SweepError(f"{structure.name} has {len(enables)} clock_gate_enable_pin inputs, not one")
+        return {enables[0]: 1}, f"{enables[0]} held high"
+    if structure.state is not None and structure.state.kind == "latch":
+        roles = latch_roles(structure)
+        levels = {roles.enable: roles.enable_level}
+        for pin, level in ((roles.clear, roles.clear_level), (roles.preset, roles.preset_level)):
+            if pin:
+                levels[pin] = 1 - level
+        return levels, f"the latch held open by {roles.enable} at {roles.enable_level}"
+    raise SweepError(f"the sweep of a combinational arc of {structure.name} is not built; "
+                     "it drives those of latches and clock gates")
+
+
+def follower_plan(structure, arc, periods, period, ramp):
     if arc.timing_sense not in ("positive_unate", "negative_unate"):
         raise SweepError(f"{structure.name} {arc.related_pin}:{arc.pin} is {arc.timing_sense}, not unate")
-    if arc.related_pin == enables[0]:
-        raise SweepError(f"{arc.related_pin} is the enable of {structure.name}, which the sweep holds")
+    levels, held = enabling_levels(structure, arc)
+    if arc.related_pin in levels:
+        raise SweepError(f"{arc.related_pin} of {structure.name} is held to let the arc through")
 
     # side inputs held enabling, so that every edge of the related pin reaches the output
-    shapes = {pin.name: Shape(0) for pin in structure.inputs}
-    shapes[enables[0]] = Shape(1)
+    shapes = {pin.name: Shape(levels.get(pin.name, 0)) for pin in structure.inputs}
     related = Shape(0)
     shapes[arc.related_pin] = related
     same = arc.timing_sense == "positive_unate"
@@ -150,7 +205,7 @@ def clock_gate_plan(structure, arc, periods, period, ramp):
         events.append((k * period + period / 2, "fall", "fall" if same else "rise"))
     active = {"rise": "rise", "fall": "fall"} if same else {"rise": "fall", "fall": "rise"}
     return Plan(arc.related_pin, arc.pin, active, shapes, events, period, ramp, (periods + 1) * period,
-                f"combinational arc, {enables[0]} held high, both edges of {arc.related_pin} active")
+                f"combinational arc, {held}, both edges of {arc.related_pin} active")
 
 
 def plan_for(structure, arc, periods, period, ramp):
@@ -159,10 +214,13 @@ def plan_for(structure, arc, periods, period, ramp):
     state = structure.state.kind if structure.state else None
     if arc.timing_type in ("rising_edge", "falling_edge") and state == "ff":
         return flipflop_plan(structure, arc, periods, period, ramp)
-    if arc.timing_type == "combinational" and structure.clock_gate:
-        return clock_gate_plan(structure, arc, periods, period, ramp)
+    if arc.timing_type in ("rising_edge", "falling_edge") and state == "latch":
+        return latch_gate_plan(structure, arc, periods, period, ramp)
+    if arc.timing_type == "combinational" and (structure.clock_gate or state == "latch"):
+        return follower_plan(structure, arc, periods, period, ramp)
     raise SweepError(f"the sweep of a {arc.timing_type} arc of a {state or 'combinational'} cell is not built; "
-                     "it drives flip-flop clock arcs and clock-gate arcs")
+                     "it drives clock arcs of flip-flops and latches and the combinational arcs of latches "
+                     "and clock gates")
 
 
 @dataclass(frozen=True)
