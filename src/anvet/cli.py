@@ -4,7 +4,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import check, kit, liberty, sweep, timed_path
+from . import check, invert, kit, liberty, sweep, timed_path
 from .arcs import ArcError
 from .characterise import CharacterisationError, characterise_cell
 from .constraints import ConstraintError
@@ -140,6 +140,64 @@ def command_sweep(arguments):
            for supply, works, passed in result.boundary if not passed]
         + result.problems))
     return 1
+
+
+def temperatures_argument(text):
+    temps = [temperature_argument(part) for part in text.split(",")]
+    if len(temps) < 2:
+        raise argparse.ArgumentTypeError(f"temperatures {text!r} name fewer than two, such as -40,25,125")
+    if len(set(temps)) != len(temps):
+        raise argparse.ArgumentTypeError(f"temperatures {text!r} name one twice")
+    return temps
+
+
+def default_arc(cell):
+    """The first clock or gate arc of the cell to its true output, in the kit's order."""
+    structure = kit.read_cell(kit.kit_paths(), cell)
+    arcs = [a for a in structure.arcs if a.timing_type in ("rising_edge", "falling_edge")]
+    if not arcs:
+        raise sweep.SweepError(f"{cell} has no rising_edge or falling_edge arc to choose; give --arc")
+    first = [a for a in arcs if structure.state and structure.pin(a.pin).function == structure.state.args[0]]
+    arc = (first or arcs)[0]
+    return arc.related_pin, arc.pin
+
+
+def command_invert(arguments):
+    for warning in invert.extrapolation_warnings(arguments.temps):
+        print(warning)
+    try:
+        start, end = arguments.arc or default_arc(arguments.cell)
+    except sweep.SweepError as error:
+        print(f"anvet invert: {error}", file=sys.stderr)
+        return 1
+    setting = sweep.Setting(arguments.cell, start, end, arguments.process, arguments.temps[0], arguments.vmin,
+                            arguments.vmax, arguments.periods, load=arguments.load)
+    paths = kit.kit_paths()
+    name = invert.stem(setting)
+    run_folder = BUILD / "runs" / "invert" / name
+    shutil.rmtree(run_folder, ignore_errors=True)
+    out_folder = BUILD / "invert"
+    for suffix in (".csv", "_worst.csv", ".png"):
+        (out_folder / f"{name}{suffix}").unlink(missing_ok=True)
+    try:
+        inversion = invert.invert(paths, setting, arguments.temps, run_folder)
+    except (invert.InversionError, sweep.SweepError, ScanError, RunError, ArcError) as error:
+        print(f"anvet invert: {error}", file=sys.stderr)
+        return 1
+    written = invert.write_outputs(inversion, out_folder)
+    print("wrote " + ", ".join(str(path) for path in written))
+    print(f"{start} to {end} of {arguments.cell}, one ngspice session for {len(arguments.temps)} temperatures, "
+          f"{inversion.ramp_seconds:.1f} CPU seconds")
+    status = 0
+    for temp, result in inversion.results.items():
+        if not result.quasi_static:
+            print(f"the ramp at {temp:g} C is not quasi-static, so no inversion supply is reported")
+            status = 1
+    for supply in inversion.supplies:
+        print(f"inversion supply of {invert.supply_text(supply)}")
+        if not supply.confirmed:
+            status = 1
+    return status
 
 
 def command_corner(arguments):
@@ -288,6 +346,19 @@ def parser():
                                help="load on every output in pF (default: the kit table's first load)")
     sweep_command.set_defaults(handler=command_sweep, subparser=sweep_command)
 
+    invert_command = commands.add_parser("invert", allow_abbrev=False,
+                                         help="the supply below which an arc gets faster as it gets hotter")
+    invert_command.add_argument("cell")
+    invert_command.add_argument("--arc", type=arc_argument, help="FROM:TO (default: the cell's clock or gate arc)")
+    invert_command.add_argument("--temps", type=temperatures_argument, required=True, help="such as -40,25,125")
+    invert_command.add_argument("--process", choices=("tt", "ss", "ff"), default=sweep.PROCESS)
+    invert_command.add_argument("--vmin", type=positive_argument("supply", "volts"), default=sweep.VMIN)
+    invert_command.add_argument("--vmax", type=positive_argument("supply", "volts"), default=sweep.VMAX)
+    invert_command.add_argument("--periods", type=periods_argument, default=sweep.PERIODS)
+    invert_command.add_argument("--load", type=positive_argument("load", "picofarads"),
+                                help="load on every output in pF (default: the kit table's first load)")
+    invert_command.set_defaults(handler=command_invert, subparser=invert_command)
+
     merge = commands.add_parser("merge", allow_abbrev=False, help="merge per-cell files into one library")
     merge.add_argument("corner")
     merge.add_argument("--cells")
@@ -299,8 +370,12 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     if argv[:1] == ["path"]:
         return timed_path.main(argv[1:])
+
+    # argparse reads a value that starts with a minus sign as an option, so --temps -40,25,125 is joined
+    argv = [f"{word}={argv[k + 1]}" if word == "--temps" and k + 1 < len(argv) else word
+            for k, word in enumerate(argv) if k == 0 or argv[k - 1] != "--temps"]
     arguments = parser().parse_args(argv)
-    if arguments.command == "sweep" and not arguments.vmin < arguments.vmax:
+    if arguments.command in ("sweep", "invert") and not arguments.vmin < arguments.vmax:
         arguments.subparser.error(f"--vmin {arguments.vmin:g} must lie below --vmax {arguments.vmax:g}")
     try:
         return arguments.handler(arguments)

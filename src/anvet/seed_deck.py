@@ -19,6 +19,7 @@ SUPPLY = "vcc"
 CLOCK = "vclk"
 REFERENCE = "vin"
 OUTPUT = "vr7"
+VECTORS = "vectors.txt"
 
 # six inverting stages make the chain positive unate, so each output edge follows the same input edge
 ACTIVE = {"rise": "rise", "fall": "fall"}
@@ -57,7 +58,7 @@ def netlist_lines(text):
 
 def engine_control():
     return [".control", "set wr_singlescale", "set wr_vecnames", "run",
-            f"wrdata {sweep.VECTORS} v({SUPPLY}) v({REFERENCE}) v({OUTPUT})", ".endc"]
+            f"wrdata {VECTORS} v({SUPPLY}) v({REFERENCE}) v({OUTPUT})", ".endc"]
 
 
 def replace_control(lines):
@@ -136,7 +137,7 @@ def run(fixture, folder, paths=None):
     seed = seed_deck(text)
     paths = paths or kit.kit_paths()
     _, seconds = sweep.run_batch(paths, folder, NAME, seed.deck)
-    vectors = sweep.read_vectors(Path(folder) / sweep.VECTORS, REFERENCE, OUTPUT, supply=SUPPLY)
+    vectors = sweep.read_vectors(Path(folder) / VECTORS, REFERENCE, OUTPUT, supply=SUPPLY)
     return Result(fixture, seed, scan(vectors, ACTIVE, seed.period), seconds)
 
 

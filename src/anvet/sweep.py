@@ -26,7 +26,6 @@ BOUNDARY_OFFSET = 0.010
 AGREEMENT_SHARE = 0.02
 AGREEMENT_FLOOR = 2 * PS
 FIXED_PERIODS = 3
-VECTORS = "vectors.txt"
 
 
 class SweepError(Exception):
@@ -350,14 +349,21 @@ def read_vectors(path, reference, output, supply="vdd"):
     return Vectors(*(table[:, k].tolist() for k in range(4)))
 
 
-def ramp_run(paths, structure, setting, plan, load, folder):
-    control = ramp_control([setting.temp], plan.reference, plan.output, [VECTORS])
+def ramp_session(paths, bench, setting, temps, folder):
+    """One ngspice process that runs the ramp at each temperature in turn; returns a scan a temperature."""
+    names = [f"vectors_{number}.txt" for number in range(len(temps))]
+    plan = bench.plan
+    control = ramp_control(temps, plan.reference, plan.output, names)
     supply = f"pwl(0 {setting.vmin:.6g} {plan.stop:.9g} {setting.vmax:.6g})"
-    deck = deck_text(paths, structure, plan, setting.process, setting.temp, load, supply, control=control)
+    deck = deck_text(paths, bench.structure, plan, setting.process, temps[0], bench.load, supply, control=control)
     lines, seconds = run_batch(paths, folder, "ramp", deck)
-    probe_check(parse_measures(lines), setting.temp, "anvet_temp_0")
-    vectors = read_vectors(Path(folder) / VECTORS, plan.reference, plan.output)
-    return scan(vectors, plan.active, plan.period), seconds
+    values = parse_measures(lines)
+    scans = []
+    for number, temp in enumerate(temps):
+        probe_check(values, temp, f"anvet_temp_{number}")
+        vectors = read_vectors(Path(folder) / names[number], plan.reference, plan.output)
+        scans.append(scan(vectors, plan.active, plan.period))
+    return scans, seconds
 
 
 def fixed_measures(plan):
@@ -489,7 +495,17 @@ def quasi_static_check(paths, structure, setting, scan_result, short_plan, load,
             result.boundary.append((supply, run.works(short_plan.period), run.works(short_plan.period) == must_work))
 
 
-def sweep(paths, setting, run_folder):
+@dataclass
+class Bench:
+    structure: object
+    arc: object
+    slew: float
+    load: float
+    plan: Plan
+    short_plan: Plan
+
+
+def bench_for(paths, setting):
     structure = kit.read_cell(paths, setting.cell)
     arc = find_arc(structure, setting.start, setting.end)
     slew, first_load = kit_slew_and_load(paths, structure, arc)
@@ -497,13 +513,22 @@ def sweep(paths, setting, run_folder):
     ramp = slew / SLEW_SHARE
     plan = plan_for(structure, arc, setting.periods, setting.period, ramp)
     short_plan = plan_for(structure, arc, FIXED_PERIODS, setting.period, ramp)
-    scan_result, seconds = ramp_run(paths, structure, setting, plan, load, Path(run_folder) / "ramp")
-    result = Result(setting, plan, load, slew, scan_result, seconds)
+    return Bench(structure, arc, slew, load, plan, short_plan)
+
+
+def checked(paths, bench, setting, scan_result, seconds, folder):
+    result = Result(setting, bench.plan, bench.load, bench.slew, scan_result, seconds)
     try:
-        quasi_static_check(paths, structure, setting, scan_result, short_plan, load, run_folder, result)
+        quasi_static_check(paths, bench.structure, setting, scan_result, bench.short_plan, bench.load, folder, result)
     except SweepError as error:
         result.problems.append(str(error))
     return result
+
+
+def sweep(paths, setting, run_folder):
+    bench = bench_for(paths, setting)
+    scans, seconds = ramp_session(paths, bench, setting, [setting.temp], Path(run_folder) / "ramp")
+    return checked(paths, bench, setting, scans[0], seconds, run_folder)
 
 
 def _ps(value):
