@@ -1,0 +1,233 @@
+import math
+
+import pytest
+
+from anvet import cli, invert, kit, sweep
+from anvet.invert import FAILS
+from anvet.spice import RunError
+
+PS = 1e-12
+GRID = [0.9, 1.0, 1.1, 1.2, 1.3]
+
+
+# command line
+
+def test_command_line_as_written():
+    arguments = cli.parser().parse_args(["invert", "sg13g2_dllrq_1", "--temps=-40,25,125"])
+    assert arguments.temps == [-40, 25, 125]
+
+
+def test_negative_first_temperature_as_a_separate_word(monkeypatch):
+    seen = []
+    monkeypatch.setattr(cli, "command_invert", lambda arguments: seen.append(arguments) or 0)
+
+    assert cli.main("invert sg13g2_dllrq_1 --temps -40,25,125".split()) == 0
+
+    assert seen[0].cell == "sg13g2_dllrq_1"
+    assert seen[0].temps == [-40, 25, 125]
+    assert seen[0].arc is None
+
+
+@pytest.mark.parametrize("temps", ["25", "-40,-40", "-40,abc", "-40,25.5"])
+def test_temperature_lists_refused(temps, capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["invert", "sg13g2_dllrq_1", "--temps", temps])
+
+    assert stop.value.code == 2
+    assert "anvet invert: error:" in capsys.readouterr().err
+
+
+def test_default_arc_of_the_latch_is_its_gate():
+    assert cli.default_arc("sg13g2_dllrq_1") == ("GATE_N", "Q")
+    assert cli.default_arc("sg13g2_dfrbp_2") == ("CLK", "Q")
+
+
+# temperature pairs
+
+def test_pairs_in_any_order():
+    expected = [(-40, 125), (-40, 25), (25, 125)]
+
+    assert invert.pairs_of([-40, 25, 125]) == expected
+    assert invert.pairs_of([125, -40, 25]) == expected
+    assert invert.pairs_of([25, 125, -40]) == expected
+    assert invert.pairs_of([125, -40]) == [(-40, 125)]
+
+
+def test_one_temperature_is_refused():
+    with pytest.raises(invert.InversionError, match="two temperatures"):
+        invert.pairs_of([25, 25])
+
+
+# crossings
+
+def test_one_crossing_interpolated():
+    cold = [500, 400, 300, 250, 220]
+    hot = [450, 380, 310, 270, 240]
+
+    found, side = invert.crossings(GRID, cold, hot)
+
+    # differences -50, -20, 10: the crossing lies two thirds of the way from 1.0 V to 1.1 V
+    assert [round(v, 9) for v, _ in found] == [round(1.0 + 0.1 * 20 / 30, 9)]
+    assert found[0][1] == pytest.approx(300)
+    assert side is None
+
+
+def test_curves_given_hot_first_cross_at_the_same_supply():
+    cold = [500, 400, 300, 250, 220]
+    hot = [450, 380, 310, 270, 240]
+
+    forward, _ = invert.crossings(GRID, cold, hot)
+    backward, _ = invert.crossings(GRID, hot, cold)
+
+    assert backward[0][0] == pytest.approx(forward[0][0])
+    assert backward[0][1] == pytest.approx(-forward[0][1])
+
+
+def test_two_crossings_both_reported():
+    cold = [500, 400, 300, 250, 220]
+    hot = [450, 410, 290, 260, 210]
+
+    found, side = invert.crossings(GRID, cold, hot)
+
+    assert len(found) == 4
+    assert [round(v, 6) for v, _ in found] == [0.983333, 1.05, 1.15, 1.25]
+    assert side is None
+
+
+@pytest.mark.parametrize("hot, side", [
+    ([450, 380, 290, 240, 210], "hot faster over the whole common span"),
+    ([550, 420, 310, 260, 230], "hot slower over the whole common span"),
+])
+def test_no_crossing_names_the_side(hot, side):
+    found, named = invert.crossings(GRID, [500, 400, 300, 250, 220], hot)
+
+    assert found == []
+    assert named == side
+
+
+def test_crossing_exactly_at_a_grid_point_is_reported_once():
+    found, _ = invert.crossings(GRID, [500, 400, 300, 250, 220], [450, 380, 300, 260, 230])
+
+    assert [v for v, _ in found] == [1.1]
+
+
+def test_touching_without_changing_side_is_no_crossing():
+    found, side = invert.crossings(GRID, [500, 400, 300, 250, 220], [450, 380, 300, 240, 210])
+
+    assert found == []
+    assert side == "hot faster over the whole common span"
+
+
+def test_failed_points_are_left_out_of_the_difference():
+    cold = [FAILS, 400, 300, 250, 220]
+    hot = [100, 380, 310, 270, 240]
+
+    found, _ = invert.crossings(GRID, cold, hot)
+
+    assert [round(v, 6) for v, _ in found] == [1.066667]
+
+
+@pytest.mark.parametrize("grid, cold, hot", [
+    ([0.9, 1.0], [1, 2, 3], [1, 2, 3]),
+    ([1.0, 0.9, 1.1], [1, 2, 3], [1, 2, 3]),
+    ([0.9, 1.0, 1.1], [FAILS, FAILS, 3], [1, 2, 3]),
+])
+def test_garbled_curves_fail(grid, cold, hot):
+    with pytest.raises(invert.InversionError):
+        invert.crossings(grid, cold, hot)
+
+
+# the slowest temperature
+
+def test_slowest_in_both_orders():
+    assert invert.slowest({-40: 300 * PS, 125: 280 * PS}) == [-40]
+    assert invert.slowest({125: 280 * PS, -40: 300 * PS}) == [-40]
+    assert invert.slowest({-40: 280 * PS, 125: 300 * PS}) == [125]
+    assert invert.slowest({125: 300 * PS, 25: 290 * PS, -40: 280 * PS}) == [125]
+
+
+def test_failed_temperature_is_the_slowest():
+    assert invert.slowest({-40: FAILS, 25: 900 * PS, 125: 950 * PS}) == [-40]
+    assert invert.slowest({125: FAILS, -40: FAILS, 25: 300 * PS}) == [-40, 125]
+
+
+def test_equal_delays_name_both():
+    assert invert.slowest({-40: 300 * PS, 125: 300 * PS}) == [-40, 125]
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(invert.InversionError):
+        invert.slowest({})
+
+
+# brackets and bisection
+
+def test_overlapping_brackets_merge():
+    merged = invert.merged([(1.0, 1.1, 1.05), (1.3, 1.4, 1.35), (1.08, 1.2, 1.14)])
+
+    assert merged == [(1.0, 1.2, [1.05, 1.14]), (1.3, 1.4, [1.35])]
+
+
+def test_bisection_to_five_millivolts():
+    calls = []
+
+    def difference(vdd):
+        calls.append(vdd)
+        return vdd - 1.1734
+
+    value, steps = invert.bisect(difference, 1.05, 1.30)
+
+    assert abs(value - 1.1734) <= invert.BISECTION_WIDTH / 2
+    assert steps == math.ceil(math.log2(0.25 / invert.BISECTION_WIDTH))
+    assert len(calls) == steps + 2
+
+
+def test_bracket_without_a_sign_change_gives_no_supply():
+    assert invert.bisect(lambda vdd: vdd - 2.0, 1.0, 1.3) == (None, 0)
+
+
+def test_failed_run_at_both_temperatures_fails():
+    with pytest.raises(invert.InversionError, match="failed at both"):
+        invert.bisect(lambda vdd: None, 1.0, 1.3)
+
+
+def test_grid_on_five_millivolt_steps():
+    assert invert.grid_between(0.7012, 0.7213) == [0.705, 0.71, 0.715, 0.72]
+
+
+# temperature probe of the session
+
+def test_probe_just_past_its_tolerance_fails():
+    sweep.probe_check({"anvet_temp_1": 125.0099}, 125.0, "anvet_temp_1")
+
+    with pytest.raises(RunError, match="temperature probe reads"):
+        sweep.probe_check({"anvet_temp_1": 125.0101}, 125.0, "anvet_temp_1")
+    with pytest.raises(RunError, match="temperature probe reads"):
+        sweep.probe_check({"anvet_temp_1": -40.0101}, -40.0, "anvet_temp_1")
+    with pytest.raises(RunError, match="probe missing"):
+        sweep.probe_check({}, 125.0, "anvet_temp_1")
+
+
+# an inversion supply against a second simulation
+
+def test_inversion_supply_flips_the_order_of_fixed_runs(tmp_path):
+    paths = kit.kit_paths()
+    setting = sweep.Setting("sg13g2_dfrbp_2", "CLK", "Q", temp=-40, periods=40)
+
+    found = invert.invert(paths, setting, [-40, 125], tmp_path / "invert")
+
+    assert found.quasi_static
+    supply = next(s for s in found.supplies if s.edge == "rise")
+    assert supply.fixed is not None
+    bench = sweep.bench_for(paths, setting)
+    delays = {}
+    for temp in (-40, 125):
+        for offset in (-0.020, 0.020):
+            run = sweep.fixed_run(paths, bench.structure, sweep.Setting("sg13g2_dfrbp_2", "CLK", "Q", temp=temp),
+                                  bench.short_plan, bench.load, supply.fixed + offset,
+                                  tmp_path / f"second_{temp}_{offset}")
+            delays[temp, offset] = run.delays["rise"]
+
+    # below the inversion supply the hot arc is faster, above it slower
+    assert delays[125, -0.020] < delays[-40, -0.020]
+    assert delays[125, 0.020] > delays[-40, 0.020]
