@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the design review of the plan, made before any design work. The second holds a set of cases raised against the plan and the specification after the first slice, and the third the findings DR-12 to DR-17. This page records each finding, what the project did about it, and the test, run or pending row that covers it. A finding whose part is not built yet stands on ``signoff/pending`` under the row named here, and its rule is written into that row.
+The first table holds the findings of the design review of the plan, made before any design work. The second holds a set of cases raised against the plan and the specification after the first slice, and the third the findings DR-12 to DR-18. This page records each finding, what the project did about it, and the test, run or pending row that covers it. A finding whose part is not built yet stands on ``signoff/pending`` under the row named here, and its rule is written into that row.
 
 First review
 ------------
@@ -63,8 +63,8 @@ First review
    * - DR-10
      - medium
      - ``anvet invert sg13g2_dllrq_1 --temps -40,25,125`` exits 2 under plain argparse.
-     - The ``corner`` command line is tested as the specification writes it, with a negative temperature. ``invert`` is not built yet.
-     - ``tests/test_rules.py::test_command_line_corner``. ``anvet:unbuilt:command/invert``.
+     - Every command line is tested as the specification writes it. ``anvet`` joins ``--temps`` with the word after it before parsing, so a list that starts with a negative temperature is read as a value.
+     - ``tests/test_rules.py::test_command_line_corner``, ``tests/test_invert.py::test_negative_first_temperature_as_a_separate_word`` and ``tests/test_sweep.py::test_command_line_as_written``.
    * - DR-11
      - medium
      - A kelvin fault caught only by a second characterisation inside CI either costs a second characterisation or crashes, and a crash is no catch.
@@ -106,7 +106,7 @@ Second review
 Later findings
 --------------
 
-These cases were found after the first slice landed, DR-12 and DR-13 by measurement and DR-14 to DR-17 by reading the plan against the requirements.
+These cases were found after the first slice landed, DR-12 and DR-13 by measurement and DR-14 to DR-18 by reading the plan against the requirements.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,8 @@ These cases were found after the first slice landed, DR-12 and DR-13 by measurem
      - The two-search hold rule applied to RESET_B removal can never capture the opposite value, so the cell would fail at every corner once removal is built.
      - The second search belongs to data-pin hold only. Removal keeps the single output-still rule.
      - Removal is not built yet. The rule stands in the row ``anvet:unbuilt:arc/removal``.
+   * - DR-18
+     - medium
+     - Confirming an inversion crossing by fixed runs 20 mV either side fails on crossings that exist, because the quasi-static bound lets the ramp's crossing sit up to about 80 mV off, and two crossings closer than 40 mV can never both be confirmed.
+     - The ramp only screens. Each crossing is bracketed by fixed runs at both temperatures over the quasi-static bound of both curves, divided by the slope of their difference, and bisected to 5 mV. Overlapping brackets are merged. ``anvet invert`` reports the fixed-run supply beside the ramp's and exits 1 only when a bracket holds no sign change.
+     - ``tests/test_invert.py`` tests the brackets and the bisection, and compares one reported supply with fixed runs 20 mV either side. ``reports/inversion.md`` gives the fixed-run and ramp supplies side by side.

@@ -1,7 +1,7 @@
 Method
 ======
 
-ANVET measures every table of a cell at one fixed supply and temperature with ngspice, and writes a Liberty file from the results. This page describes the fixed-supply path as built for flip-flops with an asynchronous clear or preset, the checks that each library passes before it is merged, and the ramp sweep, which screens an arc's delay against the supply and never feeds a table. The inversion search, latches and the characterisation of the clock gate are not built yet and stand on ``signoff/pending``.
+ANVET measures every table of a cell at one fixed supply and temperature with ngspice, and writes a Liberty file from the results. This page describes the fixed-supply path as built for flip-flops with an asynchronous clear or preset, the checks that each library passes before it is merged, the ramp sweep, which screens an arc's delay against the supply and never feeds a table, and the temperature-inversion search built on it. The characterisation of latches and of the clock gate is not built yet and stands on ``signoff/pending``.
 
 Kit inputs
 ----------
@@ -161,7 +161,7 @@ The arrival is taken from the clock's 50% crossing at u1/CLK to the 50% crossing
 Ramp sweep
 ----------
 
-``anvet sweep CELL --arc FROM:TO --temp T`` runs one transient in which VDD rises on a straight PWL ramp from ``--vmin`` to ``--vmax`` while a steady clock of 10 ns exercises the arc. The defaults are 0.7 V, 1.5 V, 200 clock periods and process ``tt``. Every input is a behavioural source ``v(vdd)`` times a 0 to 1 shape, so that its swing follows the supply, and each shape's 20% to 80% time is the first slew of the arc's kit table. Each output carries the first load of that table unless ``--load`` gives another in pF. The deck template is ``src/anvet/decks/sweep.sp`` with the model set and options of the fixed-supply decks, a 10 ps step and a largest step of 1 ns.
+``anvet sweep CELL --arc FROM:TO --temp T`` runs one transient in which VDD rises on a straight PWL ramp from ``--vmin`` to ``--vmax`` while a steady clock of 10 ns exercises the arc. The defaults are 0.7 V, 1.5 V, 200 clock periods and process ``tt``. Every input is a behavioural source ``v(vdd)`` times a 0 to 1 shape, so that its swing follows the supply, and each shape's 20% to 80% time is the first slew of the arc's kit table. Each output carries the first load of that table unless ``--load`` gives another in pF. The deck template is ``src/anvet/decks/sweep.sp`` with the model set and options of the fixed-supply decks, a 10 ps step and a largest step of 1 ns. The transient starts from zero node voltages (``uic``) without an operating point, because ngspice could not find the operating point of sg13g2_dfrbp_2 at 25 C and 1.2256 V, where its transient op ended in a timestep too small. Every stimulus holds the cell in a known state for at least a quarter period before its first reference edge.
 
 .. list-table::
    :header-rows: 1
@@ -172,11 +172,14 @@ Ramp sweep
    * - flip-flop ``rising_edge`` or ``falling_edge``
      - clear (or preset) held for a quarter period, then the data toggles half a cycle before each active clock edge
      - the active clock edge, for both output edges
-   * - clock gate, combinational
-     - the ``clock_gate_enable_pin`` held high and every other input low
-     - both clock edges, each paired with the output edge that the timing sense gives
+   * - latch ``rising_edge`` or ``falling_edge``
+     - clear (or preset) held for a quarter period with the latch closed, then the data toggles a quarter period before each opening edge, in the middle of the closed phase
+     - the opening edge of the enable, for both output edges
+   * - latch or clock gate, combinational
+     - the latch held open, or the clock gate's ``clock_gate_enable_pin`` held high, with clear and preset inactive and every other input low
+     - both edges of the related pin, each paired with the output edge that the timing sense gives
 
-Other arcs are refused with a message. Latch arcs are not built yet and stand on ``signoff/pending``.
+The data of a latch does not toggle half a cycle before the opening edge, because that instant is the closing edge, where capture is a race. Other arcs, such as clear and preset, are refused with a message.
 
 The ngspice control section runs ``reset``, ``option temp=T`` and ``run`` in that order, because ``reset`` restores the deck's options. It reads back the temperature probe and writes time, VDD, the reference pin and the output pin with ``wrdata``. The scanner ``src/anvet/edges.py`` then works on the stored vectors by these rules.
 
@@ -201,3 +204,16 @@ Seed deck
 ~~~~~~~~~
 
 ``make seed-deck`` runs the six-stage inverter chain of the reference document "PropDelay_vs_VCC" (section Full_Netlist_For_Copy_Paste) from its copy in ``tests/fixtures``. Its circuit, ``.tran`` and level-8 models are used as they are, and only its control section is replaced by the sweep engine's ``wrdata``. The period comes from the deck's VCLK pulse. The scanner reads VIN against VR7 with the same rules, and ``build/sweep/seed_deck.csv`` lists the curve beside the document's annotated delays for information. The document's own Transfer_Arrays section copies its neighbour's value into the first point, which here is dropped by the first-point rule instead.
+
+Temperature inversion
+---------------------
+
+``anvet invert CELL --temps -40,25,125`` sweeps one arc at each temperature inside one ngspice process. The default arc is the cell's first ``rising_edge`` or ``falling_edge`` arc to its true output, GATE_N to Q for sg13g2_dllrq_1, and ``--arc`` chooses another. The other options are those of the sweep. The control section runs ``reset``, ``option temp=T`` and ``run`` for each temperature in turn, and each run's mean of ``v(tprobe)`` must equal its temperature within 0.01 C. Each sweep then passes its own quasi-static check at its temperature.
+
+The curves of each edge are read on a common grid of 5 mV. At each supply a temperature either has a delay, read linearly between its points, or has stopped working, because the supply lies below its minimum working VDD. The slowest temperature at a supply is every temperature that has stopped working, or else the one with the largest delay. ``build/invert/<cell>_<from>_<to>_<typ|slow|fast>_worst.csv`` lists it for every grid supply and edge.
+
+For the coldest and hottest temperature and for each adjacent pair, the difference of the hot curve less the cold one is scanned on the grid where both work. Each sign change is a crossing, found by linear interpolation, and a difference that is zero at a grid point and changes sign across it gives a crossing at that point. Below a crossing that rises through zero the hot curve is faster. A pair without a crossing is reported with the side on which the hot curve is faster.
+
+The ramp only screens for crossings, because the quasi-static check allows each curve 2% or 2 ps. Each crossing is bracketed by that bound of both curves divided by the slope of their difference, within the supplies where both work, and overlapping brackets are merged. Fixed-supply runs of the three-period deck at both temperatures then measure the difference at the bracket's ends, and bisection narrows a bracket with a sign change to 5 mV. Its middle is the inversion supply reported, beside the ramp's estimate. A bracket without a sign change is reported as not confirmed. ``anvet invert`` exits 1 then, when a run fails or when a sweep is not quasi-static, and otherwise 0.
+
+``build/invert/<cell>_<from>_<to>_<typ|slow|fast>.csv`` holds every temperature's points with the column ``temp_c`` in front of the sweep's columns. Its ``#`` lines give each temperature's checks and each inversion supply. The PNG of the same name plots rise and fall side by side with the inversion supplies dotted. A temperature outside -40 C to 125 C is model extrapolation, and every output says so.

@@ -231,3 +231,42 @@ def test_inversion_supply_flips_the_order_of_fixed_runs(tmp_path):
     # below the inversion supply the hot arc is faster, above it slower
     assert delays[125, -0.020] < delays[-40, -0.020]
     assert delays[125, 0.020] > delays[-40, 0.020]
+
+
+# curves read on the grid
+
+def scan_of(rise, fall, failures=()):
+    from anvet.edges import Dropped, Point, Scan
+    found = Scan(points=[Point("rise", v, d, 0, d) for v, d in rise] + [Point("fall", v, d, 0, d) for v, d in fall],
+                 failures=[Dropped(0, "rise", v, "no output edge within one period") for v in failures])
+    working = [p.vdd for p in found.points if not failures or p.vdd > max(failures)]
+    found.failed_in_span, found.minimum_working_vdd = bool(failures), min(working) if working else None
+    return found
+
+
+def test_edge_below_its_own_lowest_working_point_fails():
+    # the failure at 0.640 V puts the minimum working VDD at the rise point of 0.644 V; the first fall is at 0.648 V
+    found = scan_of([(0.636, 9e-9), (0.644, 5e-9), (0.652, 4e-9)], [(0.648, 4.5e-9), (0.656, 3.5e-9)], [0.640])
+
+    assert invert.delay_at(found, "rise", 0.645) == pytest.approx(5e-9 - 1e-9 * 1 / 8)
+    assert invert.delay_at(found, "rise", 0.638) is FAILS
+    assert invert.delay_at(found, "fall", 0.646) is FAILS
+    assert invert.delay_at(found, "fall", 0.650) == pytest.approx(4.25e-9)
+
+
+def test_working_curve_outside_its_points_fails():
+    found = scan_of([(0.70, 1e-9), (0.80, 0.8e-9)], [(0.71, 0.9e-9), (0.81, 0.7e-9)])
+
+    with pytest.raises(sweep.SweepError, match="outside the ramp curve"):
+        invert.delay_at(found, "rise", 0.69)
+
+
+def test_grid_reaches_down_into_a_failing_temperature():
+    cold = scan_of([(0.636, 9e-9), (0.644, 5e-9), (0.652, 4e-9), (0.70, 2e-9)],
+                   [(0.648, 4.5e-9), (0.656, 3.5e-9), (0.704, 1.8e-9)], [0.640])
+    hot = scan_of([(0.600, 3e-9), (0.700, 1.5e-9)], [(0.604, 2.9e-9), (0.704, 1.4e-9)])
+
+    grid = invert.common_grid({-40: cold, 125: hot}, "fall")
+
+    assert grid[0] == 0.605 and grid[-1] == 0.7
+    assert invert.delay_at(cold, "fall", grid[0]) is FAILS

@@ -73,10 +73,16 @@ def common_grid(scans, edge, step=GRID_STEP):
 
 
 def delay_at(found, edge, vdd):
-    """A curve read at one supply, or FAILS below the temperature's minimum working VDD."""
-    if found.failed_in_span and (found.minimum_working_vdd is None or vdd < found.minimum_working_vdd):
-        return FAILS
-    return sweep.interpolate(found.series(edge), vdd)
+    """A curve read at one supply, or FAILS below the edge's lowest point above every failure."""
+    series = found.series(edge)
+    if found.failed_in_span:
+        if found.minimum_working_vdd is None:
+            return FAILS
+        working = [point for point in series if point.vdd >= found.minimum_working_vdd]
+        if not working or vdd < working[0].vdd:
+            return FAILS
+        series = working
+    return sweep.interpolate(series, vdd)
 
 
 def crossings(grid, cold, hot):

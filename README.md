@@ -41,6 +41,10 @@ The ramp sweep gives an arc's delay against VDD from one transient. `make sweep`
 
     .venv/bin/anvet sweep sg13g2_dfrbp_2 --arc CLK:Q --temp 125
 
+`anvet invert` repeats the sweep at several temperatures in one ngspice session and reports the supply below which the arc gets faster as it gets hotter.
+
+    .venv/bin/anvet invert sg13g2_dllrq_1 --temps -40,25,125
+
 `ANVET_JOBS` sets the number of worker processes, which defaults to the number of cores. Each worker runs one single-threaded ngspice process at a time in its own folder under `build/runs/`.
 
 ## Commands
@@ -53,6 +57,8 @@ The ramp sweep gives an arc's delay against VDD from one transient. `make sweep`
 | `anvet path --corner CORNER --liberty FILE [--out FOLDER]` | `build/path/<corner>/report.json`, the arrival at the second flip-flop of a timed path by OpenSTA and by ngspice | 0 when both edges agree within 10% of the path delay, 1 when either misses or the gate could not run, 2 on a usage error |
 
 | `anvet sweep CELL --arc FROM:TO --temp T [--process tt] [--vmin 0.7 --vmax 1.5] [--periods 200] [--load PF]` | `build/sweep/<cell>_<from>_<to>_<typ|slow|fast>_<temperature>C.csv` and `.png`, the delay of each output edge against the supply at its reference edge | 0, or 1 when a run failed or the quasi-static check missed; 2 on a usage error |
+
+| `anvet invert CELL [--arc FROM:TO] --temps -40,25,125` with the options of `sweep` | `build/invert/<cell>_<from>_<to>_<typ|slow|fast>.csv`, `_worst.csv` and `.png`, the curves at each temperature, the slowest temperature at each supply and the inversion supplies, which are also printed | 0, or 1 when a run failed, a sweep missed its quasi-static check or an inversion bracket held no sign change; 2 on a usage error |
 
 A cell list holds one cell name per line, and `#` starts a comment.
 
