@@ -226,28 +226,3 @@ def test_sweep_in_which_every_edge_failed_is_written_and_misses(tmp_path):
     assert "# minimum working VDD: none" in text
     assert "MISSED" in text and not result.quasi_static
 
-
-# errors of a batch run
-
-RECOVERED = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
-             "Note: Starting true gmin stepping", "Warning: singular matrix:  check node n.xdut.xp9.x#NOI",
-             "Warning: True gmin stepping failed", "Note: Starting source stepping",
-             "Warning: source stepping failed", "Note: Transient op started",
-             "Note: Transient op finished successfully"]
-
-
-def test_operating_point_found_by_the_transient_op_is_no_error():
-    assert sweep.batch_errors(RECOVERED + ["delay_rise = 2.0e-10"]) == []
-
-
-def test_singular_matrix_without_the_transient_op_is_an_error():
-    assert sweep.batch_errors(RECOVERED[:4]) == ["Warning: singular matrix:  check node n.xdut.xp9.x#NOI"]
-
-
-def test_singular_matrix_after_the_operating_point_is_an_error():
-    late = "Warning: singular matrix:  check node q"
-    assert sweep.batch_errors(RECOVERED + [late]) == [late]
-
-
-def test_timestep_too_small_is_an_error_even_after_the_transient_op():
-    assert sweep.batch_errors(RECOVERED + ["doAnalyses: TRAN:  Timestep too small"]) != []

@@ -26,7 +26,6 @@ BOUNDARY_OFFSET = 0.010
 AGREEMENT_SHARE = 0.02
 AGREEMENT_FLOOR = 2 * PS
 FIXED_PERIODS = 3
-OPERATING_POINT_FOUND = "transient op finished successfully"
 
 
 class SweepError(Exception):
@@ -300,24 +299,6 @@ def ramp_control(temps, reference, output, names):
     return "\n".join(lines)
 
 
-def batch_errors(lines):
-    """Error lines of a batch run, less those of an operating point that the transient op then found.
-
-    Where gmin and source stepping fail, ngspice finds the operating point by a short transient and says
-    so. The singular-matrix warning printed before that is no fault of the run.
-    """
-    recovered = max((k for k, line in enumerate(lines) if OPERATING_POINT_FOUND in line.lower()), default=-1)
-    errors = []
-    for number, line in enumerate(lines):
-        lowered = line.lower()
-        if not any(word in lowered for word in ERROR_WORDS) or MISSING_MEASURE.search(line):
-            continue
-        if number < recovered and lowered.startswith("warning: singular matrix"):
-            continue
-        errors.append(line.strip())
-    return errors
-
-
 def run_batch(paths, folder, name, deck):
     """One ngspice process in batch mode; returns its output lines and its CPU seconds."""
     folder = Path(folder)
@@ -333,7 +314,8 @@ def run_batch(paths, folder, name, deck):
             raise RunError("ngspice not found on PATH") from error
     seconds = child_cpu_seconds() - before
     lines = (folder / f"{name}.log").read_text().splitlines()
-    errors = batch_errors(lines)
+    errors = [line.strip() for line in lines
+              if any(word in line.lower() for word in ERROR_WORDS) and not MISSING_MEASURE.search(line)]
     if status != 0 or errors:
         raise RunError(f"ngspice failed in {folder / name}.sp (exit {status}): " + "; ".join(errors[:3]))
     return lines, seconds
