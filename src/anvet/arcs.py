@@ -33,6 +33,20 @@ def literal(expression):
     return name, level
 
 
+def asynchronous_pins_and_outputs(structure):
+    """Clear and preset with their active levels, then the outputs of the state and of its inverse."""
+    state = structure.state
+    attributes = dict(state.attributes)
+    clear, clear_level = literal(attributes["clear"]) if "clear" in attributes else (None, None)
+    preset, preset_level = literal(attributes["preset"]) if "preset" in attributes else (None, None)
+    true_name, inverted_name = state.args[0], state.args[1] if len(state.args) > 1 else None
+    true_outputs = tuple(p.name for p in structure.outputs if p.function == true_name)
+    inverted_outputs = tuple(p.name for p in structure.outputs if inverted_name and p.function == inverted_name)
+    if not true_outputs and not inverted_outputs:
+        raise ArcError(f"{structure.name} has no output driven by its {state.kind} group")
+    return clear, clear_level, preset, preset_level, true_outputs, inverted_outputs
+
+
 def flipflop_roles(structure):
     state = structure.state
     if state is None or state.kind != "ff":
@@ -40,15 +54,7 @@ def flipflop_roles(structure):
     attributes = dict(state.attributes)
     clock, clock_level = literal(attributes["clocked_on"])
     data, _ = literal(attributes["next_state"])
-    clear, clear_level = literal(attributes["clear"]) if "clear" in attributes else (None, None)
-    preset, preset_level = literal(attributes["preset"]) if "preset" in attributes else (None, None)
-    true_name, inverted_name = state.args[0], state.args[1] if len(state.args) > 1 else None
-    true_outputs = tuple(p.name for p in structure.outputs if p.function == true_name)
-    inverted_outputs = tuple(p.name for p in structure.outputs if inverted_name and p.function == inverted_name)
-    if not true_outputs and not inverted_outputs:
-        raise ArcError(f"{structure.name} has no output driven by its ff group")
-    return FlipFlopRoles(clock, "rise" if clock_level else "fall", data, clear, clear_level,
-                         preset, preset_level, true_outputs, inverted_outputs)
+    return FlipFlopRoles(clock, "rise" if clock_level else "fall", data, *asynchronous_pins_and_outputs(structure))
 
 
 @dataclass(frozen=True)
@@ -71,15 +77,7 @@ def latch_roles(structure):
     attributes = dict(state.attributes)
     enable, enable_level = literal(attributes["enable"])
     data, _ = literal(attributes["data_in"])
-    clear, clear_level = literal(attributes["clear"]) if "clear" in attributes else (None, None)
-    preset, preset_level = literal(attributes["preset"]) if "preset" in attributes else (None, None)
-    true_name, inverted_name = state.args[0], state.args[1] if len(state.args) > 1 else None
-    true_outputs = tuple(p.name for p in structure.outputs if p.function == true_name)
-    inverted_outputs = tuple(p.name for p in structure.outputs if inverted_name and p.function == inverted_name)
-    if not true_outputs and not inverted_outputs:
-        raise ArcError(f"{structure.name} has no output driven by its latch group")
-    return LatchRoles(enable, enable_level, data, clear, clear_level, preset, preset_level,
-                      true_outputs, inverted_outputs)
+    return LatchRoles(enable, enable_level, data, *asynchronous_pins_and_outputs(structure))
 
 
 def flipflop_arcs(structure):

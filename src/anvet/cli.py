@@ -307,6 +307,15 @@ def command_merge(arguments):
     return status
 
 
+def ramp_options(command):
+    command.add_argument("--process", choices=("tt", "ss", "ff"), default=sweep.PROCESS)
+    command.add_argument("--vmin", type=positive_argument("supply", "volts"), default=sweep.VMIN)
+    command.add_argument("--vmax", type=positive_argument("supply", "volts"), default=sweep.VMAX)
+    command.add_argument("--periods", type=periods_argument, default=sweep.PERIODS)
+    command.add_argument("--load", type=positive_argument("load", "picofarads"),
+                         help="load on every output in pF (default: the kit table's first load)")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="anvet", allow_abbrev=False)
     commands = top.add_subparsers(dest="command", required=True)
@@ -338,12 +347,7 @@ def parser():
     sweep_command.add_argument("cell")
     sweep_command.add_argument("--arc", type=arc_argument, required=True, help="FROM:TO, such as CLK:Q")
     sweep_command.add_argument("--temp", type=temperature_argument, required=True)
-    sweep_command.add_argument("--process", choices=("tt", "ss", "ff"), default=sweep.PROCESS)
-    sweep_command.add_argument("--vmin", type=positive_argument("supply", "volts"), default=sweep.VMIN)
-    sweep_command.add_argument("--vmax", type=positive_argument("supply", "volts"), default=sweep.VMAX)
-    sweep_command.add_argument("--periods", type=periods_argument, default=sweep.PERIODS)
-    sweep_command.add_argument("--load", type=positive_argument("load", "picofarads"),
-                               help="load on every output in pF (default: the kit table's first load)")
+    ramp_options(sweep_command)
     sweep_command.set_defaults(handler=command_sweep, subparser=sweep_command)
 
     invert_command = commands.add_parser("invert", allow_abbrev=False,
@@ -351,12 +355,7 @@ def parser():
     invert_command.add_argument("cell")
     invert_command.add_argument("--arc", type=arc_argument, help="FROM:TO (default: the cell's clock or gate arc)")
     invert_command.add_argument("--temps", type=temperatures_argument, required=True, help="such as -40,25,125")
-    invert_command.add_argument("--process", choices=("tt", "ss", "ff"), default=sweep.PROCESS)
-    invert_command.add_argument("--vmin", type=positive_argument("supply", "volts"), default=sweep.VMIN)
-    invert_command.add_argument("--vmax", type=positive_argument("supply", "volts"), default=sweep.VMAX)
-    invert_command.add_argument("--periods", type=periods_argument, default=sweep.PERIODS)
-    invert_command.add_argument("--load", type=positive_argument("load", "picofarads"),
-                                help="load on every output in pF (default: the kit table's first load)")
+    ramp_options(invert_command)
     invert_command.set_defaults(handler=command_invert, subparser=invert_command)
 
     merge = commands.add_parser("merge", allow_abbrev=False, help="merge per-cell files into one library")

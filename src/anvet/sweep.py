@@ -89,19 +89,12 @@ def find_arc(structure, start, end):
     return found[0]
 
 
-def flipflop_plan(structure, arc, periods, period, ramp):
-    roles = flipflop_roles(structure)
-    if arc.related_pin != roles.clock:
-        raise SweepError(f"{arc.related_pin} is not the clock of {structure.name}")
-    if arc.pin not in roles.true_outputs + roles.inverted_outputs:
-        raise SweepError(f"{arc.pin} is not driven by the ff group of {structure.name}")
-    active_level = 1 if roles.clock_edge == "rise" else 0
+def started_in_clear(structure, roles, period, ramp):
+    """Input shapes that hold clear, or preset where the cell has no clear, for a quarter period."""
     shapes = {pin.name: Shape(0) for pin in structure.inputs}
     for pin, level in ((roles.clear, roles.clear_level), (roles.preset, roles.preset_level)):
         if pin:
             shapes[pin] = Shape(1 - level)
-
-    # start in clear, or in preset where the cell has no clear
     start_pin, start_level, state = roles.clear, roles.clear_level, 0
     if start_pin is None:
         start_pin, start_level, state = roles.preset, roles.preset_level, 1
@@ -109,6 +102,17 @@ def flipflop_plan(structure, arc, periods, period, ramp):
         raise SweepError(f"{structure.name} has no clear or preset to start from a known state")
     shapes[start_pin] = Shape(start_level)
     shapes[start_pin].move(period / 4, 1 - start_level, ramp)
+    return shapes, state
+
+
+def flipflop_plan(structure, arc, periods, period, ramp):
+    roles = flipflop_roles(structure)
+    if arc.related_pin != roles.clock:
+        raise SweepError(f"{arc.related_pin} is not the clock of {structure.name}")
+    if arc.pin not in roles.true_outputs + roles.inverted_outputs:
+        raise SweepError(f"{arc.pin} is not driven by the ff group of {structure.name}")
+    active_level = 1 if roles.clock_edge == "rise" else 0
+    shapes, state = started_in_clear(structure, roles, period, ramp)
 
     # data toggles half a cycle before each active clock edge
     clock, data = Shape(1 - active_level), Shape(state)
@@ -135,19 +139,9 @@ def latch_gate_plan(structure, arc, periods, period, ramp):
     opening = edge_name(roles.enable_level)
     if arc.timing_type != f"{'rising' if opening == 'rise' else 'falling'}_edge":
         raise SweepError(f"{structure.name} opens on the {opening} of {roles.enable}, not on its {arc.timing_type}")
-    shapes = {pin.name: Shape(0) for pin in structure.inputs}
-    for pin, level in ((roles.clear, roles.clear_level), (roles.preset, roles.preset_level)):
-        if pin:
-            shapes[pin] = Shape(1 - level)
 
-    # start closed in clear, or in preset where the cell has no clear
-    start_pin, start_level, state = roles.clear, roles.clear_level, 0
-    if start_pin is None:
-        start_pin, start_level, state = roles.preset, roles.preset_level, 1
-    if start_pin is None:
-        raise SweepError(f"{structure.name} has no clear or preset to start from a known state")
-    shapes[start_pin] = Shape(start_level)
-    shapes[start_pin].move(period / 4, 1 - start_level, ramp)
+    # start closed
+    shapes, state = started_in_clear(structure, roles, period, ramp)
 
     # half a cycle before the opening edge is the closing edge, where capture is a race, so the data
     # toggles a quarter period before it, in the middle of the closed phase
