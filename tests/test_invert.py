@@ -270,3 +270,19 @@ def test_grid_reaches_down_into_a_failing_temperature():
 
     assert grid[0] == 0.605 and grid[-1] == 0.7
     assert invert.delay_at(cold, "fall", grid[0]) is FAILS
+
+
+# model extrapolation
+
+def test_extrapolated_temperatures_are_named_in_every_output(tmp_path):
+    assert invert.extrapolation_warnings([-40, 25, 125]) == []
+    warnings = invert.extrapolation_warnings([-41, 25, 126])
+    assert len(warnings) == 2 and "-41 C" in warnings[0] and "126 C" in warnings[1]
+
+    setting = sweep.Setting("sg13g2_dfrbp_2", "CLK", "Q", temp=-40)
+    found = invert.Inversion(setting, [-40, 150], {}, {"rise": [1.0]}, {"rise": {-40: [3e-10], 150: [2e-10]}})
+
+    text = invert.worst_text(found)
+
+    assert "warning: 150 C lies outside -40 C to 125 C" in text
+    assert "1.000,rise,-40,300.000,200.000" in text
