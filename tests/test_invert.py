@@ -286,3 +286,14 @@ def test_extrapolated_temperatures_are_named_in_every_output(tmp_path):
 
     assert "warning: 150 C lies outside -40 C to 125 C" in text
     assert "1.000,rise,-40,300.000,200.000" in text
+
+
+def test_value_between_grid_points_and_in_the_last_interval():
+    grid, values = [0.9, 1.0, 1.1], [500e-12, 300e-12, 260e-12]
+
+    assert invert.value_between(grid, values, 0.95) == pytest.approx(400e-12)
+    assert invert.value_between(grid, values, 1.08) == pytest.approx(268e-12)
+    with pytest.raises(invert.InversionError):
+        invert.value_between(grid, [FAILS, 300e-12, 260e-12], 0.95)
+    with pytest.raises(invert.InversionError):
+        invert.value_between(grid, values, 1.11)

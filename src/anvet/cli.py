@@ -134,7 +134,7 @@ def command_sweep(arguments):
         print("quasi-static check passed")
         return 0
     print("the ramp is not quasi-static: " + "; ".join(
-        [f"{row.edge} at {row.vdd:.4f} V ramp {sweep._ps(row.ramp)} ps fixed {sweep._ps(row.fixed)} ps"
+        [f"{row.edge} at {row.vdd:.4f} V ramp {sweep.picoseconds(row.ramp)} ps fixed {sweep.picoseconds(row.fixed)} ps"
          for row in result.comparisons if not row.passed]
         + [f"fixed run at {supply:.4f} V {'works' if works else 'fails'}"
            for supply, works, passed in result.boundary if not passed]

@@ -350,7 +350,7 @@ def csv_text(inversion):
         for row in result.comparisons:
             if not row.passed:
                 lines.append(f"# {temp:g} C quasi-static miss: {row.edge} at {row.vdd:.4f} V ramp "
-                             f"{sweep._ps(row.ramp)} ps fixed {sweep._ps(row.fixed)} ps {row.note}".rstrip())
+                             f"{sweep.picoseconds(row.ramp)} ps fixed {sweep.picoseconds(row.fixed)} ps {row.note}".rstrip())
         for problem in result.problems:
             lines.append(f"# {temp:g} C quasi-static check could not be judged: {problem}")
     if not inversion.quasi_static:

@@ -525,7 +525,7 @@ def sweep(paths, setting, run_folder):
     return checked(paths, bench, setting, scans[0], seconds, run_folder)
 
 
-def _ps(value):
+def picoseconds(value):
     return "none" if value is None else f"{value / PS:.2f}"
 
 
@@ -578,10 +578,10 @@ def csv_text(result):
                      "produced its output")
     for row in result.comparisons:
         verdict = "agrees" if row.passed else "MISSES"
-        bound = _ps(agreement_bound(row.fixed)) if row.fixed else "none"
+        bound = picoseconds(agreement_bound(row.fixed)) if row.fixed else "none"
         note = f" ({row.note})" if row.note else ""
-        lines.append(f"# quasi-static: {row.edge} at {row.vdd:.4f} V: ramp {_ps(row.ramp)} ps, fixed "
-                     f"{_ps(row.fixed)} ps, error {_ps(row.error)} ps, bound {bound} ps, {verdict}{note}")
+        lines.append(f"# quasi-static: {row.edge} at {row.vdd:.4f} V: ramp {picoseconds(row.ramp)} ps, fixed "
+                     f"{picoseconds(row.fixed)} ps, error {picoseconds(row.error)} ps, bound {bound} ps, {verdict}{note}")
     for supply, works, passed in result.boundary:
         lines.append(f"# boundary: fixed run at {supply:.4f} V {'works' if works else 'fails'}, "
                      f"{'as expected' if passed else 'MISSES'}")
