@@ -8,7 +8,7 @@ from . import check, invert, kit, liberty, sweep, timed_path
 from .arcs import ArcError
 from .characterise import CharacterisationError, characterise_cell
 from .constraints import ConstraintError
-from .corner import MODEL_RANGE_C, Corner, CornerError, check_supply, check_temperature, parse_corner
+from .corner import Corner, CornerError, check_supply, check_temperature, parse_corner, temperature_warning
 from .edges import ScanError
 from .grid import GridError
 from .measure import MeasureError
@@ -105,8 +105,7 @@ def command_sweep(arguments):
     setting = sweep.Setting(arguments.cell, start, end, arguments.process, arguments.temp, arguments.vmin,
                             arguments.vmax, arguments.periods, load=arguments.load)
     if setting.extrapolated:
-        print(f"warning: {setting.temp:g} C lies outside {MODEL_RANGE_C[0]:g} C to {MODEL_RANGE_C[1]:g} C, "
-              "where the device models are extrapolated")
+        print(temperature_warning(setting.temp))
     paths = kit.kit_paths()
     run_folder = BUILD / "runs" / "sweep" / setting.stem
     shutil.rmtree(run_folder, ignore_errors=True)

@@ -55,6 +55,18 @@ def check_temperature(temp):
     return temp
 
 
+def extrapolated(temp):
+    return not (MODEL_RANGE_C[0] <= temp <= MODEL_RANGE_C[1])
+
+
+def temperature_warning(temp):
+    """The model-extrapolation warning for a temperature outside the models' range, or None."""
+    if not extrapolated(temp):
+        return None
+    return (f"warning: {temp:g} C lies outside {MODEL_RANGE_C[0]:g} C to {MODEL_RANGE_C[1]:g} C, "
+            "where the device models are extrapolated")
+
+
 @dataclass(frozen=True)
 class Corner:
     process: str
@@ -77,7 +89,7 @@ class Corner:
 
     @property
     def extrapolated(self):
-        return not (MODEL_RANGE_C[0] <= self.temp <= MODEL_RANGE_C[1])
+        return extrapolated(self.temp)
 
     def warning(self):
         if self.extrapolated:

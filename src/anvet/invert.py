@@ -3,7 +3,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import sweep
-from .corner import MODEL_RANGE_C
+from .corner import extrapolated, temperature_warning
 
 PS = 1e-12
 GRID_STEP = 0.005
@@ -20,13 +20,8 @@ def temperature_name(temp):
     return f"m{-temp:g}C" if temp < 0 else f"{temp:g}C"
 
 
-def extrapolated(temp):
-    return not (MODEL_RANGE_C[0] <= temp <= MODEL_RANGE_C[1])
-
-
 def extrapolation_warnings(temps):
-    return [f"warning: {temp:g} C lies outside {MODEL_RANGE_C[0]:g} C to {MODEL_RANGE_C[1]:g} C, "
-            "where the device models are extrapolated" for temp in temps if extrapolated(temp)]
+    return [temperature_warning(temp) for temp in temps if extrapolated(temp)]
 
 
 def pairs_of(temps):

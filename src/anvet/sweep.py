@@ -6,7 +6,7 @@ import numpy as np
 
 from . import kit
 from .arcs import flipflop_roles, latch_roles
-from .corner import MODEL_RANGE_C, PROCESS_PREFIX
+from .corner import PROCESS_PREFIX, extrapolated, temperature_warning
 from .edges import ScanError, Vectors, scan
 from .spice import (ERROR_WORDS, MISSING_MEASURE, OPTIONS, TEMPERATURE_TOLERANCE, RunError, child_cpu_seconds,
                     model_lines, parse_measures, render_deck, spiceinit_text)
@@ -240,7 +240,7 @@ class Setting:
 
     @property
     def extrapolated(self):
-        return not (MODEL_RANGE_C[0] <= self.temp <= MODEL_RANGE_C[1])
+        return extrapolated(self.temp)
 
 
 def kit_slew_and_load(paths, structure, arc):
@@ -566,8 +566,7 @@ def csv_text(result):
         f"{result.ramp_seconds:.1f} CPU seconds",
     ]
     if setting.extrapolated:
-        lines.append(f"# warning: {setting.temp:g} C lies outside {MODEL_RANGE_C[0]:g} C to {MODEL_RANGE_C[1]:g} C, "
-                     "where the device models are extrapolated")
+        lines.append(f"# {temperature_warning(setting.temp)}")
     lines += edge_lines(found)
     if found.failed_in_span and found.minimum_working_vdd is None:
         lines.append("# minimum working VDD: none, no reference edge produced its output")
