@@ -52,30 +52,29 @@ class Direct:
         offset = self.offsets.get(key, 0.0)
         return offset(written) if callable(offset) else written + offset
 
-    def __call__(self, function, jobs, **options):
+    def __call__(self, delay_context, delay_points, jobs):
+        delays = {}
+        for x, y in delay_points:
+            measured = {}
+            for (pin, related, timing_type, name), written in self.tables.items():
+                if name not in check.DELAY_TABLES or (pin, related, timing_type) == self.drop:
+                    continue
+                edge, part = check.DELAY_TABLES[name]
+                pair = list(measured.get(((pin, related, timing_type), edge), (None, None)))
+                pair[part] = self.value((pin, related, timing_type, name), x, y)
+                measured[((pin, related, timing_type), edge)] = tuple(pair)
+            delays[(x, y)] = measured
         results = []
-        for kind, arguments in jobs:
-            if kind == "delay":
-                x, y = arguments[3], arguments[4][0]
-                measured = {}
-                for (pin, related, timing_type, name), written in self.tables.items():
-                    if name not in check.DELAY_TABLES or (pin, related, timing_type) == self.drop:
-                        continue
-                    edge, part = check.DELAY_TABLES[name]
-                    pair = list(measured.get(((pin, related, timing_type), edge), (None, None)))
-                    pair[part] = self.value((pin, related, timing_type, name), x, y)
-                    measured[((pin, related, timing_type), edge)] = tuple(pair)
-                results.append(({(x, y): measured}, 1))
-            else:
-                _, (kind_name, edge), x, y, _, _ = arguments
-                timing_type = f"{kind_name}_rising"
-                results.append(PointResult(self.value(("D", "CLK", timing_type, f"{edge}_constraint"), x, y),
-                                           searches=1, transients=5))
-        return results
+        for arguments in jobs:
+            _, (kind_name, edge), x, y, _, _ = arguments
+            timing_type = f"{kind_name}_rising"
+            results.append(PointResult(self.value(("D", "CLK", timing_type, f"{edge}_constraint"), x, y),
+                                       searches=1, transients=5))
+        return delays, len(delay_points), results
 
 
 def run_check(monkeypatch, cell_folder, tmp_path, direct, seed=check.GATE_SEED):
-    monkeypatch.setattr(check, "run_jobs", direct)
+    monkeypatch.setattr(check, "direct_runs", direct)
     return check.check_cell(kit.kit_paths(), CORNER, CELL, cell_folder, tmp_path / "runs", seed)
 
 

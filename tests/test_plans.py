@@ -1,8 +1,7 @@
-import re
-
 import pytest
 
-from anvet import kit, measure
+from anvet import characterise, kit, measure
+from anvet.corner import parse_corner
 from anvet.kit import CellStructure, Pin, StateGroup
 
 NS = 1e-9
@@ -25,48 +24,102 @@ def level_at(wave, time):
 
 def test_clear_events_cover_every_side_state():
     structure = kit.read_cell(kit.kit_paths(), "sg13g2_dfrbp_2")
-    waves, events, stop = measure.flipflop_delay_plan(structure, 0.1 * NS, 0.0186 * NS, 3 * NS)
+    events = measure.flipflop_delay_events(structure, 0.0186 * NS, 0.5 * NS)
 
     clock_events = [e for e in events if e.pin == "CLK"]
     clear_events = [e for e in events if e.pin == "RESET_B"]
     assert [e.outputs[0][1] for e in clock_events] == ["rise", "fall"]
     assert sorted((e.side["CLK"], e.side["D"]) for e in clear_events) == [(0, 0), (0, 1), (1, 0), (1, 1)]
     for event in clear_events:
-        assert level_at(waves["CLK"], event.start) == event.side["CLK"]
-        assert level_at(waves["D"], event.start) == event.side["D"]
+        assert event.level == 0 and event.waves["RESET_B"].level == 1
+        assert event.waves["CLK"].level == event.side["CLK"]
+        assert event.waves["D"].level == event.side["D"]
         assert event.outputs == [("Q", "fall", ("Q", "RESET_B", "clear")),
                                  ("Q_N", "rise", ("Q_N", "RESET_B", "preset"))]
-    assert stop >= events[-1].end
+
+
+def test_clock_events_start_with_the_output_opposite_to_the_captured_value():
+    structure = kit.read_cell(kit.kit_paths(), "sg13g2_dfrbp_2")
+    rise, fall = [e for e in measure.flipflop_delay_events(structure, 0.0186 * NS, 0.5 * NS) if e.pin == "CLK"]
+
+    # the falling output needs a clock pulse that captures 1 first
+    assert rise.waves["D"].level == 1 and len(rise.waves["CLK"].points) == 1
+    assert fall.waves["D"].level == 0 and len(fall.waves["CLK"].points) == 5
+    assert rise.level == fall.level == 1
 
 
 def test_preset_only_flip_flop_starts_in_preset():
     structure = flip_flop([("preset", "!SET_B")])
-    waves, events, _ = measure.flipflop_delay_plan(structure, 0.1 * NS, 0.0186 * NS, 3 * NS)
+    events = measure.flipflop_delay_events(structure, 0.0186 * NS, 0.5 * NS)
 
-    assert waves["SET_B"].points[0][1] == 0
+    for event in events:
+        assert event.waves["SET_B"].points[0][1] == 0
     assert [e.outputs[0][1] for e in events if e.pin == "CLK"] == ["fall", "rise"]
     assert [e.outputs[0][1] for e in events if e.pin == "SET_B"] == ["rise"] * 4
 
 
 def test_flip_flop_without_clear_or_preset_is_refused():
     with pytest.raises(measure.MeasureError, match="known state"):
-        measure.flipflop_delay_plan(flip_flop([]), 0.1 * NS, 0.0186 * NS, 3 * NS)
+        measure.flipflop_delay_events(flip_flop([]), 0.0186 * NS, 0.5 * NS)
 
 
-def test_windowed_sources_give_the_plan_of_each_window():
+@pytest.mark.parametrize("corner_name", ["typ_1p20V_25C", "slow_0p90V_m40C"])
+def test_every_measured_edge_follows_inputs_still_for_the_reference_separation(corner_name):
     structure = kit.read_cell(kit.kit_paths(), "sg13g2_dfrbp_2")
-    sources = measure.windowed_sources(structure, 0.1 * NS, 0.0186 * NS, 3 * NS, 1.2)
+    settle = characterise.settle_time(parse_corner(corner_name))
+    events = measure.flipflop_delay_events(structure, 0.0186 * NS, settle / characterise.DELAY_GAP_SHARE)
 
-    for window in (0.75 * NS, 3 * NS):
-        waves, _, _ = measure.flipflop_delay_plan(structure, 0.1 * NS, 0.0186 * NS, window)
-        for line in sources:
-            pin = line.split()[0][1:].upper()
-            times = []
-            for start, per_window in re.findall(r"\{([-+0-9.e]+)\+([-+0-9.e]+)\*w\}", line):
-                times.append(float(start) + float(per_window) * window)
-            assert times == pytest.approx([time for time, _ in waves[pin].points], abs=1e-16)
+    assert len(events) == 6
+    for event in events:
+        measure.check_lead(event)
+        last = max(time for wave in event.waves.values() for time, _ in wave.points)
+        assert event.prepared - last == pytest.approx(measure.REFERENCE_SEPARATION)
 
 
-@pytest.mark.parametrize(("load", "share"), [(0.0, 0.25), (0.3e-12, 0.625), (0.6e-12, 1.0), (1.2e-12, 1.0)])
-def test_window_grows_with_the_load_up_to_the_settling_time(load, share):
-    assert measure.window_for(load, 0.6e-12, 3 * NS) == pytest.approx(share * 3 * NS)
+def test_lead_just_short_of_the_reference_separation_fails():
+    structure = kit.read_cell(kit.kit_paths(), "sg13g2_dfrbp_2")
+    event = measure.flipflop_delay_events(structure, 0.0186 * NS, 0.5 * NS)[0]
+    short = measure.DelayEvent(event.pin, event.level, event.waves, event.prepared - 0.01 * NS, event.outputs)
+    measure.check_lead(event)
+
+    with pytest.raises(measure.MeasureError, match="reference separation"):
+        measure.check_lead(short)
+
+
+# windows of the delay runs
+
+class Output:
+    """Stands in for one edge whose output finishes at a time that grows with the load."""
+
+    def __init__(self, finish):
+        self.finish = finish
+        self.windows = []
+
+    def __call__(self, load, window):
+        self.windows.append((load, window))
+        if self.finish(load) > window:
+            return None
+        return {"load": load}, self.finish(load)
+
+
+def test_windows_follow_the_finishing_times_of_the_smaller_loads():
+    output = Output(lambda load: 1.0 + 2.0 * load)
+
+    found = measure.delay_windows([3.0, 1.0, 2.0, 4.0], 4.0, output)
+
+    assert sorted(found) == [1.0, 2.0, 3.0, 4.0]
+    assert [load for load, _ in output.windows] == [1.0, 2.0, 3.0, 4.0]
+
+    # the second window scales the first finishing time with the load, the later ones follow a line
+    assert output.windows[1][1] == pytest.approx(measure.WINDOW_MARGIN * 3.0 * 2)
+    assert output.windows[2][1] == pytest.approx(measure.WINDOW_MARGIN * 7.0)
+    assert output.windows[3][1] == pytest.approx(measure.WINDOW_MARGIN * 9.0)
+
+
+def test_short_window_is_doubled_and_a_window_that_never_suffices_fails():
+    output = Output(lambda load: 3.0)
+    measure.delay_windows([1.0], 1.0, output)
+    assert [window for _, window in output.windows] == [1.0, 2.0, 4.0]
+
+    with pytest.raises(measure.MeasureError, match="had not finished"):
+        measure.delay_windows([1.0], 1.0, Output(lambda load: 100.0))

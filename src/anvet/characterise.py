@@ -1,4 +1,5 @@
 import json
+import os
 import time
 from collections import Counter
 from pathlib import Path
@@ -7,12 +8,15 @@ import numpy as np
 
 from . import arcs as arc_rules
 from . import constraints, grid, kit, liberty, measure
-from .jobs import JobPool, run_jobs
+from .jobs import JobPool, KeptSessions, run_jobs
 from .spice import child_cpu_seconds
 
 NS = 1e-9
 PF = 1e-12
 CLOCK_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+# preparing edges of the delay plan are spaced by a share of the settling time
+DELAY_GAP_SHARE = 6
 
 
 class CharacterisationError(Exception):
@@ -31,14 +35,26 @@ def thresholds(kit_library):
     return low, high
 
 
-def delay_job(paths, corner, structure, slew, loads, folder, fast_slew, settle, levels, largest_load):
-    out, runs = measure.delay_point_session(paths, corner, structure, slew * NS, [load * PF for load in loads],
-                                            folder, fast_slew * NS, settle, levels, largest_load * PF)
-    converted = {}
-    for load, tables in zip(loads, out.values()):
-        converted[(slew, load)] = {key: (value["delay"] / NS, value["transition"] / NS)
-                                   for key, value in tables.items()}
-    return converted, runs
+DELAY_SESSIONS = KeptSessions(8)
+
+
+def delay_state_job(paths, corner, structure, event, folder):
+    return measure.delay_event_state(paths, corner, structure, event, folder)
+
+
+def delay_job(paths, corner, structure, number, event, state, slew, loads, folder, settle, levels):
+    """Measure one edge of the delay plan at one slew and the given loads, in ns and pF."""
+    key = (str(Path(folder).resolve()), corner, structure.name, number)
+    session, _ = DELAY_SESSIONS.get(key, lambda: measure.DelaySession(
+        paths, corner, structure, event, state, Path(folder) / f"worker_{os.getpid()}" / f"event_{number}", levels))
+    started = session.runs
+    try:
+        found = measure.delay_windows(loads, settle * measure.LEAST_WINDOW_SHARE,
+                                      lambda load, window: session.run(slew * NS, load * PF, window))
+    except Exception:
+        DELAY_SESSIONS.drop(session)
+        raise
+    return found, session.runs - started
 
 
 def capacitance_job(paths, corner, structure, pin, slew, folder):
@@ -54,25 +70,50 @@ def group_by_slew(points):
 
 
 class DelayGrid:
-    def __init__(self, context, index_1, index_2):
+    def __init__(self, context, index_1, index_2, pool=None, log=None):
         self.context = context
+        self.log = log or (lambda line: None)
         self.index_1, self.index_2 = list(index_1), list(index_2)
-        self.largest_load = self.index_2[-1]
+        self.pool = pool
         self.points = {}
         self.counts = Counter()
+        self.states = None
+
+    def events(self):
+        paths, corner, structure, folder, fast_slew, settle, levels = self.context
+        return measure.flipflop_delay_events(structure, fast_slew * NS, settle / DELAY_GAP_SHARE)
+
+    def prepare(self):
+        # one preparing run for each measured edge, shared by every worker
+        paths, corner, structure, folder, fast_slew, settle, levels = self.context
+        jobs = [(paths, corner, structure, event, Path(folder) / f"delay_prepare_{number}")
+                for number, event in enumerate(self.events())]
+        self.states = run_jobs(delay_state_job, jobs, pool=self.pool)
+        self.counts["delay"] += len(jobs)
 
     def simulate(self, points, kind):
         missing = sorted(set(points) - set(self.points))
         if not missing:
             return
+        if self.states is None:
+            self.prepare()
         paths, corner, structure, folder, fast_slew, settle, levels = self.context
         jobs = []
-        for slew, loads in group_by_slew(missing).items():
-            run_folder = Path(folder) / f"delay_{kind}_{slew:.6g}_{len(self.points)}"
-            jobs.append((paths, corner, structure, slew, loads, run_folder, fast_slew, settle, levels, self.largest_load))
-        for converted, runs in run_jobs(delay_job, jobs):
-            self.points.update(converted)
+        for number, (event, state) in enumerate(zip(self.events(), self.states)):
+            for slew, loads in group_by_slew(missing).items():
+                jobs.append((paths, corner, structure, number, event, state, slew, loads, Path(folder) / "delay",
+                             settle, levels))
+        by_point = {}
+        for job, (found, runs) in zip(jobs, run_jobs(delay_job, jobs, pool=self.pool)):
             self.counts[kind] += runs
+            slew = job[6]
+            for load, results in found.items():
+                by_point.setdefault((slew, load), []).extend(results)
+
+        # each table takes the slowest side state of its edge
+        for point, results in by_point.items():
+            self.points[point] = {key: (value["delay"] / NS, value["transition"] / NS)
+                                  for key, value in measure.slowest(results).items()}
 
     def grid_points(self):
         return [(x, y) for x in self.index_1 for y in self.index_2]
@@ -107,10 +148,16 @@ class DelayGrid:
                                       "error": error, "excess": error / limit})
         return found
 
+    def progress(self, stage):
+        done = sum(self.counts.values())
+        self.log(f"delay tables, {stage}: grid {len(self.index_1)} by {len(self.index_2)}, {done} transients")
+
     def refine(self):
         self.simulate(self.grid_points(), "delay")
-        for _ in range(grid.REFINE_ROUNDS):
+        self.progress("starting grid")
+        for number in range(1, grid.REFINE_ROUNDS + 1):
             found = self.misses()
+            self.progress(f"round {number} tested")
             if not found:
                 return None
             for miss in found:
@@ -177,8 +224,11 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
 
     # delay and transition tables
     since = child_cpu_seconds()
-    delays = DelayGrid((paths, corner, structure, run_folder, fast_slew, settle, levels), delay_1, delay_2)
-    worst = delays.refine()
+    with JobPool() as pool:
+        delays = DelayGrid((paths, corner, structure, run_folder, fast_slew, settle, levels), delay_1, delay_2,
+                           pool, lambda line: log(f"{cell}: {line}"))
+        worst = delays.refine()
+    DELAY_SESSIONS.close()
     counts.update(delays.counts)
     since = phase("delay", since)
     record["delay_grid"] = [delays.index_1, delays.index_2]

@@ -156,10 +156,15 @@ def library_digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def check_job(kind, arguments):
-    if kind == "delay":
-        return characterise.delay_job(*arguments)
-    return constraints.point_job(*arguments)
+def direct_runs(delay_context, delay_points, constraint_jobs):
+    """The delay and transition at each point, their transient count, and the constraint searches."""
+    with JobPool() as pool:
+        delays = characterise.DelayGrid(delay_context, [], [], pool)
+        delays.simulate(delay_points, "check")
+        constraint_results = run_jobs(constraints.point_job, constraint_jobs, pool=pool)
+    characterise.DELAY_SESSIONS.close()
+    constraints.close_sessions()
+    return delays.points, sum(delays.counts.values()), constraint_results
 
 
 def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log=print):
@@ -199,12 +204,10 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
         raise CheckError(f"{library_path}: delay tables use {len(grids)} grids where one was written")
     index_1, index_2 = map(list, grids.pop())
     delay_points = check_points(index_1, index_2, DELAY_POINTS, seed, f"{cell}:delay")
-    jobs = [("delay", (paths, corner, structure, x, [y], run_folder / f"delay_{n}", fast_slew, settle, levels,
-                       index_2[-1])) for n, (x, y) in enumerate(delay_points)]
 
     # constraint points, a list for each table
     context = (paths, corner, structure, fast_slew, settle / 2, levels)
-    constraint_tables, constraint_points = [], []
+    constraint_tables, constraint_points, jobs = [], [], []
     for table in tables:
         if table.timing_type not in CONSTRAINT_TYPES:
             continue
@@ -218,13 +221,11 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
         for n, (x, y) in enumerate(points):
             predicted = table.interpolate(x, y)
             seeds = constraints.Seeds((predicted, None), (predicted, None))
-            jobs.append(("constraint", (context, key, x, y, seeds, run_folder / "constraint")))
+            jobs.append((context, key, x, y, seeds, run_folder / "constraint"))
             constraint_points.append((table, (x, y)))
 
-    with JobPool() as pool:
-        results = run_jobs(check_job, jobs, pool=pool)
-    constraints.close_sessions()
-    delay_results, constraint_results = results[:len(delay_points)], results[len(delay_points):]
+    delay_context = (paths, corner, structure, run_folder, fast_slew, settle, levels)
+    delay_values, delay_transients, constraint_results = direct_runs(delay_context, delay_points, jobs)
 
     # delay and transition against their tables
     reports = []
@@ -232,8 +233,8 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
         edge, part = DELAY_TABLES[table.name]
         arc = ((table.pin, table.related_pin, table.timing_type), edge)
         measured = []
-        for (x, y), (converted, _) in zip(delay_points, delay_results):
-            values = converted.get((x, y), {})
+        for x, y in delay_points:
+            values = delay_values.get((x, y), {})
             if arc not in values:
                 raise CheckError(f"the direct run at slew {x:.6g} ns, load {y:.6g} pF did not measure {table.label}")
             measured.append(values[arc][part])
@@ -248,7 +249,7 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
         before = starting_table(table, refinement[constraints.table_name(key)]["start_grid"])
         reports.append(judge(table, points, by_table[id(table)], constraint_bound, key[0], before))
 
-    transients = {"delay": sum(runs for _, runs in delay_results),
+    transients = {"delay": delay_transients,
                   "constraint": sum(result.transients for result in constraint_results)}
     return {"cell": cell, "corner": corner.name, "seed": seed, "library": str(library_path),
             "sha256": library_digest(library_path), "transients": transients, "tables": reports,

@@ -1,13 +1,13 @@
 import math
 import os
-from collections import Counter, OrderedDict
+from collections import Counter
 from dataclasses import dataclass, field
-from multiprocessing.util import Finalize
 from pathlib import Path
 
 import numpy as np
 
 from . import grid, measure
+from .jobs import KeptSessions
 from .search import BracketSearch, SearchError, hold_value
 
 NS = 1e-9
@@ -54,15 +54,11 @@ class PointResult:
     within: bool | None = None
 
 
-SESSIONS = OrderedDict()
-SESSIONS_KEPT = 8
-FINALIZERS = []
+SESSIONS = KeptSessions(8)
 
 
 def close_sessions():
-    while SESSIONS:
-        _, run = SESSIONS.popitem()
-        run.close()
+    SESSIONS.close()
 
 
 def constraint_session(context, table, variant, folder):
@@ -70,41 +66,30 @@ def constraint_session(context, table, variant, folder):
     and whether this call opened it."""
     paths, corner, structure, fast_slew, settle, levels = context
     key = (str(Path(folder).resolve()), corner, structure.name, table, variant, fast_slew, settle)
-    if key in SESSIONS:
-        SESSIONS.move_to_end(key)
-        return SESSIONS[key], False
-    if not FINALIZERS:
-        FINALIZERS.append(Finalize(None, close_sessions, exitpriority=10))
-    while len(SESSIONS) >= SESSIONS_KEPT:
-        _, oldest = SESSIONS.popitem(last=False)
-        oldest.close()
-    kind, edge = table
-    plan = measure.flipflop_constraint_plan(structure, kind, edge, variant, fast_slew * NS, settle)
-    run_folder = Path(folder) / f"worker_{os.getpid()}" / f"{table_name(table)}_{variant}"
-    SESSIONS[key] = measure.ConstraintSearch(paths, corner, structure, plan, run_folder, levels)
-    return SESSIONS[key], True
+
+    def open_session():
+        kind, edge = table
+        plan = measure.flipflop_constraint_plan(structure, kind, edge, variant, fast_slew * NS, settle)
+        run_folder = Path(folder) / f"worker_{os.getpid()}" / f"{table_name(table)}_{variant}"
+        return measure.ConstraintSearch(paths, corner, structure, plan, run_folder, levels)
+    return SESSIONS.get(key, open_session)
 
 
-def drop_session(run):
-    for key, kept in list(SESSIONS.items()):
-        if kept is run:
-            del SESSIONS[key]
-    run.close()
-
-
-def point_job(context, table, x, y, seeds, folder, decide=None):
+def point_job(context, table, x, y, seeds, folder, decide=None, open_session=None):
     """Search one point of a setup or hold table and return its written value in ns.
 
     With decide, a bound in ns, the point is first only tested: where the written value lies
     within that bound of the main seed, no more is simulated and the value stays unknown.
+    open_session stands in for the ngspice sessions, as the replay of a refinement rule needs.
     """
+    open_session = open_session or constraint_session
     kind, _ = table
     used, searches, started = {}, {}, {}
     counts = Counter()
 
     def search(variant):
         if variant not in searches:
-            run, opened = constraint_session(context, table, variant, folder)
+            run, opened = open_session(context, table, variant, folder)
 
             # the preparing run of a session counts for the point that opened it
             run.use_point(x * NS, y * NS)
@@ -161,7 +146,7 @@ def point_job(context, table, x, y, seeds, folder, decide=None):
 
             # a session that a failed point leaves behind is not trusted with the next one
             if not finished:
-                drop_session(run)
+                SESSIONS.drop(run)
     result.searches, result.transients, result.fallbacks = counts["searches"], counts["transients"], counts["fallbacks"]
     return result
 
@@ -243,7 +228,7 @@ def edge_error(table, cell, axis, point):
     return abs(result.value - line)
 
 
-def grid_job(context, table, index_1, index_2, folder):
+def grid_job(context, table, index_1, index_2, folder, open_session=None):
     """Search every point of the starting grid in snake order, each seeded from the points before it."""
     main = [[None] * len(index_2) for _ in index_1]
     constraint = ConstraintTable(table, list(index_1), list(index_2))
@@ -252,7 +237,7 @@ def grid_job(context, table, index_1, index_2, folder):
         x, y = index_1[i], index_2[j]
         seed = measure.predicted_seed(main, index_1, index_2, order, position)
         seeds = Seeds((seed, None), (constraint.nearest_still(x, y), None))
-        result = point_job(context, table, x, y, seeds, folder)
+        result = point_job(context, table, x, y, seeds, folder, open_session=open_session)
         main[i][j] = result.capture if table[0] == "hold" else result.value
         constraint.points[(x, y)] = result
     return constraint

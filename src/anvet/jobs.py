@@ -1,5 +1,7 @@
 import os
+from collections import OrderedDict
 from concurrent.futures import ProcessPoolExecutor
+from multiprocessing.util import Finalize
 
 
 def worker_count():
@@ -47,3 +49,36 @@ def run_jobs(function, jobs, workers=None, pool=None):
     with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as executor:
         futures = [executor.submit(function, *job) for job in jobs]
         return [future.result() for future in futures]
+
+
+class KeptSessions:
+    """The ngspice sessions that one worker process keeps from one job to the next, closed at its exit."""
+
+    def __init__(self, kept):
+        self.kept = kept
+        self.sessions = OrderedDict()
+        self.finalizer = None
+
+    def get(self, key, open_session):
+        """The session kept under key, or a new one from open_session, and whether this call opened it."""
+        if key in self.sessions:
+            self.sessions.move_to_end(key)
+            return self.sessions[key], False
+        if self.finalizer is None:
+            self.finalizer = Finalize(None, self.close, exitpriority=10)
+        while len(self.sessions) >= self.kept:
+            _, oldest = self.sessions.popitem(last=False)
+            oldest.close()
+        self.sessions[key] = open_session()
+        return self.sessions[key], True
+
+    def drop(self, session):
+        for key, kept in list(self.sessions.items()):
+            if kept is session:
+                del self.sessions[key]
+        session.close()
+
+    def close(self):
+        while self.sessions:
+            _, session = self.sessions.popitem()
+            session.close()

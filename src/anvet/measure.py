@@ -4,18 +4,22 @@ from pathlib import Path
 from .arcs import flipflop_roles
 from .kit import internal_nodes
 from .search import Outcome
-from .spice import Session, cell_deck
+from .spice import Session, cell_deck, edge_alter
 
 NS = 1e-9
 SLEW_SHARE = 0.6
 PREPARE_GAP = 1.0 * NS
-SETTLE_SHARE_OF_GAP = 6
 PASS_PUSH_OUT = 1.10
 DISTURB_SHARE = 0.10
 REFERENCE_SEPARATION = 2.0 * NS
 MAXIMUM_STEP = 50e-12
 LEAST_WINDOW_SHARE = 0.25
 PREPARED_LEAD = 0.2 * NS
+WINDOW_MARGIN = 1.5
+
+# a step decided at its deadline runs on for this many times the reference output's settling time
+DECIDED_MARGIN_SHARE = 2.0
+WINDOW_TRIES = 4
 
 
 class MeasureError(Exception):
@@ -50,51 +54,39 @@ class Wave:
         return "pwl(" + " ".join(parts) + ")"
 
 
-@dataclass
-class Event:
-    pin: str
-    edge: str
-    start: float
-    ramp: float
-    end: float
-    outputs: list = field(default_factory=list)
-    side: dict = field(default_factory=dict)
-
-
 def edge_name(level):
     return "rise" if level == 1 else "fall"
 
 
-def flipflop_delay_plan(structure, slew, fast_slew, settle):
-    roles = flipflop_roles(structure)
-    ramp, fast = full_ramp(slew), full_ramp(fast_slew)
-    gap = settle / SETTLE_SHARE_OF_GAP
-    inactive_clock = 0 if roles.clock_edge == "rise" else 1
-    waves = {pin.name: Wave(0) for pin in structure.inputs}
-    for pin, level in ((roles.clear, roles.clear_level), (roles.preset, roles.preset_level)):
-        if pin:
-            waves[pin] = Wave(1 - level)
-    waves[roles.clock] = Wave(inactive_clock)
+@dataclass
+class DelayEvent:
+    """One measured edge and the preparing edges that lead the cell into its state."""
+    pin: str
+    level: int
+    waves: dict
+    prepared: float
+    outputs: list
+    side: dict = field(default_factory=dict)
 
-    # the run starts in clear, or in preset where the cell has no clear
+    def lead(self):
+        """How long every other input has been still when the state is read."""
+        last = max(wave.points[-1][0] for wave in self.waves.values())
+        return self.prepared - last
+
+
+def flipflop_delay_events(structure, fast_slew, gap):
+    roles = flipflop_roles(structure)
+    fast = full_ramp(fast_slew)
+    inactive_clock = 0 if roles.clock_edge == "rise" else 1
+    active_clock = 1 - inactive_clock
+    clock_type = "rising_edge" if roles.clock_edge == "rise" else "falling_edge"
+
+    # every event starts in clear, or in preset where the cell has no clear
     start_pin, start_level, start_q = roles.clear, roles.clear_level, 0
     if start_pin is None:
         start_pin, start_level, start_q = roles.preset, roles.preset_level, 1
     if start_pin is None:
         raise MeasureError(f"{structure.name} has no clear or preset to start from a known state")
-    waves[start_pin] = Wave(start_level)
-    events = []
-    now = PREPARE_GAP
-
-    def move(pin, level, measured=False, outputs=(), side=None, wait=None):
-        nonlocal now
-        if measured:
-            waves[pin].move(now, level, ramp)
-            end = now + ramp + settle
-            events.append(Event(pin, edge_name(level), now, ramp, end, list(outputs), dict(side or {})))
-            now = end
-        elif waves[pin].move(now, level, fast):
-            now += fast + (wait or gap)
 
     def outputs_for(q_level, arc_type, related, inverted_type=None):
         found = []
@@ -104,15 +96,33 @@ def flipflop_delay_plan(structure, slew, fast_slew, settle):
             found.append((output, edge_name(1 - q_level), (output, related, inverted_type or arc_type)))
         return found
 
-    # release the starting pin
-    move(start_pin, 1 - start_level)
-    clock_type = "rising_edge" if roles.clock_edge == "rise" else "falling_edge"
+    events = []
 
-    # clock to output, both edges
+    def add(moves, pin, level, outputs, side=None):
+        waves = {p.name: Wave(0) for p in structure.inputs}
+        for asynchronous, active in ((roles.clear, roles.clear_level), (roles.preset, roles.preset_level)):
+            if asynchronous:
+                waves[asynchronous] = Wave(1 - active)
+        waves[roles.clock] = Wave(inactive_clock)
+        waves[start_pin] = Wave(start_level)
+        now = PREPARE_GAP
+        for moved, moved_level in [(start_pin, 1 - start_level)] + moves:
+            if waves[moved].move(now, moved_level, fast):
+                now += fast + gap
+        if waves[pin].level == level:
+            raise MeasureError(f"{pin} already rests at {level} before its measured edge")
+
+        # the state is read once every input has been still for the reference separation
+        event = DelayEvent(pin, level, waves, now - gap + REFERENCE_SEPARATION, outputs, dict(side or {}))
+        check_lead(event)
+        events.append(event)
+
+    # clock to output, both edges; a clock pulse first sets the output opposite to the captured value
     for captured in (1 - start_q, start_q):
-        move(roles.data, captured)
-        move(roles.clock, 1 - inactive_clock, True, outputs_for(captured, clock_type, roles.clock))
-        move(roles.clock, inactive_clock)
+        moves = [(roles.data, captured)]
+        if captured == start_q:
+            moves = [(roles.data, 1 - captured), (roles.clock, active_clock), (roles.clock, inactive_clock)] + moves
+        add(moves, roles.clock, active_clock, outputs_for(captured, clock_type, roles.clock))
 
     # asynchronous pins under every side state
     for pin, level, arc_type, q_after, other in (
@@ -120,48 +130,40 @@ def flipflop_delay_plan(structure, slew, fast_slew, settle):
             (roles.preset, roles.preset_level, "preset", 1, "clear")):
         if pin is None:
             continue
-
-        # side states in the order that needs the fewest preparing edges
-        active = 1 - inactive_clock
-        for clock_level, data_level in ((active, 1 - q_after), (active, q_after),
+        for clock_level, data_level in ((active_clock, 1 - q_after), (active_clock, q_after),
                                         (inactive_clock, 1 - q_after), (inactive_clock, q_after)):
-            move(roles.data, 1 - q_after)
-            move(roles.clock, inactive_clock)
-            move(roles.clock, active, wait=settle)
-            move(roles.clock, clock_level)
-            move(roles.data, data_level)
-            move(pin, level, True, outputs_for(q_after, arc_type, pin, other),
-                 {roles.clock: clock_level, roles.data: data_level})
-            move(pin, 1 - level)
-    return waves, events, now
+            moves = [(roles.data, 1 - q_after), (roles.clock, active_clock), (roles.clock, inactive_clock),
+                     (roles.clock, clock_level), (roles.data, data_level)]
+            add(moves, pin, level, outputs_for(q_after, arc_type, pin, other),
+                {roles.clock: clock_level, roles.data: data_level})
+    return events
 
 
-def event_measures(events, vdd, low_share, high_share):
-    lines = []
-    for k, event in enumerate(events):
-        lines.append(f"meas tran e{k}_ref when v({event.pin.lower()})={vdd * 0.5:.6g} "
-                     f"{event.edge}=1 td={event.start:.6e}")
-        for output, edge, _ in event.outputs:
-            node = output.lower()
-            for suffix, share in (("mid", 0.5), ("low", low_share), ("high", high_share)):
-                lines.append(f"meas tran e{k}_{node}_{suffix} when v({node})={vdd * share:.6g} "
-                             f"{edge}=1 td={event.start:.6e}")
+def check_lead(event):
+    if event.lead() < REFERENCE_SEPARATION * (1 - 1e-9):
+        raise MeasureError(f"the inputs are still for {event.lead() * 1e9:.3f} ns before {event.pin} is measured, "
+                           f"less than the reference separation of {REFERENCE_SEPARATION * 1e9:g} ns")
+
+
+def event_measures(event, vdd, low_share, high_share):
+    lines = [f"meas tran ref when v({event.pin.lower()})={vdd * 0.5:.6g} {edge_name(event.level)}=1"]
+    for output, edge, _ in event.outputs:
+        node = output.lower()
+        for suffix, share in (("mid", 0.5), ("low", low_share), ("high", high_share)):
+            lines.append(f"meas tran {node}_{suffix} when v({node})={vdd * share:.6g} {edge}=1")
     return lines
 
 
-def read_events(events, values):
-    results = []
-    for k, event in enumerate(events):
-        reference = values[f"e{k}_ref"]
-        for output, edge, arc in event.outputs:
-            node = output.lower()
-            times = {s: values[f"e{k}_{node}_{s}"] for s in ("mid", "low", "high")}
-            if not all(event.start <= t <= event.end for t in times.values()):
-                raise MeasureError(f"{output} {edge} after {event.pin} at {event.start:.3e} s "
-                                   f"falls outside its window ending {event.end:.3e} s")
-            results.append({"arc": arc, "edge": edge, "delay": times["mid"] - reference,
-                            "transition": abs(times["high"] - times["low"]), "side": event.side})
-    return results
+def read_event(event, values, start):
+    """The delay and transition of each output, and the time from the edge's start to the last crossing."""
+    results, finish = [], 0.0
+    for output, edge, arc in event.outputs:
+        node = output.lower()
+        times = {suffix: values[f"{node}_{suffix}"] for suffix in ("mid", "low", "high")}
+        finish = max(finish, max(times.values()) - start)
+        results.append({"arc": arc, "edge": edge, "delay": times["mid"] - values["ref"],
+                        "transition": abs(times["high"] - times["low"]), "side": event.side})
+    return results, finish
 
 
 def slowest(results):
@@ -181,49 +183,106 @@ def loads_for(structure, load):
     return [f"cload_{p.name.lower()} {p.name.lower()} 0 {{load}}" for p in structure.outputs]
 
 
-def window_for(load, largest_load, settle):
-    """The settling window after each measured edge, from a floor at no load to settle at the largest."""
-    return settle * (LEAST_WINDOW_SHARE + (1 - LEAST_WINDOW_SHARE) * min(load / largest_load, 1.0))
+def settled_state(paths, corner, structure, sources, settled, params, title, folder):
+    """Run the preparing edges once and read every net of the cell when they have settled."""
+    deck = cell_deck(paths, corner, structure.name, structure.ports, sources, loads_for(structure, None), params, title)
+    nodes = [f"xdut.{node}" for node in internal_nodes(paths.netlist, structure.name)]
+    nodes += [pin.name.lower() for pin in structure.outputs]
+    measures = [f"meas tran state_{k} find v({node}) at={settled - 1e-12:.9e}" for k, node in enumerate(nodes)]
+    with Session(paths, folder, deck, name="prepare") as session:
+        values, _ = session.transient(5e-12, settled, measures, temp=corner.temp, maximum_step=MAXIMUM_STEP)
+    return {node: values[f"state_{k}"] for k, node in enumerate(nodes)}
 
 
-def windowed_sources(structure, slew, fast_slew, settle, vdd):
-    """PWL sources whose times follow the deck parameter w, the settling window.
+def initial_conditions(state):
+    return ".ic " + " ".join(f"v({node})={value:.9g}" for node, value in state.items())
 
-    Every time in the plan is a sum of ramps and of shares of the window, so it is a straight line in
-    the window, which two plans at different windows give.
+
+def delay_event_state(paths, corner, structure, event, folder):
+    sources = [f"v{pin.lower()} {pin.lower()} 0 {wave.pwl(corner.vdd)}" for pin, wave in event.waves.items()]
+    return settled_state(paths, corner, structure, sources, event.prepared, {"load": 1e-15},
+                         f"{structure.name} prepared for {event.pin} {edge_name(event.level)}, {corner.name}", folder)
+
+
+class DelaySession:
+    """Transients of one measured edge, each started from the state that its preparing edges leave.
+
+    Every other input rests at its prepared level from the start, so the measured edge follows a
+    settled cell whatever its slew and load, and a transient holds only that edge and its window.
     """
-    first, _, _ = flipflop_delay_plan(structure, slew, fast_slew, settle)
-    second, _, _ = flipflop_delay_plan(structure, slew, fast_slew, 2 * settle)
-    sources = []
-    for pin, wave in first.items():
-        other = second[pin].points
-        if len(other) != len(wave.points):
-            raise MeasureError(f"the delay plan of {pin} changes shape with its window")
-        parts = []
-        for (time, level), (later, _) in zip(wave.points, other):
-            per_window = (later - time) / settle
-            parts.append(f"{{{time - per_window * settle:.12e}+{per_window:.12g}*w}} {level * vdd:.6g}")
-        sources.append(f"v{pin.lower()} {pin.lower()} 0 pwl(" + " ".join(parts) + ")")
-    return sources
+
+    def __init__(self, paths, corner, structure, event, state, folder, thresholds):
+        self.corner, self.event, self.thresholds = corner, event, thresholds
+        sources = []
+        for pin, wave in event.waves.items():
+            level = wave.level * corner.vdd
+            if pin == event.pin:
+                final = event.level * corner.vdd
+                sources.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {level:.6g} {{t0}} {level:.6g} "
+                               f"{{t0+ramp}} {final:.6g})")
+            else:
+                sources.append(f"v{pin.lower()} {pin.lower()} 0 {level:.6g}")
+        sources.append(initial_conditions(state))
+        params = {"load": 1e-15, "t0": PREPARED_LEAD, "ramp": full_ramp(0.1 * NS)}
+        deck = cell_deck(paths, corner, structure.name, structure.ports, sources, loads_for(structure, None), params,
+                         f"{structure.name} delay from {event.pin} {edge_name(event.level)}, {corner.name}")
+        self.session = Session(paths, folder, deck, name="delay")
+        self.loads = [line.split()[0] for line in loads_for(structure, None)]
+        self.levels = (event.waves[event.pin].level * corner.vdd, event.level * corner.vdd)
+        self.measures = event_measures(event, corner.vdd, *thresholds)
+        self.outputs = tuple(line.split()[2] for line in self.measures[1:])
+
+    @property
+    def runs(self):
+        return self.session.runs
+
+    def close(self):
+        self.session.close()
+
+    def run(self, slew, load, window):
+        """The results of one transient, or None where an output had not finished inside the window."""
+        ramp = full_ramp(slew)
+        stop = PREPARED_LEAD + ramp + window
+        step = min(ramp / 20, 5e-12)
+        alters = [f"alter {load_name} {load:.9g}" for load_name in self.loads]
+        alters.append(edge_alter(f"v{self.event.pin.lower()}", PREPARED_LEAD, ramp, *self.levels))
+        values, missing = self.session.transient(step, stop, self.measures, may_fail=self.outputs, alters=alters,
+                                                 temp=self.corner.temp, maximum_step=MAXIMUM_STEP)
+        if missing:
+            return None
+        return read_event(self.event, values, PREPARED_LEAD)
 
 
-def delay_point_session(paths, corner, structure, slew, loads, folder, fast_slew, settle, thresholds, largest_load):
-    sources = windowed_sources(structure, slew, fast_slew, settle, corner.vdd)
-    deck = cell_deck(paths, corner, structure.name, structure.ports, sources,
-                     loads_for(structure, loads[0]), {"load": loads[0], "w": settle},
-                     f"{structure.name} delay and transition at slew {slew * 1e12:.1f} ps, {corner.name}")
-    step = min(full_ramp(slew) / 20, 5e-12)
-    out = {}
-    with Session(paths, folder, deck, name="delay") as session:
-        for load in loads:
-            window = window_for(load, largest_load, settle)
-            _, events, stop = flipflop_delay_plan(structure, slew, fast_slew, window)
-            measures = event_measures(events, corner.vdd, thresholds[0], thresholds[1])
-            values, _ = session.transient(step, stop, measures, params={"load": load, "w": window},
-                                          temp=corner.temp, maximum_step=MAXIMUM_STEP)
-            out[load] = slowest(read_events(events, values))
-        runs = session.runs
-    return out, runs
+def delay_windows(loads, first_window, measure_load, tries=WINDOW_TRIES):
+    """Measure each load in rising order, each window sized from the finishing times of the loads before it.
+
+    measure_load(load, window) returns the results and the finishing time after the edge starts, or
+    None where the output had not finished. A window that proves short is doubled, up to tries runs.
+    Loads are in any unit, and the finishing times in seconds.
+    """
+    out, finished = {}, []
+    for load in sorted(loads):
+        if len(finished) >= 2:
+            (load_1, time_1), (load_2, time_2) = finished[-2:]
+            predicted = time_2 + (time_2 - time_1) * (load - load_2) / (load_2 - load_1)
+            window = WINDOW_MARGIN * max(predicted, time_2)
+        elif finished:
+            last_load, last_time = finished[-1]
+            window = WINDOW_MARGIN * last_time * (max(load / last_load, 1.0) if last_load > 0 else 1.0)
+        else:
+            window = first_window
+        for _ in range(tries):
+            found = measure_load(load, window)
+            if found is not None:
+                break
+            window *= 2
+        else:
+            raise MeasureError(f"the output had not finished {window / 2 * 1e9:.3g} ns after the edge at load "
+                               f"{load:.6g}, after {tries} runs")
+        results, finish = found
+        out[load] = results
+        finished.append((load, finish))
+    return out
 
 
 def flipflop_constraint_plan(structure, kind, data_edge, variant, fast_slew, settle):
@@ -304,7 +363,6 @@ def still_figure(excursion, vdd):
 
 
 def prepared_state(paths, corner, structure, plan, folder):
-    """Run the preparing edges once and read every net of the cell when they have settled."""
     roles = plan["roles"]
     parked = {roles.clock: plan["clock_tail"], roles.data: plan["data_tail"]}
     sources = [f"v{pin.lower()} {pin.lower()} 0 {wave.pwl(corner.vdd, parked.get(pin))}"
@@ -314,14 +372,8 @@ def prepared_state(paths, corner, structure, plan, folder):
 
     # the tested edges wait past the end of this run
     params = {"load": 1e-15, "tc": 2 * settled, "td": 2 * settled, "rc": ramp, "rd": ramp}
-    deck = cell_deck(paths, corner, structure.name, structure.ports, sources, loads_for(structure, None), params,
-                     f"{structure.name} prepared for {plan['kind']} ({plan['variant']}), {corner.name}")
-    nodes = [f"xdut.{node}" for node in internal_nodes(paths.netlist, structure.name)]
-    nodes += [pin.name.lower() for pin in structure.outputs]
-    measures = [f"meas tran state_{k} find v({node}) at={settled - 1e-12:.9e}" for k, node in enumerate(nodes)]
-    with Session(paths, folder, deck, name="prepare") as session:
-        values, _ = session.transient(5e-12, settled, measures, temp=corner.temp, maximum_step=MAXIMUM_STEP)
-    return {node: values[f"state_{k}"] for k, node in enumerate(nodes)}
+    return settled_state(paths, corner, structure, sources, settled, params,
+                         f"{structure.name} prepared for {plan['kind']} ({plan['variant']}), {corner.name}", folder)
 
 
 class ConstraintSearch:
@@ -352,16 +404,19 @@ class ConstraintSearch:
             elif pin == roles.data:
                 tail = plan["data_tail"]
             sources.append(f"v{pin.lower()} {pin.lower()} 0 {wave.pwl(corner.vdd, tail)}")
-        sources.append(".ic " + " ".join(f"v({node})={value:.9g}" for node, value in state.items()))
+        sources.append(initial_conditions(state))
         ramp = full_ramp(0.1 * NS)
         clock_start, data_start, _ = separation_times(self.plan, REFERENCE_SEPARATION, ramp, ramp)
         params = {"load": 1e-15, "tc": clock_start, "td": data_start, "rc": ramp, "rd": ramp}
         deck = cell_deck(paths, corner, structure.name, structure.ports, sources, loads_for(structure, None), params,
                          f"{structure.name} {plan['kind']} of {roles.data} {edge_name(plan['new_level'])}, {corner.name}")
         self.session = Session(paths, folder, deck, name="constraint")
+        inactive_clock = 0 if roles.clock_edge == "rise" else 1
+        self.clock_levels = (inactive_clock * corner.vdd, (1 - inactive_clock) * corner.vdd)
         self.point = None
         self.reference_ramp = full_ramp(plan["fast_slew"])
         self.references = {}
+        self.margins = {}
 
     def use_point(self, constrained_slew, related_slew):
         """Set the slews of the point searched next."""
@@ -377,10 +432,17 @@ class ConstraintSearch:
                 found = self.step(REFERENCE_SEPARATION)
             finally:
                 self.point = point
-            if not found["captured"] or found["clock_to_output"] is None:
+            if not found["captured"] or found["clock_to_output"] is None or found["settling"] is None:
                 raise MeasureError(f"the reference run at {REFERENCE_SEPARATION * 1e9:g} ns did not capture")
             self.references[related_ramp] = found["clock_to_output"]
+            self.margins[related_ramp] = DECIDED_MARGIN_SHARE * found["settling"]
         return self.references[related_ramp]
+
+    def decided_margin(self):
+        """How long a step runs past its deadline, so that an output crossing half the supply there is
+        seen to settle within a tenth of the rail."""
+        self.reference()
+        return self.margins[self.point[1]]
 
     def close(self):
         self.session.close()
@@ -397,13 +459,17 @@ class ConstraintSearch:
             target, start = 1 - target, 1 - start
         return target, start
 
-    def step(self, separation, deadline_after_clock=None):
+    def step(self, separation, deadline_after_clock=None, decided_after=None):
+        """One transient at a separation. With a deadline after the clock's 50% time the step measures the
+        output there, and with decided_after as well it stops that long after the deadline."""
         plan, vdd = self.plan, self.corner.vdd
         if self.point is None:
             raise MeasureError("no point chosen before the step")
         constrained_ramp, related_ramp = self.point
         clock_start, data_start, stop = separation_times(plan, separation, constrained_ramp, related_ramp)
         clock_mid = clock_start + related_ramp / 2
+        if deadline_after_clock is not None and decided_after is not None:
+            stop = min(stop, clock_mid + deadline_after_clock + decided_after)
         node = self.output.lower()
         target, start = self.levels()
         measures = [
@@ -421,20 +487,28 @@ class ConstraintSearch:
         may_fail = ()
         if target != start:
             direction = "rise" if target == 1 else "fall"
+            settled = (1 - DISTURB_SHARE) * vdd if target == 1 else DISTURB_SHARE * vdd
             measures.append(f"meas tran output_mid when v({node})={vdd / 2:.6g} {direction}=1 td={clock_start:.6e}")
-            may_fail = ("output_mid",)
+            measures.append(f"meas tran output_settled when v({node})={settled:.6g} {direction}=1 td={clock_start:.6e}")
+            may_fail = ("output_mid", "output_settled")
         step = min(related_ramp, constrained_ramp) / 20
         step = min(max(step, 0.2e-12), 5e-12)
-        params = {"tc": clock_start, "td": data_start, "rc": related_ramp, "rd": constrained_ramp}
-        values, missing = self.session.transient(step, stop, measures, may_fail=may_fail, params=params,
+        clock, data = plan["roles"].clock, plan["roles"].data
+        alters = [edge_alter(f"v{clock.lower()}", clock_start, related_ramp, *self.clock_levels),
+                  edge_alter(f"v{data.lower()}", data_start, constrained_ramp,
+                             plan["old_level"] * vdd, plan["new_level"] * vdd)]
+        values, missing = self.session.transient(step, stop, measures, may_fail=may_fail, alters=alters,
                                                  temp=self.corner.temp, maximum_step=MAXIMUM_STEP)
         end_level = values["output_end"] / vdd
         captured = (end_level > 1 - DISTURB_SHARE) if target == 1 else (end_level < DISTURB_SHARE)
-        clock_to_output = None
+        clock_to_output = settling = None
         if target != start and "output_mid" not in missing:
             clock_to_output = values["output_mid"] - values["clock_mid"]
+            if "output_settled" not in missing:
+                settling = values["output_settled"] - values["output_mid"]
         excursion = values["output_max"] if start == 0 else vdd - values["output_min"]
         return {"captured": captured, "clock_to_output": clock_to_output, "excursion": excursion,
+                "settling": settling, "stop": stop,
                 "level_at_deadline": values.get("output_at") if deadline is not None else None}
 
     def needs_reference(self):
@@ -446,7 +520,7 @@ class ConstraintSearch:
             result = self.step(separation)
             return Outcome(hold_still_passes(result["excursion"], vdd), still_figure(result["excursion"], vdd))
         reference = self.reference()
-        result = self.step(separation, PASS_PUSH_OUT * reference)
+        result = self.step(separation, PASS_PUSH_OUT * reference, self.decided_margin())
         target, _ = self.levels()
         return Outcome(setup_passes(result["captured"], result["clock_to_output"], reference),
                        capture_figure(result["level_at_deadline"], target, vdd))

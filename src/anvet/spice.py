@@ -66,6 +66,11 @@ def cell_deck(paths, corner, cell, ports, sources, loads, params, title):
     )
 
 
+def edge_alter(source, start, ramp, before, after):
+    """Move the one edge of a three-point PWL source without resetting the circuit."""
+    return f"alter @{source}[pwl] = [ 0 {before:.9g} {start:.12g} {before:.9g} {start + ramp:.12g} {after:.9g} ]"
+
+
 def parse_measures(lines):
     values = {}
     for line in lines:
@@ -146,8 +151,9 @@ class Session:
         self.log.flush()
         return lines
 
-    def transient(self, step, stop, measures, may_fail=(), params=None, temp=None, maximum_step=None):
-        commands = []
+    def transient(self, step, stop, measures, may_fail=(), params=None, temp=None, maximum_step=None, alters=()):
+        # an altered source or element needs no reset, which costs about a third of a short step
+        commands = list(alters)
         if params:
             for name, value in params.items():
                 commands.append(f"alterparam {name}={value:.9g}")
