@@ -369,3 +369,46 @@ def test_preparing_run_counts_for_the_point_that_opens_the_session(monkeypatch, 
 
     assert first.transients == before
     assert second.transients == session.runs - before
+
+
+# middles searched at once, and the knot rule
+
+def test_edge_middle_bracket_spans_a_bend_along_either_axis():
+    cell = (0.0, 1.0, 0.0, 1.0)
+    for bend_along in ("constrained", "related"):
+        def formula(x, y, bend_along=bend_along):
+            along = x if bend_along == "constrained" else y
+            return 0.1 + 0.01 * x + 0.02 * y + 0.004 * x * y + 0.04 * along * (1 - along)
+
+        table = started(formula, [0.0, 1.0], [0.0, 1.0])
+        point = cell_test_point(cell)
+        miss = formula(*point) - table.interpolate(*point)
+        for axis, points in edge_points(cell).items():
+            for middle in points:
+                seed, width = constraints.edge_seeds(table, middle, axis, miss).main
+                assert seed - width / 2 - 1e-12 <= formula(*middle) <= seed + width / 2 + 1e-12
+
+
+def test_searched_middles_are_never_only_tested():
+    table, stub, worst = refine(lambda x, y: 0.1 + 0.08 * (x - 1.3) ** 2 - 0.02 * y,
+                                **constraints.RULES["searched-middles"])
+
+    assert worst is None
+    assert stub.points("edge") and not stub.points("edge_full")
+    assert all(result.within is None for stage, result in zip(
+        [stage for stage, points in stub.batches for _ in points], stub.results) if stage.startswith("edge"))
+
+
+def test_knot_rule_puts_one_value_at_a_sharp_kink():
+    # a kink at 1.0 along the constrained slew, deep enough that the parts rule would cut in thirds or more
+    def formula(x, y):
+        return 0.1 + 0.01 * x + 0.013 * y + 0.002 * x * y + 0.03 * max(x - 1.0, 0.0)
+
+    table = started(formula, [0.0186, 2.5074], [0.0186, 2.5074])
+    stub = Stub(formula)
+    Refinement([table], stub, rounds=1, **constraints.RULES["knots"]).run()
+
+    inserted = table.rounds[1]["inserted_constrained"]
+    assert len(inserted) == 1
+    assert abs(inserted[0] - 1.0) <= 0.1 * (2.5074 - 0.0186)
+    assert stub.points("knot")

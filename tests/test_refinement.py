@@ -1,5 +1,9 @@
 import math
 
+import pytest
+
+from anvet import grid
+
 from anvet.characterise import DelayGrid
 
 KEY = (("Q", "CLK", "rising_edge"), "rise")
@@ -39,3 +43,37 @@ def test_step_that_never_resolves_names_its_worst_point():
     assert worst is not None
     assert worst["axis"] == "slew"
     assert 0.1 < worst["point"][0] < 0.5
+
+
+# the knot of a two-piece edge
+
+def kinked(x, y, kink):
+    # a surface with a kink along x at the given place, whose four corners all differ
+    return 0.1 + 0.02 * x + 0.013 * y + 0.004 * x * y + 0.05 * max(x - kink, 0.0) * (1 + 0.2 * y)
+
+
+@pytest.mark.parametrize(("start", "end"), [pytest.param(0.5, 1.5, id="inner interval"),
+                                            pytest.param(2.0, 3.5, id="last interval")])
+@pytest.mark.parametrize("share", [0.4, 0.45, 0.55])
+def test_knot_lands_near_the_kink_with_two_interior_points(start, end, share):
+    kink = start + share * (end - start)
+    positions = [start, start + 0.3 * (end - start), start + 0.7 * (end - start), end]
+
+    found = grid.knot(positions, [kinked(x, 1.7, kink) for x in positions])
+
+    assert abs(found - kink) <= 0.1 * (end - start)
+
+
+def test_knot_is_refused_with_one_interior_point():
+    positions = [0.5, 1.0, 1.5]
+
+    assert grid.knot(positions, [kinked(x, 1.7, 0.9) for x in positions]) is None
+
+
+def test_knot_of_a_garbled_edge_fails():
+    with pytest.raises(grid.GridError):
+        grid.knot([0.0, 0.3, 0.3, 1.0], [1.0, 2.0, 3.0, 4.0])
+    with pytest.raises(grid.GridError):
+        grid.knot([0.0, 0.3, 0.6, 1.0], [1.0, float("nan"), 3.0, 4.0])
+    with pytest.raises(grid.GridError):
+        grid.knot([0.0, 0.3, 0.6, 1.0], [1.0, 2.0, 3.0])

@@ -238,7 +238,8 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
 
     # setup and hold, refined
     context = (paths, corner, structure, fast_slew, settle / 2, levels)
-    tables, worst = refine_constraints(context, constraint_1, constraint_2, run_folder / "constraint")
+    tables, worst = refine_constraints(context, constraint_1, constraint_2, run_folder / "constraint",
+                                       lambda line: log(f"{cell}: {line}"))
     since = phase("constraint", since)
     for table in tables.values():
         counts["constraint step"] += sum(round_record["transients"] for round_record in table.rounds)
@@ -264,17 +265,21 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
     return record
 
 
-def refine_constraints(context, index_1, index_2, folder):
+def refine_constraints(context, index_1, index_2, folder, log=print):
     folder = Path(folder)
     with JobPool() as pool:
         jobs = [(context, table, index_1, index_2, folder) for table in constraints.TABLES]
         tables = {table.table: table for table in run_jobs(constraints.grid_job, jobs, pool=pool)}
+        for table in tables.values():
+            log(f"{table.name} starting grid: {sum(result.searches for result in table.points.values())} searches, "
+                f"{sum(result.transients for result in table.points.values())} transients")
 
         def evaluate(requests, stage):
             point_jobs = [(context, table, x, y, seeds, folder, decide) for table, (x, y), seeds, decide in requests]
             return run_jobs(constraints.point_job, point_jobs, pool=pool)
 
-        worst = constraints.Refinement(list(tables.values()), evaluate).run()
+        worst = constraints.Refinement(list(tables.values()), evaluate, log=log,
+                                       **constraints.RULES[constraints.ADOPTED_RULE]).run()
     constraints.close_sessions()
     return tables, worst
 

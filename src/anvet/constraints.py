@@ -16,6 +16,13 @@ TABLES = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall
 REFINE_BOUND = 1.5 * PS
 CHECK_BOUND = 3.0 * PS
 
+# Rules of refinement by name. Runs A and B of the new-corner report tested each edge middle against
+# its straight line before searching it; the adopted rule searches it at once, with a bracket from the
+# miss of its cell's test, since most edge middles miss; the knot rule was replayed and not adopted.
+RULES = {"tested-middles": {}, "searched-middles": {"edge_search": True},
+         "knots": {"edge_search": True, "knots": True}}
+ADOPTED_RULE = "searched-middles"
+
 # test point of a grid cell, as shares of its two intervals; off the centre so that
 # equal and opposite curvatures along the two axes do not hide each other
 TEST_SHARES = (0.3, 0.55)
@@ -214,6 +221,29 @@ def edge_points(cell):
     return {"constrained": [(middle_x, y0), (middle_x, y1)], "related": [(x0, middle_y), (x1, middle_y)]}
 
 
+def two_piece(positions, values, place):
+    """The ends and the knot of the least-squares continuous two-piece line with its knot at place."""
+    positions, values = np.asarray(positions, dtype=float), np.asarray(values, dtype=float)
+    basis = np.column_stack([np.ones_like(positions), positions, np.maximum(positions - place, 0.0)])
+    coefficients, _, _, _ = np.linalg.lstsq(basis, values, rcond=None)
+    at = [positions[0], place, positions[-1]]
+    return [(x, float(coefficients[0] + coefficients[1] * x + coefficients[2] * max(x - place, 0.0))) for x in at]
+
+
+def edge_seeds(table, point, axis, cell_miss):
+    """Seeds of an edge middle from the miss that its cell's test measured.
+
+    Where the whole miss came from a bend along this edge's axis, the middle misses the straight
+    line by the miss scaled from the test point's place to the middle, and where it came from the
+    other axis, by nothing. The bracket spans both.
+    """
+    share = TEST_SHARES[0] if axis == "constrained" else TEST_SHARES[1]
+    reach = cell_miss * 0.25 / (share * (1 - share))
+    seeds = table.seeds(*point)
+    seeds.main = (seeds.main[0] + reach / 2, abs(reach))
+    return seeds
+
+
 def edge_error(table, cell, axis, point):
     """The miss of an edge middle against the straight line between its ends, or None where only tested."""
     x0, x1, y0, y1 = cell
@@ -311,11 +341,15 @@ class Refinement:
     the middle of its four edges, and the axis whose edge misses gains that middle as an index value.
     """
 
-    def __init__(self, tables, evaluate, bound=REFINE_BOUND, rounds=grid.REFINE_ROUNDS):
+    def __init__(self, tables, evaluate, bound=REFINE_BOUND, rounds=grid.REFINE_ROUNDS, edge_search=False,
+                 knots=False, log=None):
         self.tables = {t.table: t for t in tables}
+        self.log = log or (lambda line: None)
         self.evaluate = evaluate
         self.bound = bound
         self.rounds = rounds
+        self.edge_search = edge_search
+        self.knots = knots
         for table in self.tables.values():
             missing = [point for point in table.grid_points() if point not in table.points]
             if missing:
@@ -371,17 +405,65 @@ class Refinement:
             errors[axis] = max(known) if known else None
         return errors
 
+    def knot_cuts(self, table, found, parts, round_number):
+        """A single index value at the knot of an interval that the parts rule would cut three ways or more,
+        where the worse edge, searched at its quarters as well, lies on a two-piece line within a third
+        of the bound."""
+        edges = {}
+        for miss in found:
+            x0, x1, y0, y1 = miss["cell"]
+            for axis, points in edge_points(miss["cell"]).items():
+                interval = (axis, x0, x1) if axis == "constrained" else (axis, y0, y1)
+                if parts.get(interval, 0) < 3:
+                    continue
+                errors = [edge_error(table, miss["cell"], axis, point) or 0.0 for point in points]
+                worse = points[errors.index(max(errors))]
+                if max(errors) > edges.get(interval, (None, -1.0))[1]:
+                    edges[interval] = (worse, max(errors))
+
+        # quarters of each worse edge
+        def along(interval, middle, share):
+            axis, start, end = interval
+            value = rounded(start + share * (end - start))
+            return (value, middle[1]) if axis == "constrained" else (middle[0], value)
+
+        requests = []
+        for interval, (middle, _) in edges.items():
+            for share in (0.25, 0.75):
+                point = along(interval, middle, share)
+                if not table.known(point):
+                    requests.append((table, point, table.seeds(*point), "extra", None))
+        self.run_batch(requests, "knot", round_number)
+
+        cuts = {}
+        for interval, (middle, _) in edges.items():
+            axis, start, end = interval
+            points = [along(interval, middle, share) for share in (0.0, 0.25, 0.5, 0.75, 1.0)]
+            positions = [point[0] if axis == "constrained" else point[1] for point in points]
+            values = [table.known(point).value for point in points]
+            if any(value is None for value in values):
+                continue
+            place = grid.knot(positions, values)
+            line = np.interp(positions, *zip(*sorted(two_piece(positions, values, place))))
+            if np.max(np.abs(line - values)) <= self.bound / 3:
+                cuts[interval] = [rounded(place)]
+        return cuts
+
     def insert(self, misses, round_number):
         # edge middles, first only tested against the straight line along their edge
         requests = []
         for key, found in misses.items():
             table = self.tables[key]
             for miss in found:
-                for points in edge_points(miss["cell"]).values():
+                for axis, points in edge_points(miss["cell"]).items():
                     for point in points:
                         queued = any(r[0] is table and r[1] == point for r in requests)
                         if not table.known(point) and not queued:
-                            requests.append((table, point, table.seeds(*point), "extra", self.bound))
+                            if self.edge_search:
+                                seeds = edge_seeds(table, point, axis, miss["measured"] - miss["predicted"])
+                                requests.append((table, point, seeds, "extra", None))
+                            else:
+                                requests.append((table, point, table.seeds(*point), "extra", self.bound))
                             table.rounds[round_number]["edge_points"] += 1
         self.run_batch(requests, "edge", round_number)
 
@@ -417,6 +499,8 @@ class Refinement:
                     interval = (axis, x0, x1) if axis == "constrained" else (axis, y0, y1)
                     parts[interval] = max(parts.get(interval, 2), parts_for(errors[axis], target))
             cuts = {interval: cut_values(interval[1], interval[2], count) for interval, count in parts.items()}
+            if self.knots:
+                cuts.update(self.knot_cuts(table, found, parts, round_number))
             added = {"constrained": set(), "related": set()}
             for (axis, _, _), values in cuts.items():
                 added[axis] |= set(values)
@@ -455,10 +539,21 @@ class Refinement:
             for table in self.tables.values():
                 if table.table not in misses:
                     table.pending = []
+            if not misses or round_number > self.rounds:
+                self.progress(round_number)
             if not misses:
                 return None
             if round_number > self.rounds:
                 key, worst = max(((k, m) for k, found in misses.items() for m in found), key=lambda item: item[1]["error"])
                 return {"table": table_name(key), **worst}
             self.insert(misses, round_number)
+            self.progress(round_number)
         return None
+
+    def progress(self, round_number):
+        for table in self.tables.values():
+            record = table.rounds[round_number]
+            done = sum(entry["transients"] for entry in table.rounds)
+            self.log(f"{table.name} round {round_number}: {record['misses']} of {record['tests']} cells missed, "
+                     f"grid {len(table.index_1)} by {len(table.index_2)}, {record['searches']} searches and "
+                     f"{record['transients']} transients in the round, {done} transients in all")

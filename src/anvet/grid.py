@@ -51,3 +51,33 @@ def worst_miss(misses):
         return None
     return max(misses, key=lambda miss: miss["excess"])
 
+
+
+KNOT_STEPS = 200
+
+
+def knot(positions, values, steps=KNOT_STEPS):
+    """The knot of the continuous two-piece line that fits an edge's points best, or None where the edge
+    holds fewer than two interior points besides its ends, since three points fit a two-piece line at
+    any knot. The knot is sought on a grid of steps between the first and last interior points."""
+    positions, values = np.asarray(positions, dtype=float), np.asarray(values, dtype=float)
+    if positions.shape != values.shape:
+        raise GridError("an edge needs one value for each position")
+    order = np.argsort(positions)
+    positions, values = positions[order], values[order]
+    if not (np.all(np.isfinite(positions)) and np.all(np.isfinite(values))):
+        raise GridError("an edge holds a value that is not a number")
+    if np.any(np.diff(positions) <= 0):
+        raise GridError("an edge holds the same position twice")
+    if len(positions) < 4:
+        return None
+
+    # a hinge at each candidate, fitted by least squares
+    best = None
+    for candidate in np.linspace(positions[1], positions[-2], steps + 1):
+        basis = np.column_stack([np.ones_like(positions), positions, np.maximum(positions - candidate, 0.0)])
+        coefficients, _, _, _ = np.linalg.lstsq(basis, values, rcond=None)
+        residual = float(np.sum((basis @ coefficients - values) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, float(candidate))
+    return best[1]

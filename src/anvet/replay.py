@@ -1,0 +1,261 @@
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import constraints, grid
+from .search import Outcome
+
+NS = 1e-9
+PS = 1e-12
+FIGURE_SCALE = 12 * PS
+
+# Runs A and B ran no output-still search, because the output-switching boundary gave the written
+# hold at every point. The stand-in therefore puts the output-still boundary well below it.
+STILL_BELOW = 50 * PS
+
+COUNTS = ("searches", "transients")
+NOT_MODELLED = ("The reference runs of the real sessions, one for each clock slew in each worker, are not modelled, "
+                "and nor is the preparing run that opens a session, so the replayed transients leave both out.")
+TABLE_KEYS = {constraints.table_name(key): key for key in constraints.TABLES}
+
+
+class ReplayError(Exception):
+    pass
+
+
+@dataclass
+class TruthTable:
+    """A refined table taken as the truth, in ns, whose value anywhere is its bilinear interpolation."""
+
+    table: tuple
+    index_1: list
+    index_2: list
+    values: list
+
+    def __post_init__(self):
+        try:
+            self.values = np.asarray(self.values, dtype=float)
+            grid.bilinear(self.index_1, self.index_2, self.values, self.index_1[0], self.index_2[0])
+        except (grid.GridError, ValueError, TypeError, IndexError) as error:
+            raise ReplayError(f"{constraints.table_name(self.table)}: {error}") from error
+
+    def value(self, x, y):
+        return grid.bilinear(self.index_1, self.index_2, self.values, x, y)
+
+
+class TruthSession:
+    """Stands in for an ngspice session: a step passes at or above the truth's boundary at the chosen point."""
+
+    def __init__(self, truth, below=0.0, scale=FIGURE_SCALE):
+        self.truth = truth
+        self.below = below
+        self.scale = scale
+        self.boundary = None
+        self.runs = 0
+
+    def use_point(self, constrained_slew_s, related_slew_s):
+        self.boundary = self.truth.value(constrained_slew_s / NS, related_slew_s / NS) * NS - self.below
+
+    def outcome(self, separation_s):
+        if self.boundary is None:
+            raise ReplayError("no point chosen before the step")
+        self.runs += 1
+        return Outcome(separation_s >= self.boundary, math.tanh((separation_s - self.boundary) / self.scale))
+
+    def close(self):
+        pass
+
+
+def truth_opener(truths, scale=FIGURE_SCALE):
+    """An opener for point_job that gives each point fresh stand-in sessions, so no preparing run is counted."""
+
+    def open_session(context, table, variant, folder):
+        below = STILL_BELOW if table[0] == "hold" and variant == "still" else 0.0
+        return TruthSession(truths[table], below, scale), True
+
+    return open_session
+
+
+@dataclass
+class TruthFile:
+    path: Path
+    source: dict
+    truths: dict
+    start_grids: dict
+    measured: dict
+
+
+def starting_grid(path, name, start_grid):
+    try:
+        start_1, start_2 = ([float(value) for value in axis] for axis in start_grid)
+        grid.bilinear(start_1, start_2, np.zeros((len(start_1), len(start_2))), start_1[0], start_2[0])
+    except (grid.GridError, ValueError, TypeError, IndexError) as error:
+        raise ReplayError(f"{path}: the starting grid of {name} is not two increasing index lists: {error}") from error
+    return start_1, start_2
+
+
+def measured_figures(path, name, measured):
+    try:
+        grid_size = [int(size) for size in measured["grid"]]
+        figures = {stage: {part: int(measured[stage][part]) for part in COUNTS} for stage in ("start", "refinement")}
+    except (KeyError, TypeError, ValueError) as error:
+        raise ReplayError(f"{path}: the measured figures of {name} need a grid size and the searches and "
+                          f"transients of the starting grid and of refinement ({error!r})") from error
+    if len(grid_size) != 2:
+        raise ReplayError(f"{path}: the measured grid of {name} is not two sizes")
+    return dict(measured, grid=grid_size, **figures)
+
+
+def read_truth(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ReplayError(f"{path}: no such truth file")
+    try:
+        content = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReplayError(f"{path}: not JSON: {error}") from error
+    tables = content.get("tables") if isinstance(content, dict) else None
+    if not tables or not isinstance(tables, dict):
+        raise ReplayError(f"{path}: the file holds no tables")
+
+    truths, start_grids, measured = {}, {}, {}
+    for name, entry in tables.items():
+        if name not in TABLE_KEYS:
+            raise ReplayError(f"{path}: {name} is none of {', '.join(TABLE_KEYS)}")
+        if not isinstance(entry, dict):
+            raise ReplayError(f"{path}: {name} is not a table")
+        missing = [part for part in ("index_1", "index_2", "values", "start_grid", "measured") if part not in entry]
+        if missing:
+            raise ReplayError(f"{path}: {name} lacks {', '.join(missing)}")
+        key = TABLE_KEYS[name]
+        try:
+            truths[key] = TruthTable(key, entry["index_1"], entry["index_2"], entry["values"])
+        except ReplayError as error:
+            raise ReplayError(f"{path}: {error}") from error
+        start_grids[key] = starting_grid(path, name, entry["start_grid"])
+        measured[key] = measured_figures(path, name, entry["measured"])
+
+    # the order of characterisation, whatever the order in the file
+    order = [key for key in constraints.TABLES if key in truths]
+    return TruthFile(path, content.get("source", {}), {key: truths[key] for key in order},
+                     {key: start_grids[key] for key in order}, {key: measured[key] for key in order})
+
+
+@dataclass
+class TableReplay:
+    name: str
+    index_1: list
+    index_2: list
+    rounds: list
+    measured: dict
+
+    @property
+    def grid(self):
+        return len(self.index_1), len(self.index_2)
+
+    @property
+    def start(self):
+        return {part: self.rounds[0][part] for part in COUNTS}
+
+    @property
+    def refinement(self):
+        return {part: sum(entry[part] for entry in self.rounds[1:]) for part in COUNTS}
+
+    @property
+    def total(self):
+        return {part: sum(entry[part] for entry in self.rounds) for part in COUNTS}
+
+
+@dataclass
+class Replay:
+    path: Path
+    source: dict
+    tables: list
+    worst: dict | None
+    note: str = NOT_MODELLED
+
+
+def replay(path, refinement=constraints.Refinement, scale=FIGURE_SCALE, **options):
+    """Replay the starting grid and the refinement rounds of every table of one truth file.
+
+    refinement is the rule replayed, called as constraints.Refinement is, with options passed to it.
+    """
+    truth = read_truth(path)
+    open_session = truth_opener(truth.truths, scale)
+
+    # starting grid in snake order
+    started = [constraints.grid_job(None, key, *truth.start_grids[key], None, open_session=open_session)
+               for key in truth.truths]
+
+    def evaluate(requests, stage):
+        return [constraints.point_job(None, key, x, y, seeds, None, decide, open_session=open_session)
+                for key, (x, y), seeds, decide in requests]
+
+    worst = refinement(started, evaluate, **options).run()
+
+    tables = []
+    for table in started:
+        rounds = [{part: entry[part] for part in ("round", "tests", "grid_points", *COUNTS)} for entry in table.rounds]
+        tables.append(TableReplay(table.name, list(table.index_1), list(table.index_2), rounds,
+                                  truth.measured[table.table]))
+    return Replay(truth.path, truth.source, tables, worst)
+
+
+def pair(counts):
+    return f"{counts['searches']}, {counts['transients']}"
+
+
+def described_source(source):
+    if not source:
+        return "The file names no source."
+    return (f"Truth from run {source.get('run')} ({source.get('command')} at {source.get('run_commit')}), read from "
+            f"{source.get('file')} at {source.get('file_commit')} by {source.get('written_by')}. The measured counts "
+            f"are from {source.get('measured_from')}.")
+
+
+def markdown(result, rule=None):
+    title = result.path.name if rule is None else f"{result.path.name}, rule {rule}"
+    lines = [f"### {title}", "", described_source(result.source), "",
+             "| table | measured grid | replayed grid | measured: starting grid | measured: refinement "
+             "| replayed: starting grid | replayed: refinement |",
+             "|---|---|---|---|---|---|---|"]
+    for table in result.tables:
+        measured = table.measured
+        lines.append(f"| {table.name} | {measured['grid'][0]} by {measured['grid'][1]} "
+                     f"| {table.grid[0]} by {table.grid[1]} "
+                     f"| {pair(measured['start'])} | {pair(measured['refinement'])} "
+                     f"| {pair(table.start)} | {pair(table.refinement)} |")
+    lines += ["", f"Counts are given as searches, transients. {result.note}"]
+    if result.worst:
+        worst = result.worst
+        lines.append(f"The replayed rule still missed after its last round: {worst['table']} by "
+                     f"{worst['error'] * 1e3:.2f} ps at constrained slew {worst['point'][0]:.4g} ns, "
+                     f"related slew {worst['point'][1]:.4g} ns.")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    command = argparse.ArgumentParser(prog="python -m anvet.replay",
+                                      description="Replay setup and hold refinement on refined truth tables.")
+    command.add_argument("files", nargs="+", metavar="FILE")
+    command.add_argument("--rule", choices=sorted(constraints.RULES), default=constraints.ADOPTED_RULE,
+                         help=f"the refinement rule replayed (default: {constraints.ADOPTED_RULE}, the adopted one)")
+    arguments = command.parse_args(argv)
+    texts = []
+    for path in arguments.files:
+        try:
+            texts.append(markdown(replay(path, **constraints.RULES[arguments.rule]), arguments.rule))
+        except (ReplayError, constraints.ConstraintError) as error:
+            print(f"replay: {error}", file=sys.stderr)
+            return 1
+    print("\n".join(texts), end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

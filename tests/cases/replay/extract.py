@@ -1,0 +1,167 @@
+import argparse
+import json
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from anvet import check, constraints
+
+HERE = Path(__file__).resolve().parent
+REPOSITORY = HERE.parents[2]
+CELL = "sg13g2_dfrbp_2"
+REPORT = "reports/new-corner.md"
+REPORT_REVISION = "868afa3"
+
+RUN_A = {"run": "A", "command": "make lib CORNER=slow_0p90V_m40C", "run_commit": "cd6e971",
+         "corner": "slow_0p90V_m40C", "file": "samples/records/slow_0p90V_m40C/sg13g2_dfrbp_2.json",
+         "file_commit": "8e3588c", "out": "run_A_slow_0p90V_m40C.json"}
+
+# Run B ran make sample at 8e3588c, and the Liberty it wrote was committed in d780cb2. At 8e3588c
+# the file still holds the unrefined 4 by 4 tables of an earlier sample.
+RUN_B = {"run": "B", "command": "make sample", "run_commit": "8e3588c",
+         "corner": "typ_1p20V_25C", "file": "samples/anvet_sg13g2_typ_1p20V_25C.lib",
+         "file_commit": "d780cb2", "out": "run_B_typ_1p20V_25C.json"}
+
+# the kit's CONSTRAINT_4x4 index of sg13g2_dfrbp_2, on both axes
+KIT_GRID = [0.0186, 0.51636, 1.263, 2.5074]
+
+LIBERTY_TABLES = {("setup_rising", "rise_constraint"): ("setup", "rise"),
+                  ("setup_rising", "fall_constraint"): ("setup", "fall"),
+                  ("hold_rising", "rise_constraint"): ("hold", "rise"),
+                  ("hold_rising", "fall_constraint"): ("hold", "fall")}
+REPORT_TABLES = {"setup, D rising": ("setup", "rise"), "setup, D falling": ("setup", "fall"),
+                 "hold, D rising": ("hold", "rise"), "hold, D falling": ("hold", "fall")}
+
+
+class ExtractError(Exception):
+    pass
+
+
+def git_show(repository, revision, path):
+    result = subprocess.run(["git", "-C", str(repository), "show", f"{revision}:{path}"],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ExtractError(f"git show {revision}:{path} failed: {result.stderr.strip()}")
+    return result.stdout
+
+
+def pair(text):
+    searches, transients = (int(word) for word in text.split(","))
+    return {"searches": searches, "transients": transients}
+
+
+def report_rows(repository, revision):
+    """The rows of the report's table of setup and hold before and after refinement, by corner and table."""
+    lines = git_show(repository, revision, REPORT).splitlines()
+    start = lines.index("## Setup and hold before and after refinement")
+    rows = {}
+    for line in lines[start + 1:]:
+        if line.startswith("## "):
+            break
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 7 or cells[1] not in REPORT_TABLES:
+            continue
+        first, second = (int(word) for word in cells[2].split(" by "))
+        rows[(cells[0], REPORT_TABLES[cells[1]])] = {"grid": [first, second], "start": pair(cells[3]),
+                                                     "refinement": pair(cells[4])}
+    if not rows:
+        raise ExtractError(f"{REPORT} at {revision} has no rows of setup and hold before and after refinement")
+    return rows
+
+
+def source(run, report_revision, measured_from):
+    return {"written_by": "tests/cases/replay/extract.py", "run": run["run"], "command": run["command"],
+            "run_commit": run["run_commit"], "corner": run["corner"], "cell": CELL, "file": run["file"],
+            "file_commit": run["file_commit"], "measured_from": measured_from,
+            "report": REPORT, "report_commit": report_revision}
+
+
+def run_a_truth(repository, run, report_revision):
+    record = json.loads(git_show(repository, run["file_commit"], run["file"]))
+    reported = report_rows(repository, report_revision)
+    tables = {}
+    for key in constraints.TABLES:
+        name = constraints.table_name(key)
+        found = record["constraint_tables"][name]
+        rounds = [{part: entry[part] for part in ("round", "tests", "grid_points", "searches", "transients")}
+                  for entry in found["rounds"]]
+        measured = {"grid": [len(found["grid"][0]), len(found["grid"][1])],
+                    "start": {part: rounds[0][part] for part in ("searches", "transients")},
+                    "refinement": {part: sum(entry[part] for entry in rounds[1:])
+                                   for part in ("searches", "transients")},
+                    "rounds": rounds}
+
+        # run record checked against the report
+        row = reported.get((run["corner"], key))
+        if row is None:
+            raise ExtractError(f"{REPORT} at {report_revision} has no row for {name} at {run['corner']}")
+        if row != {part: measured[part] for part in ("grid", "start", "refinement")}:
+            raise ExtractError(f"{name}: the run record gives {measured}, {REPORT} gives {row}")
+        tables[name] = {"index_1": found["grid"][0], "index_2": found["grid"][1], "values": found["values"],
+                        "start_grid": found["start_grid"], "measured": measured}
+    return {"source": source(run, report_revision, "the rounds of the run record"), "tables": tables}
+
+
+def run_b_truth(repository, run, report_revision):
+    reported = report_rows(repository, report_revision)
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / f"{CELL}.lib"
+        path.write_text(git_show(repository, run["file_commit"], run["file"]))
+        written = check.written_tables(path, CELL)
+    tables = {}
+    for table in written:
+        key = LIBERTY_TABLES.get((table.timing_type, table.name))
+        if table.pin != "D" or table.related_pin != "CLK" or key is None:
+            continue
+        name = constraints.table_name(key)
+        measured = reported.get((run["corner"], key))
+        if measured is None:
+            raise ExtractError(f"{REPORT} at {report_revision} has no row for {name} at {run['corner']}")
+
+        # a grid other than the reported one means the file is not the one that the run wrote
+        grid = [len(table.index_1), len(table.index_2)]
+        if grid != measured["grid"]:
+            raise ExtractError(f"{run['file']} at {run['file_commit']} holds a {grid[0]} by {grid[1]} {name} grid, "
+                               f"but run {run['run']} wrote {measured['grid'][0]} by {measured['grid'][1]}")
+        tables[name] = {"index_1": table.index_1, "index_2": table.index_2, "values": table.values,
+                        "start_grid": [KIT_GRID, KIT_GRID], "measured": measured}
+    missing = [constraints.table_name(key) for key in constraints.TABLES if constraints.table_name(key) not in tables]
+    if missing:
+        raise ExtractError(f"{run['file']} at {run['file_commit']} lacks {', '.join(missing)} of pin D")
+    ordered = {constraints.table_name(key): tables[constraints.table_name(key)] for key in constraints.TABLES}
+    measured_from = f"the table of setup and hold before and after refinement in {REPORT}"
+    return {"source": source(run, report_revision, measured_from), "tables": ordered}
+
+
+def parser():
+    command = argparse.ArgumentParser(description="Write the truth files of the refinement replay from runs A and B.")
+    command.add_argument("--repository", default=str(REPOSITORY))
+    command.add_argument("--record-commit", default=RUN_A["file_commit"], help="commit holding run A's run record")
+    command.add_argument("--liberty-commit", default=RUN_B["file_commit"], help="commit holding run B's Liberty")
+    command.add_argument("--report-commit", default=REPORT_REVISION, help=f"commit holding {REPORT}")
+    command.add_argument("--out", default=str(HERE))
+    return command
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    runs = ((dict(RUN_A, file_commit=arguments.record_commit), run_a_truth),
+            (dict(RUN_B, file_commit=arguments.liberty_commit), run_b_truth))
+    try:
+        truths = [(run["out"], extract(arguments.repository, run, arguments.report_commit)) for run, extract in runs]
+    except (ExtractError, check.CheckError, KeyError, ValueError) as error:
+        print(f"extract: {error}", file=sys.stderr)
+        return 1
+
+    # nothing is written unless both runs were read
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, truth in truths:
+        (out / name).write_text(json.dumps(truth, indent=1) + "\n")
+        print(f"wrote {out / name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
