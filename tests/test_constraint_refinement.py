@@ -412,3 +412,22 @@ def test_knot_rule_puts_one_value_at_a_sharp_kink():
     assert len(inserted) == 1
     assert abs(inserted[0] - 1.0) <= 0.1 * (2.5074 - 0.0186)
     assert stub.points("knot")
+
+
+def test_cell_whose_hold_the_still_rule_raised_is_searched_in_full():
+    def formula(x, y):
+        return 0.1 + 0.01 * x + 0.02 * y + 0.003 * x * y
+
+    table = started(formula, [0.0, 1.0], [0.0, 1.0], ("hold", "rise"))
+    for point, result in table.points.items():
+        result.capture = result.value
+    # the written hold is raised at one corner only, so the written table misses the test point by
+    # 3.3 ps while the switching hold lies on its own interpolation there
+    raised = table.points[(1.0, 1.0)]
+    raised.value = raised.capture + 0.010
+    stub = Stub(formula)
+
+    Refinement([table], stub, rounds=0).run()
+
+    assert [result.within for result in stub.results] == [None]
+    assert table.rounds[1]["misses"] == 1

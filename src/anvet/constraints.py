@@ -83,7 +83,7 @@ def constraint_session(context, table, variant, folder):
 
 
 def point_job(context, table, x, y, seeds, folder, decide=None, open_session=None):
-    """Search one point of a setup or hold table and return its written value in ns.
+    """Search one point of a setup or hold table and return its result, the written value in ns.
 
     With decide, a bound in ns, the point is first only tested: where the written value lies
     within that bound of the main seed, no more is simulated and the value stays unknown.
@@ -204,6 +204,11 @@ class ConstraintTable:
     def seeds(self, x, y):
         part = "capture" if self.table[0] == "hold" else "value"
         return Seeds((self.interpolate(x, y, part), None), (self.nearest_still(x, y), None))
+
+    def raised(self, cell):
+        x0, x1, y0, y1 = cell
+        corners = [self.points[(x, y)] for x in (x0, x1) for y in (y0, y1)]
+        return any(result.capture is not None and result.value != result.capture for result in corners)
 
     def cells(self):
         return [(x0, x1, y0, y1) for x0, x1 in zip(self.index_1, self.index_1[1:])
@@ -378,7 +383,11 @@ class Refinement:
             table.rounds.append(new_record(round_number))
             for cell in table.pending:
                 point = cell_test_point(cell)
-                requests.append((table, point, table.seeds(*point), "extra", self.bound))
+
+                # a test decides against the switching hold, so a cell whose written hold the output-still
+                # rule raised at a corner is searched in full and judged on the written values
+                decide = None if table.raised(cell) else self.bound
+                requests.append((table, point, table.seeds(*point), "extra", decide))
         results = self.run_batch(requests, "test", round_number)
 
         misses = {}
