@@ -34,7 +34,8 @@ def cell_folder(tmp_path):
     folder.mkdir()
     shutil.copy(SAMPLE, folder / f"{CELL}.lib")
     record = {"constraint_tables": {name: {"start_grid": [START, START], "tested": [[0.1679, 0.2926]]}
-                                    for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")}}
+                                    for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")},
+              "delay_tested": [[0.0420, 0.00414]]}
     (folder / f"{CELL}.json").write_text(json.dumps(record))
     return folder
 

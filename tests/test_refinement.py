@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from anvet import grid
+from anvet import constraints, grid
 
 from anvet.characterise import DelayGrid
 
@@ -41,8 +41,34 @@ def test_step_that_never_resolves_names_its_worst_point():
     grid = StubGrid(lambda slew, load: 0.2 + (0.5 if slew > 0.3 else 0.0) + load)
     worst = grid.refine()
     assert worst is not None
-    assert worst["axis"] == "slew"
-    assert 0.1 < worst["point"][0] < 0.5
+    assert worst["table"] == (KEY, "delay")
+    x0, x1, _, _ = worst["cell"]
+    assert x0 <= 0.3 <= x1 and x0 < worst["point"][0] < x1
+
+
+def test_each_cell_is_tested_once_off_its_centre_and_only_changed_cells_again():
+    # a bend along the slew in the first slew interval only, with all four corners of each cell different
+    grid = StubGrid(lambda slew, load: 0.01 + 0.3 * min(slew, 0.06) + 0.05 * slew + 0.02 * load + 0.01 * slew * load)
+
+    assert grid.refine() is None
+    cells = (len(SLEWS) - 1) * (len(LOADS) - 1)
+    assert grid.tested[:cells] == [constraints.cell_test_point(cell) for cell in StubGrid(None).cells()]
+    assert grid.index_2 == LOADS and grid.index_1 == [0.02, 0.06, 0.1, 0.5, 2.5]
+    assert grid.tested[cells:] == [constraints.cell_test_point(cell) for cell in grid.cells() if cell[1] <= 0.1]
+
+
+@pytest.mark.parametrize(("share", "inserted"), [(1.01, True), (0.99, False)])
+def test_cell_test_miss_just_past_half_the_bound_inserts(share, inserted):
+    # a bump at the test point of the first cell, sized as a share of half the 2 ps floor of the bound
+    point = constraints.cell_test_point((SLEWS[0], SLEWS[1], LOADS[0], LOADS[1]))
+
+    def delay(slew, load):
+        bump = share * 1e-3 if (slew, load) == point else 0.0
+        return 0.002 + 0.01 * slew + 0.02 * load + 0.003 * slew * load + bump
+
+    grid = StubGrid(delay)
+    grid.refine()
+    assert (grid.index_1 != SLEWS or grid.index_2 != LOADS) is inserted
 
 
 # the knot of a two-piece edge

@@ -49,8 +49,8 @@ def delay_job(paths, corner, structure, number, event, state, slew, loads, folde
         paths, corner, structure, event, state, Path(folder) / f"worker_{os.getpid()}" / f"event_{number}", levels))
     started = session.runs
     try:
-        found = measure.delay_windows(loads, settle * measure.LEAST_WINDOW_SHARE,
-                                      lambda load, window: session.run(slew * NS, load * PF, window))
+        first_window = measure.full_ramp(slew * NS) + settle * measure.LEAST_WINDOW_SHARE
+        found = measure.delay_windows(loads, first_window, lambda load, window: session.run(slew * NS, load * PF, window))
     except Exception:
         DELAY_SESSIONS.drop(session)
         raise
@@ -76,6 +76,7 @@ class DelayGrid:
         self.index_1, self.index_2 = list(index_1), list(index_2)
         self.pool = pool
         self.points = {}
+        self.tested = []
         self.counts = Counter()
         self.states = None
 
@@ -130,44 +131,91 @@ class DelayGrid:
                 tables[(key, suffix)] = table
         return tables
 
-    def misses(self):
+    def cells(self):
+        return [(x0, x1, y0, y1) for x0, x1 in zip(self.index_1, self.index_1[1:])
+                for y0, y1 in zip(self.index_2, self.index_2[1:])]
+
+    def excess(self, point, predicted):
+        """The worst miss of any table at a point, as a share of half the arc bound, with its table."""
+        worst = {"excess": 0.0}
+        for key, (delay, transition) in self.points[point].items():
+            for suffix, measured, value in (("delay", delay, predicted[key][0]),
+                                            ("transition", transition, predicted[key][1])):
+                share = abs(value - measured) / grid.allowed_error(measured, grid.REFINE_SHARE)
+                if share > worst["excess"]:
+                    worst = {"excess": share, "table": (key, suffix), "measured": measured, "predicted": value}
+        return worst
+
+    def interpolated(self, point):
         tables = self.tables()
+        keys = {key for key, _ in tables}
+        return {key: tuple(grid.bilinear(self.index_1, self.index_2, tables[(key, suffix)], *point)
+                           for suffix in ("delay", "transition")) for key in keys}
+
+    def misses(self, cells):
+        """Test one point inside each cell, and return the cells whose test misses half the arc bound."""
+        points = [constraints.cell_test_point(cell) for cell in cells]
+        self.tested.extend(points)
+        self.simulate(points, "refinement")
         found = []
-        for axis, points in (("slew", [(x, y) for x in grid.midpoints(self.index_1) for y in self.index_2]),
-                             ("load", [(x, y) for x in self.index_1 for y in grid.midpoints(self.index_2)])):
-            self.simulate(points, "refinement")
-            for x, y in points:
-                for (key, suffix), table in tables.items():
-                    measured = self.points[(x, y)][key][0 if suffix == "delay" else 1]
-                    predicted = grid.bilinear(self.index_1, self.index_2, table, x, y)
-                    limit = grid.allowed_error(measured, grid.REFINE_SHARE)
-                    error = abs(predicted - measured)
-                    if error > limit:
-                        found.append({"table": (key, suffix), "axis": axis, "point": (x, y),
-                                      "measured": measured, "predicted": predicted,
-                                      "error": error, "excess": error / limit})
+        for cell, point in zip(cells, points):
+            worst = self.excess(point, self.interpolated(point))
+            if worst["excess"] > 1.0:
+                found.append(dict(worst, cell=cell, point=point))
         return found
+
+    def insert(self, found):
+        """Search the edge middles of every cell that missed, and add the middle of each interval whose
+        edge misses, or where neither does, of the axis whose edge misses more."""
+        middles = {}
+        for miss in found:
+            x0, x1, y0, y1 = miss["cell"]
+            middle_x, middle_y = constraints.rounded((x0 + x1) / 2), constraints.rounded((y0 + y1) / 2)
+            middles[miss["cell"]] = {"slew": [((middle_x, y0), ((x0, y0), (x1, y0))), ((middle_x, y1), ((x0, y1), (x1, y1)))],
+                                     "load": [((x0, middle_y), ((x0, y0), (x0, y1))), ((x1, middle_y), ((x1, y0), (x1, y1)))]}
+        self.simulate([point for edges in middles.values() for points in edges.values() for point, _ in points],
+                      "refinement")
+        for cell, edges in middles.items():
+            shares = {}
+            for axis, points in edges.items():
+                shares[axis] = max(self.excess(point, self.line(ends))["excess"] for point, ends in points)
+            chosen = [axis for axis, share in shares.items() if share > 1.0] or [max(shares, key=shares.get)]
+            middle_x, middle_y = edges["slew"][0][0][0], edges["load"][0][0][1]
+            if "slew" in chosen and middle_x not in self.index_1:
+                self.index_1 = sorted(self.index_1 + [middle_x])
+            if "load" in chosen and middle_y not in self.index_2:
+                self.index_2 = sorted(self.index_2 + [middle_y])
+
+    def line(self, ends):
+        first, second = (self.points[end] for end in ends)
+        return {key: ((first[key][0] + second[key][0]) / 2, (first[key][1] + second[key][1]) / 2) for key in first}
 
     def progress(self, stage):
         done = sum(self.counts.values())
         self.log(f"delay tables, {stage}: grid {len(self.index_1)} by {len(self.index_2)}, {done} transients")
 
     def refine(self):
+        """Grow the grid until one test point inside every cell agrees with interpolation, and return
+        None, or the worst miss left after the last round."""
         self.simulate(self.grid_points(), "delay")
         self.progress("starting grid")
-        for number in range(1, grid.REFINE_ROUNDS + 1):
-            found = self.misses()
-            self.progress(f"round {number} tested")
+        pending = self.cells()
+        for number in range(1, grid.REFINE_ROUNDS + 2):
+            found = self.misses(pending)
+            self.progress(f"round {number}, {len(found)} of {len(pending)} cells missed")
             if not found:
                 return None
-            for miss in found:
-                x, y = miss["point"]
-                if miss["axis"] == "slew" and x not in self.index_1:
-                    self.index_1 = sorted(self.index_1 + [x])
-                if miss["axis"] == "load" and y not in self.index_2:
-                    self.index_2 = sorted(self.index_2 + [y])
+            if number > grid.REFINE_ROUNDS:
+                return max(found, key=lambda miss: miss["excess"])
+            old_cells = set(self.cells())
+            self.insert(found)
             self.simulate(self.grid_points(), "delay")
-        return grid.worst_miss(self.misses())
+
+            # only the parts of the cells that missed are tested again
+            missed = [miss["cell"] for miss in found]
+            pending = [cell for cell in self.cells()
+                       if cell not in old_cells and any(constraints.inside(cell, parent) for parent in missed)]
+        return None
 
 
 def kit_grid(paths, cell, structure):
@@ -232,6 +280,7 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
     counts.update(delays.counts)
     since = phase("delay", since)
     record["delay_grid"] = [delays.index_1, delays.index_2]
+    record["delay_tested"] = [list(point) for point in delays.tested]
     if worst:
         stop_at(worst, "slew", ("load", "pF"))
     log(f"{cell}: delay grid {len(delays.index_1)} by {len(delays.index_2)}")

@@ -176,6 +176,7 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
     try:
         record = json.loads(record_path.read_text())
         refinement = record["constraint_tables"]
+        delay_tested = [tuple(point) for point in record["delay_tested"]]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise CheckError(f"{record_path} is not a run record of anvet corner: {error}") from error
 
@@ -203,7 +204,7 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
     if len(grids) != 1:
         raise CheckError(f"{library_path}: delay tables use {len(grids)} grids where one was written")
     index_1, index_2 = map(list, grids.pop())
-    delay_points = check_points(index_1, index_2, DELAY_POINTS, seed, f"{cell}:delay")
+    delay_points = check_points(index_1, index_2, DELAY_POINTS, seed, f"{cell}:delay", delay_tested)
 
     # constraint points, a list for each table
     context = (paths, corner, structure, fast_slew, settle / 2, levels)

@@ -15,7 +15,7 @@ REFERENCE_SEPARATION = 2.0 * NS
 MAXIMUM_STEP = 50e-12
 LEAST_WINDOW_SHARE = 0.25
 PREPARED_LEAD = 0.2 * NS
-WINDOW_MARGIN = 1.5
+WINDOW_MARGIN = 1.25
 
 # a step decided at its deadline runs on for this many times the reference output's settling time
 DECIDED_MARGIN_SHARE = 2.0
@@ -240,9 +240,10 @@ class DelaySession:
         self.session.close()
 
     def run(self, slew, load, window):
-        """The results of one transient, or None where an output had not finished inside the window."""
+        """The results of one transient, or None where an output had not finished inside the window,
+        which starts with the edge."""
         ramp = full_ramp(slew)
-        stop = PREPARED_LEAD + ramp + window
+        stop = PREPARED_LEAD + max(window, ramp)
         step = min(ramp / 20, 5e-12)
         alters = [f"alter {load_name} {load:.9g}" for load_name in self.loads]
         alters.append(edge_alter(f"v{self.event.pin.lower()}", PREPARED_LEAD, ramp, *self.levels))
