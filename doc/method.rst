@@ -35,7 +35,7 @@ A corner is named as the kit names its libraries, for example ``slow_0p90V_m40C`
 Runs
 ----
 
-Each measurement is an ngspice session in its own folder under ``build/runs/<corner>/<cell>/``. The setup and hold searches keep one session for each search kind in each worker process, in the folder ``constraint/worker_<process>/`` of that worker. A session that a failed point leaves is closed and not used again. The folder's ``.spiceinit`` loads the kit's four OSDI models and sets ``num_threads=1``, because ngspice otherwise starts a second thread. Python drives the session through ngspice's pipe mode. Each step sets its parameters with ``alterparam`` and ``reset``, runs one transient and reads its ``meas`` results.
+Each measurement is an ngspice session in its own folder under ``build/runs/<corner>/<cell>/``. The delay runs keep one session for each measured edge, and the setup and hold searches one for each search kind, in each worker process, in the folders ``delay/worker_<process>/`` and ``constraint/worker_<process>/`` of that worker. A session that a failed point leaves is closed and not used again. The folder's ``.spiceinit`` loads the kit's four OSDI models and sets ``num_threads=1``, because ngspice otherwise starts a second thread. Python drives the session through ngspice's pipe mode. Each transient moves its tested edges with ``alter`` on their PWL sources, and its load with ``alter`` on the load capacitors, runs and reads its ``meas`` results. ``alter`` needs no ``reset``, which costs about a third of a short constraint step, and gave the same crossings as ``alterparam`` with ``reset`` to the last printed digit in a comparison at slow_0p90V_m40C.
 
 The deck template is ``src/anvet/decks/cell.sp``. It loads ``mos_tt``, ``mos_ss`` or ``mos_ff`` from ``cornerMOSlv.lib`` and ``cornerMOShv.lib``, the typical resistor, capacitor and HBT sections, the diode section of the process, and the bond pad models, which is the set that ``signoff`` loads. Its numerical options are those of ``signoff``'s own decks (Gear integration, KLU, ``reltol=1e-3``), with the step limited to 50 ps.
 
@@ -53,9 +53,15 @@ Delay and transition
 
 Delay runs from the input's 50% crossing to the output's 50% crossing. Transition runs between the 20% and 80% crossings, the thresholds of the kit's header, with a slew derate of 1. The measured input is a straight ramp whose 20% to 80% time is the index slew, so the full ramp takes the slew divided by 0.6. Each output is loaded with a capacitor equal to the index load.
 
-One transient at a slew and load measures every arc of a flip-flop. The window after each measured edge grows with the load, from a quarter of the corner's settling time at no load to the whole of it at the last load of the grid. The times of the plan are deck parameters of that window, so one session serves every load of a slew. In a run at typ_1p20V_25C at the slew 0.3294 ns and the loads 1 fF, 46.8 fF and 0.6 pF, the delays and transitions with these windows lay within 0.46 ps of those with the whole window at every load. The clock rises twice, once capturing a 1 and once a 0. The clear pin then falls four times, once under each level of the clock and the data, each time with the output set to 1 by a clock edge before it. The slowest of the four is written, because a ``timing`` group without ``when`` must hold for every side state. The inputs that only prepare a state switch at the first index slew.
+Each measured edge has its own transient, started from a prepared state. The clock rises twice, once capturing a 1 and once a 0, each time with the output set opposite to the captured value before it. The clear pin falls four times, once under each level of the clock and the data, each time with the output set to 1 by a clock edge before it. The slowest of the four is written, because a ``timing`` group without ``when`` must hold for every side state.
 
-The grid starts as the kit's 7 by 7 index of the cell. For each table, the middle of every slew interval at every load, and the middle of every load interval at every slew, is simulated. Where bilinear interpolation of the table misses the simulation by more than 2.5% or 1 ps, whichever is larger, that slew or load is added to its axis and the new row or column is simulated. There are three rounds of refinement, and the grid is checked once more after the third. A table that still misses then stops the cell, naming its worst point.
+The inputs that only prepare an edge switch at the first index slew, spaced by a sixth of the corner's settling time, in one run for each measured edge at the start of a characterisation. The voltage of every net of the cell is read 2 ns after the last of them, the reference separation of the setup rule, and every transient of that edge starts from this state through ``.ic`` with every other input at its level. A data edge closer to the clock than that would push clock-to-output out. At slow_0p90V_m40C the first slice's plan moved the data about 0.44 ns before the clock at the smallest loads, and its clock-to-output at the first grid point was 48 ps (7%) slow. ``tests/test_plans.py`` holds the lead of every measured edge at both sample corners against the reference separation.
+
+The measured edge starts 0.2 ns into its transient. A transient ends a window after the edge starts, and each window comes from the loads measured before it at the same slew. The first load takes the full ramp plus a quarter of the corner's settling time. The second takes 1.25 times the first one's finishing time, the time from the edge's start to the output's last threshold crossing, scaled up by the ratio of the loads, and later loads 1.25 times the finishing time on the straight line through the two loads before. Where an output has not finished, its run is repeated with the window doubled, up to four runs.
+
+The grid starts as the kit's 7 by 7 index of the cell, and all delay and transition tables share it. Each grid cell is tested at one point inside it, at 0.3 of its slew interval and 0.55 of its load interval, where every measured edge is simulated. A cell misses where any table's bilinear interpolation misses the simulation by more than 2.5% or 1 ps, whichever is larger. The middles of the four edges of a cell that misses are simulated, and the axis whose edge middle misses the straight line along its edge gains the middle of that interval, or where neither misses, the axis with the larger miss. The new rows and columns are simulated in full, and only the parts of the cells that missed are tested again. There are three rounds of insertion and a last round of tests. A cell that still misses then stops the cell, naming its worst point. The tested points are kept in the run record, and the check never draws them.
+
+The first slice simulated the middle of every interval at every grid line instead, which took 864 of the 1164 delay transients of a corner in run L of the cost report. The cell test reads one point a cell where that rule read about two. A bend along the slew axis is seen at the test point with 0.84 of its size at the middle, and one along the load axis with 0.99.
 
 Setup and hold
 --------------
@@ -83,7 +89,7 @@ The written hold is the larger result of the two hold searches. The switching se
 Steps
 ~~~~~
 
-The inputs that only prepare a state, such as releasing RESET_B or a clock pulse that sets Q, run once for each search kind, in a run of their own. The voltage of every net of the cell is read when they have settled. Every step then starts from that state through ``.ic``, so a step simulates only the two tested edges, 0.2 ns after its start. The state includes the charge stored on floating nets of the cell, so a step reproduces the same step run after its preparing edges. ``tests/test_prepared.py`` compares the two. The slews and times of the tested edges are deck parameters, so each worker keeps one ngspice session for each search kind and changes them with ``alterparam`` from one point to the next.
+The inputs that only prepare a state, such as releasing RESET_B or a clock pulse that sets Q, run once for each search kind, in a run of their own. The voltage of every net of the cell is read when they have settled. Every step then starts from that state through ``.ic``, so a step simulates only the two tested edges, 0.2 ns after its start. The state includes the charge stored on floating nets of the cell, so a step reproduces the same step run after its preparing edges. ``tests/test_prepared.py`` compares the two. Each worker keeps one ngspice session for each search kind and moves the tested edges with ``alter`` from one step to the next.
 
 The setup and switching-hold rules compare clock-to-output with its value at a 2 ns separation, the reference. A session runs the reference step once for each clock slew, with the data pin at the first kit slew, and every point of that clock slew uses it. In a run at typ_1p20V_25C of the reference steps of setup with D rising and of hold with D falling, at the clock slews 0.0186 ns and 0.51636 ns and six data slews from 0.0186 ns to 2.5074 ns, the reference moved with the data slew by 0.07 ps at most, which moves a boundary by less than the 0.25 ps resolution. Every step also gives a figure that is positive where the step passes and negative where it fails.
 
@@ -97,6 +103,8 @@ The setup and switching-hold rules compare clock-to-output with its value at a 2
    * - hold with the output still
      - 10% of VDD less the largest excursion of the output
 
+A setup or switching-hold step is decided at its deadline, the clock's 50% time plus 1.1 times the reference clock-to-output. It stops twice the reference output's settling time after the deadline, the time that the output took there from half the supply to within 10% of its new rail, so that an output crossing half the supply at the deadline is seen to settle. Until then a step ran for half the corner's settling time after its last edge. In a search at slow_0p90V_m40C the boundary of setup with D rising and of hold with D falling came out the same to the last digit with both stops. An output-still step runs to the end of its window, since a late excursion fails it. ``tests/test_decided.py`` holds a step whose output crosses 1 ps after its deadline, which fails, and one 1 ps before, which passes.
+
 Brackets
 ~~~~~~~~
 
@@ -104,16 +112,25 @@ A search that has a prediction starts from a bracket 3 ps wide around it. Both e
 
 Inside the bracket the split points are chosen by ITP (interpolate, truncate, project), with a truncation of 0.05 times the first width times the square of the width's share of it, and one step of slack. A step whose figure is missing, or whose sign disagrees with its pass rule, leaves the false position out, and the next split is the middle. The search ends when the bracket is 0.25 ps wide and writes the passing end. ITP's bound on the steps, the halvings of the first width plus one, must not exceed 16, and a search that reaches it fails.
 
-Predictions come only from the same table. On the starting grid the points are taken in snake order, and the prediction is the straight line through the two results before a point along its row or down its column. In refinement the prediction is the table's bilinear interpolation. A new index value is predicted with the bend that the edge middles of its interval measured. The output-still search of a hold takes the nearest output-still result of its own table.
+Predictions come only from the same table. On the starting grid the points are taken in snake order, and the prediction is the straight line through the two results before a point along its row or down its column. In refinement the prediction is the table's bilinear interpolation. An edge middle is predicted from the miss that its cell's test measured. Where the whole miss came from a bend along the edge's axis, the middle misses the straight line by that miss scaled as a parabola from the test point's place to the middle, and where it came from the other axis, by nothing, so the bracket spans both and is centred between them. A new index value is predicted with the bend that the edge middles of its interval measured. The output-still search of a hold takes the nearest output-still result of its own table.
 
 Refinement
 ~~~~~~~~~~
 
 The starting grid is the kit's 4 by 4 constraint index, with the data pin's slew on the first axis and the clock's on the second. Each of the four tables (setup and hold, with the data rising and falling) grows its own grid.
 
-Each grid cell is tested at one point inside it, at 0.3 of its constrained interval and 0.55 of its related one. A test only decides whether the written value at that point lies within 1.5 ps of the interpolated one. It takes the reference step and the two ends of a 3 ps bracket, and for a hold one output-still step at the upper end. A cell whose test misses is tested at the middles of its four edges against the straight line along each edge. An axis whose edge middle misses by more than 1.5 ps gains index values in that interval, and where neither does, the axis with the larger miss gains them. The interval is cut into equal parts, as many as a parabola with that middle miss needs to miss by 1.5 ps or less, at least two and at most six. A miss that outlives a round shows that the parabola understated the bend of its interval, so the second round cuts for half of 1.5 ps and the third for a quarter. Every new grid point is searched in full.
+Each grid cell is tested at one point inside it, at 0.3 of its constrained interval and 0.55 of its related one. A test only decides whether the written value at that point lies within 1.5 ps of the interpolated one. It takes the reference step and the two ends of a 3 ps bracket, and for a hold one output-still step at the upper end. A cell whose test misses has the middles of its four edges searched, and each is compared with the straight line along its edge. An axis whose edge middle misses by more than 1.5 ps gains index values in that interval, and where neither does, the axis with the larger miss gains them. The interval is cut into equal parts, as many as a parabola with that middle miss needs to miss by 1.5 ps or less, at least two and at most six. A miss that outlives a round shows that the parabola understated the bend of its interval, so the second round cuts for half of 1.5 ps and the third for a quarter. Every new grid point is searched in full.
+
+A hold test decides against the switching result. Where the output-still rule raised the written hold at a corner of a cell, that cell's test point is searched in full and compared with the written table instead.
 
 After an insertion, only the parts of the cells that missed are tested in the next round. The parts of a cell whose test passed are not tested again. There are three rounds of insertion and a last round of tests. A table that still misses then stops the cell, naming its worst point.
+
+Runs A and B of the new-corner report first tested each edge middle against its straight line with a 3 ps bracket, and searched it only where that test missed. Most edge middles missed, so the test's two steps went before a search that fell back from the same 3 ps bracket. The rule adopted, ``searched-middles`` in ``constraints.RULES``, searches them at once. A rule is replayed before it is adopted (see Replay).
+
+Replay
+~~~~~~
+
+``python -m anvet.replay [--rule NAME] FILE ...`` replays a refinement rule on refined tables taken as the truth, and prints the grid sizes, searches and transients that it would need beside those measured. ``tests/cases/replay/`` holds the truth of runs A and B of the new-corner report, written by ``extract.py`` from the run record of run A and the Liberty file of run B through ``git show``. A replayed point's boundary is the bilinear interpolation of the refined table, and a replayed step passes at or above it with the figure ``tanh`` of the separation from it over 12 ps. The replay runs the real starting-grid searches, refinement and bracket searches on that stand-in. It leaves out the reference runs and the preparing runs, and its truth has no bend inside a refined cell, so it needs less than a real run and serves to compare rules rather than to predict their cost. ``grid.knot`` fits a continuous two-piece line to an edge with at least two interior points besides its ends, and the rule ``knots`` places a single index value at that knot where an interval would otherwise be cut three ways or more. It was replayed and not adopted, because it saved no transients on either truth. The cost report gives the figures.
 
 The run record ``build/cells/<corner>/<cell>.json`` keeps, for each table and round, the tests, the misses and the worst test error, the edge points, the new index values and grid points, the searches and the transients.
 

@@ -228,12 +228,14 @@ class FakeSession:
     def __init__(self, boundary):
         self.boundary = boundary
         self.runs = 0
+        self.cpu_seconds = 0.0
 
     def use_point(self, constrained_slew, related_slew):
         pass
 
     def outcome(self, separation):
         self.runs += 1
+        self.cpu_seconds += 0.25
         passes = separation >= self.boundary * 1e-9
         return Outcome(passes, math.tanh((separation - self.boundary * 1e-9) / 12e-12))
 
@@ -431,3 +433,14 @@ def test_cell_whose_hold_the_still_rule_raised_is_searched_in_full():
 
     assert [result.within for result in stub.results] == [None]
     assert table.rounds[1]["misses"] == 1
+
+
+def test_core_seconds_of_a_point_are_those_its_steps_took(monkeypatch, tmp_path):
+    session = FakeSession(0.1005)
+    session.runs, session.cpu_seconds = 7, 3.0
+
+    monkeypatch.setattr(constraints, "constraint_session", lambda *arguments: (session, False))
+    result = constraints.point_job(None, ("setup", "rise"), 0.5, 0.5, Seeds((0.1, None)), tmp_path)
+
+    assert result.transients == session.runs - 7
+    assert result.core_seconds == pytest.approx(0.25 * result.transients)

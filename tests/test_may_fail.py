@@ -40,3 +40,4 @@ def test_aborted_run_is_an_error(search):
     may_fail = "meas tran output_mid when v(q)=0.6 rise=1 td=1n"
     with pytest.raises(RunError, match="before its stop time"):
         search.session.transient(1e-12, 6e-9, [may_fail], may_fail=("output_mid",), temp=25.0)
+

@@ -63,7 +63,7 @@ def test_prepared_deck_holds_every_net_of_the_cell(setting, tmp_path):
     settle = characterise.settle_time(corner) / 2
     plan = measure.flipflop_constraint_plan(structure, "setup", "fall", "still", 0.0186 * NS, settle)
 
-    state = measure.prepared_state(paths, corner, structure, plan, tmp_path)
+    state, seconds = measure.prepared_state(paths, corner, structure, plan, tmp_path)
 
     assert set(state) == {f"xdut.{node}" for node in kit.internal_nodes(paths.netlist, CELL)} | {"q", "q_n"}
 

@@ -48,3 +48,19 @@ def test_one_run_uses_one_core(paths, tmp_path):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     assert wall > 0.5
     assert cpu <= 1.15 * wall
+
+
+def test_session_cpu_time_matches_the_process_and_stays_after_close(paths, tmp_path):
+    corner = parse_corner("typ_1p20V_25C")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    session = Session(paths, tmp_path, hot_deck(paths, corner))
+    started = session.cpu_seconds()
+    session.transient(1e-12, 20e-9, [], temp=corner.temp, maximum_step=1e-12)
+    during = session.cpu_seconds()
+    session.close()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    whole = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    # the run dominates the process, so its share read from /proc is most of what the process took
+    assert 0.0 <= started < during == session.cpu_seconds()
+    assert during == pytest.approx(whole, rel=0.15)

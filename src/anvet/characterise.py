@@ -47,14 +47,14 @@ def delay_job(paths, corner, structure, number, event, state, slew, loads, folde
     key = (str(Path(folder).resolve()), corner, structure.name, number)
     session, _ = DELAY_SESSIONS.get(key, lambda: measure.DelaySession(
         paths, corner, structure, event, state, Path(folder) / f"worker_{os.getpid()}" / f"event_{number}", levels))
-    started = session.runs
+    started, cpu_started = session.runs, session.cpu_seconds
     try:
         first_window = measure.full_ramp(slew * NS) + settle * measure.LEAST_WINDOW_SHARE
         found = measure.delay_windows(loads, first_window, lambda load, window: session.run(slew * NS, load * PF, window))
     except Exception:
         DELAY_SESSIONS.drop(session)
         raise
-    return found, session.runs - started
+    return found, session.runs - started, session.cpu_seconds - cpu_started
 
 
 def capacitance_job(paths, corner, structure, pin, slew, folder):
@@ -78,7 +78,16 @@ class DelayGrid:
         self.points = {}
         self.tested = []
         self.counts = Counter()
+        self.seconds_by_edge = Counter()
         self.states = None
+
+    def edge_names(self):
+        names = []
+        for event in self.events():
+            side = ", ".join(f"{pin} {level}" for pin, level in sorted(event.side.items()))
+            names.append(f"{event.pin} {measure.edge_name(event.level)}" + (f" ({side})" if side else "") +
+                         f", {event.outputs[0][0]} {event.outputs[0][1]}")
+        return names
 
     def events(self):
         paths, corner, structure, folder, fast_slew, settle, levels = self.context
@@ -89,7 +98,10 @@ class DelayGrid:
         paths, corner, structure, folder, fast_slew, settle, levels = self.context
         jobs = [(paths, corner, structure, event, Path(folder) / f"delay_prepare_{number}")
                 for number, event in enumerate(self.events())]
-        self.states = run_jobs(delay_state_job, jobs, pool=self.pool)
+        found = run_jobs(delay_state_job, jobs, pool=self.pool)
+        self.states = [state for state, _ in found]
+        for name, (_, seconds) in zip(self.edge_names(), found):
+            self.seconds_by_edge[name] += seconds
         self.counts["delay"] += len(jobs)
 
     def simulate(self, points, kind):
@@ -105,8 +117,9 @@ class DelayGrid:
                 jobs.append((paths, corner, structure, number, event, state, slew, loads, Path(folder) / "delay",
                              settle, levels))
         by_point = {}
-        for job, (found, runs) in zip(jobs, run_jobs(delay_job, jobs, pool=self.pool)):
+        for job, (found, runs, seconds) in zip(jobs, run_jobs(delay_job, jobs, pool=self.pool)):
             self.counts[kind] += runs
+            self.seconds_by_edge[self.edge_names()[job[3]]] += seconds
             slew = job[6]
             for load, results in found.items():
                 by_point.setdefault((slew, load), []).extend(results)
@@ -280,6 +293,7 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
     counts.update(delays.counts)
     since = phase("delay", since)
     record["delay_grid"] = [delays.index_1, delays.index_2]
+    record["delay_core_seconds_by_edge"] = {name: round(seconds, 1) for name, seconds in delays.seconds_by_edge.items()}
     record["delay_tested"] = [list(point) for point in delays.tested]
     if worst:
         stop_at(worst, "slew", ("load", "pF"))

@@ -59,6 +59,7 @@ class PointResult:
     transients: int = 0
     fallbacks: int = 0
     within: bool | None = None
+    core_seconds: float = 0.0
 
 
 SESSIONS = KeptSessions(8)
@@ -100,7 +101,7 @@ def point_job(context, table, x, y, seeds, folder, decide=None, open_session=Non
 
             # the preparing run of a session counts for the point that opened it
             run.use_point(x * NS, y * NS)
-            used[variant], started[variant] = run, 0 if opened else run.runs
+            used[variant], started[variant] = run, (0, 0.0) if opened else (run.runs, run.cpu_seconds)
             searches[variant] = BracketSearch(run.outcome)
         return searches[variant]
 
@@ -149,12 +150,14 @@ def point_job(context, table, x, y, seeds, folder, decide=None, open_session=Non
         finished = True
     finally:
         for variant, run in used.items():
-            counts["transients"] += run.runs - started[variant]
+            counts["transients"] += run.runs - started[variant][0]
+            counts["core_seconds"] += run.cpu_seconds - started[variant][1]
 
             # a session that a failed point leaves behind is not trusted with the next one
             if not finished:
                 SESSIONS.drop(run)
     result.searches, result.transients, result.fallbacks = counts["searches"], counts["transients"], counts["fallbacks"]
+    result.core_seconds = counts["core_seconds"]
     return result
 
 
@@ -281,7 +284,7 @@ def grid_job(context, table, index_1, index_2, folder, open_session=None):
 def new_record(number):
     return {"round": number, "tests": 0, "misses": 0, "worst_test_error": None, "edge_points": 0,
             "inserted_constrained": [], "inserted_related": [], "grid_points": 0,
-            "searches": 0, "transients": 0, "fallbacks": 0}
+            "searches": 0, "transients": 0, "fallbacks": 0, "core_seconds": 0.0}
 
 
 def grid_record(table):
@@ -291,6 +294,7 @@ def grid_record(table):
         record["searches"] += result.searches
         record["transients"] += result.transients
         record["fallbacks"] += result.fallbacks
+        record["core_seconds"] += result.core_seconds
     return record
 
 
@@ -375,6 +379,7 @@ class Refinement:
             record["searches"] += result.searches
             record["transients"] += result.transients
             record["fallbacks"] += result.fallbacks
+            record["core_seconds"] += result.core_seconds
         return results
 
     def test(self, round_number):

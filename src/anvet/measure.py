@@ -191,7 +191,8 @@ def settled_state(paths, corner, structure, sources, settled, params, title, fol
     measures = [f"meas tran state_{k} find v({node}) at={settled - 1e-12:.9e}" for k, node in enumerate(nodes)]
     with Session(paths, folder, deck, name="prepare") as session:
         values, _ = session.transient(5e-12, settled, measures, temp=corner.temp, maximum_step=MAXIMUM_STEP)
-    return {node: values[f"state_{k}"] for k, node in enumerate(nodes)}
+        seconds = session.cpu_seconds()
+    return {node: values[f"state_{k}"] for k, node in enumerate(nodes)}, seconds
 
 
 def initial_conditions(state):
@@ -235,6 +236,10 @@ class DelaySession:
     @property
     def runs(self):
         return self.session.runs
+
+    @property
+    def cpu_seconds(self):
+        return self.session.cpu_seconds()
 
     def close(self):
         self.session.close()
@@ -391,7 +396,7 @@ class ConstraintSearch:
         self.output = (roles.true_outputs or roles.inverted_outputs)[0]
         self.output_inverted = not roles.true_outputs
         folder = Path(folder)
-        state = prepared_state(paths, corner, structure, plan, folder / "prepare")
+        state, self.prepare_seconds = prepared_state(paths, corner, structure, plan, folder / "prepare")
         self.prepare_runs = 1
 
         # inputs held at their prepared levels, the tested edges from parameters after a short lead
@@ -451,6 +456,10 @@ class ConstraintSearch:
     @property
     def runs(self):
         return self.session.runs + self.prepare_runs
+
+    @property
+    def cpu_seconds(self):
+        return self.session.cpu_seconds() + self.prepare_seconds
 
     def levels(self):
         plan = self.plan

@@ -57,6 +57,7 @@ class TruthSession:
         self.scale = scale
         self.boundary = None
         self.runs = 0
+        self.cpu_seconds = 0.0
 
     def use_point(self, constrained_slew_s, related_slew_s):
         self.boundary = self.truth.value(constrained_slew_s / NS, related_slew_s / NS) * NS - self.below

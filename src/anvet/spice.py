@@ -1,3 +1,4 @@
+import os
 import re
 import resource
 import shutil
@@ -124,6 +125,7 @@ class Session:
         deck_path.write_text(deck)
         self.log = open(self.folder / f"{name}.log", "w")
         self.runs = 0
+        self.final_seconds = None
         self.process = subprocess.Popen(
             ["ngspice", "-p", deck_path.name], cwd=self.folder,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
@@ -172,7 +174,19 @@ class Session:
         self.runs += 1
         return classify_step(lines, needed, may_fail, stop, temp)
 
+    def cpu_seconds(self):
+        """The CPU time of this session's ngspice process so far, read from /proc while it runs."""
+        if self.final_seconds is not None:
+            return self.final_seconds
+        try:
+            fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        except (OSError, IndexError) as error:
+            raise RunError(f"cannot read the CPU time of ngspice process {self.process.pid}: {error}") from error
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
     def close(self):
+        if self.final_seconds is None and self.process.poll() is None:
+            self.final_seconds = self.cpu_seconds()
         if self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")
