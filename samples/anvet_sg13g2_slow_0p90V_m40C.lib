@@ -40,21 +40,21 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
       "0.0186, 0.14304, 0.26748, 0.39192, 0.45414, 0.51636, 0.60969, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074" \
     );
   }
-  lu_table_template (constraint_template_15x16_1) {
+  lu_table_template (constraint_template_15x15_1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
     index_1 ( \
       "0.0186, 0.18452, 0.35044, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.41855, 1.5741, 1.72965, 1.8852, 2.04075, 2.1963, 2.5074" \
     );
     index_2 ( \
-      "0.0186, 0.0739067, 0.129213, 0.18452, 0.239827, 0.295133, 0.35044, 0.4334, 0.51636, 0.6408, 0.76524, 1.01412, 1.263, 1.6778, 2.0926, 2.5074" \
+      "0.0186, 0.0739067, 0.129213, 0.18452, 0.239827, 0.295133, 0.35044, 0.4334, 0.51636, 0.76524, 1.01412, 1.263, 1.6778, 2.0926, 2.5074" \
     );
   }
-  lu_table_template (constraint_template_17x27_1) {
+  lu_table_template (constraint_template_16x27_1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
     index_1 ( \
-      "0.0186, 0.26748, 0.39192, 0.51636, 0.6408, 0.76524, 0.88968, 1.01412, 1.13856, 1.263, 1.41855, 1.5741, 1.72965, 1.8852, 2.1963, 2.35185, 2.5074" \
+      "0.0186, 0.26748, 0.39192, 0.51636, 0.6408, 0.76524, 0.88968, 1.01412, 1.13856, 1.263, 1.41855, 1.5741, 1.72965, 1.8852, 2.1963, 2.5074" \
     );
     index_2 ( \
       "0.0186, 0.10156, 0.18452, 0.26748, 0.3297, 0.39192, 0.45414, 0.51636, 0.57858, 0.6408, 0.70302, 0.76524, 0.82746, 0.88968, 0.9519, 1.01412, 1.07634, 1.13856, 1.20078, 1.263, 1.34077, 1.41855, 1.49633, 1.5741, 1.8852, 2.1963, 2.5074" \
@@ -113,13 +113,13 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.73501, 0.744699, 0.746292, 0.763006, 0.825459, 0.929447, 1.11348, 1.428, 1.95507, 2.83484", \
-            "0.740408, 0.757608, 0.765291, 0.790885, 0.863027, 0.971991, 1.1581, 1.47303, 2.00008, 2.87988", \
-            "0.7794, 0.797793, 0.80646, 0.833556, 0.907498, 1.01732, 1.20374, 1.51874, 2.04584, 2.92557", \
-            "0.870376, 0.889135, 0.898129, 0.925791, 1.00012, 1.11011, 1.29653, 1.61152, 2.13863, 3.01838", \
-            "1.04517, 1.06395, 1.07299, 1.1006, 1.17492, 1.28478, 1.47117, 1.78616, 2.31325, 3.19302", \
-            "1.3445, 1.36327, 1.3722, 1.39991, 1.47413, 1.58404, 1.77039, 2.08541, 2.61239, 3.49225", \
-            "1.8463, 1.86506, 1.87412, 1.90174, 1.97591, 2.08565, 2.27215, 2.58711, 3.11421, 3.99394" \
+            "0.687034, 0.705848, 0.714857, 0.742476, 0.816699, 0.926615, 1.11302, 1.42797, 1.95508, 2.83484", \
+            "0.732077, 0.750877, 0.759899, 0.7875, 0.861797, 0.971667, 1.15806, 1.47303, 2.00014, 2.87989", \
+            "0.777778, 0.796586, 0.80559, 0.833188, 0.907456, 1.01736, 1.20375, 1.51873, 2.0458, 2.92557", \
+            "0.870594, 0.889381, 0.898396, 0.926004, 1.00022, 1.11013, 1.29654, 1.61152, 2.13862, 3.01837", \
+            "1.04524, 1.06402, 1.07304, 1.10066, 1.1749, 1.28478, 1.47116, 1.78616, 2.31326, 3.19301", \
+            "1.34449, 1.36326, 1.37231, 1.39993, 1.47412, 1.58403, 1.7704, 2.08539, 2.61248, 3.49225", \
+            "1.8463, 1.86506, 1.87412, 1.90172, 1.9759, 2.08565, 2.27212, 2.58706, 3.11417, 3.99395" \
           );
         }
         rise_transition (delay_template_7x10_1) {
@@ -130,13 +130,13 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.048458, 0.075671, 0.101969, 0.153428, 0.265467, 0.422648, 0.684079, 1.12234, 1.8536, 3.07257", \
-            "0.048369, 0.075622, 0.101954, 0.153432, 0.265482, 0.422627, 0.684233, 1.12229, 1.8536, 3.07263", \
-            "0.048364, 0.075618, 0.101951, 0.1534, 0.265361, 0.422644, 0.684131, 1.12242, 1.8536, 3.07259", \
-            "0.048364, 0.075594, 0.101954, 0.15343, 0.265444, 0.422648, 0.684132, 1.12234, 1.85349, 3.07266", \
-            "0.048372, 0.075636, 0.10195, 0.153406, 0.265355, 0.422644, 0.684242, 1.12234, 1.85357, 3.07258", \
-            "0.048427, 0.075659, 0.101955, 0.153436, 0.265441, 0.422648, 0.684173, 1.12229, 1.85348, 3.07259", \
-            "0.048486, 0.075681, 0.101984, 0.153438, 0.265575, 0.422493, 0.683975, 1.12231, 1.85349, 3.07265" \
+            "0.0483837, 0.075618, 0.101949, 0.153397, 0.265556, 0.422646, 0.684107, 1.12241, 1.85355, 3.07264", \
+            "0.0483613, 0.0756296, 0.101945, 0.15343, 0.265359, 0.422642, 0.68417, 1.12234, 1.85357, 3.0726", \
+            "0.048362, 0.075619, 0.10195, 0.153418, 0.265492, 0.422641, 0.684136, 1.12219, 1.8536, 3.07259", \
+            "0.048364, 0.075628, 0.101952, 0.153413, 0.265663, 0.422621, 0.684165, 1.12234, 1.85347, 3.07258", \
+            "0.048372, 0.075639, 0.101953, 0.153405, 0.265425, 0.422642, 0.684242, 1.12234, 1.85356, 3.0726", \
+            "0.048427, 0.075664, 0.101906, 0.153445, 0.2655, 0.422647, 0.684137, 1.12241, 1.85355, 3.07259", \
+            "0.048498, 0.075681, 0.101986, 0.15344, 0.265577, 0.422346, 0.683915, 1.12247, 1.85359, 3.07262" \
           );
         }
         cell_fall (delay_template_7x10_1) {
@@ -147,13 +147,13 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.603615, 0.620653, 0.63277, 0.66237, 0.73065, 0.828434, 0.993526, 1.27311, 1.74049, 2.52024", \
-            "0.639282, 0.658951, 0.672573, 0.703797, 0.773607, 0.872345, 1.03811, 1.31783, 1.78532, 2.56504", \
-            "0.68355, 0.703317, 0.716991, 0.748298, 0.818267, 0.917241, 1.08338, 1.36314, 1.83064, 2.61033", \
-            "0.775114, 0.794851, 0.808519, 0.839838, 0.910005, 1.00913, 1.17546, 1.45521, 1.92272, 2.70244", \
-            "0.949825, 0.969554, 0.983237, 1.01462, 1.0849, 1.18415, 1.35049, 1.63033, 2.09776, 2.8775", \
-            "1.24704, 1.26679, 1.28049, 1.31177, 1.38215, 1.48152, 1.64773, 1.92762, 2.39505, 3.17484", \
-            "1.73967, 1.75943, 1.77315, 1.80454, 1.87484, 1.9742, 2.14039, 2.42032, 2.8878, 3.6675" \
+            "0.592413, 0.612166, 0.625871, 0.657273, 0.727578, 0.826941, 0.993216, 1.27304, 1.74049, 2.52028", \
+            "0.637217, 0.656965, 0.670676, 0.702053, 0.772381, 0.871738, 1.03804, 1.31777, 1.78528, 2.56507", \
+            "0.682546, 0.702291, 0.715994, 0.747393, 0.817727, 0.917079, 1.08333, 1.36316, 1.83061, 2.61039", \
+            "0.774597, 0.794352, 0.808055, 0.839448, 0.909717, 1.00912, 1.17532, 1.45524, 1.9227, 2.70244", \
+            "0.949634, 0.969387, 0.983117, 1.0145, 1.08479, 1.18416, 1.35046, 1.63031, 2.09773, 2.87753", \
+            "1.24697, 1.26672, 1.2804, 1.31177, 1.3821, 1.48148, 1.64773, 1.92761, 2.39506, 3.17478", \
+            "1.73957, 1.75933, 1.77305, 1.80447, 1.87477, 1.97417, 2.14032, 2.42028, 2.88775, 3.66752" \
           );
         }
         fall_transition (delay_template_7x10_1) {
@@ -164,13 +164,13 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.044173, 0.069469, 0.093045, 0.138704, 0.234371, 0.36785, 0.590341, 0.96255, 1.58417, 2.62072", \
-            "0.044128, 0.069437, 0.093023, 0.138647, 0.234324, 0.367886, 0.59015, 0.96282, 1.5843, 2.62072", \
-            "0.04412, 0.069427, 0.093017, 0.138737, 0.2344, 0.368043, 0.590142, 0.96275, 1.58419, 2.62072", \
-            "0.044123, 0.069415, 0.093006, 0.13874, 0.234361, 0.367997, 0.59043, 0.96282, 1.5843, 2.62071", \
-            "0.044099, 0.069414, 0.093019, 0.138739, 0.234302, 0.367965, 0.5904, 0.96253, 1.58426, 2.62072", \
-            "0.044106, 0.06941, 0.093, 0.13874, 0.23424, 0.36795, 0.59024, 0.96264, 1.58413, 2.62072", \
-            "0.04411, 0.06942, 0.09301, 0.13868, 0.23439, 0.36773, 0.5903, 0.96255, 1.5843, 2.62071" \
+            "0.0441076, 0.0694107, 0.0930185, 0.138741, 0.234209, 0.368024, 0.589992, 0.962575, 1.58414, 2.62071", \
+            "0.0441128, 0.0694097, 0.0930112, 0.138653, 0.234387, 0.367864, 0.590083, 0.962793, 1.5842, 2.62072", \
+            "0.044113, 0.06941, 0.093012, 0.138689, 0.234219, 0.367863, 0.589996, 0.962525, 1.58414, 2.62071", \
+            "0.044111, 0.069408, 0.093014, 0.138683, 0.234421, 0.367898, 0.590237, 0.962744, 1.58422, 2.62072", \
+            "0.044099, 0.069407, 0.092997, 0.138676, 0.234387, 0.367901, 0.58992, 0.962615, 1.58417, 2.62071", \
+            "0.044103, 0.069416, 0.093007, 0.138681, 0.234391, 0.367813, 0.590144, 0.962795, 1.58421, 2.62061", \
+            "0.044107, 0.069409, 0.093004, 0.138694, 0.234403, 0.367733, 0.590312, 0.962678, 1.58429, 2.62072" \
           );
         }
       }
@@ -187,13 +187,13 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.93547, 0.94573, 0.95048, 0.97362, 1.03869, 1.13604, 1.30129, 1.58069, 2.04809, 2.82782", \
-            "0.98013, 0.99046, 0.99523, 1.01842, 1.08351, 1.18072, 1.34581, 1.62507, 2.09238, 2.87212", \
-            "1.02527, 1.03553, 1.0403, 1.0634, 1.12846, 1.22554, 1.39051, 1.66973, 2.13697, 2.9167", \
-            "1.11627, 1.12653, 1.13124, 1.15437, 1.21926, 1.31623, 1.4812, 1.7603, 2.22743, 3.0071", \
-            "1.29514, 1.30535, 1.31009, 1.33314, 1.39801, 1.49494, 1.65964, 1.93878, 2.40589, 3.1854", \
-            "1.60564, 1.61582, 1.62048, 1.64361, 1.70844, 1.80522, 1.9701, 2.24899, 2.71604, 3.4957", \
-            "2.14704, 2.16634, 2.18024, 2.21192, 2.28252, 2.38217, 2.54887, 2.82903, 3.29702, 4.07726" \
+            "0.938957, 0.949146, 0.953834, 0.976871, 1.04169, 1.13849, 1.30321, 1.58204, 2.04895, 2.82832", \
+            "0.983224, 0.993422, 0.998122, 1.02115, 1.08591, 1.18285, 1.34749, 1.62632, 2.09321, 2.87259", \
+            "1.02776, 1.03794, 1.04265, 1.06569, 1.13052, 1.22735, 1.39199, 1.67086, 2.13772, 2.9171", \
+            "1.11809, 1.12828, 1.13298, 1.15603, 1.22078, 1.31767, 1.48236, 1.76116, 2.2281, 3.00746", \
+            "1.29641, 1.30661, 1.3113, 1.33436, 1.39913, 1.49602, 1.6607, 1.93948, 2.40637, 3.18571", \
+            "1.60662, 1.61683, 1.62155, 1.64458, 1.70939, 1.80624, 1.97085, 2.24977, 2.71661, 3.49595", \
+            "2.14787, 2.16713, 2.18098, 2.21262, 2.28305, 2.3826, 2.54901, 2.82892, 3.29646, 4.07621" \
           );
         }
         fall_transition (delay_template_7x10_1) {
@@ -204,13 +204,13 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.05085, 0.07811, 0.10076, 0.1434, 0.23672, 0.36957, 0.59112, 0.96307, 1.58433, 2.6208", \
-            "0.05086, 0.07809, 0.10077, 0.1434, 0.23683, 0.36962, 0.59111, 0.96306, 1.58436, 2.6208", \
-            "0.05086, 0.07811, 0.10076, 0.1434, 0.23671, 0.36958, 0.59098, 0.96286, 1.58436, 2.6208", \
-            "0.05086, 0.07809, 0.10077, 0.1434, 0.23681, 0.36943, 0.59111, 0.96292, 1.58435, 2.6207", \
-            "0.05086, 0.07809, 0.10076, 0.14342, 0.23684, 0.36943, 0.59107, 0.96307, 1.58438, 2.6208", \
-            "0.05085, 0.07809, 0.10077, 0.14341, 0.23679, 0.36943, 0.59112, 0.96298, 1.58436, 2.6208", \
-            "0.05087, 0.07811, 0.10077, 0.14345, 0.23671, 0.36939, 0.59111, 0.96298, 1.5844, 2.6208" \
+            "0.050864, 0.078084, 0.100764, 0.143397, 0.236719, 0.369431, 0.591124, 0.963063, 1.5844, 2.62076", \
+            "0.050853, 0.078097, 0.100774, 0.143397, 0.236784, 0.369281, 0.590858, 0.963069, 1.58435, 2.62075", \
+            "0.050853, 0.078113, 0.100759, 0.143399, 0.236715, 0.369526, 0.591106, 0.962969, 1.5844, 2.62076", \
+            "0.050853, 0.078114, 0.100761, 0.1434, 0.236836, 0.369617, 0.591124, 0.962952, 1.58436, 2.62076", \
+            "0.050852, 0.078114, 0.100759, 0.143403, 0.236802, 0.369434, 0.59094, 0.962955, 1.5844, 2.62078", \
+            "0.050855, 0.078086, 0.100772, 0.143401, 0.236717, 0.369596, 0.591047, 0.963064, 1.58433, 2.62075", \
+            "0.050877, 0.078095, 0.100748, 0.143388, 0.236989, 0.369448, 0.590753, 0.962982, 1.5844, 2.62077" \
           );
         }
       }
@@ -233,13 +233,13 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.410213, 0.453726, 0.486572, 0.543578, 0.639499, 0.756152, 0.945351, 1.26254, 1.79108, 2.67186", \
-            "0.446777, 0.492374, 0.526527, 0.585019, 0.68241, 0.800049, 0.989944, 1.30728, 1.83593, 2.71665", \
-            "0.491264, 0.536834, 0.570985, 0.629499, 0.727112, 0.84503, 1.03521, 1.35261, 1.88122, 2.76193", \
-            "0.582928, 0.628412, 0.662525, 0.72104, 0.818792, 0.936843, 1.12728, 1.44463, 1.9733, 2.85403", \
-            "0.757673, 0.803131, 0.837261, 0.895819, 0.993667, 1.11179, 1.30228, 1.61968, 2.14827, 3.02904", \
-            "1.05486, 1.10032, 1.13447, 1.19298, 1.29093, 1.40914, 1.59945, 1.91696, 2.44551, 3.32633", \
-            "1.54733, 1.59292, 1.62713, 1.68574, 1.7836, 1.9018, 2.09203, 2.40961, 2.93824, 3.81898" \
+            "0.400219, 0.445725, 0.479884, 0.538475, 0.636382, 0.754652, 0.945085, 1.2625, 1.79108, 2.67186", \
+            "0.445013, 0.490519, 0.524682, 0.58328, 0.681181, 0.799444, 0.989917, 1.30726, 1.83588, 2.71665", \
+            "0.490349, 0.535848, 0.570001, 0.628602, 0.726516, 0.844763, 1.03519, 1.35261, 1.88119, 2.76197", \
+            "0.582421, 0.627922, 0.66208, 0.720666, 0.818552, 0.936799, 1.12713, 1.44462, 1.97325, 2.85401", \
+            "0.757485, 0.802961, 0.837129, 0.895718, 0.993577, 1.1118, 1.30224, 1.61965, 2.14824, 3.02905", \
+            "1.05479, 1.10027, 1.13441, 1.193, 1.29087, 1.40909, 1.59943, 1.91686, 2.44553, 3.32628", \
+            "1.54722, 1.59282, 1.62703, 1.68566, 1.78353, 1.90175, 2.09198, 2.40955, 2.9382, 3.81899" \
           );
         }
         rise_transition (delay_template_7x10_1) {
@@ -250,13 +250,13 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.063535, 0.09919, 0.131805, 0.189679, 0.295064, 0.441447, 0.694743, 1.13013, 1.86123, 3.08035", \
-            "0.062665, 0.098571, 0.131335, 0.18937, 0.295048, 0.441619, 0.694775, 1.13026, 1.86106, 3.08033", \
-            "0.062463, 0.098406, 0.131214, 0.189364, 0.294933, 0.44193, 0.694775, 1.13017, 1.86123, 3.08035", \
-            "0.062368, 0.098325, 0.131165, 0.189317, 0.294982, 0.441866, 0.69449, 1.13027, 1.8612, 3.08031", \
-            "0.062317, 0.098272, 0.1311, 0.189284, 0.29503, 0.44183, 0.69434, 1.13008, 1.86118, 3.08032", \
-            "0.062313, 0.098253, 0.13118, 0.18933, 0.29518, 0.44166, 0.69478, 1.13003, 1.86123, 3.08032", \
-            "0.06257, 0.09847, 0.1313, 0.18937, 0.29491, 0.44139, 0.69462, 1.13012, 1.86108, 3.08036" \
+            "0.0623489, 0.0983412, 0.131185, 0.189329, 0.295154, 0.441799, 0.694792, 1.12998, 1.86123, 3.08035", \
+            "0.0623891, 0.0983551, 0.131186, 0.189288, 0.294817, 0.441461, 0.694675, 1.13022, 1.86123, 3.08033", \
+            "0.0624255, 0.0983443, 0.13118, 0.189313, 0.29515, 0.441577, 0.694794, 1.13009, 1.86123, 3.08035", \
+            "0.062351, 0.098317, 0.131112, 0.189271, 0.295067, 0.441534, 0.694776, 1.13029, 1.86119, 3.08034", \
+            "0.062316, 0.098281, 0.131096, 0.189294, 0.294814, 0.441642, 0.694773, 1.13018, 1.86123, 3.08035", \
+            "0.062346, 0.09829, 0.131163, 0.189259, 0.294932, 0.441503, 0.694781, 1.13032, 1.8612, 3.08023", \
+            "0.062527, 0.098481, 0.131257, 0.189406, 0.294956, 0.441401, 0.694612, 1.13024, 1.86121, 3.08034" \
           );
         }
         cell_fall (delay_template_7x10_1) {
@@ -267,13 +267,13 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.501387, 0.549144, 0.58318, 0.640373, 0.733261, 0.84143, 1.01234, 1.29479, 1.76391, 2.54466", \
-            "0.507362, 0.562312, 0.602313, 0.668245, 0.770786, 0.883958, 1.05695, 1.3398, 1.80891, 2.58969", \
-            "0.546481, 0.602561, 0.643502, 0.710894, 0.815224, 0.929279, 1.10259, 1.38557, 1.8547, 2.6354", \
-            "0.637453, 0.693905, 0.735166, 0.803106, 0.907888, 1.02209, 1.19542, 1.47835, 1.94747, 2.72822", \
-            "0.812252, 0.86873, 0.910004, 0.977886, 1.08265, 1.19679, 1.37011, 1.65304, 2.12214, 2.90293", \
-            "1.11176, 1.16812, 1.2092, 1.27712, 1.38186, 1.49606, 1.66941, 1.95239, 2.42144, 3.20232", \
-            "1.61352, 1.66982, 1.71099, 1.7788, 1.88363, 1.99794, 2.17138, 2.45445, 2.92366, 3.70441" \
+            "0.454157, 0.510648, 0.551911, 0.619808, 0.724474, 0.838563, 1.01186, 1.29479, 1.76388, 2.54466", \
+            "0.499211, 0.555669, 0.596949, 0.664852, 0.769518, 0.883611, 1.05691, 1.33982, 1.80892, 2.5897", \
+            "0.544892, 0.60138, 0.64264, 0.710536, 0.815207, 0.929317, 1.1026, 1.38548, 1.85465, 2.6354", \
+            "0.637677, 0.694152, 0.735435, 0.803332, 0.90802, 1.02213, 1.19542, 1.47834, 1.94746, 2.72822", \
+            "0.812319, 0.868799, 0.910057, 0.977945, 1.08266, 1.19679, 1.37011, 1.65304, 2.12215, 2.90293", \
+            "1.11174, 1.16811, 1.2093, 1.27712, 1.38186, 1.49605, 1.66943, 1.95241, 2.42153, 3.20232", \
+            "1.6135, 1.66983, 1.71099, 1.7788, 1.88363, 1.99792, 2.17136, 2.45447, 2.92366, 3.70444" \
           );
         }
         fall_transition (delay_template_7x10_1) {
@@ -284,13 +284,13 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.083465, 0.123681, 0.158322, 0.214459, 0.302569, 0.418206, 0.621895, 0.984932, 1.60332, 2.63916", \
-            "0.082228, 0.122748, 0.157661, 0.214151, 0.30246, 0.41814, 0.622164, 0.984969, 1.60332, 2.63914", \
-            "0.081993, 0.122594, 0.15756, 0.214118, 0.302492, 0.418202, 0.621983, 0.984812, 1.60332, 2.63916", \
-            "0.082001, 0.122608, 0.157565, 0.214118, 0.302477, 0.418198, 0.621982, 0.984932, 1.60315, 2.6391", \
-            "0.082061, 0.122671, 0.157625, 0.214147, 0.302535, 0.418169, 0.622182, 0.984934, 1.60324, 2.63916", \
-            "0.082213, 0.122756, 0.157768, 0.214312, 0.302564, 0.418177, 0.622056, 0.98497, 1.60315, 2.63916", \
-            "0.082543, 0.123317, 0.158289, 0.214747, 0.302826, 0.418038, 0.622096, 0.985038, 1.6032, 2.63915" \
+            "0.0819183, 0.122508, 0.157511, 0.214067, 0.302411, 0.418156, 0.621942, 0.984832, 1.6032, 2.63913", \
+            "0.0818978, 0.122527, 0.157503, 0.214076, 0.30248, 0.418158, 0.622049, 0.984931, 1.60324, 2.63915", \
+            "0.081937, 0.122526, 0.157526, 0.214078, 0.302449, 0.418202, 0.62199, 0.984996, 1.60332, 2.63916", \
+            "0.081991, 0.122592, 0.157568, 0.214081, 0.302395, 0.418118, 0.62204, 0.984932, 1.60316, 2.63916", \
+            "0.08206, 0.122669, 0.157646, 0.21415, 0.30252, 0.418168, 0.622182, 0.984934, 1.60322, 2.63915", \
+            "0.082214, 0.122731, 0.157778, 0.2143, 0.30254, 0.418176, 0.621993, 0.984841, 1.6032, 2.63916", \
+            "0.082548, 0.123314, 0.15827, 0.214733, 0.302829, 0.417861, 0.622144, 0.984823, 1.60338, 2.63915" \
           );
         }
       }
@@ -307,13 +307,13 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.67417, 0.73773, 0.78211, 0.85315, 0.96381, 1.08942, 1.28355, 1.60275, 2.13258, 3.01432", \
-            "0.71882, 0.78247, 0.82686, 0.89796, 1.00863, 1.13409, 1.32816, 1.64718, 2.17688, 3.05852", \
-            "0.76397, 0.82755, 0.87193, 0.94294, 1.05358, 1.17893, 1.3729, 1.6918, 2.22145, 3.1031", \
-            "0.85497, 0.91854, 0.96286, 1.0339, 1.1444, 1.26967, 1.46348, 1.78237, 2.31189, 3.1935", \
-            "1.03384, 1.09735, 1.14171, 1.21268, 1.32313, 1.44832, 1.64209, 1.9609, 2.49038, 3.3719", \
-            "1.34435, 1.40783, 1.4521, 1.52312, 1.63358, 1.75861, 1.95239, 2.27115, 2.80056, 3.6821", \
-            "1.96173, 2.00545, 2.03797, 2.09342, 2.18832, 2.30615, 2.49712, 2.81492, 3.34422, 4.22548" \
+            "0.67765, 0.741151, 0.785461, 0.856408, 0.966808, 1.09188, 1.28551, 1.60415, 2.13341, 3.01465", \
+            "0.72192, 0.785426, 0.829748, 0.900684, 1.01108, 1.13624, 1.32983, 1.64843, 2.17766, 3.05893", \
+            "0.766454, 0.829961, 0.874274, 0.94523, 1.05562, 1.18077, 1.37437, 1.69292, 2.2222, 3.10343", \
+            "0.856784, 0.920296, 0.964607, 1.03557, 1.14594, 1.27109, 1.46467, 1.78328, 2.31256, 3.19381", \
+            "1.0351, 1.09862, 1.14293, 1.21389, 1.32427, 1.44942, 1.64304, 1.96161, 2.49089, 3.37209", \
+            "1.34533, 1.40885, 1.45318, 1.52411, 1.63449, 1.75959, 1.95325, 2.27184, 2.80116, 3.68239", \
+            "1.96257, 2.00623, 2.0387, 2.0941, 2.18883, 2.30659, 2.49726, 2.81481, 3.34366, 4.22442" \
           );
         }
         rise_transition (delay_template_7x10_1) {
@@ -324,13 +324,13 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.10325, 0.14413, 0.17867, 0.2366, 0.3377, 0.47666, 0.72139, 1.15093, 1.87978, 3.0986", \
-            "0.10324, 0.14413, 0.17871, 0.2366, 0.3377, 0.47672, 0.72139, 1.1509, 1.87978, 3.0986", \
-            "0.10327, 0.14413, 0.17868, 0.23661, 0.3377, 0.47666, 0.72136, 1.15087, 1.87979, 3.0986", \
-            "0.10324, 0.14415, 0.17871, 0.23659, 0.33768, 0.47655, 0.72131, 1.15079, 1.87978, 3.0986", \
-            "0.10326, 0.14414, 0.17868, 0.23659, 0.33775, 0.47666, 0.72139, 1.15083, 1.87973, 3.0986", \
-            "0.10326, 0.14411, 0.17872, 0.23661, 0.33763, 0.47658, 0.72137, 1.15069, 1.87973, 3.0986", \
-            "0.1036, 0.14442, 0.17887, 0.23669, 0.33777, 0.47669, 0.72142, 1.15096, 1.87979, 3.0986" \
+            "0.103261, 0.14413, 0.178706, 0.236597, 0.337693, 0.476603, 0.721383, 1.15084, 1.8797, 3.09858", \
+            "0.103266, 0.144125, 0.178714, 0.2366, 0.337702, 0.476601, 0.721287, 1.15095, 1.87975, 3.09856", \
+            "0.103243, 0.144141, 0.178695, 0.236605, 0.337694, 0.476659, 0.721397, 1.1508, 1.87971, 3.09858", \
+            "0.103252, 0.144123, 0.1787, 0.236602, 0.337698, 0.47672, 0.721394, 1.15094, 1.87978, 3.09858", \
+            "0.103252, 0.144129, 0.178702, 0.236587, 0.33764, 0.476662, 0.72113, 1.15087, 1.87978, 3.09858", \
+            "0.103267, 0.144122, 0.178721, 0.236602, 0.337723, 0.476695, 0.721392, 1.15087, 1.87979, 3.09856", \
+            "0.103583, 0.144389, 0.178932, 0.236702, 0.337979, 0.47673, 0.721029, 1.15096, 1.87976, 3.09858" \
           );
         }
       }
@@ -362,15 +362,15 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
             "0.0186, 0.068376, 0.118152, 0.167928, 0.217704, 0.26748, 0.317256, 0.416808, 0.51636, 0.76524, 1.01412, 1.263, 1.4704, 1.6778, 1.8852, 2.0926, 2.5074" \
           );
           values ( \
-            "0.455788, 0.420586, 0.387139, 0.357327, 0.331787, 0.31067, 0.292637, 0.262256, 0.234847, 0.164244, 0.0946456, 0.0299225, -0.0208444, -0.0696222, -0.116835, -0.162412, -0.250006", \
-            "0.520679, 0.485311, 0.451861, 0.422138, 0.39662, 0.375397, 0.357574, 0.32713, 0.299771, 0.230223, 0.160639, 0.0951915, 0.0441276, -0.00486443, -0.0521476, -0.0978864, -0.185418", \
-            "0.587125, 0.55174, 0.518435, 0.488616, 0.463123, 0.442061, 0.424, 0.393422, 0.365475, 0.296478, 0.227681, 0.162576, 0.111289, 0.0621265, 0.0148248, -0.0311213, -0.118931", \
-            "0.721278, 0.685987, 0.652667, 0.622831, 0.597418, 0.576303, 0.557946, 0.526052, 0.496866, 0.427553, 0.36093, 0.296997, 0.246035, 0.197085, 0.149487, 0.103461, 0.0151436", \
-            "0.921078, 0.885666, 0.852335, 0.82275, 0.797164, 0.775398, 0.756043, 0.721736, 0.691228, 0.621398, 0.556105, 0.493923, 0.44377, 0.395141, 0.347818, 0.301932, 0.213394", \
-            "1.11564, 1.08045, 1.04733, 1.0179, 0.992128, 0.96956, 0.949302, 0.91309, 0.880956, 0.80928, 0.743359, 0.68147, 0.631648, 0.583399, 0.536123, 0.490147, 0.401333", \
-            "1.32628, 1.29146, 1.25871, 1.22915, 1.2027, 1.179, 1.15758, 1.11913, 1.08504, 1.00999, 0.942392, 0.879606, 0.829547, 0.781021, 0.733817, 0.687603, 0.598353", \
-            "1.52608, 1.49137, 1.45862, 1.42865, 1.40156, 1.37697, 1.35461, 1.31443, 1.27864, 1.20021, 1.13096, 1.06704, 1.01622, 0.967516, 0.919955, 0.873633, 0.784266", \
-            "1.71656, 1.68236, 1.64964, 1.61919, 1.59153, 1.56618, 1.54305, 1.50144, 1.46431, 1.38295, 1.31129, 1.24587, 1.19436, 1.14498, 1.09694, 1.05038, 0.960413" \
+            "0.455788, 0.420508, 0.387148, 0.357496, 0.331811, 0.310737, 0.292633, 0.262242, 0.234847, 0.164239, 0.0948277, 0.0299225, -0.0209706, -0.069613, -0.116823, -0.162412, -0.250006", \
+            "0.520551, 0.485242, 0.451902, 0.422235, 0.396555, 0.375515, 0.357415, 0.32701, 0.299843, 0.230216, 0.1605, 0.0951943, 0.044137, -0.00498593, -0.052116, -0.0978584, -0.185557", \
+            "0.587092, 0.551758, 0.518443, 0.488784, 0.463126, 0.442143, 0.424071, 0.393421, 0.365463, 0.296483, 0.227704, 0.162573, 0.111212, 0.0621509, 0.0146973, -0.0311179, -0.119055", \
+            "0.721278, 0.685963, 0.652668, 0.622814, 0.59742, 0.576378, 0.557945, 0.526055, 0.496866, 0.427681, 0.361042, 0.296997, 0.246035, 0.197085, 0.149489, 0.103461, 0.0151436", \
+            "0.921102, 0.885705, 0.852329, 0.822725, 0.797172, 0.775386, 0.756051, 0.721734, 0.691114, 0.621396, 0.556112, 0.493947, 0.443766, 0.395186, 0.347871, 0.301935, 0.213404", \
+            "1.11564, 1.08045, 1.04733, 1.01807, 0.992122, 0.969565, 0.949303, 0.91309, 0.880956, 0.809268, 0.743365, 0.68147, 0.631639, 0.583444, 0.536201, 0.490148, 0.401333", \
+            "1.32628, 1.29149, 1.25871, 1.22912, 1.20273, 1.17906, 1.15758, 1.11913, 1.08503, 1.00998, 0.942395, 0.879611, 0.829533, 0.781023, 0.733825, 0.687606, 0.598354", \
+            "1.52608, 1.49134, 1.45862, 1.42866, 1.40156, 1.37704, 1.35462, 1.31444, 1.27863, 1.20021, 1.13105, 1.06704, 1.01622, 0.967507, 0.919955, 0.873603, 0.784265", \
+            "1.71656, 1.68236, 1.64964, 1.6192, 1.59152, 1.56628, 1.54306, 1.50144, 1.46431, 1.38296, 1.31135, 1.24587, 1.19437, 1.14498, 1.09694, 1.05038, 0.960413" \
           );
         }
         fall_constraint (constraint_template_10x15_1) {
@@ -381,16 +381,16 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
             "0.0186, 0.14304, 0.26748, 0.39192, 0.45414, 0.51636, 0.60969, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074" \
           );
           values ( \
-            "0.43752, 0.363829, 0.285048, 0.202709, 0.162832, 0.125378, 0.0729232, 0.0241571, -0.0672266, -0.152145, -0.232483, -0.358274, -0.476725, -0.589195, -0.696483", \
-            "0.580178, 0.506667, 0.427916, 0.345941, 0.305938, 0.268062, 0.215136, 0.165904, 0.0749842, -0.00977675, -0.0898848, -0.215395, -0.333311, -0.44536, -0.552461", \
-            "0.723736, 0.650195, 0.571653, 0.490946, 0.451226, 0.413239, 0.359715, 0.310018, 0.218195, 0.133154, 0.0529175, -0.0727709, -0.190684, -0.302645, -0.409714", \
-            "0.83065, 0.757117, 0.678842, 0.59885, 0.559667, 0.521935, 0.468231, 0.418035, 0.325422, 0.23989, 0.159237, 0.0330305, -0.0853198, -0.197576, -0.304765", \
-            "0.935571, 0.862045, 0.784245, 0.704969, 0.666193, 0.628693, 0.574871, 0.524265, 0.430864, 0.344523, 0.263362, 0.13656, 0.0177154, -0.0950618, -0.202548", \
-            "1.13965, 1.06612, 0.988957, 0.91093, 0.872933, 0.835903, 0.782301, 0.73147, 0.636359, 0.548877, 0.466755, 0.338858, 0.21886, 0.105356, -0.00284018", \
-            "1.35955, 1.28583, 1.20968, 1.13294, 1.09548, 1.05921, 1.00598, 0.955307, 0.859767, 0.771182, 0.688111, 0.558631, 0.437954, 0.32355, 0.214361", \
-            "1.57137, 1.49818, 1.42293, 1.34747, 1.31075, 1.27501, 1.22279, 1.17246, 1.07697, 0.9877, 0.903766, 0.77317, 0.651099, 0.536009, 0.42581", \
-            "1.67363, 1.60062, 1.52566, 1.45076, 1.41434, 1.37886, 1.32702, 1.27697, 1.18166, 1.0923, 1.00807, 0.876772, 0.754233, 0.638526, 0.52814", \
-            "1.77362, 1.70063, 1.62607, 1.55173, 1.51552, 1.48039, 1.42882, 1.37916, 1.28395, 1.19458, 1.11005, 0.978273, 0.8551, 0.739, 0.628381" \
+            "0.43752, 0.36392, 0.285102, 0.202886, 0.163003, 0.125378, 0.0730986, 0.0241707, -0.0672084, -0.152147, -0.232483, -0.358272, -0.476834, -0.589198, -0.696483", \
+            "0.580167, 0.506694, 0.427888, 0.345946, 0.30594, 0.267936, 0.215223, 0.165933, 0.0748431, -0.00982331, -0.0897829, -0.215356, -0.33328, -0.445326, -0.552438", \
+            "0.723736, 0.650202, 0.571735, 0.49079, 0.451231, 0.413239, 0.359881, 0.310018, 0.218201, 0.133154, 0.0529175, -0.0727708, -0.190675, -0.302645, -0.409714", \
+            "0.830651, 0.757147, 0.679063, 0.59891, 0.559676, 0.522013, 0.468343, 0.418129, 0.325522, 0.239892, 0.159237, 0.0330339, -0.0853155, -0.197568, -0.304759", \
+            "0.935573, 0.861974, 0.784282, 0.704922, 0.666195, 0.62868, 0.574872, 0.524265, 0.430863, 0.344523, 0.263318, 0.136572, 0.0177705, -0.0950604, -0.202608", \
+            "1.13965, 1.06605, 0.988948, 0.910955, 0.872936, 0.835903, 0.782308, 0.73147, 0.636428, 0.548878, 0.466755, 0.338855, 0.219092, 0.105363, -0.00284018", \
+            "1.35955, 1.2859, 1.20979, 1.13285, 1.09548, 1.05921, 1.00598, 0.955186, 0.859754, 0.77118, 0.688111, 0.558634, 0.437946, 0.323551, 0.214362", \
+            "1.57138, 1.49817, 1.42292, 1.34745, 1.31075, 1.27502, 1.2228, 1.17255, 1.07698, 0.987704, 0.903765, 0.77317, 0.651101, 0.535779, 0.425808", \
+            "1.67372, 1.60071, 1.52572, 1.45078, 1.41434, 1.37892, 1.32702, 1.27707, 1.18174, 1.09236, 1.0081, 0.876754, 0.754233, 0.638527, 0.52814", \
+            "1.77362, 1.70081, 1.62609, 1.55172, 1.51553, 1.48039, 1.42883, 1.37916, 1.28408, 1.19458, 1.11005, 0.978273, 0.855097, 0.739, 0.628381" \
           );
         }
       }
@@ -398,56 +398,55 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         sdf_edges : both_edges;
-        rise_constraint (constraint_template_17x27_1) {
+        rise_constraint (constraint_template_16x27_1) {
           index_1 ( \
-            "0.0186, 0.26748, 0.39192, 0.51636, 0.6408, 0.76524, 0.88968, 1.01412, 1.13856, 1.263, 1.41855, 1.5741, 1.72965, 1.8852, 2.1963, 2.35185, 2.5074" \
+            "0.0186, 0.26748, 0.39192, 0.51636, 0.6408, 0.76524, 0.88968, 1.01412, 1.13856, 1.263, 1.41855, 1.5741, 1.72965, 1.8852, 2.1963, 2.5074" \
           );
           index_2 ( \
             "0.0186, 0.10156, 0.18452, 0.26748, 0.3297, 0.39192, 0.45414, 0.51636, 0.57858, 0.6408, 0.70302, 0.76524, 0.82746, 0.88968, 0.9519, 1.01412, 1.07634, 1.13856, 1.20078, 1.263, 1.34077, 1.41855, 1.49633, 1.5741, 1.8852, 2.1963, 2.5074" \
           );
           values ( \
-            "-0.063664, -0.031171, 0.00397088, 0.0428463, 0.0723292, 0.0991765, 0.1222, 0.141262, 0.156864, 0.169286, 0.179699, 0.190326, 0.201632, 0.213886, 0.226115, 0.239007, 0.251465, 0.264116, 0.276877, 0.28951, 0.305466, 0.321022, 0.336698, 0.352616, 0.415238, 0.476591, 0.536897", \
-            "-0.191535, -0.160303, -0.126788, -0.0871788, -0.0574424, -0.0303922, -0.0067757, 0.0129136, 0.0289892, 0.041801, 0.0519953, 0.0620563, 0.0729755, 0.084753, 0.0969213, 0.10948, 0.122139, 0.134788, 0.147462, 0.160248, 0.176116, 0.19205, 0.208032, 0.223718, 0.286371, 0.347944, 0.408297", \
-            "-0.253173, -0.2215, -0.188397, -0.14936, -0.119419, -0.0921588, -0.0684596, -0.0488035, -0.0320409, -0.0188863, -0.00855568, 0.00037925, 0.00974678, 0.0204578, 0.0323268, 0.044388, 0.0568165, 0.0693829, 0.0819591, 0.0946249, 0.110524, 0.126268, 0.142201, 0.157869, 0.220722, 0.282246, 0.342591", \
-            "-0.31207, -0.280373, -0.247479, -0.208801, -0.178772, -0.151925, -0.128176, -0.108056, -0.0910399, -0.0768419, -0.0661066, -0.0576313, -0.0501665, -0.0411764, -0.0308171, -0.0193604, -0.00730359, 0.00485904, 0.0170804, 0.0297031, 0.0452592, 0.0611334, 0.0768525, 0.0926717, 0.155245, 0.216841, 0.277189", \
-            "-0.366888, -0.335361, -0.303165, -0.265626, -0.236311, -0.209764, -0.186345, -0.165803, -0.148361, -0.133647, -0.121625, -0.112676, -0.106297, -0.0999366, -0.0916245, -0.0813425, -0.0703983, -0.058684, -0.046661, -0.0345087, -0.0189492, -0.00348689, 0.0121723, 0.0277381, 0.0904215, 0.15195, 0.212332", \
-            "-0.418706, -0.387873, -0.35592, -0.318942, -0.290212, -0.264175, -0.241209, -0.221186, -0.203985, -0.189467, -0.176638, -0.166256, -0.158971, -0.154187, -0.148613, -0.140464, -0.130705, -0.119967, -0.108506, -0.096539, -0.081796, -0.0663113, -0.0508118, -0.0351579, 0.026734, 0.0882721, 0.148518", \
-            "-0.468, -0.436902, -0.405963, -0.369859, -0.341667, -0.316079, -0.293432, -0.273996, -0.256825, -0.241906, -0.229386, -0.218909, -0.211543, -0.205643, -0.201695, -0.195645, -0.187522, -0.177938, -0.167227, -0.156035, -0.141587, -0.126645, -0.111458, -0.0961753, -0.0346927, 0.0264331, 0.0869287", \
-            "-0.515348, -0.48522, -0.454313, -0.418684, -0.391095, -0.365818, -0.343804, -0.324568, -0.307723, -0.292956, -0.280331, -0.269537, -0.261547, -0.256344, -0.253314, -0.248209, -0.241458, -0.232859, -0.222957, -0.212435, -0.198432, -0.184053, -0.169207, -0.154193, -0.0937088, -0.0330736, 0.0269564", \
-            "-0.561266, -0.531149, -0.500819, -0.46585, -0.438449, -0.413825, -0.392081, -0.373402, -0.357166, -0.342596, -0.329823, -0.319239, -0.310448, -0.304394, -0.301068, -0.298859, -0.29409, -0.287005, -0.277216, -0.267107, -0.253446, -0.239359, -0.22479, -0.210197, -0.150479, -0.0904161, -0.0309478", \
-            "-0.605897, -0.576079, -0.545846, -0.511227, -0.48431, -0.459934, -0.438744, -0.420501, -0.404797, -0.390542, -0.378236, -0.367067, -0.358272, -0.351444, -0.347918, -0.346827, -0.343722, -0.337918, -0.329768, -0.320293, -0.307442, -0.293665, -0.279218, -0.264628, -0.205502, -0.145872, -0.086852", \
-            "-0.659716, -0.630333, -0.600478, -0.566294, -0.539781, -0.51593, -0.495179, -0.477416, -0.462282, -0.448722, -0.436633, -0.425836, -0.416934, -0.410039, -0.405504, -0.404104, -0.402891, -0.399339, -0.393049, -0.384562, -0.372439, -0.359247, -0.345313, -0.331137, -0.272488, -0.213187, -0.154378", \
-            "-0.712105, -0.682956, -0.653343, -0.619364, -0.593134, -0.569809, -0.549497, -0.53243, -0.517648, -0.504785, -0.493123, -0.482692, -0.473478, -0.466979, -0.461652, -0.459583, -0.459943, -0.458182, -0.453678, -0.446406, -0.435267, -0.422768, -0.409425, -0.395613, -0.337658, -0.278891, -0.219972", \
-            "-0.762682, -0.734193, -0.704691, -0.671267, -0.645122, -0.622064, -0.602138, -0.585541, -0.571457, -0.558974, -0.547855, -0.537773, -0.529022, -0.521862, -0.516851, -0.513696, -0.514064, -0.514659, -0.51216, -0.506628, -0.496387, -0.484595, -0.471628, -0.458148, -0.401278, -0.342919, -0.284647", \
-            "-0.812079, -0.78396, -0.754734, -0.721514, -0.69574, -0.6732, -0.653494, -0.637353, -0.623783, -0.611632, -0.601056, -0.591494, -0.583252, -0.575603, -0.570931, -0.567691, -0.567066, -0.569156, -0.568035, -0.564588, -0.555754, -0.544836, -0.532331, -0.519173, -0.463251, -0.405459, -0.347301", \
-            "-0.907711, -0.880365, -0.851534, -0.818655, -0.793511, -0.771083, -0.752021, -0.736602, -0.72384, -0.71284, -0.703555, -0.694718, -0.687335, -0.680815, -0.675217, -0.671458, -0.670664, -0.671935, -0.674551, -0.675105, -0.66988, -0.660832, -0.649404, -0.637268, -0.583297, -0.526446, -0.469173", \
-            "-0.953885, -0.926838, -0.898306, -0.865668, -0.840636, -0.818581, -0.799679, -0.784632, -0.772288, -0.761851, -0.752792, -0.744904, -0.737689, -0.731565, -0.725963, -0.722723, -0.722067, -0.721792, -0.725009, -0.72741, -0.724259, -0.716584, -0.706006, -0.694617, -0.641463, -0.585045, -0.52832", \
-            "-0.999207, -0.972491, -0.944305, -0.911741, -0.886717, -0.864923, -0.846408, -0.831735, -0.819506, -0.80974, -0.800886, -0.793169, -0.786652, -0.780806, -0.775911, -0.772791, -0.770469, -0.771242, -0.774475, -0.777867, -0.777404, -0.771352, -0.761671, -0.750621, -0.698527, -0.642841, -0.586373" \
+            "-0.063664, -0.0310852, 0.00396957, 0.0428217, 0.0725421, 0.0991795, 0.1222, 0.141262, 0.156832, 0.169215, 0.179666, 0.190335, 0.201644, 0.213842, 0.226123, 0.238798, 0.251451, 0.264129, 0.276858, 0.28951, 0.305282, 0.321049, 0.336703, 0.352687, 0.415093, 0.476612, 0.536897", \
+            "-0.19159, -0.160365, -0.126788, -0.0871327, -0.0574468, -0.0303866, -0.0067743, 0.0129896, 0.0289758, 0.0418081, 0.0519293, 0.0619746, 0.0729049, 0.0848379, 0.0969577, 0.109431, 0.122174, 0.134734, 0.147548, 0.160268, 0.176157, 0.191972, 0.207873, 0.223683, 0.286325, 0.347893, 0.408214", \
+            "-0.253163, -0.221504, -0.188419, -0.14933, -0.11932, -0.0923016, -0.0685175, -0.0488349, -0.0320194, -0.0189083, -0.0086082, 0.000415298, 0.00974231, 0.0204013, 0.0322064, 0.0446079, 0.0567879, 0.0694493, 0.0819468, 0.0946223, 0.110451, 0.126339, 0.14218, 0.157886, 0.220778, 0.282235, 0.342699", \
+            "-0.31207, -0.280378, -0.247489, -0.208775, -0.178755, -0.151924, -0.128176, -0.108056, -0.0911406, -0.0768436, -0.0661001, -0.0576342, -0.0501691, -0.0410301, -0.0307689, -0.0194274, -0.00744977, 0.00477815, 0.0170448, 0.0297031, 0.0452925, 0.0610651, 0.0768505, 0.0926751, 0.155236, 0.216841, 0.277189", \
+            "-0.366946, -0.335508, -0.303159, -0.265606, -0.236334, -0.209658, -0.186279, -0.165889, -0.14837, -0.133586, -0.121713, -0.112785, -0.106241, -0.0999024, -0.0915832, -0.0814036, -0.0703722, -0.0587069, -0.0466644, -0.0344926, -0.0190354, -0.00350023, 0.01216, 0.0277604, 0.0903317, 0.151868, 0.212367", \
+            "-0.418706, -0.387873, -0.355919, -0.318987, -0.290201, -0.264049, -0.241131, -0.221174, -0.203904, -0.189647, -0.176646, -0.166323, -0.158945, -0.154205, -0.148975, -0.140424, -0.130555, -0.119905, -0.108497, -0.0965387, -0.0817225, -0.066288, -0.0508319, -0.0351581, 0.0267335, 0.0882725, 0.148522", \
+            "-0.468, -0.436902, -0.405963, -0.369914, -0.341669, -0.316016, -0.293436, -0.273947, -0.256818, -0.241933, -0.229368, -0.218779, -0.211658, -0.205603, -0.201715, -0.19585, -0.187488, -0.177854, -0.167238, -0.15601, -0.141438, -0.126589, -0.111465, -0.0960675, -0.0347005, 0.0266206, 0.0868751", \
+            "-0.515345, -0.48522, -0.454311, -0.418729, -0.391222, -0.365849, -0.343757, -0.324564, -0.307636, -0.292973, -0.280331, -0.269505, -0.261539, -0.25634, -0.253341, -0.248302, -0.241474, -0.232823, -0.222956, -0.212434, -0.198371, -0.183976, -0.169172, -0.154195, -0.0937041, -0.0329525, 0.0269558", \
+            "-0.561268, -0.531194, -0.500795, -0.465853, -0.438636, -0.413797, -0.392065, -0.373402, -0.356989, -0.342596, -0.329836, -0.319254, -0.310448, -0.30446, -0.301004, -0.298748, -0.294072, -0.286704, -0.277286, -0.267101, -0.25344, -0.239431, -0.224846, -0.210183, -0.15033, -0.0902695, -0.0308908", \
+            "-0.605897, -0.576077, -0.545846, -0.511249, -0.484319, -0.460011, -0.43879, -0.420501, -0.404814, -0.390528, -0.378237, -0.367084, -0.358262, -0.351489, -0.347907, -0.346765, -0.343768, -0.337914, -0.329762, -0.320293, -0.307384, -0.293636, -0.279233, -0.264694, -0.205481, -0.145872, -0.086852", \
+            "-0.65974, -0.630342, -0.600477, -0.56631, -0.539749, -0.515937, -0.49517, -0.477439, -0.462261, -0.4486, -0.43661, -0.425836, -0.416914, -0.41003, -0.405581, -0.404122, -0.402849, -0.399446, -0.393054, -0.384576, -0.37247, -0.359111, -0.345314, -0.33115, -0.272476, -0.21317, -0.154367", \
+            "-0.712106, -0.682952, -0.653503, -0.619364, -0.593158, -0.569825, -0.549495, -0.532307, -0.517647, -0.504621, -0.493127, -0.482702, -0.473543, -0.466983, -0.461619, -0.459485, -0.459946, -0.458174, -0.453566, -0.446406, -0.435217, -0.422826, -0.409427, -0.395612, -0.337658, -0.27888, -0.21998", \
+            "-0.762805, -0.734193, -0.704868, -0.671298, -0.645321, -0.622142, -0.602209, -0.585678, -0.571473, -0.558962, -0.547884, -0.537862, -0.529011, -0.521954, -0.516832, -0.513663, -0.514007, -0.514664, -0.5121, -0.50666, -0.496405, -0.484582, -0.471615, -0.458154, -0.401213, -0.342928, -0.284536", \
+            "-0.812193, -0.783958, -0.754733, -0.721517, -0.69574, -0.673176, -0.653491, -0.637211, -0.623785, -0.611636, -0.60106, -0.591527, -0.583252, -0.5756, -0.570827, -0.567732, -0.567068, -0.56912, -0.568211, -0.564579, -0.555775, -0.544887, -0.532331, -0.519176, -0.46325, -0.405457, -0.347526", \
+            "-0.907717, -0.880359, -0.851537, -0.818665, -0.793303, -0.771154, -0.752022, -0.736496, -0.72384, -0.71285, -0.703555, -0.694716, -0.687335, -0.680799, -0.675408, -0.671458, -0.67074, -0.671929, -0.67446, -0.675098, -0.669839, -0.660889, -0.649405, -0.637263, -0.583299, -0.526446, -0.46918", \
+            "-0.999207, -0.972485, -0.944299, -0.911781, -0.88671, -0.865013, -0.846451, -0.831735, -0.819524, -0.809733, -0.800903, -0.793063, -0.786665, -0.780938, -0.776026, -0.772662, -0.770507, -0.771363, -0.774375, -0.777867, -0.777531, -0.771249, -0.761663, -0.750619, -0.698296, -0.64284, -0.586373" \
           );
         }
-        fall_constraint (constraint_template_15x16_1) {
+        fall_constraint (constraint_template_15x15_1) {
           index_1 ( \
             "0.0186, 0.18452, 0.35044, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.41855, 1.5741, 1.72965, 1.8852, 2.04075, 2.1963, 2.5074" \
           );
           index_2 ( \
-            "0.0186, 0.0739067, 0.129213, 0.18452, 0.239827, 0.295133, 0.35044, 0.4334, 0.51636, 0.6408, 0.76524, 1.01412, 1.263, 1.6778, 2.0926, 2.5074" \
+            "0.0186, 0.0739067, 0.129213, 0.18452, 0.239827, 0.295133, 0.35044, 0.4334, 0.51636, 0.76524, 1.01412, 1.263, 1.6778, 2.0926, 2.5074" \
           );
           values ( \
-            "-0.0373559, -0.00815308, 0.0207777, 0.0496873, 0.0784669, 0.107264, 0.136079, 0.178485, 0.219311, 0.277613, 0.333005, 0.437647, 0.536167, 0.690877, 0.836989, 0.975085", \
-            "-0.133003, -0.102507, -0.0726639, -0.0435995, -0.0150788, 0.0135064, 0.0419771, 0.0838541, 0.124301, 0.181797, 0.236775, 0.340297, 0.438012, 0.59065, 0.733718, 0.869686", \
-            "-0.227419, -0.196779, -0.166956, -0.137608, -0.108539, -0.0795778, -0.0507502, -0.00876646, 0.0317345, 0.0895423, 0.144394, 0.247983, 0.344857, 0.496664, 0.638773, 0.773363", \
-            "-0.319616, -0.28901, -0.259592, -0.230427, -0.201382, -0.172358, -0.143355, -0.10097, -0.0603329, -0.00217635, 0.0528784, 0.156597, 0.253523, 0.404862, 0.546665, 0.680624", \
-            "-0.414712, -0.385135, -0.357135, -0.32924, -0.301465, -0.273, -0.244393, -0.202237, -0.161448, -0.103519, -0.0484646, 0.0556487, 0.15286, 0.304289, 0.445843, 0.579697", \
-            "-0.497819, -0.469797, -0.444491, -0.419467, -0.393375, -0.366225, -0.338374, -0.296926, -0.256908, -0.199305, -0.144661, -0.0412923, 0.055617, 0.206684, 0.348005, 0.481461", \
-            "-0.572459, -0.545489, -0.522348, -0.501208, -0.478057, -0.452993, -0.42652, -0.386254, -0.346773, -0.28998, -0.235881, -0.133314, -0.0369593, 0.113738, 0.254374, 0.387457", \
-            "-0.643457, -0.616705, -0.594565, -0.57538, -0.556175, -0.534084, -0.5095, -0.470903, -0.432323, -0.376594, -0.323029, -0.22126, -0.125643, 0.024397, 0.164749, 0.29717", \
-            "-0.700292, -0.67402, -0.652406, -0.633946, -0.616694, -0.597487, -0.574963, -0.538417, -0.500914, -0.445911, -0.393052, -0.292251, -0.196918, -0.0476524, 0.092182, 0.224436", \
-            "-0.75536, -0.729499, -0.70821, -0.690475, -0.674148, -0.657385, -0.637425, -0.603246, -0.566894, -0.51314, -0.460915, -0.360971, -0.26623, -0.117599, 0.0217164, 0.15352", \
-            "-0.809067, -0.783687, -0.762639, -0.745102, -0.729484, -0.714222, -0.697031, -0.665379, -0.630853, -0.578342, -0.52686, -0.427887, -0.333876, -0.186084, -0.0473736, 0.0841408", \
-            "-0.861078, -0.836046, -0.815564, -0.798301, -0.783398, -0.769086, -0.753863, -0.725542, -0.692842, -0.641575, -0.591112, -0.493172, -0.399708, -0.252697, -0.114494, 0.0163276", \
-            "-0.91219, -0.887292, -0.867567, -0.850637, -0.835616, -0.82219, -0.808211, -0.783358, -0.752647, -0.703297, -0.653744, -0.556955, -0.464312, -0.318156, -0.180571, -0.0500015", \
-            "-0.961998, -0.937562, -0.918034, -0.901438, -0.887299, -0.874008, -0.861024, -0.838853, -0.810755, -0.763365, -0.714901, -0.619272, -0.527407, -0.382051, -0.245077, -0.115134", \
-            "-1.05856, -1.03511, -1.01607, -1.00051, -0.986842, -0.974459, -0.962629, -0.944343, -0.921557, -0.878992, -0.832956, -0.740153, -0.650114, -0.506602, -0.370784, -0.241939" \
+            "-0.0373559, -0.00815087, 0.0207799, 0.0496913, 0.0783869, 0.107237, 0.136076, 0.178452, 0.219311, 0.333003, 0.43765, 0.536167, 0.69087, 0.836978, 0.975085", \
+            "-0.133002, -0.102505, -0.0726613, -0.0435991, -0.015121, 0.0135072, 0.0419792, 0.0839457, 0.124303, 0.236777, 0.340448, 0.438011, 0.590651, 0.733805, 0.869684", \
+            "-0.227392, -0.196775, -0.16696, -0.137608, -0.108519, -0.0795776, -0.0507576, -0.00870113, 0.0317285, 0.14439, 0.24798, 0.344857, 0.496663, 0.638769, 0.773359", \
+            "-0.319616, -0.289007, -0.259589, -0.230363, -0.201305, -0.172302, -0.143352, -0.100899, -0.0603329, 0.0528767, 0.156593, 0.253523, 0.404861, 0.546668, 0.680624", \
+            "-0.414709, -0.385133, -0.357132, -0.329251, -0.301368, -0.27299, -0.24439, -0.202268, -0.161444, -0.0484646, 0.0556488, 0.152862, 0.304298, 0.445845, 0.579697", \
+            "-0.497744, -0.469791, -0.444487, -0.419439, -0.393278, -0.366257, -0.338372, -0.296929, -0.256903, -0.14466, -0.0412939, 0.055686, 0.206685, 0.348005, 0.481458", \
+            "-0.572466, -0.545488, -0.522349, -0.501239, -0.477966, -0.453016, -0.426519, -0.386199, -0.346773, -0.23588, -0.13327, -0.0369674, 0.11374, 0.254374, 0.387454", \
+            "-0.643457, -0.616703, -0.594563, -0.575382, -0.556153, -0.534088, -0.509476, -0.471005, -0.432323, -0.323028, -0.221261, -0.125643, 0.0243984, 0.16475, 0.29717", \
+            "-0.700284, -0.674033, -0.652261, -0.633929, -0.616602, -0.597484, -0.575026, -0.538397, -0.500917, -0.393056, -0.292254, -0.196921, -0.0476552, 0.0921792, 0.224383", \
+            "-0.75536, -0.729498, -0.70821, -0.690475, -0.674149, -0.657385, -0.637427, -0.603214, -0.566894, -0.460932, -0.360953, -0.26623, -0.117599, 0.0217146, 0.153518", \
+            "-0.809085, -0.783523, -0.762625, -0.745115, -0.729471, -0.714224, -0.697008, -0.665356, -0.630936, -0.526862, -0.427891, -0.333879, -0.186082, -0.0473502, 0.0841362", \
+            "-0.861285, -0.836046, -0.815561, -0.798299, -0.783369, -0.769078, -0.753863, -0.725515, -0.692835, -0.591131, -0.49319, -0.399712, -0.252702, -0.114496, 0.0163276", \
+            "-0.912217, -0.887294, -0.867451, -0.850601, -0.835613, -0.822191, -0.808331, -0.783186, -0.752663, -0.65373, -0.556943, -0.464301, -0.318177, -0.180592, -0.0499887", \
+            "-0.962004, -0.937636, -0.917981, -0.901436, -0.88728, -0.873993, -0.861002, -0.838722, -0.810755, -0.714887, -0.619234, -0.527407, -0.382051, -0.245078, -0.11514", \
+            "-1.05856, -1.03502, -1.01601, -1.00051, -0.986842, -0.974459, -0.962629, -0.944329, -0.921557, -0.833013, -0.740302, -0.650114, -0.506602, -0.37075, -0.241939" \
           );
         }
       }

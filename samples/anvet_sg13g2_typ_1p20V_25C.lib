@@ -113,13 +113,13 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.224414, 0.231162, 0.235753, 0.247513, 0.275726, 0.317016, 0.387017, 0.505492, 0.703371, 1.0335", \
-            "0.253769, 0.261081, 0.266153, 0.278684, 0.307884, 0.349827, 0.420211, 0.538792, 0.736802, 1.06688", \
-            "0.280457, 0.287766, 0.292858, 0.305406, 0.334585, 0.376551, 0.446942, 0.565599, 0.763484, 1.09356", \
-            "0.320413, 0.327708, 0.332793, 0.345337, 0.374509, 0.41645, 0.486857, 0.605442, 0.803388, 1.13347", \
-            "0.377151, 0.384467, 0.389583, 0.402124, 0.431314, 0.473194, 0.543536, 0.662076, 0.860144, 1.19022", \
-            "0.457151, 0.464448, 0.469547, 0.482053, 0.511172, 0.553042, 0.623336, 0.741866, 0.939837, 1.26995", \
-            "0.569474, 0.576409, 0.581238, 0.593436, 0.622262, 0.664007, 0.734252, 0.852734, 1.05083, 1.3808" \
+            "0.220319, 0.227628, 0.232704, 0.245239, 0.27445, 0.316378, 0.386796, 0.505308, 0.703326, 1.03343", \
+            "0.253712, 0.261016, 0.266094, 0.27863, 0.307834, 0.349762, 0.420175, 0.538796, 0.736648, 1.06678", \
+            "0.280447, 0.287745, 0.292831, 0.305376, 0.334562, 0.376497, 0.446885, 0.565525, 0.76343, 1.09354", \
+            "0.320398, 0.327688, 0.332768, 0.345298, 0.374499, 0.416417, 0.486776, 0.605453, 0.803379, 1.13346", \
+            "0.377163, 0.38449, 0.389595, 0.402135, 0.431322, 0.473233, 0.543549, 0.662122, 0.860188, 1.19013", \
+            "0.457206, 0.46451, 0.469602, 0.482108, 0.5112, 0.553097, 0.623398, 0.741992, 0.940029, 1.27", \
+            "0.569555, 0.576493, 0.58133, 0.593522, 0.622349, 0.664083, 0.734353, 0.852891, 1.05089, 1.38087" \
           );
         }
         rise_transition (delay_template_7x10_1) {
@@ -130,13 +130,13 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.020657, 0.031614, 0.040411, 0.059666, 0.103131, 0.164768, 0.267599, 0.440306, 0.7283, 1.20753", \
-            "0.020613, 0.031565, 0.040383, 0.059651, 0.103131, 0.16477, 0.267591, 0.440312, 0.728178, 1.20759", \
-            "0.020616, 0.031589, 0.040383, 0.059653, 0.103131, 0.164768, 0.267614, 0.44025, 0.728266, 1.20733", \
-            "0.020653, 0.031605, 0.040404, 0.059673, 0.103127, 0.164764, 0.267631, 0.440304, 0.728204, 1.20764", \
-            "0.020656, 0.031614, 0.040421, 0.059667, 0.103142, 0.164734, 0.267512, 0.440313, 0.728477, 1.20745", \
-            "0.020761, 0.031737, 0.040481, 0.059713, 0.103147, 0.164779, 0.267633, 0.440321, 0.7284, 1.20739", \
-            "0.021175, 0.032262, 0.040952, 0.059984, 0.103242, 0.164819, 0.267677, 0.440317, 0.728372, 1.20738" \
+            "0.020604, 0.0315893, 0.0403807, 0.0596477, 0.103129, 0.164761, 0.267631, 0.440322, 0.728237, 1.20753", \
+            "0.0206247, 0.0315958, 0.0403853, 0.0596708, 0.103134, 0.164771, 0.267624, 0.440197, 0.728343, 1.20736", \
+            "0.0206142, 0.0315802, 0.0403819, 0.0596653, 0.103136, 0.164769, 0.267615, 0.440351, 0.728258, 1.20754", \
+            "0.0206556, 0.0316047, 0.0404034, 0.0596715, 0.103108, 0.164756, 0.267613, 0.440208, 0.72818, 1.20752", \
+            "0.020651, 0.031623, 0.040418, 0.05967, 0.103139, 0.164698, 0.267512, 0.440347, 0.728606, 1.2075", \
+            "0.020755, 0.031727, 0.040483, 0.059712, 0.103146, 0.164771, 0.267634, 0.440317, 0.727906, 1.20733", \
+            "0.021161, 0.032277, 0.040947, 0.059974, 0.103231, 0.164821, 0.267652, 0.440289, 0.728381, 1.20735" \
           );
         }
         cell_fall (delay_template_7x10_1) {
@@ -147,13 +147,13 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.190041, 0.19735, 0.203231, 0.215343, 0.239866, 0.273447, 0.329413, 0.423673, 0.580996, 0.84173", \
-            "0.221253, 0.22882, 0.234909, 0.247303, 0.272217, 0.306194, 0.362534, 0.457083, 0.614589, 0.875686", \
-            "0.247422, 0.255017, 0.26112, 0.273566, 0.298523, 0.332584, 0.388992, 0.483571, 0.641064, 0.90258", \
-            "0.285816, 0.293412, 0.299534, 0.311993, 0.337004, 0.371055, 0.427438, 0.522251, 0.679797, 0.941769", \
-            "0.338949, 0.346536, 0.352656, 0.36512, 0.390122, 0.424209, 0.480632, 0.575118, 0.732943, 0.995429", \
-            "0.408788, 0.41637, 0.422479, 0.434957, 0.459961, 0.494048, 0.550477, 0.645153, 0.802881, 1.0655", \
-            "0.498477, 0.506054, 0.512151, 0.524629, 0.549656, 0.583733, 0.64018, 0.7348, 0.8926, 1.1553" \
+            "0.187214, 0.194819, 0.20094, 0.213398, 0.238408, 0.272485, 0.328861, 0.42358, 0.581306, 0.844072", \
+            "0.220685, 0.22829, 0.234409, 0.246865, 0.27188, 0.305962, 0.362337, 0.457039, 0.614792, 0.877461", \
+            "0.247185, 0.254791, 0.260911, 0.273365, 0.298381, 0.332465, 0.388845, 0.483565, 0.6413, 0.904052", \
+            "0.28574, 0.293339, 0.299463, 0.311928, 0.336935, 0.371008, 0.427452, 0.522027, 0.679851, 0.942613", \
+            "0.338885, 0.346481, 0.352598, 0.365058, 0.390085, 0.424171, 0.480597, 0.575065, 0.732876, 0.995687", \
+            "0.408761, 0.416338, 0.422459, 0.434925, 0.459953, 0.494038, 0.550433, 0.645005, 0.802847, 1.06553", \
+            "0.498478, 0.506045, 0.512177, 0.524634, 0.549656, 0.583734, 0.640185, 0.734826, 0.89252, 1.15527" \
           );
         }
         fall_transition (delay_template_7x10_1) {
@@ -164,13 +164,13 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.01716, 0.025937, 0.033389, 0.048438, 0.080542, 0.125859, 0.202246, 0.330962, 0.544922, 0.900316", \
-            "0.017083, 0.025856, 0.033339, 0.0484, 0.080533, 0.125935, 0.202242, 0.330936, 0.544918, 0.900143", \
-            "0.017075, 0.025858, 0.033328, 0.048402, 0.080538, 0.125946, 0.202251, 0.33094, 0.544529, 0.900182", \
-            "0.017077, 0.02585, 0.033329, 0.048373, 0.080482, 0.125876, 0.202077, 0.330544, 0.544721, 0.900129", \
-            "0.017076, 0.025862, 0.033337, 0.04841, 0.080538, 0.125944, 0.202068, 0.330351, 0.544559, 0.899977", \
-            "0.017082, 0.025855, 0.033328, 0.048439, 0.080541, 0.125924, 0.202328, 0.330969, 0.544015, 0.899876", \
-            "0.01704, 0.025826, 0.033307, 0.048368, 0.080529, 0.125928, 0.20222, 0.33099, 0.54492, 0.90029" \
+            "0.0170704, 0.025857, 0.0333362, 0.0484151, 0.0805053, 0.125969, 0.202163, 0.330823, 0.544791, 0.900309", \
+            "0.0170656, 0.0258362, 0.033329, 0.048417, 0.0804991, 0.125968, 0.202158, 0.33087, 0.544907, 0.900231", \
+            "0.0170656, 0.0258497, 0.0333313, 0.0483964, 0.0805347, 0.125969, 0.202179, 0.330843, 0.544902, 0.900353", \
+            "0.0170718, 0.025836, 0.0333302, 0.0484043, 0.0804763, 0.125876, 0.202285, 0.33098, 0.544911, 0.900335", \
+            "0.017075, 0.025843, 0.033331, 0.048421, 0.080559, 0.12596, 0.202033, 0.33072, 0.544354, 0.900116", \
+            "0.017081, 0.025848, 0.033337, 0.048375, 0.080455, 0.125953, 0.20219, 0.331004, 0.544021, 0.900052", \
+            "0.017046, 0.025815, 0.033303, 0.048372, 0.08053, 0.125881, 0.202251, 0.330967, 0.544657, 0.900206" \
           );
         }
       }
@@ -187,13 +187,13 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.28262, 0.28739, 0.2916, 0.30252, 0.32663, 0.36033, 0.4166, 0.51113, 0.66857, 0.92974", \
-            "0.31612, 0.32086, 0.32506, 0.33595, 0.36003, 0.39365, 0.44987, 0.54437, 0.7018, 0.96326", \
-            "0.34498, 0.34975, 0.35394, 0.36482, 0.38884, 0.42246, 0.47866, 0.57315, 0.73067, 0.99229", \
-            "0.38792, 0.39268, 0.398216, 0.410698, 0.435758, 0.46989, 0.52639, 0.62125, 0.77858, 1.03916", \
-            "0.476025, 0.48346, 0.48958, 0.50207, 0.52712, 0.56124, 0.61776, 0.71263, 0.87017, 1.13195", \
-            "0.602, 0.60935, 0.61541, 0.62788, 0.65288, 0.687, 0.74348, 0.83843, 0.99613, 1.25873", \
-            "0.77016, 0.77738, 0.78337, 0.79575, 0.8207, 0.8548, 0.91127, 1.00618, 1.16398, 1.42692" \
+            "0.283852, 0.288601, 0.292782, 0.303642, 0.327636, 0.361216, 0.417348, 0.51177, 0.669328, 0.932096", \
+            "0.317008, 0.321753, 0.325936, 0.336803, 0.360794, 0.394376, 0.450503, 0.544918, 0.702484, 0.96524", \
+            "0.345747, 0.350505, 0.354685, 0.365544, 0.389539, 0.423106, 0.479246, 0.573653, 0.731254, 0.99399", \
+            "0.388644, 0.393392, 0.398666, 0.411135, 0.436155, 0.470241, 0.526646, 0.621502, 0.778988, 1.04186", \
+            "0.476659, 0.484079, 0.490182, 0.502647, 0.527646, 0.561744, 0.618182, 0.712916, 0.870616, 1.13336", \
+            "0.602772, 0.610112, 0.616183, 0.628601, 0.653573, 0.687653, 0.744034, 0.838867, 0.996409, 1.25919", \
+            "0.771023, 0.778243, 0.78423, 0.79657, 0.821495, 0.855543, 0.911903, 1.0066, 1.16434, 1.4271" \
           );
         }
         fall_transition (delay_template_7x10_1) {
@@ -204,13 +204,13 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.020176, 0.02944, 0.03622, 0.05029, 0.08155, 0.12649, 0.20251, 0.330926, 0.54472, 0.90024", \
-            "0.020177, 0.02943, 0.03622, 0.05027, 0.08156, 0.12649, 0.20251, 0.3309, 0.54459, 0.90018", \
-            "0.02017, 0.02941, 0.03622, 0.05028, 0.08156, 0.12649, 0.20251, 0.3309, 0.54467, 0.9003", \
-            "0.02018, 0.02942, 0.03622, 0.05028, 0.08155, 0.12649, 0.20251, 0.33091, 0.54477, 0.90027", \
-            "0.0202, 0.02943, 0.03622, 0.05031, 0.08148, 0.12643, 0.20253, 0.33099, 0.54491, 0.90029", \
-            "0.02024, 0.02949, 0.03626, 0.05033, 0.08157, 0.12647, 0.20255, 0.33094, 0.54461, 0.90027", \
-            "0.02028, 0.02955, 0.0363, 0.05035, 0.08157, 0.12648, 0.20252, 0.33096, 0.54474, 0.90023" \
+            "0.02018, 0.0294168, 0.036212, 0.0502918, 0.0815656, 0.126492, 0.202523, 0.330916, 0.544659, 0.900301", \
+            "0.020174, 0.0294232, 0.0362156, 0.0502964, 0.081554, 0.126492, 0.202506, 0.330912, 0.544662, 0.900157", \
+            "0.0201806, 0.0294219, 0.0362126, 0.0502407, 0.0815511, 0.12646, 0.202506, 0.330919, 0.544698, 0.900273", \
+            "0.0201944, 0.0294267, 0.0362162, 0.0502857, 0.0815666, 0.12647, 0.202508, 0.330903, 0.544677, 0.900194", \
+            "0.020187, 0.029436, 0.036216, 0.050309, 0.081459, 0.126448, 0.202309, 0.330993, 0.544913, 0.900379", \
+            "0.020239, 0.029465, 0.03626, 0.050297, 0.081589, 0.126548, 0.20248, 0.330905, 0.544588, 0.900268", \
+            "0.020281, 0.029517, 0.036311, 0.05036, 0.081584, 0.126481, 0.202496, 0.330937, 0.544758, 0.900227" \
           );
         }
       }
@@ -233,13 +233,13 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.126342, 0.143869, 0.156844, 0.178457, 0.215114, 0.259723, 0.331133, 0.450401, 0.648451, 0.978812", \
-            "0.158186, 0.175635, 0.188643, 0.210399, 0.247383, 0.292366, 0.364205, 0.483738, 0.68188, 1.01225", \
-            "0.184413, 0.201854, 0.214866, 0.236655, 0.273678, 0.31874, 0.390637, 0.510207, 0.708459, 1.03876", \
-            "0.222795, 0.240251, 0.253281, 0.275081, 0.312138, 0.357223, 0.429063, 0.548417, 0.747026, 1.0772", \
-            "0.2759, 0.293351, 0.306393, 0.328205, 0.365271, 0.410356, 0.482271, 0.601519, 0.800159, 1.13043", \
-            "0.345824, 0.363212, 0.37622, 0.398028, 0.435097, 0.480202, 0.552096, 0.67172, 0.870047, 1.20026", \
-            "0.435779, 0.453059, 0.465976, 0.487672, 0.524676, 0.569745, 0.64167, 0.76127, 0.95948, 1.28993" \
+            "0.124216, 0.141668, 0.154693, 0.176488, 0.213571, 0.258659, 0.330508, 0.450162, 0.648483, 0.978741", \
+            "0.1577, 0.175146, 0.188167, 0.209957, 0.247034, 0.292119, 0.363964, 0.48363, 0.681883, 1.01224", \
+            "0.1842, 0.201649, 0.21467, 0.236456, 0.273523, 0.318604, 0.390446, 0.510117, 0.708383, 1.03873", \
+            "0.222738, 0.240187, 0.253218, 0.275012, 0.312065, 0.357155, 0.429066, 0.548666, 0.746839, 1.07726", \
+            "0.27585, 0.293305, 0.306342, 0.328142, 0.365222, 0.410296, 0.482234, 0.601519, 0.800122, 1.13043", \
+            "0.345809, 0.363192, 0.376208, 0.397998, 0.435082, 0.480176, 0.552076, 0.671735, 0.869886, 1.2003", \
+            "0.435792, 0.453064, 0.466005, 0.487675, 0.524675, 0.569763, 0.641676, 0.761295, 0.959531, 1.28992" \
           );
         }
         rise_transition (delay_template_7x10_1) {
@@ -250,13 +250,13 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.024012, 0.037298, 0.049103, 0.071301, 0.113385, 0.171584, 0.271531, 0.44305, 0.730587, 1.20971", \
-            "0.023443, 0.036774, 0.048641, 0.070962, 0.113251, 0.171632, 0.271524, 0.442996, 0.73062, 1.2097", \
-            "0.023383, 0.036729, 0.048602, 0.070957, 0.113239, 0.171704, 0.271491, 0.443002, 0.730714, 1.20971", \
-            "0.02337, 0.036734, 0.048607, 0.070943, 0.113196, 0.171654, 0.271486, 0.442747, 0.730224, 1.20956", \
-            "0.023354, 0.036762, 0.048646, 0.070972, 0.113285, 0.17173, 0.271378, 0.442742, 0.730318, 1.20969", \
-            "0.023266, 0.036703, 0.048597, 0.070998, 0.113308, 0.171748, 0.271526, 0.443422, 0.730072, 1.20962", \
-            "0.023256, 0.036594, 0.048409, 0.070765, 0.113165, 0.171615, 0.271534, 0.44338, 0.73058, 1.20971" \
+            "0.0233546, 0.0367164, 0.0485951, 0.070927, 0.113201, 0.171715, 0.271423, 0.442876, 0.730182, 1.20937", \
+            "0.0233791, 0.0367254, 0.0485815, 0.0709157, 0.113187, 0.171712, 0.271425, 0.442926, 0.730463, 1.20972", \
+            "0.02335, 0.0367281, 0.0485696, 0.070905, 0.113229, 0.171713, 0.271403, 0.442895, 0.730444, 1.20953", \
+            "0.0233641, 0.036738, 0.0485968, 0.0709416, 0.113168, 0.171546, 0.271524, 0.443309, 0.730637, 1.20945", \
+            "0.0233741, 0.036765, 0.048634, 0.070969, 0.113301, 0.171685, 0.271327, 0.442948, 0.730466, 1.20973", \
+            "0.023259, 0.036703, 0.048581, 0.07098, 0.113222, 0.171704, 0.271567, 0.443218, 0.730002, 1.2097", \
+            "0.02324, 0.036563, 0.048404, 0.070774, 0.113163, 0.171549, 0.271531, 0.443023, 0.730735, 1.20971" \
           );
         }
         cell_fall (delay_template_7x10_1) {
@@ -267,13 +267,13 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.147161, 0.167757, 0.182716, 0.206576, 0.243946, 0.284721, 0.345067, 0.441442, 0.599858, 0.862977", \
-            "0.176787, 0.197807, 0.213181, 0.237736, 0.276088, 0.317527, 0.378283, 0.474765, 0.633292, 0.896405", \
-            "0.203509, 0.224519, 0.239882, 0.264436, 0.302805, 0.344249, 0.405007, 0.50154, 0.660004, 0.923158", \
-            "0.24343, 0.264427, 0.279774, 0.30433, 0.342701, 0.384162, 0.444927, 0.541466, 0.699956, 0.963136", \
-            "0.300303, 0.321238, 0.336543, 0.361047, 0.399439, 0.440928, 0.501723, 0.598265, 0.756761, 1.01995", \
-            "0.379896, 0.400971, 0.416338, 0.440888, 0.479328, 0.520855, 0.581688, 0.678282, 0.836769, 1.09994", \
-            "0.488646, 0.511043, 0.527046, 0.552212, 0.591109, 0.632814, 0.693782, 0.790437, 0.94906, 1.21216" \
+            "0.143394, 0.164383, 0.179748, 0.204303, 0.24264, 0.284058, 0.344794, 0.441311, 0.599796, 0.862897", \
+            "0.176749, 0.197755, 0.213128, 0.237679, 0.276035, 0.317453, 0.378198, 0.474722, 0.633161, 0.896339", \
+            "0.203509, 0.224503, 0.239858, 0.264406, 0.30276, 0.344191, 0.404947, 0.501459, 0.659946, 0.923064", \
+            "0.243421, 0.264409, 0.279752, 0.304304, 0.342674, 0.384132, 0.444898, 0.54144, 0.69994, 0.963034", \
+            "0.300314, 0.321257, 0.336556, 0.361067, 0.399461, 0.440944, 0.501744, 0.598254, 0.756804, 1.02003", \
+            "0.379952, 0.401032, 0.416394, 0.440942, 0.479389, 0.52091, 0.58175, 0.678349, 0.836913, 1.1", \
+            "0.488717, 0.511136, 0.527142, 0.552289, 0.591193, 0.632889, 0.69386, 0.790525, 0.949127, 1.21223" \
           );
         }
         fall_transition (delay_template_7x10_1) {
@@ -284,13 +284,13 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.031945, 0.046002, 0.057418, 0.077002, 0.108625, 0.148924, 0.217835, 0.340189, 0.551061, 0.905562", \
-            "0.031528, 0.04569, 0.057164, 0.076873, 0.108606, 0.148903, 0.217843, 0.340461, 0.551202, 0.905436", \
-            "0.031491, 0.045663, 0.057162, 0.076896, 0.108647, 0.148923, 0.217838, 0.340295, 0.551108, 0.905751", \
-            "0.031592, 0.045824, 0.057309, 0.077018, 0.108694, 0.148974, 0.217703, 0.340178, 0.551179, 0.905633", \
-            "0.031721, 0.04591, 0.057432, 0.077142, 0.108793, 0.149121, 0.217735, 0.340172, 0.550935, 0.905676", \
-            "0.033043, 0.04697, 0.058262, 0.077754, 0.109184, 0.149206, 0.218107, 0.340511, 0.550737, 0.905632", \
-            "0.038174, 0.051558, 0.062186, 0.080714, 0.111059, 0.150398, 0.218715, 0.340827, 0.551555, 0.905639" \
+            "0.0314374, 0.0456402, 0.0571001, 0.0768107, 0.108572, 0.148917, 0.217699, 0.340381, 0.551144, 0.905562", \
+            "0.0315105, 0.0456753, 0.0571381, 0.0768611, 0.108603, 0.148893, 0.217598, 0.340287, 0.550988, 0.905731", \
+            "0.0314772, 0.0456671, 0.0571499, 0.0768818, 0.108638, 0.148919, 0.217836, 0.340469, 0.551118, 0.905532", \
+            "0.0315804, 0.0458037, 0.0572862, 0.0769935, 0.108685, 0.148991, 0.217861, 0.340303, 0.551201, 0.905567", \
+            "0.031728, 0.045941, 0.057416, 0.077124, 0.10881, 0.149019, 0.217547, 0.340486, 0.551076, 0.905851", \
+            "0.033044, 0.046979, 0.058287, 0.077754, 0.109214, 0.149293, 0.218107, 0.340442, 0.550671, 0.905682", \
+            "0.038172, 0.051482, 0.062148, 0.080696, 0.11109, 0.150396, 0.218676, 0.340588, 0.551555, 0.905719" \
           );
         }
       }
@@ -307,13 +307,13 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.2009, 0.22374, 0.24021, 0.26645, 0.30834, 0.35649, 0.43015, 0.55034, 0.74916, 1.07986", \
-            "0.23439, 0.25722, 0.27368, 0.29988, 0.34174, 0.38981, 0.46342, 0.58359, 0.78247, 1.11304", \
-            "0.26326, 0.2861, 0.30255, 0.32874, 0.37055, 0.41862, 0.49221, 0.61235, 0.81112, 1.14181", \
-            "0.322866, 0.339974, 0.352581, 0.373643, 0.41345, 0.46149, 0.53508, 0.65521, 0.85408, 1.18467", \
-            "0.413985, 0.43121, 0.44387, 0.46499, 0.50118, 0.54602, 0.618, 0.73771, 0.9362, 1.26658", \
-            "0.53926, 0.55679, 0.56955, 0.59077, 0.627, 0.67185, 0.74377, 0.86339, 1.06187, 1.39258", \
-            "0.70619, 0.72424, 0.73725, 0.75863, 0.79495, 0.8398, 0.9117, 1.03145, 1.23004, 1.56065" \
+            "0.202131, 0.224958, 0.241398, 0.267579, 0.309356, 0.357375, 0.4309, 0.550952, 0.74965, 1.08021", \
+            "0.235293, 0.258108, 0.274552, 0.300734, 0.342508, 0.390531, 0.464055, 0.584105, 0.782801, 1.11337", \
+            "0.264028, 0.28686, 0.303298, 0.329471, 0.371245, 0.419263, 0.492797, 0.612848, 0.811538, 1.14212", \
+            "0.323335, 0.340432, 0.35303, 0.37408, 0.414118, 0.462132, 0.53566, 0.655722, 0.854403, 1.185", \
+            "0.414622, 0.431836, 0.444481, 0.465563, 0.501715, 0.546512, 0.618413, 0.738079, 0.936334, 1.26665", \
+            "0.54004, 0.557551, 0.570324, 0.591497, 0.627699, 0.672503, 0.744324, 0.86386, 1.06213, 1.39257", \
+            "0.707059, 0.725111, 0.738101, 0.759465, 0.795739, 0.84054, 0.912334, 1.03204, 1.23041, 1.56065" \
           );
         }
         rise_transition (delay_template_7x10_1) {
@@ -324,13 +324,13 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.03551, 0.05116, 0.063741, 0.08615, 0.12708, 0.18307, 0.27997, 0.44863, 0.73506, 1.21387", \
-            "0.035506, 0.051141, 0.06375, 0.08614, 0.12709, 0.18307, 0.27997, 0.44863, 0.73501, 1.2139", \
-            "0.035493, 0.05117, 0.06375, 0.08615, 0.12709, 0.18307, 0.27997, 0.44862, 0.73507, 1.21388", \
-            "0.03555, 0.05119, 0.06376, 0.08616, 0.12712, 0.18308, 0.27998, 0.44861, 0.73514, 1.21392", \
-            "0.03566, 0.05132, 0.06386, 0.08626, 0.12708, 0.18295, 0.28005, 0.44856, 0.73529, 1.21387", \
-            "0.03598, 0.05163, 0.06416, 0.08648, 0.1273, 0.18316, 0.28008, 0.44829, 0.73502, 1.21388", \
-            "0.03676, 0.05225, 0.06468, 0.08686, 0.12752, 0.18328, 0.28003, 0.44865, 0.73492, 1.21358" \
+            "0.0354897, 0.0511539, 0.0637545, 0.0861439, 0.12708, 0.183067, 0.280079, 0.448609, 0.735006, 1.21385", \
+            "0.0354865, 0.0511471, 0.0637403, 0.0861529, 0.127102, 0.183068, 0.279936, 0.448609, 0.735051, 1.21385", \
+            "0.0355055, 0.0511756, 0.0637144, 0.0861193, 0.127104, 0.183049, 0.279967, 0.448608, 0.735177, 1.21388", \
+            "0.0355502, 0.0511897, 0.0637743, 0.0861691, 0.127097, 0.183077, 0.279974, 0.448614, 0.735074, 1.21388", \
+            "0.035672, 0.051279, 0.063904, 0.086257, 0.127069, 0.18302, 0.279688, 0.448606, 0.735217, 1.21405", \
+            "0.035983, 0.051605, 0.064097, 0.086455, 0.127265, 0.183195, 0.279936, 0.448284, 0.734994, 1.21388", \
+            "0.036744, 0.052181, 0.064678, 0.086857, 0.127518, 0.183288, 0.280021, 0.448611, 0.734882, 1.21357" \
           );
         }
       }
@@ -362,17 +362,17 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.0186, 0.06008, 0.10156, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074" \
           );
           values ( \
-            "0.116607, 0.0997802, 0.0890237, 0.081561, 0.0661604, 0.0552186, 0.0459875, 0.0235624, 0.00583638, -0.0173163, -0.0358403", \
-            "0.179617, 0.162549, 0.151828, 0.144082, 0.127598, 0.115815, 0.106021, 0.0827556, 0.0645633, 0.0408426, 0.0218795", \
-            "0.208392, 0.191765, 0.180364, 0.172139, 0.154603, 0.142046, 0.131816, 0.107674, 0.0890557, 0.0650303, 0.0457936", \
-            "0.233991, 0.217259, 0.205399, 0.196691, 0.178237, 0.16504, 0.154507, 0.129309, 0.110298, 0.0858386, 0.0664801", \
-            "0.277695, 0.260612, 0.248019, 0.23856, 0.218338, 0.20396, 0.192313, 0.165762, 0.145822, 0.120796, 0.100934", \
-            "0.33136, 0.313745, 0.300388, 0.290125, 0.267894, 0.252135, 0.239345, 0.210525, 0.189278, 0.162788, 0.142458", \
-            "0.376062, 0.357778, 0.343894, 0.333071, 0.309439, 0.292509, 0.278917, 0.248287, 0.225655, 0.198033, 0.177053", \
-            "0.414274, 0.395756, 0.381499, 0.370145, 0.345197, 0.327587, 0.313187, 0.280884, 0.257435, 0.228786, 0.207348", \
-            "0.469037, 0.44991, 0.435153, 0.423247, 0.39682, 0.377983, 0.362659, 0.32839, 0.303622, 0.273408, 0.250924", \
-            "0.515797, 0.496161, 0.481016, 0.468773, 0.441258, 0.421314, 0.405428, 0.369216, 0.343215, 0.31193, 0.288915", \
-            "0.556449, 0.536701, 0.521208, 0.508588, 0.48003, 0.459419, 0.442773, 0.40527, 0.378208, 0.346178, 0.322398" \
+            "0.116607, 0.0997801, 0.089023, 0.0815629, 0.0661853, 0.055218, 0.0459875, 0.023544, 0.00583638, -0.0173639, -0.0358403", \
+            "0.179619, 0.162549, 0.151832, 0.144097, 0.127597, 0.115817, 0.10602, 0.0827549, 0.064572, 0.0408441, 0.0218795", \
+            "0.208368, 0.191756, 0.180359, 0.172068, 0.154562, 0.14206, 0.131753, 0.107675, 0.0891014, 0.0650353, 0.0457913", \
+            "0.234023, 0.217263, 0.205399, 0.196688, 0.178207, 0.165039, 0.154507, 0.129309, 0.110298, 0.0858363, 0.0664778", \
+            "0.277695, 0.260615, 0.248017, 0.23856, 0.218338, 0.20396, 0.192313, 0.165725, 0.145822, 0.120647, 0.100934", \
+            "0.331362, 0.313741, 0.300375, 0.29013, 0.267892, 0.252136, 0.239345, 0.210524, 0.189278, 0.162786, 0.142458", \
+            "0.376059, 0.357777, 0.343892, 0.333071, 0.309437, 0.292494, 0.278917, 0.248285, 0.225655, 0.198033, 0.177054", \
+            "0.414274, 0.395761, 0.381495, 0.370145, 0.345224, 0.327586, 0.313187, 0.280923, 0.257435, 0.228825, 0.207348", \
+            "0.46903, 0.449907, 0.435154, 0.423328, 0.396817, 0.377984, 0.362658, 0.32839, 0.303616, 0.273263, 0.250923", \
+            "0.515806, 0.496161, 0.481016, 0.468666, 0.441262, 0.421281, 0.405426, 0.369053, 0.343217, 0.311783, 0.28872", \
+            "0.556449, 0.53671, 0.521206, 0.5086, 0.479966, 0.45942, 0.442773, 0.405268, 0.378208, 0.346171, 0.322398" \
           );
         }
         fall_constraint (constraint_template_11x12_1) {
@@ -383,17 +383,17 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.0186, 0.06008, 0.10156, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074" \
           );
           values ( \
-            "0.119343, 0.100119, 0.0827712, 0.0686333, 0.0367625, 0.0128577, -0.00672488, -0.0311708, -0.0518974, -0.0861897, -0.130891, -0.166853", \
-            "0.18892, 0.169761, 0.152664, 0.138744, 0.107095, 0.0829001, 0.0630481, 0.0377811, 0.016799, -0.0183239, -0.0637087, -0.100072", \
-            "0.248729, 0.229898, 0.213094, 0.199266, 0.167729, 0.143491, 0.123333, 0.0979235, 0.0764053, 0.0408788, -0.00524976, -0.0422266", \
-            "0.297562, 0.278901, 0.262294, 0.248586, 0.217319, 0.193307, 0.173172, 0.147794, 0.126176, 0.0904979, 0.0439154, 0.00660474", \
-            "0.3292, 0.310471, 0.293977, 0.280315, 0.249285, 0.22548, 0.205461, 0.180078, 0.158597, 0.122874, 0.0761053, 0.0385955", \
-            "0.35763, 0.338917, 0.322401, 0.308757, 0.277965, 0.254366, 0.234463, 0.209224, 0.187732, 0.151983, 0.105129, 0.0675223", \
-            "0.408265, 0.389201, 0.37259, 0.358882, 0.328607, 0.305225, 0.285756, 0.260653, 0.239511, 0.203954, 0.15718, 0.119488", \
-            "0.45225, 0.433226, 0.416473, 0.402589, 0.372157, 0.349309, 0.329979, 0.305412, 0.284469, 0.249255, 0.202611, 0.164891", \
-            "0.516822, 0.497385, 0.480269, 0.466057, 0.43527, 0.412758, 0.393968, 0.369915, 0.349267, 0.314568, 0.2686, 0.23123", \
-            "0.573716, 0.553742, 0.536151, 0.521395, 0.490021, 0.467559, 0.449405, 0.425668, 0.405588, 0.371495, 0.326149, 0.289176", \
-            "0.624727, 0.604576, 0.586582, 0.57131, 0.539038, 0.51642, 0.498299, 0.475227, 0.455344, 0.421896, 0.377239, 0.340688" \
+            "0.119343, 0.100117, 0.0827367, 0.0686343, 0.0367926, 0.0128595, -0.00672488, -0.0309866, -0.0518996, -0.0861897, -0.13075, -0.166853", \
+            "0.188918, 0.169756, 0.152629, 0.138744, 0.107105, 0.0828998, 0.0630494, 0.0377683, 0.016799, -0.0183191, -0.0636447, -0.100072", \
+            "0.248727, 0.229897, 0.213071, 0.199266, 0.167729, 0.14349, 0.123333, 0.0979229, 0.0764079, 0.040879, -0.0052503, -0.0422265", \
+            "0.297562, 0.2789, 0.262271, 0.248586, 0.21732, 0.193307, 0.173172, 0.147795, 0.126247, 0.0904979, 0.043835, 0.00660474", \
+            "0.329204, 0.310469, 0.293936, 0.280279, 0.249297, 0.225436, 0.205425, 0.180077, 0.158598, 0.122849, 0.0760885, 0.0385954", \
+            "0.357631, 0.338916, 0.322386, 0.308758, 0.277966, 0.254351, 0.234464, 0.209223, 0.187735, 0.151987, 0.105128, 0.0675213", \
+            "0.408263, 0.3892, 0.372565, 0.358882, 0.328604, 0.305249, 0.285757, 0.260653, 0.239511, 0.203955, 0.15718, 0.119487", \
+            "0.45225, 0.433225, 0.416442, 0.402589, 0.372155, 0.349309, 0.329979, 0.305414, 0.284296, 0.249255, 0.202523, 0.164891", \
+            "0.516823, 0.497384, 0.480244, 0.466063, 0.435271, 0.412757, 0.393969, 0.369915, 0.349263, 0.314569, 0.268596, 0.231227", \
+            "0.573714, 0.553738, 0.53612, 0.521395, 0.49025, 0.46756, 0.449403, 0.425668, 0.405587, 0.371495, 0.326149, 0.289178", \
+            "0.624727, 0.604575, 0.586615, 0.57131, 0.539036, 0.516421, 0.498299, 0.475227, 0.455342, 0.421896, 0.377307, 0.340688" \
           );
         }
       }
@@ -409,20 +409,20 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.0186, 0.06008, 0.10156, 0.14304, 0.18452, 0.239827, 0.295133, 0.35044, 0.4334, 0.51636, 0.88968, 1.263, 1.8852, 2.5074" \
           );
           values ( \
-            "-0.0419502, -0.0320803, -0.0258496, -0.0215546, -0.018153, -0.0141887, -0.0105514, -0.0072408, -0.00260873, 0.00163007, 0.0181309, 0.0317069, 0.0508297, 0.066661", \
-            "-0.0863602, -0.0766722, -0.0707158, -0.0664152, -0.0630227, -0.0588659, -0.0551732, -0.0517338, -0.0471196, -0.042623, -0.0261119, -0.0122948, 0.00735048, 0.0235807", \
-            "-0.102394, -0.0936352, -0.0883524, -0.0848507, -0.0815145, -0.0776199, -0.0741535, -0.0706856, -0.0662431, -0.061951, -0.0453858, -0.0315106, -0.0120614, 0.00430779", \
-            "-0.115427, -0.107338, -0.102989, -0.0998527, -0.0970063, -0.0933595, -0.0900136, -0.0866374, -0.0824058, -0.0782791, -0.061958, -0.048226, -0.0287171, -0.0124997", \
-            "-0.135971, -0.128508, -0.126271, -0.124797, -0.122808, -0.119718, -0.116571, -0.113613, -0.10933, -0.1052, -0.0892336, -0.0757986, -0.056733, -0.0406248", \
-            "-0.152384, -0.145073, -0.143911, -0.14474, -0.143581, -0.141189, -0.138552, -0.135788, -0.131856, -0.127981, -0.112095, -0.0987165, -0.0795427, -0.0636604", \
-            "-0.166065, -0.158866, -0.158241, -0.160668, -0.161066, -0.159605, -0.157537, -0.155034, -0.151314, -0.147545, -0.132027, -0.118577, -0.0995423, -0.0836142", \
-            "-0.177716, -0.170807, -0.170455, -0.173937, -0.17595, -0.175614, -0.174208, -0.172109, -0.168672, -0.164938, -0.149789, -0.136266, -0.117371, -0.101397", \
-            "-0.197331, -0.19084, -0.190779, -0.195305, -0.19945, -0.202035, -0.202194, -0.200861, -0.198324, -0.195248, -0.180688, -0.167523, -0.148767, -0.132891", \
-            "-0.213019, -0.206848, -0.207378, -0.212322, -0.217778, -0.222901, -0.224975, -0.224768, -0.222982, -0.220438, -0.207125, -0.194307, -0.175523, -0.159999", \
-            "-0.224018, -0.218147, -0.219275, -0.224745, -0.230565, -0.237165, -0.240945, -0.241978, -0.241102, -0.238999, -0.226702, -0.21416, -0.195658, -0.180095", \
-            "-0.23344, -0.22808, -0.229441, -0.235472, -0.241637, -0.249202, -0.254396, -0.256786, -0.257065, -0.25565, -0.244369, -0.232103, -0.213883, -0.198411", \
-            "-0.249377, -0.24489, -0.246929, -0.253715, -0.2605, -0.26919, -0.276488, -0.28136, -0.284407, -0.284454, -0.275745, -0.264319, -0.246602, -0.231556", \
-            "-0.261765, -0.257883, -0.260942, -0.268339, -0.275878, -0.285332, -0.293759, -0.300426, -0.306255, -0.308159, -0.302323, -0.292091, -0.275159, -0.260375" \
+            "-0.0419502, -0.0320777, -0.0257767, -0.0215626, -0.0181535, -0.0141522, -0.0104999, -0.00707463, -0.002611, 0.00163007, 0.0180789, 0.0317069, 0.0507478, 0.066661", \
+            "-0.0863604, -0.0766724, -0.0707479, -0.0664147, -0.063036, -0.0588693, -0.0551778, -0.0518128, -0.0471269, -0.0426303, -0.0259459, -0.0122948, 0.00734407, 0.02354", \
+            "-0.102453, -0.0936359, -0.0883605, -0.0846531, -0.0815554, -0.0776264, -0.0741576, -0.0708476, -0.0662506, -0.0618972, -0.0454052, -0.0315124, -0.0120669, 0.00430389", \
+            "-0.115448, -0.107336, -0.102886, -0.0998518, -0.0969983, -0.0933598, -0.0899907, -0.0868058, -0.0824116, -0.0780876, -0.061788, -0.0482299, -0.0288648, -0.012554", \
+            "-0.135987, -0.128499, -0.126182, -0.124807, -0.122876, -0.119719, -0.116572, -0.113499, -0.109334, -0.105262, -0.0893125, -0.0757986, -0.0567381, -0.0406255", \
+            "-0.152384, -0.145062, -0.143933, -0.144742, -0.143733, -0.14126, -0.138659, -0.135931, -0.131864, -0.127981, -0.111902, -0.0987165, -0.0796981, -0.0636604", \
+            "-0.166078, -0.158864, -0.158238, -0.16067, -0.161183, -0.159656, -0.157593, -0.154996, -0.151321, -0.147516, -0.131855, -0.118547, -0.0995893, -0.0835828", \
+            "-0.177709, -0.170809, -0.170482, -0.173934, -0.175798, -0.175603, -0.174173, -0.171945, -0.168675, -0.164937, -0.149633, -0.136263, -0.117366, -0.101391", \
+            "-0.197338, -0.190726, -0.190879, -0.19529, -0.199484, -0.202033, -0.202194, -0.200812, -0.198326, -0.195255, -0.1807, -0.167527, -0.148775, -0.132899", \
+            "-0.213019, -0.206789, -0.207508, -0.212424, -0.217789, -0.222905, -0.224975, -0.224764, -0.223131, -0.220438, -0.207127, -0.194307, -0.175695, -0.159999", \
+            "-0.224036, -0.218109, -0.219273, -0.224791, -0.230613, -0.237129, -0.24091, -0.241956, -0.241158, -0.238981, -0.226677, -0.214143, -0.195723, -0.180095", \
+            "-0.233435, -0.22801, -0.229569, -0.235293, -0.241636, -0.249198, -0.254448, -0.256785, -0.257064, -0.255648, -0.244351, -0.232104, -0.213876, -0.198413", \
+            "-0.249372, -0.24489, -0.247025, -0.253716, -0.260618, -0.269197, -0.276484, -0.28136, -0.284225, -0.284455, -0.275724, -0.264323, -0.246744, -0.231554", \
+            "-0.261765, -0.257796, -0.260966, -0.268472, -0.275878, -0.285332, -0.293759, -0.300426, -0.306079, -0.308159, -0.30234, -0.292091, -0.275233, -0.260375" \
           );
         }
         fall_constraint (constraint_template_12x10_1) {
@@ -433,18 +433,18 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074" \
           );
           values ( \
-            "-0.0227809, -0.00106252, 0.0160212, 0.0412563, 0.0605858, 0.0763959, 0.113253, 0.141501, 0.179698, 0.211526", \
-            "-0.074959, -0.0525779, -0.0351969, -0.00979755, 0.00972754, 0.0256777, 0.0624734, 0.0910853, 0.129722, 0.161916", \
-            "-0.113661, -0.0928704, -0.0763521, -0.0516821, -0.0324897, -0.0170009, 0.0197717, 0.0483819, 0.0872794, 0.119831", \
-            "-0.141902, -0.123475, -0.108186, -0.0846137, -0.0661786, -0.0509164, -0.0148696, 0.0133982, 0.0519867, 0.0845288", \
-            "-0.164347, -0.148313, -0.134551, -0.112187, -0.0943965, -0.0797249, -0.0444614, -0.0166792, 0.0216155, 0.0540619", \
-            "-0.198815, -0.187586, -0.176829, -0.15743, -0.141472, -0.127715, -0.0942091, -0.0675983, -0.0301248, 0.00203652", \
-            "-0.225706, -0.218459, -0.210599, -0.194399, -0.179773, -0.167341, -0.13608, -0.110356, -0.073851, -0.0421781", \
-            "-0.248223, -0.244395, -0.239017, -0.225867, -0.212939, -0.201507, -0.172245, -0.147626, -0.112217, -0.0811916", \
-            "-0.264573, -0.262813, -0.2597, -0.248915, -0.237255, -0.226778, -0.199339, -0.175816, -0.141163, -0.110756", \
-            "-0.279518, -0.279634, -0.278661, -0.270184, -0.259654, -0.250079, -0.224384, -0.201828, -0.168055, -0.137883", \
-            "-0.306049, -0.309313, -0.311935, -0.307739, -0.299828, -0.291917, -0.269392, -0.248897, -0.216995, -0.187724", \
-            "-0.329125, -0.334923, -0.34074, -0.340605, -0.33492, -0.328698, -0.309416, -0.290559, -0.260241, -0.232166" \
+            "-0.0227809, -0.00116865, 0.0160179, 0.0412561, 0.0605859, 0.0763959, 0.113362, 0.141501, 0.179724, 0.211526", \
+            "-0.0749609, -0.0525156, -0.0351963, -0.00979934, 0.00972939, 0.0256777, 0.0626844, 0.091085, 0.129722, 0.161916", \
+            "-0.113651, -0.0928402, -0.0763522, -0.0516127, -0.0324938, -0.0170043, 0.0197312, 0.0483585, 0.0872676, 0.119951", \
+            "-0.141903, -0.12348, -0.108185, -0.0846862, -0.0661836, -0.0509165, -0.0148702, 0.013398, 0.051989, 0.0845318", \
+            "-0.164347, -0.148315, -0.134453, -0.112385, -0.0943979, -0.0797249, -0.0445076, -0.0166792, 0.0217069, 0.0540619", \
+            "-0.198821, -0.187588, -0.176652, -0.157482, -0.141306, -0.127546, -0.0942015, -0.0675969, -0.0301249, 0.00203646", \
+            "-0.225651, -0.218456, -0.210444, -0.194477, -0.179915, -0.167346, -0.136084, -0.110353, -0.0738505, -0.0421778", \
+            "-0.248223, -0.244405, -0.239073, -0.225878, -0.212933, -0.201507, -0.17232, -0.147626, -0.112291, -0.0811916", \
+            "-0.264699, -0.262945, -0.25977, -0.248937, -0.237275, -0.226774, -0.199336, -0.175815, -0.141165, -0.110756", \
+            "-0.27952, -0.279764, -0.27868, -0.27021, -0.259832, -0.250073, -0.224362, -0.201829, -0.168004, -0.137883", \
+            "-0.306052, -0.309298, -0.311992, -0.30758, -0.299724, -0.291916, -0.269528, -0.248897, -0.216961, -0.187722", \
+            "-0.329125, -0.334927, -0.34074, -0.340546, -0.334921, -0.328698, -0.309425, -0.290559, -0.260363, -0.232166" \
           );
         }
       }
