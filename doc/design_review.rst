@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the design review of the plan, made before any design work. The second holds a set of cases raised against the plan and the specification after the first slice, and the third the findings DR-12 to DR-18. This page records each finding, what the project did about it, and the test, run or pending row that covers it. A finding whose part is not built yet stands on ``signoff/pending`` under the row named here, and its rule is written into that row.
+The first table holds the findings of the design review of the plan, made before any design work. The second holds a set of cases raised against the plan and the specification after the first slice, the third the findings DR-12 to DR-18, and the fourth DR-19 to DR-24. This page records each finding, what the project did about it, and the test, run or pending row that covers it. A finding whose part is not built yet stands on ``signoff/pending`` under the row named here, and its rule is written into that row.
 
 First review
 ------------
@@ -152,3 +152,48 @@ These cases were found after the first slice landed, DR-12 and DR-13 by measurem
      - Confirming an inversion crossing by fixed runs 20 mV either side fails on crossings that exist, because the quasi-static bound lets the ramp's crossing sit up to about 80 mV off, and two crossings closer than 40 mV can never both be confirmed.
      - The ramp only screens. Each crossing is bracketed by fixed runs at both temperatures over the quasi-static bound of both curves, divided by the slope of their difference, and bisected to 5 mV. Overlapping brackets are merged. ``anvet invert`` reports the fixed-run supply beside the ramp's and exits 1 only when a bracket holds no sign change.
      - ``tests/test_invert.py`` tests the brackets and the bisection, and compares one reported supply with fixed runs 20 mV either side. ``reports/inversion.md`` gives the fixed-run and ramp supplies side by side.
+
+Third round
+-----------
+
+These cases were found at the review of the slow_0p90V_m40C corner, the sweep and the inversion, DR-19 by direct runs and DR-20 to DR-24 by reading the plan and its changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-19
+     - high
+     - The delay plan moved the data a sixth of the load's window before the measured clock edge, about 0.44 ns at the smallest loads of slow_0p90V_m40C, close to the setup time there, so CLK to Q at the first grid point was written 48 ps (7%) slow. ``anvet check`` ran the same plan and could not see it.
+     - Each measured edge has its own transient from a prepared state, read 2 ns after the last preparing edge, the setup rule's reference separation, so every other input has been still at least that long. The clear edges under each side state follow the same rule. The check's direct runs still use these prepared edges and not a stimulus of their own.
+     - ``tests/test_plans.py`` holds every edge's lead at both sample corners against 2 ns, with a lead just short of it refused. ``tests/test_clock_to_output.py`` compares the first CLK to Q point of each committed sample with a deck built by hand. ``reports/cost.md`` gives the first row of each clock-to-output table before and after. The check's own stimulus and the planted fault stand under ``anvet:unbuilt:check/own-delay-stimulus`` and ``anvet:unbuilt:fault/short-data-lead``.
+   * - DR-20
+     - high
+     - A knot placed from an edge's ends and middle is not fixed, since three points fit a two-piece line at any knot, and the hold with D rising at slow_0p90V_m40C bends along a diagonal, so its tensor grid needs every row's values whatever the rule. That table alone cost 4650 transients.
+     - ``grid.knot`` fits a knot only to an edge with at least two interior points besides its ends. Every change of the refinement rule is replayed on the refined tables of runs A and B, used as the truth, before it is adopted. The replay kept the rule that searches edge middles at once, and turned down the knot rule, which saved no transients. New grid points are short searches, predicted from the measured bend, with steps that stop once decided.
+     - ``tests/test_refinement.py`` places the knot within a tenth of its interval of a known kink, in an inner and in the last interval, and refuses an edge with one interior point. ``tests/test_replay.py`` holds the replay to the grid that the rule gives from the same formula. ``reports/cost.md`` gives the replayed grids and searches beside the measured ones. The hold with D rising at slow_0p90V_m40C took 4315 transients in run S, and its cost stands under ``anvet:budget:cell-corner``.
+   * - DR-21
+     - high
+     - The worse side state of an unconditional scan constraint changes inside one table, so refining only the state that governed on the starting grid leaves new points low where the other governs.
+     - Every allowed side state is searched at every grid point and the larger written. A state is left out in a grid cell only where it trails by more than 3 ps at all four corners and the test point.
+     - The scan flip-flops are not built yet. The rule stands under ``anvet:unbuilt:cell/sg13g2_sdfrbpq_1`` and ``anvet:unbuilt:cell/sg13g2_sdfbbp_1``.
+   * - DR-22
+     - high
+     - A final-state rule for SET_B against RESET_B passes on both sides of the band in which Q pulses, so it meets two passing ends and writes a hold 30 ps off.
+     - A fixed expected state for each search, clear for setup and preset for hold, with the flip-flop's output rules.
+     - sg13g2_sdfbbp_1 is not built yet. The rule stands under ``anvet:unbuilt:cell/sg13g2_sdfbbp_1``.
+   * - DR-23
+     - medium
+     - One budget a cell-corner cannot be checked against cells with six to eighteen constraint tables.
+     - Budgets are counted per table and side state: 4 core-minutes a delay grid, 3 a refined constraint table at typ_1p20V_25C and 5 at slow_0p90V_m40C. Every run record keeps the transients and the CPU time of each table and round, and of each measured delay edge, read from the ngspice process.
+     - ``tests/test_constraint_refinement.py`` and ``tests/test_probe.py`` test the accounting. ``reports/cost.md`` gives each table against its budget. Every table of run S misses it, by up to three times, and the figures stand under ``anvet:budget:cell-corner``.
+   * - DR-24
+     - medium
+     - An inversion supply printed to 0.1 mV moves by about 10 mV with 1 ps of delay that the two temperatures do not share, and a second history put dllrq_1's crossings 12.4 mV and 4.8 mV lower.
+     - A second bisection on the one-edge deck from the cleared state, both supplies and the sensitivity printed, and the supply rounded to their difference.
+     - Not built yet. It stands under ``anvet:unbuilt:command/invert-second-history``.

@@ -1,0 +1,146 @@
+# Cost of a cell-corner
+
+This report gives the cost of characterising sg13g2_dfrbp_2 at typ_1p20V_25C and slow_0p90V_m40C before and after the changes of the cost repair, the accuracy of the result, and the time that CI takes. Each figure names the run that made it.
+
+## Runs
+
+Runs A and B are those of the new-corner report, made on an earlier host. All the other runs were made on this 8-core host. Runs K, L and M ran both corners at the same time with 4 workers each, so that the two share the machine alike.
+
+| run | commit | command | workers |
+|---|---|---|---|
+| A | cd6e971 | `make lib CORNER=slow_0p90V_m40C` | 8 |
+| B | 8e3588c | `make sample` | 8 |
+| K | 858c580 | `anvet corner` at both corners, then `anvet check` | 4 a corner |
+| L | dcb6099 | `anvet corner` at both corners | 4 a corner |
+| M | f7943a7 | `anvet corner` at both corners, then `anvet check` | 4 a corner |
+| S | 13a49a6 | `make sample` in a fresh clone | 8, one corner after the other |
+| T | c60a24c | `.ci/run` in a fresh clone with an empty HOME under `taskset -c 2-7` | 6 |
+| U | c60a24c | `.ci/run` in a fresh clone with an empty HOME under `taskset -c 0,1`, at the same time as T | 2 |
+
+Run K is the method of the new-corner report on this host. Between K and L the delay edges moved to prepared states, the constraint steps began to stop once decided, the tested edges began to move by `alter` without `reset`, and the refinement rule began to search edge middles at once. Between L and M the delay grid began to be refined by cell tests, and the delay windows began to count from the edge. Between M and S only the CPU accounting by table and edge was added. Run S wrote the committed samples `samples/anvet_sg13g2_typ_1p20V_25C.lib` and `samples/anvet_sg13g2_slow_0p90V_m40C.lib` and their run records under `samples/records/`.
+
+## Transients and core-minutes by kind
+
+Core-minutes are the CPU time of the worker processes and their ngspice runs, from the run records. From run L on, each delay transient measures one edge from its prepared state, where before one transient measured all six edges of the plan, so the delay transients of K and of L are not alike.
+
+| corner | run | delay transients | delay core-min | constraint transients | constraint core-min | total core-min | wall min |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | B | 193 | 16.4 | 5934 | 41.8 | 58.2 | 8.7 |
+| typ_1p20V_25C | K | 193 | 8.9 | 5724 | 24.0 | 32.9 | 9.3 |
+| typ_1p20V_25C | L | 1164 | 5.8 | 5779 | 17.5 | 23.3 | 6.1 |
+| typ_1p20V_25C | M | 1002 | 4.3 | 5781 | 17.4 | 21.7 | 5.6 |
+| typ_1p20V_25C | S | 1002 | 4.0 | 6031 | 18.9 | 22.9 | 3.3 |
+| slow_0p90V_m40C | A | 193 | 16.1 | 9770 | 77.2 | 93.3 | 13.4 |
+| slow_0p90V_m40C | K | 193 | 9.6 | 9434 | 45.2 | 54.9 | 14.9 |
+| slow_0p90V_m40C | L | 1164 | 6.7 | 8790 | 31.2 | 37.9 | 9.8 |
+| slow_0p90V_m40C | M | 1002 | 5.3 | 8781 | 29.0 | 34.3 | 8.8 |
+| slow_0p90V_m40C | S | 1002 | 5.1 | 9158 | 34.2 | 39.3 | 5.5 |
+
+The same method costs 0.57 times the core-minutes of run B at typ_1p20V_25C and 0.59 times those of run A at slow_0p90V_m40C on this host (run K). Run S ran 8 workers, which each run their own reference steps, so it counted 250 and 377 constraint transients more than run M, and each transient took 4% and 13% more CPU time than in run M.
+
+## Each lever
+
+| lever | what was measured | typ_1p20V_25C | slow_0p90V_m40C |
+|---|---|---|---|
+| delay from prepared states | delay core-minutes, runs K and L | 8.9 to 5.8 | 9.6 to 6.7 |
+| delay grid refined by cell tests, windows from the edge | delay transients and core-minutes, runs L and M | 1164 and 5.8 to 1002 and 4.3 | 1164 and 6.7 to 1002 and 5.3 |
+| steps stopped once decided, edges moved by `alter` | core-seconds a constraint transient, runs K and L | 0.251 to 0.181 | 0.288 to 0.213 |
+| edge middles searched at once | constraint transients, runs K and L | 5724 to 5779 | 9434 to 8790 |
+| edge middles searched at once | replayed transients, truth of runs B and A | 5019 to 4880 | 7134 to 6368 |
+| a knot in place of three or more cuts | replayed transients, truth of runs B and A | 4880 to 4892 | 6368 to 6552 |
+
+The stop once decided and `alter` change no step's outcome, so the constraint transients of runs K and L differ only by the refinement rule and by how the reference steps fell to the workers. The two levers were also measured apart on single searches at slow_0p90V_m40C, data slew 0.5 ns and clock slew 1.263 ns, while run K used the other cores. The setup search with D rising took 15 steps and the hold search with D falling 14, and each found the same boundary to the last digit under all four settings.
+
+| steps of | `reset`, whole window | `reset`, stopped once decided | `alter`, whole window | `alter`, stopped once decided |
+|---|---|---|---|---|
+| setup, D rising | 0.299 | 0.258 | 0.198 | 0.161 |
+| hold, D falling | 0.298 | 0.219 | 0.181 | 0.136 |
+
+The values are CPU seconds a step, read from the ngspice process.
+
+The knot rule was not adopted. The search resolution stays 0.25 ps. In six probe searches of hold with D rising at slow_0p90V_m40C, seeded within 2 ps of their boundary, ITP's second step left the bracket between 0.11 and 0.17 ps wide in the five that needed no widening, so a resolution of 0.5 ps would have saved no step in them.
+
+## By table and round
+
+These are the figures of run S from its run records. A round's transients include its tests, its edge middles and its new grid points, and the preparing runs and reference steps that fell to them. Its core-minutes are the CPU time of the ngspice sessions that ran them, read from `/proc` before and after each point. Each constraint table of sg13g2_dfrbp_2 has one side state, since the cell's `next_state` has no pin but D and the clear rests inactive. The budget is the architecture's, 3 core-minutes a refined constraint table at typ_1p20V_25C and 5 at slow_0p90V_m40C.
+
+| corner | table | grid | round 0 | round 1 | round 2 | round 3 | round 4 | transients | core-min | budget |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | setup, D rising | 11 by 11 | 16, 168 | 91, 586 | 60, 437 | 0, 79 | | 1270 | 4.24 | 3 |
+| typ_1p20V_25C | setup, D falling | 11 by 12 | 16, 162 | 95, 585 | 77, 544 | 0, 85 | | 1376 | 4.40 | 3 |
+| typ_1p20V_25C | hold, D rising | 14 by 14 | 16, 169 | 93, 622 | 148, 1052 | 0, 301 | | 2144 | 6.50 | 3 |
+| typ_1p20V_25C | hold, D falling | 12 by 10 | 16, 171 | 98, 663 | 25, 383 | 0, 24 | | 1241 | 3.62 | 3 |
+| slow_0p90V_m40C | setup, D rising | 9 by 17 | 16, 149 | 104, 591 | 63, 466 | 16, 152 | 0, 12 | 1370 | 6.01 | 5 |
+| slow_0p90V_m40C | setup, D falling | 10 by 15 | 16, 170 | 78, 448 | 63, 436 | 28, 195 | 0, 10 | 1259 | 5.19 | 5 |
+| slow_0p90V_m40C | hold, D rising | 16 by 27 | 16, 161 | 107, 730 | 350, 2327 | 73, 1058 | 0, 39 | 4315 | 14.99 | 5 |
+| slow_0p90V_m40C | hold, D falling | 15 by 15 | 16, 167 | 126, 806 | 114, 910 | 30, 307 | 0, 24 | 2214 | 7.75 | 5 |
+
+Each round gives its searches and then its transients. Round 0 is the kit's 4 by 4 starting grid, and the last round holds only tests.
+
+The delay grid took 1002 transients at each corner, 300 on the starting 7 by 7 grid (six preparing runs and six edges at each point) and 702 in refinement, with one load value added in each of three rounds to a final 7 by 10 grid. Its budget is 4 core-minutes. The core-seconds of each measured edge, preparing run included, were these.
+
+| measured edge | typ_1p20V_25C | slow_0p90V_m40C |
+|---|---|---|
+| CLK rising, Q rising | 38.8 | 46.5 |
+| CLK rising, Q falling | 36.5 | 45.1 |
+| RESET_B falling, CLK 1, D 1 | 39.4 | 47.8 |
+| RESET_B falling, CLK 1, D 0 | 38.4 | 50.9 |
+| RESET_B falling, CLK 0, D 1 | 37.5 | 51.6 |
+| RESET_B falling, CLK 0, D 0 | 32.0 | 45.4 |
+| all edges, ngspice only | 222.6 s, 3.7 core-min | 287.3 s, 4.8 core-min |
+| delay by kind, workers included | 240.5 s, 4.0 core-min | 305.7 s, 5.1 core-min |
+
+Every table misses its budget at slow_0p90V_m40C, and every constraint table and, by 0.01 core-minutes, the delay grid miss it at typ_1p20V_25C. The misses stand on `signoff/pending` under `anvet:budget:cell-corner`. The hold table with D rising at slow_0p90V_m40C costs three times its budget. Its bend runs along a diagonal, so its tensor grid needs 432 points, and even at its measured 0.21 core-seconds a transient its budget would allow 3.3 transients a point, tests included.
+
+## Grids
+
+The replayed grids come from `python -m anvet.replay --rule NAME` on the truth of runs A and B in `tests/cases/replay/`. The replay takes the refined table's bilinear interpolation as the truth, so it has no bend inside a refined cell, and its grids come out smaller than measured ones.
+
+| corner | table | run A or B | replay, tested middles | replay, searched middles | replay, knots | run S |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | setup, D rising | 11 by 11 | 11 by 11 | 11 by 11 | 11 by 11 | 11 by 11 |
+| typ_1p20V_25C | setup, D falling | 11 by 12 | 11 by 11 | 11 by 11 | 11 by 11 | 11 by 12 |
+| typ_1p20V_25C | hold, D rising | 14 by 14 | 13 by 13 | 13 by 13 | 13 by 12 | 14 by 14 |
+| typ_1p20V_25C | hold, D falling | 12 by 10 | 11 by 11 | 11 by 11 | 11 by 9 | 12 by 10 |
+| slow_0p90V_m40C | setup, D rising | 9 by 17 | 9 by 14 | 9 by 14 | 9 by 14 | 9 by 17 |
+| slow_0p90V_m40C | setup, D falling | 10 by 15 | 9 by 14 | 9 by 14 | 9 by 14 | 10 by 15 |
+| slow_0p90V_m40C | hold, D rising | 17 by 27 | 15 by 24 | 13 by 23 | 14 by 21 | 16 by 27 |
+| slow_0p90V_m40C | hold, D falling | 15 by 16 | 14 by 14 | 13 by 14 | 13 by 14 | 15 by 15 |
+
+Run S's setup and hold tables equal those of run M value for value, and its per-cell libraries equal run M's byte for byte, though run M ran 4 workers and run S 8.
+
+## Accuracy
+
+`anvet check` drew its points with seed 1 in both runs. Run K checked its own library with the check of 858c580, and run S with that of 13a49a6, whose direct delay runs are the new prepared edges. Each row is the point of its class with the largest share of its bound.
+
+| corner | arc class | run K error (ps) | run S error (ps) | bound in run S (ps) |
+|---|---|---|---|---|
+| typ_1p20V_25C | delay | 1.95 | 1.97 | 10.99 |
+| typ_1p20V_25C | transition | 0.54 | 0.53 | 2.00 |
+| typ_1p20V_25C | setup | 0.40 | 0.40 | 3.00 |
+| typ_1p20V_25C | hold | 1.05 | 1.17 | 3.00 |
+| slow_0p90V_m40C | delay | 8.76 | 8.78 | 77.42 |
+| slow_0p90V_m40C | transition | 1.91 | 1.90 | 9.09 |
+| slow_0p90V_m40C | setup | 1.07 | 1.12 | 3.00 |
+| slow_0p90V_m40C | hold | 0.53 | 0.56 | 3.00 |
+
+The check of run K measured its delays with the same plan as its characterisation, so it could not see that plan's short data lead. The first row of each clock-to-output table shows it. The values are in ps at the first slew, 0.0186 ns, and the first three loads, 1 fF, 6.725 fF and 12.45 fF.
+
+| corner | table | runs B and A | run S |
+|---|---|---|---|
+| typ_1p20V_25C | Q `cell_rise` | 224.4, 231.2, 235.8 | 220.3, 227.6, 232.7 |
+| typ_1p20V_25C | Q `cell_fall` | 190.0, 197.3, 203.2 | 187.2, 194.8, 200.9 |
+| typ_1p20V_25C | Q_N `cell_rise` | 126.3, 143.9, 156.8 | 124.2, 141.7, 154.7 |
+| typ_1p20V_25C | Q_N `cell_fall` | 147.2, 167.8, 182.7 | 143.4, 164.4, 179.7 |
+| slow_0p90V_m40C | Q `cell_rise` | 735.0, 744.7, 746.3 | 687.0, 705.8, 714.9 |
+| slow_0p90V_m40C | Q `cell_fall` | 603.6, 620.7, 632.8 | 592.4, 612.2, 625.9 |
+| slow_0p90V_m40C | Q_N `cell_rise` | 410.2, 453.7, 486.6 | 400.2, 445.7, 479.9 |
+| slow_0p90V_m40C | Q_N `cell_fall` | 501.4, 549.1, 583.2 | 454.2, 510.6, 551.9 |
+
+`tests/test_clock_to_output.py` runs a deck built by hand, which releases RESET_B, raises D 6.5 ns before the clock and measures CLK to Q rising at the first slew and load. At slow_0p90V_m40C it gives 687.03 ps, against 687.0 ps in the sample of run S and 735.0 ps in the sample of run A, and the test holds the sample within 1 ps of it at both corners.
+
+The timed path of run S passed at both corners, with errors of -6.08% and -4.13% at typ_1p20V_25C and -4.88% and -3.60% at slow_0p90V_m40C for the rising and falling data edge.
+
+## CI time
+
+CI_TIME_SECTION
