@@ -108,9 +108,9 @@ A setup or switching-hold step is decided at its deadline, the clock's 50% time 
 Brackets
 ~~~~~~~~
 
-A search that has a prediction starts from a bracket 3 ps wide around it. Both ends are simulated first. Where they lie on one side of the boundary, the next end is placed twice as far as the straight line through the two ends' figures reaches zero, at least 2 ps and at most the usual widening step. The usual step is 100 ps after a narrow bracket and then twice the last width. Each widening keeps the end already simulated. A search with no prediction starts from -1.5 ns to 2 ns. No widening passes -5.0 ns or 5.5 ns, the first bracket plus its width on either side. A search that still holds no failing and passing end there fails.
+A search that has a prediction starts from a bracket 3 ps wide around it, or for an edge middle from one that spans its prediction (see below), 3 ps wide at least. Both ends are simulated first. Where they lie on one side of the boundary, the next end is placed twice as far as the straight line through the two ends' figures reaches zero, at least 2 ps and at most the usual widening step. The usual step is 100 ps after a narrow bracket and then twice the last width. Each widening keeps the end already simulated. A search with no prediction starts from -1.5 ns to 2 ns. No widening passes -5.0 ns or 5.5 ns, the first bracket plus its width on either side. A search that still holds no failing and passing end there fails.
 
-Inside the bracket the split points are chosen by ITP (interpolate, truncate, project), with a truncation of 0.05 times the first width times the square of the width's share of it, and one step of slack. A step whose figure is missing, or whose sign disagrees with its pass rule, leaves the false position out, and the next split is the middle. The search ends when the bracket is 0.25 ps wide and writes the passing end. ITP's bound on the steps, the halvings of the first width plus one, must not exceed 16, and a search that reaches it fails.
+Inside the bracket the split points are chosen by ITP (interpolate, truncate, project), with a truncation of 0.05 times the first width times the square of the width's share of it, and one step of slack. A step whose figure is missing, or whose sign disagrees with its pass rule, leaves the false position out, and the next split is the middle. The search ends when the bracket is 0.25 ps wide and writes the passing end. The resolution stays 0.25 ps. From a 3 ps bracket that holds the boundary, ITP's second step leaves the bracket 0.11 to 0.17 ps wide on the figure of these rules (five probe searches in the cost report), so a coarser resolution would save no step in most searches and would only move the written values. ITP's bound on the steps, the halvings of the first width plus one, must not exceed 16, and a search that reaches it fails.
 
 Predictions come only from the same table. On the starting grid the points are taken in snake order, and the prediction is the straight line through the two results before a point along its row or down its column. In refinement the prediction is the table's bilinear interpolation. An edge middle is predicted from the miss that its cell's test measured. Where the whole miss came from a bend along the edge's axis, the middle misses the straight line by that miss scaled as a parabola from the test point's place to the middle, and where it came from the other axis, by nothing, so the bracket spans both and is centred between them. A new index value is predicted with the bend that the edge middles of its interval measured. The output-still search of a hold takes the nearest output-still result of its own table.
 
