@@ -11,8 +11,9 @@ CELL = "sg13g2_dfrbp_2"
 NS = 1e-9
 
 
-def hand_built_clock_to_output(paths, corner, slew, load, folder):
-    """CLK to Q rising in one plain transient: reset released, D raised 6.5 ns before the clock edge."""
+def plain_clock_to_output(paths, corner, slew, load, folder):
+    """CLK to Q rising in one plain transient written outside the delay plan: reset released, D raised 6.5 ns
+    before the clock edge."""
     vdd = corner.vdd
     ramp = slew / 0.6
     clock_start = 10 * NS
@@ -21,7 +22,7 @@ def hand_built_clock_to_output(paths, corner, slew, load, folder):
                f"vclk clk 0 pwl(0 0 {clock_start:.6e} 0 {clock_start + ramp:.6e} {vdd})"]
     loads = [f"cload_q q 0 {load:.6e}", f"cload_q_n q_n 0 {load:.6e}"]
     deck = cell_deck(paths, corner, CELL, kit.subckt_ports(paths.netlist, CELL), sources, loads, {},
-                     f"{CELL} clock to output by hand, {corner.name}")
+                     f"{CELL} clock to output outside the delay plan, {corner.name}")
     measures = [f"meas tran clock when v(clk)={vdd / 2:.6g} rise=1 td={clock_start:.6e}",
                 f"meas tran output when v(q)={vdd / 2:.6g} rise=1 td={clock_start:.6e}"]
     with Session(paths, folder, deck, name="hand") as session:
@@ -30,14 +31,14 @@ def hand_built_clock_to_output(paths, corner, slew, load, folder):
 
 
 @pytest.mark.parametrize("corner_name", ["typ_1p20V_25C", "slow_0p90V_m40C"])
-def test_first_clock_to_output_point_matches_a_hand_built_deck(tmp_path, corner_name):
+def test_first_clock_to_output_point_matches_a_plain_deck(tmp_path, corner_name):
     paths = kit.kit_paths()
     corner = parse_corner(corner_name)
     table = next(t for t in check.written_tables(ROOT / "samples" / f"anvet_sg13g2_{corner_name}.lib", CELL)
                  if (t.pin, t.timing_type, t.name) == ("Q", "rising_edge", "cell_rise"))
     slew, load = table.index_1[0], table.index_2[0]
 
-    direct = hand_built_clock_to_output(paths, corner, slew * NS, load * 1e-12, tmp_path)
+    direct = plain_clock_to_output(paths, corner, slew * NS, load * 1e-12, tmp_path)
 
     # the first slice's data lead of about 0.44 ns made this point 48 ps slow at slow_0p90V_m40C
     assert table.values[0][0] * NS == pytest.approx(direct, abs=1e-12)

@@ -137,7 +137,7 @@ The check of run K measured its delays with the same plan as its characterisatio
 | slow_0p90V_m40C | Q_N `cell_rise` | 410.2, 453.7, 486.6 | 400.2, 445.7, 479.9 |
 | slow_0p90V_m40C | Q_N `cell_fall` | 501.4, 549.1, 583.2 | 454.2, 510.6, 551.9 |
 
-`tests/test_clock_to_output.py` runs a deck built by hand, which releases RESET_B, raises D 6.5 ns before the clock and measures CLK to Q rising at the first slew and load. At slow_0p90V_m40C it gives 687.03 ps, against 687.0 ps in the sample of run S and 735.0 ps in the sample of run A, and the test holds the sample within 1 ps of it at both corners.
+`tests/test_clock_to_output.py` runs a plain deck of its own, outside the delay plan, which releases RESET_B, raises D 6.5 ns before the clock and measures CLK to Q rising at the first slew and load. At slow_0p90V_m40C it gives 687.03 ps, against 687.0 ps in the sample of run S and 735.0 ps in the sample of run A, and the test holds the sample within 1 ps of it at both corners.
 
 The timed path of run S passed at both corners, with errors of -6.08% and -4.13% at typ_1p20V_25C and -4.88% and -3.60% at slow_0p90V_m40C for the rising and falling data edge.
 
