@@ -143,4 +143,11 @@ The timed path of run S passed at both corners, with errors of -6.08% and -4.13%
 
 ## CI time
 
-CI_TIME_SECTION
+Runs T and U ran at the same time on disjoint cores of this host. Both passed 453 tests, rebuilt both sample corners, caught the six planted faults and ended with `SIGNOFF PASS`. The `rebuilt` check found each built library equal to the committed sample of run S in both runs. `signoff` put the median error of delays and slews against the kit's typical tables at 3.42%, and that of the constraints at 6.26%.
+
+| run | cores | whole `.ci/run` | typ_1p20V_25C: core-min, wall min | slow_0p90V_m40C: core-min, wall min |
+|---|---|---|---|---|
+| T | 6 | 17 min 23 s | 26.8, 4.8 | 34.6, 6.1 |
+| U | 2 | 35 min 35 s | 20.3, 10.3 | 34.0, 17.2 |
+
+CI characterises both corners within 60 minutes on two cores, so the budget row of the CI sample is removed. The row of the cell-corner stays with the figures of run S above.
