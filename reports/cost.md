@@ -143,7 +143,7 @@ The timed path of run S passed at both corners, with errors of -6.08% and -4.13%
 
 ## CI time
 
-Runs T and U ran at the same time on disjoint cores of this host. Both passed 453 tests, rebuilt both sample corners, caught the six planted faults and ended with `SIGNOFF PASS`. The `rebuilt` check found each built library equal to the committed sample of run S in both runs. `signoff` put the median error of delays and slews against the kit's typical tables at 3.42%, and that of the constraints at 6.26%.
+Runs T and U ran at the same time on disjoint cores of this host. Both passed 453 tests, rebuilt both sample corners, caught the six planted faults and ended with `SIGNOFF PASS`. The libraries that both runs built were identical, byte for byte, to the committed samples of run S, with 2 and 6 workers where run S ran 8. `signoff` put the median error of delays and slews against the kit's typical tables at 3.42%, and that of the constraints at 6.26%.
 
 | run | cores | whole `.ci/run` | typ_1p20V_25C: core-min, wall min | slow_0p90V_m40C: core-min, wall min |
 |---|---|---|---|---|
