@@ -58,6 +58,19 @@ The stop once decided and `alter` change no step's outcome, so the constraint tr
 
 The values are CPU seconds a step, read from the ngspice process.
 
+The searches of each table show where the rule that searches edge middles at once moved the count. Runs K and M both ran 4 workers a corner. A search of an edge middle replaces the test of two steps that came before it, and fewer searches fall back from their first bracket, but each edge middle that the old rule only tested and never searched is now a search.
+
+| corner | table | run K: searches, tests, fallbacks, transients | run M: searches, tests, fallbacks, transients |
+|---|---|---|---|
+| typ_1p20V_25C | setup, D rising | 153, 99, 83, 1163 | 167, 99, 97, 1222 |
+| typ_1p20V_25C | setup, D falling | 173, 113, 92, 1271 | 188, 113, 104, 1308 |
+| typ_1p20V_25C | hold, D rising | 240, 163, 116, 2073 | 257, 163, 117, 2060 |
+| typ_1p20V_25C | hold, D falling | 137, 83, 67, 1217 | 139, 83, 62, 1191 |
+| slow_0p90V_m40C | setup, D rising | 192, 114, 91, 1379 | 199, 114, 80, 1306 |
+| slow_0p90V_m40C | setup, D falling | 181, 99, 70, 1280 | 185, 99, 60, 1206 |
+| slow_0p90V_m40C | hold, D rising | 544, 323, 217, 4491 | 546, 297, 156, 4149 |
+| slow_0p90V_m40C | hold, D falling | 290, 131, 128, 2284 | 286, 129, 102, 2120 |
+
 The knot rule was not adopted. The search resolution stays 0.25 ps. In six probe searches of hold with D rising at slow_0p90V_m40C, seeded within 2 ps of their boundary, ITP's second step left the bracket between 0.11 and 0.17 ps wide in the five that needed no widening, so a resolution of 0.5 ps would have saved no step in them.
 
 ## By table and round
