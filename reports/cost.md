@@ -58,7 +58,7 @@ The stop once decided and `alter` change no step's outcome, so the constraint tr
 
 The values are CPU seconds a step, read from the ngspice process.
 
-The searches of each table show where the rule that searches edge middles at once moved the count. Runs K and M both ran 4 workers a corner. A search of an edge middle replaces the test of two steps that came before it, and fewer searches fall back from their first bracket, but each edge middle that the old rule only tested and never searched is now a search.
+The searches of each table show where the rule that searches edge middles at once moved the count. Runs K and M both ran 4 workers a corner. A search of an edge middle replaces the test of two steps that came before it, and at slow_0p90V_m40C fewer searches fell back from their first bracket. But each edge middle that the old rule only tested and never searched is now a search, and at typ_1p20V_25C the setup tables had more fallbacks.
 
 | corner | table | run K: searches, tests, fallbacks, transients | run M: searches, tests, fallbacks, transients |
 |---|---|---|---|
