@@ -170,8 +170,8 @@ These cases were found at the review of the slow_0p90V_m40C corner, the sweep an
    * - DR-19
      - high
      - The delay plan moved the data a sixth of the load's window before the measured clock edge, about 0.44 ns at the smallest loads of slow_0p90V_m40C, close to the setup time there, so CLK to Q at the first grid point was written 48 ps (7%) slow. ``anvet check`` ran the same plan and could not see it.
-     - Each measured edge has its own transient from a prepared state, read 2 ns after the last preparing edge, the setup rule's reference separation, so every other input has been still at least that long. The clear edges under each side state follow the same rule. The check's direct runs still use these prepared edges and not a stimulus of their own.
-     - ``tests/test_plans.py`` holds every edge's lead at both sample corners against 2 ns, with a lead just short of it refused. ``tests/test_clock_to_output.py`` compares the first CLK to Q point of each committed sample with a plain deck that the test writes outside the delay plan. ``reports/cost.md`` gives the first row of each clock-to-output table before and after. The check's own stimulus and the planted fault stand under ``anvet:unbuilt:check/own-delay-stimulus`` and ``anvet:unbuilt:fault/short-data-lead``.
+     - Each measured edge has its own transient from a prepared state, read 2 ns after the last preparing edge, the setup rule's reference separation, so every other input has been still at least that long. The clear edges under each side state follow the same rule. The check's delay runs have a stimulus of their own, one measured edge from time zero in each transient after moves spaced by at least 2 ns, and share nothing with the prepared states.
+     - ``tests/test_plans.py`` holds every edge's lead at both sample corners against 2 ns, with a lead just short of it refused. ``tests/test_clock_to_output.py`` compares the first CLK to Q point of each committed sample with a plain deck that the test writes outside the delay plan. ``reports/cost.md`` gives the first row of each clock-to-output table before and after. ``tests/test_direct.py`` runs the plan against the check's own stimulus at slow_0p90V_m40C at the first slew and load, and the fault ``short_data_lead`` of ``signoff/sample.toml`` makes it fail.
    * - DR-20
      - high
      - A knot placed from an edge's ends and middle is not fixed, since three points fit a two-piece line at any knot, and the hold with D rising at slow_0p90V_m40C bends along a diagonal, so its tensor grid needs every row's values whatever the rule. That table alone cost 4650 transients.

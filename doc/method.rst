@@ -55,7 +55,7 @@ Delay runs from the input's 50% crossing to the output's 50% crossing. Transitio
 
 Each measured edge has its own transient, started from a prepared state. The clock rises twice, once capturing a 1 and once a 0, each time with the output set opposite to the captured value before it. The clear pin falls four times, once under each level of the clock and the data, each time with the output set to 1 by a clock edge before it. The slowest of the four is written, because a ``timing`` group without ``when`` must hold for every side state.
 
-The inputs that only prepare an edge switch at the first index slew, spaced by a sixth of the corner's settling time, in one run for each measured edge at the start of a characterisation. The voltage of every net of the cell is read 2 ns after the last of them, the reference separation of the setup rule, and every transient of that edge starts from this state through ``.ic`` with every other input at its level. A data edge closer to the clock than that would push clock-to-output out. At slow_0p90V_m40C the first slice's plan moved the data about 0.44 ns before the clock at the smallest loads, and its clock-to-output at the first grid point was 48 ps (7%) slow. ``tests/test_plans.py`` holds the lead of every measured edge at both sample corners against the reference separation.
+The inputs that only prepare an edge switch at the first index slew, spaced by a sixth of the corner's settling time, in one run for each measured edge at the start of a characterisation. The voltage of every net of the cell is read 2 ns after the last of them, the reference separation of the setup rule, and every transient of that edge starts from this state through ``.ic`` with every other input at its level. A data edge closer to the clock than that would push clock-to-output out. At slow_0p90V_m40C the first slice's plan moved the data about 0.44 ns before the clock at the smallest loads, and its clock-to-output at the first grid point was 48 ps (7%) slow. ``tests/test_plans.py`` holds the lead of every measured edge at both sample corners against the reference separation, and holds that only the measured edge moves in its transients at the first and last load. ``tests/test_direct.py`` runs every measured edge of the plan at slow_0p90V_m40C at the first slew and load against the check's own stimulus, described under Checks before the merge. The planted fault ``short_data_lead`` reads the state an eighth of the preparing gap after the last preparing edge, so that the data leads the clock by about 0.42 ns, and that test fails on it with CLK to Q rising at 759.8 ps against 687.0 ps.
 
 The measured edge starts 0.2 ns into its transient. A transient ends a window after the edge starts, and each window comes from the loads measured before it at the same slew. The first load takes the full ramp plus a quarter of the corner's settling time. The second takes 1.25 times the first one's finishing time, the time from the edge's start to the output's last threshold crossing, scaled up by the ratio of the loads, and later loads 1.25 times the finishing time on the straight line through the two loads before. Where an output has not finished, its run is repeated with the window doubled, up to four runs.
 
@@ -158,11 +158,13 @@ Checks before the merge
      - direct run
      - bound on the worst error
    * - delay and transition
-     - one transient at the point's slew and load, measuring every arc
+     - one transient from time zero for each measured edge at the point's slew and load, with a stimulus of the check's own
      - 5% of the direct value or 2 ps, whichever is larger
    * - setup and hold
      - a full search at the point, seeded from the table
      - 3 ps
+
+The delay runs share nothing with the characterisation's delay plan, neither its prepared states nor its windows, so that a fault of that plan shows in the check. Each run starts with the cell held in clear, releases it, and moves the other inputs one at a time to the measured edge's state. Each move, and the measured edge after the last one, starts one spacing after the previous move. The spacing is half the corner's settling time and never less than the setup rule's reference separation of 2 ns, so it is 2 ns at typ_1p20V_25C and 5.33 ns at slow_0p90V_m40C. The clear is measured under every level of the clock and the data, the clock moving first, and each of its tables takes the slowest of the four. Where an output of the measured edge is more than 2% of the supply away from its rail when the edge starts, or has not finished within one spacing after it, the run is made again with the spacing doubled, up to three runs, and then the check fails.
 
 The table's value at a point is its bilinear interpolation, and a point outside the grid would be extrapolated from the end interval. For setup and hold the report also gives the error of the kit's 4 by 4 grid, read from the refined table, as the error before refinement. A missing or garbled table, a missing run record or a direct run that measures nothing fails the check. ``--seed N`` draws other lists and writes their report under ``build/check/<corner>/seed_N/`` as a score. It leaves the verdicts alone and exits 0 when it ran.
 

@@ -61,9 +61,9 @@ class Direct:
                 if name not in check.DELAY_TABLES or (pin, related, timing_type) == self.drop:
                     continue
                 edge, part = check.DELAY_TABLES[name]
-                pair = list(measured.get(((pin, related, timing_type), edge), (None, None)))
+                pair = list(measured.get((pin, related, edge), (None, None)))
                 pair[part] = self.value((pin, related, timing_type, name), x, y)
-                measured[((pin, related, timing_type), edge)] = tuple(pair)
+                measured[(pin, related, edge)] = tuple(pair)
             delays[(x, y)] = measured
         results = []
         for arguments in jobs:

@@ -86,6 +86,37 @@ def test_lead_just_short_of_the_reference_separation_fails():
         measure.check_lead(short)
 
 
+class Recorded:
+    """Stands in for an ngspice session and keeps the deck and every alter it is given."""
+
+    def __init__(self, paths, folder, deck, name="deck"):
+        self.deck, self.alters, self.runs = deck, [], 0
+
+    def transient(self, step, stop, measures, may_fail=(), alters=(), **options):
+        self.alters.extend(alters)
+        return {}, list(may_fail)
+
+
+@pytest.mark.parametrize("corner_name", ["typ_1p20V_25C", "slow_0p90V_m40C"])
+def test_only_the_measured_edge_moves_at_the_first_and_last_load(monkeypatch, corner_name):
+    paths = kit.kit_paths()
+    corner = parse_corner(corner_name)
+    structure = kit.read_cell(paths, "sg13g2_dfrbp_2")
+    (slews, loads), _ = characterise.kit_grid(paths, "sg13g2_dfrbp_2", structure)
+    settle = characterise.settle_time(corner)
+    monkeypatch.setattr(measure, "Session", Recorded)
+
+    for event in measure.flipflop_delay_events(structure, slews[0] * NS, settle / characterise.DELAY_GAP_SHARE):
+        session = measure.DelaySession(paths, corner, structure, event, {"q": 0.0}, None, (0.1, 0.9))
+        for load in (loads[0], loads[-1]):
+            session.run(slews[0] * NS, load * 1e-12, settle)
+        sources = [line for line in session.session.deck.splitlines() if line.startswith("v") and "tprobe" not in line]
+        moving = [line.split()[0] for line in sources if "pwl" in line]
+        assert moving == [f"v{event.pin.lower()}"]
+        assert {alter.split("[")[0] for alter in session.session.alters if "[pwl]" in alter} == {f"alter @v{event.pin.lower()}"}
+        measure.check_lead(event)
+
+
 # windows of the delay runs
 
 class Output:

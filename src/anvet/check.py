@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import arcs as arc_rules
-from . import characterise, constraints, grid, kit, liberty
+from . import characterise, constraints, direct, grid, kit, liberty
 from .jobs import JobPool, run_jobs
 
 GATE_SEED = 1
@@ -157,14 +157,22 @@ def library_digest(path):
 
 
 def direct_runs(delay_context, delay_points, constraint_jobs):
-    """The delay and transition at each point, their transient count, and the constraint searches."""
+    """The delay and transition of each output edge at each point, their transient count, and the
+    constraint searches.
+
+    The delays come from the check's own stimulus, one measured edge from time zero in each
+    transient, and not from the characterisation's prepared states, so that a fault of that plan shows.
+    """
+    paths, corner, structure, run_folder, fast_slew, settle, levels = delay_context
+    spacing = direct.first_spacing(settle)
+    edge_jobs = [(paths, corner, structure, edge, delay_points, fast_slew, spacing,
+                  Path(run_folder) / "direct" / f"edge_{number}", levels)
+                 for number, edge in enumerate(direct.flipflop_edges(structure))]
     with JobPool() as pool:
-        delays = characterise.DelayGrid(delay_context, [], [], pool)
-        delays.simulate(delay_points, "check")
+        found = run_jobs(direct.edge_job, edge_jobs, pool=pool)
         constraint_results = run_jobs(constraints.point_job, constraint_jobs, pool=pool)
-    characterise.DELAY_SESSIONS.close()
     constraints.close_sessions()
-    return delays.points, sum(delays.counts.values()), constraint_results
+    return direct.slowest([values for values, _, _ in found]), sum(count for _, count, _ in found), constraint_results
 
 
 def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log=print):
@@ -232,7 +240,7 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
     reports = []
     for table in delay_tables:
         edge, part = DELAY_TABLES[table.name]
-        arc = ((table.pin, table.related_pin, table.timing_type), edge)
+        arc = (table.pin, table.related_pin, edge)
         measured = []
         for x, y in delay_points:
             values = delay_values.get((x, y), {})
