@@ -16,6 +16,8 @@ Runs A and B are those of the new-corner report, made on an earlier host. All th
 | S | 13a49a6 | `make sample` in a fresh clone | 8, one corner after the other |
 | T | c60a24c | `.ci/run` in a fresh clone with an empty HOME under `taskset -c 2-7` | 6 |
 | U | c60a24c | `.ci/run` in a fresh clone with an empty HOME under `taskset -c 0,1`, at the same time as T | 2 |
+| V | 9a6eb35 | `anvet check` on the samples of run S, one corner after the other | 4 |
+| W | 71d5717 | `anvet check` on the samples of run S, one corner after the other | 4 |
 
 Run K is the method of the new-corner report on this host. Between K and L the delay edges moved to prepared states, the constraint steps began to stop once decided, the tested edges began to move by `alter` without `reset`, and the refinement rule began to search edge middles at once. Between L and M the delay grid began to be refined by cell tests, and the delay windows began to count from the edge. Between M and S only the CPU accounting by table and edge was added. Run S wrote the committed samples `samples/anvet_sg13g2_typ_1p20V_25C.lib` and `samples/anvet_sg13g2_slow_0p90V_m40C.lib` and their run records under `samples/records/`.
 
@@ -151,6 +153,13 @@ The check of run K measured its delays with the same plan as its characterisatio
 | slow_0p90V_m40C | Q_N `cell_fall` | 501.4, 549.1, 583.2 | 454.2, 510.6, 551.9 |
 
 `tests/test_clock_to_output.py` runs a plain deck of its own, outside the delay plan, which releases RESET_B, raises D 6.5 ns before the clock and measures CLK to Q rising at the first slew and load. At slow_0p90V_m40C it gives 687.03 ps, against 687.0 ps in the sample of run S and 735.0 ps in the sample of run A, and the test holds the sample within 1 ps of it at both corners.
+
+From run W on, the check measures its delays with a stimulus of its own. Each transient starts from time zero with the cell held in clear and holds one measured edge, after input moves spaced by at least the reference separation, so it shares neither states nor windows with the plan. Run W passed at both corners, with the worst delay error at 1.97 ps against 10.99 ps at typ_1p20V_25C and 8.74 ps against 77.42 ps at slow_0p90V_m40C, and the worst transition error at 0.53 ps and 1.93 ps. Its longer transients cost CPU time, which `time` gives here for the whole command with its setup and hold searches.
+
+| corner | run V delay transients | run W delay transients | run V CPU | run W CPU |
+|---|---|---|---|---|
+| typ_1p20V_25C | 60 | 48 | 1 min 48 s | 2 min 5 s |
+| slow_0p90V_m40C | 65 | 48 | 2 min 6 s | 2 min 30 s |
 
 The timed path of run S passed at both corners, with errors of -6.08% and -4.13% at typ_1p20V_25C and -4.88% and -3.60% at slow_0p90V_m40C for the rising and falling data edge.
 
