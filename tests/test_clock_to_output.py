@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from anvet import check, kit
+from anvet import characterise, check, direct, kit
 from anvet.corner import parse_corner
 from anvet.spice import Session, cell_deck
 
@@ -42,3 +42,20 @@ def test_first_clock_to_output_point_matches_a_plain_deck(tmp_path, corner_name)
 
     # the first slice's data lead of about 0.44 ns made this point 48 ps slow at slow_0p90V_m40C
     assert table.values[0][0] * NS == pytest.approx(direct, abs=1e-12)
+
+
+def test_checks_own_stimulus_matches_a_plain_deck(tmp_path):
+    paths = kit.kit_paths()
+    corner = parse_corner("slow_0p90V_m40C")
+    structure = kit.read_cell(paths, CELL)
+    levels = characterise.thresholds(kit.read_library(paths.typical_liberty))
+    (slew, *_), (load, *_) = characterise.kit_grid(paths, CELL, structure)[0]
+    edge = direct.flipflop_edges(structure)[0]
+    spacing = direct.first_spacing(characterise.settle_time(corner))
+
+    found, _, _ = direct.edge_job(paths, corner, structure, edge, [(slew, load)], slew, spacing, tmp_path / "direct",
+                                  levels)
+    plain = plain_clock_to_output(paths, corner, slew * NS, load * 1e-12, tmp_path / "plain")
+
+    assert edge.outputs[0] == ("Q", "CLK", "rise")
+    assert found[(slew, load)][("Q", "CLK", "rise")][0] * NS == pytest.approx(plain, abs=1e-12)
