@@ -233,6 +233,39 @@ The curves of each edge are read on a common grid of 5 mV. At each supply a temp
 
 For the coldest and hottest temperature and for each adjacent pair, the difference of the hot curve less the cold one is scanned on the grid where both work. Each sign change is a crossing, found by linear interpolation, and a difference that is zero at a grid point and changes sign across it gives a crossing at that point. Below a crossing that rises through zero the hot curve is faster. A pair without a crossing is reported with the side on which the hot curve is faster.
 
-The ramp only screens for crossings, because the quasi-static check allows each curve 2% or 2 ps. Each crossing is bracketed by that bound of both curves divided by the slope of their difference, within the supplies where both work, and overlapping brackets are merged. Fixed-supply runs of the three-period deck at both temperatures then measure the difference at the bracket's ends, and bisection narrows a bracket with a sign change to 5 mV. Its middle is the inversion supply reported, beside the ramp's estimate. A bracket without a sign change is reported as not confirmed. ``anvet invert`` exits 1 then, when a run fails or when a sweep is not quasi-static, and otherwise 0.
+The ramp only screens for crossings, because the quasi-static check allows each curve 2% or 2 ps. Each crossing is bracketed by that bound of both curves divided by the slope of their difference, within the supplies where both work, and overlapping brackets are merged. Fixed-supply runs of the three-period deck at both temperatures then measure the difference at the bracket's ends, and bisection narrows a bracket with a sign change to 5 mV. The straight line through the differences at the last bracket's two ends gives the crossing, so that it is read finer than the bracket, or the bracket's middle gives it where one temperature failed at an end. A bracket without a sign change is reported as not confirmed.
 
-``build/invert/<cell>_<from>_<to>_<typ|slow|fast>.csv`` holds every temperature's points with the column ``temp_c`` in front of the sweep's columns. Its ``#`` lines give each temperature's checks and each inversion supply. The PNG of the same name plots rise and fall side by side with the inversion supplies dotted. A temperature outside -40 C to 125 C is model extrapolation, and every output says so.
+Near a crossing the difference of the two delays changes by about 0.1 ps per mV, so 1 ps of delay that the two temperatures do not share moves the crossing by about 10 mV. The three-period deck carries the history of the clock periods before its measured edge. Each crossing is therefore bisected again on a second history, the one-edge deck, which starts from the cleared state and makes one measured edge at the sweep's slew and load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - first output edge
+     - opposite output edge
+   * - flip-flop or latch ``rising_edge`` or ``falling_edge``
+     - clear (or preset) held for a quarter period, then released with the data set to the other value, and the clock, or the latch's enable, makes its active edge 2 ns after them
+     - the clock returns half a period after the first edge, the data takes the cleared value 2 ns later, and the clock's second active edge 2 ns after that is measured
+   * - latch or clock gate, combinational
+     - the arc let through as in the sweep, the clear of a latch released after a quarter period, and the related pin rises 2 ns later
+     - the related pin falls half a period after its rise
+
+The transient of the first output edge stops before the clock or the related pin returns, so it holds one edge of the reference pin. The 2 ns is the reference separation of the setup rule. Each temperature has one ngspice session, which changes the supply with ``alterparam`` and computes the operating point at the start of each transient, with the clear active. The step and the largest step are those of the sweep. The delay runs from the reference pin's 50% crossing to the output's, and a missing output edge, or a delay longer than half a period, counts as a failure at that temperature.
+
+The second bisection starts from a bracket 20 mV either side of the first history's crossing and narrows it to the same 5 mV. A bracket without a sign change is doubled about that crossing, at most three times, to 160 mV either side, within ``--vmin`` and ``--vmax``. A bracket that still holds no sign change leaves the crossing not confirmed. ``anvet invert`` exits 1 when a crossing is not confirmed on either deck, when a run fails or when a sweep is not quasi-static, and otherwise 0.
+
+The sensitivity of each history is the change of supply per ps of the cold delay less the hot one, read on the two runs of its bisection nearest its crossing. The inversion supply reported is the mean of the two histories' crossings, rounded to a step of their difference to one significant figure, and never finer than 0.1 mV. The mean depends on neither history alone and comes out the same whichever is given first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - output
+     - content
+   * - ``build/invert/<cell>_<from>_<to>_<typ|slow|fast>.csv``
+     - every temperature's points with the column ``temp_c`` in front of the sweep's columns, and as ``#`` lines each temperature's checks and each crossing with its reported supply and step, both histories' crossings with their brackets and bisection steps, their difference and each history's sensitivity
+   * - ``build/invert/<cell>_<from>_<to>_<typ|slow|fast>.png``
+     - rise and fall side by side, with the crossings of the three-period deck dotted and those of the one-edge deck dashed, and both crossings of each pair listed in each panel
+   * - ``build/runs/invert/<cell>_<from>_<to>_<typ|slow|fast>/``
+     - the decks, logs and vectors of the ramp, the checks and both bisections
+
+A temperature outside -40 C to 125 C is model extrapolation, and every output says so.

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from anvet import cli, invert, kit, sweep
+from anvet import cli, invert, kit, one_edge, sweep
 from anvet.invert import FAILS
 from anvet.spice import RunError
 
@@ -191,6 +191,16 @@ def test_failed_run_at_both_temperatures_fails():
         invert.bisect(lambda vdd: None, 1.0, 1.3)
 
 
+def test_bisection_reads_the_last_bracket_on_a_straight_line():
+    value, _ = invert.bisect(lambda vdd: (vdd - 1.1734) * (1 + 4 * (vdd - 1.1734)), 1.05, 1.30)
+    assert value == pytest.approx(1.1734, abs=1e-4)
+
+    # an end that fails at one temperature has no straight line through it, so the last bracket,
+    # 0.995 V to 1.0 V, gives its middle
+    value, _ = invert.bisect(lambda vdd: -math.inf if vdd < 1.0 else 1e-12, 0.98, 1.3)
+    assert value == pytest.approx(0.9975)
+
+
 def test_grid_on_five_millivolt_steps():
     assert invert.grid_between(0.7012, 0.7213) == [0.705, 0.71, 0.715, 0.72]
 
@@ -297,3 +307,133 @@ def test_value_between_grid_points_and_in_the_last_interval():
         invert.value_between(grid, [FAILS, 300e-12, 260e-12], 0.95)
     with pytest.raises(invert.InversionError):
         invert.value_between(grid, values, 1.11)
+
+
+# the second history
+
+def test_second_bracket_widens_by_count():
+    calls = []
+
+    def difference(vdd):
+        calls.append(vdd)
+        return vdd - 1.2213
+
+    value, steps, widenings, bracket = invert.second_bisection(difference, 1.1500, 0.7, 1.5)
+
+    # 20 mV either side holds no sign change, nor does 40 mV, 80 mV does
+    assert widenings == 2
+    assert bracket == pytest.approx((1.07, 1.23))
+    assert value == pytest.approx(1.2213)
+    assert steps == math.ceil(math.log2(0.16 / invert.BISECTION_WIDTH))
+
+
+def test_second_bracket_without_a_sign_change_after_the_widenings():
+    value, steps, widenings, bracket = invert.second_bisection(lambda vdd: vdd - 1.40, 1.15, 0.7, 1.5)
+
+    assert value is None and steps == 0
+    assert widenings == invert.WIDENINGS
+    assert bracket == pytest.approx((0.99, 1.31))
+
+
+def test_second_bracket_stays_inside_the_span():
+    _, _, _, bracket = invert.second_bisection(lambda vdd: vdd - 1.49, 1.49, 0.7, 1.5)
+
+    assert bracket == pytest.approx((1.47, 1.5))
+
+
+def test_sensitivity_from_the_runs_either_side():
+    # hot less cold rises 0.1 ps a millivolt, so cold less hot falls by as much
+    samples = {v: (v - 1.1400) * 1e-10 for v in (1.05, 1.13, 1.1375, 1.1425, 1.20)}
+
+    assert invert.sensitivity(samples, 1.1400) == pytest.approx(-10.0)
+    assert invert.sensitivity({1.13: -1e-12, 1.15: math.inf}, 1.14) is None
+    assert invert.sensitivity({1.13: -1e-12}, 1.14) is None
+
+
+@pytest.mark.parametrize("first, second", [(1.1489, 1.1365), (1.1365, 1.1489)])
+def test_reported_supply_in_both_orders(first, second):
+    supply, difference, step = invert.reported_supply(first, second)
+
+    # the histories lie 12.4 mV apart, so the mean of 1.1427 V is given to 10 mV
+    assert difference == pytest.approx(0.0124)
+    assert step == pytest.approx(0.010)
+    assert supply == pytest.approx(1.14)
+    assert invert.reported_supply(second, first) == (supply, difference, step)
+
+
+@pytest.mark.parametrize("first, second, step, supply", [
+    (1.1574, 1.1425, 0.010, 1.15),
+    (1.1575, 1.1424, 0.020, 1.14),
+    (1.1424, 1.1575, 0.020, 1.14),
+])
+def test_difference_just_past_a_rounding_step(first, second, step, supply):
+    # both means lie at 1.14995 V; 14.9 mV rounds to a step of 10 mV, 15.1 mV to one of 20 mV
+    found, _, found_step = invert.reported_supply(first, second)
+
+    assert found_step == pytest.approx(step)
+    assert found == pytest.approx(supply)
+
+
+def test_difference_below_the_finest_step():
+    supply, difference, step = invert.reported_supply(1.14512, 1.14508)
+
+    assert difference == pytest.approx(0.00004)
+    assert step == pytest.approx(0.0001)
+    assert supply == pytest.approx(1.1451)
+    assert invert.reported_supply(1.1451, 1.1451) == (pytest.approx(1.1451), 0.0, pytest.approx(0.0001))
+
+
+@pytest.mark.parametrize("first, second", [(None, 1.1365), (1.1489, None), (None, None)])
+def test_missing_history_fails(first, second):
+    with pytest.raises(invert.InversionError, match="both histories"):
+        invert.reported_supply(first, second)
+
+
+def test_crossing_without_its_second_history_is_not_confirmed():
+    supply = invert.InversionSupply(-40, 125, "rise", 1.1477, (1.0647, 1.2306), fixed=1.1489,
+                                    second_bracket=(0.9889, 1.3089), widenings=invert.WIDENINGS,
+                                    note="no sign change on the one-edge deck after 3 widenings")
+
+    assert not supply.confirmed
+    assert "NOT CONFIRMED" in invert.supply_text(supply)
+
+
+@pytest.mark.parametrize("cell, arc", [("sg13g2_dllrq_1", ("GATE_N", "Q")), ("sg13g2_dfrbp_2", ("CLK", "Q"))])
+def test_one_edge_deck_settles_every_other_input_before_its_edge(cell, arc):
+    paths = kit.kit_paths()
+    bench = sweep.bench_for(paths, sweep.Setting(cell, *arc))
+    plan = one_edge.plan_for(bench.structure, bench.arc, sweep.PERIOD, bench.short_plan.ramp)
+    ramp = bench.short_plan.ramp
+
+    for measured in plan.edges.values():
+        start = measured.instant - ramp / 2
+        for pin, shape in plan.shapes.items():
+            moves = [t for t, _ in shape.points[1:] if t < start]
+            if pin != plan.reference:
+                assert not moves or max(moves) <= start - one_edge.LEAD
+
+    # the first edge from the cleared state is the reference's first transition, and the data moves once before it
+    first = min(plan.edges.values(), key=lambda measured: measured.instant)
+    assert plan.shapes[plan.reference].points[1][0] == pytest.approx(first.instant - ramp / 2)
+    data = next(pin for pin in plan.shapes if pin not in (plan.reference, "RESET_B"))
+    assert len([t for t, _ in plan.shapes[data].points[1:] if t < first.instant]) == 2
+
+
+def test_one_edge_deck_flips_the_order_at_its_inversion_supply(tmp_path):
+    paths = kit.kit_paths()
+    setting = sweep.Setting("sg13g2_dllrq_1", "GATE_N", "Q", periods=40)
+
+    found = invert.invert(paths, setting, [-40, 125], tmp_path / "invert")
+
+    assert found.quasi_static and found.confirmed
+    supply = next(s for s in found.supplies if s.edge == "rise")
+    runs = one_edge.OneEdgeRuns(paths, sweep.bench_for(paths, setting), setting, tmp_path / "second")
+    try:
+        below = {temp: runs.delay(temp, supply.second - 0.010, "rise") for temp in (-40, 125)}
+        above = {temp: runs.delay(temp, supply.second + 0.010, "rise") for temp in (-40, 125)}
+    finally:
+        runs.close()
+
+    # below the one-edge deck's inversion supply the hot arc is faster, above it slower
+    assert below[125] < below[-40]
+    assert above[125] > above[-40]

@@ -1,13 +1,18 @@
 import math
 from dataclasses import dataclass, field, replace
+from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
 from . import sweep
 from .corner import extrapolated, temperature_warning
+from .one_edge import OneEdgeRuns
 
 PS = 1e-12
 GRID_STEP = 0.005
 BISECTION_WIDTH = 0.005
+SECOND_HALF_WIDTH = 0.020
+WIDENINGS = 3
+FINEST_STEP_MV = Decimal("0.1")
 EDGES = ("rise", "fall")
 FAILS = None
 
@@ -132,10 +137,16 @@ class InversionSupply:
     side: str | None = None
     note: str = ""
     steps: int = 0
+    second: float | None = None
+    second_bracket: tuple | None = None
+    second_steps: int = 0
+    widenings: int = 0
+    sensitivity: float | None = None
+    second_sensitivity: float | None = None
 
     @property
     def confirmed(self):
-        return self.ramp is None or self.fixed is not None
+        return self.ramp is None or (self.fixed is not None and self.second is not None)
 
 
 def bracket_half_width(cold_delay, hot_delay, slope):
@@ -158,7 +169,11 @@ def merged(brackets):
 
 
 def bisect(difference, low, high, width=BISECTION_WIDTH):
-    """The supply where difference(v) changes sign between low and high, to within width."""
+    """The supply where difference(v) changes sign between low and high, to within width.
+
+    The bracket is halved until it is width wide at most, and the straight line through the
+    differences at its two ends gives the supply, or its middle where an end failed at one temperature.
+    """
     at_low, at_high = difference(low), difference(high)
     if at_low is None or at_high is None:
         raise InversionError(f"a fixed run failed at both temperatures at {low:.4f} V or {high:.4f} V")
@@ -168,9 +183,10 @@ def bisect(difference, low, high, width=BISECTION_WIDTH):
         return high, 0
     if (at_low > 0) == (at_high > 0):
         return None, 0
-    limit = max(0, math.ceil(math.log2((high - low) / width)))
+    # a bracket of a power of two widths must not take one more step for the rounding of its ends
+    limit = max(0, math.ceil(math.log2((high - low) / width) - 1e-9))
     steps = 0
-    while high - low > width and steps < limit:
+    while high - low > width * (1 + 1e-9) and steps < limit:
         middle = (low + high) / 2
         at_middle = difference(middle)
         steps += 1
@@ -182,7 +198,75 @@ def bisect(difference, low, high, width=BISECTION_WIDTH):
             low, at_low = middle, at_middle
         else:
             high, at_high = middle, at_middle
-    return (low + high) / 2, steps
+    if math.isinf(at_low) or math.isinf(at_high):
+        return (low + high) / 2, steps
+    return low + (high - low) * at_low / (at_low - at_high), steps
+
+
+def second_bisection(difference, first, floor, ceiling, width=BISECTION_WIDTH):
+    """The crossing of a second history, bisected from a bracket around the first history's supply.
+
+    A bracket without a sign change is doubled about the first supply, at most WIDENINGS times, within
+    floor and ceiling. Returns the supply or None, the bisection steps, the widenings and the last bracket.
+    """
+    half = SECOND_HALF_WIDTH
+    for widening in range(WIDENINGS + 1):
+        low, high = max(floor, first - half), min(ceiling, first + half)
+        value, steps = bisect(difference, low, high, width)
+        if value is not None:
+            return value, steps, widening, (low, high)
+        half *= 2
+    return None, 0, WIDENINGS, (low, high)
+
+
+def recorded(difference, samples):
+    """difference, with each value it gives kept in samples by supply."""
+    def at(vdd):
+        samples[vdd] = difference(vdd)
+        return samples[vdd]
+    return at
+
+
+def sensitivity(samples, at):
+    """Millivolts of supply per picosecond of cold less hot delay, on the nearest samples either side of at.
+
+    samples hold hot less cold delay by supply, as the bisection reads it.
+    """
+    finite = {vdd: value for vdd, value in samples.items() if value is not None and not math.isinf(value)}
+    below = [vdd for vdd in finite if vdd < at]
+    above = [vdd for vdd in finite if vdd > at]
+    if not below or not above:
+        return None
+    low, high = max(below), min(above)
+    change = finite[low] - finite[high]
+    if change == 0:
+        return None
+    return (high - low) * 1e3 / (change / PS)
+
+
+def rounding_step(difference):
+    """One significant figure of a supply difference in volts, in millivolts and never below 0.1 mV."""
+    millivolts = Decimal(f"{abs(difference) * 1e3:.6f}")
+    if millivolts == 0:
+        return FINEST_STEP_MV
+    exponent = millivolts.adjusted()
+    leading = millivolts.scaleb(-exponent).quantize(Decimal(1), ROUND_HALF_UP)
+    return max(leading.scaleb(exponent), FINEST_STEP_MV)
+
+
+def reported_supply(first, second):
+    """The mean of two histories' inversion supplies, rounded to a step of their difference.
+
+    Returns the reported supply, the difference and the step, all in volts. Either order of the two
+    supplies gives the same three values.
+    """
+    if first is None or second is None:
+        raise InversionError("an inversion supply is reported only with both histories")
+    difference = abs(first - second)
+    step = rounding_step(difference)
+    mean = Decimal(f"{(first + second) / 2 * 1e3:.6f}")
+    rounded = (mean / step).quantize(Decimal(1), ROUND_HALF_UP) * step
+    return float(rounded) / 1e3, difference, float(step) / 1e3
 
 
 class FixedRuns:
@@ -207,16 +291,21 @@ class FixedRuns:
         return value
 
     def difference(self, cold, hot, edge):
-        def at(vdd):
-            cold_delay, hot_delay = self.delay(cold, vdd, edge), self.delay(hot, vdd, edge)
-            if math.isinf(cold_delay) and math.isinf(hot_delay):
-                return None
-            if math.isinf(hot_delay):
-                return math.inf
-            if math.isinf(cold_delay):
-                return -math.inf
-            return hot_delay - cold_delay
-        return at
+        return difference_of(self.delay, cold, hot, edge)
+
+
+def difference_of(delay, cold, hot, edge):
+    """Hot less cold delay at a supply, infinite where one temperature fails and None where both do."""
+    def at(vdd):
+        cold_delay, hot_delay = delay(cold, vdd, edge), delay(hot, vdd, edge)
+        if math.isinf(cold_delay) and math.isinf(hot_delay):
+            return None
+        if math.isinf(hot_delay):
+            return math.inf
+        if math.isinf(cold_delay):
+            return -math.inf
+        return hot_delay - cold_delay
+    return at
 
 
 @dataclass
@@ -229,6 +318,8 @@ class Inversion:
     supplies: list = field(default_factory=list)
     ramp_seconds: float = 0.0
     fixed_seconds: float = 0.0
+    one_edge_seconds: float = 0.0
+    one_edge_description: str = ""
 
     @property
     def quasi_static(self):
@@ -261,18 +352,29 @@ def search(grid, curves, cold, hot, edge):
     return [], merged(brackets)
 
 
-def confirm(fixed, cold, hot, edge, brackets):
+def confirm(fixed, one_edge, cold, hot, edge, brackets, span):
     supplies = []
     for low, high, estimates in brackets:
         supply = InversionSupply(cold, hot, edge, sum(estimates) / len(estimates), (low, high))
+        supplies.append(supply)
         if len(estimates) > 1:
             supply.note = f"{len(estimates)} ramp crossings share this bracket"
-        value, steps = bisect(fixed.difference(cold, hot, edge), low, high)
-        supply.steps = steps
-        if value is None:
+        samples = {}
+        supply.fixed, supply.steps = bisect(recorded(fixed.difference(cold, hot, edge), samples), low, high)
+        if supply.fixed is None:
             supply.note = (supply.note + "; " if supply.note else "") + "no sign change inside the bracket"
-        supply.fixed = value
-        supplies.append(supply)
+            continue
+        supply.sensitivity = sensitivity(samples, supply.fixed)
+
+        # second history
+        samples = {}
+        found = second_bisection(recorded(difference_of(one_edge.delay, cold, hot, edge), samples), supply.fixed, *span)
+        supply.second, supply.second_steps, supply.widenings, supply.second_bracket = found
+        if supply.second is None:
+            supply.note = (supply.note + "; " if supply.note else "") + (
+                f"no sign change on the one-edge deck after {WIDENINGS} widenings")
+            continue
+        supply.second_sensitivity = sensitivity(samples, supply.second)
     return supplies
 
 
@@ -290,15 +392,22 @@ def invert(paths, setting, temps, run_folder):
         return inversion
 
     fixed = FixedRuns(paths, bench, setting, run_folder / "inversion")
+    one_edge = OneEdgeRuns(paths, bench, setting, run_folder / "one_edge")
+    inversion.one_edge_description = one_edge.plan.description
     by_temp = {temp: result.scan for temp, result in results.items()}
-    for edge in EDGES:
-        grid = common_grid(by_temp, edge)
-        curves = {temp: [delay_at(found, edge, v) for v in grid] for temp, found in by_temp.items()}
-        inversion.grids[edge], inversion.tables[edge] = grid, curves
-        for cold, hot in pairs_of(temps):
-            unbracketed, brackets = search(grid, curves, cold, hot, edge)
-            inversion.supplies += unbracketed + confirm(fixed, cold, hot, edge, brackets)
+    try:
+        for edge in EDGES:
+            grid = common_grid(by_temp, edge)
+            curves = {temp: [delay_at(found, edge, v) for v in grid] for temp, found in by_temp.items()}
+            inversion.grids[edge], inversion.tables[edge] = grid, curves
+            for cold, hot in pairs_of(temps):
+                unbracketed, brackets = search(grid, curves, cold, hot, edge)
+                inversion.supplies += unbracketed + confirm(fixed, one_edge, cold, hot, edge, brackets,
+                                                            (setting.vmin, setting.vmax))
+    finally:
+        one_edge.close()
     inversion.fixed_seconds += fixed.seconds
+    inversion.one_edge_seconds = one_edge.seconds
     return inversion
 
 
@@ -312,6 +421,10 @@ def worst_rows(inversion):
     return rows
 
 
+def millivolts_per_picosecond(value):
+    return "unknown" if value is None else f"{value:.1f}"
+
+
 def supply_text(supply):
     pair = f"{supply.cold:g} C and {supply.hot:g} C, {supply.edge}"
     if supply.ramp is None:
@@ -319,9 +432,19 @@ def supply_text(supply):
     bracket = f"bracket {supply.bracket[0]:.4f} V to {supply.bracket[1]:.4f} V"
     if supply.fixed is None:
         return f"{pair}: ramp {supply.ramp:.4f} V, NOT CONFIRMED, {supply.note} ({bracket})"
+    first = (f"sweep's deck {supply.fixed:.4f} V ({bracket}, {supply.steps} bisection steps, sensitivity "
+             f"{millivolts_per_picosecond(supply.sensitivity)} mV/ps)")
+    second_bracket = f"{supply.second_bracket[0]:.4f} V to {supply.second_bracket[1]:.4f} V"
+    if supply.second is None:
+        return (f"{pair}: NOT CONFIRMED, {supply.note}; {first}, one-edge deck without a crossing from "
+                f"{second_bracket}, ramp {supply.ramp:.4f} V")
+    reported, difference, step = reported_supply(supply.fixed, supply.second)
+    places = max(0, -Decimal(f"{step:.6g}").as_tuple().exponent)
     note = f", {supply.note}" if supply.note else ""
-    return (f"{pair}: {supply.fixed:.4f} V by fixed runs, ramp {supply.ramp:.4f} V ({bracket}, "
-            f"{supply.steps} bisection steps{note})")
+    return (f"{pair}: {reported:.{places}f} V to {step * 1e3:g} mV, the histories {difference * 1e3:.1f} mV apart; "
+            f"{first}, one-edge deck {supply.second:.4f} V (bracket {second_bracket} after {supply.widenings} "
+            f"widenings, {supply.second_steps} bisection steps, sensitivity "
+            f"{millivolts_per_picosecond(supply.second_sensitivity)} mV/ps), ramp {supply.ramp:.4f} V{note}")
 
 
 def csv_text(inversion):
@@ -332,7 +455,10 @@ def csv_text(inversion):
              f"--process {setting.process} --vmin {setting.vmin:g} --vmax {setting.vmax:g} --periods {setting.periods}",
              f"# arc: {first.plan.description}",
              f"# one ngspice session ran the ramp at each temperature in {inversion.ramp_seconds:.1f} CPU seconds; "
-             f"fixed runs took {inversion.fixed_seconds:.1f} CPU seconds"]
+             f"fixed runs took {inversion.fixed_seconds:.1f} CPU seconds",
+             f"# one-edge deck: {inversion.one_edge_description or 'not run'}; its runs took "
+             f"{inversion.one_edge_seconds:.1f} CPU seconds",
+             "# sensitivity: mV of supply per ps of cold less hot delay, from the two runs nearest the crossing"]
     lines += [f"# {warning}" for warning in extrapolation_warnings(inversion.temps)]
     for temp in inversion.temps:
         result = inversion.results[temp]
@@ -385,12 +511,19 @@ def plot(inversion, path):
         for supply in inversion.supplies:
             if supply.edge == edge and supply.fixed is not None:
                 axes.axvline(supply.fixed, color="grey", linestyle=":")
+            if supply.edge == edge and supply.second is not None:
+                axes.axvline(supply.second, color="grey", linestyle="--")
+        pairs = [f"{s.cold:g} C and {s.hot:g} C: {s.fixed:.4f} V and {s.second:.4f} V" for s in inversion.supplies
+                 if s.edge == edge and s.fixed is not None and s.second is not None]
+        if pairs:
+            axes.text(0.02, 0.02, "\n".join(pairs), transform=axes.transAxes, fontsize=8, verticalalignment="bottom")
         axes.set_title(f"output {edge}")
         axes.set_xlabel("VDD (V)")
         axes.grid(True, alpha=0.3)
         axes.legend()
     panels[0].set_ylabel("delay (ps)")
-    title = f"{setting.cell} {setting.start} to {setting.end}, {setting.process}, inversion supplies dotted"
+    title = (f"{setting.cell} {setting.start} to {setting.end}, {setting.process}, inversion supplies "
+             "on the sweep's deck dotted, on the one-edge deck dashed")
     if not inversion.quasi_static:
         title += ", quasi-static check MISSED"
     if not inversion.confirmed:
