@@ -247,10 +247,10 @@ Near a crossing the difference of the two delays changes by about 0.1 ps per mV,
      - clear (or preset) held for a quarter period, then released with the data set to the other value, and the clock, or the latch's enable, makes its active edge 2 ns after them
      - the clock returns half a period after the first edge, the data takes the cleared value 2 ns later, and the clock's second active edge 2 ns after that is measured
    * - latch or clock gate, combinational
-     - the arc let through as in the sweep, the clear of a latch released after a quarter period, and the related pin rises 2 ns later
+     - the arc let through as in the sweep for a quarter period, with the clear of a latch active and then released, and the related pin rises 2 ns later
      - the related pin falls half a period after its rise
 
-The transient of the first output edge stops before the clock or the related pin returns, so it holds one edge of the reference pin. The 2 ns is the reference separation of the setup rule. Each temperature has one ngspice session, which changes the supply with ``alterparam`` and computes the operating point at the start of each transient, with the clear active. The step and the largest step are those of the sweep. The delay runs from the reference pin's 50% crossing to the output's, and a missing output edge, or a delay longer than half a period, counts as a failure at that temperature.
+The transient of the first output edge stops before the clock or the related pin returns, so it holds one edge of the reference pin. The 2 ns is the reference separation of the setup rule. Each temperature has one ngspice session, which changes the supply with ``alterparam``. As in the sweep, each transient starts from zero node voltages (``uic``), and the quarter period with the clear active settles the cell. With an operating point, the one-edge deck of sg13g2_dfrbp_2 at 125 C and 1.2041 V met a singular matrix, which fails a run, before gmin stepping found one. The step and the largest step are those of the sweep. The delay runs from the reference pin's 50% crossing to the output's, and a missing output edge, or a delay longer than half a period, counts as a failure at that temperature.
 
 The second bisection starts from a bracket 20 mV either side of the first history's crossing and narrows it to the same 5 mV. A bracket without a sign change is doubled about that crossing, at most three times, to 160 mV either side, within ``--vmin`` and ``--vmax``. A bracket that still holds no sign change leaves the crossing not confirmed. ``anvet invert`` exits 1 when a crossing is not confirmed on either deck, when a run fails or when a sweep is not quasi-static, and otherwise 0.
 

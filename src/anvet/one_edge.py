@@ -65,14 +65,13 @@ def follower_plan(structure, arc, period, ramp):
     then its fall."""
     levels, _ = enabling_levels(structure, arc)
     shapes = {pin.name: Shape(levels.get(pin.name, 0)) for pin in structure.inputs}
-    release = 0.0
     if structure.state is not None and structure.state.kind == "latch":
         roles = latch_roles(structure)
         cleared, _ = started_in_clear(structure, roles, period, ramp)
         for pin in (roles.clear, roles.preset):
             if pin:
                 shapes[pin] = cleared[pin]
-        release = period / 4
+    release = period / 4
     related = Shape(0)
     shapes[arc.related_pin] = related
     first = release + LEAD + ramp
@@ -142,12 +141,14 @@ class OneEdgeRuns:
         return self.sessions[temp]
 
     def delay(self, temp, vdd, edge):
+        # no operating point, as in the sweep: that of sg13g2_dfrbp_2 at 125 C and 1.2041 V met a singular
+        # matrix before gmin stepping found it, so each transient starts from zero and the clear settles the cell
         key = (temp, round(vdd, 6), edge)
         if key not in self.delays:
             session = self.session(temp, vdd)
             values, _ = session.transient(STEP, self.plan.edges[edge].stop,
                                           [delay_measure(self.plan, edge, vdd, self.ramp)], may_fail=(MEASURE,),
-                                          params={"vdd": vdd}, temp=temp, maximum_step=MAXIMUM_STEP)
+                                          params={"vdd": vdd}, temp=temp, maximum_step=MAXIMUM_STEP, uic=True)
             self.delays[key] = values.get(MEASURE)
         value = self.delays[key]
         if value is None or not 0 < value <= self.plan.window:

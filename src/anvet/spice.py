@@ -153,7 +153,8 @@ class Session:
         self.log.flush()
         return lines
 
-    def transient(self, step, stop, measures, may_fail=(), params=None, temp=None, maximum_step=None, alters=()):
+    def transient(self, step, stop, measures, may_fail=(), params=None, temp=None, maximum_step=None, alters=(),
+                  uic=False):
         # an altered source or element needs no reset, which costs about a third of a short step
         commands = list(alters)
         if params:
@@ -163,6 +164,8 @@ class Session:
         tran = f"tran {step:.6g} {stop:.9g} 0"
         if maximum_step:
             tran += f" {maximum_step:.6g}"
+        if uic:
+            tran += " uic"
         commands.append(tran)
         commands.extend(measures)
         commands.append("meas tran anvet_temp avg v(tprobe)")
