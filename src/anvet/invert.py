@@ -516,7 +516,9 @@ def plot(inversion, path):
         pairs = [f"{s.cold:g} C and {s.hot:g} C: {s.fixed:.4f} V and {s.second:.4f} V" for s in inversion.supplies
                  if s.edge == edge and s.fixed is not None and s.second is not None]
         if pairs:
-            axes.text(0.02, 0.02, "\n".join(pairs), transform=axes.transAxes, fontsize=8, verticalalignment="bottom")
+            lines = ["crossings on the sweep's deck and the one-edge deck"] + pairs
+            axes.text(0.2, 0.97, "\n".join(lines), transform=axes.transAxes, fontsize=8, verticalalignment="top",
+                      bbox={"facecolor": "white", "edgecolor": "none", "alpha": 0.85})
         axes.set_title(f"output {edge}")
         axes.set_xlabel("VDD (V)")
         axes.grid(True, alpha=0.3)
