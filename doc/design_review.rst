@@ -196,4 +196,4 @@ These cases were found at the review of the slow_0p90V_m40C corner, the sweep an
      - medium
      - An inversion supply printed to 0.1 mV moves by about 10 mV with 1 ps of delay that the two temperatures do not share, and a second history put dllrq_1's crossings 12.4 mV and 4.8 mV lower.
      - A second bisection on the one-edge deck from the cleared state, both supplies and the sensitivity printed, and the supply rounded to their difference.
-     - ``anvet invert`` bisects each crossing again on a one-edge deck from the cleared state, prints both crossings, their difference and each history's sensitivity, and reports their mean rounded to one significant figure of the difference. ``tests/test_invert.py`` tests the rounding with the two supplies in either order, with differences on either side of a change of step, below 0.1 mV and with a history missing, and runs the one-edge deck of sg13g2_dllrq_1 either side of its crossing. Runs I1 and I2 of the report Temperature inversion, section Inversion supplies, put every one-edge crossing 0.1 mV to 1.9 mV below the sweep's deck, and dllrq_1's crossings of -40 C and 125 C 0.5 mV and 1.6 mV lower. They do not reproduce the 12.4 mV and 4.8 mV of this finding.
+     - ``anvet invert`` bisects each crossing again on a one-edge deck from the cleared state, prints both crossings, their difference and each history's sensitivity, and reports their mean rounded to the decimal place of the difference's leading digit. ``tests/test_invert.py`` tests the rounding with the two supplies in either order, with differences on either side of a change of step, below 0.1 mV and with a history missing, and runs the one-edge deck of sg13g2_dllrq_1 either side of its crossing. Runs I1 and I2 of the report Temperature inversion, section Inversion supplies, put every one-edge crossing 0.1 mV to 1.9 mV below the sweep's deck, and dllrq_1's crossings of -40 C and 125 C 0.5 mV and 1.6 mV lower. They do not reproduce the 12.4 mV and 4.8 mV of this finding.

@@ -254,7 +254,7 @@ The transient of the first output edge stops before the clock or the related pin
 
 The second bisection starts from a bracket 20 mV either side of the first history's crossing and narrows it to the same 5 mV. A bracket without a sign change is doubled about that crossing, at most three times, to 160 mV either side, within ``--vmin`` and ``--vmax``. A bracket that still holds no sign change leaves the crossing not confirmed. ``anvet invert`` exits 1 when a crossing is not confirmed on either deck, when a run fails or when a sweep is not quasi-static, and otherwise 0.
 
-The sensitivity of each history is the change of supply per ps of the cold delay less the hot one, read on the two runs of its bisection nearest its crossing. The inversion supply reported is the mean of the two histories' crossings, rounded to a step of their difference to one significant figure, and never finer than 0.1 mV. The mean depends on neither history alone and comes out the same whichever is given first.
+The sensitivity of each history is the change of supply per ps of the cold delay less the hot one, read on the two runs of its bisection nearest its crossing. The inversion supply reported is the mean of the two histories' crossings, rounded to the decimal place of their difference's leading digit, so to 1 mV where they lie 1.6 mV apart, and never finer than 0.1 mV. The mean depends on neither history alone and comes out the same whichever is given first.
 
 .. list-table::
    :header-rows: 1

@@ -362,12 +362,12 @@ def test_reported_supply_in_both_orders(first, second):
 
 
 @pytest.mark.parametrize("first, second, step, supply", [
-    (1.1574, 1.1425, 0.010, 1.15),
-    (1.1575, 1.1424, 0.020, 1.14),
-    (1.1424, 1.1575, 0.020, 1.14),
+    (1.1523, 1.1424, 0.001, 1.147),
+    (1.1524, 1.1423, 0.010, 1.15),
+    (1.1423, 1.1524, 0.010, 1.15),
 ])
 def test_difference_just_past_a_rounding_step(first, second, step, supply):
-    # both means lie at 1.14995 V; 14.9 mV rounds to a step of 10 mV, 15.1 mV to one of 20 mV
+    # both means lie at 1.14735 V; 9.9 mV rounds to a step of 1 mV, 10.1 mV to one of 10 mV
     found, _, found_step = invert.reported_supply(first, second)
 
     assert found_step == pytest.approx(step)

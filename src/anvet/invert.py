@@ -245,17 +245,15 @@ def sensitivity(samples, at):
 
 
 def rounding_step(difference):
-    """One significant figure of a supply difference in volts, in millivolts and never below 0.1 mV."""
+    """The decimal place of a supply difference's leading digit in millivolts, never below 0.1 mV."""
     millivolts = Decimal(f"{abs(difference) * 1e3:.6f}")
     if millivolts == 0:
         return FINEST_STEP_MV
-    exponent = millivolts.adjusted()
-    leading = millivolts.scaleb(-exponent).quantize(Decimal(1), ROUND_HALF_UP)
-    return max(leading.scaleb(exponent), FINEST_STEP_MV)
+    return max(Decimal(1).scaleb(millivolts.adjusted()), FINEST_STEP_MV)
 
 
 def reported_supply(first, second):
-    """The mean of two histories' inversion supplies, rounded to a step of their difference.
+    """The mean of two histories' inversion supplies, rounded to the decimal place of their difference.
 
     Returns the reported supply, the difference and the step, all in volts. Either order of the two
     supplies gives the same three values.
