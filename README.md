@@ -58,7 +58,7 @@ The ramp sweep gives an arc's delay against VDD from one transient. `make sweep`
 
 | `anvet sweep CELL --arc FROM:TO --temp T [--process tt] [--vmin 0.7 --vmax 1.5] [--periods 200] [--load PF]` | `build/sweep/<cell>_<from>_<to>_<typ|slow|fast>_<temperature>C.csv` and `.png`, the delay of each output edge against the supply at its reference edge | 0, or 1 when a run failed or the quasi-static check missed; 2 on a usage error |
 
-| `anvet invert CELL [--arc FROM:TO] --temps -40,25,125` with the options of `sweep` | `build/invert/<cell>_<from>_<to>_<typ|slow|fast>.csv`, `_worst.csv` and `.png`, the curves at each temperature, the slowest temperature at each supply and the inversion supplies, which are also printed | 0, or 1 when a run failed, a sweep missed its quasi-static check or an inversion bracket held no sign change; 2 on a usage error |
+| `anvet invert CELL [--arc FROM:TO] --temps -40,25,125` with the options of `sweep` | `build/invert/<cell>_<from>_<to>_<typ|slow|fast>.csv`, `_worst.csv` and `.png`, the curves at each temperature, the slowest temperature at each supply and the inversion supplies on two histories with their difference and sensitivity, which are also printed | 0, or 1 when a run failed, a sweep missed its quasi-static check or an inversion bracket of either history held no sign change; 2 on a usage error |
 
 A cell list holds one cell name per line, and `#` starts a comment.
 
