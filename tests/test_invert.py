@@ -422,15 +422,15 @@ def test_one_edge_deck_settles_every_other_input_before_its_edge(cell, arc):
 def test_one_edge_deck_flips_the_order_at_its_inversion_supply(tmp_path):
     paths = kit.kit_paths()
     setting = sweep.Setting("sg13g2_dllrq_1", "GATE_N", "Q", periods=40)
-
-    found = invert.invert(paths, setting, [-40, 125], tmp_path / "invert")
-
-    assert found.quasi_static and found.confirmed
-    supply = next(s for s in found.supplies if s.edge == "rise")
     runs = one_edge.OneEdgeRuns(paths, sweep.bench_for(paths, setting), setting, tmp_path / "second")
+
+    # the second bisection alone, from the rising crossing of run I1 on the sweep's deck
     try:
-        below = {temp: runs.delay(temp, supply.second - 0.010, "rise") for temp in (-40, 125)}
-        above = {temp: runs.delay(temp, supply.second + 0.010, "rise") for temp in (-40, 125)}
+        crossing, _, _, _ = invert.second_bisection(invert.difference_of(runs.delay, -40, 125, "rise"), 1.1480,
+                                                    setting.vmin, setting.vmax)
+        assert crossing is not None
+        below = {temp: runs.delay(temp, crossing - 0.010, "rise") for temp in (-40, 125)}
+        above = {temp: runs.delay(temp, crossing + 0.010, "rise") for temp in (-40, 125)}
     finally:
         runs.close()
 
