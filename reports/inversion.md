@@ -39,7 +39,7 @@ The sensitivity lies between -8.9 and -12.5 mV per ps between -40 C and 125 C, a
 
 The ramp's crossings lie up to 0.5 mV below those on the sweep's deck. Up to commit 1332415 a crossing was the middle of the last bracket. The ramp's estimate sits at the middle of its bracket and therefore at an end of every later bracket of the bisection, so that middle lay half a last bracket, 1.2 mV to 2.4 mV, above the ramp's estimate, and I1 gave 1.1489 V and 1.1435 V for rise and fall between -40 C and 125 C. The ramp brackets span 154 mV to 560 mV because each curve's quasi-static bound of 2% or 2 ps is divided by the small slope of the difference near the crossing.
 
-`tests/test_invert.py` runs `anvet invert` on sg13g2_dfrbp_2 CLK to Q at -40 C and 125 C over 40 clock periods and then runs the fixed-supply deck at both temperatures 20 mV either side of the rising edge's crossing on the sweep's deck. Below it the 125 C delay is shorter than the -40 C one, and above it longer. It runs sg13g2_dllrq_1 GATE_N to Q in the same way and then the one-edge deck 10 mV either side of that deck's rising crossing, with the same result. Its tests of the reported supply give both supplies in either order, differences of 9.9 mV and 10.1 mV on either side of a change of place, a difference below 0.1 mV, and a missing history, which fails.
+`tests/test_invert.py` runs `anvet invert` on sg13g2_dfrbp_2 CLK to Q at -40 C and 125 C over 40 clock periods and then runs the fixed-supply deck at both temperatures 20 mV either side of the rising edge's crossing on the sweep's deck. Below it the 125 C delay is shorter than the -40 C one, and above it longer. It bisects the one-edge deck of sg13g2_dllrq_1 GATE_N to Q alone, from the rising crossing of I1 on the sweep's deck, and runs it 10 mV either side of the crossing it finds, with the same result. Its tests of the reported supply give both supplies in either order, differences of 9.9 mV and 10.1 mV on either side of a change of place, a difference below 0.1 mV, and a missing history, which fails.
 
 ## Slowest temperature
 
