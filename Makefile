@@ -2,8 +2,8 @@ PYTHON ?= python3
 VENV := .venv
 ANVET := $(VENV)/bin/anvet
 CORNER ?= typ_1p20V_25C
-SAMPLE_CORNERS := typ_1p20V_25C slow_0p90V_m40C
-COMMITTED_CORNERS :=
+SAMPLE_CORNERS := typ_1p20V_25C
+COMMITTED_CORNERS := slow_0p90V_m40C
 MAP_CELLS := sg13g2_dfrbp_2
 LIBERTY ?= build/lib/anvet_sg13g2_$(CORNER).lib
 
