@@ -23,10 +23,11 @@ test: setup
 	$(VENV)/bin/python -m pytest -q
 
 # A cell that fails or misses the check is left out by merge, which then fails unless
-# signoff/pending holds its row, so the status of corner and check is left to merge.
+# signoff/pending holds its row, so status 1 of corner and check is left to merge. Any other
+# status, such as 4 for a corner that another run holds or 130 for an interrupt, stops make.
 lib: setup
-	$(ANVET) corner $(call corner_args,$(CORNER)) --cells cells/sign_off.txt || true
-	$(ANVET) check $(CORNER) --cells cells/sign_off.txt || true
+	$(ANVET) corner $(call corner_args,$(CORNER)) --cells cells/sign_off.txt || [ $$? -eq 1 ]
+	$(ANVET) check $(CORNER) --cells cells/sign_off.txt || [ $$? -eq 1 ]
 	$(ANVET) merge $(CORNER) --cells cells/sign_off.txt
 	$(MAKE) map LIBERTY=build/lib/anvet_sg13g2_$(CORNER).lib
 
@@ -38,10 +39,10 @@ sample: setup
 	  $(MAKE) --no-print-directory committed-corner CORNER=$$corner || exit 1; \
 	done
 
-# the status of corner and check is left to merge, as in lib
+# status 1 of corner and check is left to merge, as in lib
 sample-corner:
-	$(ANVET) corner $(call corner_args,$(CORNER)) --cells cells/sample.txt || true
-	$(ANVET) check $(CORNER) --cells cells/sample.txt || true
+	$(ANVET) corner $(call corner_args,$(CORNER)) --cells cells/sample.txt || [ $$? -eq 1 ]
+	$(ANVET) check $(CORNER) --cells cells/sample.txt || [ $$? -eq 1 ]
 	$(ANVET) merge $(CORNER) --cells cells/sample.txt
 	$(MAKE) --no-print-directory map LIBERTY=build/lib/anvet_sg13g2_$(CORNER).lib
 	$(MAKE) --no-print-directory path CORNER=$(CORNER)
@@ -57,7 +58,7 @@ committed-corner:
 	cp samples/records/$(CORNER)/$$cell.json build/cells/$(CORNER)/$$cell.json
 
 	# a miss is left to merge, which fails unless the cell's pending row stands
-	$(ANVET) check $(CORNER) --cells cells/sample.txt || true
+	$(ANVET) check $(CORNER) --cells cells/sample.txt || [ $$? -eq 1 ]
 	$(ANVET) merge $(CORNER) --cells cells/sample.txt
 	$(MAKE) --no-print-directory map LIBERTY=build/lib/anvet_sg13g2_$(CORNER).lib
 	$(MAKE) --no-print-directory path CORNER=$(CORNER)

@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -38,8 +40,10 @@ def project(tmp_path, monkeypatch):
         if cell == "bad_cell":
             raise CharacterisationError(f"{cell}: made to fail")
         out_folder.mkdir(parents=True, exist_ok=True)
+        record = {"runs": {"delay": 1}, "core_seconds": 1.0, "wall_seconds": 1.0}
         liberty.write_file(out_folder / f"{cell}.lib", kit_library, corner, [made_up_cell(cell)])
-        return {"runs": {"delay": 1}, "core_seconds": 1.0, "wall_seconds": 1.0}
+        (out_folder / f"{cell}.json").write_text(json.dumps(record))
+        return record
 
     monkeypatch.setattr(cli, "characterise_cell", characterise)
 

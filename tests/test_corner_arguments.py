@@ -16,6 +16,8 @@ def project(tmp_path, monkeypatch):
 
     def characterise(paths, corner, cell, out_folder, run_folder, log=print):
         characterised.append((corner, cell))
+        for suffix in (".lib", ".json"):
+            (out_folder / f"{cell}{suffix}").write_text("made up\n")
         return {"runs": {"delay": 1}, "core_seconds": 1.0, "wall_seconds": 1.0}
 
     monkeypatch.setattr(cli, "characterise_cell", characterise)

@@ -7,7 +7,7 @@ import pytest
 from anvet.cli import CellListError, parser, read_cell_list
 from anvet.corner import Corner, CornerError, parse_corner
 from anvet.grid import GridError, allowed_error, bilinear, worst_miss
-from anvet.jobs import worker_count
+from anvet.jobs import SettingError, worker_count
 from anvet.kit import KitError, kit_paths
 from anvet.measure import (
     MeasureError,
@@ -392,7 +392,7 @@ def test_workers_follow_the_cores_this_process_may_use(monkeypatch):
     assert worker_count() == 3
     for garbled in ("0", "two", "-1"):
         monkeypatch.setenv("ANVET_JOBS", garbled)
-        with pytest.raises(ValueError):
+        with pytest.raises(SettingError):
             worker_count()
 
 

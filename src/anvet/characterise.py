@@ -8,7 +8,7 @@ import numpy as np
 
 from . import arcs as arc_rules
 from . import constraints, grid, kit, liberty, measure
-from .jobs import JobPool, KeptSessions, run_jobs
+from .jobs import JobPool, KeptSessions, at_point, run_jobs
 from .spice import child_cpu_seconds
 
 NS = 1e-9
@@ -38,6 +38,33 @@ def thresholds(kit_library):
 DELAY_SESSIONS = KeptSessions(8)
 
 
+def edge_label(event):
+    side = " ".join(f"{pin}={level}" for pin, level in sorted(event.side.items()))
+    return (f"{event.pin} {measure.edge_name(event.level)} to {event.outputs[0][0]} {event.outputs[0][1]}" +
+            (f" with {side}" if side else ""))
+
+
+def describe_prepare(job):
+    return f"delay of {edge_label(job[3])}", "its preparing run"
+
+
+def describe_delay(job):
+    slew, loads = job[6], job[7]
+    return f"delay of {edge_label(job[4])}", f"slew {slew:.6g} ns, loads {loads[0]:.6g} to {loads[-1]:.6g} pF"
+
+
+def describe_capacitance(job):
+    return f"capacitance of {job[3]}", f"slew {job[4]:.6g} ns"
+
+
+def describe_grid(job):
+    return constraints.table_name(job[1]), "its starting grid"
+
+
+def describe_point(job):
+    return constraints.table_name(job[1]), f"constrained slew {job[2]:.6g} ns, related slew {job[3]:.6g} ns"
+
+
 def delay_state_job(paths, corner, structure, event, folder):
     return measure.delay_event_state(paths, corner, structure, event, folder)
 
@@ -50,7 +77,9 @@ def delay_job(paths, corner, structure, number, event, state, slew, loads, folde
     started, cpu_started = session.runs, session.cpu_seconds
     try:
         first_window = measure.full_ramp(slew * NS) + settle * measure.LEAST_WINDOW_SHARE
-        found = measure.delay_windows(loads, first_window, lambda load, window: session.run(slew * NS, load * PF, window))
+        table = f"delay of {edge_label(event)}"
+        found = measure.delay_windows(loads, first_window, lambda load, window: at_point(
+            table, f"slew {slew:.6g} ns, load {load:.6g} pF", lambda: session.run(slew * NS, load * PF, window)))
     except Exception:
         DELAY_SESSIONS.drop(session)
         raise
@@ -98,7 +127,7 @@ class DelayGrid:
         paths, corner, structure, folder, fast_slew, settle, levels = self.context
         jobs = [(paths, corner, structure, event, Path(folder) / f"delay_prepare_{number}")
                 for number, event in enumerate(self.events())]
-        found = run_jobs(delay_state_job, jobs, pool=self.pool)
+        found = run_jobs(delay_state_job, jobs, pool=self.pool, describe=describe_prepare)
         self.states = [state for state, _ in found]
         for name, (_, seconds) in zip(self.edge_names(), found):
             self.seconds_by_edge[name] += seconds
@@ -117,7 +146,8 @@ class DelayGrid:
                 jobs.append((paths, corner, structure, number, event, state, slew, loads, Path(folder) / "delay",
                              settle, levels))
         by_point = {}
-        for job, (found, runs, seconds) in zip(jobs, run_jobs(delay_job, jobs, pool=self.pool)):
+        found_by_job = run_jobs(delay_job, jobs, pool=self.pool, describe=describe_delay)
+        for job, (found, runs, seconds) in zip(jobs, found_by_job):
             self.counts[kind] += runs
             self.seconds_by_edge[self.edge_names()[job[3]]] += seconds
             slew = job[6]
@@ -317,7 +347,7 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
     capacitance_jobs = [(paths, corner, structure, pin.name, fast_slew, run_folder / f"capacitance_{pin.name}")
                         for pin in structure.inputs]
     capacitances = {}
-    for pin, values, runs in run_jobs(capacitance_job, capacitance_jobs):
+    for pin, values, runs in run_jobs(capacitance_job, capacitance_jobs, describe=describe_capacitance):
         capacitances[pin] = values
         counts["capacitance"] += runs
     phase("capacitance", since)
@@ -332,14 +362,15 @@ def refine_constraints(context, index_1, index_2, folder, log=print):
     folder = Path(folder)
     with JobPool() as pool:
         jobs = [(context, table, index_1, index_2, folder) for table in constraints.TABLES]
-        tables = {table.table: table for table in run_jobs(constraints.grid_job, jobs, pool=pool)}
+        found = run_jobs(constraints.grid_job, jobs, pool=pool, describe=describe_grid)
+        tables = {table.table: table for table in found}
         for table in tables.values():
             log(f"{table.name} starting grid: {sum(result.searches for result in table.points.values())} searches, "
                 f"{sum(result.transients for result in table.points.values())} transients")
 
         def evaluate(requests, stage):
             point_jobs = [(context, table, x, y, seeds, folder, decide) for table, (x, y), seeds, decide in requests]
-            return run_jobs(constraints.point_job, point_jobs, pool=pool)
+            return run_jobs(constraints.point_job, point_jobs, pool=pool, describe=describe_point)
 
         worst = constraints.Refinement(list(tables.values()), evaluate, log=log,
                                        **constraints.RULES[constraints.ADOPTED_RULE]).run()

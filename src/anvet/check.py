@@ -156,6 +156,10 @@ def library_digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
+def describe_edge(job):
+    return job[3].label, "its points"
+
+
 def direct_runs(delay_context, delay_points, constraint_jobs):
     """The delay and transition of each output edge at each point, their transient count, and the
     constraint searches.
@@ -169,8 +173,9 @@ def direct_runs(delay_context, delay_points, constraint_jobs):
                   Path(run_folder) / "direct" / f"edge_{number}", levels)
                  for number, edge in enumerate(direct.flipflop_edges(structure))]
     with JobPool() as pool:
-        found = run_jobs(direct.edge_job, edge_jobs, pool=pool)
-        constraint_results = run_jobs(constraints.point_job, constraint_jobs, pool=pool)
+        found = run_jobs(direct.edge_job, edge_jobs, pool=pool, describe=describe_edge)
+        constraint_results = run_jobs(constraints.point_job, constraint_jobs, pool=pool,
+                                      describe=characterise.describe_point)
     constraints.close_sessions()
     return direct.slowest([values for values, _, _ in found]), sum(count for _, count, _ in found), constraint_results
 

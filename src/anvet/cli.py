@@ -1,16 +1,19 @@
 import argparse
 import json
+import os
 import shutil
 import sys
 from pathlib import Path
 
-from . import check, invert, kit, liberty, sweep, timed_path
+from . import check, invert, kit, liberty, spice, sweep, timed_path
 from .arcs import ArcError
 from .characterise import CharacterisationError, characterise_cell
 from .constraints import ConstraintError
 from .corner import Corner, CornerError, check_supply, check_temperature, parse_corner, temperature_warning
 from .edges import ScanError
 from .grid import GridError
+from .jobs import (CornerLock, Interrupted, LockError, SettingError, StepError, command_text, stopping_on_signals,
+                   worker_count)
 from .measure import MeasureError
 from .spice import RunError
 
@@ -19,7 +22,13 @@ PENDING = Path("signoff/pending")
 
 
 CELL_ERRORS = (CharacterisationError, ConstraintError, MeasureError, RunError, GridError, ArcError, kit.KitError,
-               liberty.LibertyError, check.CheckError)
+               liberty.LibertyError, check.CheckError, StepError)
+
+# exit statuses other than 0 and 1
+SETTING_STATUS = 2
+LOCKED_STATUS = 4
+
+KIT_COMMANDS = ("corner", "check", "path", "sweep", "invert")
 
 
 class CellListError(Exception):
@@ -199,6 +208,26 @@ def command_invert(arguments):
     return status
 
 
+def set_aside(out_folder, cell):
+    """Move the cell's earlier library and run record to previous/, and name the earlier library kept."""
+    previous = out_folder / "previous"
+    earlier = [out_folder / f"{cell}{suffix}" for suffix in (".lib", ".json")]
+    if any(path.exists() for path in earlier):
+        previous.mkdir(parents=True, exist_ok=True)
+        for path in earlier:
+            (previous / path.name).unlink(missing_ok=True)
+            if path.exists():
+                os.replace(path, previous / path.name)
+    kept = previous / f"{cell}.lib"
+    return f"the earlier library is kept as {kept}" if kept.exists() else "there is no earlier library"
+
+
+def put_in_place(partial, out_folder, cell):
+    # the record goes first, since only a listed .lib makes a cell
+    for suffix in (".json", ".lib"):
+        os.replace(partial / f"{cell}{suffix}", out_folder / f"{cell}{suffix}")
+
+
 def command_corner(arguments):
     corner = Corner(arguments.process, arguments.vdd, arguments.temp)
     if corner.warning():
@@ -206,27 +235,49 @@ def command_corner(arguments):
     cells = read_cell_list(arguments.cells)
     paths = kit.kit_paths()
     out_folder = BUILD / "cells" / corner.name
+    partial = out_folder / "partial"
     failed = []
-    for cell in cells:
-        (out_folder / f"{cell}.lib").unlink(missing_ok=True)
-        run_folder = BUILD / "runs" / corner.name / cell
-        shutil.rmtree(run_folder, ignore_errors=True)
-        try:
-            record = characterise_cell(paths, corner, cell, out_folder, run_folder)
-        except CELL_ERRORS as error:
-            print(f"{cell} at {corner.name} failed: {error}")
-            failed.append(cell)
-            continue
-        runs = ", ".join(f"{kind} {count}" for kind, count in sorted(record["runs"].items()))
-        print(f"{cell} at {corner.name}: runs {runs}; {record['core_seconds'] / 60:.1f} core-minutes, "
-              f"{record['wall_seconds'] / 60:.1f} minutes")
+    with CornerLock(BUILD / "runs" / corner.name, command_text()):
+        for cell in cells:
+            kept = set_aside(out_folder, cell)
+            partial.mkdir(parents=True, exist_ok=True)
+            for suffix in (".lib", ".json"):
+                (partial / f"{cell}{suffix}").unlink(missing_ok=True)
+            run_folder = BUILD / "runs" / corner.name / cell
+            shutil.rmtree(run_folder, ignore_errors=True)
+            try:
+                record = characterise_cell(paths, corner, cell, partial, run_folder)
+                put_in_place(partial, out_folder, cell)
+            except CELL_ERRORS as error:
+                print(f"{cell} at {corner.name} failed{failure_text(error)}; {kept}")
+                failed.append(cell)
+                continue
+            except Interrupted as stop:
+                stop.during, stop.kept = f"{cell} at {corner.name}", kept
+                raise
+            runs = ", ".join(f"{kind} {count}" for kind, count in sorted(record["runs"].items()))
+            print(f"{cell} at {corner.name}: runs {runs}; {record['core_seconds'] / 60:.1f} core-minutes, "
+                  f"{record['wall_seconds'] / 60:.1f} minutes")
     return 1 if failed else 0
+
+
+def one_line(error):
+    return " ".join(str(error).split())
+
+
+def failure_text(error):
+    return f" in {one_line(error)}" if isinstance(error, StepError) else f": {one_line(error)}"
 
 
 def command_check(arguments):
     corner = parse_corner(arguments.corner)
     if corner.warning():
         print(corner.warning())
+    with CornerLock(BUILD / "runs" / corner.name, command_text()):
+        return check_corner(arguments, corner)
+
+
+def check_corner(arguments, corner):
     cell_folder = BUILD / "cells" / corner.name
     cells = list(arguments.cell) + (read_cell_list(arguments.cells) if arguments.cells else [])
     cells = cells or sorted(path.stem for path in cell_folder.glob("*.lib"))
@@ -239,8 +290,10 @@ def command_check(arguments):
     if not gate:
         out_folder = out_folder / f"seed_{seed}"
     out_folder.mkdir(parents=True, exist_ok=True)
-    paths = kit.kit_paths()
+    return check_cells(kit.kit_paths(), corner, cells, cell_folder, out_folder, gate, seed)
 
+
+def check_cells(paths, corner, cells, cell_folder, out_folder, gate, seed):
     status = 0
     for cell in cells:
         (out_folder / f"{cell}.json").unlink(missing_ok=True)
@@ -249,9 +302,12 @@ def command_check(arguments):
         try:
             report = check.check_cell(paths, corner, cell, cell_folder, run_folder, seed)
         except CELL_ERRORS as error:
-            print(f"{cell} at {corner.name}: check did not run: {error}")
+            print(f"{cell} at {corner.name}: check did not run: {one_line(error)}")
             status = 1
             continue
+        except Interrupted as stop:
+            stop.during = f"the check of {cell} at {corner.name}"
+            raise
         (out_folder / f"{cell}.json").write_text(json.dumps(report, indent=1))
         for kind, row in sorted(check.worst_by_kind(report).items()):
             print(f"{cell} at {corner.name}: {kind} worst {row['error_ns'] * 1e3:.2f} ps against its bound of "
@@ -267,6 +323,11 @@ def command_merge(arguments):
     corner = parse_corner(arguments.corner)
     if corner.warning():
         print(corner.warning())
+    with CornerLock(BUILD / "runs" / corner.name, command_text()):
+        return merge_cells(arguments, corner)
+
+
+def merge_cells(arguments, corner):
     folder = BUILD / "cells" / corner.name
     check_folder = BUILD / "check" / corner.name
     wanted = read_cell_list(arguments.cells) if arguments.cells else None
@@ -364,8 +425,49 @@ def parser():
     return top
 
 
+def setting_error(command):
+    """The first bad setting that the command would read from the environment, or None."""
+    try:
+        worker_count()
+        if command in KIT_COMMANDS:
+            kit.kit_paths()
+    except (SettingError, kit.KitError) as error:
+        return str(error)
+    return None
+
+
+def stopped_line(command, stop):
+    line = f"anvet {command}: stopped by {stop.name}"
+    if stop.during:
+        line += f" during {stop.during}"
+    if stop.tables:
+        line += " in " + ", ".join(stop.tables)
+    elif stop.during:
+        line += " between tables"
+    return line + (f"; {stop.kept}" if stop.kept else "")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
+    command = argv[0] if argv else None
+    with stopping_on_signals():
+        try:
+            if command not in ("-h", "--help", None):
+                problem = setting_error(command)
+                if problem:
+                    print(f"anvet {command}: {problem}", file=sys.stderr)
+                    return SETTING_STATUS
+            return dispatch(argv)
+        except Interrupted as stop:
+            spice.end_sessions()
+            print(stopped_line(command, stop), file=sys.stderr)
+            return stop.status
+        except LockError as error:
+            print(f"anvet {command}: {error}", file=sys.stderr)
+            return LOCKED_STATUS
+
+
+def dispatch(argv):
     if argv[:1] == ["path"]:
         return timed_path.main(argv[1:])
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import grid, measure
-from .jobs import KeptSessions
+from .jobs import KeptSessions, at_point
 from .search import BracketSearch, SearchError, hold_value
 
 NS = 1e-9
@@ -275,7 +275,8 @@ def grid_job(context, table, index_1, index_2, folder, open_session=None):
         x, y = index_1[i], index_2[j]
         seed = measure.predicted_seed(main, index_1, index_2, order, position)
         seeds = Seeds((seed, None), (constraint.nearest_still(x, y), None))
-        result = point_job(context, table, x, y, seeds, folder, open_session=open_session)
+        result = at_point(table_name(table), f"constrained slew {x:.6g} ns, related slew {y:.6g} ns",
+                          lambda: point_job(context, table, x, y, seeds, folder, open_session=open_session))
         main[i][j] = result.capture if table[0] == "hold" else result.value
         constraint.points[(x, y)] = result
     return constraint

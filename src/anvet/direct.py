@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .arcs import flipflop_roles
+from .jobs import at_point
 from .measure import REFERENCE_SEPARATION, full_ramp
 from .spice import Session, cell_deck
 
@@ -195,7 +196,8 @@ def edge_job(paths, corner, structure, edge, points, fast_slew, spacing, folder,
             tried = spacing
             for _ in range(SPACING_TRIES):
                 transients += 1
-                result = session.run(slew * NS, load * PF, tried, full_ramp(fast_slew * NS))
+                result = at_point(edge.label, f"slew {slew:.6g} ns, load {load:.6g} pF",
+                                  lambda: session.run(slew * NS, load * PF, tried, full_ramp(fast_slew * NS)))
                 if result is not None:
                     break
                 tried *= 2

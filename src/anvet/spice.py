@@ -1,7 +1,10 @@
+import ctypes
 import os
 import re
 import resource
+import select
 import shutil
+import signal
 import subprocess
 from pathlib import Path
 from string import Template
@@ -11,6 +14,14 @@ OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 DIODE_SECTION = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}
 TEMPERATURE_TOLERANCE = 0.01
 MARKER = "anvet_step_done"
+
+# how often a waiting session looks at its ngspice process; a polling interval, not a limit
+LOOK_SECONDS = 1.0
+
+# an ngspice that closes its output is given this many looks to end before it is killed
+END_LOOKS = 50
+STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM)
+PR_SET_PDEATHSIG = 1
 
 # numerical options as in signoff's own decks
 OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09"
@@ -22,6 +33,63 @@ MISSING_MEASURE = re.compile(r"measure\s+(\w+)\s+.*out of interval|meas\s+\w+\s+
 
 class RunError(Exception):
     pass
+
+
+class ProcessEnded(RunError):
+    pass
+
+
+# descriptors that every ngspice of this process holds open, such as the corner's lock
+shared_descriptors = []
+
+# the sessions of this process whose ngspice may still run
+live_sessions = set()
+
+
+def die_with_parent(parent):
+    """Have the kernel kill this process when its parent ends, and end now if it already has."""
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+        os._exit(125)
+    if os.getppid() != parent:
+        os._exit(125)
+
+
+def quiet_child(parent):
+    """Set up a child before it runs ngspice: deaf to SIGINT and SIGTERM, and killed with its parent."""
+    def setup():
+        # ngspice installs a SIGINT handler of its own over an ignored one, so the signals are blocked too
+        for number in STOP_SIGNALS:
+            signal.signal(number, signal.SIG_IGN)
+        signal.pthread_sigmask(signal.SIG_BLOCK, STOP_SIGNALS)
+        die_with_parent(parent)
+    return setup
+
+
+def start_ngspice(arguments, folder, **options):
+    return subprocess.Popen(["ngspice", *arguments], cwd=folder, preexec_fn=quiet_child(os.getpid()),
+                            pass_fds=tuple(shared_descriptors), **options)
+
+
+def how_ended(status):
+    """A process's end in words, from a return code as subprocess gives it."""
+    if status is None:
+        return "is still running"
+    if status < 0:
+        try:
+            name = signal.Signals(-status).name
+        except ValueError:
+            name = f"signal {-status}"
+        return f"was killed by {name}"
+    return f"exited with status {status}"
+
+
+def process_state(pid):
+    """The one-letter state of a process from /proc, or None when it is gone."""
+    try:
+        return Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except (OSError, IndexError):
+        return None
 
 
 def model_lines(paths, process):
@@ -126,26 +194,58 @@ class Session:
         self.log = open(self.folder / f"{name}.log", "w")
         self.runs = 0
         self.final_seconds = None
-        self.process = subprocess.Popen(
-            ["ngspice", "-p", deck_path.name], cwd=self.folder,
-            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-            text=True, bufsize=1)
+        self.pending = b""
+        self.process = start_ngspice(["-p", deck_path.name], self.folder, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=0)
+        live_sessions.add(self)
         startup = self._exchange([])
         errors = [line.strip() for line in startup if "error" in line.lower()]
         if errors:
             self.close()
             raise RunError("ngspice cannot load the deck: " + "; ".join(errors[:3]))
 
+    def _ended(self, what):
+        """Fail the step on an ngspice that has ended, stopped or closed its output, killing what is left."""
+        self.log.flush()
+        pid = self.process.pid
+        if process_state(pid) in ("T", "t"):
+            self.kill()
+            raise ProcessEnded(f"ngspice process {pid} was stopped {what}")
+        for _ in range(END_LOOKS):
+            if self.process.poll() is not None:
+                break
+            select.select([], [], [], LOOK_SECONDS / END_LOOKS)
+        if self.process.poll() is None:
+            self.kill()
+            raise ProcessEnded(f"ngspice process {pid} closed its pipe {what} and was killed")
+        live_sessions.discard(self)
+        raise ProcessEnded(f"ngspice process {pid} {how_ended(self.process.returncode)} {what}")
+
+    def _read_line(self):
+        while b"\n" not in self.pending:
+            ready, _, _ = select.select([self.process.stdout], [], [], LOOK_SECONDS)
+            if not ready:
+                if self.process.poll() is not None or process_state(self.process.pid) in ("T", "t", "Z", None):
+                    self._ended("while a step waited for its answer")
+                continue
+            chunk = os.read(self.process.stdout.fileno(), 65536)
+            if not chunk:
+                return None
+            self.pending += chunk
+        line, self.pending = self.pending.split(b"\n", 1)
+        return line.decode(errors="replace") + "\n"
+
     def _exchange(self, commands):
-        for command in commands + [f"echo {MARKER}"]:
-            self.process.stdin.write(command + "\n")
-        self.process.stdin.flush()
+        try:
+            self.process.stdin.write("".join(command + "\n" for command in commands + [f"echo {MARKER}"]).encode())
+        except BrokenPipeError:
+            self._ended("before a step could be sent")
         lines = []
         while True:
-            line = self.process.stdout.readline()
-            if line == "":
+            line = self._read_line()
+            if line is None:
                 self.log.write("".join(lines))
-                raise RunError(f"ngspice ended unexpectedly in {self.folder}")
+                self._ended("while a step waited for its answer")
             if line.strip() == MARKER:
                 break
             lines.append(line)
@@ -187,16 +287,22 @@ class Session:
             raise RunError(f"cannot read the CPU time of ngspice process {self.process.pid}: {error}") from error
         return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
-    def close(self):
-        if self.final_seconds is None and self.process.poll() is None:
-            self.final_seconds = self.cpu_seconds()
+    def kill(self):
         if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        live_sessions.discard(self)
+
+    def close(self):
+        if self.process.poll() is None and process_state(self.process.pid) not in ("T", "t"):
+            if self.final_seconds is None:
+                self.final_seconds = self.cpu_seconds()
             try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
+                self.process.stdin.write(b"quit\n")
+                self.process.wait()
             except BrokenPipeError:
                 pass
-            self.process.wait()
+        self.kill()
         self.log.close()
 
     def __enter__(self):
@@ -204,6 +310,12 @@ class Session:
 
     def __exit__(self, *exc):
         self.close()
+
+
+def end_sessions():
+    """Kill every ngspice that a session of this process started, as an interrupted command ends."""
+    for session in list(live_sessions):
+        session.kill()
 
 
 def child_cpu_seconds():

@@ -9,7 +9,8 @@ from .arcs import flipflop_roles, latch_roles
 from .corner import PROCESS_PREFIX, extrapolated, temperature_warning
 from .edges import ScanError, Vectors, scan
 from .spice import (ERROR_WORDS, MISSING_MEASURE, OPTIONS, TEMPERATURE_TOLERANCE, RunError, child_cpu_seconds,
-                    model_lines, parse_measures, render_deck, spiceinit_text)
+                    how_ended, model_lines, parse_measures, render_deck, spiceinit_text,
+                    start_ngspice)
 
 NS = 1e-9
 PS = 1e-12
@@ -302,16 +303,21 @@ def run_batch(paths, folder, name, deck):
     before = child_cpu_seconds()
     with open(folder / f"{name}.log", "w") as log:
         try:
-            status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT).returncode
+            process = start_ngspice(["-b", f"{name}.sp"], folder, stdout=log, stderr=subprocess.STDOUT)
         except FileNotFoundError as error:
             raise RunError("ngspice not found on PATH") from error
+        try:
+            status = process.wait()
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
     seconds = child_cpu_seconds() - before
     lines = (folder / f"{name}.log").read_text().splitlines()
     errors = [line.strip() for line in lines
               if any(word in line.lower() for word in ERROR_WORDS) and not MISSING_MEASURE.search(line)]
     if status != 0 or errors:
-        raise RunError(f"ngspice failed in {folder / name}.sp (exit {status}): " + "; ".join(errors[:3]))
+        raise RunError(f"ngspice failed in {folder / name}.sp, it {how_ended(status)}: " + "; ".join(errors[:3]))
     return lines, seconds
 
 
