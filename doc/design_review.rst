@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the design review of the plan, made before any design work. The second holds a set of cases raised against the plan and the specification after the first slice, the third the findings DR-12 to DR-18, and the fourth DR-19 to DR-24. This page records each finding, what the project did about it, and the test, run or pending row that covers it. A finding whose part is not built yet stands on ``signoff/pending`` under the row named here, and its rule is written into that row.
+The first table holds the findings of the design review of the plan, made before any design work. The second holds a set of cases raised against the plan and the specification after the first slice, the third the findings DR-12 to DR-18, the fourth DR-19 to DR-24, and the fifth DR-25 to DR-29. This page records each finding, what the project did about it, and the test, run or pending row that covers it. A finding whose part is not built yet stands on ``signoff/pending`` under the row named here, and its rule is written into that row.
 
 First review
 ------------
@@ -197,3 +197,43 @@ These cases were found at the review of the slow_0p90V_m40C corner, the sweep an
      - An inversion supply printed to 0.1 mV moves by about 10 mV with 1 ps of delay that the two temperatures do not share, and a second history put dllrq_1's crossings 12.4 mV and 4.8 mV lower.
      - A second bisection on the one-edge deck from the cleared state, both supplies and the sensitivity printed, and the supply rounded to their difference.
      - ``anvet invert`` bisects each crossing again on a one-edge deck from the cleared state, prints both crossings, their difference and each history's sensitivity, and reports their mean rounded to the decimal place of the difference's leading digit. ``tests/test_invert.py`` tests the rounding with the two supplies in either order, with differences on either side of a change of step, below 0.1 mV and with a history missing, and runs the one-edge deck of sg13g2_dllrq_1 either side of its crossing. Runs I1 and I2 of the report Temperature inversion, section Inversion supplies, put every one-edge crossing 0.1 mV to 1.9 mV below the sweep's deck, and dllrq_1's crossings of -40 C and 125 C 0.5 mV and 1.6 mV lower. They do not reproduce the 12.4 mV and 4.8 mV of this finding.
+
+Failure handling
+----------------
+
+These cases were found when a new user's session on an earlier main killed an ngspice process, interrupted a run and set bad values of ``ANVET_JOBS``, and by reading the failure rules of the plan with the code that they change. DR-25 to DR-28 were taken as written. DR-29 was taken in part, because the plan sets no wall-clock limit. The report Failures gives each case before and after the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-25
+     - high
+     - Ctrl-C sends SIGINT to the whole process group. ngspice cuts its transient short and answers, so the cell was reported as an ordinary failed run, the earlier library was already deleted, and the next cell of the list started.
+     - Workers start with SIGINT and SIGTERM ignored. Each ngspice starts with both ignored and blocked, because ngspice installs its own SIGINT handler over an ignored one. The command turns the first signal into an interrupt that ends its workers and every ngspice, starts no later cell, prints one line naming the cell and the tables that were running, and exits 130 or 143. A failure that arrives afterwards is never reported as a failed run.
+     - ``tests/test_failures.py`` interrupts a real run of sg13g2_dfrbp_2 after its first transient, with SIGINT and two workers and with SIGTERM and one, and finds the exit status, no process of its group left and the earlier file in ``previous/``.
+   * - DR-26
+     - high
+     - ``make lib`` could start on a corner that ``make sample`` was working on. A refusal with exit 1 would be taken by the Makefile like a cell failure, merge took no lock, and make would succeed with nothing rebuilt.
+     - ``corner``, ``check`` and ``merge`` take a lock on ``build/runs/<corner>/``. A refused command exits 4 with one line naming the process that holds the lock. The Makefile goes on after status 0 or 1 only.
+     - ``tests/test_failures.py`` holds the lock and finds exit 4 from ``corner``, ``check`` and ``merge``, and ``make sample-corner`` stopping before the check.
+   * - DR-27
+     - high
+     - A failed cell left its earlier library beside the others, and a crash could leave a temporary ``.lib``. ``anvet check`` and ``anvet merge`` without a cell list read every ``*.lib`` of the folder, so they would report a cell that did not run.
+     - The earlier pair lives in ``previous/`` and the new pair in ``partial/`` until it is complete, and no listing reads either folder.
+     - ``tests/test_failures.py`` runs ``check`` and ``merge`` without a cell list after a failed cell, with files in both folders, and finds only the cell that was written.
+   * - DR-28
+     - high
+     - When ``anvet corner`` was killed with SIGKILL, as the OOM killer does, its workers and their ngspice sessions lived on, and a re-run could work in the same folders.
+     - The kernel kills each worker when the command's process dies, and each ngspice when its worker dies (``PR_SET_PDEATHSIG``). Every process of the run holds the lock, the workers by inheriting it and each ngspice by being handed it. The earlier pair moves to ``previous/`` when the cell starts.
+     - ``tests/test_failures.py`` kills the command with SIGKILL after its first transient, finds no process of its group left after at most 50 polls, and then takes the lock.
+   * - DR-29
+     - medium
+     - An ngspice process that is stopped (SIGSTOP) prints nothing, so the session blocked in its read and the command hung with no line naming the point. The reviewer proposed a wall-clock guard on each exchange.
+     - Taken in part. While it waits for an answer, a session looks at its ngspice process once a second and fails the step by name when the process has ended or stopped. No wall-clock limit is set, so an ngspice that runs without answering is left to CI's own time limit.
+     - ``tests/test_failures.py`` runs a stand-in ngspice that stops itself, one that exits, one that kills itself and one that closes its pipe, each in a session alone and in a cell list of two cells, and finds the one-line error, exit 1 and the second cell written.

@@ -43,6 +43,21 @@ Every deck holds the probe ``btemp tprobe 0 v=temper``. The mean of ``v(tprobe)`
 
 A step fails when ngspice prints an error, when the transient ends before its stop time, or when a measure that the result needs is missing. A constraint search names the one measure that may be missing, the output's crossing, which is absent when the data was not captured. That measure counts as a failing step only when the transient reached its stop time and printed no other error. No failed step is given a default value.
 
+Failures and interrupts
+-----------------------
+
+A failure ends the smallest thing that it spoils and loses nothing earlier. The worker processes are forked by ``anvet corner`` and ``anvet check`` and start with SIGINT and SIGTERM ignored, so that only the command receives them. Each ngspice process starts with both ignored and blocked, because ngspice installs a SIGINT handler of its own over an ignored one. The kernel kills each worker when the command's process dies, and each ngspice when the process that started it dies, so nothing of a run outlives a command killed with SIGKILL.
+
+A session fails its step when its ngspice process exits, is killed, is stopped or closes its pipe. While it waits for an answer it looks at the process once a second. It kills a stopped process and one that has closed its pipe but still runs. A worker that dies fails the job that it held. Each failure is one line that names the cell, the table, the point and how the process ended, for example ``ngspice process 21216 exited with status 3``. The cell fails and the later cells of the list still run. No wall-clock limit is set, so an ngspice that runs without answering is left to CI's own time limit.
+
+SIGINT or SIGTERM ends the command. It kills its workers and every ngspice, starts no later cell, prints one line naming the cell and the tables that were running, and exits 130 or 143. A failure that arrives after the signal is not reported as a failed run.
+
+When a cell starts, its earlier library and run record move to ``build/cells/<corner>/previous/``. The new pair is written under ``build/cells/<corner>/partial/`` and moved into place when it is complete, the record first. ``anvet check`` and ``anvet merge`` without a cell list read the ``*.lib`` files of ``build/cells/<corner>/`` alone, never those of its two subfolders. A failure line names the earlier library that was kept.
+
+``anvet corner``, ``anvet check`` and ``anvet merge`` lock ``build/runs/<corner>/lock`` with ``flock``. The workers inherit the lock and each ngspice is handed it, so the lock is held until the last process of the run ends. A command refused by the lock exits 4 with one line naming the process that holds it.
+
+``ANVET_JOBS`` and ``PDK_ROOT`` are read from the environment and checked before any folder is touched. A bad value exits 2 with one line.
+
 Arcs
 ----
 

@@ -51,7 +51,7 @@ The ramp sweep gives an arc's delay against VDD from one transient. `make sweep`
 
 | command | writes | exit status |
 |---|---|---|
-| `anvet corner --vdd V --temp T [--process ss] --cells FILE` | `build/cells/<corner>/<cell>.lib` and a run record `<cell>.json` for each cell | 0, or 1 when any cell failed (the other cells are still written). A supply or temperature that the corner name cannot carry, or that cannot be simulated, exits 2 before anything runs. |
+| `anvet corner --vdd V --temp T [--process ss] --cells FILE` | `build/cells/<corner>/<cell>.lib` and a run record `<cell>.json` for each cell. The earlier pair of a cell moves to `build/cells/<corner>/previous/` when the cell starts. | 0, or 1 when any cell failed (the other cells are still written). A supply or temperature that the corner name cannot carry, or that cannot be simulated, exits 2 before anything runs. |
 | `anvet check CORNER [CELL ...] [--cells FILE] [--seed N]` | `build/check/<corner>/<cell>.json`, the errors at fixed points off each table's grid and the cell's verdict | 0, or 1 when a cell missed a bound or its check could not run; with `--seed` the report goes to `build/check/<corner>/seed_N/` as a score, no verdict is written, and the status is 0 when it ran |
 | `anvet merge CORNER [--cells FILE]` | `build/lib/anvet_sg13g2_<corner>.lib` from the cells whose check passed on their current file | 0, or 1 when no cell passed or a listed cell was left out with no `signoff/pending` row |
 | `anvet path --corner CORNER --liberty FILE [--out FOLDER]` | `build/path/<corner>/report.json`, the arrival at the second flip-flop of a timed path by OpenSTA and by ngspice | 0 when both edges agree within 10% of the path delay, 1 when either misses or the gate could not run, 2 on a usage error |
@@ -61,6 +61,8 @@ The ramp sweep gives an arc's delay against VDD from one transient. `make sweep`
 | `anvet invert CELL [--arc FROM:TO] --temps -40,25,125` with the options of `sweep` | `build/invert/<cell>_<from>_<to>_<typ|slow|fast>.csv`, `_worst.csv` and `.png`, the curves at each temperature, the slowest temperature at each supply and the inversion supplies on two histories with their difference and sensitivity, which are also printed | 0, or 1 when a run failed, a sweep missed its quasi-static check or an inversion bracket of either history held no sign change; 2 on a usage error |
 
 A cell list holds one cell name per line, and `#` starts a comment.
+
+Every command exits 2 with one line, before any folder is touched, when `ANVET_JOBS` is not a whole number of at least 1 or `PDK_ROOT` is not set. `corner`, `check` and `merge` lock the corner's run folder `build/runs/<corner>/`, and a command that finds it locked by another run exits 4 with one line naming that run's process. SIGINT and SIGTERM end a command and every process it started, with one line naming what was running, and exit 130 and 143. A failed ngspice or worker process fails its cell with one line naming the table, the point and how the process ended. The Makefile goes on after status 0 or 1 only.
 
 ## Sign-off
 
