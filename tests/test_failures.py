@@ -270,6 +270,8 @@ def test_worker_that_dies_fails_its_step_by_name():
 
     assert str(caught.value).startswith("setup_rise at its only point: worker process ")
     assert str(caught.value).endswith(" was killed by SIGKILL")
+    with pytest.raises(StepError, match="no worker is left"):
+        pool.run(failing_job, [("hold_rise",)], describe=table_and_point)
 
 
 @pytest.mark.parametrize("workers", [1, 2])

@@ -135,6 +135,7 @@ class JobPool:
     def __init__(self, workers=None):
         self.workers = workers or worker_count()
         self.started = []
+        self.closed = False
 
     def __enter__(self):
         if self.workers > 1:
@@ -177,8 +178,12 @@ class JobPool:
         for worker in self.started:
             worker.process.join()
         self.started = []
+        self.closed = True
 
     def run(self, function, jobs, describe=None):
+        # a pool is closed after a failed batch, and its jobs must not run here unseen instead
+        if self.closed:
+            raise StepError("a batch", "a closed pool", "no worker is left to run it")
         if not self.started:
             return run_here(function, jobs, describe)
         results = [None] * len(jobs)
