@@ -179,6 +179,8 @@ def test_interrupt_ends_every_process_and_keeps_the_earlier_library(project, num
     command = start(project, ["corner", *CORNER_WORDS, "--cells", "cells.txt"], ANVET_JOBS=workers)
     try:
         assert first_transient_done(project)
+        second = subprocess.run([str(ANVET), "corner", *CORNER_WORDS, "--cells", "cells.txt"], cwd=project,
+                                env=environment(), capture_output=True, text=True)
         os.killpg(command.pid, number)
         status = command.wait()
         assert group_ended(command.pid)
@@ -186,6 +188,8 @@ def test_interrupt_ends_every_process_and_keeps_the_earlier_library(project, num
         if group_members(command.pid):
             os.killpg(command.pid, signal.SIGKILL)
 
+    assert second.returncode == 4
+    assert second.stderr.startswith(f"anvet corner: build/runs/{CORNER} is locked by process {command.pid} (anvet corner ")
     assert status == 128 + number
     error = (project / "err.txt").read_text()
     [line] = error.splitlines()
