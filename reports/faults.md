@@ -25,7 +25,7 @@ This report gives each failure case of DR-25 to DR-29 in the design review, sect
 | SIGINT to the process group after the first transient, 2 workers | a `KeyboardInterrupt` traceback, the command killed by SIGINT, earlier library deleted, no process left after 2 s | exit 130, one line naming the cell and the tables that were running, no process of the group left, earlier library in `previous/`, no later cell started |
 | SIGTERM to the process group after the first transient, 1 worker | the command killed by SIGTERM with no line, earlier library deleted, no process left after 2 s | exit 143, the same line and outcome as SIGINT |
 | SIGKILL to the command after the first transient, 2 workers | 2 workers and 2 ngspice processes still running 2 s after | no process of the group left within 50 polls, and the corner's lock free again |
-| two `anvet corner` runs of one corner at once, 1 worker each | both ran, with 3 ngspice processes between them in one run folder | a held lock refuses `corner`, `check` and `merge` with exit 4 and one line naming the holder |
+| two `anvet corner` runs of one corner at once, 1 worker each | both ran, with 3 ngspice processes between them in one run folder | a second `corner` during a real run is refused with exit 4 and one line naming the running command's process, and a lock held by the test refuses `corner`, `check` and `merge` alike |
 | `make sample-corner` on a locked corner | not run; the Makefile of 40b9ee1 went on after any status of `corner` and `check` (`\|\| true`) | make stops after `corner` exits 4, before the check |
 | `check` and `merge` without a cell list after a failed cell | not run; at 40b9ee1 a cell's earlier library was deleted when the cell started, so none was kept to be listed | only the written cell is listed, with files of the failed cell in `previous/` and `partial/` |
 
