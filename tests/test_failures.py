@@ -280,8 +280,11 @@ def test_worker_that_dies_fails_its_step_by_name():
 
 @pytest.mark.parametrize("workers", [1, 2])
 def test_failed_job_names_its_table_and_point(workers):
-    with pytest.raises(StepError, match="^hold_fall at its only point: hold_fall made to fail$"):
+    # with two workers either job may fail first, so the line must name the job whose failure it gives
+    with pytest.raises(StepError, match="^(hold_fall|hold_rise) at its only point: \\1 made to fail$") as caught:
         run_jobs(failing_job, [("hold_fall",), ("hold_rise",)], workers=workers, describe=table_and_point)
+    if workers == 1:
+        assert caught.value.table == "hold_fall"
 
 
 # a session's own checks
