@@ -4,7 +4,7 @@ This report gives the cost of characterising sg13g2_dfrbp_2 at typ_1p20V_25C and
 
 ## Runs
 
-Runs A and B are those of the new-corner report, made on an earlier host. Runs K to U were made on an 8-core AMD EPYC host, and runs V to Y on the current 8-core host, whose processor reports itself as an Intel Xeon at 2.0 GHz. CPU times of the two hosts do not compare. Runs K, L and M ran both corners at the same time with 4 workers each, so that the two share the machine alike.
+Runs A and B are those of the new-corner report, made on an earlier host. Runs K to U were made on an 8-core AMD EPYC host, and runs P, Q and V to Z on the current 8-core host, whose processor reports itself as an Intel Xeon at 2.0 GHz. CPU times of the two hosts do not compare. Runs K, L and M ran both corners at the same time with 4 workers each, so that the two share the machine alike.
 
 | run | commit | command | workers |
 |---|---|---|---|
@@ -20,6 +20,9 @@ Runs A and B are those of the new-corner report, made on an earlier host. Runs K
 | W | 71d5717 | `anvet check` on the samples of run S, one corner after the other | 4 |
 | X | dbfd3ea | `.ci/run` in a fresh clone with an empty HOME under `taskset -c 0,1` | 2 |
 | Y | b4ae5db | `.ci/run` in a fresh clone with an empty HOME under `taskset -c 0,1` | 2 |
+| P | 40b9ee1 | `anvet corner` at typ_1p20V_25C under `taskset -c 4,5`, at the same time as Q | 2 |
+| Q | 5dd3332 | `anvet corner` at typ_1p20V_25C under `taskset -c 6,7`, at the same time as P | 2 |
+| Z | 5dd3332 | `.ci/run` in a fresh clone with an empty HOME under `taskset -c 0,1` | 2 |
 
 Run K is the method of the new-corner report on this host. Between K and L the delay edges moved to prepared states, the constraint steps began to stop once decided, the tested edges began to move by `alter` without `reset`, and the refinement rule began to search edge middles at once. Between L and M the delay grid began to be refined by cell tests, and the delay windows began to count from the edge. Between M and S only the CPU accounting by table and edge was added. Run S wrote the committed samples `samples/anvet_sg13g2_typ_1p20V_25C.lib` and `samples/anvet_sg13g2_slow_0p90V_m40C.lib` and their run records under `samples/records/`.
 
@@ -181,3 +184,12 @@ CI characterised both corners within 60 minutes on two cores of the EPYC host. O
 | X | 2 | 64 min 2 s | 33.8, 17.2 | 60.4, 30.7 |
 
 CI therefore characterises the cell again at typ_1p20V_25C only. At slow_0p90V_m40C it checks, merges, maps and times the committed library of run S with its run record, and `signoff`'s `rebuilt` check compares the typ_1p20V_25C library alone. Run Y, made that way, took 30 min 9 s on two cores, with 35.2 core-minutes and 18.0 minutes for the typ_1p20V_25C characterisation. It passed 491 tests, caught the seven planted faults and ended with `SIGNOFF PASS`. The row `anvet:budget:ci-sample` of `signoff/pending` stands for this until a rebuild of both corners fits. The row of the cell-corner stays with the figures of run S above.
+
+Runs P and Q compare the worker pool of the failure handling change with the one before it, `concurrent.futures`' process pool. Both wrote the same library, byte for byte. Both ran 300 delay and 702 refinement transients. Run P ran 5586 constraint transients and run Q 5587, because the reference steps fell to the workers differently.
+
+| run | pool | typ_1p20V_25C: core-min, wall min |
+|---|---|---|
+| P | before the change | 29.7, 15.1 |
+| Q | after the change | 29.3, 14.8 |
+
+Run Z, `.ci/run` with the new pool, took 27 min 6 s on two cores, with 27.1 core-minutes and 13.8 minutes for the typ_1p20V_25C characterisation, against 35.2 and 18.0 in run Y. Runs P and Q put the pool's share of that difference near zero, so the rest is the host's own variation. Run Z passed 527 tests, caught the seven planted faults and ended with `SIGNOFF PASS`.
