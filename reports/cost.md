@@ -185,11 +185,11 @@ CI characterised both corners within 60 minutes on two cores of the EPYC host. O
 
 CI therefore characterises the cell again at typ_1p20V_25C only. At slow_0p90V_m40C it checks, merges, maps and times the committed library of run S with its run record, and `signoff`'s `rebuilt` check compares the typ_1p20V_25C library alone. Run Y, made that way, took 30 min 9 s on two cores, with 35.2 core-minutes and 18.0 minutes for the typ_1p20V_25C characterisation. It passed 491 tests, caught the seven planted faults and ended with `SIGNOFF PASS`. The row `anvet:budget:ci-sample` of `signoff/pending` stands for this until a rebuild of both corners fits. The row of the cell-corner stays with the figures of run S above.
 
-Runs P and Q compare the worker pool of the failure handling change with the one before it, `concurrent.futures`' process pool. Both wrote the same library, byte for byte. Both ran 300 delay and 702 refinement transients. Run P ran 5586 constraint transients and run Q 5587, because the reference steps fell to the workers differently.
+Runs P and Q compare the worker pool of the failure handling change with the `ProcessPoolExecutor` that it replaced. Both wrote the same library, byte for byte. Both ran 300 delay and 702 refinement transients. Run P ran 5586 constraint transients and run Q 5587, because the reference steps fell to the workers differently.
 
 | run | pool | typ_1p20V_25C: core-min, wall min |
 |---|---|---|
 | P | before the change | 29.7, 15.1 |
 | Q | after the change | 29.3, 14.8 |
 
-Run Z, `.ci/run` with the new pool, took 27 min 6 s on two cores, with 27.1 core-minutes and 13.8 minutes for the typ_1p20V_25C characterisation, against 35.2 and 18.0 in run Y. Runs P and Q put the pool's share of that difference near zero, so the rest is the host's own variation. Run Z passed 527 tests, caught the seven planted faults and ended with `SIGNOFF PASS`.
+Run Z, `.ci/run` with the new pool, took 27 min 6 s on two cores, with 27.1 core-minutes and 13.8 minutes for the typ_1p20V_25C characterisation, against 35.2 and 18.0 in run Y. Runs P and Q show that the pool does not explain that difference, and no run here shows its cause. Run Z passed 527 tests, caught the seven planted faults and ended with `SIGNOFF PASS`.
