@@ -74,7 +74,7 @@ sweep: setup
 	$(ANVET) sweep sg13g2_dfrbp_2 --arc CLK:Q --temp 125
 
 seed-deck: setup
-	$(VENV)/bin/python -m anvet.seed_deck
+	$(VENV)/bin/python -m anvet.ramp.seed_deck
 
 clean:
 	rm -rf build

@@ -145,7 +145,7 @@ Runs A and B of the new-corner report first tested each edge middle against its 
 Replay
 ~~~~~~
 
-``python -m anvet.replay [--rule NAME] FILE ...`` replays a refinement rule on refined tables taken as the truth, and prints the grid sizes, searches and transients that it would need beside those measured. ``tests/cases/replay/`` holds the truth of runs A and B of the new-corner report, written by ``extract.py`` from the run record of run A and the Liberty file of run B through ``git show``. A replayed point's boundary is the bilinear interpolation of the refined table, and a replayed step passes at or above it with the figure ``tanh`` of the separation from it over 12 ps. The replay runs the real starting-grid searches, refinement and bracket searches on that stand-in. It leaves out the reference runs and the preparing runs, and its truth has no bend inside a refined cell, so it needs less than a real run and serves to compare rules rather than to predict their cost. ``grid.knot`` fits a continuous two-piece line to an edge with at least two interior points besides its ends, and the rule ``knots`` places a single index value at that knot where an interval would otherwise be cut three ways or more. It was replayed and not adopted, because it saved no transients on either truth. The cost report gives the figures.
+``python -m anvet.fixed.replay [--rule NAME] FILE ...`` replays a refinement rule on refined tables taken as the truth, and prints the grid sizes, searches and transients that it would need beside those measured. ``tests/cases/replay/`` holds the truth of runs A and B of the new-corner report, written by ``extract.py`` from the run record of run A and the Liberty file of run B through ``git show``. A replayed point's boundary is the bilinear interpolation of the refined table, and a replayed step passes at or above it with the figure ``tanh`` of the separation from it over 12 ps. The replay runs the real starting-grid searches, refinement and bracket searches on that stand-in. It leaves out the reference runs and the preparing runs, and its truth has no bend inside a refined cell, so it needs less than a real run and serves to compare rules rather than to predict their cost. ``grid.knot`` fits a continuous two-piece line to an edge with at least two interior points besides its ends, and the rule ``knots`` places a single index value at that knot where an interval would otherwise be cut three ways or more. It was replayed and not adopted, because it saved no transients on either truth. The cost report gives the figures.
 
 The run record ``build/cells/<corner>/<cell>.json`` keeps, for each table and round, the tests, the misses and the worst test error, the edge points, the new index values and grid points, the searches and the transients.
 

@@ -5,23 +5,26 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import check, invert, kit, liberty, spice, sweep, timed_path
+from . import kit, liberty, spice
 from .arcs import ArcError
-from .characterise import CharacterisationError, characterise_cell
-from .constraints import ConstraintError
+from .benches import BenchError
+from .benches.base import MeasureError
 from .corner import Corner, CornerError, check_supply, check_temperature, parse_corner, temperature_warning
-from .edges import ScanError
-from .grid import GridError
 from .jobs import (CornerLock, Interrupted, LockError, SettingError, StepError, command_text, stopping_on_signals,
                    worker_count)
-from .measure import MeasureError
+from .fixed.characterise import CharacterisationError, characterise_cell
+from .fixed.constraints import ConstraintError
+from .fixed.grid import GridError
+from .proof import check, timed_path
+from .ramp import invert, sweep
+from .ramp.edges import ScanError
 from .spice import RunError
 
 BUILD = Path("build")
 PENDING = Path("signoff/pending")
 
 
-CELL_ERRORS = (CharacterisationError, ConstraintError, MeasureError, RunError, GridError, ArcError, kit.KitError,
+CELL_ERRORS = (CharacterisationError, ConstraintError, MeasureError, RunError, GridError, ArcError, BenchError, kit.KitError,
                liberty.LibertyError, check.CheckError, StepError)
 
 # exit statuses other than 0 and 1

@@ -4,19 +4,19 @@ import random
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import arcs as arc_rules
-from . import characterise, constraints, direct, grid, kit, liberty
-from .jobs import JobPool, run_jobs
+from .. import kit, liberty
+from ..arcs import TABLE_PARTS, TIMING_TYPES, built
+from ..benches import bench_for
+from ..fixed import constraints, grid
+from ..fixed.characterise import describe_point
+from ..jobs import JobPool, run_jobs
+from ..setting import SettingRecordError, setting_from_record
+from . import direct
 
 GATE_SEED = 1
 DELAY_POINTS = 8
 CONSTRAINT_POINTS = 4
 SHARE_RANGE = (0.15, 0.85)
-DELAY_TABLES = {"cell_rise": ("rise", 0), "cell_fall": ("fall", 0),
-                "rise_transition": ("rise", 1), "fall_transition": ("fall", 1)}
-CONSTRAINT_TABLES = {"rise_constraint": "rise", "fall_constraint": "fall"}
-DELAY_TYPES = ("rising_edge", "falling_edge", "clear", "preset")
-CONSTRAINT_TYPES = {"setup_rising": "setup", "setup_falling": "setup", "hold_rising": "hold", "hold_falling": "hold"}
 SAME_POINT = 1e-9
 
 
@@ -67,13 +67,13 @@ def written_tables(path, cell):
 
 
 def expected_tables(structure):
-    expected = set()
-    for arc in arc_rules.derive_arcs(structure):
-        if arc.timing_type in DELAY_TYPES:
-            expected |= {(arc.pin, arc.related_pin, arc.timing_type, name) for name in arc.tables}
-        elif arc.timing_type in CONSTRAINT_TYPES:
-            expected |= {(arc.pin, arc.related_pin, arc.timing_type, name) for name in CONSTRAINT_TABLES}
-    return expected
+    return {(arc.pin, arc.related_pin, arc.timing_type, name) for arc in bench_for(structure).arcs()
+            if built(arc, "delay") or built(arc, "constraint") for name in arc.tables}
+
+
+def measured_as(table, measure):
+    found = TIMING_TYPES.get(table.timing_type)
+    return found is not None and found.built and found.measure == measure and table.name in found.tables
 
 
 def near(point, others, index_1, index_2):
@@ -157,25 +157,23 @@ def library_digest(path):
 
 
 def describe_edge(job):
-    return job[3].label, "its points"
+    return job[1].label, "its points"
 
 
-def direct_runs(delay_context, delay_points, constraint_jobs):
+def direct_runs(setting, run_folder, delay_points, constraint_jobs):
     """The delay and transition of each output edge at each point, their transient count, and the
     constraint searches.
 
     The delays come from the check's own stimulus, one measured edge from time zero in each
     transient, and not from the characterisation's prepared states, so that a fault of that plan shows.
     """
-    paths, corner, structure, run_folder, fast_slew, settle, levels = delay_context
-    spacing = direct.first_spacing(settle)
-    edge_jobs = [(paths, corner, structure, edge, delay_points, fast_slew, spacing,
-                  Path(run_folder) / "direct" / f"edge_{number}", levels)
-                 for number, edge in enumerate(direct.flipflop_edges(structure))]
+    spacing = direct.first_spacing(setting.settle)
+    edge_jobs = [(setting, edge, delay_points, spacing, Path(run_folder) / "direct" / f"edge_{number}")
+                 for number, edge in enumerate(bench_for(setting.structure).check_edges())]
     with JobPool() as pool:
         found = run_jobs(direct.edge_job, edge_jobs, pool=pool, describe=describe_edge)
         constraint_results = run_jobs(constraints.point_job, constraint_jobs, pool=pool,
-                                      describe=characterise.describe_point)
+                                      describe=describe_point)
     constraints.close_sessions()
     return direct.slowest([values for values, _, _ in found]), sum(count for _, count, _ in found), constraint_results
 
@@ -192,27 +190,28 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
         delay_tested = [tuple(point) for point in record["delay_tested"]]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise CheckError(f"{record_path} is not a run record of anvet corner: {error}") from error
+    if record.get("cell") != cell or record.get("corner") != corner.name:
+        raise CheckError(f"{record_path} is the run record of {record.get('cell')} at {record.get('corner')}, "
+                         f"not of {cell} at {corner.name}")
+    try:
+        setting = setting_from_record(paths, record)
+    except SettingRecordError as error:
+        raise CheckError(f"{record_path}: {error}") from error
 
-    structure = kit.read_cell(paths, cell)
+    structure = setting.structure
     tables = written_tables(library_path, cell)
     found = {(t.pin, t.related_pin, t.timing_type, t.name): t for t in tables}
     missing = sorted(expected_tables(structure) - set(found))
     if missing:
         raise CheckError(f"{library_path} lacks {len(missing)} tables, first {' '.join(missing[0])}")
-    known_names = set(DELAY_TABLES) | set(CONSTRAINT_TABLES)
-    known_types = set(DELAY_TYPES) | set(CONSTRAINT_TYPES)
-    unknown = [t.label for t in tables if t.name not in known_names or t.timing_type not in known_types]
+    unknown = [t.label for t in tables if not measured_as(t, "delay") and not measured_as(t, "constraint")]
     if unknown:
         raise CheckError(f"{library_path}: no check measures {unknown[0]}")
 
-    levels = characterise.thresholds(kit.read_library(paths.typical_liberty))
-    kit_grid = characterise.kit_grid(paths, cell, structure)
-    fast_slew = kit_grid[0][0][0]
-    settle = characterise.settle_time(corner)
     run_folder = Path(run_folder)
 
     # delay points, one grid for all delay tables
-    delay_tables = [t for t in tables if t.timing_type in DELAY_TYPES]
+    delay_tables = [t for t in tables if measured_as(t, "delay")]
     grids = {(tuple(t.index_1), tuple(t.index_2)) for t in delay_tables}
     if len(grids) != 1:
         raise CheckError(f"{library_path}: delay tables use {len(grids)} grids where one was written")
@@ -220,12 +219,11 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
     delay_points = check_points(index_1, index_2, DELAY_POINTS, seed, f"{cell}:delay", delay_tested)
 
     # constraint points, a list for each table
-    context = (paths, corner, structure, fast_slew, settle / 2, levels)
     constraint_tables, constraint_points, jobs = [], [], []
     for table in tables:
-        if table.timing_type not in CONSTRAINT_TYPES:
+        if not measured_as(table, "constraint"):
             continue
-        key = (CONSTRAINT_TYPES[table.timing_type], CONSTRAINT_TABLES[table.name])
+        key = (TIMING_TYPES[table.timing_type].search, TABLE_PARTS[table.name][0])
         name = constraints.table_name(key)
         if name not in refinement:
             raise CheckError(f"{record_path} has no refinement record of {name}")
@@ -235,16 +233,15 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
         for n, (x, y) in enumerate(points):
             predicted = table.interpolate(x, y)
             seeds = constraints.Seeds((predicted, None), (predicted, None))
-            jobs.append((context, key, x, y, seeds, run_folder / "constraint"))
+            jobs.append((setting, key, x, y, seeds, run_folder / "constraint"))
             constraint_points.append((table, (x, y)))
 
-    delay_context = (paths, corner, structure, run_folder, fast_slew, settle, levels)
-    delay_values, delay_transients, constraint_results = direct_runs(delay_context, delay_points, jobs)
+    delay_values, delay_transients, constraint_results = direct_runs(setting, run_folder, delay_points, jobs)
 
     # delay and transition against their tables
     reports = []
     for table in delay_tables:
-        edge, part = DELAY_TABLES[table.name]
+        edge, part = TABLE_PARTS[table.name]
         arc = (table.pin, table.related_pin, edge)
         measured = []
         for x, y in delay_points:

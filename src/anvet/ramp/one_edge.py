@@ -2,9 +2,10 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .arcs import flipflop_roles, latch_roles
-from .corner import Corner
-from .spice import Session, cell_deck
+from ..benches.flipflop import roles as flipflop_roles
+from ..benches.latch import roles as latch_roles
+from ..corner import Corner
+from ..spice import Session, cell_deck
 from .sweep import MAXIMUM_STEP, STEP, Shape, SweepError, edge_name, enabling_levels, opposite, started_in_clear
 
 # the setup rule's reference separation

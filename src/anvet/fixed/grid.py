@@ -7,6 +7,10 @@ DELAY_BOUND_PS = 2.0
 REFINE_SHARE = 0.5
 REFINE_ROUNDS = 3
 
+# test point of a grid cell, as shares of its two intervals; off the centre so that
+# equal and opposite curvatures along the two axes do not hide each other
+TEST_SHARES = (0.3, 0.55)
+
 
 class GridError(Exception):
     pass
@@ -81,3 +85,17 @@ def knot(positions, values, steps=KNOT_STEPS):
         if best is None or residual < best[0]:
             best = (residual, float(candidate))
     return best[1]
+
+
+def rounded(value):
+    # index values are written with six significant digits, so they are simulated at that value
+    return float(f"{value:.6g}")
+
+
+def cell_test_point(cell):
+    x0, x1, y0, y1 = cell
+    return x0 + TEST_SHARES[0] * (x1 - x0), y0 + TEST_SHARES[1] * (y1 - y0)
+
+
+def inside(cell, parent):
+    return parent[0] <= cell[0] and cell[1] <= parent[1] and parent[2] <= cell[2] and cell[3] <= parent[3]

@@ -4,7 +4,7 @@ from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
 from . import sweep
-from .corner import extrapolated, temperature_warning
+from ..corner import extrapolated, temperature_warning
 from .one_edge import OneEdgeRuns
 
 PS = 1e-12

@@ -4,11 +4,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
-from .arcs import flipflop_roles, latch_roles
-from .corner import PROCESS_PREFIX, extrapolated, temperature_warning
+from .. import kit
+from ..benches.flipflop import roles as flipflop_roles
+from ..benches.latch import roles as latch_roles
+from ..corner import PROCESS_PREFIX, extrapolated, temperature_warning
 from .edges import ScanError, Vectors, scan
-from .spice import (ERROR_WORDS, MISSING_MEASURE, OPTIONS, TEMPERATURE_TOLERANCE, RunError, child_cpu_seconds,
+from ..spice import (ERROR_WORDS, MISSING_MEASURE, OPTIONS, TEMPERATURE_TOLERANCE, RunError, child_cpu_seconds,
                     how_ended, model_lines, parse_measures, render_deck, spiceinit_text,
                     start_ngspice)
 

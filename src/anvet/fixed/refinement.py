@@ -1,20 +1,14 @@
 import math
-import os
-from collections import Counter
-from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
-from . import grid, measure
-from .jobs import KeptSessions, at_point
-from .search import BracketSearch, SearchError, hold_value
+from . import grid
+from .constraints import ConstraintError, table_name
 
-NS = 1e-9
 PS = 1e-3  # table values are in ns
-TABLES = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
 REFINE_BOUND = 1.5 * PS
-CHECK_BOUND = 3.0 * PS
+MOST_PARTS = 6
+CUT_SHARE = 0.5
 
 # Rules of refinement by name. Runs A and B of the new-corner report tested each edge middle against
 # its straight line before searching it; the adopted rule searches it at once, with a bracket from the
@@ -23,209 +17,10 @@ RULES = {"tested-middles": {}, "searched-middles": {"edge_search": True},
          "knots": {"edge_search": True, "knots": True}}
 ADOPTED_RULE = "searched-middles"
 
-# test point of a grid cell, as shares of its two intervals; off the centre so that
-# equal and opposite curvatures along the two axes do not hide each other
-TEST_SHARES = (0.3, 0.55)
-MOST_PARTS = 6
-CUT_SHARE = 0.5
-
-
-class ConstraintError(Exception):
-    pass
-
-
-def table_name(table):
-    kind, edge = table
-    return f"{kind}_{edge}"
-
-
-def rounded(value):
-    # index values are written with six significant digits, so they are simulated at that value
-    return float(f"{value:.6g}")
-
-
-@dataclass
-class Seeds:
-    main: tuple = (None, None)
-    still: tuple = (None, None)
-
-
-@dataclass
-class PointResult:
-    value: float | None
-    capture: float | None = None
-    still: float | None = None
-    searches: int = 0
-    transients: int = 0
-    fallbacks: int = 0
-    within: bool | None = None
-    core_seconds: float = 0.0
-
-
-SESSIONS = KeptSessions(8)
-
-
-def close_sessions():
-    SESSIONS.close()
-
-
-def constraint_session(context, table, variant, folder):
-    """The ngspice session of this process for one search kind, kept from one point to the next,
-    and whether this call opened it."""
-    paths, corner, structure, fast_slew, settle, levels = context
-    key = (str(Path(folder).resolve()), corner, structure.name, table, variant, fast_slew, settle)
-
-    def open_session():
-        kind, edge = table
-        plan = measure.flipflop_constraint_plan(structure, kind, edge, variant, fast_slew * NS, settle)
-        run_folder = Path(folder) / f"worker_{os.getpid()}" / f"{table_name(table)}_{variant}"
-        return measure.ConstraintSearch(paths, corner, structure, plan, run_folder, levels)
-    return SESSIONS.get(key, open_session)
-
-
-def point_job(context, table, x, y, seeds, folder, decide=None, open_session=None):
-    """Search one point of a setup or hold table and return its result, the written value in ns.
-
-    With decide, a bound in ns, the point is first only tested: where the written value lies
-    within that bound of the main seed, no more is simulated and the value stays unknown.
-    open_session stands in for the ngspice sessions, as the replay of a refinement rule needs.
-    """
-    open_session = open_session or constraint_session
-    kind, _ = table
-    used, searches, started = {}, {}, {}
-    counts = Counter()
-
-    def search(variant):
-        if variant not in searches:
-            run, opened = open_session(context, table, variant, folder)
-
-            # the preparing run of a session counts for the point that opened it
-            run.use_point(x * NS, y * NS)
-            used[variant], started[variant] = run, (0, 0.0) if opened else (run.runs, run.cpu_seconds)
-            searches[variant] = BracketSearch(run.outcome)
-        return searches[variant]
-
-    def guarded(variant, action):
-        try:
-            return action(search(variant))
-        except (SearchError, measure.MeasureError) as error:
-            raise ConstraintError(f"{table_name(table)} ({variant}) at constrained slew {x:.6g} ns, "
-                                  f"related slew {y:.6g} ns: {error}") from error
-
-    def boundary(variant, seed, width, least_width=None):
-        seed = None if seed is None else seed * NS
-        width = None if width is None else width * NS
-        options = {} if least_width is None else {"least_width": least_width * NS}
-        found = guarded(variant, lambda run: run.find(seed, width, **options))
-        counts["searches"] += 1
-        counts["fallbacks"] += int(found.fallback)
-        return found.value / NS
-
-    def still_step(at):
-        return guarded("still", lambda run: run.run(at * NS).passes)
-
-    main_variant = "still" if kind == "setup" else "capture"
-    main, least_width = seeds.main, None
-    finished = False
-    try:
-        result = None
-        if decide is not None:
-            centre = main[0]
-            within = guarded(main_variant, lambda run: run.within(centre * NS, decide * NS))
-            if within and kind == "hold":
-                within = still_step(centre + decide)
-            if within:
-                result = PointResult(None, within=True)
-            main, least_width = (centre, 2 * decide), 2 * decide
-        if result is None and kind == "setup":
-            result = PointResult(boundary("still", *main, least_width))
-        elif result is None:
-            value, capture, still = hold_value(lambda: boundary("capture", *main, least_width), still_step,
-                                               lambda: boundary("still", *seeds.still))
-            result = PointResult(value, capture, still)
-
-        # the test decides, since the passing end may lie up to the resolution past the true boundary
-        if decide is not None and result.within is None:
-            result.within = False
-        finished = True
-    finally:
-        for variant, run in used.items():
-            counts["transients"] += run.runs - started[variant][0]
-            counts["core_seconds"] += run.cpu_seconds - started[variant][1]
-
-            # a session that a failed point leaves behind is not trusted with the next one
-            if not finished:
-                SESSIONS.drop(run)
-    result.searches, result.transients, result.fallbacks = counts["searches"], counts["transients"], counts["fallbacks"]
-    result.core_seconds = counts["core_seconds"]
-    return result
-
-
-@dataclass
-class ConstraintTable:
-    table: tuple
-    index_1: list
-    index_2: list
-    points: dict = field(default_factory=dict)
-    extra: dict = field(default_factory=dict)
-    rounds: list = field(default_factory=list)
-    pending: list = field(default_factory=list)
-
-    @property
-    def name(self):
-        return table_name(self.table)
-
-    def grid_points(self):
-        return [(x, y) for x in self.index_1 for y in self.index_2]
-
-    def values(self, part="value"):
-        table = np.empty((len(self.index_1), len(self.index_2)))
-        for i, x in enumerate(self.index_1):
-            for j, y in enumerate(self.index_2):
-                table[i, j] = self._part(self.points[(x, y)], part)
-        return table
-
-    @staticmethod
-    def _part(result, part):
-        return result.capture if part == "capture" else result.value
-
-    def interpolate(self, x, y, part="value"):
-        return grid.bilinear(self.index_1, self.index_2, self.values(part), x, y)
-
-    def known(self, point):
-        return self.points.get(point) or self.extra.get(point)
-
-    def nearest_still(self, x, y):
-        found = [(p, r.still) for p, r in list(self.points.items()) + list(self.extra.items()) if r.still is not None]
-        if not found:
-            return None
-        span_1 = self.index_1[-1] - self.index_1[0]
-        span_2 = self.index_2[-1] - self.index_2[0]
-        point, value = min(found, key=lambda item: ((item[0][0] - x) / span_1) ** 2 + ((item[0][1] - y) / span_2) ** 2)
-        return value
-
-    def seeds(self, x, y):
-        part = "capture" if self.table[0] == "hold" else "value"
-        return Seeds((self.interpolate(x, y, part), None), (self.nearest_still(x, y), None))
-
-    def raised(self, cell):
-        x0, x1, y0, y1 = cell
-        corners = [self.points[(x, y)] for x in (x0, x1) for y in (y0, y1)]
-        return any(result.capture is not None and result.value != result.capture for result in corners)
-
-    def cells(self):
-        return [(x0, x1, y0, y1) for x0, x1 in zip(self.index_1, self.index_1[1:])
-                for y0, y1 in zip(self.index_2, self.index_2[1:])]
-
-
-def cell_test_point(cell):
-    x0, x1, y0, y1 = cell
-    return x0 + TEST_SHARES[0] * (x1 - x0), y0 + TEST_SHARES[1] * (y1 - y0)
-
 
 def edge_points(cell):
     x0, x1, y0, y1 = cell
-    middle_x, middle_y = rounded((x0 + x1) / 2), rounded((y0 + y1) / 2)
+    middle_x, middle_y = grid.rounded((x0 + x1) / 2), grid.rounded((y0 + y1) / 2)
     return {"constrained": [(middle_x, y0), (middle_x, y1)], "related": [(x0, middle_y), (x1, middle_y)]}
 
 
@@ -245,7 +40,7 @@ def edge_seeds(table, point, axis, cell_miss):
     line by the miss scaled from the test point's place to the middle, and where it came from the
     other axis, by nothing. The bracket spans both.
     """
-    share = TEST_SHARES[0] if axis == "constrained" else TEST_SHARES[1]
+    share = grid.TEST_SHARES[0] if axis == "constrained" else grid.TEST_SHARES[1]
     reach = cell_miss * 0.25 / (share * (1 - share))
     seeds = table.seeds(*point)
     seeds.main = (seeds.main[0] + reach / 2, abs(reach))
@@ -266,22 +61,6 @@ def edge_error(table, cell, axis, point):
     return abs(result.value - line)
 
 
-def grid_job(context, table, index_1, index_2, folder, open_session=None):
-    """Search every point of the starting grid in snake order, each seeded from the points before it."""
-    main = [[None] * len(index_2) for _ in index_1]
-    constraint = ConstraintTable(table, list(index_1), list(index_2))
-    order = measure.snake_order(len(index_1), len(index_2))
-    for position, (i, j) in enumerate(order):
-        x, y = index_1[i], index_2[j]
-        seed = measure.predicted_seed(main, index_1, index_2, order, position)
-        seeds = Seeds((seed, None), (constraint.nearest_still(x, y), None))
-        result = at_point(table_name(table), f"constrained slew {x:.6g} ns, related slew {y:.6g} ns",
-                          lambda: point_job(context, table, x, y, seeds, folder, open_session=open_session))
-        main[i][j] = result.capture if table[0] == "hold" else result.value
-        constraint.points[(x, y)] = result
-    return constraint
-
-
 def new_record(number):
     return {"round": number, "tests": 0, "misses": 0, "worst_test_error": None, "edge_points": 0,
             "inserted_constrained": [], "inserted_related": [], "grid_points": 0,
@@ -299,10 +78,6 @@ def grid_record(table):
     return record
 
 
-def inside(cell, parent):
-    return parent[0] <= cell[0] and cell[1] <= parent[1] and parent[2] <= cell[2] and cell[3] <= parent[3]
-
-
 def parts_for(edge_miss, bound):
     """Equal parts that an interval is cut into so that a parabola missing its middle by edge_miss
     would miss by no more than the bound, at least two and at most MOST_PARTS."""
@@ -314,7 +89,7 @@ def cut_values(start, end, parts):
     for k in range(1, parts):
         # the middle is the edge point already searched, so it is taken exactly as tested
         value = (start + end) / 2 if 2 * k == parts else start + k * (end - start) / parts
-        values.append(rounded(value))
+        values.append(grid.rounded(value))
     return values
 
 
@@ -324,7 +99,7 @@ def line_bends(table, cuts):
     as a parabola to the new value's place in the interval."""
     bends = {}
     for (axis, start, end), values in cuts.items():
-        middle = rounded((start + end) / 2)
+        middle = grid.rounded((start + end) / 2)
         found = []
         for point, result in list(table.points.items()) + list(table.extra.items()):
             on_line = point[0] == middle if axis == "constrained" else point[1] == middle
@@ -388,7 +163,7 @@ class Refinement:
         for table in self.tables.values():
             table.rounds.append(new_record(round_number))
             for cell in table.pending:
-                point = cell_test_point(cell)
+                point = grid.cell_test_point(cell)
 
                 # a test decides against the switching hold, so a cell whose written hold the output-still
                 # rule raised at a corner is searched in full and judged on the written values
@@ -398,7 +173,7 @@ class Refinement:
 
         misses = {}
         for (table, point, _, _, _), result in zip(requests, results):
-            cell = next(c for c in table.pending if cell_test_point(c) == point)
+            cell = next(c for c in table.pending if grid.cell_test_point(c) == point)
             record = table.rounds[round_number]
             record["tests"] += 1
             if result.within:
@@ -439,7 +214,7 @@ class Refinement:
         # quarters of each worse edge
         def along(interval, middle, share):
             axis, start, end = interval
-            value = rounded(start + share * (end - start))
+            value = grid.rounded(start + share * (end - start))
             return (value, middle[1]) if axis == "constrained" else (middle[0], value)
 
         requests = []
@@ -461,7 +236,7 @@ class Refinement:
             place = grid.knot(positions, values)
             line = np.interp(positions, *zip(*sorted(two_piece(positions, values, place))))
             if np.max(np.abs(line - values)) <= self.bound / 3:
-                cuts[interval] = [rounded(place)]
+                cuts[interval] = [grid.rounded(place)]
         return cuts
 
     def insert(self, misses, round_number):
@@ -544,7 +319,7 @@ class Refinement:
             # the halves of a cell whose test passed are not tested again
             missed = [miss["cell"] for miss in found]
             table.pending = [cell for cell in table.cells()
-                             if cell not in old_cells and any(inside(cell, parent) for parent in missed)]
+                             if cell not in old_cells and any(grid.inside(cell, parent) for parent in missed)]
         self.run_batch(requests, "insert", round_number)
 
     def run(self):

@@ -1,12 +1,9 @@
-import itertools
 import os
-from dataclasses import dataclass
 from pathlib import Path
 
-from .arcs import flipflop_roles
-from .jobs import at_point
-from .measure import REFERENCE_SEPARATION, full_ramp
-from .spice import Session, cell_deck
+from ..benches.base import REFERENCE_SEPARATION, full_ramp
+from ..jobs import at_point
+from ..spice import Session, cell_deck
 
 NS = 1e-9
 PF = 1e-12
@@ -19,78 +16,6 @@ SPACING_TRIES = 3
 
 class DirectError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class DirectEdge:
-    """One measured edge of the check, led by input moves spaced apart by a settling time."""
-    pin: str
-    level: int
-    start: dict
-    moves: tuple
-    outputs: tuple
-    side: tuple = ()
-
-    @property
-    def label(self):
-        text = f"{self.pin} {'rise' if self.level else 'fall'}"
-        if self.side:
-            text += " with " + " ".join(f"{pin}={level}" for pin, level in self.side)
-        return text
-
-
-def flipflop_edges(structure):
-    """The measured edges of a flip-flop's delay tables, each written from the ff group alone.
-
-    Every edge starts with the cell held in clear (or in preset where it has no clear), and each
-    output is keyed by its own pin, the measured pin and its own edge.
-    """
-    roles = flipflop_roles(structure)
-    active_clock = 1 if roles.clock_edge == "rise" else 0
-    start = {pin.name: 0 for pin in structure.inputs}
-    for pin, level in ((roles.clear, roles.clear_level), (roles.preset, roles.preset_level)):
-        if pin is not None:
-            start[pin] = 1 - level
-    start[roles.clock] = 1 - active_clock
-    if roles.clear is not None:
-        held, held_level, state = roles.clear, roles.clear_level, 0
-    elif roles.preset is not None:
-        held, held_level, state = roles.preset, roles.preset_level, 1
-    else:
-        raise DirectError(f"{structure.name} has no clear or preset to start from a known state")
-    start[held] = held_level
-    release = [(held, 1 - held_level)]
-    pulse = [(roles.clock, active_clock), (roles.clock, 1 - active_clock)]
-
-    def outputs(state_after, related):
-        edge = "rise" if state_after else "fall"
-        opposite = "fall" if state_after else "rise"
-        return tuple([(output, related, edge) for output in roles.true_outputs]
-                     + [(output, related, opposite) for output in roles.inverted_outputs])
-
-    edges = []
-
-    # clock to output, each captured value
-    for captured in (1 - state, state):
-        moves = release + [(roles.data, captured)]
-        if captured == state:
-            moves = release + [(roles.data, 1 - captured)] + pulse + [(roles.data, captured)]
-        edges.append(DirectEdge(roles.clock, active_clock, dict(start), tuple(moves), outputs(captured, roles.clock)))
-
-    # asynchronous pins under every level of the other inputs
-    # the clock moves first, so that a data move after it is never captured
-    asynchronous = [(roles.clear, roles.clear_level, 0), (roles.preset, roles.preset_level, 1)]
-    others = [roles.clock] + [pin.name for pin in structure.inputs
-                              if pin.name not in (roles.clock, roles.clear, roles.preset)]
-    for pin, level, state_after in asynchronous:
-        if pin is None:
-            continue
-        opposite = release + [(roles.data, 1 - state_after)] + pulse
-        for levels in itertools.product((0, 1), repeat=len(others)):
-            side = tuple(zip(others, levels))
-            edges.append(DirectEdge(pin, level, dict(start), tuple(opposite + list(side)),
-                                    outputs(state_after, pin), side))
-    return edges
 
 
 def waves(edge, vdd, slew, spacing, preparing_ramp):
@@ -138,8 +63,9 @@ def edge_measures(edge, vdd, start, thresholds):
 class DirectSession:
     """Transients of one direct edge, each written out in full from time zero."""
 
-    def __init__(self, paths, corner, structure, edge, folder, thresholds):
-        self.corner, self.edge, self.thresholds = corner, edge, thresholds
+    def __init__(self, setting, edge, folder):
+        paths, corner, structure = setting.paths, setting.corner, setting.structure
+        self.corner, self.edge, self.thresholds = corner, edge, setting.thresholds
         vdd = corner.vdd
         sources = [f"v{pin.lower()} {pin.lower()} 0 pwl(0 {level * vdd:.6g} 1 {level * vdd:.6g})"
                    for pin, level in edge.start.items()]
@@ -185,11 +111,11 @@ def read_edge(edge, values, vdd, reference):
     return results
 
 
-def edge_job(paths, corner, structure, edge, points, fast_slew, spacing, folder, thresholds):
+def edge_job(setting, edge, points, spacing, folder):
     """One direct edge at every point, in ns and pF. A spacing that proves short is doubled, up to
     SPACING_TRIES runs of a point."""
     folder = Path(folder) / f"worker_{os.getpid()}"
-    session = DirectSession(paths, corner, structure, edge, folder, thresholds)
+    session = DirectSession(setting, edge, folder)
     found, transients = {}, 0
     try:
         for slew, load in points:
@@ -197,7 +123,7 @@ def edge_job(paths, corner, structure, edge, points, fast_slew, spacing, folder,
             for _ in range(SPACING_TRIES):
                 transients += 1
                 result = at_point(edge.label, f"slew {slew:.6g} ns, load {load:.6g} pF",
-                                  lambda: session.run(slew * NS, load * PF, tried, full_ramp(fast_slew * NS)))
+                                  lambda: session.run(slew * NS, load * PF, tried, full_ramp(setting.fast_slew * NS)))
                 if result is not None:
                     break
                 tried *= 2

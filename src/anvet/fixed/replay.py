@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import constraints, grid
+from . import constraints, grid, refinement
 from .search import Outcome
 
 NS = 1e-9
@@ -21,7 +21,9 @@ STILL_BELOW = 50 * PS
 COUNTS = ("searches", "transients")
 NOT_MODELLED = ("The reference runs of the real sessions, one for each clock slew in each worker, are not modelled, "
                 "and nor is the preparing run that opens a session, so the replayed transients leave both out.")
-TABLE_KEYS = {constraints.table_name(key): key for key in constraints.TABLES}
+# the constraint tables of sg13g2_dfrbp_2, which the truths hold
+TABLES = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
+TABLE_KEYS = {constraints.table_name(key): key for key in TABLES}
 
 
 class ReplayError(Exception):
@@ -142,7 +144,7 @@ def read_truth(path):
         measured[key] = measured_figures(path, name, entry["measured"])
 
     # the order of characterisation, whatever the order in the file
-    order = [key for key in constraints.TABLES if key in truths]
+    order = [key for key in TABLES if key in truths]
     return TruthFile(path, content.get("source", {}), {key: truths[key] for key in order},
                      {key: start_grids[key] for key in order}, {key: measured[key] for key in order})
 
@@ -181,10 +183,10 @@ class Replay:
     note: str = NOT_MODELLED
 
 
-def replay(path, refinement=constraints.Refinement, scale=FIGURE_SCALE, **options):
+def replay(path, refinement=refinement.Refinement, scale=FIGURE_SCALE, **options):
     """Replay the starting grid and the refinement rounds of every table of one truth file.
 
-    refinement is the rule replayed, called as constraints.Refinement is, with options passed to it.
+    refinement is the rule replayed, called as refinement.Refinement is, with options passed to it.
     """
     truth = read_truth(path)
     open_session = truth_opener(truth.truths, scale)
@@ -241,16 +243,16 @@ def markdown(result, rule=None):
 
 
 def main(argv=None):
-    command = argparse.ArgumentParser(prog="python -m anvet.replay",
+    command = argparse.ArgumentParser(prog="python -m anvet.fixed.replay",
                                       description="Replay setup and hold refinement on refined truth tables.")
     command.add_argument("files", nargs="+", metavar="FILE")
-    command.add_argument("--rule", choices=sorted(constraints.RULES), default=constraints.ADOPTED_RULE,
-                         help=f"the refinement rule replayed (default: {constraints.ADOPTED_RULE}, the adopted one)")
+    command.add_argument("--rule", choices=sorted(refinement.RULES), default=refinement.ADOPTED_RULE,
+                         help=f"the refinement rule replayed (default: {refinement.ADOPTED_RULE}, the adopted one)")
     arguments = command.parse_args(argv)
     texts = []
     for path in arguments.files:
         try:
-            texts.append(markdown(replay(path, **constraints.RULES[arguments.rule]), arguments.rule))
+            texts.append(markdown(replay(path, **refinement.RULES[arguments.rule]), arguments.rule))
         except (ReplayError, constraints.ConstraintError) as error:
             print(f"replay: {error}", file=sys.stderr)
             return 1

@@ -7,11 +7,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, liberty
-from .characterise import settle_time
-from .corner import Corner, CornerError, parse_corner
-from .measure import full_ramp
-from .spice import OPTIONS, RunError, Session, model_lines, render_deck
+from .. import kit, liberty
+from ..benches.base import full_ramp
+from ..corner import Corner, CornerError, parse_corner
+from ..setting import settle_time
+from ..spice import OPTIONS, RunError, Session, model_lines, render_deck
 
 NS = 1e-9
 FF = 1e-15

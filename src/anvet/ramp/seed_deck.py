@@ -4,9 +4,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, sweep
+from .. import kit
+from . import sweep
 from .edges import ScanError, scan
-from .spice import RunError
+from ..spice import RunError
 
 NS = 1e-9
 PS = 1e-12

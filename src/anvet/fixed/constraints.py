@@ -1,0 +1,413 @@
+import os
+from collections import Counter
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from ..arcs import raised_search, search_variants
+from ..benches import bench_for
+from ..benches.base import (PASS_PUSH_OUT, REFERENCE_SEPARATION, DISTURB_SHARE, MeasureError, Wave, edge_name,
+                            full_ramp, judged)
+from ..jobs import KeptSessions, at_point
+from ..spice import Session, cell_deck, edge_alter
+from . import grid
+from .prepared import MAXIMUM_STEP, PREPARED_LEAD, initial_conditions, loads_for, settled_state
+from .search import BracketSearch, Outcome, SearchError, hold_value
+
+NS = 1e-9
+PS = 1e-3  # table values are in ns
+CHECK_BOUND = 3.0 * PS
+
+# a step decided at its deadline runs on for this many times the reference output's settling time
+DECIDED_MARGIN_SHARE = 2.0
+
+
+class ConstraintError(Exception):
+    pass
+
+
+def table_name(table):
+    kind, edge = table
+    return f"{kind}_{edge}"
+
+
+@dataclass
+class Seeds:
+    main: tuple = (None, None)
+    still: tuple = (None, None)
+
+
+@dataclass
+class PointResult:
+    value: float | None
+    capture: float | None = None
+    still: float | None = None
+    searches: int = 0
+    transients: int = 0
+    fallbacks: int = 0
+    within: bool | None = None
+    core_seconds: float = 0.0
+
+
+def separation_times(plan, separation, constrained_ramp, related_ramp):
+    # data's midpoint sits `separation` before the clock's midpoint for setup, after it for hold
+    offset = -separation if plan.kind == "setup" else separation
+    half_data, half_clock = constrained_ramp / 2, related_ramp / 2
+    clock_mid = max(plan.prepared + plan.gap + half_clock,
+                    plan.prepared + plan.gap + half_data - offset)
+    data_start = clock_mid + offset - half_data
+    clock_start = clock_mid - half_clock
+    stop = max(clock_start + related_ramp, data_start + constrained_ramp) + plan.settle
+    return clock_start, data_start, stop
+
+
+def tested_sources(plan, vdd):
+    """A source for every input, the clock and the constrained pin ending in their tested edges."""
+    parked = {plan.clock: plan.clock_tail, plan.constrained: plan.data_tail}
+    return [f"v{pin.lower()} {pin.lower()} 0 {wave.pwl(vdd, parked.get(pin))}" for pin, wave in plan.waves.items()]
+
+
+def prepared_state(setting, plan, folder):
+    settled = plan.prepared + plan.gap
+    ramp = full_ramp(0.1 * NS)
+
+    # the tested edges wait past the end of this run
+    params = {"load": 1e-15, "tc": 2 * settled, "td": 2 * settled, "rc": ramp, "rd": ramp}
+    return settled_state(setting, tested_sources(plan, setting.corner.vdd), settled, params,
+                         f"{setting.cell} prepared for {plan.kind} ({plan.variant}), {setting.corner.name}", folder)
+
+
+class ConstraintSearch:
+    """The steps of one search kind, started from the state that the preparing edges leave.
+
+    The preparing edges run once, in their own run, and every step starts from their settled
+    state through .ic, stored charge on floating nets included. A step then simulates only the
+    tested edges, which makes it several times shorter.
+    """
+
+    def __init__(self, setting, plan, folder):
+        paths, corner, structure = setting.paths, setting.corner, setting.structure
+        self.corner = corner
+        folder = Path(folder)
+        state, self.prepare_seconds = prepared_state(setting, plan, folder / "prepare")
+        self.prepare_runs = 1
+
+        # inputs held at their prepared levels, the tested edges from parameters after a short lead
+        self.plan = replace(plan, prepared=0.0, gap=min(plan.gap, PREPARED_LEAD),
+                            waves={pin: Wave(wave.level) for pin, wave in plan.waves.items()})
+        sources = tested_sources(self.plan, corner.vdd) + [initial_conditions(state)]
+        ramp = full_ramp(0.1 * NS)
+        clock_start, data_start, _ = separation_times(self.plan, REFERENCE_SEPARATION, ramp, ramp)
+        params = {"load": 1e-15, "tc": clock_start, "td": data_start, "rc": ramp, "rd": ramp}
+        deck = cell_deck(paths, corner, structure.name, structure.ports, sources, loads_for(structure), params,
+                         f"{plan.title}, {corner.name}")
+        self.session = Session(paths, folder, deck, name="constraint")
+        self.clock_levels = tuple(level * corner.vdd for level in plan.clock_levels)
+        self.point = None
+        self.reference_ramp = full_ramp(plan.fast_slew)
+        self.references = {}
+        self.margins = {}
+
+    def use_point(self, constrained_slew, related_slew):
+        """Set the slews of the point searched next."""
+        self.point = (full_ramp(constrained_slew), full_ramp(related_slew))
+
+    def reference(self):
+        # The reference run takes the first kit slew on the data pin, so that all points of a clock slew
+        # share it. Across the data slews of the kit grid it moved by 0.07 ps at most (typ_1p20V_25C).
+        related_ramp = self.point[1]
+        if related_ramp not in self.references:
+            point, self.point = self.point, (self.reference_ramp, related_ramp)
+            try:
+                found = self.step(REFERENCE_SEPARATION)
+            finally:
+                self.point = point
+            if not found["captured"] or found["clock_to_output"] is None or found["settling"] is None:
+                raise MeasureError(f"the reference run at {REFERENCE_SEPARATION * 1e9:g} ns did not capture")
+            self.references[related_ramp] = found["clock_to_output"]
+            self.margins[related_ramp] = DECIDED_MARGIN_SHARE * found["settling"]
+        return self.references[related_ramp]
+
+    def decided_margin(self):
+        """How long a step runs past its deadline, so that an output crossing half the supply there is
+        seen to settle within a tenth of the rail."""
+        self.reference()
+        return self.margins[self.point[1]]
+
+    def close(self):
+        self.session.close()
+
+    @property
+    def runs(self):
+        return self.session.runs + self.prepare_runs
+
+    @property
+    def cpu_seconds(self):
+        return self.session.cpu_seconds() + self.prepare_seconds
+
+    def step_measures(self, clock_start, stop, deadline):
+        plan, vdd, node = self.plan, self.corner.vdd, self.plan.output.lower()
+        measures = [
+            f"meas tran clock_mid when v({plan.clock.lower()})={vdd / 2:.6g} cross=1 td={clock_start:.6e}",
+            f"meas tran output_max max v({node}) from={clock_start:.6e} to={stop:.6e}",
+            f"meas tran output_min min v({node}) from={clock_start:.6e} to={stop:.6e}",
+            f"meas tran output_end find v({node}) at={stop - 1e-12:.9e}",
+        ]
+        if deadline is not None:
+            measures.append(f"meas tran output_at find v({node}) at={deadline:.9e}")
+        may_fail = ()
+        if plan.target_level != plan.start_level:
+            direction = "rise" if plan.target_level == 1 else "fall"
+            settled = (1 - DISTURB_SHARE) * vdd if plan.target_level == 1 else DISTURB_SHARE * vdd
+            measures.append(f"meas tran output_mid when v({node})={vdd / 2:.6g} {direction}=1 td={clock_start:.6e}")
+            measures.append(f"meas tran output_settled when v({node})={settled:.6g} {direction}=1 td={clock_start:.6e}")
+            may_fail = ("output_mid", "output_settled")
+        return measures, may_fail
+
+    def step(self, separation, deadline_after_clock=None, decided_after=None):
+        """One transient at a separation. With a deadline after the clock's 50% time the step measures the
+        output there, and with decided_after as well it stops that long after the deadline."""
+        plan, vdd = self.plan, self.corner.vdd
+        if self.point is None:
+            raise MeasureError("no point chosen before the step")
+        constrained_ramp, related_ramp = self.point
+        clock_start, data_start, stop = separation_times(plan, separation, constrained_ramp, related_ramp)
+        clock_mid = clock_start + related_ramp / 2
+        if deadline_after_clock is not None and decided_after is not None:
+            stop = min(stop, clock_mid + deadline_after_clock + decided_after)
+        deadline = None
+        if deadline_after_clock is not None:
+            deadline = clock_mid + deadline_after_clock
+            if deadline >= stop - 1e-12:
+                raise MeasureError(f"the deadline {deadline:.3e} s lies past the end of the run at {stop:.3e} s")
+        measures, may_fail = self.step_measures(clock_start, stop, deadline)
+        step = min(related_ramp, constrained_ramp) / 20
+        step = min(max(step, 0.2e-12), 5e-12)
+        alters = [edge_alter(f"v{plan.clock.lower()}", clock_start, related_ramp, *self.clock_levels),
+                  edge_alter(f"v{plan.constrained.lower()}", data_start, constrained_ramp,
+                             plan.old_level * vdd, plan.new_level * vdd)]
+        values, missing = self.session.transient(step, stop, measures, may_fail=may_fail, alters=alters,
+                                                 temp=self.corner.temp, maximum_step=MAXIMUM_STEP)
+        end_level = values["output_end"] / vdd
+        captured = (end_level > 1 - DISTURB_SHARE) if plan.target_level == 1 else (end_level < DISTURB_SHARE)
+        clock_to_output = settling = None
+        if plan.target_level != plan.start_level and "output_mid" not in missing:
+            clock_to_output = values["output_mid"] - values["clock_mid"]
+            if "output_settled" not in missing:
+                settling = values["output_settled"] - values["output_mid"]
+        excursion = values["output_max"] if plan.start_level == 0 else vdd - values["output_min"]
+        return {"captured": captured, "clock_to_output": clock_to_output, "excursion": excursion,
+                "settling": settling, "stop": stop,
+                "level_at_deadline": values.get("output_at") if deadline is not None else None}
+
+    def outcome(self, separation):
+        if self.plan.rule == "still":
+            return Outcome(*judged(self.plan, self.step(separation), None, self.corner.vdd))
+        reference = self.reference()
+        result = self.step(separation, PASS_PUSH_OUT * reference, self.decided_margin())
+        return Outcome(*judged(self.plan, result, reference, self.corner.vdd))
+
+    def passes(self, separation):
+        return self.outcome(separation).passes
+
+
+def predicted_seed(values, index_1, index_2, order, position):
+    if position == 0:
+        return None
+    i, j = order[position]
+    k, m = order[position - 1]
+    nearest = values[k][m]
+
+    # extrapolate along the line through the two points before this one
+    if k == i:
+        n = 2 * m - j
+        if 0 <= n < len(index_2) and values[i][n] is not None:
+            slope = (nearest - values[i][n]) / (index_2[m] - index_2[n])
+            return nearest + slope * (index_2[j] - index_2[m])
+    elif k >= 1 and values[k - 1][m] is not None:
+        slope = (nearest - values[k - 1][m]) / (index_1[k] - index_1[k - 1])
+        return nearest + slope * (index_1[i] - index_1[k])
+    return nearest
+
+
+def snake_order(rows, columns):
+    order = []
+    for i in range(rows):
+        cols = range(columns) if i % 2 == 0 else reversed(range(columns))
+        order.extend((i, j) for j in cols)
+    return order
+
+
+SESSIONS = KeptSessions(8)
+
+
+def close_sessions():
+    SESSIONS.close()
+
+
+def constraint_session(setting, table, variant, folder):
+    """The ngspice session of this process for one search kind, kept from one point to the next,
+    and whether this call opened it."""
+    key = (str(Path(folder).resolve()), setting.key, table, variant)
+
+    def open_session():
+        plan = bench_for(setting.structure).constraint_plan(table, variant, setting.fast_slew * NS,
+                                                            setting.constraint_settle)
+        run_folder = Path(folder) / f"worker_{os.getpid()}" / f"{table_name(table)}_{variant}"
+        return ConstraintSearch(setting, plan, run_folder)
+    return SESSIONS.get(key, open_session)
+
+
+def point_job(setting, table, x, y, seeds, folder, decide=None, open_session=None):
+    """Search one point of a setup or hold table and return its result, the written value in ns.
+
+    With decide, a bound in ns, the point is first only tested: where the written value lies
+    within that bound of the main seed, no more is simulated and the value stays unknown.
+    open_session stands in for the ngspice sessions, as the replay of a refinement rule needs.
+    """
+    open_session = open_session or constraint_session
+    kind, _ = table
+    used, searches, started = {}, {}, {}
+    counts = Counter()
+
+    def search(variant):
+        if variant not in searches:
+            run, opened = open_session(setting, table, variant, folder)
+
+            # the preparing run of a session counts for the point that opened it
+            run.use_point(x * NS, y * NS)
+            used[variant], started[variant] = run, (0, 0.0) if opened else (run.runs, run.cpu_seconds)
+            searches[variant] = BracketSearch(run.outcome)
+        return searches[variant]
+
+    def guarded(variant, action):
+        try:
+            return action(search(variant))
+        except (SearchError, MeasureError) as error:
+            raise ConstraintError(f"{table_name(table)} ({variant}) at constrained slew {x:.6g} ns, "
+                                  f"related slew {y:.6g} ns: {error}") from error
+
+    def boundary(variant, seed, width, least_width=None):
+        seed = None if seed is None else seed * NS
+        width = None if width is None else width * NS
+        options = {} if least_width is None else {"least_width": least_width * NS}
+        found = guarded(variant, lambda run: run.find(seed, width, **options))
+        counts["searches"] += 1
+        counts["fallbacks"] += int(found.fallback)
+        return found.value / NS
+
+    # a search with a second variant writes the later of the two boundaries, as hold does
+    variants = search_variants(kind)
+    main_variant, raising_variant = variants[0], variants[1] if len(variants) > 1 else None
+
+    def still_step(at):
+        return guarded(raising_variant, lambda run: run.run(at * NS).passes)
+
+    main, least_width = seeds.main, None
+    finished = False
+    try:
+        result = None
+        if decide is not None:
+            centre = main[0]
+            within = guarded(main_variant, lambda run: run.within(centre * NS, decide * NS))
+            if within and raising_variant:
+                within = still_step(centre + decide)
+            if within:
+                result = PointResult(None, within=True)
+            main, least_width = (centre, 2 * decide), 2 * decide
+        if result is None and raising_variant is None:
+            result = PointResult(boundary(main_variant, *main, least_width))
+        elif result is None:
+            value, capture, still = hold_value(lambda: boundary(main_variant, *main, least_width), still_step,
+                                               lambda: boundary(raising_variant, *seeds.still))
+            result = PointResult(value, capture, still)
+
+        # the test decides, since the passing end may lie up to the resolution past the true boundary
+        if decide is not None and result.within is None:
+            result.within = False
+        finished = True
+    finally:
+        for variant, run in used.items():
+            counts["transients"] += run.runs - started[variant][0]
+            counts["core_seconds"] += run.cpu_seconds - started[variant][1]
+
+            # a session that a failed point leaves behind is not trusted with the next one
+            if not finished:
+                SESSIONS.drop(run)
+    result.searches, result.transients, result.fallbacks = counts["searches"], counts["transients"], counts["fallbacks"]
+    result.core_seconds = counts["core_seconds"]
+    return result
+
+
+@dataclass
+class ConstraintTable:
+    table: tuple
+    index_1: list
+    index_2: list
+    points: dict = field(default_factory=dict)
+    extra: dict = field(default_factory=dict)
+    rounds: list = field(default_factory=list)
+    pending: list = field(default_factory=list)
+
+    @property
+    def name(self):
+        return table_name(self.table)
+
+    def grid_points(self):
+        return [(x, y) for x in self.index_1 for y in self.index_2]
+
+    def values(self, part="value"):
+        table = np.empty((len(self.index_1), len(self.index_2)))
+        for i, x in enumerate(self.index_1):
+            for j, y in enumerate(self.index_2):
+                table[i, j] = self._part(self.points[(x, y)], part)
+        return table
+
+    @staticmethod
+    def _part(result, part):
+        return result.capture if part == "capture" else result.value
+
+    def interpolate(self, x, y, part="value"):
+        return grid.bilinear(self.index_1, self.index_2, self.values(part), x, y)
+
+    def known(self, point):
+        return self.points.get(point) or self.extra.get(point)
+
+    def nearest_still(self, x, y):
+        found = [(p, r.still) for p, r in list(self.points.items()) + list(self.extra.items()) if r.still is not None]
+        if not found:
+            return None
+        span_1 = self.index_1[-1] - self.index_1[0]
+        span_2 = self.index_2[-1] - self.index_2[0]
+        point, value = min(found, key=lambda item: ((item[0][0] - x) / span_1) ** 2 + ((item[0][1] - y) / span_2) ** 2)
+        return value
+
+    def seeds(self, x, y):
+        part = "capture" if raised_search(self.table[0]) else "value"
+        return Seeds((self.interpolate(x, y, part), None), (self.nearest_still(x, y), None))
+
+    def raised(self, cell):
+        x0, x1, y0, y1 = cell
+        corners = [self.points[(x, y)] for x in (x0, x1) for y in (y0, y1)]
+        return any(result.capture is not None and result.value != result.capture for result in corners)
+
+    def cells(self):
+        return [(x0, x1, y0, y1) for x0, x1 in zip(self.index_1, self.index_1[1:])
+                for y0, y1 in zip(self.index_2, self.index_2[1:])]
+
+
+def grid_job(setting, table, index_1, index_2, folder, open_session=None):
+    """Search every point of the starting grid in snake order, each seeded from the points before it."""
+    main = [[None] * len(index_2) for _ in index_1]
+    constraint = ConstraintTable(table, list(index_1), list(index_2))
+    order = snake_order(len(index_1), len(index_2))
+    for position, (i, j) in enumerate(order):
+        x, y = index_1[i], index_2[j]
+        seed = predicted_seed(main, index_1, index_2, order, position)
+        seeds = Seeds((seed, None), (constraint.nearest_still(x, y), None))
+        result = at_point(table_name(table), f"constrained slew {x:.6g} ns, related slew {y:.6g} ns",
+                          lambda: point_job(setting, table, x, y, seeds, folder, open_session=open_session))
+        main[i][j] = result.capture if raised_search(table[0]) else result.value
+        constraint.points[(x, y)] = result
+    return constraint
