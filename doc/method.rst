@@ -3,6 +3,44 @@ Method
 
 ANVET measures every table of a cell at one fixed supply and temperature with ngspice, and writes a Liberty file from the results. This page describes the fixed-supply path as built for flip-flops with an asynchronous clear or preset, the checks that each library passes before it is merged, the ramp sweep, which screens an arc's delay against the supply and never feeds a table, and the temperature-inversion search built on it. The characterisation of latches and of the clock gate is not built yet and stands on ``signoff/pending``.
 
+Layout
+------
+
+The package's folders follow the two measurement paths and the cell kinds. A module imports from its own layer and the layers below it, and ``tests/test_layout.py`` holds that rule for every module.
+
+.. list-table::
+   :header-rows: 1
+
+   * - path under ``src/anvet``
+     - layer
+     - holds
+   * - ``kit.py``, ``corner.py``, ``setting.py``
+     - bottom
+     - kit paths and cell structure, corner names, and the frozen run setting
+   * - ``spice.py``, ``jobs.py``, ``decks/``
+     - bottom
+     - the one ngspice layer (pipe session, batch run, output checks, temperature probe), the worker pool and the corner lock, and the deck templates
+   * - ``arcs.py``, ``liberty.py``
+     - bottom
+     - the timing-type table, and the Liberty reader, writer and merge
+   * - ``benches/``
+     - benches
+     - the choice of bench, one module for each cell kind with its roles, resting levels, plans and pass rules, and the function parser
+   * - ``fixed/``
+     - measurement
+     - the fixed-supply path: ``characterise.py``, ``delay.py``, ``constraints.py``, ``refinement.py``, ``search.py``, ``grid.py``, ``capacitance.py``, ``prepared.py`` and the refinement replay
+   * - ``ramp/``
+     - measurement
+     - the ramp path: ``sweep.py``, ``edges.py``, ``invert.py``, ``one_edge.py`` and ``seed_deck.py``
+   * - ``proof/``
+     - proof
+     - the project's own checks: ``check.py`` with its own stimulus in ``direct.py``, and ``timed_path.py``
+   * - ``cli.py``
+     - command
+     - the ``anvet`` command and its argument checks
+
+Every job of a cell at a corner receives one frozen run setting, built by ``setting.run_setting`` from the kit paths, the corner and the cell. It holds the cell's structure, the kit's slew thresholds, the kit's delay and constraint index grids, and the corner's settling time. The run record holds the setting's values, and ``anvet check`` builds the setting again from the record's cell and corner and stops where the record's values differ from the kit's.
+
 Kit inputs
 ----------
 
@@ -61,7 +99,13 @@ When a cell starts, its earlier library and run record move to ``build/cells/<co
 Arcs
 ----
 
-The arc list is derived from the cell's ``ff`` group and compared with the kit's list. ``clocked_on`` gives the clock edge arcs to every output that the group drives. ``clear`` and ``preset`` give the asynchronous arcs, with ``positive_unate`` from an active-low clear to the true output and ``negative_unate`` to the inverted one. ``next_state`` gives setup and hold, and each asynchronous pin gives recovery, removal and a minimum pulse width. A kit arc that the group does not give stops the cell. An arc that the group gives and the kit lacks is reported.
+A cell's bench is chosen once from its state group. An ``ff`` group takes the flip-flop bench, a ``latch`` group the latch bench and a ``statetable`` group with ``clock_gating_integrated_cell`` the clock-gate bench. The latch and clock-gate benches are not built yet, so those cells are refused by name, as is a cell whose group fits no bench.
+
+The bench reads each pin's role by evaluating the group's functions, never from the pin's name. Each function is parsed with Liberty's operators and precedence and evaluated over every level of its pins. ``clocked_on``, ``clear`` and ``preset`` must each depend on one pin, and the level at which the function is true gives the active level. ``next_state`` must equal one input, the data pin, or select between two. A function that selects passes one input while a third is low and the other while it is high, at every level of all three. The third pin is the scan enable, the pin passed while it is low is the data pin, and the other is the scan data pin. For ``(SCE*SCD)+(!SCE*D)`` of sg13g2_sdfrbpq_1 and sg13g2_sdfbbp_1 this gives SCE, D and SCD. A function that parses to neither, and one that does not parse, stops the cell with its text. The plans of a scan flip-flop are not built yet, so its characterisation is refused by name.
+
+The arc list is derived from the roles and compared with the kit's list. ``clocked_on`` gives the clock edge arcs to every output that the group drives. ``clear`` and ``preset`` give the asynchronous arcs, with ``positive_unate`` from an active-low clear to the true output and ``negative_unate`` to the inverted one. Each data pin gives setup and hold, and each asynchronous pin gives recovery, removal and a minimum pulse width. A kit arc that the group does not give stops the cell. An arc that the group gives and the kit lacks is reported.
+
+One table in ``arcs.py`` holds each timing type's measurement kind, its tables, its constraint search with the pass rule of each variant, and its ``sdf_edges``. The writer, the check and the plans read it. A timing type marked not built is left out of the written library, and its row stands on ``signoff/pending``.
 
 Delay and transition
 --------------------

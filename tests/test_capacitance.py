@@ -2,7 +2,9 @@ import math
 
 import pytest
 
-from anvet import kit, measure
+from anvet import kit
+from anvet.fixed.capacitance import pin_capacitance
+from anvet.setting import run_setting
 from anvet.corner import parse_corner
 from anvet.spice import Session, cell_deck
 
@@ -36,8 +38,7 @@ def time_constant_capacitance(paths, corner, folder):
 
 def test_charge_method_agrees_with_time_constant(paths, tmp_path):
     corner = parse_corner("typ_1p20V_25C")
-    charge, _ = measure.pin_capacitance(paths, corner, kit.read_cell(paths, CELL), "D", 18.6e-12,
-                                        tmp_path / "charge")
+    charge, _ = pin_capacitance(run_setting(paths, corner, CELL), "D", 18.6e-12, tmp_path / "charge")
     second = time_constant_capacitance(paths, corner, tmp_path / "time_constant")
     assert 0.5e-15 < second < 10e-15
     assert abs(charge["rise_capacitance"] - second) <= 0.30 * second

@@ -4,8 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from anvet import check, kit
-from anvet.constraints import PointResult
+from anvet import kit
+from anvet.arcs import TABLE_PARTS
+from anvet.fixed.constraints import PointResult
+from anvet.proof import check
 from anvet.corner import parse_corner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -33,7 +35,7 @@ def cell_folder(tmp_path):
     folder = tmp_path / "cells"
     folder.mkdir()
     shutil.copy(SAMPLE, folder / f"{CELL}.lib")
-    record = {"constraint_tables": {name: {"start_grid": [START, START], "tested": [[0.1679, 0.2926]]}
+    record = {"cell": CELL, "corner": CORNER.name, "constraint_tables": {name: {"start_grid": [START, START], "tested": [[0.1679, 0.2926]]}
                                     for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")},
               "delay_tested": [[0.0420, 0.00414]]}
     (folder / f"{CELL}.json").write_text(json.dumps(record))
@@ -53,14 +55,14 @@ class Direct:
         offset = self.offsets.get(key, 0.0)
         return offset(written) if callable(offset) else written + offset
 
-    def __call__(self, delay_context, delay_points, jobs):
+    def __call__(self, setting, run_folder, delay_points, jobs):
         delays = {}
         for x, y in delay_points:
             measured = {}
             for (pin, related, timing_type, name), written in self.tables.items():
-                if name not in check.DELAY_TABLES or (pin, related, timing_type) == self.drop:
+                edge, part = TABLE_PARTS[name]
+                if part is None or (pin, related, timing_type) == self.drop:
                     continue
-                edge, part = check.DELAY_TABLES[name]
                 pair = list(measured.get((pin, related, edge), (None, None)))
                 pair[part] = self.value((pin, related, timing_type, name), x, y)
                 measured[(pin, related, edge)] = tuple(pair)

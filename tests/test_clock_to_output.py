@@ -2,7 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from anvet import characterise, check, direct, kit
+from anvet import kit
+from anvet.benches.flipflop import FlipFlop
+from anvet.proof import check, direct
+from anvet.setting import run_setting
 from anvet.corner import parse_corner
 from anvet.spice import Session, cell_deck
 
@@ -48,13 +51,12 @@ def test_checks_own_stimulus_matches_a_plain_deck(tmp_path):
     paths = kit.kit_paths()
     corner = parse_corner("slow_0p90V_m40C")
     structure = kit.read_cell(paths, CELL)
-    levels = characterise.thresholds(kit.read_library(paths.typical_liberty))
-    (slew, *_), (load, *_) = characterise.kit_grid(paths, CELL, structure)[0]
-    edge = direct.flipflop_edges(structure)[0]
-    spacing = direct.first_spacing(characterise.settle_time(corner))
+    setting = run_setting(paths, corner, CELL)
+    (slew, *_), (load, *_) = setting.delay_grid
+    edge = FlipFlop(structure).check_edges()[0]
+    spacing = direct.first_spacing(setting.settle)
 
-    found, _, _ = direct.edge_job(paths, corner, structure, edge, [(slew, load)], slew, spacing, tmp_path / "direct",
-                                  levels)
+    found, _, _ = direct.edge_job(setting, edge, [(slew, load)], spacing, tmp_path / "direct")
     plain = plain_clock_to_output(paths, corner, slew * NS, load * 1e-12, tmp_path / "plain")
 
     assert edge.outputs[0] == ("Q", "CLK", "rise")

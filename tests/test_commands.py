@@ -3,8 +3,9 @@ import json
 import numpy as np
 import pytest
 
-from anvet import check, cli, kit, liberty
-from anvet.characterise import CharacterisationError
+from anvet import cli, kit, liberty
+from anvet.fixed.characterise import CharacterisationError
+from anvet.proof import check
 from anvet.corner import parse_corner
 
 CORNER = "typ_1p20V_25C"

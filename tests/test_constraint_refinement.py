@@ -2,23 +2,11 @@ import math
 
 import pytest
 
-from anvet import constraints
-from anvet.search import Outcome
-from anvet.constraints import (
-    REFINE_BOUND,
-    TEST_SHARES,
-    ConstraintError,
-    CUT_SHARE,
-    MOST_PARTS,
-    ConstraintTable,
-    PointResult,
-    Refinement,
-    Seeds,
-    edge_points,
-    cell_test_point,
-    cut_values,
-    parts_for,
-)
+from anvet.fixed import constraints, refinement
+from anvet.fixed.constraints import ConstraintError, ConstraintTable, PointResult, Seeds
+from anvet.fixed.grid import TEST_SHARES, cell_test_point
+from anvet.fixed.refinement import CUT_SHARE, MOST_PARTS, REFINE_BOUND, Refinement, cut_values, edge_points, parts_for
+from anvet.fixed.search import Outcome
 
 TABLE = ("setup", "rise")
 SLEWS = [0.0186, 0.51636, 1.263, 2.5074]
@@ -341,13 +329,13 @@ def test_each_round_cuts_for_half_the_miss_of_the_round_before(monkeypatch):
 
     table = started(formula)
     targets = []
-    cut = constraints.parts_for
+    cut = refinement.parts_for
 
     def recorded(edge_miss, target):
         targets.append((len(table.rounds) - 1, target))
         return cut(edge_miss, target)
 
-    monkeypatch.setattr(constraints, "parts_for", recorded)
+    monkeypatch.setattr(refinement, "parts_for", recorded)
     Refinement([table], Stub(formula)).run()
 
     rounds = sorted({number for number, _ in targets})
@@ -387,13 +375,13 @@ def test_edge_middle_bracket_spans_a_bend_along_either_axis():
         miss = formula(*point) - table.interpolate(*point)
         for axis, points in edge_points(cell).items():
             for middle in points:
-                seed, width = constraints.edge_seeds(table, middle, axis, miss).main
+                seed, width = refinement.edge_seeds(table, middle, axis, miss).main
                 assert seed - width / 2 - 1e-12 <= formula(*middle) <= seed + width / 2 + 1e-12
 
 
 def test_searched_middles_are_never_only_tested():
     table, stub, worst = refine(lambda x, y: 0.1 + 0.08 * (x - 1.3) ** 2 - 0.02 * y,
-                                **constraints.RULES["searched-middles"])
+                                **refinement.RULES["searched-middles"])
 
     assert worst is None
     assert stub.points("edge") and not stub.points("edge_full")
@@ -408,7 +396,7 @@ def test_knot_rule_puts_one_value_at_a_sharp_kink():
 
     table = started(formula, [0.0186, 2.5074], [0.0186, 2.5074])
     stub = Stub(formula)
-    Refinement([table], stub, rounds=1, **constraints.RULES["knots"]).run()
+    Refinement([table], stub, rounds=1, **refinement.RULES["knots"]).run()
 
     inserted = table.rounds[1]["inserted_constrained"]
     assert len(inserted) == 1

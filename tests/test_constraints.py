@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from anvet import characterise, constraints, kit
+from anvet import kit
+from anvet.fixed import constraints
+from anvet.setting import run_setting
 from anvet.corner import parse_corner
 from anvet.jobs import run_jobs
 
@@ -19,14 +21,12 @@ POINTS = {
 def measured(tmp_path_factory):
     paths = kit.kit_paths()
     corner = parse_corner(CORNER)
-    structure = kit.read_cell(paths, CELL)
-    levels = characterise.thresholds(kit.read_library(paths.typical_liberty))
-    context = (paths, corner, structure, 0.0186, characterise.settle_time(corner) / 2, levels)
+    setting = run_setting(paths, corner, CELL)
     folder = tmp_path_factory.mktemp("constraints")
     jobs = []
     for (timing_type, kind), (constrained, related) in POINTS.items():
         for edge in ("rise", "fall"):
-            jobs.append((context, (kind, edge), constrained, related, constraints.Seeds(),
+            jobs.append((setting, (kind, edge), constrained, related, constraints.Seeds(),
                          folder / f"{kind}_{edge}"))
     results = run_jobs(constraints.point_job, jobs)
     return paths, {(job[1][0], job[1][1]): result.value for job, result in zip(jobs, results)}

@@ -1,6 +1,10 @@
 import pytest
 
-from anvet import characterise, kit, measure
+from anvet import kit
+from anvet.benches import base
+from anvet.benches.flipflop import FlipFlop
+from anvet.fixed import constraints
+from anvet.setting import run_setting
 from anvet.corner import parse_corner
 
 CELL = "sg13g2_dfrbp_2"
@@ -12,11 +16,10 @@ PS = 1e-12
 def search(tmp_path_factory):
     paths = kit.kit_paths()
     corner = parse_corner("typ_1p20V_25C")
-    structure = kit.read_cell(paths, CELL)
-    levels = characterise.thresholds(kit.read_library(paths.typical_liberty))
-    settle = characterise.settle_time(corner) / 2
-    plan = measure.flipflop_constraint_plan(structure, "setup", "rise", "still", 0.0186 * NS, settle)
-    found = measure.ConstraintSearch(paths, corner, structure, plan, tmp_path_factory.mktemp("decided"), levels)
+    setting = run_setting(paths, corner, CELL)
+    plan = FlipFlop(setting.structure).constraint_plan(("setup", "rise"), "still", 0.0186 * NS,
+                                                       setting.constraint_settle)
+    found = constraints.ConstraintSearch(setting, plan, tmp_path_factory.mktemp("decided"))
 
     # the step at the reference separation and slews is the reference run itself
     found.use_point(0.0186 * NS, 0.0186 * NS)
@@ -32,8 +35,8 @@ def test_setup_step_crossing_either_side_of_its_deadline(search, shift, passes):
     margin = search.decided_margin()
     try:
         # a deadline 1 ps before or after the measured crossing
-        search.references[ramp] = (clock_to_output + shift) / measure.PASS_PUSH_OUT
-        outcome = search.outcome(measure.REFERENCE_SEPARATION)
+        search.references[ramp] = (clock_to_output + shift) / base.PASS_PUSH_OUT
+        outcome = search.outcome(base.REFERENCE_SEPARATION)
     finally:
         search.references[ramp] = clock_to_output
 
@@ -43,12 +46,12 @@ def test_setup_step_crossing_either_side_of_its_deadline(search, shift, passes):
 
 def test_decided_step_stops_a_settling_margin_after_its_deadline(search):
     ramp = search.point[1]
-    deadline = measure.PASS_PUSH_OUT * search.references[ramp]
+    deadline = base.PASS_PUSH_OUT * search.references[ramp]
     margin = search.decided_margin()
-    clock_start, _, window_stop = measure.separation_times(search.plan, measure.REFERENCE_SEPARATION, ramp, ramp)
+    clock_start, _, window_stop = constraints.separation_times(search.plan, base.REFERENCE_SEPARATION, ramp, ramp)
 
-    decided = search.step(measure.REFERENCE_SEPARATION, deadline, margin)
-    whole = search.step(measure.REFERENCE_SEPARATION, deadline)
+    decided = search.step(base.REFERENCE_SEPARATION, deadline, margin)
+    whole = search.step(base.REFERENCE_SEPARATION, deadline)
 
     assert decided["stop"] == pytest.approx(clock_start + ramp / 2 + deadline + margin)
     assert decided["stop"] < window_stop == whole["stop"]

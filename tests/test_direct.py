@@ -1,6 +1,14 @@
 import pytest
 
-from anvet import characterise, check, direct, kit, measure
+from types import SimpleNamespace
+
+from anvet import kit
+from anvet.arcs import TABLE_PARTS
+from anvet.benches.base import REFERENCE_SEPARATION, DirectEdge, MeasureError
+from anvet.benches.flipflop import FlipFlop
+from anvet.fixed import delay
+from anvet.proof import check, direct
+from anvet.setting import run_setting, settle_time
 from anvet.corner import parse_corner
 from anvet.kit import CellStructure, Pin, StateGroup
 
@@ -10,7 +18,7 @@ VDD = 1.2
 
 
 def sample_edges():
-    return direct.flipflop_edges(kit.read_cell(kit.kit_paths(), CELL))
+    return FlipFlop(kit.read_cell(kit.kit_paths(), CELL)).check_edges()
 
 
 def level_after(edge, pin):
@@ -47,16 +55,16 @@ def test_flip_flop_without_clear_or_preset_is_refused():
     structure = CellStructure("made_up_flip_flop", pins,
                               StateGroup("ff", ["IQ", "IQN"], [("clocked_on", "CLK"), ("next_state", "D")]))
 
-    with pytest.raises(direct.DirectError, match="known state"):
-        direct.flipflop_edges(structure)
+    with pytest.raises(MeasureError, match="known state"):
+        FlipFlop(structure).check_edges()
 
 
 # timing of the preparing moves
 
 @pytest.mark.parametrize("corner_name", ["typ_1p20V_25C", "slow_0p90V_m40C"])
 def test_every_other_input_is_still_for_the_spacing_before_the_measured_edge(corner_name):
-    spacing = direct.first_spacing(characterise.settle_time(parse_corner(corner_name)))
-    assert spacing >= measure.REFERENCE_SEPARATION
+    spacing = direct.first_spacing(settle_time(parse_corner(corner_name)))
+    assert spacing >= REFERENCE_SEPARATION
 
     for edge in sample_edges():
         points, start, ramp = direct.waves(edge, VDD, 0.0186 * NS, spacing, 0.031 * NS)
@@ -67,15 +75,15 @@ def test_every_other_input_is_still_for_the_spacing_before_the_measured_edge(cor
 
 def test_spacing_just_short_of_the_reference_separation_fails():
     edge = sample_edges()[0]
-    direct.waves(edge, VDD, 0.0186 * NS, measure.REFERENCE_SEPARATION, 0.031 * NS)
+    direct.waves(edge, VDD, 0.0186 * NS, REFERENCE_SEPARATION, 0.031 * NS)
 
     with pytest.raises(direct.DirectError, match="reference separation"):
-        direct.waves(edge, VDD, 0.0186 * NS, measure.REFERENCE_SEPARATION - 0.01 * NS, 0.031 * NS)
+        direct.waves(edge, VDD, 0.0186 * NS, REFERENCE_SEPARATION - 0.01 * NS, 0.031 * NS)
 
 
 def test_measured_pin_already_at_its_level_is_refused():
     edge = sample_edges()[0]
-    resting = direct.DirectEdge(edge.pin, edge.level, dict(edge.start, CLK=1), (), edge.outputs)
+    resting = DirectEdge(edge.pin, edge.level, dict(edge.start, CLK=1), (), edge.outputs)
 
     with pytest.raises(direct.DirectError, match="already rests"):
         direct.waves(resting, VDD, 0.0186 * NS, 2 * NS, 0.031 * NS)
@@ -151,7 +159,7 @@ def test_short_spacing_is_doubled_and_a_spacing_that_never_suffices_fails(monkey
     edge = sample_edges()[0]
     runs = Runs(7 * NS)
     monkeypatch.setattr(direct, "DirectSession", runs)
-    found, transients, _ = direct.edge_job(None, None, None, edge, [(0.0186, 0.001)], 0.0186, 2 * NS, tmp_path, None)
+    found, transients, _ = direct.edge_job(SimpleNamespace(fast_slew=0.0186), edge, [(0.0186, 0.001)], 2 * NS, tmp_path)
 
     assert runs.spacings == pytest.approx([2 * NS, 4 * NS, 8 * NS])
     assert transients == 3
@@ -159,7 +167,7 @@ def test_short_spacing_is_doubled_and_a_spacing_that_never_suffices_fails(monkey
 
     monkeypatch.setattr(direct, "DirectSession", Runs(9 * NS))
     with pytest.raises(direct.DirectError, match="after 3 runs"):
-        direct.edge_job(None, None, None, edge, [(0.0186, 0.001)], 0.0186, 2 * NS, tmp_path, None)
+        direct.edge_job(SimpleNamespace(fast_slew=0.0186), edge, [(0.0186, 0.001)], 2 * NS, tmp_path)
 
 
 # the delay plan against the check's own stimulus
@@ -178,19 +186,17 @@ def constant_tables(points, slew, load):
 def test_delay_plan_agrees_with_the_checks_own_stimulus(tmp_path):
     paths = kit.kit_paths()
     corner = parse_corner("slow_0p90V_m40C")
-    structure = kit.read_cell(paths, CELL)
-    levels = characterise.thresholds(kit.read_library(paths.typical_liberty))
-    (slew, *_), (load, *_) = characterise.kit_grid(paths, CELL, structure)[0]
-    context = (paths, corner, structure, tmp_path / "plan", slew, characterise.settle_time(corner), levels)
+    setting = run_setting(paths, corner, CELL)
+    (slew, *_), (load, *_) = setting.delay_grid
 
-    plan = characterise.DelayGrid(context, [], [])
+    plan = delay.DelayGrid(*setting.delay_grid, delay.DelayRuns(setting, tmp_path / "plan"))
     plan.simulate([(slew, load)], "test")
-    characterise.DELAY_SESSIONS.close()
-    measured, _, _ = check.direct_runs(context[:3] + (tmp_path / "check",) + context[4:], [(slew, load)], [])
+    delay.DELAY_SESSIONS.close()
+    measured, _, _ = check.direct_runs(setting, tmp_path / "check", [(slew, load)], [])
 
     misses = []
     for table in constant_tables(plan.points, slew, load):
-        edge, part = check.DELAY_TABLES[table.name]
+        edge, part = TABLE_PARTS[table.name]
         value = measured[(slew, load)][(table.pin, table.related_pin, edge)][part]
         report = check.judge(table, [(slew, load)], [value], check.delay_bound, "delay")
         if not report["passed"]:

@@ -1,6 +1,7 @@
 import pytest
 
 from anvet import arcs, kit
+from anvet.benches import BenchError, bench_for
 from anvet.kit import Arc, CellStructure, KitError, Pin, StateGroup
 
 CELL = "sg13g2_dfrbp_2"
@@ -29,9 +30,13 @@ def test_cell_missing_from_lef_names_the_file(paths, tmp_path):
         kit.cell_area(lef, CELL)
 
 
+def derived_arcs(structure):
+    return bench_for(structure).arcs()
+
+
 def test_derived_arcs_match_the_kit(paths):
     structure = kit.read_cell(paths, CELL)
-    difference = arcs.compare_with_kit(arcs.derive_arcs(structure), structure.arcs)
+    difference = arcs.compare_with_kit(derived_arcs(structure), structure.arcs)
     assert difference == {"only_derived": [], "only_kit": [], "sense_differs": []}
 
 
@@ -43,7 +48,7 @@ def preset_flip_flop():
 
 
 def test_preset_senses():
-    derived = {(a.pin, a.related_pin, a.timing_type): a for a in arcs.derive_arcs(preset_flip_flop())}
+    derived = {(a.pin, a.related_pin, a.timing_type): a for a in derived_arcs(preset_flip_flop())}
     assert derived[("Q", "SET_B", "preset")].timing_sense == "negative_unate"
     assert derived[("Q", "SET_B", "preset")].tables == ("cell_rise", "rise_transition")
     assert derived[("Q_N", "SET_B", "clear")].timing_sense == "positive_unate"
@@ -53,7 +58,7 @@ def test_preset_senses():
 def test_kit_arc_missing_from_the_state_group_is_reported():
     structure = preset_flip_flop()
     extra = Arc("Q", "D", "combinational", "positive_unate")
-    difference = arcs.compare_with_kit(arcs.derive_arcs(structure), [extra])
+    difference = arcs.compare_with_kit(derived_arcs(structure), [extra])
     assert ("Q", "D", "combinational") in difference["only_kit"]
     assert ("Q", "CLK", "rising_edge") in difference["only_derived"]
 
@@ -61,8 +66,8 @@ def test_kit_arc_missing_from_the_state_group_is_reported():
 def test_latch_is_refused_until_built():
     structure = CellStructure("made_up_latch", [Pin("Q", "output", "IQ")],
                               StateGroup("latch", ["IQ", "IQN"], [("enable", "GATE"), ("data_in", "D")]))
-    with pytest.raises(arcs.ArcError):
-        arcs.derive_arcs(structure)
+    with pytest.raises(BenchError, match="made_up_latch is a latch cell"):
+        derived_arcs(structure)
 
 
 # nets inside a cell

@@ -1,6 +1,9 @@
 import pytest
 
-from anvet import characterise, kit, measure
+from anvet import kit
+from anvet.benches.flipflop import FlipFlop
+from anvet.fixed import constraints
+from anvet.setting import run_setting
 from anvet.corner import parse_corner
 from anvet.spice import RunError
 
@@ -11,11 +14,9 @@ CELL = "sg13g2_dfrbp_2"
 def search(tmp_path):
     paths = kit.kit_paths()
     corner = parse_corner("typ_1p20V_25C")
-    structure = kit.read_cell(paths, CELL)
-    plan = measure.flipflop_constraint_plan(structure, "setup", "rise", "still", 0.0186e-9,
-                                            characterise.settle_time(corner) / 2)
-    levels = characterise.thresholds(kit.read_library(paths.typical_liberty))
-    run = measure.ConstraintSearch(paths, corner, structure, plan, tmp_path, levels)
+    setting = run_setting(paths, corner, CELL)
+    plan = FlipFlop(setting.structure).constraint_plan(("setup", "rise"), "still", 0.0186e-9, setting.constraint_settle)
+    run = constraints.ConstraintSearch(setting, plan, tmp_path)
     run.use_point(0.0186e-9, 0.0186e-9)
     yield run
     run.close()

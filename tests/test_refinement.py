@@ -2,9 +2,9 @@ import math
 
 import pytest
 
-from anvet import constraints, grid
-
-from anvet.characterise import DelayGrid
+from anvet.fixed import grid
+from anvet.fixed.grid import cell_test_point
+from anvet.fixed.delay import DelayGrid
 
 KEY = (("Q", "CLK", "rising_edge"), "rise")
 SLEWS = [0.02, 0.1, 0.5, 2.5]
@@ -13,7 +13,7 @@ LOADS = [0.001, 0.05, 0.3]
 
 class StubGrid(DelayGrid):
     def __init__(self, delay):
-        super().__init__(None, SLEWS, LOADS)
+        super().__init__(SLEWS, LOADS)
         self.delay = delay
 
     def simulate(self, points, kind):
@@ -52,15 +52,15 @@ def test_each_cell_is_tested_once_off_its_centre_and_only_changed_cells_again():
 
     assert grid.refine() is None
     cells = (len(SLEWS) - 1) * (len(LOADS) - 1)
-    assert grid.tested[:cells] == [constraints.cell_test_point(cell) for cell in StubGrid(None).cells()]
+    assert grid.tested[:cells] == [cell_test_point(cell) for cell in StubGrid(None).cells()]
     assert grid.index_2 == LOADS and grid.index_1 == [0.02, 0.06, 0.1, 0.5, 2.5]
-    assert grid.tested[cells:] == [constraints.cell_test_point(cell) for cell in grid.cells() if cell[1] <= 0.1]
+    assert grid.tested[cells:] == [cell_test_point(cell) for cell in grid.cells() if cell[1] <= 0.1]
 
 
 @pytest.mark.parametrize(("share", "inserted"), [(1.01, True), (0.99, False)])
 def test_cell_test_miss_just_past_half_the_bound_inserts(share, inserted):
     # a bump at the test point of the first cell, sized as a share of half the 2 ps floor of the bound
-    point = constraints.cell_test_point((SLEWS[0], SLEWS[1], LOADS[0], LOADS[1]))
+    point = cell_test_point((SLEWS[0], SLEWS[1], LOADS[0], LOADS[1]))
 
     def delay(slew, load):
         bump = share * 1e-3 if (slew, load) == point else 0.0

@@ -3,8 +3,9 @@ import math
 
 import pytest
 
-from anvet import constraints, replay
-from anvet.constraints import ConstraintTable, PointResult, Refinement
+from anvet.fixed import constraints, replay
+from anvet.fixed.constraints import ConstraintTable, PointResult
+from anvet.fixed.refinement import Refinement
 
 START = [0.0186, 0.51636, 1.263, 2.5074]
 TRUTH_INDEX = [0.0186, 0.3, 0.9, 1.6, 2.5074]

@@ -6,17 +6,12 @@ import pytest
 
 from anvet.cli import CellListError, parser, read_cell_list
 from anvet.corner import Corner, CornerError, parse_corner
-from anvet.grid import GridError, allowed_error, bilinear, worst_miss
+from anvet.fixed.grid import GridError, allowed_error, bilinear, worst_miss
 from anvet.jobs import SettingError, worker_count
 from anvet.kit import KitError, kit_paths
-from anvet.measure import (
-    MeasureError,
-    hold_still_passes,
-    predicted_seed,
-    setup_passes,
-    slowest,
-    snake_order,
-)
+from anvet.benches.base import MeasureError, hold_still_passes, setup_passes
+from anvet.fixed.constraints import predicted_seed, snake_order
+from anvet.fixed.delay import slowest
 from anvet.spice import RunError, classify_step
 
 CASES = Path(__file__).resolve().parent / "cases" / "rules"

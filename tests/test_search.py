@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from anvet.search import (
+from anvet.fixed.search import (
     EXTRAPOLATION_LEAST_STEP,
     FIRST_BRACKET,
     LEAST_WIDTH,

@@ -7,11 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from anvet import kit, timed_path
-from anvet.characterise import settle_time
+from anvet import kit
+from anvet.proof import timed_path
+from anvet.setting import settle_time
 from anvet.corner import parse_corner
 from anvet.spice import OPTIONS, Session
-from anvet.timed_path import PathCase, PathError, Stimulus
+from anvet.proof.timed_path import PathCase, PathError, Stimulus
 
 NS = 1e-9
 FF = 1e-15

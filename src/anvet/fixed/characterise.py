@@ -12,7 +12,7 @@ from ..setting import run_setting
 from ..spice import child_cpu_seconds
 from . import constraints, grid
 from .capacitance import capacitance_job, describe_capacitance
-from .delay import DELAY_SESSIONS, DelayGrid
+from .delay import DELAY_SESSIONS, DelayGrid, DelayRuns
 from .refinement import ADOPTED_RULE, RULES, Refinement
 
 CLOCK_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
@@ -71,13 +71,14 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
     # delay and transition tables
     since = child_cpu_seconds()
     with JobPool() as pool:
-        delays = DelayGrid(setting, run_folder, pool, lambda line: log(f"{cell}: {line}"))
+        delay_runs = DelayRuns(setting, run_folder, pool)
+        delays = DelayGrid(*setting.delay_grid, delay_runs, lambda line: log(f"{cell}: {line}"))
         worst = delays.refine()
     DELAY_SESSIONS.close()
     counts.update(delays.counts)
     since = phase("delay", since)
     record["delay_grid"] = [delays.index_1, delays.index_2]
-    record["delay_core_seconds_by_edge"] = {name: round(seconds, 1) for name, seconds in delays.seconds_by_edge.items()}
+    record["delay_core_seconds_by_edge"] = {name: round(seconds, 1) for name, seconds in delay_runs.seconds_by_edge.items()}
     record["delay_tested"] = [list(point) for point in delays.tested]
     if worst:
         stop_at(worst, "slew", ("load", "pF"))

@@ -195,16 +195,12 @@ def group_by_slew(points):
     return by_slew
 
 
-class DelayGrid:
-    def __init__(self, setting, folder, pool=None, log=None):
-        self.setting, self.folder = setting, Path(folder)
+class DelayRuns:
+    """The delay jobs of one cell: one preparing run an edge, then the measured edges at any points."""
+
+    def __init__(self, setting, folder, pool=None):
+        self.setting, self.folder, self.pool = setting, Path(folder), pool
         self.bench = bench_for(setting.structure)
-        self.log = log or (lambda line: None)
-        self.index_1, self.index_2 = list(setting.delay_grid[0]), list(setting.delay_grid[1])
-        self.pool = pool
-        self.points = {}
-        self.tested = []
-        self.counts = Counter()
         self.seconds_by_edge = Counter()
         self.states = None
 
@@ -220,38 +216,57 @@ class DelayGrid:
         return self.bench.delay_events(self.setting.fast_slew * NS, self.setting.settle / DELAY_GAP_SHARE)
 
     def prepare(self):
-        # one preparing run for each measured edge, shared by every worker
+        """Run the preparing edges, shared by every worker, and return their transient count."""
         jobs = [(self.setting, event, self.folder / f"delay_prepare_{number}")
                 for number, event in enumerate(self.events())]
         found = run_jobs(delay_state_job, jobs, pool=self.pool, describe=describe_prepare)
         self.states = [state for state, _ in found]
         for name, (_, seconds) in zip(self.edge_names(), found):
             self.seconds_by_edge[name] += seconds
-        self.counts["delay"] += len(jobs)
+        return len(jobs)
 
-    def simulate(self, points, kind):
-        missing = sorted(set(points) - set(self.points))
-        if not missing:
-            return
-        if self.states is None:
-            self.prepare()
+    def measure(self, points):
+        """The slowest delay and transition in ns of each output edge at each point, and the transients
+        that the measured edges took."""
         jobs = []
         for number, (event, state) in enumerate(zip(self.events(), self.states)):
-            for slew, loads in group_by_slew(missing).items():
+            for slew, loads in group_by_slew(points).items():
                 jobs.append((self.setting, number, event, state, slew, loads, self.folder / "delay"))
-        by_point = {}
+        by_point, transients = {}, 0
         found_by_job = run_jobs(delay_job, jobs, pool=self.pool, describe=describe_delay)
         for job, (found, runs, seconds) in zip(jobs, found_by_job):
-            self.counts[kind] += runs
+            transients += runs
             self.seconds_by_edge[self.edge_names()[job[1]]] += seconds
             slew = job[4]
             for load, results in found.items():
                 by_point.setdefault((slew, load), []).extend(results)
 
         # each table takes the slowest side state of its edge
-        for point, results in by_point.items():
-            self.points[point] = {key: (value["delay"] / NS, value["transition"] / NS)
-                                  for key, value in slowest(results).items()}
+        measured = {point: {key: (value["delay"] / NS, value["transition"] / NS)
+                            for key, value in slowest(results).items()} for point, results in by_point.items()}
+        return measured, transients
+
+
+class DelayGrid:
+    """Grows the delay grid until one test point inside every grid cell agrees with interpolation."""
+
+    def __init__(self, index_1, index_2, runs=None, log=None):
+        self.runs = runs
+        self.log = log or (lambda line: None)
+        self.index_1, self.index_2 = list(index_1), list(index_2)
+        self.points = {}
+        self.tested = []
+        self.counts = Counter()
+
+    def simulate(self, points, kind):
+        missing = sorted(set(points) - set(self.points))
+        if not missing:
+            return
+        if self.runs.states is None:
+            self.counts["delay"] += self.runs.prepare()
+        measured, transients = self.runs.measure(missing)
+        self.counts[kind] += transients
+        self.points.update(measured)
 
     def grid_points(self):
         return [(x, y) for x in self.index_1 for y in self.index_2]

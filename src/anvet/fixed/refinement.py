@@ -119,6 +119,115 @@ def line_bends(table, cuts):
     return bends
 
 
+def edge_errors(table, cell):
+    """The larger miss of the two edge middles of a cell along each axis, or None where neither is known."""
+    errors = {}
+    for axis, points in edge_points(cell).items():
+        found = [edge_error(table, cell, axis, point) for point in points]
+        known = [error for error in found if error is not None]
+        errors[axis] = max(known) if known else None
+    return errors
+
+
+def interval_parts(table, found, bound, target):
+    """How many parts each interval of the missed cells is cut into: the axes whose edge misses the
+    bound, or where neither does, the axis whose edge misses more.
+
+    A miss that outlives a round shows that the parabola understated its interval's bend, so each
+    round cuts for a target of half the miss of the round before.
+    """
+    parts = {}
+    for miss in found:
+        x0, x1, y0, y1 = miss["cell"]
+        errors = {axis: error or 0.0 for axis, error in edge_errors(table, miss["cell"]).items()}
+        chosen = [axis for axis, error in errors.items() if error > bound]
+        for axis in chosen or [max(errors, key=errors.get)]:
+            interval = (axis, x0, x1) if axis == "constrained" else (axis, y0, y1)
+            parts[interval] = max(parts.get(interval, 2), parts_for(errors[axis], target))
+    return parts
+
+
+def knot_cuts(table, found, parts, bound, run_batch):
+    """A single index value at the knot of an interval that the parts rule would cut three ways or more,
+    where the worse edge, searched at its quarters as well, lies on a two-piece line within a third
+    of the bound."""
+    edges = {}
+    for miss in found:
+        x0, x1, y0, y1 = miss["cell"]
+        for axis, points in edge_points(miss["cell"]).items():
+            interval = (axis, x0, x1) if axis == "constrained" else (axis, y0, y1)
+            if parts.get(interval, 0) < 3:
+                continue
+            errors = [edge_error(table, miss["cell"], axis, point) or 0.0 for point in points]
+            worse = points[errors.index(max(errors))]
+            if max(errors) > edges.get(interval, (None, -1.0))[1]:
+                edges[interval] = (worse, max(errors))
+
+    # quarters of each worse edge
+    def along(interval, middle, share):
+        axis, start, end = interval
+        value = grid.rounded(start + share * (end - start))
+        return (value, middle[1]) if axis == "constrained" else (middle[0], value)
+
+    requests = []
+    for interval, (middle, _) in edges.items():
+        for share in (0.25, 0.75):
+            point = along(interval, middle, share)
+            if not table.known(point):
+                requests.append((table, point, table.seeds(*point), "extra", None))
+    run_batch(requests)
+
+    cuts = {}
+    for interval, (middle, _) in edges.items():
+        axis, start, end = interval
+        points = [along(interval, middle, share) for share in (0.0, 0.25, 0.5, 0.75, 1.0)]
+        positions = [point[0] if axis == "constrained" else point[1] for point in points]
+        values = [table.known(point).value for point in points]
+        if any(value is None for value in values):
+            continue
+        place = grid.knot(positions, values)
+        line = np.interp(positions, *zip(*sorted(two_piece(positions, values, place))))
+        if np.max(np.abs(line - values)) <= bound / 3:
+            cuts[interval] = [grid.rounded(place)]
+    return cuts
+
+
+def grown(table, found, cuts, record):
+    """Insert the cut values into a table's index and return the requests of its new grid points."""
+    old_cells = set(table.cells())
+    added = {"constrained": set(), "related": set()}
+    for (axis, _, _), values in cuts.items():
+        added[axis] |= set(values)
+    record["inserted_constrained"] = sorted(added["constrained"])
+    record["inserted_related"] = sorted(added["related"])
+
+    # seeds come from the grid before the insertion, bent by the misses measured in the middles
+    requests = []
+    bends = line_bends(table, cuts)
+    index_1 = sorted(set(table.index_1) | added["constrained"])
+    index_2 = sorted(set(table.index_2) | added["related"])
+    for point in [(x, y) for x in index_1 for y in index_2]:
+        if point in table.points:
+            continue
+        tested = table.extra.pop(point, None)
+        if tested is not None and tested.value is not None:
+            table.points[point] = tested
+            continue
+        seeds = table.seeds(*point)
+        bend = bends.get(("constrained", point[0]), lambda at: 0.0)(point[1]) + \
+            bends.get(("related", point[1]), lambda at: 0.0)(point[0])
+        seeds.main = (seeds.main[0] + bend, seeds.main[1])
+        requests.append((table, point, seeds, "points", None))
+        record["grid_points"] += 1
+    table.index_1, table.index_2 = index_1, index_2
+
+    # the halves of a cell whose test passed are not tested again
+    missed = [miss["cell"] for miss in found]
+    table.pending = [cell for cell in table.cells()
+                     if cell not in old_cells and any(grid.inside(cell, parent) for parent in missed)]
+    return requests
+
+
 class Refinement:
     """Grows constraint grids until one test point inside every grid cell agrees with interpolation.
 
@@ -187,58 +296,6 @@ class Refinement:
                                                            "predicted": predicted, "error": error})
         return misses
 
-    def edge_errors(self, table, cell):
-        errors = {}
-        for axis, points in edge_points(cell).items():
-            found = [edge_error(table, cell, axis, point) for point in points]
-            known = [error for error in found if error is not None]
-            errors[axis] = max(known) if known else None
-        return errors
-
-    def knot_cuts(self, table, found, parts, round_number):
-        """A single index value at the knot of an interval that the parts rule would cut three ways or more,
-        where the worse edge, searched at its quarters as well, lies on a two-piece line within a third
-        of the bound."""
-        edges = {}
-        for miss in found:
-            x0, x1, y0, y1 = miss["cell"]
-            for axis, points in edge_points(miss["cell"]).items():
-                interval = (axis, x0, x1) if axis == "constrained" else (axis, y0, y1)
-                if parts.get(interval, 0) < 3:
-                    continue
-                errors = [edge_error(table, miss["cell"], axis, point) or 0.0 for point in points]
-                worse = points[errors.index(max(errors))]
-                if max(errors) > edges.get(interval, (None, -1.0))[1]:
-                    edges[interval] = (worse, max(errors))
-
-        # quarters of each worse edge
-        def along(interval, middle, share):
-            axis, start, end = interval
-            value = grid.rounded(start + share * (end - start))
-            return (value, middle[1]) if axis == "constrained" else (middle[0], value)
-
-        requests = []
-        for interval, (middle, _) in edges.items():
-            for share in (0.25, 0.75):
-                point = along(interval, middle, share)
-                if not table.known(point):
-                    requests.append((table, point, table.seeds(*point), "extra", None))
-        self.run_batch(requests, "knot", round_number)
-
-        cuts = {}
-        for interval, (middle, _) in edges.items():
-            axis, start, end = interval
-            points = [along(interval, middle, share) for share in (0.0, 0.25, 0.5, 0.75, 1.0)]
-            positions = [point[0] if axis == "constrained" else point[1] for point in points]
-            values = [table.known(point).value for point in points]
-            if any(value is None for value in values):
-                continue
-            place = grid.knot(positions, values)
-            line = np.interp(positions, *zip(*sorted(two_piece(positions, values, place))))
-            if np.max(np.abs(line - values)) <= self.bound / 3:
-                cuts[interval] = [grid.rounded(place)]
-        return cuts
-
     def insert(self, misses, round_number):
         # edge middles, first only tested against the straight line along their edge
         requests = []
@@ -262,7 +319,7 @@ class Refinement:
         for key, found in misses.items():
             table = self.tables[key]
             for miss in found:
-                errors = self.edge_errors(table, miss["cell"])
+                errors = edge_errors(table, miss["cell"])
                 if any(error is not None and error > self.bound for error in errors.values()):
                     continue
                 for points in edge_points(miss["cell"]).values():
@@ -275,51 +332,12 @@ class Refinement:
         requests = []
         for key, found in misses.items():
             table = self.tables[key]
-            record = table.rounds[round_number]
-            old_cells = set(table.cells())
-            # A miss that outlives a round shows that the parabola understated its interval's bend,
-            # so each round cuts for half the miss of the round before.
-            target = self.bound * CUT_SHARE ** (round_number - 1)
-            parts = {}
-            for miss in found:
-                x0, x1, y0, y1 = miss["cell"]
-                errors = {axis: error or 0.0 for axis, error in self.edge_errors(table, miss["cell"]).items()}
-                chosen = [axis for axis, error in errors.items() if error > self.bound]
-                for axis in chosen or [max(errors, key=errors.get)]:
-                    interval = (axis, x0, x1) if axis == "constrained" else (axis, y0, y1)
-                    parts[interval] = max(parts.get(interval, 2), parts_for(errors[axis], target))
+            parts = interval_parts(table, found, self.bound, self.bound * CUT_SHARE ** (round_number - 1))
             cuts = {interval: cut_values(interval[1], interval[2], count) for interval, count in parts.items()}
             if self.knots:
-                cuts.update(self.knot_cuts(table, found, parts, round_number))
-            added = {"constrained": set(), "related": set()}
-            for (axis, _, _), values in cuts.items():
-                added[axis] |= set(values)
-            record["inserted_constrained"] = sorted(added["constrained"])
-            record["inserted_related"] = sorted(added["related"])
-
-            # seeds come from the grid before the insertion, bent by the misses measured in the middles
-            bends = line_bends(table, cuts)
-            index_1 = sorted(set(table.index_1) | added["constrained"])
-            index_2 = sorted(set(table.index_2) | added["related"])
-            for point in [(x, y) for x in index_1 for y in index_2]:
-                if point in table.points:
-                    continue
-                tested = table.extra.pop(point, None)
-                if tested is not None and tested.value is not None:
-                    table.points[point] = tested
-                    continue
-                seeds = table.seeds(*point)
-                bend = bends.get(("constrained", point[0]), lambda at: 0.0)(point[1]) + \
-                    bends.get(("related", point[1]), lambda at: 0.0)(point[0])
-                seeds.main = (seeds.main[0] + bend, seeds.main[1])
-                requests.append((table, point, seeds, "points", None))
-                record["grid_points"] += 1
-            table.index_1, table.index_2 = index_1, index_2
-
-            # the halves of a cell whose test passed are not tested again
-            missed = [miss["cell"] for miss in found]
-            table.pending = [cell for cell in table.cells()
-                             if cell not in old_cells and any(grid.inside(cell, parent) for parent in missed)]
+                cuts.update(knot_cuts(table, found, parts, self.bound,
+                                      lambda batch: self.run_batch(batch, "knot", round_number)))
+            requests += grown(table, found, cuts, table.rounds[round_number])
         self.run_batch(requests, "insert", round_number)
 
     def run(self):

@@ -15,7 +15,7 @@ from ..spice import OPTIONS, RunError, Session, model_lines, render_deck
 
 NS = 1e-9
 FF = 1e-15
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[3]
 STA_SCRIPT = ROOT / "sta" / "path.tcl"
 CASE_FOLDER = ROOT / "tests" / "cases" / "path"
 BUILD = Path("build")

@@ -1,8 +1,10 @@
 import json
 import sys
 
-from anvet import characterise, cli, kit
+from anvet import cli
+from anvet.fixed import capacitance
 from anvet.jobs import run_jobs
+from anvet.setting import run_setting
 
 FAILING = "sg13g2_dfrbp_2"
 real_characterise = cli.characterise_cell
@@ -11,10 +13,10 @@ real_characterise = cli.characterise_cell
 def written_cell(paths, corner, cell, out_folder, run_folder, log=print):
     """The cell that runs on: its pin capacitances from real ngspice runs through the worker pool,
     written as a stand-in library and run record."""
-    structure = kit.read_cell(paths, cell)
-    jobs = [(paths, corner, structure, pin.name, 0.0186, run_folder / f"capacitance_{pin.name}")
-            for pin in structure.inputs]
-    found = run_jobs(characterise.capacitance_job, jobs, describe=characterise.describe_capacitance)
+    setting = run_setting(paths, corner, cell)
+    jobs = [(setting, pin.name, setting.fast_slew, run_folder / f"capacitance_{pin.name}")
+            for pin in setting.structure.inputs]
+    found = run_jobs(capacitance.capacitance_job, jobs, describe=capacitance.describe_capacitance)
     capacitances = {pin: values for pin, values, _ in found}
     record = {"cell": cell, "corner": corner.name, "runs": {"capacitance": len(jobs)}, "core_seconds": 0.0,
               "wall_seconds": 0.0, "capacitances": capacitances}

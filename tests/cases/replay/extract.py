@@ -5,7 +5,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-from anvet import check, constraints
+from anvet.fixed import constraints
+from anvet.fixed.replay import TABLES
+from anvet.proof import check
 
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[2]
@@ -81,7 +83,7 @@ def run_a_truth(repository, run, report_revision):
     record = json.loads(git_show(repository, run["file_commit"], run["file"]))
     reported = report_rows(repository, report_revision)
     tables = {}
-    for key in constraints.TABLES:
+    for key in TABLES:
         name = constraints.table_name(key)
         found = record["constraint_tables"][name]
         rounds = [{part: entry[part] for part in ("round", "tests", "grid_points", "searches", "transients")}
@@ -126,10 +128,10 @@ def run_b_truth(repository, run, report_revision):
                                f"but run {run['run']} wrote {measured['grid'][0]} by {measured['grid'][1]}")
         tables[name] = {"index_1": table.index_1, "index_2": table.index_2, "values": table.values,
                         "start_grid": [KIT_GRID, KIT_GRID], "measured": measured}
-    missing = [constraints.table_name(key) for key in constraints.TABLES if constraints.table_name(key) not in tables]
+    missing = [constraints.table_name(key) for key in TABLES if constraints.table_name(key) not in tables]
     if missing:
         raise ExtractError(f"{run['file']} at {run['file_commit']} lacks {', '.join(missing)} of pin D")
-    ordered = {constraints.table_name(key): tables[constraints.table_name(key)] for key in constraints.TABLES}
+    ordered = {constraints.table_name(key): tables[constraints.table_name(key)] for key in TABLES}
     measured_from = f"the table of setup and hold before and after refinement in {REPORT}"
     return {"source": source(run, report_revision, measured_from), "tables": ordered}
 

@@ -1,0 +1,199 @@
+import json
+
+import pytest
+
+from anvet import kit
+from anvet.benches import BenchError, bench_for, kind_of
+from anvet.benches.flipflop import FlipFlop, roles
+from anvet.benches.logic import Function, literal, selection
+from anvet.corner import parse_corner
+from anvet.kit import CellStructure, Pin, StateGroup
+from anvet.setting import SettingRecordError, run_setting, setting_from_record
+
+SIX_CELLS = {"sg13g2_dfrbp_2": "flipflop", "sg13g2_sdfrbpq_1": "flipflop", "sg13g2_sdfbbp_1": "flipflop",
+             "sg13g2_dlhrq_1": "latch", "sg13g2_dllrq_1": "latch", "sg13g2_slgcp_1": "clock_gate"}
+
+
+@pytest.fixture(scope="module")
+def paths():
+    return kit.kit_paths()
+
+
+def flip_flop(next_state, inputs=("CLK", "D", "RESET_B", "SCD", "SCE"), name="made_up_flip_flop"):
+    pins = [Pin("Q", "output", "IQ")] + [Pin(pin, "input", clock=pin == "CLK") for pin in inputs]
+    attributes = [("clear", "!RESET_B"), ("clocked_on", "CLK"), ("next_state", next_state)]
+    return CellStructure(name, pins, StateGroup("ff", ["IQ", "IQN"], attributes))
+
+
+# roles from the kit's functions
+
+def test_roles_of_the_plain_flip_flop(paths):
+    found = roles(kit.read_cell(paths, "sg13g2_dfrbp_2"))
+
+    assert (found.clock, found.clock_edge, found.data) == ("CLK", "rise", "D")
+    assert (found.scan_data, found.scan_enable) == (None, None)
+    assert (found.clear, found.clear_level, found.preset) == ("RESET_B", 0, None)
+    assert (found.true_outputs, found.inverted_outputs) == (("Q",), ("Q_N",))
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_sdfrbpq_1", "sg13g2_sdfbbp_1"])
+def test_roles_of_the_kits_scan_functions(paths, cell):
+    found = roles(kit.read_cell(paths, cell))
+
+    assert (found.data, found.scan_data, found.scan_enable) == ("D", "SCD", "SCE")
+    assert found.constrained == ("D", "SCD", "SCE")
+
+
+def test_sdfbbp_has_clear_and_preset(paths):
+    found = roles(kit.read_cell(paths, "sg13g2_sdfbbp_1"))
+
+    assert (found.clear, found.clear_level, found.preset, found.preset_level) == ("RESET_B", 0, "SET_B", 0)
+
+
+@pytest.mark.parametrize(("next_state", "data", "scan_data", "scan_enable"), [
+    pytest.param("(SCE*SCD)+(!SCE*D)", "D", "SCD", "SCE", id="kit spelling"),
+    pytest.param("(D&!SCE)|(SCD&SCE)", "D", "SCD", "SCE", id="other operators and order"),
+    pytest.param("SCE SCD + SCE' D", "D", "SCD", "SCE", id="space and postfix not"),
+    pytest.param("(!SCE*SCD)+(SCE*D)", "SCD", "D", "SCE", id="enable passing the other pin when high"),
+])
+def test_roles_follow_the_function_not_the_names(next_state, data, scan_data, scan_enable):
+    found = roles(flip_flop(next_state))
+
+    assert (found.data, found.scan_data, found.scan_enable) == (data, scan_data, scan_enable)
+
+
+@pytest.mark.parametrize("next_state", [
+    pytest.param("(SCE*SCD)+(!SCE*D", id="open parenthesis"),
+    pytest.param("SCE**SCD", id="doubled operator"),
+    pytest.param("", id="empty"),
+    pytest.param("SCE SCD + #D", id="stray character"),
+])
+def test_garbled_function_is_refused_by_name(next_state):
+    with pytest.raises(BenchError, match="made_up_flip_flop|function"):
+        roles(flip_flop(next_state))
+
+
+@pytest.mark.parametrize("next_state", [
+    pytest.param("D*SCD", id="and of two pins"),
+    pytest.param("!D", id="inverted data"),
+    pytest.param("(SCE*SCD)+(SCE*D)", id="no pin passed while the enable is low"),
+    pytest.param("D^SCD^SCE", id="parity"),
+    pytest.param("1", id="constant"),
+])
+def test_unknown_function_is_refused_by_name(next_state):
+    with pytest.raises(BenchError, match="made_up_flip_flop: next_state"):
+        roles(flip_flop(next_state))
+
+
+def test_function_pin_that_is_no_input_is_refused():
+    with pytest.raises(BenchError, match="made_up_flip_flop: E of its ff group is not an input pin"):
+        roles(flip_flop("E"))
+
+
+def test_literal_levels():
+    assert literal("cell", "clear", "!RESET_B") == ("RESET_B", 0)
+    assert literal("cell", "clear", "RESET_B'") == ("RESET_B", 0)
+    assert literal("cell", "clocked_on", "CLK") == ("CLK", 1)
+    with pytest.raises(BenchError, match="cell: clear 'A\\*B' is not a single pin"):
+        literal("cell", "clear", "A*B")
+    with pytest.raises(BenchError, match="does not depend"):
+        literal("cell", "clear", "A*!A")
+
+
+def test_function_precedence():
+    # AND binds tighter than OR, and NOT tighter than AND
+    function = Function("!A*B+C")
+    table = function.table()
+
+    assert function.pins == ("A", "B", "C")
+    assert table[(0, 1, 0)] == 1 and table[(1, 1, 0)] == 0 and table[(1, 0, 1)] == 1
+    assert selection("cell", "D") == ("D", None, None)
+
+
+# the bench of each kind
+
+@pytest.mark.parametrize(("cell", "kind"), list(SIX_CELLS.items()))
+def test_kind_of_each_cell_from_its_state_group(paths, cell, kind):
+    assert kind_of(kit.read_cell(paths, cell)) == kind
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_dfrbp_2", "sg13g2_sdfrbpq_1", "sg13g2_sdfbbp_1"])
+def test_flip_flops_get_the_flip_flop_bench(paths, cell):
+    assert isinstance(bench_for(kit.read_cell(paths, cell)), FlipFlop)
+
+
+@pytest.mark.parametrize(("cell", "words"), [
+    ("sg13g2_dlhrq_1", "sg13g2_dlhrq_1 is a latch cell, and the latch bench is not built yet"),
+    ("sg13g2_dllrq_1", "sg13g2_dllrq_1 is a latch cell, and the latch bench is not built yet"),
+    ("sg13g2_slgcp_1", "sg13g2_slgcp_1 is a clock gate cell, and the clock gate bench is not built yet"),
+])
+def test_kinds_not_built_are_refused_by_name(paths, cell, words):
+    with pytest.raises(BenchError, match=words):
+        bench_for(kit.read_cell(paths, cell))
+
+
+def test_cell_that_fits_no_bench_is_refused_by_name():
+    statetable = CellStructure("made_up_statetable", [Pin("Q", "output", "IQ")],
+                               StateGroup("statetable", ["A B", "IQ"], [("table", "L L : - : L")]))
+    combinational = CellStructure("made_up_and", [Pin("X", "output", "A*B")], None)
+
+    with pytest.raises(BenchError, match="made_up_statetable has a statetable group without "
+                                         "clock_gating_integrated_cell, which fits no bench"):
+        bench_for(statetable)
+    with pytest.raises(BenchError, match="made_up_and has no state group, which fits no bench"):
+        bench_for(combinational)
+
+
+@pytest.mark.parametrize("plan", ["delay_events", "constraint_tables", "check_edges"])
+def test_scan_plans_are_refused_until_built(paths, plan):
+    bench = bench_for(kit.read_cell(paths, "sg13g2_sdfrbpq_1"))
+    arguments = (18.6e-12, 0.5e-9) if plan == "delay_events" else ()
+
+    with pytest.raises(BenchError, match="sg13g2_sdfrbpq_1: the flip-flop bench has no .* for a scan function"):
+        getattr(bench, plan)(*arguments)
+
+
+def test_constraint_tables_of_the_plain_flip_flop(paths):
+    bench = bench_for(kit.read_cell(paths, "sg13g2_dfrbp_2"))
+
+    assert bench.constraint_tables() == [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")]
+
+
+# the run setting
+
+@pytest.mark.parametrize("corner_name", ["typ_1p20V_25C", "slow_0p90V_m40C"])
+def test_setting_rebuilt_from_its_run_record(paths, corner_name):
+    setting = run_setting(paths, parse_corner(corner_name), "sg13g2_dfrbp_2")
+    record = json.loads(json.dumps({"cell": "sg13g2_dfrbp_2", "corner": corner_name, "setting": setting.record()}))
+
+    assert setting_from_record(paths, record) == setting
+
+
+def test_setting_of_a_record_without_its_setting(paths):
+    # the committed records of run S were written before the setting was recorded
+    setting = run_setting(paths, parse_corner("slow_0p90V_m40C"), "sg13g2_dfrbp_2")
+
+    assert setting_from_record(paths, {"cell": "sg13g2_dfrbp_2", "corner": "slow_0p90V_m40C"}) == setting
+
+
+@pytest.mark.parametrize(("field", "value"), [
+    ("settle", 1e-9),
+    ("thresholds", [0.3, 0.7]),
+    ("delay_grid", [[0.0186], [0.001]]),
+])
+def test_record_written_with_another_setting_is_refused(paths, field, value):
+    setting = run_setting(paths, parse_corner("typ_1p20V_25C"), "sg13g2_dfrbp_2")
+    record = {"cell": "sg13g2_dfrbp_2", "corner": "typ_1p20V_25C", "setting": dict(setting.record(), **{field: value})}
+
+    with pytest.raises(SettingRecordError, match=f"other {field}"):
+        setting_from_record(paths, record)
+
+
+@pytest.mark.parametrize("record", [
+    pytest.param({"corner": "typ_1p20V_25C"}, id="no cell"),
+    pytest.param({"cell": "sg13g2_dfrbp_2", "corner": "warm"}, id="garbled corner"),
+    pytest.param([1, 2], id="not a record"),
+])
+def test_garbled_record_is_refused(paths, record):
+    with pytest.raises(SettingRecordError, match="names no cell and corner"):
+        setting_from_record(paths, record)
