@@ -184,7 +184,7 @@ A hold test decides against the switching result. Where the output-still rule ra
 
 After an insertion, only the parts of the cells that missed are tested in the next round. The parts of a cell whose test passed are not tested again. There are three rounds of insertion and a last round of tests. A table that still misses then stops the cell, naming its worst point.
 
-Runs A and B of the new-corner report first tested each edge middle against its straight line with a 3 ps bracket, and searched it only where that test missed. Most edge middles missed, so the test's two steps went before a search that fell back from the same 3 ps bracket. The rule adopted, ``searched-middles`` in ``constraints.RULES``, searches them at once. A rule is replayed before it is adopted (see Replay).
+Runs A and B of the new-corner report first tested each edge middle against its straight line with a 3 ps bracket, and searched it only where that test missed. Most edge middles missed, so the test's two steps went before a search that fell back from the same 3 ps bracket. The rule adopted, ``searched-middles`` in ``refinement.RULES``, searches them at once. A rule is replayed before it is adopted (see Replay).
 
 Replay
 ~~~~~~
@@ -259,7 +259,7 @@ Ramp sweep
 
 The data of a latch does not toggle half a cycle before the opening edge, because that instant is the closing edge, where capture is a race. Other arcs, such as clear and preset, are refused with a message.
 
-The ngspice control section runs ``reset``, ``option temp=T`` and ``run`` in that order, because ``reset`` restores the deck's options. It reads back the temperature probe and writes time, VDD, the reference pin and the output pin with ``wrdata``. The scanner ``src/anvet/edges.py`` then works on the stored vectors by these rules.
+The ngspice control section runs ``reset``, ``option temp=T`` and ``run`` in that order, because ``reset`` restores the deck's options. It reads back the temperature probe and writes time, VDD, the reference pin and the output pin with ``wrdata``. The scanner ``src/anvet/ramp/edges.py`` then works on the stored vectors by these rules.
 
 #. The threshold at each sample is half of V(vdd) at that sample, and a crossing's time is interpolated linearly between the two samples around the sign change of ``v(node) - v(vdd)/2``.
 #. Each output edge is paired with the latest active reference edge of its matching direction. An output edge with no such edge within one clock period, or whose reference edge is already paired, is counted as unpaired.

@@ -8,6 +8,7 @@ from anvet import kit
 from anvet.arcs import TABLE_PARTS
 from anvet.fixed.constraints import PointResult
 from anvet.proof import check
+from anvet.setting import run_setting
 from anvet.corner import parse_corner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -163,6 +164,21 @@ def test_garbled_run_record_fails(monkeypatch, cell_folder, tmp_path):
     (cell_folder / f"{CELL}.json").write_text("{\"runs\": ")
 
     with pytest.raises(check.CheckError, match="not a run record"):
+        run_check(monkeypatch, cell_folder, tmp_path, Direct(SAMPLE))
+
+
+@pytest.mark.parametrize(("field", "value", "words"), [
+    pytest.param("corner", "slow_0p90V_m40C", "run record of sg13g2_dfrbp_2 at slow_0p90V_m40C", id="other corner"),
+    pytest.param("cell", "sg13g2_dfrbp_1", "run record of sg13g2_dfrbp_1 at typ_1p20V_25C", id="other cell"),
+    pytest.param("setting", "settle", "written with other settle than the kit gives", id="other settling time"),
+])
+def test_record_of_another_run_fails(monkeypatch, cell_folder, tmp_path, field, value, words):
+    path = cell_folder / f"{CELL}.json"
+    if field == "setting":
+        value = dict(run_setting(kit.kit_paths(), CORNER, CELL).record(), settle=1e-9)
+    path.write_text(json.dumps(dict(json.loads(path.read_text()), **{field: value})))
+
+    with pytest.raises(check.CheckError, match=words):
         run_check(monkeypatch, cell_folder, tmp_path, Direct(SAMPLE))
 
 

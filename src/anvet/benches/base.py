@@ -151,7 +151,6 @@ def judged(plan, result, reference, vdd):
 class Bench:
     """The stimulus and pass rules of one cell kind, built once for a cell."""
     kind = None
-    fixed_supply = False
 
     def __init__(self, structure):
         self.structure = structure

@@ -332,7 +332,6 @@ def check_edges(structure, roles):
 
 class FlipFlop(Bench):
     kind = "flip-flop"
-    fixed_supply = True
 
     def __init__(self, structure):
         super().__init__(structure)

@@ -5,9 +5,9 @@ from pathlib import Path
 
 from .. import arcs as arc_rules
 from .. import kit, liberty
+from ..arcs import raised_search
 from ..benches import bench_for
 from ..jobs import JobPool, run_jobs
-from ..arcs import raised_search
 from ..setting import run_setting
 from ..spice import child_cpu_seconds
 from . import constraints, grid

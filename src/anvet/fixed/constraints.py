@@ -7,8 +7,8 @@ import numpy as np
 
 from ..arcs import raised_search, search_variants
 from ..benches import bench_for
-from ..benches.base import (PASS_PUSH_OUT, REFERENCE_SEPARATION, DISTURB_SHARE, MeasureError, Wave, edge_name,
-                            full_ramp, judged)
+from ..benches.base import (DISTURB_SHARE, PASS_PUSH_OUT, REFERENCE_SEPARATION, MeasureError, Wave, full_ramp,
+                            judged)
 from ..jobs import KeptSessions, at_point
 from ..spice import Session, cell_deck, edge_alter
 from . import grid
