@@ -152,15 +152,25 @@ def parse_measures(lines):
     return values
 
 
+def output_errors(lines):
+    """The lines of ngspice output that carry an error word, less those of measures that found no value,
+    which the caller judges."""
+    return [line.strip() for line in lines
+            if any(word in line.lower() for word in ERROR_WORDS) and not MISSING_MEASURE.search(line)]
+
+
+def probe_check(values, temp, name="anvet_temp"):
+    """Fail a run whose temperature probe is missing or reads other than the requested Celsius."""
+    probe = values.get(name)
+    if probe is None:
+        raise RunError("temperature probe missing from the run")
+    if abs(probe - temp) > TEMPERATURE_TOLERANCE:
+        raise RunError(f"temperature probe reads {probe:.4f} C, requested {temp:.4f} C")
+
+
 def classify_step(lines, needed, may_fail, stop_time, temp):
     values = parse_measures(lines)
-    errors = []
-    for line in lines:
-        lowered = line.lower()
-        if MISSING_MEASURE.search(line):
-            continue
-        if any(word in lowered for word in ERROR_WORDS):
-            errors.append(line.strip())
+    errors = output_errors(lines)
 
     end = values.get("anvet_end")
     reached = end is not None and end >= stop_time * (1 - 1e-6)
@@ -169,11 +179,7 @@ def classify_step(lines, needed, may_fail, stop_time, temp):
     if not reached:
         raise RunError(f"run stopped at {end} s before its stop time {stop_time} s")
 
-    probe = values.get("anvet_temp")
-    if probe is None:
-        raise RunError("temperature probe missing from the run")
-    if abs(probe - temp) > TEMPERATURE_TOLERANCE:
-        raise RunError(f"temperature probe reads {probe:.4f} C, requested {temp:.4f} C")
+    probe_check(values, temp)
 
     absent = [name for name in needed if name.lower() not in values]
     unexpected = [name for name in absent if name.lower() not in {m.lower() for m in may_fail}]
@@ -199,7 +205,7 @@ class Session:
                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=0)
         live_sessions.add(self)
         startup = self._exchange([])
-        errors = [line.strip() for line in startup if "error" in line.lower()]
+        errors = output_errors(startup)
         if errors:
             self.close()
             raise RunError("ngspice cannot load the deck: " + "; ".join(errors[:3]))
@@ -310,6 +316,32 @@ class Session:
 
     def __exit__(self, *exc):
         self.close()
+
+
+def run_batch(paths, folder, name, deck):
+    """One ngspice process in batch mode; returns its output lines and its CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit_text(paths))
+    (folder / f"{name}.sp").write_text(deck)
+    before = child_cpu_seconds()
+    with open(folder / f"{name}.log", "w") as log:
+        try:
+            process = start_ngspice(["-b", f"{name}.sp"], folder, stdout=log, stderr=subprocess.STDOUT)
+        except FileNotFoundError as error:
+            raise RunError("ngspice not found on PATH") from error
+        try:
+            status = process.wait()
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    seconds = child_cpu_seconds() - before
+    lines = (folder / f"{name}.log").read_text().splitlines()
+    errors = output_errors(lines)
+    if status != 0 or errors:
+        raise RunError(f"ngspice failed in {folder / name}.sp, it {how_ended(status)}: " + "; ".join(errors[:3]))
+    return lines, seconds
 
 
 def end_sessions():

@@ -7,7 +7,7 @@ from pathlib import Path
 from .. import kit
 from . import sweep
 from .edges import ScanError, scan
-from ..spice import RunError
+from ..spice import RunError, run_batch
 
 NS = 1e-9
 PS = 1e-12
@@ -137,7 +137,7 @@ def run(fixture, folder, paths=None):
         raise SeedDeckError(f"cannot read the fixture {fixture}: {error.strerror}") from None
     seed = seed_deck(text)
     paths = paths or kit.kit_paths()
-    _, seconds = sweep.run_batch(paths, folder, NAME, seed.deck)
+    _, seconds = run_batch(paths, folder, NAME, seed.deck)
     vectors = sweep.read_vectors(Path(folder) / VECTORS, REFERENCE, OUTPUT, supply=SUPPLY)
     return Result(fixture, seed, scan(vectors, ACTIVE, seed.period), seconds)
 

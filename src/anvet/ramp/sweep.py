@@ -1,4 +1,3 @@
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -8,10 +7,8 @@ from .. import kit
 from ..benches.flipflop import roles as flipflop_roles
 from ..benches.latch import roles as latch_roles
 from ..corner import PROCESS_PREFIX, extrapolated, temperature_warning
+from ..spice import OPTIONS, model_lines, parse_measures, probe_check, render_deck, run_batch
 from .edges import ScanError, Vectors, scan
-from ..spice import (ERROR_WORDS, MISSING_MEASURE, OPTIONS, TEMPERATURE_TOLERANCE, RunError, child_cpu_seconds,
-                    how_ended, model_lines, parse_measures, render_deck, spiceinit_text,
-                    start_ngspice)
 
 NS = 1e-9
 PS = 1e-12
@@ -293,41 +290,6 @@ def ramp_control(temps, reference, output, names):
                   f"wrdata {name} v(vdd) v({reference.lower()}) v({output.lower()})"]
     lines.append(".endc")
     return "\n".join(lines)
-
-
-def run_batch(paths, folder, name, deck):
-    """One ngspice process in batch mode; returns its output lines and its CPU seconds."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit_text(paths))
-    (folder / f"{name}.sp").write_text(deck)
-    before = child_cpu_seconds()
-    with open(folder / f"{name}.log", "w") as log:
-        try:
-            process = start_ngspice(["-b", f"{name}.sp"], folder, stdout=log, stderr=subprocess.STDOUT)
-        except FileNotFoundError as error:
-            raise RunError("ngspice not found on PATH") from error
-        try:
-            status = process.wait()
-        finally:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-    seconds = child_cpu_seconds() - before
-    lines = (folder / f"{name}.log").read_text().splitlines()
-    errors = [line.strip() for line in lines
-              if any(word in line.lower() for word in ERROR_WORDS) and not MISSING_MEASURE.search(line)]
-    if status != 0 or errors:
-        raise RunError(f"ngspice failed in {folder / name}.sp, it {how_ended(status)}: " + "; ".join(errors[:3]))
-    return lines, seconds
-
-
-def probe_check(values, temp, name="anvet_temp"):
-    probe = values.get(name)
-    if probe is None:
-        raise RunError("temperature probe missing from the run")
-    if abs(probe - temp) > TEMPERATURE_TOLERANCE:
-        raise RunError(f"temperature probe reads {probe:.4f} C, requested {temp:.4f} C")
 
 
 def read_vectors(path, reference, output, supply="vdd"):
