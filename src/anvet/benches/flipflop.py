@@ -331,3 +331,42 @@ class FlipFlop(Bench):
                 edges.append(DirectEdge(pin, level, dict(start), tuple(opposite + list(side)),
                                         outputs(state_after, pin), side))
         return edges
+
+
+# ramp and one-edge stimulus
+from .shapes import OneEdgePlan, Plan, Shape, clocked_one_edge, started_in_clear
+
+
+def ramp_plan(structure, arc, periods, period, ramp):
+    """The ramp stimulus of a clock arc, from the cleared state."""
+    pins = roles(structure)
+    if arc.related_pin != pins.clock:
+        raise BenchError(f"{arc.related_pin} is not the clock of {structure.name}")
+    if arc.pin not in pins.true_outputs + pins.inverted_outputs:
+        raise BenchError(f"{arc.pin} is not driven by the ff group of {structure.name}")
+    active_level = 1 if pins.clock_edge == "rise" else 0
+    shapes, state = started_in_clear(structure, pins, period, ramp)
+
+    # data toggles half a cycle before each active clock edge
+    clock, data = Shape(1 - active_level), Shape(state)
+    shapes[pins.clock], shapes[pins.data] = clock, data
+    events = []
+    for k in range(1, periods + 1):
+        state = 1 - state
+        data.move(k * period - period / 2, state, ramp)
+        clock.move(k * period, active_level, ramp)
+        clock.move(k * period + period / 2, 1 - active_level, ramp)
+        level = state if arc.pin in pins.true_outputs else 1 - state
+        events.append((k * period, pins.clock_edge, edge_name(level)))
+    active = {"rise": pins.clock_edge, "fall": pins.clock_edge}
+    return Plan(arc.related_pin, arc.pin, active, shapes, events, period, ramp, (periods + 1) * period,
+                f"{arc.timing_type} arc, data toggled half a cycle before each active clock edge")
+
+
+def one_edge_plan(structure, arc, period, ramp):
+    """One clock edge from the cleared state for each output edge of a clock arc."""
+    pins = roles(structure)
+    active_level = 1 if pins.clock_edge == "rise" else 0
+    shapes, edges = clocked_one_edge(structure, arc, pins, pins.clock, active_level, period, ramp)
+    return OneEdgePlan(arc.related_pin, arc.pin, shapes, edges, period / 2,
+                       "one clock edge from the cleared state, the data set 2 ns before it")

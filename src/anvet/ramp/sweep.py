@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit
-from ..benches.flipflop import roles as flipflop_roles
-from ..benches.latch import roles as latch_roles
+from ..benches import BenchError, clock_gate, flipflop, latch
+from ..benches.shapes import Plan
 from ..corner import PROCESS_PREFIX, extrapolated, temperature_warning
 from ..spice import OPTIONS, model_lines, parse_measures, probe_check, render_deck, run_batch
 from .edges import ScanError, Vectors, scan
@@ -31,54 +31,6 @@ class SweepError(Exception):
     pass
 
 
-def edge_name(level):
-    return "rise" if level else "fall"
-
-
-def opposite(edge):
-    return "fall" if edge == "rise" else "rise"
-
-
-class Shape:
-    """A 0 to 1 input shape whose transitions are centred on their nominal instants."""
-
-    def __init__(self, level):
-        self.level = level
-        self.points = [(0.0, float(level))]
-
-    def move(self, instant, level, ramp):
-        if level == self.level:
-            return
-        if instant - ramp / 2 <= self.points[-1][0]:
-            raise SweepError(f"transition at {instant:.6g} s overlaps the one before it")
-        self.points.append((instant - ramp / 2, float(self.level)))
-        self.points.append((instant + ramp / 2, float(level)))
-        self.level = level
-
-    def source(self, node):
-        if len(self.points) == 1:
-            return [f"b{node} {node} 0 v=v(vdd)*{self.points[0][1]:g}"]
-        pairs = [f"{t:.6e} {v:g}" for t, v in self.points]
-        lines = [f"vshape_{node} shape_{node} 0 pwl("]
-        lines += ["+ " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
-        lines.append("+ )")
-        lines.append(f"b{node} {node} 0 v=v(vdd)*v(shape_{node})")
-        return lines
-
-
-@dataclass
-class Plan:
-    reference: str
-    output: str
-    active: dict
-    shapes: dict
-    events: list
-    period: float
-    ramp: float
-    stop: float
-    description: str
-
-
 def find_arc(structure, start, end):
     delay_types = ("rising_edge", "falling_edge", "combinational", "clear", "preset")
     found = [a for a in structure.arcs if a.pin == end and a.related_pin == start and a.timing_type in delay_types]
@@ -88,131 +40,26 @@ def find_arc(structure, start, end):
     return found[0]
 
 
-def started_in_clear(structure, roles, period, ramp):
-    """Input shapes that hold clear, or preset where the cell has no clear, for a quarter period."""
-    shapes = {pin.name: Shape(0) for pin in structure.inputs}
-    for pin, level in ((roles.clear, roles.clear_level), (roles.preset, roles.preset_level)):
-        if pin:
-            shapes[pin] = Shape(1 - level)
-    start_pin, start_level, state = roles.clear, roles.clear_level, 0
-    if start_pin is None:
-        start_pin, start_level, state = roles.preset, roles.preset_level, 1
-    if start_pin is None:
-        raise SweepError(f"{structure.name} has no clear or preset to start from a known state")
-    shapes[start_pin] = Shape(start_level)
-    shapes[start_pin].move(period / 4, 1 - start_level, ramp)
-    return shapes, state
-
-
-def flipflop_plan(structure, arc, periods, period, ramp):
-    roles = flipflop_roles(structure)
-    if arc.related_pin != roles.clock:
-        raise SweepError(f"{arc.related_pin} is not the clock of {structure.name}")
-    if arc.pin not in roles.true_outputs + roles.inverted_outputs:
-        raise SweepError(f"{arc.pin} is not driven by the ff group of {structure.name}")
-    active_level = 1 if roles.clock_edge == "rise" else 0
-    shapes, state = started_in_clear(structure, roles, period, ramp)
-
-    # data toggles half a cycle before each active clock edge
-    clock, data = Shape(1 - active_level), Shape(state)
-    shapes[roles.clock], shapes[roles.data] = clock, data
-    events = []
-    for k in range(1, periods + 1):
-        state = 1 - state
-        data.move(k * period - period / 2, state, ramp)
-        clock.move(k * period, active_level, ramp)
-        clock.move(k * period + period / 2, 1 - active_level, ramp)
-        level = state if arc.pin in roles.true_outputs else 1 - state
-        events.append((k * period, roles.clock_edge, edge_name(level)))
-    active = {"rise": roles.clock_edge, "fall": roles.clock_edge}
-    return Plan(arc.related_pin, arc.pin, active, shapes, events, period, ramp, (periods + 1) * period,
-                f"{arc.timing_type} arc, data toggled half a cycle before each active clock edge")
-
-
-def latch_gate_plan(structure, arc, periods, period, ramp):
-    roles = latch_roles(structure)
-    if arc.related_pin != roles.enable:
-        raise SweepError(f"{arc.related_pin} is not the enable of {structure.name}")
-    if arc.pin not in roles.true_outputs + roles.inverted_outputs:
-        raise SweepError(f"{arc.pin} is not driven by the latch group of {structure.name}")
-    opening = edge_name(roles.enable_level)
-    if arc.timing_type != f"{'rising' if opening == 'rise' else 'falling'}_edge":
-        raise SweepError(f"{structure.name} opens on the {opening} of {roles.enable}, not on its {arc.timing_type}")
-
-    # start closed
-    shapes, state = started_in_clear(structure, roles, period, ramp)
-
-    # half a cycle before the opening edge is the closing edge, where capture is a race, so the data
-    # toggles a quarter period before it, in the middle of the closed phase
-    enable, data = Shape(1 - roles.enable_level), Shape(state)
-    shapes[roles.enable], shapes[roles.data] = enable, data
-    events = []
-    for k in range(1, periods + 1):
-        state = 1 - state
-        data.move(k * period - period / 4, state, ramp)
-        enable.move(k * period, roles.enable_level, ramp)
-        enable.move(k * period + period / 2, 1 - roles.enable_level, ramp)
-        level = state if arc.pin in roles.true_outputs else 1 - state
-        events.append((k * period, opening, edge_name(level)))
-    active = {"rise": opening, "fall": opening}
-    return Plan(arc.related_pin, arc.pin, active, shapes, events, period, ramp, (periods + 1) * period,
-                f"{arc.timing_type} arc, data toggled a quarter period before each opening edge")
-
-
-def enabling_levels(structure, arc):
-    """Side inputs that let every edge of the related pin through, and a description of them."""
-    if structure.clock_gate:
-        enables = [p.name for p in structure.inputs if p.clock_gate_enable]
-        if len(enables) != 1:
-            raise SweepError(f"{structure.name} has {len(enables)} clock_gate_enable_pin inputs, not one")
-        return {enables[0]: 1}, f"{enables[0]} held high"
-    if structure.state is not None and structure.state.kind == "latch":
-        roles = latch_roles(structure)
-        levels = {roles.enable: roles.enable_level}
-        for pin, level in ((roles.clear, roles.clear_level), (roles.preset, roles.preset_level)):
-            if pin:
-                levels[pin] = 1 - level
-        return levels, f"the latch held open by {roles.enable} at {roles.enable_level}"
-    raise SweepError(f"the sweep of a combinational arc of {structure.name} is not built; "
-                     "it drives those of latches and clock gates")
-
-
-def follower_plan(structure, arc, periods, period, ramp):
-    if arc.timing_sense not in ("positive_unate", "negative_unate"):
-        raise SweepError(f"{structure.name} {arc.related_pin}:{arc.pin} is {arc.timing_sense}, not unate")
-    levels, held = enabling_levels(structure, arc)
-    if arc.related_pin in levels:
-        raise SweepError(f"{arc.related_pin} of {structure.name} is held to let the arc through")
-
-    # side inputs held enabling, so that every edge of the related pin reaches the output
-    shapes = {pin.name: Shape(levels.get(pin.name, 0)) for pin in structure.inputs}
-    related = Shape(0)
-    shapes[arc.related_pin] = related
-    same = arc.timing_sense == "positive_unate"
-    events = []
-    for k in range(1, periods + 1):
-        related.move(k * period, 1, ramp)
-        related.move(k * period + period / 2, 0, ramp)
-        events.append((k * period, "rise", "rise" if same else "fall"))
-        events.append((k * period + period / 2, "fall", "fall" if same else "rise"))
-    active = {"rise": "rise", "fall": "fall"} if same else {"rise": "fall", "fall": "rise"}
-    return Plan(arc.related_pin, arc.pin, active, shapes, events, period, ramp, (periods + 1) * period,
-                f"combinational arc, {held}, both edges of {arc.related_pin} active")
-
-
 def plan_for(structure, arc, periods, period, ramp):
     if periods < FIXED_PERIODS:
         raise SweepError(f"a sweep needs at least {FIXED_PERIODS} clock periods, not {periods}")
     state = structure.state.kind if structure.state else None
     if arc.timing_type in ("rising_edge", "falling_edge") and state == "ff":
-        return flipflop_plan(structure, arc, periods, period, ramp)
-    if arc.timing_type in ("rising_edge", "falling_edge") and state == "latch":
-        return latch_gate_plan(structure, arc, periods, period, ramp)
-    if arc.timing_type == "combinational" and (structure.clock_gate or state == "latch"):
-        return follower_plan(structure, arc, periods, period, ramp)
-    raise SweepError(f"the sweep of a {arc.timing_type} arc of a {state or 'combinational'} cell is not built; "
-                     "it drives clock arcs of flip-flops and latches and the combinational arcs of latches "
-                     "and clock gates")
+        build = flipflop.ramp_plan
+    elif arc.timing_type in ("rising_edge", "falling_edge") and state == "latch":
+        build = latch.gate_ramp_plan
+    elif arc.timing_type == "combinational" and structure.clock_gate:
+        build = clock_gate.ramp_plan
+    elif arc.timing_type == "combinational" and state == "latch":
+        build = latch.follower_ramp_plan
+    else:
+        raise SweepError(f"the sweep of a {arc.timing_type} arc of a {state or 'combinational'} cell is not built; "
+                         "it drives clock arcs of flip-flops and latches and the combinational arcs of latches "
+                         "and clock gates")
+    try:
+        return build(structure, arc, periods, period, ramp)
+    except BenchError as error:
+        raise SweepError(str(error)) from error
 
 
 @dataclass(frozen=True)
