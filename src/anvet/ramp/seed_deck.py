@@ -11,7 +11,7 @@ from ..spice import RunError, run_batch
 
 NS = 1e-9
 PS = 1e-12
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[3]
 FIXTURE = ROOT / "tests" / "fixtures" / "propagation-delay-vs-supply-ngspice-arrays.txt"
 BUILD = Path("build")
 SECTION = "Full_Netlist_For_Copy_Paste"
@@ -172,7 +172,7 @@ def csv_text(result):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     if len(argv) > 1:
-        print("usage: python -m anvet.seed_deck [FIXTURE]", file=sys.stderr)
+        print("usage: python -m anvet.ramp.seed_deck [FIXTURE]", file=sys.stderr)
         return 1
     fixture = Path(argv[0]) if argv else FIXTURE
     folder = BUILD / "runs" / NAME
