@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from anvet.edges import ScanError, Vectors, crossings, scan
-from anvet.sweep import read_vectors
+from anvet.ramp.edges import ScanError, Vectors, crossings, scan
+from anvet.ramp.sweep import read_vectors
 
 NS = 1e-9
 STEP = 0.1  # ns between samples

@@ -2,9 +2,11 @@ import math
 
 import pytest
 
-from anvet import cli, invert, kit, one_edge, sweep
-from anvet.invert import FAILS
-from anvet.spice import RunError
+from anvet import cli, kit
+from anvet.benches.shapes import LEAD
+from anvet.ramp import invert, one_edge, sweep
+from anvet.ramp.invert import FAILS
+from anvet.spice import RunError, probe_check
 
 PS = 1e-12
 GRID = [0.9, 1.0, 1.1, 1.2, 1.3]
@@ -208,14 +210,14 @@ def test_grid_on_five_millivolt_steps():
 # temperature probe of the session
 
 def test_probe_just_past_its_tolerance_fails():
-    sweep.probe_check({"anvet_temp_1": 125.0099}, 125.0, "anvet_temp_1")
+    probe_check({"anvet_temp_1": 125.0099}, 125.0, "anvet_temp_1")
 
     with pytest.raises(RunError, match="temperature probe reads"):
-        sweep.probe_check({"anvet_temp_1": 125.0101}, 125.0, "anvet_temp_1")
+        probe_check({"anvet_temp_1": 125.0101}, 125.0, "anvet_temp_1")
     with pytest.raises(RunError, match="temperature probe reads"):
-        sweep.probe_check({"anvet_temp_1": -40.0101}, -40.0, "anvet_temp_1")
+        probe_check({"anvet_temp_1": -40.0101}, -40.0, "anvet_temp_1")
     with pytest.raises(RunError, match="probe missing"):
-        sweep.probe_check({}, 125.0, "anvet_temp_1")
+        probe_check({}, 125.0, "anvet_temp_1")
 
 
 # an inversion supply against a second simulation
@@ -246,7 +248,7 @@ def test_inversion_supply_flips_the_order_of_fixed_runs(tmp_path):
 # curves read on the grid
 
 def scan_of(rise, fall, failures=()):
-    from anvet.edges import Dropped, Point, Scan
+    from anvet.ramp.edges import Dropped, Point, Scan
     found = Scan(points=[Point("rise", v, d, 0, d) for v, d in rise] + [Point("fall", v, d, 0, d) for v, d in fall],
                  failures=[Dropped(0, "rise", v, "no output edge within one period") for v in failures])
     working = [p.vdd for p in found.points if not failures or p.vdd > max(failures)]
@@ -410,7 +412,7 @@ def test_one_edge_deck_settles_every_other_input_before_its_edge(cell, arc):
         for pin, shape in plan.shapes.items():
             moves = [t for t, _ in shape.points[1:] if t < start]
             if pin != plan.reference:
-                assert not moves or max(moves) <= start - one_edge.LEAD
+                assert not moves or max(moves) <= start - LEAD
 
     # the first edge from the cleared state is the reference's first transition, and the data moves once before it
     first = min(plan.edges.values(), key=lambda measured: measured.instant)

@@ -1,7 +1,7 @@
 import pytest
 
-from anvet import seed_deck
-from anvet.seed_deck import SeedDeckError
+from anvet.ramp import seed_deck
+from anvet.ramp.seed_deck import SeedDeckError
 
 NETLIST = """CMOS_Delay_vs_VCC
 *  1200ps at 6 stages at 3V

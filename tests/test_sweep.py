@@ -2,8 +2,10 @@ import csv
 
 import pytest
 
-from anvet import cli, kit, sweep
-from anvet.edges import Dropped, Point, Scan
+from anvet import cli, kit
+from anvet.benches.shapes import Plan
+from anvet.ramp import sweep
+from anvet.ramp.edges import Dropped, Point, Scan
 
 NS = 1e-9
 PS = 1e-12
@@ -212,7 +214,7 @@ def test_default_sweep_is_quasi_static(tmp_path, monkeypatch, capsys):
 
 def test_sweep_in_which_every_edge_failed_is_written_and_misses(tmp_path):
     setting = sweep.Setting(CELL, "CLK", "Q", temp=125, periods=3)
-    plan = sweep.Plan("CLK", "Q", {"rise": "rise", "fall": "rise"}, {}, [], 10 * NS, 31 * PS, 40 * NS, "test")
+    plan = Plan("CLK", "Q", {"rise": "rise", "fall": "rise"}, {}, [], 10 * NS, 31 * PS, 40 * NS, "test")
     found = Scan(failures=[Dropped(10 * NS, "rise", 0.7, "no output edge within one period")],
                  failed_in_span=True)
     result = sweep.Result(setting, plan, 0.001, 18.6 * PS, found, 1.0)
