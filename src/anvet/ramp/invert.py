@@ -3,8 +3,8 @@ from dataclasses import dataclass, field, replace
 from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
-from . import sweep
 from ..corner import extrapolated, temperature_warning
+from . import sweep
 from .one_edge import OneEdgeRuns
 
 PS = 1e-12

@@ -5,9 +5,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
+from ..spice import RunError, run_batch
 from . import sweep
 from .edges import ScanError, scan
-from ..spice import RunError, run_batch
 
 NS = 1e-9
 PS = 1e-12
