@@ -1,3 +1,4 @@
+from . import clock_gate, flipflop, latch
 from .base import Bench, BenchError
 from .flipflop import FlipFlop
 
@@ -20,6 +21,12 @@ def kind_of(structure):
                      "which fits no bench")
 
 
+def ramp_stimulus(structure):
+    """The module of the cell's kind whose ramp_plan and one_edge_plan drive the ramp path, which is
+    built for every kind."""
+    return {"flipflop": flipflop, "latch": latch, "clock_gate": clock_gate}[kind_of(structure)]
+
+
 def bench_for(structure):
     kind = kind_of(structure)
     if kind in UNBUILT:
@@ -27,4 +34,4 @@ def bench_for(structure):
     return FlipFlop(structure)
 
 
-__all__ = ["Bench", "BenchError", "FlipFlop", "bench_for", "kind_of"]
+__all__ = ["Bench", "BenchError", "FlipFlop", "bench_for", "kind_of", "ramp_stimulus"]

@@ -1,5 +1,5 @@
 from .base import BenchError
-from .shapes import OneEdgePlan, follower_one_edge, follower_plan
+from .shapes import OneEdgePlan, follower_one_edge, follower_plan, not_swept
 
 
 def enabling_levels(structure):
@@ -13,12 +13,16 @@ def enabling_levels(structure):
 
 def ramp_plan(structure, arc, periods, period, ramp):
     """The ramp stimulus of a combinational arc of the clock gate, both edges of its related pin active."""
+    if arc.timing_type != "combinational":
+        raise not_swept(structure, arc, "sweep")
     levels, held = enabling_levels(structure)
     return follower_plan(structure, arc, levels, held, periods, period, ramp)
 
 
 def one_edge_plan(structure, arc, period, ramp):
     """One edge of the related pin from rest for each output edge of a combinational arc."""
+    if arc.timing_type != "combinational":
+        raise not_swept(structure, arc, "one-edge deck")
     levels, _ = enabling_levels(structure)
     shapes, edges = follower_one_edge(structure, arc, levels, period, ramp)
     return OneEdgePlan(arc.related_pin, arc.pin, shapes, edges, period / 2,

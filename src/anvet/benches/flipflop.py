@@ -6,7 +6,7 @@ from ..kit import Arc
 from .base import (PREPARE_GAP, REFERENCE_SEPARATION, Bench, BenchError, ConstraintPlan, DelayEvent, DirectEdge,
                    MeasureError, Wave, check_lead, edge_name, full_ramp)
 from .logic import literal, selection
-from .shapes import OneEdgePlan, Plan, Shape, clocked_one_edge, started_in_clear
+from .shapes import CLOCK_ARCS, OneEdgePlan, Plan, Shape, clocked_one_edge, not_swept, started_in_clear
 
 
 @dataclass(frozen=True)
@@ -333,6 +333,8 @@ def check_edges(structure, roles):
 
 def ramp_plan(structure, arc, periods, period, ramp):
     """The ramp stimulus of a clock arc, from the cleared state."""
+    if arc.timing_type not in CLOCK_ARCS:
+        raise not_swept(structure, arc, "sweep")
     pins = roles(structure)
     if arc.related_pin != pins.clock:
         raise BenchError(f"{arc.related_pin} is not the clock of {structure.name}")
@@ -359,6 +361,8 @@ def ramp_plan(structure, arc, periods, period, ramp):
 
 def one_edge_plan(structure, arc, period, ramp):
     """One clock edge from the cleared state for each output edge of a clock arc."""
+    if arc.timing_type not in CLOCK_ARCS:
+        raise not_swept(structure, arc, "one-edge deck")
     pins = roles(structure)
     active_level = 1 if pins.clock_edge == "rise" else 0
     shapes, edges = clocked_one_edge(structure, arc, pins, pins.clock, active_level, period, ramp)

@@ -3,7 +3,8 @@ from dataclasses import dataclass
 from .base import BenchError, edge_name
 from .flipflop import asynchronous_pins, state_outputs
 from .logic import literal
-from .shapes import OneEdgePlan, Plan, Shape, clocked_one_edge, follower_one_edge, follower_plan, started_in_clear
+from .shapes import (CLOCK_ARCS, OneEdgePlan, Plan, Shape, clocked_one_edge, follower_one_edge, follower_plan, not_swept,
+                     started_in_clear)
 
 
 @dataclass(frozen=True)
@@ -99,3 +100,19 @@ def follower_one_edge_plan(structure, arc, period, ramp):
     shapes, edges = follower_one_edge(structure, arc, levels, period, ramp, cleared)
     return OneEdgePlan(arc.related_pin, arc.pin, shapes, edges, period / 2,
                        f"one edge of {arc.related_pin} from the cleared state with the arc let through")
+
+
+def ramp_plan(structure, arc, periods, period, ramp):
+    if arc.timing_type in CLOCK_ARCS:
+        return gate_ramp_plan(structure, arc, periods, period, ramp)
+    if arc.timing_type == "combinational":
+        return follower_ramp_plan(structure, arc, periods, period, ramp)
+    raise not_swept(structure, arc, "sweep")
+
+
+def one_edge_plan(structure, arc, period, ramp):
+    if arc.timing_type in CLOCK_ARCS:
+        return gate_one_edge_plan(structure, arc, period, ramp)
+    if arc.timing_type == "combinational":
+        return follower_one_edge_plan(structure, arc, period, ramp)
+    raise not_swept(structure, arc, "one-edge deck")

@@ -2,8 +2,15 @@ from dataclasses import dataclass
 
 from .base import REFERENCE_SEPARATION, BenchError, edge_name
 
+CLOCK_ARCS = ("rising_edge", "falling_edge")
+
 # the setup rule's reference separation, by which every one-edge deck leads its measured edge
 LEAD = REFERENCE_SEPARATION
+
+
+def not_swept(structure, arc, what):
+    return BenchError(f"the {what} of a {arc.timing_type} arc of {structure.name} is not built; it drives clock "
+                      "arcs of flip-flops and latches and the combinational arcs of latches and clock gates")
 
 
 def opposite(edge):

@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from ..benches import BenchError, clock_gate, flipflop, latch
+from ..benches import BenchError, ramp_stimulus
 from ..corner import Corner
 from ..spice import Session, cell_deck
 from .sweep import MAXIMUM_STEP, STEP, SweepError
@@ -10,20 +10,8 @@ MEASURE = "one_edge"
 
 
 def plan_for(structure, arc, period, ramp):
-    state = structure.state.kind if structure.state else None
-    if arc.timing_type in ("rising_edge", "falling_edge") and state == "ff":
-        build = flipflop.one_edge_plan
-    elif arc.timing_type in ("rising_edge", "falling_edge") and state == "latch":
-        build = latch.gate_one_edge_plan
-    elif arc.timing_type == "combinational" and structure.clock_gate:
-        build = clock_gate.one_edge_plan
-    elif arc.timing_type == "combinational" and state == "latch":
-        build = latch.follower_one_edge_plan
-    else:
-        raise SweepError(f"the one-edge deck of a {arc.timing_type} arc of a {state or 'combinational'} cell "
-                         "is not built")
     try:
-        return build(structure, arc, period, ramp)
+        return ramp_stimulus(structure).one_edge_plan(structure, arc, period, ramp)
     except BenchError as error:
         raise SweepError(str(error)) from error
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit
-from ..benches import BenchError, clock_gate, flipflop, latch
+from ..benches import BenchError, ramp_stimulus
 from ..benches.shapes import Plan
 from ..corner import PROCESS_PREFIX, extrapolated, temperature_warning
 from ..spice import OPTIONS, model_lines, parse_measures, probe_check, render_deck, run_batch
@@ -43,21 +43,8 @@ def find_arc(structure, start, end):
 def plan_for(structure, arc, periods, period, ramp):
     if periods < FIXED_PERIODS:
         raise SweepError(f"a sweep needs at least {FIXED_PERIODS} clock periods, not {periods}")
-    state = structure.state.kind if structure.state else None
-    if arc.timing_type in ("rising_edge", "falling_edge") and state == "ff":
-        build = flipflop.ramp_plan
-    elif arc.timing_type in ("rising_edge", "falling_edge") and state == "latch":
-        build = latch.gate_ramp_plan
-    elif arc.timing_type == "combinational" and structure.clock_gate:
-        build = clock_gate.ramp_plan
-    elif arc.timing_type == "combinational" and state == "latch":
-        build = latch.follower_ramp_plan
-    else:
-        raise SweepError(f"the sweep of a {arc.timing_type} arc of a {state or 'combinational'} cell is not built; "
-                         "it drives clock arcs of flip-flops and latches and the combinational arcs of latches "
-                         "and clock gates")
     try:
-        return build(structure, arc, periods, period, ramp)
+        return ramp_stimulus(structure).ramp_plan(structure, arc, periods, period, ramp)
     except BenchError as error:
         raise SweepError(str(error)) from error
 
