@@ -5,7 +5,7 @@ from ..arcs import TIMING_TYPES, constraint_tables
 from ..kit import Arc
 from .base import (PREPARE_GAP, REFERENCE_SEPARATION, Bench, BenchError, ConstraintPlan, DelayEvent, DirectEdge,
                    MeasureError, Wave, check_lead, edge_name, full_ramp)
-from .logic import literal, selection
+from .logic import asynchronous_pins, group_attributes, literal, selection, state_outputs
 from .shapes import CLOCK_ARCS, OneEdgePlan, Plan, Shape, clocked_one_edge, not_swept, started_in_clear
 
 
@@ -28,35 +28,9 @@ class FlipFlopRoles:
         return tuple(pin for pin in (self.data, self.scan_data, self.scan_enable) if pin)
 
 
-def state_outputs(structure):
-    """The outputs of the state and of its inverse."""
-    state = structure.state
-    true_name, inverted_name = state.args[0], state.args[1] if len(state.args) > 1 else None
-    true_outputs = tuple(p.name for p in structure.outputs if p.function == true_name)
-    inverted_outputs = tuple(p.name for p in structure.outputs if inverted_name and p.function == inverted_name)
-    if not true_outputs and not inverted_outputs:
-        raise BenchError(f"{structure.name} has no output driven by its {state.kind} group")
-    return true_outputs, inverted_outputs
-
-
-def asynchronous_pins(structure):
-    """Clear and preset with their active levels."""
-    attributes = dict(structure.state.attributes)
-    found = []
-    for name in ("clear", "preset"):
-        found += literal(structure.name, name, attributes[name]) if name in attributes else (None, None)
-    return found
-
-
 def roles(structure):
     """The roles of a flip-flop's pins, read from its ff group by evaluating each function."""
-    state = structure.state
-    if state is None or state.kind != "ff":
-        raise BenchError(f"{structure.name} has no ff group")
-    attributes = dict(state.attributes)
-    for name in ("clocked_on", "next_state"):
-        if name not in attributes:
-            raise BenchError(f"{structure.name}: its ff group has no {name}")
+    attributes = group_attributes(structure, "ff", ("clocked_on", "next_state"))
     clock, clock_level = literal(structure.name, "clocked_on", attributes["clocked_on"])
     data, scan_data, scan_enable = selection(structure.name, attributes["next_state"])
     inputs = {pin.name for pin in structure.inputs}

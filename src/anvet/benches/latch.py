@@ -1,8 +1,7 @@
 from dataclasses import dataclass
 
 from .base import BenchError, edge_name
-from .flipflop import asynchronous_pins, state_outputs
-from .logic import literal
+from .logic import asynchronous_pins, group_attributes, literal, state_outputs
 from .shapes import (CLOCK_ARCS, OneEdgePlan, Plan, Shape, clocked_one_edge, follower_one_edge, follower_plan, not_swept,
                      started_in_clear)
 
@@ -22,13 +21,7 @@ class LatchRoles:
 
 def roles(structure):
     """The roles of a latch's pins, read from its latch group by evaluating each function."""
-    state = structure.state
-    if state is None or state.kind != "latch":
-        raise BenchError(f"{structure.name} has no latch group")
-    attributes = dict(state.attributes)
-    for name in ("enable", "data_in"):
-        if name not in attributes:
-            raise BenchError(f"{structure.name}: its latch group has no {name}")
+    attributes = group_attributes(structure, "latch", ("enable", "data_in"))
     enable, enable_level = literal(structure.name, "enable", attributes["enable"])
     data, data_level = literal(structure.name, "data_in", attributes["data_in"])
     if data_level != 1:

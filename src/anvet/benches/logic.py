@@ -150,3 +150,35 @@ def selection(cell, text):
     if len(found) == 1:
         return found[0]
     raise BenchError(f"{cell}: next_state {text!r} is neither one data pin nor a selection between two")
+
+
+def group_attributes(structure, kind, needed):
+    """The attributes of a cell's state group of the given kind, each needed one present."""
+    state = structure.state
+    if state is None or state.kind != kind:
+        raise BenchError(f"{structure.name} has no {kind} group")
+    attributes = dict(state.attributes)
+    for name in needed:
+        if name not in attributes:
+            raise BenchError(f"{structure.name}: its {kind} group has no {name}")
+    return attributes
+
+
+def state_outputs(structure):
+    """The outputs of the state and of its inverse."""
+    state = structure.state
+    true_name, inverted_name = state.args[0], state.args[1] if len(state.args) > 1 else None
+    true_outputs = tuple(p.name for p in structure.outputs if p.function == true_name)
+    inverted_outputs = tuple(p.name for p in structure.outputs if inverted_name and p.function == inverted_name)
+    if not true_outputs and not inverted_outputs:
+        raise BenchError(f"{structure.name} has no output driven by its {state.kind} group")
+    return true_outputs, inverted_outputs
+
+
+def asynchronous_pins(structure):
+    """Clear and preset with their active levels."""
+    attributes = dict(structure.state.attributes)
+    found = []
+    for name in ("clear", "preset"):
+        found += literal(structure.name, name, attributes[name]) if name in attributes else (None, None)
+    return found

@@ -71,11 +71,13 @@ def grid_record(table):
     record = new_record(0)
     record["grid_points"] = len(table.points)
     for result in table.points.values():
-        record["searches"] += result.searches
-        record["transients"] += result.transients
-        record["fallbacks"] += result.fallbacks
-        record["core_seconds"] += result.core_seconds
+        counted(record, result)
     return record
+
+
+def counted(record, result):
+    for name in ("searches", "transients", "fallbacks", "core_seconds"):
+        record[name] += getattr(result, name)
 
 
 def parts_for(edge_miss, bound):
@@ -260,11 +262,7 @@ class Refinement:
             raise ConstraintError(f"{stage} round {round_number}: {len(jobs)} searches gave {len(results)} results")
         for (table, point, _, where, _), result in zip(requests, results):
             getattr(table, where)[point] = result
-            record = table.rounds[round_number]
-            record["searches"] += result.searches
-            record["transients"] += result.transients
-            record["fallbacks"] += result.fallbacks
-            record["core_seconds"] += result.core_seconds
+            counted(table.rounds[round_number], result)
         return results
 
     def test(self, round_number):
