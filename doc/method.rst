@@ -6,7 +6,7 @@ ANVET measures every table of a cell at one fixed supply and temperature with ng
 Layout
 ------
 
-The package's folders follow the two measurement paths and the cell kinds. A module imports from its own layer and the layers below it, and ``tests/test_layout.py`` holds that rule for every module.
+The package's folders follow the two measurement paths and the cell kinds. A module imports from its own layer and the layers below it, never from a layer above or beside it, and ``tests/test_layout.py`` holds that rule for every module. The latch and clock-gate modules hold their roles and ramp stimulus so far, and the fixed-supply path refuses their cells by name.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The package's folders follow the two measurement paths and the cell kinds. A mod
      - the timing-type table, and the Liberty reader, writer and merge
    * - ``benches/``
      - benches
-     - the choice of bench, one module for each cell kind with its roles, resting levels, plans and pass rules, and the function parser
+     - the choice of bench, and one module for each cell kind (``flipflop.py``, ``latch.py``, ``clock_gate.py``) with its roles, plans, pass rules and ramp stimulus, beside the reading of state groups and their functions (``logic.py``) and the ramp shapes that the kinds share (``shapes.py``)
    * - ``fixed/``
      - measurement
      - the fixed-supply path: ``characterise.py``, ``delay.py``, ``constraints.py``, ``refinement.py``, ``search.py``, ``grid.py``, ``capacitance.py``, ``prepared.py`` and the refinement replay

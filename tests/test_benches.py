@@ -3,7 +3,7 @@ import json
 import pytest
 
 from anvet import kit
-from anvet.benches import BenchError, bench_for, kind_of
+from anvet.benches import BenchError, bench_for, clock_gate, flipflop, kind_of, latch, ramp_stimulus
 from anvet.benches.flipflop import FlipFlop, roles
 from anvet.benches.logic import Function, literal, selection
 from anvet.corner import parse_corner
@@ -132,6 +132,14 @@ def test_kinds_not_built_are_refused_by_name(paths, cell, words):
         bench_for(kit.read_cell(paths, cell))
 
 
+@pytest.mark.parametrize(("cell", "kind"), list(SIX_CELLS.items()))
+def test_ramp_stimulus_of_every_kind(paths, cell, kind):
+    # the ramp path is built for every kind, so no cell of the six is refused there
+    modules = {"flipflop": flipflop, "latch": latch, "clock_gate": clock_gate}
+
+    assert ramp_stimulus(kit.read_cell(paths, cell)) is modules[kind]
+
+
 def test_cell_that_fits_no_bench_is_refused_by_name():
     statetable = CellStructure("made_up_statetable", [Pin("Q", "output", "IQ")],
                                StateGroup("statetable", ["A B", "IQ"], [("table", "L L : - : L")]))
@@ -142,6 +150,8 @@ def test_cell_that_fits_no_bench_is_refused_by_name():
         bench_for(statetable)
     with pytest.raises(BenchError, match="made_up_and has no state group, which fits no bench"):
         bench_for(combinational)
+    with pytest.raises(BenchError, match="made_up_and has no state group, which fits no bench"):
+        ramp_stimulus(combinational)
 
 
 @pytest.mark.parametrize("plan", ["delay_events", "constraint_tables", "check_edges"])
