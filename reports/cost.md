@@ -23,6 +23,10 @@ Runs A and B are those of the new-corner report, made on an earlier host. Runs K
 | P | 40b9ee1 | `anvet corner` at typ_1p20V_25C under `taskset -c 4,5`, at the same time as Q | 2 |
 | Q | 5dd3332 | `anvet corner` at typ_1p20V_25C under `taskset -c 6,7`, at the same time as P | 2 |
 | Z | 5dd3332 | `.ci/run` in a fresh clone with an empty HOME under `taskset -c 0,1` | 2 |
+| N | 1090b59 | `anvet corner` at both corners, one after the other, while tests ran on two other cores | 8 |
+| O | 9d3b3da | `anvet corner`, `anvet check` and `anvet merge` at both corners, one corner after the other | 8 |
+| G | 1090b59 | `anvet corner` at typ_1p20V_25C under `taskset -c 4,5`, at the same time as H | 2 |
+| H | ed64de5 | `anvet corner` at typ_1p20V_25C under `taskset -c 6,7`, at the same time as G | 2 |
 
 Run K is the method of the new-corner report on this host. Between K and L the delay edges moved to prepared states, the constraint steps began to stop once decided, the tested edges began to move by `alter` without `reset`, and the refinement rule began to search edge middles at once. Between L and M the delay grid began to be refined by cell tests, and the delay windows began to count from the edge. Between M and S only the CPU accounting by table and edge was added. Run S wrote the committed samples `samples/anvet_sg13g2_typ_1p20V_25C.lib` and `samples/anvet_sg13g2_slow_0p90V_m40C.lib` and their run records under `samples/records/`.
 
@@ -193,3 +197,36 @@ Runs P and Q compare the worker pool of the failure handling change with the `Pr
 | Q | after the change | 29.3, 14.8 |
 
 Run Z, `.ci/run` with the new pool, took 27 min 6 s on two cores, with 27.1 core-minutes and 13.8 minutes for the typ_1p20V_25C characterisation, against 35.2 and 18.0 in run Y. Runs P and Q show that the pool does not explain that difference, and no run here shows its cause. Run Z passed 527 tests, caught the seven planted faults and ended with `SIGNOFF PASS`.
+
+## Restructuring
+
+Runs N and O ran the same command before and after the package was split into benches, the fixed-supply and ramp paths and the project's checks, with one run setting and one table of timing types. Both ran 8 workers, as run S did. Run O's per-cell libraries, and the libraries that its `anvet merge` wrote, equal the committed samples of run S byte for byte at both corners. Its check passed at both corners, and the worst error of each arc class equals that of run W, the check with its own stimulus on the samples of run S.
+
+| corner | transients | run S | run N | run O |
+|---|---|---|---|---|
+| typ_1p20V_25C | delay | 300 | 300 | 300 |
+| typ_1p20V_25C | refinement | 702 | 702 | 702 |
+| typ_1p20V_25C | capacitance | 3 | 3 | 3 |
+| typ_1p20V_25C | constraint steps | 6031 | 6023 | 6014 |
+| typ_1p20V_25C | setup, D rising | 1270 | 1269 | 1271 |
+| typ_1p20V_25C | setup, D falling | 1376 | 1377 | 1365 |
+| typ_1p20V_25C | hold, D rising | 2144 | 2142 | 2147 |
+| typ_1p20V_25C | hold, D falling | 1241 | 1235 | 1231 |
+| slow_0p90V_m40C | delay | 300 | 300 | 300 |
+| slow_0p90V_m40C | refinement | 702 | 702 | 702 |
+| slow_0p90V_m40C | capacitance | 3 | 3 | 3 |
+| slow_0p90V_m40C | constraint steps | 9158 | 9136 | 9146 |
+| slow_0p90V_m40C | setup, D rising | 1370 | 1351 | 1362 |
+| slow_0p90V_m40C | setup, D falling | 1259 | 1263 | 1259 |
+| slow_0p90V_m40C | hold, D rising | 4315 | 4319 | 4316 |
+| slow_0p90V_m40C | hold, D falling | 2214 | 2203 | 2209 |
+
+The delay, refinement and capacitance counts are equal in all three runs. In every round of every constraint table, the three runs made the same searches, fallbacks, tests, misses, edge points and new grid points, and reached the same grids. Only the constraint transients differ, by at most 22 a corner and 19 a table. Each worker runs its own preparing run and reference steps for every search kind and clock slew that falls to it, so their number follows how the jobs fell to the workers. Run N, made with the code before the change, differs from run S by as much as run O does, so no run can give run S's transient counts exactly.
+
+Runs G and H compare the CPU time before and after the change on disjoint cores at the same time. Both wrote the same library, byte for byte.
+
+| run | code | constraint transients | typ_1p20V_25C: core-min, wall min |
+|---|---|---|---|
+| G | before the change | 5585 | 33.9, 17.2 |
+| H | after the change | 5586 | 34.5, 17.6 |
+
