@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON ?= python3
 VENV := .venv
 ANVET := $(VENV)/bin/anvet
@@ -9,7 +10,7 @@ LIBERTY ?= build/lib/anvet_sg13g2_$(CORNER).lib
 
 corner_args = $(shell $(VENV)/bin/python -c "from anvet.corner import parse_corner; c = parse_corner('$(1)'); print(f'--vdd {c.vdd:g} --temp {c.temp:g} --process {c.process}')")
 
-.PHONY: setup test lib sample sample-corner committed-corner map path sweep seed-deck clean
+.PHONY: setup test lib sample sample-corner committed-corner committed-cells map path sweep seed-deck clean
 
 setup: $(VENV)/.installed
 
@@ -39,29 +40,35 @@ sample: setup
 	  $(MAKE) --no-print-directory committed-corner CORNER=$$corner || exit 1; \
 	done
 
-# status 1 of corner and check is left to merge, as in lib
+# At a sample corner the cells of cells/rebuilt.txt are characterised again, and the other sample
+# cells are taken from their committed per-cell files. Status 1 of corner and check is left to
+# merge, as in lib.
 sample-corner:
-	$(ANVET) corner $(call corner_args,$(CORNER)) --cells cells/sample.txt || [ $$? -eq 1 ]
+	$(ANVET) corner $(call corner_args,$(CORNER)) --cells cells/rebuilt.txt || [ $$? -eq 1 ]
+	$(MAKE) --no-print-directory committed-cells CORNER=$(CORNER) \
+	  CELLS="$$(sed 's/#.*//' cells/sample.txt | grep -vxF -f <(sed 's/#.*//' cells/rebuilt.txt | xargs -n1) | xargs)"
 	$(ANVET) check $(CORNER) --cells cells/sample.txt || [ $$? -eq 1 ]
 	$(ANVET) merge $(CORNER) --cells cells/sample.txt
 	$(MAKE) --no-print-directory map LIBERTY=build/lib/anvet_sg13g2_$(CORNER).lib
 	$(MAKE) --no-print-directory path CORNER=$(CORNER)
 
-# A committed library is checked, merged, mapped and timed again with its run record, but it is
-# not characterised again, because its characterisation does not fit the CI budget. It holds
-# the one sample cell, so it stands as that cell's per-cell file.
+# At a committed corner no cell is characterised again, because the characterisation does not fit
+# the CI budget. Each committed per-cell file is checked, merged, mapped and timed with its run record.
 committed-corner:
-	cell=$$(sed 's/#.*//' cells/sample.txt | xargs); \
-	if [ $$(echo $$cell | wc -w) -ne 1 ]; then echo "committed-corner needs one sample cell, not '$$cell'"; exit 1; fi; \
-	mkdir -p build/cells/$(CORNER) && \
-	cp samples/anvet_sg13g2_$(CORNER).lib build/cells/$(CORNER)/$$cell.lib && \
-	cp samples/records/$(CORNER)/$$cell.json build/cells/$(CORNER)/$$cell.json
+	$(MAKE) --no-print-directory committed-cells CORNER=$(CORNER) CELLS="$$(sed 's/#.*//' cells/sample.txt | xargs)"
 
 	# a miss is left to merge, which fails unless the cell's pending row stands
 	$(ANVET) check $(CORNER) --cells cells/sample.txt || [ $$? -eq 1 ]
 	$(ANVET) merge $(CORNER) --cells cells/sample.txt
 	$(MAKE) --no-print-directory map LIBERTY=build/lib/anvet_sg13g2_$(CORNER).lib
 	$(MAKE) --no-print-directory path CORNER=$(CORNER)
+
+committed-cells:
+	mkdir -p build/cells/$(CORNER)
+	for cell in $(CELLS); do \
+	  cp samples/cells/$(CORNER)/$$cell.lib build/cells/$(CORNER)/$$cell.lib && \
+	  cp samples/records/$(CORNER)/$$cell.json build/cells/$(CORNER)/$$cell.json || exit 1; \
+	done
 
 map:
 	mkdir -p build/map

@@ -1,8 +1,10 @@
+import itertools
 import json
 
 import pytest
 
 from anvet import kit
+from anvet.arcs import TableKey
 from anvet.benches import BenchError, bench_for, clock_gate, flipflop, kind_of, latch, ramp_stimulus
 from anvet.benches.flipflop import FlipFlop, roles
 from anvet.benches.logic import Function, literal, selection
@@ -154,19 +156,112 @@ def test_cell_that_fits_no_bench_is_refused_by_name():
         ramp_stimulus(combinational)
 
 
-@pytest.mark.parametrize("plan", ["delay_events", "constraint_tables", "check_edges"])
-def test_scan_plans_are_refused_until_built(paths, plan):
-    bench = bench_for(kit.read_cell(paths, "sg13g2_sdfrbpq_1"))
-    arguments = (18.6e-12, 0.5e-9) if plan == "delay_events" else ()
+# the scan flip-flop
 
-    with pytest.raises(BenchError, match="sg13g2_sdfrbpq_1: the flip-flop bench has no .* for a scan function"):
-        getattr(bench, plan)(*arguments)
+SCAN = "sg13g2_sdfrbpq_1"
+
+
+def test_scan_arcs_carry_when_and_sdf_cond_as_the_kit_has_them(paths):
+    structure = kit.read_cell(paths, SCAN)
+    derived = bench_for(structure).arcs()
+
+    clock_arcs = [(arc.when, arc.sdf_cond) for arc in derived if arc.related_pin == "CLK" and arc.pin == "Q"]
+    kit_arcs = [(arc.when, arc.sdf_cond) for arc in structure.arcs if arc.related_pin == "CLK" and arc.pin == "Q"]
+    assert clock_arcs == kit_arcs == [("SCE", "SCE == 1'b1"), ("!SCE", "SCE == 1'b0"), (None, None)]
+
+
+def test_scan_constraint_tables_are_twelve(paths):
+    bench = bench_for(kit.read_cell(paths, SCAN))
+
+    tables = bench.constraint_tables()
+    assert len(tables) == 12
+    assert {table.pin for table in tables} == {"D", "SCD", "SCE"}
+
+
+@pytest.mark.parametrize(("pin", "sides"), [
+    ("D", [(("SCD", 1), ("SCE", 0)), (("SCD", 0), ("SCE", 0))]),
+    ("SCD", [(("D", 1), ("SCE", 1)), (("D", 0), ("SCE", 1))]),
+    ("SCE", [(("D", 1), ("SCD", 0)), (("D", 0), ("SCD", 1))]),
+])
+def test_side_states_are_those_under_which_the_next_state_follows_the_pin(paths, pin, sides):
+    bench = bench_for(kit.read_cell(paths, SCAN))
+
+    assert bench.constraint_sides(TableKey("setup", "rise", pin)) == sides
+
+
+def test_plain_flip_flop_has_one_empty_side_state(paths):
+    bench = bench_for(kit.read_cell(paths, "sg13g2_dfrbp_2"))
+
+    assert bench.constraint_sides(TableKey("hold", "fall", "D")) == [()]
+
+
+@pytest.mark.parametrize(("side", "kind", "variant", "start", "target"), [
+    # SCE rising moves the selection from D to SCD
+    ((("D", 1), ("SCD", 0)), "setup", "still", 1, 0),
+    ((("D", 0), ("SCD", 1)), "setup", "still", 0, 1),
+    ((("D", 1), ("SCD", 0)), "hold", "still", 1, 1),
+    ((("D", 1), ("SCD", 0)), "hold", "capture", 0, 1),
+])
+def test_scan_enable_plan_watches_the_selected_value(paths, side, kind, variant, start, target):
+    bench = bench_for(kit.read_cell(paths, SCAN))
+
+    plan = bench.constraint_plan(TableKey(kind, "rise", "SCE"), variant, 18.6e-12, 1e-9, side)
+
+    assert (plan.constrained, plan.old_level, plan.new_level) == ("SCE", 0, 1)
+    assert (plan.start_level, plan.target_level) == (start, target)
+    assert plan.waves["D"].level == dict(side)["D"] and plan.waves["SCD"].level == dict(side)["SCD"]
+    assert plan.waves["SCE"].level == 0
+
+
+def test_scan_plan_sets_the_start_value_through_the_selected_pin(paths):
+    bench = bench_for(kit.read_cell(paths, SCAN))
+
+    # SCD rising with SCE high captures 1, so the hold's capture search starts Q at 1 by a pulse with SCD high
+    plan = bench.constraint_plan(TableKey("hold", "rise", "SCD"), "capture", 18.6e-12, 1e-9, (("D", 0), ("SCE", 1)))
+
+    assert plan.start_level == 1 and plan.target_level == 0
+    assert [level for _, level in plan.waves["SCD"].points] == [0, 0, 1, 1, 0]
+    assert plan.waves["SCE"].points == [(0.0, 1)] and plan.waves["D"].points == [(0.0, 0)]
+
+
+def test_side_state_the_function_does_not_allow_is_refused(paths):
+    bench = bench_for(kit.read_cell(paths, SCAN))
+
+    with pytest.raises(BenchError, match="D=1 SCD=1 is not a side state of SCE"):
+        bench.constraint_plan(TableKey("setup", "rise", "SCE"), "still", 18.6e-12, 1e-9, (("D", 1), ("SCD", 1)))
+
+
+def test_scan_clock_events_count_for_the_arcs_whose_when_holds(paths):
+    bench = bench_for(kit.read_cell(paths, SCAN))
+
+    events = [event for event in bench.delay_events(18.6e-12, 0.5e-9) if event.pin == "CLK"]
+    assert len(events) == 8
+    for event in events:
+        levels = {pin: wave.level for pin, wave in event.waves.items()}
+        (_, edge, arcs), = event.outputs
+        whens = [arc[3] for arc in arcs]
+        assert whens == (["SCE", None] if levels["SCE"] else ["!SCE", None])
+        captured = levels["SCD"] if levels["SCE"] else levels["D"]
+        assert edge == ("rise" if captured else "fall")
+        assert event.side == {pin: levels[pin] for pin in ("D", "SCD", "SCE")}
+
+
+def test_scan_check_edges_cover_every_level_of_the_next_state_pins(paths):
+    bench = bench_for(kit.read_cell(paths, SCAN))
+
+    clock_edges = [edge for edge in bench.check_edges() if edge.pin == "CLK"]
+    assert sorted(tuple(edge.levels[pin] for pin in ("D", "SCD", "SCE")) for edge in clock_edges) == sorted(
+        itertools.product((0, 1), repeat=3))
+    for edge in clock_edges:
+        captured = edge.levels["SCD"] if edge.levels["SCE"] else edge.levels["D"]
+        assert edge.outputs == (("Q", "CLK", "rise" if captured else "fall"),)
 
 
 def test_constraint_tables_of_the_plain_flip_flop(paths):
     bench = bench_for(kit.read_cell(paths, "sg13g2_dfrbp_2"))
 
-    assert bench.constraint_tables() == [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")]
+    assert bench.constraint_tables() == [TableKey("setup", "rise", "D"), TableKey("setup", "fall", "D"),
+                                         TableKey("hold", "rise", "D"), TableKey("hold", "fall", "D")]
 
 
 # the run setting

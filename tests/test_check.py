@@ -6,6 +6,7 @@ import pytest
 
 from anvet import kit
 from anvet.arcs import TABLE_PARTS
+from anvet.benches import bench_for
 from anvet.fixed.constraints import PointResult
 from anvet.proof import check
 from anvet.setting import run_setting
@@ -37,7 +38,7 @@ def cell_folder(tmp_path):
     folder.mkdir()
     shutil.copy(SAMPLE, folder / f"{CELL}.lib")
     record = {"cell": CELL, "corner": CORNER.name, "constraint_tables": {name: {"start_grid": [START, START], "tested": [[0.1679, 0.2926]]}
-                                    for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")},
+                                    for name in ("D_setup_rise", "D_setup_fall", "D_hold_rise", "D_hold_fall")},
               "delay_tested": [[0.0420, 0.00414]]}
     (folder / f"{CELL}.json").write_text(json.dumps(record))
     return folder
@@ -70,11 +71,14 @@ class Direct:
             delays[(x, y)] = measured
         results = []
         for arguments in jobs:
-            _, (kind_name, edge), x, y, _, _ = arguments
-            timing_type = f"{kind_name}_rising"
-            results.append(PointResult(self.value(("D", "CLK", timing_type, f"{edge}_constraint"), x, y),
+            _, table, x, y, _, _ = arguments
+            timing_type = f"{table.search}_rising"
+            results.append(PointResult(self.value((table.pin, "CLK", timing_type, f"{table.edge}_constraint"), x, y),
                                        searches=1, transients=5))
-        return delays, len(delay_points), results
+
+        # every direct edge answers every arc, so the slowest over them is the written value
+        edges = bench_for(setting.structure).check_edges()
+        return [delays] * len(edges), len(delay_points), results
 
 
 def run_check(monkeypatch, cell_folder, tmp_path, direct, seed=check.GATE_SEED):

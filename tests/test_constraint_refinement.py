@@ -2,13 +2,14 @@ import math
 
 import pytest
 
+from anvet.arcs import TableKey
 from anvet.fixed import constraints, refinement
 from anvet.fixed.constraints import ConstraintError, ConstraintTable, PointResult, Seeds
 from anvet.fixed.grid import TEST_SHARES, cell_test_point
 from anvet.fixed.refinement import CUT_SHARE, MOST_PARTS, REFINE_BOUND, Refinement, cut_values, edge_points, parts_for
 from anvet.fixed.search import Outcome
 
-TABLE = ("setup", "rise")
+TABLE = TableKey("setup", "rise", "D")
 SLEWS = [0.0186, 0.51636, 1.263, 2.5074]
 
 
@@ -155,7 +156,7 @@ def test_table_that_never_settles_returns_its_worst_point():
     table, stub, worst = refine(step)
 
     assert worst is not None
-    assert worst["table"] == "setup_rise"
+    assert worst["table"] == "D_setup_rise"
     assert worst["error"] > REFINE_BOUND
     assert len(table.rounds) == 1 + 4
 
@@ -164,7 +165,7 @@ def test_table_that_never_settles_returns_its_worst_point():
 def test_worst_of_several_tables_is_the_largest_miss(order):
     sizes = {"small": 0.004, "large": 0.009}
     tables = []
-    for name, kind in zip(order, (("setup", "rise"), ("setup", "fall"))):
+    for name, kind in zip(order, (TableKey("setup", "rise", "D"), TableKey("setup", "fall", "D"))):
         size = sizes[name]
 
         def formula(x, y, size=size):
@@ -178,7 +179,7 @@ def test_worst_of_several_tables_is_the_largest_miss(order):
 
     worst = Refinement([table for table, _ in tables], evaluate, rounds=0).run()
 
-    large = "setup_rise" if order[0] == "large" else "setup_fall"
+    large = "D_setup_rise" if order[0] == "large" else "D_setup_fall"
     assert worst["table"] == large
 
 
@@ -236,7 +237,7 @@ def sessions(monkeypatch):
     made = {}
 
     def boundaries(values):
-        def session(context, table, variant, folder):
+        def session(context, table, variant, folder, side=()):
             made[variant] = FakeSession(values[variant])
             return made[variant], True
         monkeypatch.setattr(constraints, "constraint_session", session)
@@ -252,7 +253,7 @@ def sessions(monkeypatch):
 def test_tested_setup_point_is_searched_only_when_it_misses(sessions, tmp_path, boundary, within):
     made = sessions({"still": boundary})
 
-    result = constraints.point_job(None, ("setup", "rise"), 0.5, 0.5, Seeds((0.1, None)), tmp_path, decide=0.0015)
+    result = constraints.point_job(None, TableKey("setup", "rise", "D"), 0.5, 0.5, Seeds((0.1, None)), tmp_path, decide=0.0015, sides=[()])
 
     assert result.within is within
     if within:
@@ -269,8 +270,8 @@ def test_tested_setup_point_is_searched_only_when_it_misses(sessions, tmp_path, 
 def test_tested_hold_point_needs_the_still_rule_at_the_upper_end(sessions, tmp_path, still, within, value):
     sessions({"capture": 0.1005, "still": still})
 
-    result = constraints.point_job(None, ("hold", "rise"), 0.5, 0.5, Seeds((0.1, None), (None, None)), tmp_path,
-                                   decide=0.0015)
+    result = constraints.point_job(None, TableKey("hold", "rise", "D"), 0.5, 0.5, Seeds((0.1, None), (None, None)), tmp_path,
+                                   decide=0.0015, sides=[()])
 
     assert result.within is within
     if value is None:
@@ -349,13 +350,13 @@ def test_preparing_run_counts_for_the_point_that_opens_the_session(monkeypatch, 
     session.runs = 1
     opened = [True, False]
 
-    def kept(context, table, variant, folder):
+    def kept(context, table, variant, folder, side=()):
         return session, opened.pop(0)
 
     monkeypatch.setattr(constraints, "constraint_session", kept)
-    first = constraints.point_job(None, ("setup", "rise"), 0.5, 0.5, Seeds((0.1, None)), tmp_path)
+    first = constraints.point_job(None, TableKey("setup", "rise", "D"), 0.5, 0.5, Seeds((0.1, None)), tmp_path, sides=[()])
     before = session.runs
-    second = constraints.point_job(None, ("setup", "rise"), 0.6, 0.5, Seeds((0.1, None)), tmp_path)
+    second = constraints.point_job(None, TableKey("setup", "rise", "D"), 0.6, 0.5, Seeds((0.1, None)), tmp_path, sides=[()])
 
     assert first.transients == before
     assert second.transients == session.runs - before
@@ -408,7 +409,7 @@ def test_cell_whose_hold_the_still_rule_raised_is_searched_in_full():
     def formula(x, y):
         return 0.1 + 0.01 * x + 0.02 * y + 0.003 * x * y
 
-    table = started(formula, [0.0, 1.0], [0.0, 1.0], ("hold", "rise"))
+    table = started(formula, [0.0, 1.0], [0.0, 1.0], TableKey("hold", "rise", "D"))
     for point, result in table.points.items():
         result.capture = result.value
     # the written hold is raised at one corner only, so the written table misses the test point by
@@ -428,7 +429,7 @@ def test_core_seconds_of_a_point_are_those_its_steps_took(monkeypatch, tmp_path)
     session.runs, session.cpu_seconds = 7, 3.0
 
     monkeypatch.setattr(constraints, "constraint_session", lambda *arguments: (session, False))
-    result = constraints.point_job(None, ("setup", "rise"), 0.5, 0.5, Seeds((0.1, None)), tmp_path)
+    result = constraints.point_job(None, TableKey("setup", "rise", "D"), 0.5, 0.5, Seeds((0.1, None)), tmp_path, sides=[()])
 
     assert result.transients == session.runs - 7
     assert result.core_seconds == pytest.approx(0.25 * result.transients)

@@ -1,5 +1,6 @@
 import pytest
 
+from anvet.arcs import TableKey
 from anvet import kit
 from anvet.benches import base
 from anvet.benches.flipflop import FlipFlop
@@ -17,7 +18,7 @@ def search(tmp_path_factory):
     paths = kit.kit_paths()
     corner = parse_corner("typ_1p20V_25C")
     setting = run_setting(paths, corner, CELL)
-    plan = FlipFlop(setting.structure).constraint_plan(("setup", "rise"), "still", 0.0186 * NS,
+    plan = FlipFlop(setting.structure).constraint_plan(TableKey("setup", "rise", "D"), "still", 0.0186 * NS,
                                                        setting.constraint_settle)
     found = constraints.ConstraintSearch(setting, plan, tmp_path_factory.mktemp("decided"))
 

@@ -1,5 +1,6 @@
 import pytest
 
+from anvet.arcs import TableKey
 from anvet import kit
 from anvet.benches.flipflop import FlipFlop
 from anvet.fixed import constraints
@@ -15,7 +16,7 @@ def search(tmp_path):
     paths = kit.kit_paths()
     corner = parse_corner("typ_1p20V_25C")
     setting = run_setting(paths, corner, CELL)
-    plan = FlipFlop(setting.structure).constraint_plan(("setup", "rise"), "still", 0.0186e-9, setting.constraint_settle)
+    plan = FlipFlop(setting.structure).constraint_plan(TableKey("setup", "rise", "D"), "still", 0.0186e-9, setting.constraint_settle)
     run = constraints.ConstraintSearch(setting, plan, tmp_path)
     run.use_point(0.0186e-9, 0.0186e-9)
     yield run

@@ -1,5 +1,6 @@
 import pytest
 
+from anvet.arcs import TableKey
 from anvet import kit
 from anvet.benches.base import full_ramp
 from anvet.benches.flipflop import FlipFlop
@@ -38,7 +39,7 @@ def step_with_preparing_edges(setting, plan, separation, slews, folder):
 
 def test_prepared_state_gives_the_step_of_the_whole_deck(setting, tmp_path):
     # hold with Q switching needs a clock pulse to prepare, the longest preparation of all
-    plan = FlipFlop(setting.structure).constraint_plan(("hold", "rise"), "capture", 0.0186 * NS,
+    plan = FlipFlop(setting.structure).constraint_plan(TableKey("hold", "rise", "D"), "capture", 0.0186 * NS,
                                                        setting.constraint_settle)
     slews = (0.51636 * NS, 1.263 * NS)
     separation = -0.1 * NS
@@ -59,7 +60,7 @@ def test_prepared_state_gives_the_step_of_the_whole_deck(setting, tmp_path):
 
 def test_prepared_deck_holds_every_net_of_the_cell(setting, tmp_path):
     paths, corner = setting.paths, setting.corner
-    plan = FlipFlop(setting.structure).constraint_plan(("setup", "fall"), "still", 0.0186 * NS,
+    plan = FlipFlop(setting.structure).constraint_plan(TableKey("setup", "fall", "D"), "still", 0.0186 * NS,
                                                        setting.constraint_settle)
 
     state, seconds = constraints.prepared_state(setting, plan, tmp_path)

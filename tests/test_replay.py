@@ -3,7 +3,8 @@ import math
 
 import pytest
 
-from anvet.fixed import constraints, replay
+from anvet.arcs import TableKey
+from anvet.fixed import replay
 from anvet.fixed.constraints import ConstraintTable, PointResult
 from anvet.fixed.refinement import Refinement
 
@@ -57,9 +58,9 @@ def direct_grid(table, formula):
     return start.index_1, start.index_2, worst
 
 
-@pytest.mark.parametrize("table", [("setup", "rise"), ("hold", "fall")])
+@pytest.mark.parametrize("table", [TableKey("setup", "rise", "D"), TableKey("hold", "fall", "D")])
 def test_replay_grows_the_grid_that_the_formula_grows(tmp_path, table):
-    path = write_truth(tmp_path, {constraints.table_name(table): truth_entry(bent)})
+    path = write_truth(tmp_path, {replay.truth_name(table): truth_entry(bent)})
 
     index_1, index_2, worst = direct_grid(table, bent)
     result = replay.replay(path)
@@ -71,7 +72,7 @@ def test_replay_grows_the_grid_that_the_formula_grows(tmp_path, table):
 
 
 def test_truth_value_off_the_grid_in_the_last_interval():
-    truth = replay.TruthTable(("hold", "rise"), [0.0, 1.0, 3.0], [0.0, 2.0, 6.0],
+    truth = replay.TruthTable(TableKey("hold", "rise", "D"), [0.0, 1.0, 3.0], [0.0, 2.0, 6.0],
                               [[1.0, 2.0, 4.0], [3.0, 5.0, 9.0], [6.0, 10.0, 17.0]])
 
     # shares 0.75 of [1, 3] and 0.75 of [2, 6] between the corners 5, 9, 10 and 17
@@ -79,8 +80,8 @@ def test_truth_value_off_the_grid_in_the_last_interval():
     assert expected == pytest.approx(13.4375)
     assert truth.value(2.5, 5.0) == pytest.approx(expected)
 
-    capture = replay.truth_opener({("hold", "rise"): truth})(None, ("hold", "rise"), "capture", None)[0]
-    still = replay.truth_opener({("hold", "rise"): truth})(None, ("hold", "rise"), "still", None)[0]
+    capture = replay.truth_opener({TableKey("hold", "rise", "D"): truth})(None, TableKey("hold", "rise", "D"), "capture", None)[0]
+    still = replay.truth_opener({TableKey("hold", "rise", "D"): truth})(None, TableKey("hold", "rise", "D"), "still", None)[0]
     capture.use_point(2.5e-9, 5e-9)
     still.use_point(2.5e-9, 5e-9)
     assert capture.boundary == pytest.approx(expected * 1e-9)

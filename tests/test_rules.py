@@ -158,12 +158,12 @@ def test_snake_order(rows, columns):
 
 # slowest result per arc
 
-ARC = ("Q", "CLK", "rising_edge")
+ARC = ("Q", "CLK", "rising_edge", None)
 
 
 def test_slowest_either_order():
-    late = {"arc": ARC, "edge": "rise", "delay": 0.21, "transition": 0.05, "side": {}}
-    steep = {"arc": ARC, "edge": "rise", "delay": 0.18, "transition": 0.07, "side": {}}
+    late = {"arcs": (ARC,), "edge": "rise", "delay": 0.21, "transition": 0.05, "side": {}}
+    steep = {"arcs": (ARC,), "edge": "rise", "delay": 0.18, "transition": 0.07, "side": {}}
 
     for results in ([late, steep], [steep, late]):
         tables = slowest(results)
@@ -173,8 +173,8 @@ def test_slowest_either_order():
 
 
 def test_slowest_keeps_edges_apart():
-    rise = {"arc": ARC, "edge": "rise", "delay": 0.21, "transition": 0.05, "side": {}}
-    fall = {"arc": ARC, "edge": "fall", "delay": 0.18, "transition": 0.07, "side": {}}
+    rise = {"arcs": (ARC,), "edge": "rise", "delay": 0.21, "transition": 0.05, "side": {}}
+    fall = {"arcs": (ARC,), "edge": "fall", "delay": 0.18, "transition": 0.07, "side": {}}
 
     tables = slowest([rise, fall])
 
@@ -183,8 +183,8 @@ def test_slowest_keeps_edges_apart():
 
 
 def test_slowest_leaves_inputs_alone():
-    first = {"arc": ARC, "edge": "rise", "delay": 0.18, "transition": 0.05, "side": {}}
-    second = {"arc": ARC, "edge": "rise", "delay": 0.21, "transition": 0.07, "side": {}}
+    first = {"arcs": (ARC,), "edge": "rise", "delay": 0.18, "transition": 0.05, "side": {}}
+    second = {"arcs": (ARC,), "edge": "rise", "delay": 0.21, "transition": 0.07, "side": {}}
 
     slowest([first, second])
 

@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from typing import NamedTuple
 
 
 class ArcError(Exception):
@@ -48,6 +49,17 @@ TABLE_PARTS = {"cell_rise": ("rise", 0), "rise_transition": ("rise", 1), "cell_f
                "fall_transition": ("fall", 1), "rise_constraint": ("rise", None), "fall_constraint": ("fall", None)}
 
 
+class TableKey(NamedTuple):
+    """One searched constraint table: the constrained pin, the search and the constrained pin's edge."""
+    search: str
+    edge: str
+    pin: str
+
+    @property
+    def name(self):
+        return f"{self.pin}_{self.search}_{self.edge}"
+
+
 def timing_type(name):
     try:
         return TIMING_TYPES[name]
@@ -62,15 +74,19 @@ def built(arc, measure):
 
 
 def constraint_tables(arcs):
-    """The searched constraint tables of an arc list, as (search, edge) in the order of the arcs."""
+    """The searched constraint tables of an arc list in the order of the arcs."""
     tables = []
     for arc in arcs:
         if built(arc, "constraint"):
             search = TIMING_TYPES[arc.timing_type].search
-            tables += [(search, TABLE_PARTS[name][0]) for name in arc.tables]
+            tables += [TableKey(search, TABLE_PARTS[name][0], arc.pin) for name in arc.tables]
     if len(set(tables)) != len(tables):
-        raise ArcError("two constrained pins give the same constraint table")
+        raise ArcError("two arcs give the same constraint table")
     return tables
+
+
+def constraint_key(arc, table_name):
+    return TableKey(TIMING_TYPES[arc.timing_type].search, TABLE_PARTS[table_name][0], arc.pin)
 
 
 def search_variants(search):
@@ -86,11 +102,19 @@ def raised_search(search):
     return len(search_variants(search)) > 1
 
 
+def arc_key(arc):
+    return arc.pin, arc.related_pin, arc.timing_type, arc.when
+
+
 def compare_with_kit(derived, kit_arcs):
-    derived_keys = {(a.pin, a.related_pin, a.timing_type): a for a in derived}
-    kit_keys = {(a.pin, a.related_pin, a.timing_type): a for a in kit_arcs}
-    only_derived = sorted(set(derived_keys) - set(kit_keys))
-    only_kit = sorted(set(kit_keys) - set(derived_keys))
-    sense_differs = sorted(key for key in set(derived_keys) & set(kit_keys)
-                           if derived_keys[key].timing_sense != kit_keys[key].timing_sense)
-    return {"only_derived": only_derived, "only_kit": only_kit, "sense_differs": sense_differs}
+    derived_keys = {arc_key(a): a for a in derived}
+    kit_keys = {arc_key(a): a for a in kit_arcs}
+    only_derived = sorted(set(derived_keys) - set(kit_keys), key=str)
+    only_kit = sorted(set(kit_keys) - set(derived_keys), key=str)
+    shared = set(derived_keys) & set(kit_keys)
+    sense_differs = sorted((key for key in shared if derived_keys[key].timing_sense != kit_keys[key].timing_sense),
+                           key=str)
+    condition_differs = sorted((key for key in shared if derived_keys[key].sdf_cond != kit_keys[key].sdf_cond),
+                               key=str)
+    return {"only_derived": only_derived, "only_kit": only_kit, "sense_differs": sense_differs,
+            "condition_differs": condition_differs}

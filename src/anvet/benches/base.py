@@ -110,6 +110,13 @@ class DirectEdge:
     side: tuple = ()
 
     @property
+    def levels(self):
+        """The level of every input when the measured edge starts."""
+        levels = dict(self.start)
+        levels.update(self.moves)
+        return levels
+
+    @property
     def label(self):
         text = f"{self.pin} {'rise' if self.level else 'fall'}"
         if self.side:
@@ -167,7 +174,10 @@ class Bench:
     def constraint_tables(self):
         raise self.refused("constraint plan")
 
-    def constraint_plan(self, table, variant, fast_slew, settle):
+    def constraint_sides(self, table):
+        raise self.refused("constraint plan")
+
+    def constraint_plan(self, table, variant, fast_slew, settle, side=()):
         raise self.refused("constraint plan")
 
     def capacitance_plan(self, pin, slew, settle):

@@ -1,11 +1,11 @@
 import itertools
 from dataclasses import dataclass
 
-from ..arcs import TIMING_TYPES, constraint_tables
+from ..arcs import TIMING_TYPES, TableKey, constraint_tables
 from ..kit import Arc
 from .base import (PREPARE_GAP, REFERENCE_SEPARATION, Bench, BenchError, ConstraintPlan, DelayEvent, DirectEdge,
                    MeasureError, Wave, check_lead, edge_name, full_ramp)
-from .logic import asynchronous_pins, group_attributes, literal, selection, state_outputs
+from .logic import Function, asynchronous_pins, group_attributes, literal, selection, state_outputs
 from .shapes import CLOCK_ARCS, OneEdgePlan, Plan, Shape, clocked_one_edge, not_swept, started_in_clear
 
 
@@ -22,10 +22,38 @@ class FlipFlopRoles:
     preset_level: int | None
     true_outputs: tuple
     inverted_outputs: tuple
+    next_state: Function
 
     @property
     def constrained(self):
         return tuple(pin for pin in (self.data, self.scan_data, self.scan_enable) if pin)
+
+    def captured(self, levels):
+        return self.next_state.value(levels)
+
+    def sides(self, pin):
+        """Every level of the other next_state pins under which the next state follows the pin."""
+        others = [name for name in self.next_state.pins if name != pin]
+        found = []
+        for levels in itertools.product((1, 0), repeat=len(others)):
+            side = dict(zip(others, levels))
+            if self.captured({**side, pin: 0}) != self.captured({**side, pin: 1}):
+                found.append(tuple(sorted(side.items())))
+        if not found:
+            raise BenchError(f"the next state never follows {pin}")
+        return found
+
+    def assignments(self):
+        """Every level of the next_state pins, the captured value first at one."""
+        pins = self.next_state.pins
+        return [dict(zip(pins, levels)) for levels in itertools.product((1, 0), repeat=len(pins))]
+
+    def flipping(self, levels):
+        """The first next_state pin whose move alone changes the captured value."""
+        for pin in self.next_state.pins:
+            if self.captured({**levels, pin: 1 - levels[pin]}) != self.captured(levels):
+                return pin
+        raise BenchError("no single pin changes the next state")
 
 
 def roles(structure):
@@ -38,19 +66,19 @@ def roles(structure):
         if pin is not None and pin not in inputs:
             raise BenchError(f"{structure.name}: {pin} of its ff group is not an input pin")
     return FlipFlopRoles(clock, "rise" if clock_level else "fall", data, scan_data, scan_enable,
-                         *asynchronous_pins(structure), *state_outputs(structure))
-
-
-def refused(structure, what):
-    return BenchError(f"{structure.name}: the flip-flop bench has no {what} yet")
+                         *asynchronous_pins(structure), *state_outputs(structure), Function(attributes["next_state"]))
 
 
 def flipflop_arcs(structure, roles):
     edge = "rising" if roles.clock_edge == "rise" else "falling"
     arcs = []
+    clock_tables = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
     for output in roles.true_outputs + roles.inverted_outputs:
-        arcs.append(Arc(output, roles.clock, f"{edge}_edge", "non_unate",
-                        tables=("cell_rise", "rise_transition", "cell_fall", "fall_transition")))
+        if roles.scan_enable is not None:
+            for when, level in ((roles.scan_enable, 1), (f"!{roles.scan_enable}", 0)):
+                arcs.append(Arc(output, roles.clock, f"{edge}_edge", "non_unate", when=when,
+                                sdf_cond=f"{roles.scan_enable} == 1'b{level}", tables=clock_tables))
+        arcs.append(Arc(output, roles.clock, f"{edge}_edge", "non_unate", tables=clock_tables))
     for pin, level, true_type in ((roles.clear, roles.clear_level, "clear"),
                                   (roles.preset, roles.preset_level, "preset")):
         if pin is None:
@@ -87,18 +115,31 @@ def starting_state(structure, roles):
     raise MeasureError(f"{structure.name} has no clear or preset to start from a known state")
 
 
-def outputs_for(structure, roles, q_level, arc_type, related, inverted_type=None):
+def conditions(roles, related):
+    """The when of each arc from a pin, None for the arc that holds in every state."""
+    if related == roles.clock and roles.scan_enable is not None:
+        return (roles.scan_enable, f"!{roles.scan_enable}", None)
+    return (None,)
+
+
+def holding(roles, related, levels):
+    return tuple(when for when in conditions(roles, related) if when is None or Function(when).value(levels))
+
+
+def outputs_for(structure, roles, q_level, arc_type, related, inverted_type=None, levels=None):
+    """Each output with its edge and the arcs that its measurement counts for, one for each when
+    that the input levels satisfy."""
+    whens = holding(roles, related, levels or {})
     found = []
     for output in roles.true_outputs:
-        found.append((output, edge_name(q_level), (output, related, arc_type)))
+        found.append((output, edge_name(q_level), tuple((output, related, arc_type, when) for when in whens)))
     for output in roles.inverted_outputs:
-        found.append((output, edge_name(1 - q_level), (output, related, inverted_type or arc_type)))
+        found.append((output, edge_name(1 - q_level),
+                      tuple((output, related, inverted_type or arc_type, when) for when in whens)))
     return found
 
 
 def delay_events(structure, roles, fast_slew, gap):
-    if roles.scan_enable is not None:
-        raise refused(structure, "delay plan for a scan function")
     fast = full_ramp(fast_slew)
     inactive_clock = 0 if roles.clock_edge == "rise" else 1
     active_clock = 1 - inactive_clock
@@ -127,52 +168,73 @@ def delay_events(structure, roles, fast_slew, gap):
         check_lead(event)
         events.append(event)
 
-    # clock to output, both edges; a clock pulse first sets the output opposite to the captured value
-    for captured in (1 - start_q, start_q):
-        moves = [(roles.data, captured)]
+    # clock to output at every level of the next_state pins; a clock pulse first sets the
+    # output opposite to the captured value
+    for levels in roles.assignments():
+        captured = roles.captured(levels)
+        moves = list(levels.items())
         if captured == start_q:
-            moves = [(roles.data, 1 - captured), (roles.clock, active_clock), (roles.clock, inactive_clock)] + moves
-        add(moves, roles.clock, active_clock, outputs_for(structure, roles, captured, clock_type, roles.clock))
+            flip = roles.flipping(levels)
+            moves = [(pin, level) for pin, level in levels.items() if pin != flip] + [
+                (flip, 1 - levels[flip]), (roles.clock, active_clock), (roles.clock, inactive_clock),
+                (flip, levels[flip])]
+        add(moves, roles.clock, active_clock,
+            outputs_for(structure, roles, captured, clock_type, roles.clock, levels=levels),
+            levels if len(levels) > 1 else None)
 
-    # asynchronous pins under every side state
+    # asynchronous pins under every level of the clock and the next_state pins, after a clock
+    # pulse has set the output opposite to the forced value
     for pin, level, arc_type, q_after, other in (
             (roles.clear, roles.clear_level, "clear", 0, "preset"),
             (roles.preset, roles.preset_level, "preset", 1, "clear")):
         if pin is None:
             continue
-        for clock_level, data_level in ((active_clock, 1 - q_after), (active_clock, q_after),
-                                        (inactive_clock, 1 - q_after), (inactive_clock, q_after)):
-            moves = [(roles.data, 1 - q_after), (roles.clock, active_clock), (roles.clock, inactive_clock),
-                     (roles.clock, clock_level), (roles.data, data_level)]
-            add(moves, pin, level, outputs_for(structure, roles, q_after, arc_type, pin, other),
-                {roles.clock: clock_level, roles.data: data_level})
+        opposite = next(levels for levels in roles.assignments() if roles.captured(levels) != q_after)
+        for clock_level in (active_clock, inactive_clock):
+            for levels in roles.assignments():
+                moves = list(opposite.items()) + [(roles.clock, active_clock), (roles.clock, inactive_clock),
+                                                  (roles.clock, clock_level)] + list(levels.items())
+                add(moves, pin, level, outputs_for(structure, roles, q_after, arc_type, pin, other),
+                    {roles.clock: clock_level, **levels})
     return events
 
 
 def searched_tables(structure, roles):
-    if roles.scan_enable is not None:
-        raise refused(structure, "constraint plan for a scan function")
     return constraint_tables(flipflop_arcs(structure, roles))
 
 
-def constraint_plan(structure, roles, table, variant, fast_slew, settle):
-    kind, data_edge = table
-    if roles.scan_enable is not None:
-        raise refused(structure, "constraint plan for a scan function")
+def side_label(side):
+    return " ".join(f"{pin}={level}" for pin, level in side)
+
+
+def constraint_plan(structure, roles, table, variant, fast_slew, settle, side=()):
+    """The preparing and tested edges of one search of one side state.
+
+    The side state holds every other next_state pin at a level under which the captured value
+    follows the constrained pin, so that the old value is kept on one side of the boundary and the
+    new one captured on the other.
+    """
+    kind, data_edge, pin = table
     edge = "rising" if roles.clock_edge == "rise" else "falling"
     rules = dict(TIMING_TYPES[f"{kind}_{edge}"].variants)
     if variant not in rules:
         raise BenchError(f"{structure.name}: {kind} has no {variant!r} search")
+    if pin not in roles.constrained:
+        raise BenchError(f"{structure.name}: {pin} is not a constrained pin of its ff group")
+    if tuple(side) not in roles.sides(pin):
+        raise BenchError(f"{structure.name}: {side_label(side) or 'no side state'} is not a side state of {pin}")
+    held = dict(side)
     inactive_clock = 0 if roles.clock_edge == "rise" else 1
     new_level = 1 if data_edge == "rise" else 0
     old_level = 1 - new_level
+    old_value, new_value = roles.captured({**held, pin: old_level}), roles.captured({**held, pin: new_level})
     fast = full_ramp(fast_slew)
     gap = settle / 3
 
-    # the capture variant of hold starts the output at the new level, so that the clock
-    # edge must flip it back to the old data while the data is already moving
-    start_q = old_level if variant == "still" else new_level
-    waves = {pin.name: Wave(0) for pin in structure.inputs}
+    # the capture variant of hold starts the output at the new value, so that the clock
+    # edge must flip it back to the old one while the constrained pin is already moving
+    start_q = old_value if variant == "still" else new_value
+    waves = {name.name: Wave(held.get(name.name, 0)) for name in structure.inputs}
     waves[roles.clock] = Wave(inactive_clock)
     if roles.clear:
         waves[roles.clear] = Wave(roles.clear_level)
@@ -183,12 +245,13 @@ def constraint_plan(structure, roles, table, variant, fast_slew, settle):
         waves[roles.clear].move(now, 1 - roles.clear_level, fast)
         now += fast + gap
 
-    # a clock pulse sets the output unless the clear already left it at its start level
-    pulse = [(roles.data, start_q), (roles.clock, 1 - inactive_clock), (roles.clock, inactive_clock)]
+    # a clock pulse sets the output unless the clear already left it at its start value
+    setting_level = old_level if roles.captured({**held, pin: old_level}) == start_q else new_level
+    pulse = [(pin, setting_level), (roles.clock, 1 - inactive_clock), (roles.clock, inactive_clock)]
     if roles.clear and start_q == 0:
         pulse = []
-    for pin, level in pulse + [(roles.data, old_level)]:
-        if waves[pin].move(now, level, fast):
+    for moved, level in pulse + [(pin, old_level)]:
+        if waves[moved].move(now, level, fast):
             now += fast + gap
 
     # the tested edges take their times and ramps from parameters, so one deck serves every point
@@ -200,15 +263,16 @@ def constraint_plan(structure, roles, table, variant, fast_slew, settle):
                  f"{{td+rd}} {vdd_symbol if new_level else 0}"]
 
     # the output is watched for the captured value in setup, the kept value in hold
-    target = new_level if kind == "setup" else old_level
-    start = new_level if variant == "capture" else old_level
+    target = new_value if kind == "setup" else old_value
+    start = new_value if variant == "capture" else old_value
     output = (roles.true_outputs or roles.inverted_outputs)[0]
     if not roles.true_outputs:
         target, start = 1 - target, 1 - start
+    title = f"{structure.name} {kind} of {pin} {edge_name(new_level)}"
     return ConstraintPlan(
-        title=f"{structure.name} {kind} of {roles.data} {edge_name(new_level)}",
+        title=title + (f" with {side_label(side)}" if side else ""),
         kind=kind, variant=variant, rule=rules[variant], clock=roles.clock, clock_levels=clock_levels,
-        constrained=roles.data, old_level=old_level, new_level=new_level, output=output,
+        constrained=pin, old_level=old_level, new_level=new_level, output=output,
         start_level=start, target_level=target, waves=waves, prepared=now, clock_tail=clock_tail,
         data_tail=data_tail, settle=settle, gap=gap, fast_slew=fast_slew)
 
@@ -260,8 +324,6 @@ def check_edges(structure, roles):
     Every edge starts with the cell held in clear (or in preset where it has no clear), and each
     output is keyed by its own pin, the measured pin and its own edge.
     """
-    if roles.scan_enable is not None:
-        raise refused(structure, "check stimulus for a scan function")
     active_clock = 1 if roles.clock_edge == "rise" else 0
     start = {pin.name: 0 for pin in structure.inputs}
     for pin, level in ((roles.clear, roles.clear_level), (roles.preset, roles.preset_level)):
@@ -281,13 +343,17 @@ def check_edges(structure, roles):
 
     edges = []
 
-    # clock to output, each captured value
-    for captured in (1 - state, state):
-        moves = release + [(roles.data, captured)]
+    # clock to output at every level of the next_state pins
+    for levels in roles.assignments():
+        captured = roles.captured(levels)
+        moves = release + list(levels.items())
         if captured == state:
-            moves = release + [(roles.data, 1 - captured)] + pulse + [(roles.data, captured)]
+            flip = roles.flipping(levels)
+            moves = release + [(pin, level) for pin, level in levels.items() if pin != flip] + [
+                (flip, 1 - levels[flip])] + pulse + [(flip, levels[flip])]
+        side = tuple(levels.items()) if len(levels) > 1 else ()
         edges.append(DirectEdge(roles.clock, active_clock, dict(start), tuple(moves),
-                                outputs(captured, roles.clock)))
+                                outputs(captured, roles.clock), side))
 
     # asynchronous pins under every level of the other inputs
     # the clock moves first, so that a data move after it is never captured
@@ -360,8 +426,11 @@ class FlipFlop(Bench):
     def constraint_tables(self):
         return searched_tables(self.structure, self.roles)
 
-    def constraint_plan(self, table, variant, fast_slew, settle):
-        return constraint_plan(self.structure, self.roles, table, variant, fast_slew, settle)
+    def constraint_sides(self, table):
+        return self.roles.sides(table.pin)
+
+    def constraint_plan(self, table, variant, fast_slew, settle, side=()):
+        return constraint_plan(self.structure, self.roles, table, variant, fast_slew, settle, side)
 
     def capacitance_plan(self, pin, slew, settle):
         return capacitance_plan(self.structure, self.roles, pin, slew, settle)

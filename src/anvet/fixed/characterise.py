@@ -7,6 +7,7 @@ from .. import arcs as arc_rules
 from .. import kit, liberty
 from ..arcs import raised_search
 from ..benches import bench_for
+from ..benches.flipflop import side_label
 from ..jobs import JobPool, run_jobs
 from ..setting import run_setting
 from ..spice import child_cpu_seconds
@@ -40,7 +41,7 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
         log(f"{cell}: arc {key} follows from the state group but the kit has none")
     for key in differences["only_kit"]:
         log(f"{cell}: the kit has arc {key} that the state group does not give")
-    if differences["only_kit"] or differences["sense_differs"]:
+    if differences["only_kit"] or differences["sense_differs"] or differences["condition_differs"]:
         raise CharacterisationError(f"{cell}: arcs disagree with the kit: {differences}")
 
     kit_library = kit.read_library(paths.typical_liberty)
@@ -80,6 +81,7 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
     record["delay_grid"] = [delays.index_1, delays.index_2]
     record["delay_core_seconds_by_edge"] = {name: round(seconds, 1) for name, seconds in delay_runs.seconds_by_edge.items()}
     record["delay_tested"] = [list(point) for point in delays.tested]
+    record["delay_governing"] = {delay_label(*key): counts for key, counts in delays.governing_sides().items()}
     if worst:
         stop_at(worst, "slew", ("load", "pF"))
     log(f"{cell}: delay grid {len(delays.index_1)} by {len(delays.index_2)}")
@@ -111,6 +113,11 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
     return record
 
 
+def delay_label(arc, edge, part):
+    pin, related, timing_type, when = arc
+    return f"{pin} {timing_type} from {related}" + (f" when {when}" if when else "") + f" {edge} {part}"
+
+
 def refine_constraints(setting, folder, log=print):
     folder = Path(folder)
     index_1, index_2 = setting.constraint_grid
@@ -132,7 +139,7 @@ def refine_constraints(setting, folder, log=print):
 
 
 def table_record(table, start_1, start_2):
-    return {
+    found = {
         "grid": [table.index_1, table.index_2],
         "start_grid": [list(start_1), list(start_2)],
         "values": table.values().tolist(),
@@ -141,18 +148,31 @@ def table_record(table, start_1, start_2):
         "tested": [list(point) for point in table.extra],
         "rounds": table.rounds,
     }
+    if len(table.sides) > 1:
+        found["sides"] = {side_label(side): side_record(table, side) for side in table.sides}
+    return found
+
+
+def side_record(table, side):
+    """One side state's values, the grid points that it governs, and its share of the cost."""
+    results = list(table.points.values()) + list(table.extra.values())
+    return {
+        "values": table.values(side=side).tolist(),
+        "governs": sum(1 for result in table.points.values() if result.governing == side),
+        "transients": sum(result.sides[side].transients for result in results if side in result.sides),
+        "core_seconds": round(sum(result.sides[side].core_seconds for result in results if side in result.sides), 1),
+    }
 
 
 def cell_model(structure, derived, delays, tables, capacitances):
     delay_tables = delays.tables()
     timings = {}
     for arc in derived:
-        arc_key = (arc.pin, arc.related_pin, arc.timing_type)
         sdf_edges = arc_rules.TIMING_TYPES[arc.timing_type].sdf_edges if arc.timing_type in arc_rules.TIMING_TYPES else None
         if arc_rules.built(arc, "delay"):
             model_tables = {}
             for edge in ("rise", "fall"):
-                key = (arc_key, edge)
+                key = (arc_rules.arc_key(arc), edge)
                 if (key, "delay") not in delay_tables:
                     continue
                 delay_name, transition_name = CLOCK_TABLES[edge]
@@ -162,12 +182,12 @@ def cell_model(structure, derived, delays, tables, capacitances):
                                                               delay_tables[(key, "transition")])
             if model_tables:
                 timings.setdefault(arc.pin, []).append(liberty.TimingModel(
-                    arc.related_pin, arc.timing_type, arc.timing_sense, sdf_edges=sdf_edges, tables=model_tables))
+                    arc.related_pin, arc.timing_type, arc.timing_sense, when=arc.when, sdf_edges=sdf_edges,
+                    tables=model_tables, sdf_cond=arc.sdf_cond))
         elif arc_rules.built(arc, "constraint"):
-            search = arc_rules.TIMING_TYPES[arc.timing_type].search
             model_tables = {}
             for name in arc.tables:
-                table = tables[(search, arc_rules.TABLE_PARTS[name][0])]
+                table = tables[arc_rules.constraint_key(arc, name)]
                 model_tables[name] = liberty.Table("constraint", table.index_1, table.index_2, table.values())
             timings.setdefault(arc.pin, []).append(liberty.TimingModel(
                 arc.related_pin, arc.timing_type, sdf_edges=sdf_edges, tables=model_tables))

@@ -5,8 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ..arcs import raised_search, search_variants
+from ..arcs import TableKey, raised_search, search_variants
 from ..benches import bench_for
+from ..benches.flipflop import side_label
 from ..benches.base import (DISTURB_SHARE, PASS_PUSH_OUT, REFERENCE_SEPARATION, MeasureError, Wave, full_ramp,
                             judged)
 from ..jobs import KeptSessions, at_point
@@ -28,18 +29,46 @@ class ConstraintError(Exception):
 
 
 def table_name(table):
-    kind, edge = table
-    return f"{kind}_{edge}"
+    return TableKey(*table).name
+
+
+def side_folder(side):
+    return "_".join(f"{pin}{level}" for pin, level in side)
 
 
 @dataclass
 class Seeds:
+    """Seeds of a point's searches, with the seeds of each side state where they differ."""
     main: tuple = (None, None)
     still: tuple = (None, None)
+    by_side: dict = field(default_factory=dict)
+
+    def for_side(self, side):
+        return self.by_side.get(side, self)
+
+    def shifted(self, offset, width=None):
+        """The seeds moved by offset, with the main bracket width replaced where one is given."""
+        def moved(seeds):
+            main = (None if seeds.main[0] is None else seeds.main[0] + offset,
+                    seeds.main[1] if width is None else width)
+            return Seeds(main, seeds.still)
+        found = moved(self)
+        found.by_side = {side: moved(seeds) for side, seeds in self.by_side.items()}
+        return found
+
+
+@dataclass
+class SideResult:
+    value: float | None
+    capture: float | None = None
+    still: float | None = None
+    transients: int = 0
+    core_seconds: float = 0.0
 
 
 @dataclass
 class PointResult:
+    """The written value of a point, the largest of its side states, and the governing side's parts."""
     value: float | None
     capture: float | None = None
     still: float | None = None
@@ -48,6 +77,8 @@ class PointResult:
     fallbacks: int = 0
     within: bool | None = None
     core_seconds: float = 0.0
+    sides: dict = field(default_factory=dict)
+    governing: tuple | None = None
 
 
 def separation_times(plan, separation, constrained_ramp, related_ramp):
@@ -246,97 +277,127 @@ def close_sessions():
     SESSIONS.close()
 
 
-def constraint_session(setting, table, variant, folder):
-    """The ngspice session of this process for one search kind, kept from one point to the next,
-    and whether this call opened it."""
-    key = (str(Path(folder).resolve()), setting.key, table, variant)
+def constraint_session(setting, table, variant, folder, side=()):
+    """The ngspice session of this process for one search kind and side state, kept from one point
+    to the next, and whether this call opened it."""
+    table = TableKey(*table)
+    key = (str(Path(folder).resolve()), setting.key, table, variant, side)
 
     def open_session():
         plan = bench_for(setting.structure).constraint_plan(table, variant, setting.fast_slew * NS,
-                                                            setting.constraint_settle)
-        run_folder = Path(folder) / f"worker_{os.getpid()}" / f"{table_name(table)}_{variant}"
-        return ConstraintSearch(setting, plan, run_folder)
+                                                            setting.constraint_settle, side)
+        name = f"{table.name}_{variant}" + (f"_{side_folder(side)}" if side else "")
+        return ConstraintSearch(setting, plan, Path(folder) / f"worker_{os.getpid()}" / name)
     return SESSIONS.get(key, open_session)
 
 
-def point_job(setting, table, x, y, seeds, folder, decide=None, open_session=None):
-    """Search one point of a setup or hold table and return its result, the written value in ns.
+def point_job(setting, table, x, y, seeds, folder, decide=None, open_session=None, sides=None):
+    """Search one point of a setup or hold table in every side state and return its result, the
+    written value in ns being the largest.
 
     With decide, a bound in ns, the point is first only tested: where the written value lies
     within that bound of the main seed, no more is simulated and the value stays unknown.
-    open_session stands in for the ngspice sessions, as the replay of a refinement rule needs.
+    open_session and sides stand in for the ngspice sessions and the bench's side states, as the
+    replay of a refinement rule needs.
     """
     open_session = open_session or constraint_session
-    kind, _ = table
+    table = TableKey(*table)
+    sides = sides or bench_for(setting.structure).constraint_sides(table)
     used, searches, started = {}, {}, {}
     counts = Counter()
 
-    def search(variant):
-        if variant not in searches:
-            run, opened = open_session(setting, table, variant, folder)
+    def search(side, variant):
+        if (side, variant) not in searches:
+            run, opened = open_session(setting, table, variant, folder, side)
 
             # the preparing run of a session counts for the point that opened it
             run.use_point(x * NS, y * NS)
-            used[variant], started[variant] = run, (0, 0.0) if opened else (run.runs, run.cpu_seconds)
-            searches[variant] = BracketSearch(run.outcome)
-        return searches[variant]
+            used[(side, variant)] = run
+            started[(side, variant)] = (0, 0.0) if opened else (run.runs, run.cpu_seconds)
+            searches[(side, variant)] = BracketSearch(run.outcome)
+        return searches[(side, variant)]
 
-    def guarded(variant, action):
+    def guarded(side, variant, action):
         try:
-            return action(search(variant))
+            return action(search(side, variant))
         except (SearchError, MeasureError) as error:
-            raise ConstraintError(f"{table_name(table)} ({variant}) at constrained slew {x:.6g} ns, "
+            where = f" with {side_label(side)}" if side else ""
+            raise ConstraintError(f"{table.name} ({variant}){where} at constrained slew {x:.6g} ns, "
                                   f"related slew {y:.6g} ns: {error}") from error
 
-    def boundary(variant, seed, width, least_width=None):
+    def boundary(side, variant, seed, width, least_width=None):
         seed = None if seed is None else seed * NS
         width = None if width is None else width * NS
         options = {} if least_width is None else {"least_width": least_width * NS}
-        found = guarded(variant, lambda run: run.find(seed, width, **options))
+        found = guarded(side, variant, lambda run: run.find(seed, width, **options))
         counts["searches"] += 1
         counts["fallbacks"] += int(found.fallback)
         return found.value / NS
 
+    def passes(side, variant, at):
+        return guarded(side, variant, lambda run: run.run(at * NS).passes)
+
     # a search with a second variant writes the later of the two boundaries, as hold does
-    variants = search_variants(kind)
+    variants = search_variants(table.search)
     main_variant, raising_variant = variants[0], variants[1] if len(variants) > 1 else None
 
-    def still_step(at):
-        return guarded(raising_variant, lambda run: run.run(at * NS).passes)
+    def decided(centre, bound):
+        # one side fails below the bound, and every side passes above it
+        likely = sorted(sides, key=lambda side: -(seeds.for_side(side).main[0] or float("-inf")))
+        if not any(not passes(side, main_variant, centre - bound) for side in likely):
+            return False
+        if not all(passes(side, main_variant, centre + bound) for side in sides):
+            return False
+        return raising_variant is None or all(passes(side, raising_variant, centre + bound) for side in sides)
 
-    main, least_width = seeds.main, None
+    def side_value(side, main, least_width):
+        own = seeds.for_side(side)
+        main = main or own.main
+        if raising_variant is None:
+            return SideResult(boundary(side, main_variant, *main, least_width))
+        value, capture, still = hold_value(lambda: boundary(side, main_variant, *main, least_width),
+                                           lambda at: passes(side, raising_variant, at),
+                                           lambda: boundary(side, raising_variant, *own.still))
+        return SideResult(value, capture, still)
+
+    main, least_width = None, None
+    found = {}
     finished = False
     try:
         result = None
         if decide is not None:
-            centre = main[0]
-            within = guarded(main_variant, lambda run: run.within(centre * NS, decide * NS))
-            if within and raising_variant:
-                within = still_step(centre + decide)
-            if within:
+            centre = seeds.main[0]
+            if decided(centre, decide):
                 result = PointResult(None, within=True)
-            main, least_width = (centre, 2 * decide), 2 * decide
-        if result is None and raising_variant is None:
-            result = PointResult(boundary(main_variant, *main, least_width))
-        elif result is None:
-            value, capture, still = hold_value(lambda: boundary(main_variant, *main, least_width), still_step,
-                                               lambda: boundary(raising_variant, *seeds.still))
-            result = PointResult(value, capture, still)
+            least_width = 2 * decide
+            main = (centre, 2 * decide) if len(sides) == 1 else None
+        if result is None:
+            for side in sides:
+                found[side] = side_value(side, main, least_width)
+            governing = max(sides, key=lambda side: found[side].value)
+            chosen = found[governing]
+            result = PointResult(chosen.value, chosen.capture, chosen.still, governing=governing)
 
         # the test decides, since the passing end may lie up to the resolution past the true boundary
         if decide is not None and result.within is None:
             result.within = False
         finished = True
     finally:
-        for variant, run in used.items():
-            counts["transients"] += run.runs - started[variant][0]
-            counts["core_seconds"] += run.cpu_seconds - started[variant][1]
+        for (side, variant), run in used.items():
+            transients = run.runs - started[(side, variant)][0]
+            seconds = run.cpu_seconds - started[(side, variant)][1]
+            counts["transients"] += transients
+            counts["core_seconds"] += seconds
+            part = found.setdefault(side, SideResult(None))
+            part.transients += transients
+            part.core_seconds += seconds
 
             # a session that a failed point leaves behind is not trusted with the next one
             if not finished:
                 SESSIONS.drop(run)
     result.searches, result.transients, result.fallbacks = counts["searches"], counts["transients"], counts["fallbacks"]
     result.core_seconds = counts["core_seconds"]
+    result.sides = found
     return result
 
 
@@ -349,6 +410,7 @@ class ConstraintTable:
     extra: dict = field(default_factory=dict)
     rounds: list = field(default_factory=list)
     pending: list = field(default_factory=list)
+    sides: list = field(default_factory=lambda: [()])
 
     @property
     def name(self):
@@ -357,25 +419,30 @@ class ConstraintTable:
     def grid_points(self):
         return [(x, y) for x in self.index_1 for y in self.index_2]
 
-    def values(self, part="value"):
+    def values(self, part="value", side=None):
         table = np.empty((len(self.index_1), len(self.index_2)))
         for i, x in enumerate(self.index_1):
             for j, y in enumerate(self.index_2):
-                table[i, j] = self._part(self.points[(x, y)], part)
+                result = self.points[(x, y)]
+                table[i, j] = self._part(result if side is None else result.sides[side], part)
         return table
 
     @staticmethod
     def _part(result, part):
         return result.capture if part == "capture" else result.value
 
-    def interpolate(self, x, y, part="value"):
-        return grid.bilinear(self.index_1, self.index_2, self.values(part), x, y)
+    def interpolate(self, x, y, part="value", side=None):
+        return grid.bilinear(self.index_1, self.index_2, self.values(part, side), x, y)
 
     def known(self, point):
         return self.points.get(point) or self.extra.get(point)
 
-    def nearest_still(self, x, y):
-        found = [(p, r.still) for p, r in list(self.points.items()) + list(self.extra.items()) if r.still is not None]
+    def nearest_still(self, x, y, side=None):
+        found = []
+        for point, result in list(self.points.items()) + list(self.extra.items()):
+            part = result if side is None else result.sides.get(side)
+            if part is not None and part.still is not None:
+                found.append((point, part.still))
         if not found:
             return None
         span_1 = self.index_1[-1] - self.index_1[0]
@@ -385,29 +452,45 @@ class ConstraintTable:
 
     def seeds(self, x, y):
         part = "capture" if raised_search(self.table[0]) else "value"
-        return Seeds((self.interpolate(x, y, part), None), (self.nearest_still(x, y), None))
+        if len(self.sides) == 1:
+            return Seeds((self.interpolate(x, y, part), None), (self.nearest_still(x, y), None))
+
+        # each side state is seeded from its own table, and a test decides against the written one
+        by_side = {side: Seeds((self.interpolate(x, y, part, side), None), (self.nearest_still(x, y, side), None))
+                   for side in self.sides}
+        return Seeds((self.interpolate(x, y), None), (None, None), by_side)
 
     def raised(self, cell):
         x0, x1, y0, y1 = cell
         corners = [self.points[(x, y)] for x in (x0, x1) for y in (y0, y1)]
-        return any(result.capture is not None and result.value != result.capture for result in corners)
+        parts = [part for result in corners for part in (result.sides.values() if len(self.sides) > 1 else [result])]
+        return any(part.capture is not None and part.value != part.capture for part in parts)
 
     def cells(self):
         return [(x0, x1, y0, y1) for x0, x1 in zip(self.index_1, self.index_1[1:])
                 for y0, y1 in zip(self.index_2, self.index_2[1:])]
 
 
-def grid_job(setting, table, index_1, index_2, folder, open_session=None):
-    """Search every point of the starting grid in snake order, each seeded from the points before it."""
-    main = [[None] * len(index_2) for _ in index_1]
-    constraint = ConstraintTable(table, list(index_1), list(index_2))
+def grid_job(setting, table, index_1, index_2, folder, open_session=None, sides=None):
+    """Search every point of the starting grid in snake order, each side state seeded from its own
+    points before it."""
+    table = TableKey(*table)
+    sides = sides or bench_for(setting.structure).constraint_sides(table)
+    main = {side: [[None] * len(index_2) for _ in index_1] for side in sides}
+    constraint = ConstraintTable(table, list(index_1), list(index_2), sides=list(sides))
     order = snake_order(len(index_1), len(index_2))
+    part = "capture" if raised_search(table.search) else "value"
     for position, (i, j) in enumerate(order):
         x, y = index_1[i], index_2[j]
-        seed = predicted_seed(main, index_1, index_2, order, position)
-        seeds = Seeds((seed, None), (constraint.nearest_still(x, y), None))
-        result = at_point(table_name(table), f"constrained slew {x:.6g} ns, related slew {y:.6g} ns",
-                          lambda: point_job(setting, table, x, y, seeds, folder, open_session=open_session))
-        main[i][j] = result.capture if raised_search(table[0]) else result.value
+        by_side = {side: Seeds((predicted_seed(main[side], index_1, index_2, order, position), None),
+                               (constraint.nearest_still(x, y, None if len(sides) == 1 else side), None))
+                   for side in sides}
+        seeds = by_side[sides[0]] if len(sides) == 1 else Seeds(by_side=by_side)
+        result = at_point(table.name, f"constrained slew {x:.6g} ns, related slew {y:.6g} ns",
+                          lambda: point_job(setting, table, x, y, seeds, folder, open_session=open_session,
+                                            sides=sides))
+        for side in sides:
+            found = result if len(sides) == 1 else result.sides[side]
+            main[side][i][j] = ConstraintTable._part(found, part)
         constraint.points[(x, y)] = result
     return constraint

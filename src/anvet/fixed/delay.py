@@ -33,25 +33,30 @@ def event_measures(event, vdd, low_share, high_share):
 def read_event(event, values, start):
     """The delay and transition of each output, and the time from the edge's start to the last crossing."""
     results, finish = [], 0.0
-    for output, edge, arc in event.outputs:
+    for output, edge, arcs in event.outputs:
         node = output.lower()
         times = {suffix: values[f"{node}_{suffix}"] for suffix in ("mid", "low", "high")}
         finish = max(finish, max(times.values()) - start)
-        results.append({"arc": arc, "edge": edge, "delay": times["mid"] - values["ref"],
+        results.append({"arcs": arcs, "edge": edge, "delay": times["mid"] - values["ref"],
                         "transition": abs(times["high"] - times["low"]), "side": event.side})
     return results, finish
 
 
 def slowest(results):
+    """The largest delay and transition of each arc and edge, over every side state that the arc's
+    when allows, with the side state that gave each."""
     tables = {}
     for result in results:
-        key = (result["arc"], result["edge"])
-        best = tables.get(key)
-        if best is None:
-            tables[key] = dict(result)
-            continue
-        best["delay"] = max(best["delay"], result["delay"])
-        best["transition"] = max(best["transition"], result["transition"])
+        for arc in result["arcs"]:
+            key = (arc, result["edge"])
+            best = tables.get(key)
+            if best is None:
+                tables[key] = {"delay": result["delay"], "transition": result["transition"],
+                               "delay_side": result["side"], "transition_side": result["side"]}
+                continue
+            for part in ("delay", "transition"):
+                if result[part] > best[part]:
+                    best[part], best[f"{part}_side"] = result[part], result["side"]
     return tables
 
 
@@ -241,10 +246,13 @@ class DelayRuns:
             for load, results in found.items():
                 by_point.setdefault((slew, load), []).extend(results)
 
-        # each table takes the slowest side state of its edge
-        measured = {point: {key: (value["delay"] / NS, value["transition"] / NS)
-                            for key, value in slowest(results).items()} for point, results in by_point.items()}
-        return measured, transients
+        # each table takes the slowest side state that its when allows
+        measured, governing = {}, {}
+        for point, results in by_point.items():
+            tables = slowest(results)
+            measured[point] = {key: (value["delay"] / NS, value["transition"] / NS) for key, value in tables.items()}
+            governing[point] = {key: (value["delay_side"], value["transition_side"]) for key, value in tables.items()}
+        return measured, transients, governing
 
 
 class DelayGrid:
@@ -255,6 +263,7 @@ class DelayGrid:
         self.log = log or (lambda line: None)
         self.index_1, self.index_2 = list(index_1), list(index_2)
         self.points = {}
+        self.governing = {}
         self.tested = []
         self.counts = Counter()
 
@@ -264,9 +273,21 @@ class DelayGrid:
             return
         if self.runs.states is None:
             self.counts["delay"] += self.runs.prepare()
-        measured, transients = self.runs.measure(missing)
+        measured, transients, governing = self.runs.measure(missing)
         self.counts[kind] += transients
         self.points.update(measured)
+        self.governing.update(governing)
+
+    def governing_sides(self):
+        """For each table, how many grid points each side state governs."""
+        found = {}
+        for point in self.grid_points():
+            for (arc, edge), sides in self.governing[point].items():
+                for part, side in zip(("delay", "transition"), sides):
+                    label = " ".join(f"{pin}={level}" for pin, level in sorted(side.items())) or "no side"
+                    counts = found.setdefault((arc, edge, part), Counter())
+                    counts[label] += 1
+        return {key: dict(counts) for key, counts in found.items()}
 
     def grid_points(self):
         return [(x, y) for x in self.index_1 for y in self.index_2]

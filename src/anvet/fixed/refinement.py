@@ -42,9 +42,7 @@ def edge_seeds(table, point, axis, cell_miss):
     """
     share = grid.TEST_SHARES[0] if axis == "constrained" else grid.TEST_SHARES[1]
     reach = cell_miss * 0.25 / (share * (1 - share))
-    seeds = table.seeds(*point)
-    seeds.main = (seeds.main[0] + reach / 2, abs(reach))
-    return seeds
+    return table.seeds(*point).shifted(reach / 2, abs(reach))
 
 
 def edge_error(table, cell, axis, point):
@@ -215,11 +213,9 @@ def grown(table, found, cuts, record):
         if tested is not None and tested.value is not None:
             table.points[point] = tested
             continue
-        seeds = table.seeds(*point)
         bend = bends.get(("constrained", point[0]), lambda at: 0.0)(point[1]) + \
             bends.get(("related", point[1]), lambda at: 0.0)(point[0])
-        seeds.main = (seeds.main[0] + bend, seeds.main[1])
-        requests.append((table, point, seeds, "points", None))
+        requests.append((table, point, table.seeds(*point).shifted(bend), "points", None))
         record["grid_points"] += 1
     table.index_1, table.index_2 = index_1, index_2
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..arcs import TableKey
 from . import constraints, grid, refinement
 from .search import Outcome
 
@@ -21,9 +22,16 @@ STILL_BELOW = 50 * PS
 COUNTS = ("searches", "transients")
 NOT_MODELLED = ("The reference runs of the real sessions, one for each clock slew in each worker, are not modelled, "
                 "and nor is the preparing run that opens a session, so the replayed transients leave both out.")
-# the constraint tables of sg13g2_dfrbp_2, which the truths hold
-TABLES = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
-TABLE_KEYS = {constraints.table_name(key): key for key in TABLES}
+# the constraint tables of pin D of sg13g2_dfrbp_2, which the truths hold under the names of runs A and B
+TABLES = tuple(TableKey(search, edge, "D") for search, edge in (("setup", "rise"), ("setup", "fall"),
+                                                                 ("hold", "rise"), ("hold", "fall")))
+
+
+def truth_name(key):
+    return f"{key[0]}_{key[1]}"
+
+
+TABLE_KEYS = {truth_name(key): key for key in TABLES}
 
 
 class ReplayError(Exception):
@@ -44,7 +52,7 @@ class TruthTable:
             self.values = np.asarray(self.values, dtype=float)
             grid.bilinear(self.index_1, self.index_2, self.values, self.index_1[0], self.index_2[0])
         except (grid.GridError, ValueError, TypeError, IndexError) as error:
-            raise ReplayError(f"{constraints.table_name(self.table)}: {error}") from error
+            raise ReplayError(f"{truth_name(self.table)}: {error}") from error
 
     def value(self, x, y):
         return grid.bilinear(self.index_1, self.index_2, self.values, x, y)
@@ -77,7 +85,7 @@ class TruthSession:
 def truth_opener(truths, scale=FIGURE_SCALE):
     """An opener for point_job that gives each point fresh stand-in sessions, so no preparing run is counted."""
 
-    def open_session(context, table, variant, folder):
+    def open_session(context, table, variant, folder, side=()):
         below = STILL_BELOW if table[0] == "hold" and variant == "still" else 0.0
         return TruthSession(truths[table], below, scale), True
 
@@ -192,11 +200,11 @@ def replay(path, refinement=refinement.Refinement, scale=FIGURE_SCALE, **options
     open_session = truth_opener(truth.truths, scale)
 
     # starting grid in snake order
-    started = [constraints.grid_job(None, key, *truth.start_grids[key], None, open_session=open_session)
+    started = [constraints.grid_job(None, key, *truth.start_grids[key], None, open_session=open_session, sides=[()])
                for key in truth.truths]
 
     def evaluate(requests, stage):
-        return [constraints.point_job(None, key, x, y, seeds, None, decide, open_session=open_session)
+        return [constraints.point_job(None, key, x, y, seeds, None, decide, open_session=open_session, sides=[()])
                 for key, (x, y), seeds, decide in requests]
 
     worst = refinement(started, evaluate, **options).run()
@@ -204,7 +212,7 @@ def replay(path, refinement=refinement.Refinement, scale=FIGURE_SCALE, **options
     tables = []
     for table in started:
         rounds = [{part: entry[part] for part in ("round", "tests", "grid_points", *COUNTS)} for entry in table.rounds]
-        tables.append(TableReplay(table.name, list(table.index_1), list(table.index_2), rounds,
+        tables.append(TableReplay(truth_name(table.table), list(table.index_1), list(table.index_2), rounds,
                                   truth.measured[table.table]))
     return Replay(truth.path, truth.source, tables, worst)
 

@@ -107,10 +107,6 @@ class BracketSearch:
         self.outcomes[at] = outcome
         return outcome
 
-    def within(self, centre, half_width):
-        """Whether the boundary lies above centre - half_width and at or below centre + half_width."""
-        return not self.run(centre - half_width).passes and self.run(centre + half_width).passes
-
     def bracket(self, seed, width, least_width=LEAST_WIDTH):
         span_low, span_high = search_span()
         if seed is None:

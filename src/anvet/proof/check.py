@@ -5,7 +5,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit, liberty
-from ..arcs import TABLE_PARTS, TIMING_TYPES, built
+from ..arcs import TABLE_PARTS, TIMING_TYPES, TableKey, built
+from ..benches.flipflop import side_label
+from ..benches.logic import Function
 from ..benches import bench_for
 from ..fixed import constraints, grid
 from ..fixed.characterise import describe_point
@@ -33,10 +35,12 @@ class WrittenTable:
     index_1: list
     index_2: list
     values: list
+    when: str | None = None
 
     @property
     def label(self):
-        return f"{self.pin} {self.timing_type} from {self.related_pin} {self.name}"
+        condition = f" when {self.when}" if self.when else ""
+        return f"{self.pin} {self.timing_type} from {self.related_pin}{condition} {self.name}"
 
     def interpolate(self, x, y):
         try:
@@ -53,6 +57,7 @@ def written_tables(path, cell):
         for timing in pin.get_groups("timing"):
             timing_type = str(timing.get("timing_type") or "combinational").strip('"')
             related = str(timing.get("related_pin")).strip('"')
+            when = str(timing.get("when")).strip('"') if timing.get("when") is not None else None
             for table in timing.groups:
                 try:
                     index_1 = [float(v) for v in table.get_array("index_1").flatten()]
@@ -62,13 +67,17 @@ def written_tables(path, cell):
                     raise CheckError(f"{path}: {table.group_name} of {pin.args[0]} from {related} "
                                      f"cannot be read: {error}") from error
                 tables.append(WrittenTable(str(pin.args[0]), related, timing_type, table.group_name,
-                                           index_1, index_2, values))
+                                           index_1, index_2, values, when))
     return tables
 
 
 def expected_tables(structure):
-    return {(arc.pin, arc.related_pin, arc.timing_type, name) for arc in bench_for(structure).arcs()
+    return {(arc.pin, arc.related_pin, arc.timing_type, arc.when, name) for arc in bench_for(structure).arcs()
             if built(arc, "delay") or built(arc, "constraint") for name in arc.tables}
+
+
+def holds(when, levels):
+    return when is None or Function(when).value(levels) == 1
 
 
 def measured_as(table, measure):
@@ -152,6 +161,28 @@ def starting_table(table, start_grid):
                         list(start_grid[0]), list(start_grid[1]), values)
 
 
+def check_seeds(table, found, x, y):
+    """Seeds of a check search from the written table, and for each side state from its own values in
+    the run record, which only shortens the searches."""
+    predicted = table.interpolate(x, y)
+    seeds = constraints.Seeds((predicted, None), (predicted, None))
+    for label, side in found.get("sides", {}).items():
+        try:
+            value = grid.bilinear(*found["grid"], side["values"], x, y)
+        except (grid.GridError, KeyError, TypeError, ValueError) as error:
+            raise CheckError(f"{table.label}: the run record's values of side state {label} cannot be read: "
+                             f"{error}") from error
+        seeds.by_side[side_key(label)] = constraints.Seeds((value, None), (value, None))
+    return seeds
+
+
+def side_key(label):
+    try:
+        return tuple((pin, int(level)) for pin, level in (part.split("=") for part in label.split()))
+    except ValueError:
+        raise CheckError(f"side state {label!r} of the run record is not pin=level pairs") from None
+
+
 def library_digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
@@ -161,8 +192,8 @@ def describe_edge(job):
 
 
 def direct_runs(setting, run_folder, delay_points, constraint_jobs):
-    """The delay and transition of each output edge at each point, their transient count, and the
-    constraint searches.
+    """The delay and transition of each output edge at each point for each direct edge, their
+    transient count, and the constraint searches.
 
     The delays come from the check's own stimulus, one measured edge from time zero in each
     transient, and not from the characterisation's prepared states, so that a fault of that plan shows.
@@ -175,7 +206,7 @@ def direct_runs(setting, run_folder, delay_points, constraint_jobs):
         constraint_results = run_jobs(constraints.point_job, constraint_jobs, pool=pool,
                                       describe=describe_point)
     constraints.close_sessions()
-    return direct.slowest([values for values, _, _ in found]), sum(count for _, count, _ in found), constraint_results
+    return [values for values, _, _ in found], sum(count for _, count, _ in found), constraint_results
 
 
 def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log=print):
@@ -200,10 +231,11 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
 
     structure = setting.structure
     tables = written_tables(library_path, cell)
-    found = {(t.pin, t.related_pin, t.timing_type, t.name): t for t in tables}
-    missing = sorted(expected_tables(structure) - set(found))
+    found = {(t.pin, t.related_pin, t.timing_type, t.when, t.name): t for t in tables}
+    missing = sorted(expected_tables(structure) - set(found), key=str)
     if missing:
-        raise CheckError(f"{library_path} lacks {len(missing)} tables, first {' '.join(missing[0])}")
+        first = " ".join(part for part in missing[0] if part is not None)
+        raise CheckError(f"{library_path} lacks {len(missing)} tables, first {first}")
     unknown = [t.label for t in tables if not measured_as(t, "delay") and not measured_as(t, "constraint")]
     if unknown:
         raise CheckError(f"{library_path}: no check measures {unknown[0]}")
@@ -223,26 +255,27 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
     for table in tables:
         if not measured_as(table, "constraint"):
             continue
-        key = (TIMING_TYPES[table.timing_type].search, TABLE_PARTS[table.name][0])
-        name = constraints.table_name(key)
+        key = TableKey(TIMING_TYPES[table.timing_type].search, TABLE_PARTS[table.name][0], table.pin)
+        name = key.name
         if name not in refinement:
             raise CheckError(f"{record_path} has no refinement record of {name}")
         avoid = [tuple(point) for point in refinement[name]["tested"]]
         points = check_points(table.index_1, table.index_2, CONSTRAINT_POINTS, seed, f"{cell}:{name}", avoid)
         constraint_tables.append((table, key, points))
         for n, (x, y) in enumerate(points):
-            predicted = table.interpolate(x, y)
-            seeds = constraints.Seeds((predicted, None), (predicted, None))
-            jobs.append((setting, key, x, y, seeds, run_folder / "constraint"))
+            jobs.append((setting, key, x, y, check_seeds(table, refinement[name], x, y), run_folder / "constraint"))
             constraint_points.append((table, (x, y)))
 
-    delay_values, delay_transients, constraint_results = direct_runs(setting, run_folder, delay_points, jobs)
+    by_edge, delay_transients, constraint_results = direct_runs(setting, run_folder, delay_points, jobs)
+    edges = bench_for(structure).check_edges()
 
-    # delay and transition against their tables
+    # delay and transition against their tables, each the slowest of the edges that its when allows
     reports = []
     for table in delay_tables:
         edge, part = TABLE_PARTS[table.name]
         arc = (table.pin, table.related_pin, edge)
+        allowed = [found for direct_edge, found in zip(edges, by_edge) if holds(table.when, direct_edge.levels)]
+        delay_values = direct.slowest(allowed)
         measured = []
         for x, y in delay_points:
             values = delay_values.get((x, y), {})
@@ -255,10 +288,18 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
     # setup and hold against their tables, before and after refinement
     by_table = {}
     for (table, point), result in zip(constraint_points, constraint_results):
-        by_table.setdefault(id(table), []).append(result.value)
+        by_table.setdefault(id(table), []).append(result)
     for table, key, points in constraint_tables:
-        before = starting_table(table, refinement[constraints.table_name(key)]["start_grid"])
-        reports.append(judge(table, points, by_table[id(table)], constraint_bound, key[0], before))
+        before = starting_table(table, refinement[key.name]["start_grid"])
+        results = by_table[id(table)]
+        report = judge(table, points, [result.value for result in results], constraint_bound, key.search, before)
+
+        # every side state was searched at the point, and the largest is judged
+        for row, result in zip(report["points"], results):
+            if len(result.sides) > 1:
+                row["sides_ns"] = {side_label(side): part.value for side, part in result.sides.items()}
+                row["governing"] = side_label(result.governing)
+        reports.append(report)
 
     transients = {"delay": delay_transients,
                   "constraint": sum(result.transients for result in constraint_results)}

@@ -5,8 +5,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from anvet.fixed import constraints
-from anvet.fixed.replay import TABLES
+from anvet.fixed.replay import TABLES, truth_name
 from anvet.proof import check
 
 HERE = Path(__file__).resolve().parent
@@ -84,7 +83,7 @@ def run_a_truth(repository, run, report_revision):
     reported = report_rows(repository, report_revision)
     tables = {}
     for key in TABLES:
-        name = constraints.table_name(key)
+        name = truth_name(key)
         found = record["constraint_tables"][name]
         rounds = [{part: entry[part] for part in ("round", "tests", "grid_points", "searches", "transients")}
                   for entry in found["rounds"]]
@@ -95,7 +94,7 @@ def run_a_truth(repository, run, report_revision):
                     "rounds": rounds}
 
         # run record checked against the report
-        row = reported.get((run["corner"], key))
+        row = reported.get((run["corner"], key[:2]))
         if row is None:
             raise ExtractError(f"{REPORT} at {report_revision} has no row for {name} at {run['corner']}")
         if row != {part: measured[part] for part in ("grid", "start", "refinement")}:
@@ -116,7 +115,7 @@ def run_b_truth(repository, run, report_revision):
         key = LIBERTY_TABLES.get((table.timing_type, table.name))
         if table.pin != "D" or table.related_pin != "CLK" or key is None:
             continue
-        name = constraints.table_name(key)
+        name = truth_name(key)
         measured = reported.get((run["corner"], key))
         if measured is None:
             raise ExtractError(f"{REPORT} at {report_revision} has no row for {name} at {run['corner']}")
@@ -128,10 +127,10 @@ def run_b_truth(repository, run, report_revision):
                                f"but run {run['run']} wrote {measured['grid'][0]} by {measured['grid'][1]}")
         tables[name] = {"index_1": table.index_1, "index_2": table.index_2, "values": table.values,
                         "start_grid": [KIT_GRID, KIT_GRID], "measured": measured}
-    missing = [constraints.table_name(key) for key in TABLES if constraints.table_name(key) not in tables]
+    missing = [truth_name(key) for key in TABLES if truth_name(key) not in tables]
     if missing:
         raise ExtractError(f"{run['file']} at {run['file_commit']} lacks {', '.join(missing)} of pin D")
-    ordered = {constraints.table_name(key): tables[constraints.table_name(key)] for key in TABLES}
+    ordered = {truth_name(key): tables[truth_name(key)] for key in TABLES}
     measured_from = f"the table of setup and hold before and after refinement in {REPORT}"
     return {"source": source(run, report_revision, measured_from), "tables": ordered}
 
