@@ -4,7 +4,7 @@ ANVET := $(VENV)/bin/anvet
 CORNER ?= typ_1p20V_25C
 SAMPLE_CORNERS := typ_1p20V_25C
 COMMITTED_CORNERS := slow_0p90V_m40C
-MAP_CELLS := sg13g2_dfrbp_2
+MAP_CELLS := sg13g2_dfrbp_2 -unused sg13g2_sdfrbpq_1
 LIBERTY ?= build/lib/anvet_sg13g2_$(CORNER).lib
 
 corner_args = $(shell $(VENV)/bin/python -c "from anvet.corner import parse_corner; c = parse_corner('$(1)'); print(f'--vdd {c.vdd:g} --temp {c.temp:g} --process {c.process}')")

@@ -229,6 +229,11 @@ The table's value at a point is its bilinear interpolation, and a point outside 
 
 The verdict of each cell, with the SHA-256 of the file it judged, is written to ``build/check/<corner>/<cell>.json``. ``anvet merge`` merges only the cells whose verdict passed on that very file, so a cell written again after its check is left out until it is checked again. A left-out cell needs its row ``NAME:liberty:CELL/CORNER/present`` in ``signoff/pending``, or the merge fails.
 
+Mapping
+-------
+
+``make map`` synthesises ``synth/reset_register.v`` with Yosys 0.69+post (git sha1 v0.69) and maps its flip-flops onto the written library with ``dfflibmap``. The four registers, which have an asynchronous clear, map onto sg13g2_dfrbp_2, and sg13g2_sdfrbpq_1 stays unused, also in a design whose registers take their data through a multiplexer. ``dfflibmap`` skips the scan cell because its ``next_state``, ``(SCE*SCD)+(!SCE*D)``, is not one pin and does not hold ``IQ``, and it reports the skip only among its debug messages, without a warning. With the scan cell alone in the library, the register cannot be legalised and the mapping fails. ``make map`` therefore requires both cells in the library and fails on any instance of the scan cell.
+
 Timed path
 ----------
 

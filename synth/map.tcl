@@ -24,10 +24,18 @@ proc count {selection} {
 
 # command line
 if {$::argc < 3} {
-    fail "usage: yosys -c synth/map.tcl -- LIBERTY NETLIST CELL..."
+    fail "usage: yosys -c synth/map.tcl -- LIBERTY NETLIST CELL... \[-unused CELL...\]"
 }
 lassign $::argv liberty netlist
-set expected_cells [lrange $::argv 2 end]
+set cells [lrange $::argv 2 end]
+set split [lsearch -exact $cells -unused]
+if {$split < 0} {
+    set expected_cells $cells
+    set unused_cells {}
+} else {
+    set expected_cells [lrange $cells 0 [expr {$split - 1}]]
+    set unused_cells [lrange $cells [expr {$split + 1}] end]
+}
 
 # library cells
 if {![file isfile $liberty]} {
@@ -46,7 +54,7 @@ foreach name [split [selected -list =A:blackbox] "\n"] {
         lappend library_cells $name
     }
 }
-foreach cell $expected_cells {
+foreach cell [concat $expected_cells $unused_cells] {
     if {$cell ni $library_cells} {
         fail "$liberty has no cell $cell"
     }
@@ -83,6 +91,16 @@ if {$foreign > 0} {
 foreach cell $expected_cells {
     if {[count [list t:$cell]] == 0} {
         fail "no instance of $cell in the mapped $top"
+    }
+}
+
+# cells left unused
+# dfflibmap skips a cell whose next_state selects between two pins, such as a scan flip-flop's,
+# so an instance of such a cell means that Yosys has changed how it maps.
+foreach cell $unused_cells {
+    set used [count [list t:$cell]]
+    if {$used > 0} {
+        fail "$used instances of $cell in the mapped $top, which dfflibmap was expected to leave unused"
     }
 }
 
