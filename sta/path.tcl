@@ -30,6 +30,7 @@ foreach edge {rise fall} {
         error "[llength $ends] paths end at $capture_pin on its $edge edge where one was expected"
     }
     set end [lindex $ends 0]
+    puts "capture_cell $edge $capture_pin [get_property [[$end pin] instance] ref_name]"
 
     # the waveform above puts the launching edge at 0, so the clock reaches the register at its latency
     puts "clock $edge $launch_pin [$end source_clk_latency]"

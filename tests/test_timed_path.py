@@ -12,7 +12,7 @@ from anvet.proof import timed_path
 from anvet.setting import settle_time
 from anvet.corner import parse_corner
 from anvet.spice import OPTIONS, Session
-from anvet.proof.timed_path import PathCase, PathError, Stimulus
+from anvet.proof.timed_path import PATH_CASE, SCAN_PATH_CASE, PathCase, PathError, Stimulus
 
 NS = 1e-9
 FF = 1e-15
@@ -22,6 +22,7 @@ SAMPLE = Path(__file__).parent.parent / "samples" / "anvet_sg13g2_typ_1p20V_25C.
 CASES = Path(__file__).parent / "cases" / "path"
 RESISTANCE = 10e3
 CAPACITANCE = 40e-15
+SCAN_CELL = "sg13g2_sdfrbpq_1"
 
 
 def load_generator():
@@ -64,6 +65,9 @@ def test_generated_files_are_current(generator):
     for name, text in (("wire.spef", generator.spef_text("path", generator.NET, generator.DRIVER, generator.LOAD,
                                                          generator.RESISTANCE, generator.CAPACITANCE,
                                                          generator.SEGMENTS)),
+                       ("scan_wire.spef", generator.spef_text("scan_path", generator.NET, generator.DRIVER,
+                                                              generator.SCAN_LOAD, generator.RESISTANCE,
+                                                              generator.CAPACITANCE, generator.SEGMENTS)),
                        ("wire.sp", generator.spice_text(generator.NET, generator.DRIVER, generator.LOAD,
                                                         generator.RESISTANCE, generator.CAPACITANCE,
                                                         generator.SEGMENTS))):
@@ -241,6 +245,7 @@ def test_sta_warning_fails(paths, tmp_path):
     ["--corner", "typ_1p20V_25C"],
     ["--corner", "typ_1p2V_25C", "--liberty", str(SAMPLE)],
     ["--corner", "typ_1p20V_25C", "--liberty", str(SAMPLE), "--fast"],
+    ["--corner", "typ_1p20V_25C", "--liberty", str(SAMPLE), "--case", "latch"],
 ])
 def test_usage_errors_exit_2(argv, capsys):
     assert timed_path.main(argv) == 2
@@ -256,7 +261,7 @@ def test_gate_that_cannot_run_exits_1(tmp_path, capsys):
 
 
 def test_miss_exits_1(monkeypatch, tmp_path, capsys):
-    def missing_report(paths, corner, liberty, folder):
+    def missing_report(paths, corner, liberty, folder, case=PATH_CASE):
         sta = {edge: {"clock": 0.0, "driver": 0.30 * NS, "capture": 0.45 * NS} for edge in ("rise", "fall")}
         spice = {edge: {"clock": 3 * NS, "driver": 3.31 * NS, "capture": 3.38 * NS} for edge in ("rise", "fall")}
         return timed_path.path_report(corner, liberty, timed_path.stimulus_for(corner),
@@ -284,3 +289,95 @@ def test_gate_passes_at_typical(tmp_path, capsys):
         # the generator sizes the wire for tens of picoseconds at this corner
         assert 0.02 < result["ngspice"]["wire_delay_ns"] < 0.2
     assert (tmp_path / "sta" / "path.sdf").is_file()
+
+
+def test_scan_case_ties_scan_enable_low(paths):
+    cell, connections = timed_path.verilog_instance(SCAN_PATH_CASE.verilog, "u2")
+    assert cell == SCAN_CELL
+    assert connections["SCE"] == "1'b0"
+    assert connections["SCD"] in ("1'b0", "1'b1")
+    assert SCAN_PATH_CASE.capture_nodes["SCE"] == "vss"
+    assert SCAN_PATH_CASE.capture_nodes["SCD"] == timed_path.TIE_NODES[connections["SCD"]]
+    timed_path.check_capture(paths, SCAN_PATH_CASE)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".SCE(1'b0)", ".SCE(1'b1)", "u2/SCE to 1'b1"),
+    (".SCE(1'b0)", ".SCE()", "u2/SCE to nothing"),
+    (", .SCE(1'b0)", "", "u2/SCE to nothing"),
+    (".SCE(1'b0)", ".SCE(d)", "u2/SCE to d"),
+    (".SCD(1'b0)", ".SCD()", "u2/SCD to nothing"),
+    ("sg13g2_sdfrbpq_1 u2", "sg13g2_dfrbp_2 u2", "not a sg13g2_sdfrbpq_1"),
+])
+def test_scan_netlist_that_does_not_pass_d_fails(paths, tmp_path, old, new, message):
+    case = replace(SCAN_PATH_CASE, verilog=edited_copy(SCAN_PATH_CASE.verilog, tmp_path, old, new))
+    with pytest.raises(PathError, match=re.escape(message)):
+        timed_path.check_capture(paths, case)
+
+
+def test_path_into_the_scan_data_pin_fails(paths):
+    case = replace(SCAN_PATH_CASE, capture_pin="u2/SCD")
+    with pytest.raises(PathError, match="SCD, which is not its data pin D"):
+        timed_path.check_capture(paths, case)
+
+
+@pytest.mark.parametrize("port, node", [("SCE", "vdd"), ("SCE", None), ("SCD", "vdd")])
+def test_scan_deck_that_differs_from_the_netlist_fails(paths, port, node):
+    nodes = dict(SCAN_PATH_CASE.capture_nodes)
+    if node is None:
+        del nodes[port]
+    else:
+        nodes[port] = node
+    case = replace(SCAN_PATH_CASE, capture_nodes=nodes)
+    with pytest.raises(PathError, match=f"path deck connects u2/{port} to {node or 'nothing'}"):
+        timed_path.check_capture(paths, case)
+
+
+def test_scan_deck_leaving_a_port_open_fails(paths, tmp_path):
+    nodes = {port: node for port, node in SCAN_PATH_CASE.capture_nodes.items() if port != "SCE"}
+    case = replace(SCAN_PATH_CASE, capture_nodes=nodes)
+    with pytest.raises(PathError, match="port SCE that the path deck does not connect"):
+        timed_path.path_deck(paths, TYPICAL, timed_path.stimulus_for(TYPICAL), case)
+
+
+def test_library_without_the_scan_cell_fails(tmp_path):
+    library = tmp_path / "no_scan.lib"
+    library.write_text(SAMPLE.read_text().replace(f"cell ({SCAN_CELL})", "cell (sg13g2_sdfrbpq_2)"))
+    with pytest.raises(PathError, match=f"cell {SCAN_CELL} not found"):
+        timed_path.check_liberty(library, TYPICAL, SCAN_PATH_CASE)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("capture_cell fall u2/D sg13g2_sdfrbpq_1", "capture_cell fall u2/D sg13g2_dfrbp_2", "not in sg13g2_sdfrbpq_1"),
+    ("capture_cell fall u2/D sg13g2_sdfrbpq_1\n", "", "no capture_cell fall u2/D"),
+])
+def test_sta_capturing_in_another_cell_fails(old, new, message):
+    output = ("capture_cell rise u2/D sg13g2_sdfrbpq_1\ncapture_cell fall u2/D sg13g2_sdfrbpq_1\n" + GOOD_OUTPUT)
+    timed_path.check_capture_cell(timed_path.parse_sta(output), SCAN_PATH_CASE)
+    with pytest.raises(PathError, match=message):
+        timed_path.check_capture_cell(timed_path.parse_sta(output.replace(old, new)), SCAN_PATH_CASE)
+
+
+@pytest.mark.parametrize("case", [PATH_CASE, SCAN_PATH_CASE], ids=["plain", "scan"])
+def test_sta_names_the_capturing_cell(tmp_path, case):
+    timed_path.check_liberty(SAMPLE, TYPICAL, case)
+    timed_path.time_sta(SAMPLE, timed_path.stimulus_for(TYPICAL), case, tmp_path)
+    log = (tmp_path / "time.log").read_text().splitlines()
+    assert [line for line in log if line.startswith("capture_cell")] == [
+        f"capture_cell {edge} u2/D {case.capture_cell}" for edge in ("rise", "fall")]
+
+
+def test_scan_gate_passes_at_typical(tmp_path, capsys):
+    status = timed_path.main(["--corner", "typ_1p20V_25C", "--liberty", str(SAMPLE), "--case", "scan",
+                              "--out", str(tmp_path)])
+    output = capsys.readouterr()
+    assert status == 0, output.out + output.err
+    report = json.loads((tmp_path / "report.json").read_text())
+    assert report["capture_cell"] == SCAN_CELL
+    assert report["passes"] is True
+    for edge in ("rise", "fall"):
+        result = report["edges"][edge]
+        assert abs(result["error_pct"]) <= 10
+        assert 0.02 < result["ngspice"]["wire_delay_ns"] < 0.2
+    deck = (tmp_path / "ngspice" / "path.sp").read_text()
+    assert "xu2 u2_q clk u2_d reset_b vss vss vdd vss sg13g2_sdfrbpq_1" in deck

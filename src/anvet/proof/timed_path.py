@@ -4,11 +4,12 @@ import re
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit, liberty
-from ..benches.base import full_ramp
+from ..benches.base import BenchError, full_ramp
+from ..benches.flipflop import roles
 from ..corner import Corner, CornerError, parse_corner
 from ..setting import settle_time
 from ..spice import OPTIONS, RunError, Session, model_lines, render_deck
@@ -26,6 +27,11 @@ LIMIT_SHARE = 0.10
 U1_NODES = {"Q": "u1_q", "Q_N": "u1_q_n", "CLK": "clk", "D": "d", "RESET_B": "reset_b", "VDD": "vdd", "VSS": "vss"}
 U2_NODES = {"Q": "u2_q", "Q_N": "u2_q_n", "CLK": "clk", "D": "u2_d", "RESET_B": "reset_b", "VDD": "vdd", "VSS": "vss"}
 
+SCAN_CELL = "sg13g2_sdfrbpq_1"
+U2_SCAN_NODES = {"Q": "u2_q", "CLK": "clk", "D": "u2_d", "RESET_B": "reset_b", "SCD": "vss", "SCE": "vss",
+                 "VDD": "vdd", "VSS": "vss"}
+TIE_NODES = {"1'b0": "vss", "1'b1": "vdd"}
+
 TYPICAL = Corner("tt", 1.2, 25.0)
 TYPICAL_SLEW = 0.1 * NS
 SETTLED_SHARE = 0.1
@@ -39,8 +45,9 @@ STA_TIMEOUT = 600
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 STA_LINES = (
-    re.compile(rf"^(clock|arrival) (rise|fall) (\S+) ({NUMBER})$"),
-    re.compile(rf"^(wire_capacitance) (\S+) ({NUMBER})$"),
+    (re.compile(rf"^(clock|arrival) (rise|fall) (\S+) ({NUMBER})$"), float),
+    (re.compile(rf"^(wire_capacitance) (\S+) ({NUMBER})$"), float),
+    (re.compile(r"^(capture_cell) (rise|fall) (\S+) ([A-Za-z_]\w*)$"), str),
 )
 SPEF_UNITS = {
     "*T_UNIT": {"NS": 1e-9, "PS": 1e-12, "US": 1e-6},
@@ -72,9 +79,15 @@ class PathCase:
     launch_pin: str = "u1/CLK"
     driver_pin: str = "u1/Q"
     capture_pin: str = "u2/D"
+    capture_cell: str = CELL
+    capture_nodes: dict = field(default_factory=U2_NODES.copy)
 
 
+# the SPICE wire names nodes and no cells, so both cases share it
 PATH_CASE = PathCase(CASE_FOLDER / "path.v", CASE_FOLDER / "wire.spef", CASE_FOLDER / "wire.sp")
+SCAN_PATH_CASE = PathCase(CASE_FOLDER / "scan_path.v", CASE_FOLDER / "scan_wire.spef", CASE_FOLDER / "wire.sp",
+                          design="scan_path", capture_cell=SCAN_CELL, capture_nodes=dict(U2_SCAN_NODES))
+PATH_CASES = {"plain": PATH_CASE, "scan": SCAN_PATH_CASE}
 
 
 @dataclass(frozen=True)
@@ -128,18 +141,56 @@ def judge(delays):
     return edges, worst, all(result["passes"] for result in edges.values())
 
 
-def check_liberty(path, corner):
+def check_liberty(path, corner, case=PATH_CASE):
     path = Path(path)
     if not path.is_file():
         raise PathError(f"Liberty file {path} not found")
     try:
         library = liberty.read_library(path)
-        kit.find_cell_group(library, CELL, path)
+        for cell in (CELL, case.capture_cell):
+            kit.find_cell_group(library, cell, path)
     except (liberty.LibertyError, kit.KitError) as error:
         raise PathError(str(error)) from error
     conditions = library["default_operating_conditions"]
     if str(conditions) != corner.name:
         raise PathError(f"{path} is characterised at {conditions}, not at {corner.name}")
+
+
+def verilog_instance(path, instance):
+    path = Path(path)
+    if not path.is_file():
+        raise PathError(f"Verilog netlist {path} not found")
+    match = re.search(rf"^\s*(\w+)\s+{re.escape(instance)}\s*\((.*?)\);", path.read_text(), re.MULTILINE | re.DOTALL)
+    if match is None:
+        raise PathError(f"{path} has no instance {instance}")
+    connections = dict(re.findall(r"\.(\w+)\s*\(\s*([^)]*?)\s*\)", match.group(2)))
+    return match.group(1), connections
+
+
+def check_capture(paths, case):
+    instance, pin = case.capture_pin.split("/")
+    cell, connections = verilog_instance(case.verilog, instance)
+    if cell != case.capture_cell:
+        raise PathError(f"{case.verilog} makes {instance} a {cell}, not a {case.capture_cell}")
+    try:
+        found = roles(kit.read_cell(paths, cell))
+    except (kit.KitError, BenchError) as error:
+        raise PathError(str(error)) from error
+    if pin != found.data:
+        raise PathError(f"the path enters {cell} at {pin}, which is not its data pin {found.data}")
+    if found.scan_enable is None:
+        return
+
+    # the scan enable passes the data pin only while it is low, and the scan data must not float
+    for port, allowed in ((found.scan_enable, ("1'b0",)), (found.scan_data, tuple(TIE_NODES))):
+        connection = connections.get(port) or "nothing"
+        if connection not in allowed:
+            raise PathError(f"{case.verilog} connects {instance}/{port} to {connection}, "
+                            f"where {cell} needs {' or '.join(allowed)}")
+        node = case.capture_nodes.get(port, "nothing")
+        if node != TIE_NODES[connection]:
+            raise PathError(f"the path deck connects {instance}/{port} to {node}, "
+                            f"where {case.verilog} ties it to {connection}")
 
 
 def spef_scales(lines, path):
@@ -244,14 +295,15 @@ def parse_sta(text):
     for line in text.splitlines():
         if "warning" in line.lower() or "error" in line.lower():
             raise PathError(f"sta printed {line.strip()!r}")
-        match = next((pattern.match(line) for pattern in STA_LINES if pattern.match(line)), None)
-        if match is None:
+        parsed = next(((pattern.match(line), kind) for pattern, kind in STA_LINES if pattern.match(line)), None)
+        if parsed is None:
             raise PathError(f"sta printed a line that the gate does not parse: {line!r}")
+        match, kind = parsed
         *key, value = match.groups()
         key = tuple(key)
         if key in found:
             raise PathError(f"sta printed {' '.join(key)} twice")
-        found[key] = float(value)
+        found[key] = kind(value)
     return found
 
 
@@ -268,6 +320,15 @@ def sta_arrivals(found, case=PATH_CASE):
             raise PathError(f"the {edge} path that sta timed runs through {', '.join(through)}")
         arrivals[edge] = {name: found[key] for name, key in keys.items()}
     return arrivals
+
+
+def check_capture_cell(found, case):
+    for edge in EDGES:
+        key = ("capture_cell", edge, case.capture_pin)
+        if key not in found:
+            raise PathError(f"sta printed no capture_cell {edge} {case.capture_pin}")
+        if found[key] != case.capture_cell:
+            raise PathError(f"sta captured the {edge} path in {found[key]}, not in {case.capture_cell}")
 
 
 def tcl_settings(values, script):
@@ -332,6 +393,7 @@ def time_sta(liberty_path, stimulus, case, folder):
     if not sdf.is_file() or sdf.stat().st_size == 0:
         raise PathError(f"sta wrote no SDF to {sdf}")
     read_back = run_sta({**values, "mode": "read_back"}, folder, "read_back")
+    check_capture_cell(written, case)
     arrivals = sta_arrivals(written, case)
     check_read_back(arrivals, sta_arrivals(read_back, case))
     return arrivals, written
@@ -348,18 +410,19 @@ def pwl(vdd, level, edges):
     return "pwl(" + " ".join(f"{time:.6e} {value * vdd:.6g}" for time, value in points) + ")"
 
 
-def instance_line(name, ports, nodes):
+def instance_line(name, ports, nodes, cell=CELL):
     missing = [port for port in ports if port not in nodes]
     if missing:
-        raise PathError(f"{CELL} has port {', '.join(missing)} that the path deck does not connect")
-    return f"{name} {' '.join(nodes[port] for port in ports)} {CELL}"
+        raise PathError(f"{cell} has port {', '.join(missing)} that the path deck does not connect")
+    return f"{name} {' '.join(nodes[port] for port in ports)} {cell}"
 
 
 def path_deck(paths, corner, stimulus, case):
-    if [spice_node(case.driver_pin), spice_node(case.capture_pin)] != [U1_NODES["Q"], U2_NODES["D"]]:
+    if [spice_node(case.driver_pin), spice_node(case.capture_pin)] != [U1_NODES["Q"], case.capture_nodes.get("D")]:
         raise PathError(f"the path deck joins u1/Q to u2/D, not {case.driver_pin} to {case.capture_pin}")
     try:
         ports = kit.subckt_ports(paths.netlist, CELL)
+        capture_ports = kit.subckt_ports(paths.netlist, case.capture_cell)
         models = model_lines(paths, corner.process)
     except (kit.KitError, RunError) as error:
         raise PathError(str(error)) from error
@@ -371,13 +434,14 @@ def path_deck(paths, corner, stimulus, case):
     ]
     return render_deck(
         "path.sp",
-        title=f"{CELL} to {CELL} through the {case.net} wire, {corner.name}",
+        title=f"{CELL} to {case.capture_cell} through the {case.net} wire, {corner.name}",
         models=models,
         netlist=paths.netlist,
         wire=Path(case.wire).resolve(),
         vdd=f"{corner.vdd:.6g}",
         temp=f"{corner.temp:.6g}",
-        instances="\n".join([instance_line("xu1", ports, U1_NODES), instance_line("xu2", ports, U2_NODES)]),
+        instances="\n".join([instance_line("xu1", ports, U1_NODES),
+                              instance_line("xu2", capture_ports, case.capture_nodes, case.capture_cell)]),
         sources="\n".join(sources),
         options=OPTIONS,
     )
@@ -433,7 +497,7 @@ def tool_times(arrivals):
             "path_delay_ns": (capture - clock) / NS}
 
 
-def path_report(corner, liberty_path, stimulus, wire, sta, spice):
+def path_report(corner, liberty_path, stimulus, wire, sta, spice, case=PATH_CASE):
     delays = {edge: (sta[edge]["capture"] - sta[edge]["clock"], spice[edge]["capture"] - spice[edge]["clock"])
               for edge in EDGES}
     judged, worst, passes = judge(delays)
@@ -444,6 +508,7 @@ def path_report(corner, liberty_path, stimulus, wire, sta, spice):
     return {
         "corner": corner.name,
         "liberty": str(liberty_path),
+        "capture_cell": case.capture_cell,
         "limit_pct": 100 * LIMIT_SHARE,
         "stimulus": {"period_ns": stimulus.period / NS, "clock_slew_ns": stimulus.clock_slew / NS,
                      "data_slew_ns": stimulus.data_slew / NS, "data_delay_ns": stimulus.data_delay / NS},
@@ -456,13 +521,14 @@ def path_report(corner, liberty_path, stimulus, wire, sta, spice):
 
 def run_path(paths, corner, liberty, folder, case=PATH_CASE):
     folder = Path(folder)
-    check_liberty(liberty, corner)
+    check_liberty(liberty, corner, case)
+    check_capture(paths, case)
     wire = check_wire(case)
     stimulus = stimulus_for(corner)
     sta, found = time_sta(liberty, stimulus, case, folder / "sta")
     check_sta_capacitance(found, case.net, wire)
     spice = simulate(paths, corner, stimulus, case, folder / "ngspice")
-    return path_report(corner, liberty, stimulus, wire, sta, spice)
+    return path_report(corner, liberty, stimulus, wire, sta, spice, case)
 
 
 class Parser(argparse.ArgumentParser):
@@ -472,10 +538,15 @@ class Parser(argparse.ArgumentParser):
 
 def parser():
     command = Parser(prog="anvet path", allow_abbrev=False,
-                     description="time two sg13g2_dfrbp_2 joined by an RC wire with OpenSTA and ngspice")
+                     description="time sg13g2_dfrbp_2 through an RC wire into a second flip-flop with OpenSTA "
+                                 "and ngspice")
     command.add_argument("--corner", required=True, help="corner name, for example slow_0p90V_m40C")
     command.add_argument("--liberty", required=True, help="the library written for that corner")
-    command.add_argument("--out", help="folder for the runs and report.json (default build/path/CORNER)")
+    command.add_argument("--case", choices=PATH_CASES, default="plain",
+                         help="plain captures in sg13g2_dfrbp_2, scan in sg13g2_sdfrbpq_1 at D with SCE tied low "
+                              "(default plain)")
+    command.add_argument("--out", help="folder for the runs and report.json "
+                                       "(default build/path/CORNER, and build/path/CORNER/scan for the scan case)")
     return command
 
 
@@ -490,11 +561,16 @@ def main(argv=None):
         return 2
     if corner.warning():
         print(corner.warning())
-    out = Path(arguments.out) if arguments.out else BUILD / "path" / corner.name
+    case = PATH_CASES[arguments.case]
+    out = BUILD / "path" / corner.name
+    if case is not PATH_CASE:
+        out = out / arguments.case
+    if arguments.out:
+        out = Path(arguments.out)
     report_path = out / "report.json"
     report_path.unlink(missing_ok=True)
     try:
-        report = run_path(kit.kit_paths(), corner, Path(arguments.liberty), out)
+        report = run_path(kit.kit_paths(), corner, Path(arguments.liberty), out, case=case)
     except (PathError, kit.KitError) as error:
         print(f"anvet path: the gate could not run at {corner.name}: {error}", file=sys.stderr)
         return 1
@@ -506,7 +582,8 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     report_path.write_text(json.dumps(report, indent=1) + "\n")
     verdict = "passes" if report["passes"] else f"fails on the {report['worst_edge']} edge"
-    print(f"timed path at {corner.name} {verdict} against the {100 * LIMIT_SHARE:g}% limit, report in {report_path}")
+    print(f"timed path into {case.capture_cell} at {corner.name} {verdict} against the {100 * LIMIT_SHARE:g}% limit, "
+          f"report in {report_path}")
     return 0 if report["passes"] else 1
 
 

@@ -27,6 +27,7 @@ class End:
 
 DRIVER = End("*I", "u1:Q", "O", "sg13g2_dfrbp_2")
 LOAD = End("*I", "u2:D", "I", "sg13g2_dfrbp_2")
+SCAN_LOAD = End("*I", "u2:D", "I", "sg13g2_sdfrbpq_1")
 
 
 def spice_node(name):
@@ -89,6 +90,10 @@ def spice_text(net, driver, load, resistance, capacitance, segments):
 
 def main():
     (HERE / "wire.spef").write_text(spef_text("path", NET, DRIVER, LOAD, RESISTANCE, CAPACITANCE, SEGMENTS))
+    (HERE / "scan_wire.spef").write_text(spef_text("scan_path", NET, DRIVER, SCAN_LOAD, RESISTANCE, CAPACITANCE,
+                                                   SEGMENTS))
+
+    # the SPICE wire names nodes and no cells, so both cases share it
     (HERE / "wire.sp").write_text(spice_text(NET, DRIVER, LOAD, RESISTANCE, CAPACITANCE, SEGMENTS))
     return 0
 
