@@ -30,6 +30,27 @@ def test_cell_missing_from_lef_names_the_file(paths, tmp_path):
         kit.cell_area(lef, CELL)
 
 
+def test_scan_flip_flop_from_the_kit(paths):
+    structure = kit.read_cell(paths, "sg13g2_sdfrbpq_1")
+
+    clock_to_q = [(arc.when, arc.sdf_cond) for arc in structure.arcs
+                  if (arc.pin, arc.related_pin, arc.timing_type) == ("Q", "CLK", "rising_edge")]
+    assert clock_to_q == [("SCE", "SCE == 1'b1"), ("!SCE", "SCE == 1'b0"), (None, None)]
+
+    # test cell
+    signal_types = {pin.name: pin.signal_type for pin in structure.test_cell.pins if pin.signal_type}
+    assert signal_types == {"Q": "test_scan_out", "SCD": "test_scan_in", "SCE": "test_scan_enable"}
+    assert [pin.name for pin in structure.test_cell.pins] == ["Q", "CLK", "D", "RESET_B", "SCD", "SCE"]
+    assert ("next_state", "D") in structure.test_cell.state.attributes
+    assert ("next_state", "(SCE*SCD)+(!SCE*D)") in structure.state.attributes
+
+
+def test_plain_flip_flop_has_no_test_cell(paths):
+    structure = kit.read_cell(paths, CELL)
+    assert structure.test_cell is None
+    assert all(arc.sdf_cond is None for arc in structure.arcs)
+
+
 def derived_arcs(structure):
     return bench_for(structure).arcs()
 

@@ -4,6 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
+import anvet.kit
 from anvet.corner import parse_corner
 from anvet.kit import kit_paths
 from anvet.liberty import (
@@ -58,6 +59,26 @@ def flip_flop(kit, name, grown_point=0.25):
     ])
 
 
+def scan_flip_flop(kit, name):
+    cell = flip_flop(kit, name)
+    cell.state_attributes = [("clocked_on", "CLK"), ("next_state", "(SCE*SCD)+(!SCE*D)")]
+    cell.pins += [PinModel("SCD", "input", capacitance=0.00152, max_transition=2.5074),
+                  PinModel("SCE", "input", capacitance=0.00301, max_transition=2.5074)]
+    clock_to_q = cell.pins[0].timings[0]
+    clock_to_q.when = "SCE"
+    clock_to_q.sdf_cond = "SCE == 1'b1"
+
+    # pytest collects any class named Test* imported into a test module, so these stay behind anvet.kit
+    cell.test_cell = anvet.kit.TestCell([
+        anvet.kit.TestPin("Q", "output", "IQ", "test_scan_out"),
+        anvet.kit.TestPin("CLK", "input"),
+        anvet.kit.TestPin("D", "input"),
+        anvet.kit.TestPin("SCD", "input", signal_type="test_scan_in"),
+        anvet.kit.TestPin("SCE", "input", signal_type="test_scan_enable"),
+    ], anvet.kit.StateGroup("ff", ["IQ", "IQN"], [("clocked_on", "CLK"), ("next_state", "D")]))
+    return cell
+
+
 def parse(text, tmp_path):
     path = tmp_path / "written.lib"
     path.write_text(text)
@@ -107,11 +128,46 @@ def test_round_trip(kit, tmp_path):
         "delay_template_8x7_1"]
 
 
-def test_opensta_reads_without_warnings(kit, tmp_path):
+def test_scan_cell_survives_merge(kit, tmp_path):
+    cell = scan_flip_flop(kit, "anvet_test_sdff")
+    written = tmp_path / "written.lib"
+    write_file(written, kit, TYPICAL, [cell])
+    merge([written], tmp_path / "merged.lib")
+
+    merged = read_library(tmp_path / "merged.lib").get_group("cell", "anvet_test_sdff")
+    assert str(merged) == str(read_library(written).get_group("cell", "anvet_test_sdff"))
+    arc = merged.get_group("pin", "Q").get_groups("timing")[0]
+    assert (arc["when"].value, arc["sdf_cond"].value) == ("SCE", "SCE == 1'b1")
+
+    # test cell
+    test_cell = merged.get_group("test_cell")
+    pins = test_cell.get_groups("pin")
+    assert [(pin.args[0], pin["direction"], pin.get("signal_type")) for pin in pins] == [
+        (pin.name, pin.direction, pin.signal_type) for pin in cell.test_cell.pins]
+    assert pins[0]["function"].value == "IQ"
+    assert test_cell.get_group("ff")["next_state"].value == "D"
+    assert merged.get_group("ff")["next_state"].value == "(SCE*SCD)+(!SCE*D)"
+
+
+def test_plain_cell_writes_no_test_cell(kit):
+    text = write_cell_library(kit, TYPICAL, [flip_flop(kit, "anvet_test_dff")])
+    assert "test_cell" not in text and "sdf_cond" not in text
+
+
+def test_test_cell_pin_without_direction_fails(kit):
+    cell = scan_flip_flop(kit, "anvet_test_sdff")
+    cell.test_cell.pins[3].direction = None
+
+    with pytest.raises(LibertyError, match="anvet_test_sdff: test_cell pin SCD"):
+        write_cell_library(kit, TYPICAL, [cell])
+
+
+@pytest.mark.parametrize("make_cell", [flip_flop, scan_flip_flop], ids=["plain", "scan"])
+def test_opensta_reads_without_warnings(kit, tmp_path, make_cell):
     sta = shutil.which("sta")
     assert sta is not None, "OpenSTA (sta) is not on PATH"
     library = tmp_path / "cell.lib"
-    write_file(library, kit, TYPICAL, [flip_flop(kit, "anvet_test_dff")])
+    write_file(library, kit, TYPICAL, [make_cell(kit, "anvet_test_dff")])
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {library}\nputs \"cells [llength [get_lib_cells {LIBRARY}/*]]\"\n")
 

@@ -72,6 +72,7 @@ class Arc:
     when: str | None = None
     sdf_edges: str | None = None
     tables: tuple = ()
+    sdf_cond: str | None = None
 
 
 @dataclass
@@ -92,6 +93,20 @@ class StateGroup:
 
 
 @dataclass
+class TestPin:
+    name: str
+    direction: str
+    function: str | None = None
+    signal_type: str | None = None
+
+
+@dataclass
+class TestCell:
+    pins: list
+    state: StateGroup | None
+
+
+@dataclass
 class CellStructure:
     name: str
     pins: list
@@ -100,6 +115,7 @@ class CellStructure:
     ports: list = field(default_factory=list)
     area: float = 0.0
     clock_gate: str | None = None
+    test_cell: TestCell | None = None
 
     def pin(self, name):
         for pin in self.pins:
@@ -193,11 +209,7 @@ def confirm_cell(paths, cell):
     return ports, area
 
 
-def read_cell(paths, cell, liberty=None):
-    ports, area = confirm_cell(paths, cell)
-    liberty = liberty or paths.typical_liberty
-    group = find_cell_group(read_library(liberty), cell, liberty)
-
+def _state_group(group):
     state = None
     for kind in ("ff", "latch", "statetable"):
         found = group.get_groups(kind)
@@ -205,6 +217,27 @@ def read_cell(paths, cell, liberty=None):
             state_group = found[0]
             state = StateGroup(kind, [_text(a) for a in state_group.args],
                                [(a.name, _text(a.value)) for a in state_group.attributes])
+    return state
+
+
+def _test_cell(group):
+    found = group.get_groups("test_cell")
+    if not found:
+        return None
+    test_group = found[0]
+    pins = [TestPin(name=_text(pin_group.args[0]),
+                    direction=_text(pin_group.get("direction")),
+                    function=_text(pin_group.get("function")),
+                    signal_type=_text(pin_group.get("signal_type")))
+            for pin_group in test_group.get_groups("pin")]
+    return TestCell(pins=pins, state=_state_group(test_group))
+
+
+def read_cell(paths, cell, liberty=None):
+    ports, area = confirm_cell(paths, cell)
+    liberty = liberty or paths.typical_liberty
+    group = find_cell_group(read_library(liberty), cell, liberty)
+    state = _state_group(group)
 
     pins, arcs = [], []
     for pin_group in group.get_groups("pin"):
@@ -223,10 +256,12 @@ def read_cell(paths, cell, liberty=None):
                             timing_sense=_text(timing.get("timing_sense")),
                             when=_text(timing.get("when")),
                             sdf_edges=_text(timing.get("sdf_edges")),
-                            tables=tables))
+                            tables=tables,
+                            sdf_cond=_text(timing.get("sdf_cond"))))
 
     return CellStructure(name=cell, pins=pins, state=state, arcs=arcs, ports=ports, area=area,
-                         clock_gate=_text(group.get("clock_gating_integrated_cell")))
+                         clock_gate=_text(group.get("clock_gating_integrated_cell")),
+                         test_cell=_test_cell(group))
 
 
 def kit_table(paths, corner_name, cell, pin, related_pin, timing_type, table):

@@ -14,6 +14,7 @@ from liberty.types import Attribute, EscapedString, Group
 
 from .corner import MODEL_RANGE_C as CHARACTERISED_TEMPERATURES
 from .corner import Corner
+from .kit import StateGroup, TestCell
 
 HEADER_ATTRIBUTES = (
     "delay_model",
@@ -84,6 +85,7 @@ class TimingModel:
     when: str | None = None
     sdf_edges: str | None = None
     tables: dict[str, Table] = field(default_factory=dict)
+    sdf_cond: str | None = None
 
 
 @dataclass
@@ -110,6 +112,7 @@ class CellModel:
     state_args: list[str]
     state_attributes: list[tuple[str, str]]
     pins: list[PinModel]
+    test_cell: TestCell | None = None
 
 
 def write_cell_library(kit_library: Group, corner: Corner, cells: Sequence[CellModel]) -> str:
@@ -304,18 +307,8 @@ class _TemplateSet:
 
 
 def _cell_group(cell: CellModel, templates: _TemplateSet) -> Group:
-    if cell.kind not in STATE_KINDS:
-        raise LibertyError(f"cell {cell.name}: state group kind {cell.kind} is not one of {', '.join(STATE_KINDS)}")
     group = Group("cell", [cell.name], attributes=[Attribute("area", _number(cell.area))])
-
-    # state group
-    if cell.kind == "statetable":
-        state_args = [EscapedString(arg) for arg in cell.state_args]
-    else:
-        state_args = list(cell.state_args)
-    group.groups.append(Group(cell.kind, state_args, attributes=[
-        Attribute(name, EscapedString(value)) for name, value in cell.state_attributes
-    ]))
+    group.groups.append(_state_group(cell, StateGroup(cell.kind, cell.state_args, cell.state_attributes)))
 
     # supply pins
     group.groups.append(Group("pg_pin", ["VDD"], attributes=[
@@ -329,6 +322,42 @@ def _cell_group(cell: CellModel, templates: _TemplateSet) -> Group:
 
     for pin in cell.pins:
         group.groups.append(_pin_group(cell, pin, templates))
+    if cell.test_cell is not None:
+        group.groups.append(_test_cell_group(cell))
+    return group
+
+
+def _state_group(cell: CellModel, state: StateGroup) -> Group:
+    if state.kind not in STATE_KINDS:
+        raise LibertyError(f"cell {cell.name}: state group kind {state.kind} is not one of {', '.join(STATE_KINDS)}")
+    if state.kind == "statetable":
+        args = [EscapedString(arg) for arg in state.args]
+    else:
+        args = list(state.args)
+    return Group(state.kind, args, attributes=[
+        Attribute(name, EscapedString(value)) for name, value in state.attributes
+    ])
+
+
+def _test_cell_group(cell: CellModel) -> Group:
+    test_cell = cell.test_cell
+    names = {pin.name for pin in cell.pins}
+    group = Group("test_cell", [])
+    for pin in test_cell.pins:
+        if pin.name not in names:
+            raise LibertyError(f"cell {cell.name}: test_cell pin {pin.name} is not a pin of the cell")
+        if not pin.direction:
+            raise LibertyError(f"cell {cell.name}: test_cell pin {pin.name} has no direction")
+        pin_group = Group("pin", [pin.name], attributes=[Attribute("direction", pin.direction)])
+        if pin.function is not None:
+            pin_group.attributes.append(Attribute("function", EscapedString(pin.function)))
+        if pin.signal_type is not None:
+            pin_group.attributes.append(Attribute("signal_type", pin.signal_type))
+        group.groups.append(pin_group)
+
+    if test_cell.state is None:
+        raise LibertyError(f"cell {cell.name}: test_cell has no state group")
+    group.groups.append(_state_group(cell, test_cell.state))
     return group
 
 
@@ -354,6 +383,8 @@ def _pin_group(cell: CellModel, pin: PinModel, templates: _TemplateSet) -> Group
         arc.attributes.append(Attribute("timing_type", timing.timing_type))
         if timing.when is not None:
             arc.attributes.append(Attribute("when", EscapedString(timing.when)))
+        if timing.sdf_cond is not None:
+            arc.attributes.append(Attribute("sdf_cond", EscapedString(timing.sdf_cond)))
         if timing.sdf_edges is not None:
             arc.attributes.append(Attribute("sdf_edges", timing.sdf_edges))
         for name, table in timing.tables.items():
