@@ -55,10 +55,21 @@ def derived_arcs(structure):
     return bench_for(structure).arcs()
 
 
-def test_derived_arcs_match_the_kit(paths):
-    structure = kit.read_cell(paths, CELL)
+@pytest.mark.parametrize("cell", [CELL, "sg13g2_sdfrbpq_1"])
+def test_derived_arcs_match_the_kit(paths, cell):
+    structure = kit.read_cell(paths, cell)
     difference = arcs.compare_with_kit(derived_arcs(structure), structure.arcs)
-    assert difference == {"only_derived": [], "only_kit": [], "sense_differs": []}
+    assert difference == {"only_derived": [], "only_kit": [], "sense_differs": [], "condition_differs": []}
+
+
+def test_sdf_cond_that_differs_from_the_kit_is_reported(paths):
+    structure = kit.read_cell(paths, "sg13g2_sdfrbpq_1")
+    derived = derived_arcs(structure)
+    derived[0].sdf_cond = "SCE == 1'b0"
+
+    difference = arcs.compare_with_kit(derived, structure.arcs)
+
+    assert difference["condition_differs"] == [("Q", "CLK", "rising_edge", "SCE")]
 
 
 def preset_flip_flop():
@@ -80,8 +91,8 @@ def test_kit_arc_missing_from_the_state_group_is_reported():
     structure = preset_flip_flop()
     extra = Arc("Q", "D", "combinational", "positive_unate")
     difference = arcs.compare_with_kit(derived_arcs(structure), [extra])
-    assert ("Q", "D", "combinational") in difference["only_kit"]
-    assert ("Q", "CLK", "rising_edge") in difference["only_derived"]
+    assert ("Q", "D", "combinational", None) in difference["only_kit"]
+    assert ("Q", "CLK", "rising_edge", None) in difference["only_derived"]
 
 
 def test_latch_is_refused_until_built():

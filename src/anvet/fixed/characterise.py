@@ -208,4 +208,5 @@ def cell_model(structure, derived, delays, tables, capacitances):
             model.min_capacitance = first_load
         pins.append(model)
     state = structure.state
-    return liberty.CellModel(structure.name, structure.area, state.kind, state.args, state.attributes, pins)
+    return liberty.CellModel(structure.name, structure.area, state.kind, state.args, state.attributes, pins,
+                             test_cell=structure.test_cell)
