@@ -101,9 +101,9 @@ Arcs
 
 A cell's bench is chosen once from its state group. An ``ff`` group takes the flip-flop bench, a ``latch`` group the latch bench and a ``statetable`` group with ``clock_gating_integrated_cell`` the clock-gate bench. The latch and clock-gate benches are not built yet, so those cells are refused by name, as is a cell whose group fits no bench.
 
-The bench reads each pin's role by evaluating the group's functions, never from the pin's name. Each function is parsed with Liberty's operators and precedence and evaluated over every level of its pins. ``clocked_on``, ``clear`` and ``preset`` must each depend on one pin, and the level at which the function is true gives the active level. ``next_state`` must equal one input, the data pin, or select between two. A function that selects passes one input while a third is low and the other while it is high, at every level of all three. The third pin is the scan enable, the pin passed while it is low is the data pin, and the other is the scan data pin. For ``(SCE*SCD)+(!SCE*D)`` of sg13g2_sdfrbpq_1 and sg13g2_sdfbbp_1 this gives SCE, D and SCD. A function that parses to neither, and one that does not parse, stops the cell with its text. The plans of a scan flip-flop are not built yet, so its characterisation is refused by name.
+The bench reads each pin's role by evaluating the group's functions, never from the pin's name. Each function is parsed with Liberty's operators and precedence and evaluated over every level of its pins. ``clocked_on``, ``clear`` and ``preset`` must each depend on one pin, and the level at which the function is true gives the active level. ``next_state`` must equal one input, the data pin, or select between two. A function that selects passes one input while a third is low and the other while it is high, at every level of all three. The third pin is the scan enable, the pin passed while it is low is the data pin, and the other is the scan data pin. For ``(SCE*SCD)+(!SCE*D)`` of sg13g2_sdfrbpq_1 and sg13g2_sdfbbp_1 this gives SCE, D and SCD. A function that parses to neither, and one that does not parse, stops the cell with its text.
 
-The arc list is derived from the roles and compared with the kit's list. ``clocked_on`` gives the clock edge arcs to every output that the group drives. ``clear`` and ``preset`` give the asynchronous arcs, with ``positive_unate`` from an active-low clear to the true output and ``negative_unate`` to the inverted one. Each data pin gives setup and hold, and each asynchronous pin gives recovery, removal and a minimum pulse width. A kit arc that the group does not give stops the cell. An arc that the group gives and the kit lacks is reported.
+The arc list is derived from the roles and compared with the kit's list. ``clocked_on`` gives the clock edge arcs to every output that the group drives. A scan flip-flop has three of them to each output, one with ``when`` set to the scan enable and ``sdf_cond`` "SCE == 1'b1", one with its inverse and "SCE == 1'b0", and one without ``when``, as the kit writes them. ``clear`` and ``preset`` give the asynchronous arcs, with ``positive_unate`` from an active-low clear to the true output and ``negative_unate`` to the inverted one. Each pin of ``next_state`` gives setup and hold, so sg13g2_sdfrbpq_1 has twelve constraint tables against the four of sg13g2_dfrbp_2, and each asynchronous pin gives recovery, removal and a minimum pulse width. Arcs are matched with the kit's by pin, related pin, timing type and ``when``. A kit arc that the group does not give, and a sense or ``sdf_cond`` that differs from the kit's, stop the cell. An arc that the group gives and the kit lacks is reported.
 
 One table in ``arcs.py`` holds each timing type's measurement kind, its tables, its constraint search with the pass rule of each variant, and its ``sdf_edges``. The writer, the check and the plans read it. A timing type marked not built is left out of the written library, and its row stands on ``signoff/pending``.
 
@@ -112,7 +112,7 @@ Delay and transition
 
 Delay runs from the input's 50% crossing to the output's 50% crossing. Transition runs between the 20% and 80% crossings, the thresholds of the kit's header, with a slew derate of 1. The measured input is a straight ramp whose 20% to 80% time is the index slew, so the full ramp takes the slew divided by 0.6. Each output is loaded with a capacitor equal to the index load.
 
-Each measured edge has its own transient, started from a prepared state. The clock rises twice, once capturing a 1 and once a 0, each time with the output set opposite to the captured value before it. The clear pin falls four times, once under each level of the clock and the data, each time with the output set to 1 by a clock edge before it. The slowest of the four is written, because a ``timing`` group without ``when`` must hold for every side state.
+Each measured edge has its own transient, started from a prepared state. The clock rises once under each level of the ``next_state`` pins, each time with the output set opposite to the captured value before it. That is twice for sg13g2_dfrbp_2, capturing a 1 and a 0, and eight times for sg13g2_sdfrbpq_1. The clear pin falls once under each level of the clock and the ``next_state`` pins, each time with the output set to 1 by a clock edge before it, four times for sg13g2_dfrbp_2 and sixteen for sg13g2_sdfrbpq_1. A measured edge counts for every arc whose ``when`` its input levels satisfy, and each table takes the slowest of those edges. An arc without ``when`` must hold for every side state, so its tables are the slowest of all, and the run record names the side state that governed each grid point of each table.
 
 The inputs that only prepare an edge switch at the first index slew, spaced by a sixth of the corner's settling time, in one run for each measured edge at the start of a characterisation. The voltage of every net of the cell is read 2 ns after the last of them, the reference separation of the setup rule, and every transient of that edge starts from this state through ``.ic`` with every other input at its level. A data edge closer to the clock than that would push clock-to-output out. At slow_0p90V_m40C the first slice's plan moved the data about 0.44 ns before the clock at the smallest loads, and its clock-to-output at the first grid point was 48 ps (7%) slow. ``tests/test_plans.py`` holds the lead of every measured edge at both sample corners against the reference separation, and holds that only the measured edge moves in its transients at the first and last load. ``tests/test_direct.py`` runs every measured edge of the plan at slow_0p90V_m40C at the first slew and load against the check's own stimulus, described under Checks before the merge. The planted fault ``short_data_lead`` reads the state an eighth of the preparing gap after the last preparing edge, so that the data leads the clock by about 0.42 ns, and that test fails on it with CLK to Q rising at 759.8 ps against 687.0 ps.
 
@@ -173,10 +173,17 @@ Inside the bracket the split points are chosen by ITP (interpolate, truncate, pr
 
 Predictions come only from the same table. On the starting grid the points are taken in snake order, and the prediction is the straight line through the two results before a point along its row or down its column. In refinement the prediction is the table's bilinear interpolation. An edge middle is predicted from the miss that its cell's test measured. Where the whole miss came from a bend along the edge's axis, the middle misses the straight line by that miss scaled as a parabola from the test point's place to the middle, and where it came from the other axis, by nothing, so the bracket spans both and is centred between them. A new index value is predicted with the bend that the edge middles of its interval measured. The output-still search of a hold takes the nearest output-still result of its own table.
 
+Side states
+~~~~~~~~~~~
+
+A side state holds every other pin of ``next_state`` at a level under which the captured value follows the constrained pin. D of sg13g2_sdfrbpq_1 is searched with SCE low and SCD at either level, SCD with SCE high and D at either level, and SCE with D and SCD at opposite levels. For SCE the old value is the one selected before its edge and the new value the one selected after it. The setup of SCE rising therefore passes when SCD's value is captured, and its hold when D's value is kept, under both hold rules. sg13g2_dfrbp_2 has one side state, with no other pin.
+
+The kit's constraint tables have no ``when``, so each holds for every side state. Every side state is searched at every grid point, each in its own ngspice session and from its own predictions, and the larger result is written. The state that governs can change inside one table, as DR-21 of the design review records. A refinement test decides whether the larger result lies within 1.5 ps of the written table's interpolation. It holds when one side state fails 1.5 ps below it and every side state passes 1.5 ps above it, and otherwise every side state is searched in full. The architecture allows a state to be left out of a grid cell where it trails the other by more than 3 ps at all four corners and at the test point. That saving is not built, so both states are always searched. The run record keeps each side state's values, the grid points that it governs, and its transients and core seconds.
+
 Refinement
 ~~~~~~~~~~
 
-The starting grid is the kit's 4 by 4 constraint index, with the data pin's slew on the first axis and the clock's on the second. Each of the four tables (setup and hold, with the data rising and falling) grows its own grid.
+The starting grid is the kit's 4 by 4 constraint index, with the constrained pin's slew on the first axis and the clock's on the second. Each table (setup and hold of each constrained pin, with the pin rising and falling) grows its own grid.
 
 Each grid cell is tested at one point inside it, at 0.3 of its constrained interval and 0.55 of its related one. A test only decides whether the written value at that point lies within 1.5 ps of the interpolated one. It takes the reference step and the two ends of a 3 ps bracket, and for a hold one output-still step at the upper end. A cell whose test misses has the middles of its four edges searched, and each is compared with the straight line along its edge. An axis whose edge middle misses by more than 1.5 ps gains index values in that interval, and where neither does, the axis with the larger miss gains them. The interval is cut into equal parts, as many as a parabola with that middle miss needs to miss by 1.5 ps or less, at least two and at most six. A miss that outlives a round shows that the parabola understated the bend of its interval, so the second round cuts for half of 1.5 ps and the third for a quarter. Every new grid point is searched in full.
 
@@ -201,7 +208,7 @@ Each input pin is ramped from 0 to VDD and back at the first index slew while th
 Liberty
 -------
 
-The writer repeats the kit's header for units, thresholds, slew derate and the templates, and adds the corner's ``operating_conditions``, ``nom_voltage``, ``nom_temperature`` and ``voltage_map`` entries. The library is named ``anvet_sg13g2_<corner>``. A table whose grid gained points refers to a new template named for its kind and size. Each cell carries its ``ff`` group, its functions, ``pg_pin`` groups for VDD and VSS, and its timing groups with the kit's ``related_pin``, ``timing_type`` and ``timing_sense``. ``max_transition`` is the last slew of the grid and ``max_capacitance`` the last load, so no table is read beyond the points that were simulated.
+The writer repeats the kit's header for units, thresholds, slew derate and the templates, and adds the corner's ``operating_conditions``, ``nom_voltage``, ``nom_temperature`` and ``voltage_map`` entries. The library is named ``anvet_sg13g2_<corner>``. A table whose grid gained points refers to a new template named for its kind and size. Each cell carries its ``ff`` group, its functions, ``pg_pin`` groups for VDD and VSS, and its timing groups with the kit's ``related_pin``, ``timing_type``, ``timing_sense``, ``when`` and ``sdf_cond``. A scan flip-flop also carries the kit's ``test_cell`` group, with the ``signal_type`` of its pins and its own ``ff`` group. ``max_transition`` is the last slew of the grid and ``max_capacitance`` the last load, so no table is read beyond the points that were simulated.
 
 ``anvet corner`` writes one library file per cell under ``build/cells/<corner>/`` together with a run record that counts the runs by kind. A cell that fails writes no file, and the other cells are still written. ``anvet merge`` unites the files of one corner into ``build/lib/anvet_sg13g2_<corner>.lib``.
 
@@ -223,7 +230,7 @@ Checks before the merge
      - a full search at the point, seeded from the table
      - 3 ps
 
-The delay runs share nothing with the characterisation's delay plan, neither its prepared states nor its windows, so that a fault of that plan shows in the check. Each run starts with the cell held in clear, releases it, and moves the other inputs one at a time to the measured edge's state. Each move, and the measured edge after the last one, starts one spacing after the previous move. The spacing is half the corner's settling time and never less than the setup rule's reference separation of 2 ns, so it is 2 ns at typ_1p20V_25C and 5.33 ns at slow_0p90V_m40C. The clear is measured under every level of the clock and the data, the clock moving first, and each of its tables takes the slowest of the four. Where an output of the measured edge is more than 2% of the supply away from its rail when the edge starts, or has not finished within one spacing after it, the run is made again with the spacing doubled, up to three runs, and then the check fails.
+The delay runs share nothing with the characterisation's delay plan, neither its prepared states nor its windows, so that a fault of that plan shows in the check. Each run starts with the cell held in clear, releases it, and moves the other inputs one at a time to the measured edge's state. Each move, and the measured edge after the last one, starts one spacing after the previous move. The spacing is half the corner's settling time and never less than the setup rule's reference separation of 2 ns, so it is 2 ns at typ_1p20V_25C and 5.33 ns at slow_0p90V_m40C. The clock is measured under every level of the ``next_state`` pins, and the clear under every level of the clock and every other input, the clock moving first. Each table takes the slowest of the edges that its ``when`` allows. For setup and hold, every side state is searched at each point, each seeded from its own values in the run record, and the larger is judged. The report gives each side state's result and the one that governs. Where an output of the measured edge is more than 2% of the supply away from its rail when the edge starts, or has not finished within one spacing after it, the run is made again with the spacing doubled, up to three runs, and then the check fails.
 
 The table's value at a point is its bilinear interpolation, and a point outside the grid would be extrapolated from the end interval. For setup and hold the report also gives the error of the kit's 4 by 4 grid, read from the refined table, as the error before refinement. A missing or garbled table, a missing run record or a direct run that measures nothing fails the check. ``--seed N`` draws other lists and writes their report under ``build/check/<corner>/seed_N/`` as a score. It leaves the verdicts alone and exits 0 when it ran.
 
@@ -238,6 +245,8 @@ Timed path
 ----------
 
 ``anvet path --corner CORNER --liberty FILE`` times two sg13g2_dfrbp_2 in series, u1's Q driving u2's D through an RC wire of 2 kOhm and 60 fF in four pi segments. ``tests/cases/path/wire.py`` writes the wire once as a SPEF and as SPICE elements. OpenSTA (``sta/path.tcl``) reads the library, the netlist ``tests/cases/path/path.v`` and the SPEF, and reports the arrival at u2/D for the rising and falling data edge. It writes the path's SDF with ``write_sdf``, and a second OpenSTA run reads the SDF back and must give the same arrivals. ngspice simulates the same netlist with the kit's cells. The clock and data slews are 0.1 ns at typ_1p20V_25C and scale with the corner's settling time.
+
+``--case scan`` times the same path into sg13g2_sdfrbpq_1 (``tests/cases/path/scan_path.v``), entered at D with SCE and SCD tied low, so that the path is the one that ``when`` "!SCE" selects. The gate refuses a netlist or deck that enters the scan cell elsewhere or leaves SCE untied, and OpenSTA must name the scan cell as the capturing cell. ``make path`` runs both cases.
 
 The arrival is taken from the clock's 50% crossing at u1/CLK to the 50% crossing at u2/D. Each edge passes when OpenSTA and ngspice agree within 10% of the ngspice path delay. Any warning or error line from OpenSTA, or a line that the gate does not parse, fails the gate.
 

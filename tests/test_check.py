@@ -325,3 +325,35 @@ def test_verdict_of_an_unchecked_or_garbled_report(tmp_path):
     (tmp_path / f"{CELL}.json").write_text("[1, 2")
     found, why = check.passed_check(tmp_path, CELL, library)
     assert not found and "cannot be read" in why
+
+
+# side states of the run record
+
+def test_side_state_label_read_back():
+    assert check.side_key("D=1 SCD=0") == (("D", 1), ("SCD", 0))
+
+
+@pytest.mark.parametrize("label", ["D=1 SCD", "D=high"])
+def test_garbled_side_state_label_fails(label):
+    with pytest.raises(check.CheckError, match="is not pin=level pairs"):
+        check.side_key(label)
+
+
+def test_check_seeds_each_side_state_from_its_own_values():
+    written = table()
+    found = {"grid": [INDEX_1, INDEX_2], "sides": {
+        "D=1 SCD=0": {"values": [[value - 1.0 for value in row] for row in VALUES]},
+        "D=0 SCD=1": {"values": VALUES}}}
+
+    seeds = check.check_seeds(written, found, 2.0, 4.0)
+
+    assert seeds.main[0] == pytest.approx(written.interpolate(2.0, 4.0))
+    assert seeds.for_side((("D", 0), ("SCD", 1))).main[0] == pytest.approx(written.interpolate(2.0, 4.0))
+    assert seeds.for_side((("D", 1), ("SCD", 0))).main[0] == pytest.approx(written.interpolate(2.0, 4.0) - 1.0)
+
+
+def test_check_seeds_of_a_garbled_side_table_fail():
+    found = {"grid": [INDEX_1, INDEX_2], "sides": {"D=1 SCD=0": {"values": [[1.0, 2.0]]}}}
+
+    with pytest.raises(check.CheckError, match="side state D=1 SCD=0 cannot be read"):
+        check.check_seeds(table(), found, 2.0, 4.0)

@@ -433,3 +433,91 @@ def test_core_seconds_of_a_point_are_those_its_steps_took(monkeypatch, tmp_path)
 
     assert result.transients == session.runs - 7
     assert result.core_seconds == pytest.approx(0.25 * result.transients)
+
+
+# side states
+
+LOW, HIGH = (("D", 1), ("SCD", 0)), (("D", 0), ("SCD", 1))
+SCE_SETUP = TableKey("setup", "fall", "SCE")
+SCE_HOLD = TableKey("hold", "fall", "SCE")
+
+
+@pytest.fixture
+def side_sessions(monkeypatch):
+    made = {}
+
+    def boundaries(values):
+        def session(context, table, variant, folder, side=()):
+            made[(side, variant)] = FakeSession(values[(side, variant)])
+            return made[(side, variant)], True
+        monkeypatch.setattr(constraints, "constraint_session", session)
+        return made
+    return boundaries
+
+
+@pytest.mark.parametrize("order", [(LOW, HIGH), (HIGH, LOW)])
+def test_point_writes_the_larger_side_state_in_either_order(side_sessions, tmp_path, order):
+    made = side_sessions({(LOW, "still"): 0.2220, (HIGH, "still"): 0.2688})
+
+    result = constraints.point_job(None, SCE_SETUP, 0.5, 0.5, Seeds(), tmp_path, sides=list(order))
+
+    assert result.value == pytest.approx(0.2688, abs=0.00025)
+    assert result.governing == HIGH
+    assert result.sides[LOW].value == pytest.approx(0.2220, abs=0.00025)
+    assert result.transients == sum(session.runs for session in made.values())
+    assert result.sides[LOW].transients + result.sides[HIGH].transients == result.transients
+
+
+def test_hold_of_each_side_state_takes_its_own_still_search(side_sessions, tmp_path):
+    side_sessions({(LOW, "capture"): -0.2068, (LOW, "still"): -0.1900,
+                   (HIGH, "capture"): -0.2202, (HIGH, "still"): -0.2500})
+
+    result = constraints.point_job(None, SCE_HOLD, 0.5, 0.5, Seeds(), tmp_path, sides=[LOW, HIGH])
+
+    assert result.value == pytest.approx(-0.1900, abs=0.00025)
+    assert (result.governing, result.capture) == (LOW, pytest.approx(-0.2068, abs=0.00025))
+    assert result.sides[HIGH].value == pytest.approx(-0.2202, abs=0.00025)
+
+
+@pytest.mark.parametrize(("low", "high", "within"), [
+    pytest.param(0.1005, 0.0900, True, id="one side inside, the other far below"),
+    pytest.param(0.0900, 0.1005, True, id="the same, sides swapped"),
+    pytest.param(0.1005, 0.1016, False, id="one side just past above"),
+    pytest.param(0.0984, 0.0900, False, id="both sides just past below"),
+])
+def test_tested_point_is_within_only_where_the_larger_side_state_is(side_sessions, tmp_path, low, high, within):
+    side_sessions({(LOW, "still"): low, (HIGH, "still"): high})
+
+    result = constraints.point_job(None, SCE_SETUP, 0.5, 0.5, Seeds((0.1, None)), tmp_path, decide=0.0015,
+                                   sides=[LOW, HIGH])
+
+    assert result.within is within
+    if not within:
+        assert result.value == pytest.approx(max(low, high), abs=0.00025)
+
+
+def test_failing_side_state_is_named(side_sessions, tmp_path):
+    # a boundary below the whole search span leaves no failing end
+    side_sessions({(LOW, "still"): 0.2220, (HIGH, "still"): -50.0})
+
+    with pytest.raises(ConstraintError, match=r"SCE_setup_fall \(still\) with D=0 SCD=1 at constrained slew 0.5 ns"):
+        constraints.point_job(None, SCE_SETUP, 0.5, 0.5, Seeds(), tmp_path, sides=[LOW, HIGH])
+
+
+def test_each_side_state_is_seeded_from_its_own_table():
+    table = ConstraintTable(SCE_SETUP, [0.0, 1.0], [0.0, 2.0], sides=[LOW, HIGH])
+    for x in (0.0, 1.0):
+        for y in (0.0, 2.0):
+            low, high = 0.10 + 0.01 * x + 0.002 * y, 0.12 - 0.03 * x + 0.001 * y * x
+            governing = LOW if low > high else HIGH
+            table.points[(x, y)] = PointResult(max(low, high), governing=governing, sides={
+                LOW: constraints.SideResult(low), HIGH: constraints.SideResult(high)})
+
+    seeds = table.seeds(0.7, 0.5)
+
+    assert seeds.for_side(LOW).main[0] == pytest.approx(0.10 + 0.007 + 0.001)
+    assert seeds.for_side(HIGH).main[0] == pytest.approx(0.12 - 0.021 + 0.001 * 0.7 * 0.5)
+    assert seeds.main[0] == pytest.approx(table.interpolate(0.7, 0.5))
+    assert seeds.main[0] > max(seeds.for_side(side).main[0] for side in (LOW, HIGH))
+    shifted = seeds.shifted(0.002, 0.004)
+    assert shifted.for_side(LOW).main == (pytest.approx(seeds.for_side(LOW).main[0] + 0.002), 0.004)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from anvet import kit
+from anvet.arcs import TableKey
 from anvet.fixed import constraints
 from anvet.setting import run_setting
 from anvet.corner import parse_corner
@@ -26,7 +27,7 @@ def measured(tmp_path_factory):
     jobs = []
     for (timing_type, kind), (constrained, related) in POINTS.items():
         for edge in ("rise", "fall"):
-            jobs.append((setting, (kind, edge), constrained, related, constraints.Seeds(),
+            jobs.append((setting, TableKey(kind, edge, "D"), constrained, related, constraints.Seeds(),
                          folder / f"{kind}_{edge}"))
     results = run_jobs(constraints.point_job, jobs)
     return paths, {(job[1][0], job[1][1]): result.value for job, result in zip(jobs, results)}

@@ -419,3 +419,28 @@ def test_seed_falls_back_to_the_neighbour():
     assert predicted_seed(values, [0.0, 1.0], [0.0, 1.0], order, 0) is None
     assert predicted_seed(values, [0.0, 1.0], [0.0, 1.0], order, 1) == pytest.approx(0.10)
     assert predicted_seed(values, [0.0, 1.0], [0.0, 1.0], order, 2) == pytest.approx(0.12)
+
+
+SCE_ARC = ("Q", "CLK", "rising_edge", "SCE")
+
+
+def test_slowest_side_state_is_named_in_either_order():
+    low = {"arcs": (SCE_ARC, ARC), "edge": "rise", "delay": 0.2100, "transition": 0.050, "side": {"D": 0}}
+    high = {"arcs": (SCE_ARC, ARC), "edge": "rise", "delay": 0.2102, "transition": 0.049, "side": {"D": 1}}
+
+    for results in ([low, high], [high, low]):
+        tables = slowest(results)
+        found = tables[(SCE_ARC, "rise")]
+        assert (found["delay"], found["delay_side"]) == (0.2102, {"D": 1})
+        assert (found["transition"], found["transition_side"]) == (0.050, {"D": 0})
+        assert tables[(ARC, "rise")] == found
+
+
+def test_measurement_counts_only_for_the_arcs_it_names():
+    enabled = {"arcs": (SCE_ARC, ARC), "edge": "rise", "delay": 0.30, "transition": 0.05, "side": {"SCE": 1}}
+    disabled = {"arcs": (ARC,), "edge": "rise", "delay": 0.40, "transition": 0.05, "side": {"SCE": 0}}
+
+    tables = slowest([enabled, disabled])
+
+    assert tables[(SCE_ARC, "rise")]["delay"] == 0.30
+    assert tables[(ARC, "rise")]["delay"] == 0.40

@@ -21,7 +21,7 @@ The Python packages are numpy, scipy, matplotlib, liberty-parser and pytest. `ma
 
 ## Use
 
-Two commands do all set-up on a fresh machine. The first characterises the sample cell, sg13g2_dfrbp_2, at typ_1p20V_25C and takes its committed library at slow_0p90V_m40C. At each corner it checks the cell at points off its grids, merges it into `build/lib/anvet_sg13g2_<corner>.lib`, maps a small register design onto that library with Yosys and runs the timed-path gate.
+Two commands do all set-up on a fresh machine. The first builds the sample libraries of sg13g2_dfrbp_2 and the scan flip-flop sg13g2_sdfrbpq_1. It characterises sg13g2_dfrbp_2 at typ_1p20V_25C and takes the committed per-cell files of every other cell and corner. At each corner it checks both cells at points off their grids, merges them into `build/lib/anvet_sg13g2_<corner>.lib`, maps a small register design onto that library with Yosys and runs the timed-path gate through each cell.
 
     make sample
 
@@ -31,10 +31,10 @@ The second installs the same environment and passes the tests.
 
 Other corners and cells are characterised with the command itself or through make.
 
-    .venv/bin/anvet corner --vdd 1.2 --temp 25 --process tt --cells cells/sample.txt
-    .venv/bin/anvet check typ_1p20V_25C --cells cells/sample.txt
-    .venv/bin/anvet merge typ_1p20V_25C --cells cells/sample.txt
-    .venv/bin/anvet path --corner typ_1p20V_25C --liberty build/lib/anvet_sg13g2_typ_1p20V_25C.lib
+    .venv/bin/anvet corner --vdd 1.2 --temp 25 --process tt --cells cells/sign_off.txt
+    .venv/bin/anvet check typ_1p20V_25C --cells cells/sign_off.txt
+    .venv/bin/anvet merge typ_1p20V_25C --cells cells/sign_off.txt
+    .venv/bin/anvet path --corner typ_1p20V_25C --liberty build/lib/anvet_sg13g2_typ_1p20V_25C.lib [--case scan]
     make lib CORNER=slow_0p90V_m40C
 
 The ramp sweep gives an arc's delay against VDD from one transient. `make sweep` runs it on sg13g2_dfrbp_2 CLK to Q at 125 C, and `make seed-deck` runs the reference inverter chain through the same scanner.
@@ -54,7 +54,7 @@ The ramp sweep gives an arc's delay against VDD from one transient. `make sweep`
 | `anvet corner --vdd V --temp T [--process ss] --cells FILE` | `build/cells/<corner>/<cell>.lib` and a run record `<cell>.json` for each cell. The earlier pair of a cell moves to `build/cells/<corner>/previous/` when the cell starts. | 0, or 1 when any cell failed (the other cells are still written). A supply or temperature that the corner name cannot carry, or that cannot be simulated, exits 2 before anything runs. |
 | `anvet check CORNER [CELL ...] [--cells FILE] [--seed N]` | `build/check/<corner>/<cell>.json`, the errors at fixed points off each table's grid and the cell's verdict | 0, or 1 when a cell missed a bound or its check could not run; with `--seed` the report goes to `build/check/<corner>/seed_N/` as a score, no verdict is written, and the status is 0 when it ran |
 | `anvet merge CORNER [--cells FILE]` | `build/lib/anvet_sg13g2_<corner>.lib` from the cells whose check passed on their current file | 0, or 1 when no cell passed or a listed cell was left out with no `signoff/pending` row |
-| `anvet path --corner CORNER --liberty FILE [--out FOLDER]` | `build/path/<corner>/report.json`, the arrival at the second flip-flop of a timed path by OpenSTA and by ngspice | 0 when both edges agree within 10% of the path delay, 1 when either misses or the gate could not run, 2 on a usage error |
+| `anvet path --corner CORNER --liberty FILE [--case plain|scan] [--out FOLDER]` | `build/path/<corner>/report.json`, the arrival at the second flip-flop of a timed path by OpenSTA and by ngspice, or with `--case scan` at D of sg13g2_sdfrbpq_1 in `build/path/<corner>/scan/` | 0 when both edges agree within 10% of the path delay, 1 when either misses or the gate could not run, 2 on a usage error |
 
 | `anvet sweep CELL --arc FROM:TO --temp T [--process tt] [--vmin 0.7 --vmax 1.5] [--periods 200] [--load PF]` | `build/sweep/<cell>_<from>_<to>_<typ|slow|fast>_<temperature>C.csv` and `.png`, the delay of each output edge against the supply at its reference edge | 0, or 1 when a run failed or the quasi-static check missed; 2 on a usage error |
 
@@ -68,4 +68,4 @@ Every command exits 2 with one line, before any folder is touched, when `ANVET_J
 
     signoff run signoff/sample.toml
 
-`signoff/sample.toml` judges the two sample libraries that `make sample` leaves in `build/lib/`. `samples/` holds a committed library for each corner, and `samples/records/` the run record that `anvet corner` wrote with it. At typ_1p20V_25C `make sample` characterises the cell again, and `signoff`'s `rebuilt` check compares the new library with the committed one. At slow_0p90V_m40C the characterisation takes longer than CI may on two cores, so `make sample` checks, merges, maps and times the committed library with its run record, and `make lib CORNER=slow_0p90V_m40C` characterises it again. `reports/cost.md` names the run that wrote both samples. `signoff/pending` lists every part of the specification that is not built yet and every unmet figure, and CI prints it. CI runs `.ci/run`, which installs what it uses, runs `make test` and `make sample`, and then runs `signoff` whole.
+`signoff/sample.toml` judges the two sample libraries that `make sample` leaves in `build/lib/`. `samples/` holds the merged library of each corner, `samples/cells/<corner>/` the per-cell files that it was merged from, and `samples/records/<corner>/` the run record that `anvet corner` wrote with each. `cells/sample.txt` lists the sample cells and `cells/rebuilt.txt` the ones that `make sample` characterises again at typ_1p20V_25C, where `signoff`'s `rebuilt` check compares the new library with the committed one. The other cell-corners take longer to characterise than CI may on two cores, so `make sample` checks, merges, maps and times their committed files with their run records, and `make lib CORNER=<corner>` characterises both cells again. `reports/cost.md` names the run that wrote both samples. `signoff/pending` lists every part of the specification that is not built yet and every unmet figure, and CI prints it. CI runs `.ci/run`, which installs what it uses, runs `make test` and `make sample`, and then runs `signoff` whole.
