@@ -8,9 +8,14 @@ COMMITTED_CORNERS := slow_0p90V_m40C
 MAP_CELLS := sg13g2_dfrbp_2 -unused sg13g2_sdfrbpq_1
 LIBERTY ?= build/lib/anvet_sg13g2_$(CORNER).lib
 
+# copies the committed per-cell file and run record of each cell in the shell variable cells
+copy_committed = mkdir -p build/cells/$(CORNER) && for cell in $$cells; do \
+	  cp samples/cells/$(CORNER)/$$cell.lib samples/records/$(CORNER)/$$cell.json build/cells/$(CORNER)/ || exit 1; \
+	done
+
 corner_args = $(shell $(VENV)/bin/python -c "from anvet.corner import parse_corner; c = parse_corner('$(1)'); print(f'--vdd {c.vdd:g} --temp {c.temp:g} --process {c.process}')")
 
-.PHONY: setup test lib sample sample-corner committed-corner committed-cells map path sweep seed-deck clean
+.PHONY: setup test lib sample sample-corner committed-corner map path sweep seed-deck clean
 
 setup: $(VENV)/.installed
 
@@ -45,8 +50,8 @@ sample: setup
 # merge, as in lib.
 sample-corner:
 	$(ANVET) corner $(call corner_args,$(CORNER)) --cells cells/rebuilt.txt || [ $$? -eq 1 ]
-	$(MAKE) --no-print-directory committed-cells CORNER=$(CORNER) \
-	  CELLS="$$(sed 's/#.*//' cells/sample.txt | grep -vxF -f <(sed 's/#.*//' cells/rebuilt.txt | xargs -n1) | xargs)"
+	cells="$$(sed 's/#.*//' cells/sample.txt | grep -vxF -f <(sed 's/#.*//' cells/rebuilt.txt | xargs -n1) | xargs)"; \
+	$(copy_committed)
 	$(ANVET) check $(CORNER) --cells cells/sample.txt || [ $$? -eq 1 ]
 	$(ANVET) merge $(CORNER) --cells cells/sample.txt
 	$(MAKE) --no-print-directory map LIBERTY=build/lib/anvet_sg13g2_$(CORNER).lib
@@ -55,20 +60,14 @@ sample-corner:
 # At a committed corner no cell is characterised again, because the characterisation does not fit
 # the CI budget. Each committed per-cell file is checked, merged, mapped and timed with its run record.
 committed-corner:
-	$(MAKE) --no-print-directory committed-cells CORNER=$(CORNER) CELLS="$$(sed 's/#.*//' cells/sample.txt | xargs)"
+	cells="$$(sed 's/#.*//' cells/sample.txt | xargs)"; \
+	$(copy_committed)
 
 	# a miss is left to merge, which fails unless the cell's pending row stands
 	$(ANVET) check $(CORNER) --cells cells/sample.txt || [ $$? -eq 1 ]
 	$(ANVET) merge $(CORNER) --cells cells/sample.txt
 	$(MAKE) --no-print-directory map LIBERTY=build/lib/anvet_sg13g2_$(CORNER).lib
 	$(MAKE) --no-print-directory path CORNER=$(CORNER)
-
-committed-cells:
-	mkdir -p build/cells/$(CORNER)
-	for cell in $(CELLS); do \
-	  cp samples/cells/$(CORNER)/$$cell.lib build/cells/$(CORNER)/$$cell.lib && \
-	  cp samples/records/$(CORNER)/$$cell.json build/cells/$(CORNER)/$$cell.json || exit 1; \
-	done
 
 map:
 	mkdir -p build/map

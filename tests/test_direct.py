@@ -175,11 +175,11 @@ def test_short_spacing_is_doubled_and_a_spacing_that_never_suffices_fails(monkey
 def constant_tables(points, slew, load):
     """One written table for each delay and transition of the plan, holding its value at one point."""
     tables = []
-    for ((pin, related, timing_type), edge), (delay, transition) in points[(slew, load)].items():
+    for ((pin, related, timing_type, when), edge), (delay, transition) in points[(slew, load)].items():
         for name, value in ((f"cell_{edge}", delay), (f"{edge}_transition", transition)):
             values = [[value, value], [value, value]]
             tables.append(check.WrittenTable(pin, related, timing_type, name, [slew, 2 * slew], [load, 2 * load],
-                                             values))
+                                             values, when))
     return tables
 
 
@@ -192,11 +192,14 @@ def test_delay_plan_agrees_with_the_checks_own_stimulus(tmp_path):
     plan = delay.DelayGrid(*setting.delay_grid, delay.DelayRuns(setting, tmp_path / "plan"))
     plan.simulate([(slew, load)], "test")
     delay.DELAY_SESSIONS.close()
-    measured, _, _ = check.direct_runs(setting, tmp_path / "check", [(slew, load)], [])
+    by_edge, _, _ = check.direct_runs(setting, tmp_path / "check", [(slew, load)], [])
+    edges = FlipFlop(setting.structure).check_edges()
 
     misses = []
     for table in constant_tables(plan.points, slew, load):
         edge, part = TABLE_PARTS[table.name]
+        measured = direct.slowest([found for direct_edge, found in zip(edges, by_edge)
+                                   if check.holds(table.when, direct_edge.levels)])
         value = measured[(slew, load)][(table.pin, table.related_pin, edge)][part]
         report = check.judge(table, [(slew, load)], [value], check.delay_bound, "delay")
         if not report["passed"]:

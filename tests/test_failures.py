@@ -225,6 +225,7 @@ def test_locked_corner_is_refused_with_exit_4_and_make_stops(project):
     runs = project / "build" / "runs" / CORNER
     (project / "cells").mkdir()
     (project / "cells" / "sample.txt").write_text(f"{CELL}\n")
+    (project / "cells" / "rebuilt.txt").write_text(f"{CELL}\n")
     with CornerLock(runs, "anvet corner held by the test"):
         results = [subprocess.run([str(ANVET), *words], cwd=project, env=environment(), capture_output=True, text=True)
                    for words in (["corner", *CORNER_WORDS, "--cells", "cells.txt"], ["check", CORNER],

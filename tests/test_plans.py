@@ -37,8 +37,8 @@ def test_clear_events_cover_every_side_state():
         assert event.level == 0 and event.waves["RESET_B"].level == 1
         assert event.waves["CLK"].level == event.side["CLK"]
         assert event.waves["D"].level == event.side["D"]
-        assert event.outputs == [("Q", "fall", ("Q", "RESET_B", "clear")),
-                                 ("Q_N", "rise", ("Q_N", "RESET_B", "preset"))]
+        assert event.outputs == [("Q", "fall", (("Q", "RESET_B", "clear", None),)),
+                                 ("Q_N", "rise", (("Q_N", "RESET_B", "preset", None),))]
 
 
 def test_clock_events_start_with_the_output_opposite_to_the_captured_value():
@@ -57,7 +57,7 @@ def test_preset_only_flip_flop_starts_in_preset():
 
     for event in events:
         assert event.waves["SET_B"].points[0][1] == 0
-    assert [e.outputs[0][1] for e in events if e.pin == "CLK"] == ["fall", "rise"]
+    assert [e.outputs[0][1] for e in events if e.pin == "CLK"] == ["rise", "fall"]
     assert [e.outputs[0][1] for e in events if e.pin == "SET_B"] == ["rise"] * 4
 
 

@@ -6,7 +6,7 @@ from anvet.fixed import grid
 from anvet.fixed.grid import cell_test_point
 from anvet.fixed.delay import DelayGrid
 
-KEY = (("Q", "CLK", "rising_edge"), "rise")
+KEY = (("Q", "CLK", "rising_edge", None), "rise")
 SLEWS = [0.02, 0.1, 0.5, 2.5]
 LOADS = [0.001, 0.05, 0.3]
 
@@ -20,6 +20,28 @@ class StubGrid(DelayGrid):
         for point in set(points) - set(self.points):
             self.points[point] = {KEY: (self.delay(*point), 0.01 + 2 * point[1])}
             self.counts[kind] += 1
+
+
+class ConditionalGrid(StubGrid):
+    """Three arcs that differ only in their when, each with its own plane."""
+
+    def simulate(self, points, kind):
+        for point in set(points) - set(self.points):
+            self.points[point] = {(("Q", "CLK", "rising_edge", when), "rise"): (self.delay(*point) + offset, 0.02)
+                                  for when, offset in (("SCE", 0.001), ("!SCE", 0.002), (None, 0.003))}
+            self.counts[kind] += 1
+
+
+def test_conditional_arcs_keep_their_own_tables():
+    grid = ConditionalGrid(lambda slew, load: 0.2 + 0.1 * slew + 2.0 * load)
+
+    assert grid.refine() is None
+    tables = grid.tables()
+    assert [key for key, part in tables if part == "delay"] == [
+        (("Q", "CLK", "rising_edge", None), "rise"), (("Q", "CLK", "rising_edge", "!SCE"), "rise"),
+        (("Q", "CLK", "rising_edge", "SCE"), "rise")]
+    first = {key[0][0][3]: values[0][0] for key, values in tables.items() if key[1] == "delay"}
+    assert first == pytest.approx({"SCE": 0.205, "!SCE": 0.206, None: 0.207})
 
 
 def test_plane_needs_no_refinement():

@@ -255,6 +255,12 @@ class DelayRuns:
         return measured, transients, governing
 
 
+def table_order(key):
+    # an arc without when sorts before its conditional arcs
+    (pin, related, timing_type, when), edge = key
+    return pin, related, timing_type, when or "", edge
+
+
 class DelayGrid:
     """Grows the delay grid until one test point inside every grid cell agrees with interpolation."""
 
@@ -293,7 +299,7 @@ class DelayGrid:
         return [(x, y) for x in self.index_1 for y in self.index_2]
 
     def tables(self):
-        keys = sorted({key for values in self.points.values() for key in values})
+        keys = sorted({key for values in self.points.values() for key in values}, key=table_order)
         tables = {}
         for key in keys:
             for position, suffix in ((0, "delay"), (1, "transition")):
