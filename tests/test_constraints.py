@@ -49,3 +49,24 @@ def test_pass_rule_against_kit_typical(measured, timing_type, kind):
         assert abs(ours - kit_values[edge]) < limit, (edge, ours, kit_values)
     assert np.sign(results[(kind, "fall")] - results[(kind, "rise")]) == \
         np.sign(kit_values["fall"] - kit_values["rise"])
+
+
+# the scan enable's rule against the kit at the point of DR-30
+
+def test_scan_enable_setup_against_kit_typical(tmp_path):
+    paths = kit.kit_paths()
+    setting = run_setting(paths, parse_corner(CORNER), "sg13g2_sdfrbpq_1")
+    table = TableKey("setup", "fall", "SCE")
+
+    result = constraints.point_job(setting, table, 0.51636, 0.51636, constraints.Seeds(), tmp_path)
+    constraints.close_sessions()
+    index_1, index_2, values = kit.kit_table(paths, CORNER, "sg13g2_sdfrbpq_1", "SCE", "CLK", "setup_rising",
+                                             "fall_constraint")
+    kit_value = float(values[index_1.index(0.51636), index_2.index(0.51636)])
+
+    # the kit's 216.5 ps follows D low and SCD high, where the cell captures D's 0 in time, while with
+    # D high and SCD low it still captures SCD's 0 at that separation instead of D's 1
+    follows, governs = (("D", 0), ("SCD", 1)), (("D", 1), ("SCD", 0))
+    assert result.sides[follows].value == pytest.approx(kit_value, rel=0.05)
+    assert result.governing == governs
+    assert result.value > kit_value + 0.040
