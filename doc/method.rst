@@ -178,7 +178,7 @@ Side states
 
 A side state holds every other pin of ``next_state`` at a level under which the captured value follows the constrained pin. D of sg13g2_sdfrbpq_1 is searched with SCE low and SCD at either level, SCD with SCE high and D at either level, and SCE with D and SCD at opposite levels. For SCE the old value is the one selected before its edge and the new value the one selected after it. The setup of SCE rising therefore passes when SCD's value is captured, and its hold when D's value is kept, under both hold rules. sg13g2_dfrbp_2 has one side state, with no other pin.
 
-The kit's constraint tables have no ``when``, so each holds for every side state. Every side state is searched at every grid point, each in its own ngspice session and from its own predictions, and the larger result is written. The state that governs can change inside one table, as DR-21 of the design review records. A refinement test decides whether the larger result lies within 1.5 ps of the written table's interpolation. It holds when one side state fails 1.5 ps below it and every side state passes 1.5 ps above it, and otherwise every side state is searched in full. The architecture allows a state to be left out of a grid cell where it trails the other by more than 3 ps at all four corners and at the test point. That saving is not built, so both states are always searched. The run record keeps each side state's values, the grid points that it governs, and its transients and core seconds.
+The kit's constraint tables have no ``when``, so each holds for every side state. Every side state is searched at every grid point, each in its own ngspice session and from its own predictions, and the larger result is written. The state that governs can change inside one table, as DR-21 of the design review records. A refinement test decides whether the larger result lies within 1.5 ps of the written table's interpolation. It holds when one side state fails 1.5 ps below it and every side state passes 1.5 ps above it, and otherwise every side state is searched in full. The architecture allows a state to be left out of a grid cell where it trails the other by more than 3 ps at all four corners and at the test point. That saving is not built, so both states are always searched. The run record keeps each side state's values, the grid points that it governs, and its transients and core seconds. The planted fault ``first_side_state_only`` searches only the first side state of a point, and ``tests/test_constraint_refinement.py`` fails on it where the later state is the larger.
 
 Refinement
 ~~~~~~~~~~
