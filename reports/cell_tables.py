@@ -37,7 +37,7 @@ def governing_rows(record, corner):
             counts = ", ".join(f"{label} {side['governs']}" for label, side in table["sides"].items())
             rows.append(f"| {corner} | {name} | {counts} |")
     for name, counts in record.get("delay_governing", {}).items():
-        if " when " not in name:
+        if " when " not in name and list(counts) != ["no side"]:
             text = ", ".join(f"{label} {count}" for label, count in sorted(counts.items(), key=lambda item: -item[1]))
             rows.append(f"| {corner} | {name} | {text} |")
     return rows
@@ -74,22 +74,16 @@ def main():
                       f"{minutes(record['core_seconds'])} | {record['wall_seconds'] / 60:.1f} | "
                       f"{report['transients']['delay']} | {report['transients']['constraint']} |")
 
-    print("| corner | delay transients | delay core-min | constraint transients | constraint core-min | "
-          "total core-min | wall min | check delay transients | check constraint transients |")
-    print("|---|---|---|---|---|---|---|---|---|")
-    print("\n".join(totals))
-    print()
-    print("| corner | table | grid | side state | grid points governed | transients | core-min |")
-    print("|---|---|---|---|---|---|---|")
-    print("\n".join(cost))
-    print()
-    print("| corner | table | grid points governed by each side state |")
-    print("|---|---|---|")
-    print("\n".join(governing))
-    print()
-    print("| corner | class | worst table | point | error (ps) | bound (ps) | within |")
-    print("|---|---|---|---|---|---|---|")
-    print("\n".join(checked))
+    for header, rows in (
+            (["corner", "delay transients", "delay core-min", "constraint transients", "constraint core-min",
+              "total core-min", "wall min", "check delay transients", "check constraint transients"], totals),
+            (["corner", "table", "grid", "side state", "grid points governed", "transients", "core-min"], cost),
+            (["corner", "table", "grid points governed by each side state"], governing),
+            (["corner", "class", "worst table", "point", "error (ps)", "bound (ps)", "within"], checked)):
+        print("| " + " | ".join(header) + " |")
+        print("|" + "---|" * len(header))
+        print("\n".join(rows))
+        print()
 
 
 if __name__ == "__main__":
