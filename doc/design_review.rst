@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the design review of the plan, made before any design work. The second holds a set of cases raised against the plan and the specification after the first slice, the third the findings DR-12 to DR-18, the fourth DR-19 to DR-24, and the fifth DR-25 to DR-29. This page records each finding, what the project did about it, and the test, run or pending row that covers it. A finding whose part is not built yet stands on ``signoff/pending`` under the row named here, and its rule is written into that row.
+The first table holds the findings of the design review of the plan, made before any design work. The second holds a set of cases raised against the plan and the specification after the first slice, the third the findings DR-12 to DR-18, the fourth DR-19 to DR-24, the fifth DR-25 to DR-29, and the sixth DR-30. This page records each finding, what the project did about it, and the test, run or pending row that covers it. A finding whose part is not built yet stands on ``signoff/pending`` under the row named here, and its rule is written into that row.
 
 First review
 ------------
@@ -180,8 +180,8 @@ These cases were found at the review of the slow_0p90V_m40C corner, the sweep an
    * - DR-21
      - high
      - The worse side state of an unconditional scan constraint changes inside one table, so refining only the state that governed on the starting grid leaves new points low where the other governs.
-     - Every allowed side state is searched at every grid point and the larger written. A state is left out in a grid cell only where it trails by more than 3 ps at all four corners and the test point.
-     - The scan flip-flops are not built yet. The rule stands under ``anvet:unbuilt:cell/sg13g2_sdfrbpq_1`` and ``anvet:unbuilt:cell/sg13g2_sdfbbp_1``.
+     - Every allowed side state is searched at every grid point, each from its own predictions, and the larger written. The saving that leaves a state out of a grid cell where it trails by more than 3 ps at all four corners and the test point is not built, so every state is always searched.
+     - Built for sg13g2_sdfrbpq_1. In run D of ``reports/scan-flip-flop.md`` every SCE table changed its governing state inside the table at typ_1p20V_25C, by -120.3 ps to 52.9 ps between the states for SCE setup rising, and the check searched every state at every check point and passed. At slow_0p90V_m40C the refinement of six tables still missed after three rounds, the worst in a cell of SCE setup falling whose corners two states govern, and the cell stands under ``anvet:liberty:sg13g2_sdfrbpq_1/slow_0p90V_m40C/present``. ``tests/test_constraint_refinement.py`` holds the larger state in either order, and the planted fault ``first_side_state_only`` makes it fail. sg13g2_sdfbbp_1 stands under ``anvet:unbuilt:cell/sg13g2_sdfbbp_1``.
    * - DR-22
      - high
      - A final-state rule for SET_B against RESET_B passes on both sides of the band in which Q pulses, so it meets two passing ends and writes a hold 30 ps off.
@@ -237,3 +237,23 @@ These cases were found when a new user's session on an earlier main killed an ng
      - An ngspice process that is stopped (SIGSTOP) prints nothing, so the session blocked in its read and the command hung with no line naming the point. The reviewer proposed a wall-clock guard on each exchange.
      - Taken in part. While it waits for an answer, a session looks at its ngspice process once a second and fails the step by name when the process has ended or stopped. No wall-clock limit is set, so an ngspice that runs without answering is left to CI's own time limit.
      - ``tests/test_failures.py`` runs a stand-in ngspice that stops itself, one that exits, one that kills itself and one that closes its pipe, each in a session alone and in a cell list of two cells, and finds the one-line error, exit 1 and the second cell written.
+
+Scan flip-flop
+--------------
+
+DR-30 came from direct runs on the kit's own tables before the project had the scan flip-flop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-30
+     - high
+     - The kit's SCE setup of sg13g2_sdfrbpq_1 with SCE falling, 216.5 ps at typ_1p20V_25C and 0.51636 ns on both axes, follows one side state. With D high and SCD low the cell still captures SCD's 0 at that separation instead of D's 1.
+     - DR-21's rule. No value of the kit's tables is used as a seed or a bound.
+     - Run D of ``reports/scan-flip-flop.md`` wrote 268.8 ps there, from D high and SCD low, where D low and SCD high gave 222.1 ps. ``tests/test_constraints.py`` searches that point and holds the state that the kit follows within 5% of the kit and the written value more than 40 ps above it.
