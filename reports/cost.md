@@ -29,7 +29,7 @@ Runs A and B are those of the new-corner report, made on an earlier host. Runs K
 | H | ed64de5 | `anvet corner` at typ_1p20V_25C under `taskset -c 6,7`, at the same time as G | 2 |
 | C | 80453ed | `anvet corner`, `anvet check` and `anvet merge` of sg13g2_dfrbp_2 at both corners at once, while the tests ran | 3 at typ_1p20V_25C, 5 at slow_0p90V_m40C |
 
-Run K is the method of the new-corner report on this host. Between K and L the delay edges moved to prepared states, the constraint steps began to stop once decided, the tested edges began to move by `alter` without `reset`, and the refinement rule began to search edge middles at once. Between L and M the delay grid began to be refined by cell tests, and the delay windows began to count from the edge. Between M and S only the CPU accounting by table and edge was added. Run C wrote the same tables of sg13g2_dfrbp_2 as run S at both corners, to the last digit, after the constraint tables were keyed by pin for the scan flip-flop. Its run records and per-cell files are those under `samples/`, and its counts and CPU times, on a loaded host, are in the scan flip-flop report with those of sg13g2_sdfrbpq_1. Run S wrote the committed samples `samples/anvet_sg13g2_typ_1p20V_25C.lib` and `samples/anvet_sg13g2_slow_0p90V_m40C.lib` and their run records under `samples/records/`.
+Run K is the method of the new-corner report on this host. Between K and L the delay edges moved to prepared states, the constraint steps began to stop once decided, the tested edges began to move by `alter` without `reset`, and the refinement rule began to search edge middles at once. Between L and M the delay grid began to be refined by cell tests, and the delay windows began to count from the edge. Between M and S only the CPU accounting by table and edge was added. Run S wrote the samples of sg13g2_dfrbp_2 that stood until the scan flip-flop was added. Run C wrote the same tables of sg13g2_dfrbp_2 as run S at both corners, to the last digit, after the constraint tables were keyed by pin, and the committed slow_0p90V_m40C library is byte for byte that of run S. The per-cell files and run records of sg13g2_dfrbp_2 under `samples/` are those of run C, and its counts and CPU times, on a loaded host, are in the scan flip-flop report.
 
 ## Transients and core-minutes by kind
 
