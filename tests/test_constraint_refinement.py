@@ -6,7 +6,8 @@ from anvet.arcs import TableKey
 from anvet.fixed import constraints, refinement
 from anvet.fixed.constraints import ConstraintError, ConstraintTable, PointResult, Seeds
 from anvet.fixed.grid import TEST_SHARES, cell_test_point
-from anvet.fixed.refinement import CUT_SHARE, MOST_PARTS, REFINE_BOUND, Refinement, cut_values, edge_points, parts_for
+from anvet.fixed.refinement import (CONSTRAINT_ROUNDS, CUT_SHARE, MOST_PARTS, REFINE_BOUND, Refinement, cut_values,
+                                    edge_points, parts_for)
 from anvet.fixed.search import Outcome
 
 TABLE = TableKey("setup", "rise", "D")
@@ -158,7 +159,7 @@ def test_table_that_never_settles_returns_its_worst_point():
     assert worst is not None
     assert worst["table"] == "D_setup_rise"
     assert worst["error"] > REFINE_BOUND
-    assert len(table.rounds) == 1 + 4
+    assert len(table.rounds) == 1 + CONSTRAINT_ROUNDS + 1
 
 
 @pytest.mark.parametrize("order", [("small", "large"), ("large", "small")])
@@ -332,9 +333,9 @@ def test_each_round_cuts_for_half_the_miss_of_the_round_before(monkeypatch):
     targets = []
     cut = refinement.parts_for
 
-    def recorded(edge_miss, target):
+    def recorded(edge_miss, target, fold=False):
         targets.append((len(table.rounds) - 1, target))
-        return cut(edge_miss, target)
+        return cut(edge_miss, target, fold)
 
     monkeypatch.setattr(refinement, "parts_for", recorded)
     Refinement([table], Stub(formula)).run()

@@ -14,7 +14,7 @@ from ..spice import child_cpu_seconds
 from . import constraints, grid
 from .capacitance import capacitance_job, describe_capacitance
 from .delay import DELAY_SESSIONS, DelayGrid, DelayRuns
-from .refinement import ADOPTED_RULE, RULES, Refinement
+from .refinement import ADOPTED_RULE, CONSTRAINT_ROUNDS, RULES, Refinement
 
 CLOCK_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
@@ -62,8 +62,8 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
                       wall_seconds=round(time.time() - started, 1))
         (out_folder / f"{cell}.json").write_text(json.dumps(record, indent=1))
 
-    def stop_at(worst, first, second):
-        message = (f"{cell}: {worst['table']} still misses after {grid.REFINE_ROUNDS} rounds at {first} "
+    def stop_at(worst, rounds, first, second):
+        message = (f"{cell}: {worst['table']} still misses after {rounds} rounds at {first} "
                    f"{worst['point'][0]:.4g} ns, {second[0]} {worst['point'][1]:.4g} {second[1]}: table "
                    f"{worst['predicted']:.4f} ns, ngspice {worst['measured']:.4f} ns")
         write_record(error=message)
@@ -83,7 +83,7 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
     record["delay_tested"] = [list(point) for point in delays.tested]
     record["delay_governing"] = {delay_label(*key): counts for key, counts in delays.governing_sides().items()}
     if worst:
-        stop_at(worst, "slew", ("load", "pF"))
+        stop_at(worst, grid.REFINE_ROUNDS, "slew", ("load", "pF"))
     log(f"{cell}: delay grid {len(delays.index_1)} by {len(delays.index_2)}")
 
     # setup and hold, refined
@@ -96,7 +96,7 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
     record["constraint_tables"] = {table.name: table_record(table, *setting.constraint_grid)
                                    for table in tables.values()}
     if worst:
-        stop_at(worst, "constrained slew", ("related slew", "ns"))
+        stop_at(worst, CONSTRAINT_ROUNDS, "constrained slew", ("related slew", "ns"))
 
     # pin capacitance
     capacitance_jobs = [(setting, pin.name, setting.fast_slew, run_folder / f"capacitance_{pin.name}")

@@ -10,11 +10,18 @@ REFINE_BOUND = 1.5 * PS
 MOST_PARTS = 6
 CUT_SHARE = 0.5
 
+# rounds of insertion, each followed by a round of tests; a table that converges in fewer never
+# reaches the later rounds (design review, DR-34)
+CONSTRAINT_ROUNDS = 4
+
 # Rules of refinement by name. Runs A and B of the new-corner report tested each edge middle against
 # its straight line before searching it; the adopted rule searches it at once, with a bracket from the
 # miss of its cell's test, since most edge middles miss; the knot rule was replayed and not adopted.
+# The fold rule, which cuts an edge on which the governing side state changes as a kink and not as a
+# parabola, was replayed and not adopted.
 RULES = {"tested-middles": {}, "searched-middles": {"edge_search": True},
-         "knots": {"edge_search": True, "knots": True}}
+         "knots": {"edge_search": True, "knots": True},
+         "folds": {"edge_search": True, "folds": True}}
 ADOPTED_RULE = "searched-middles"
 
 
@@ -78,10 +85,15 @@ def counted(record, result):
         record[name] += getattr(result, name)
 
 
-def parts_for(edge_miss, bound):
+def parts_for(edge_miss, bound, fold=False):
     """Equal parts that an interval is cut into so that a parabola missing its middle by edge_miss
-    would miss by no more than the bound, at least two and at most MOST_PARTS."""
-    return min(max(math.ceil(math.sqrt(edge_miss / bound)), 2), MOST_PARTS)
+    would miss by no more than the bound, at least two and at most MOST_PARTS.
+
+    A fold, where one side state takes over from another, is a kink: its miss falls with the
+    length of the part that holds it, not with its square.
+    """
+    ratio = edge_miss / bound
+    return min(max(math.ceil(ratio if fold else math.sqrt(ratio)), 2), MOST_PARTS)
 
 
 def cut_values(start, end, parts):
@@ -129,12 +141,30 @@ def edge_errors(table, cell):
     return errors
 
 
-def interval_parts(table, found, bound, target):
+def folded(table, cell, axis):
+    """Whether the governing side state changes along either edge of a cell that runs along axis,
+    between its ends and its middle where that was searched."""
+    x0, x1, y0, y1 = cell
+    middle_x, middle_y = grid.rounded((x0 + x1) / 2), grid.rounded((y0 + y1) / 2)
+    if axis == "constrained":
+        edges = [[(x0, y), (middle_x, y), (x1, y)] for y in (y0, y1)]
+    else:
+        edges = [[(x, y0), (x, middle_y), (x, y1)] for x in (x0, x1)]
+    for edge in edges:
+        governing = {result.governing for result in map(table.known, edge)
+                     if result is not None and result.value is not None and result.governing is not None}
+        if len(governing) > 1:
+            return True
+    return False
+
+
+def interval_parts(table, found, bound, target, folds=False):
     """How many parts each interval of the missed cells is cut into: the axes whose edge misses the
     bound, or where neither does, the axis whose edge misses more.
 
     A miss that outlives a round shows that the parabola understated its interval's bend, so each
-    round cuts for a target of half the miss of the round before.
+    round cuts for a target of half the miss of the round before. With folds, an edge on which
+    the governing side state changes is cut as a kink.
     """
     parts = {}
     for miss in found:
@@ -143,7 +173,8 @@ def interval_parts(table, found, bound, target):
         chosen = [axis for axis, error in errors.items() if error > bound]
         for axis in chosen or [max(errors, key=errors.get)]:
             interval = (axis, x0, x1) if axis == "constrained" else (axis, y0, y1)
-            parts[interval] = max(parts.get(interval, 2), parts_for(errors[axis], target))
+            fold = folds and folded(table, miss["cell"], axis)
+            parts[interval] = max(parts.get(interval, 2), parts_for(errors[axis], target, fold))
     return parts
 
 
@@ -233,8 +264,8 @@ class Refinement:
     the middle of its four edges, and the axis whose edge misses gains that middle as an index value.
     """
 
-    def __init__(self, tables, evaluate, bound=REFINE_BOUND, rounds=grid.REFINE_ROUNDS, edge_search=False,
-                 knots=False, log=None):
+    def __init__(self, tables, evaluate, bound=REFINE_BOUND, rounds=CONSTRAINT_ROUNDS, edge_search=False,
+                 knots=False, folds=False, log=None):
         self.tables = {t.table: t for t in tables}
         self.log = log or (lambda line: None)
         self.evaluate = evaluate
@@ -242,6 +273,7 @@ class Refinement:
         self.rounds = rounds
         self.edge_search = edge_search
         self.knots = knots
+        self.folds = folds
         for table in self.tables.values():
             missing = [point for point in table.grid_points() if point not in table.points]
             if missing:
@@ -326,7 +358,7 @@ class Refinement:
         requests = []
         for key, found in misses.items():
             table = self.tables[key]
-            parts = interval_parts(table, found, self.bound, self.bound * CUT_SHARE ** (round_number - 1))
+            parts = interval_parts(table, found, self.bound, self.bound * CUT_SHARE ** (round_number - 1), self.folds)
             cuts = {interval: cut_values(interval[1], interval[2], count) for interval, count in parts.items()}
             if self.knots:
                 cuts.update(knot_cuts(table, found, parts, self.bound,

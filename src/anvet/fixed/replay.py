@@ -28,10 +28,30 @@ TABLES = tuple(TableKey(search, edge, "D") for search, edge in (("setup", "rise"
 
 
 def truth_name(key):
-    return f"{key[0]}_{key[1]}"
+    key = TableKey(*key)
+    return f"{key.search}_{key.edge}" if key in TABLES else key.name
 
 
 TABLE_KEYS = {truth_name(key): key for key in TABLES}
+SEARCHES = ("setup", "hold")
+EDGES = ("rise", "fall")
+
+
+def table_key(name):
+    """The table of a truth name: the D tables of runs A and B by search and edge, others by pin too."""
+    if name in TABLE_KEYS:
+        return TABLE_KEYS[name]
+    pin, search, edge = (name.rsplit("_", 2) + ["", ""])[:3]
+    if not pin or search not in SEARCHES or edge not in EDGES:
+        raise ReplayError(f"{name} is none of {', '.join(TABLE_KEYS)}, nor a pin's setup or hold table")
+    return TableKey(search, edge, pin)
+
+
+def side_state(label):
+    try:
+        return tuple((pin, int(level)) for pin, level in (part.split("=") for part in label.split()))
+    except ValueError:
+        raise ReplayError(f"side state {label!r} is not pin=level pairs") from None
 
 
 class ReplayError(Exception):
@@ -87,7 +107,7 @@ def truth_opener(truths, scale=FIGURE_SCALE):
 
     def open_session(context, table, variant, folder, side=()):
         below = STILL_BELOW if table[0] == "hold" and variant == "still" else 0.0
-        return TruthSession(truths[table], below, scale), True
+        return TruthSession(truths[(table, side)] if side else truths[table], below, scale), True
 
     return open_session
 
@@ -99,6 +119,7 @@ class TruthFile:
     truths: dict
     start_grids: dict
     measured: dict
+    sides: dict
 
 
 def starting_grid(path, name, start_grid):
@@ -134,27 +155,39 @@ def read_truth(path):
     if not tables or not isinstance(tables, dict):
         raise ReplayError(f"{path}: the file holds no tables")
 
-    truths, start_grids, measured = {}, {}, {}
+    truths, start_grids, measured, sides = {}, {}, {}, {}
     for name, entry in tables.items():
-        if name not in TABLE_KEYS:
-            raise ReplayError(f"{path}: {name} is none of {', '.join(TABLE_KEYS)}")
+        try:
+            key = table_key(name)
+        except ReplayError as error:
+            raise ReplayError(f"{path}: {error}") from error
         if not isinstance(entry, dict):
             raise ReplayError(f"{path}: {name} is not a table")
-        missing = [part for part in ("index_1", "index_2", "values", "start_grid", "measured") if part not in entry]
+
+        # a table of side states holds each state's values, and the truth of each is its own table
+        values = "sides" if "sides" in entry else "values"
+        missing = [part for part in ("index_1", "index_2", values, "start_grid", "measured") if part not in entry]
         if missing:
             raise ReplayError(f"{path}: {name} lacks {', '.join(missing)}")
-        key = TABLE_KEYS[name]
         try:
-            truths[key] = TruthTable(key, entry["index_1"], entry["index_2"], entry["values"])
+            if values == "values":
+                truths[key] = TruthTable(key, entry["index_1"], entry["index_2"], entry["values"])
+                sides[key] = [()]
+            else:
+                if not isinstance(entry["sides"], dict) or len(entry["sides"]) < 2:
+                    raise ReplayError(f"{name}: the side states are not two or more tables")
+                sides[key] = [side_state(label) for label in entry["sides"]]
+                for side, table in zip(sides[key], entry["sides"].values()):
+                    truths[(key, side)] = TruthTable(key, entry["index_1"], entry["index_2"], table)
         except ReplayError as error:
             raise ReplayError(f"{path}: {error}") from error
         start_grids[key] = starting_grid(path, name, entry["start_grid"])
         measured[key] = measured_figures(path, name, entry["measured"])
 
-    # the order of characterisation, whatever the order in the file
-    order = [key for key in TABLES if key in truths]
-    return TruthFile(path, content.get("source", {}), {key: truths[key] for key in order},
-                     {key: start_grids[key] for key in order}, {key: measured[key] for key in order})
+    # the order of characterisation for the tables of runs A and B, the file's order for the others
+    order = [key for key in TABLES if key in sides] + [key for key in sides if key not in TABLES]
+    return TruthFile(path, content.get("source", {}), truths, {key: start_grids[key] for key in order},
+                     {key: measured[key] for key in order}, {key: sides[key] for key in order})
 
 
 @dataclass
@@ -200,11 +233,13 @@ def replay(path, refinement=refinement.Refinement, scale=FIGURE_SCALE, **options
     open_session = truth_opener(truth.truths, scale)
 
     # starting grid in snake order
-    started = [constraints.grid_job(None, key, *truth.start_grids[key], None, open_session=open_session, sides=[()])
-               for key in truth.truths]
+    started = [constraints.grid_job(None, key, *truth.start_grids[key], None, open_session=open_session,
+                                    sides=truth.sides[key])
+               for key in truth.sides]
 
     def evaluate(requests, stage):
-        return [constraints.point_job(None, key, x, y, seeds, None, decide, open_session=open_session, sides=[()])
+        return [constraints.point_job(None, key, x, y, seeds, None, decide, open_session=open_session,
+                                      sides=truth.sides[TableKey(*key)])
                 for key, (x, y), seeds, decide in requests]
 
     worst = refinement(started, evaluate, **options).run()

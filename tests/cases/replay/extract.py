@@ -24,6 +24,16 @@ RUN_B = {"run": "B", "command": "make sample", "run_commit": "8e3588c",
          "corner": "typ_1p20V_25C", "file": "samples/anvet_sg13g2_typ_1p20V_25C.lib",
          "file_commit": "d780cb2", "out": "run_B_typ_1p20V_25C.json"}
 
+# Run D stopped in refinement at slow_0p90V_m40C, so its record stayed in the partial folder and was
+# never committed. Its truth keeps each side state's table of the four SCE tables, whose governing
+# state changes inside the table.
+RUN_D = {"run": "D", "command": "anvet corner slow_0p90V_m40C sg13g2_sdfrbpq_1", "run_commit": "2165146",
+         "corner": "slow_0p90V_m40C", "cell": "sg13g2_sdfrbpq_1",
+         "file": "build/cells/slow_0p90V_m40C/partial/sg13g2_sdfrbpq_1.json", "file_commit": None,
+         "out": "run_D_slow_0p90V_m40C.json", "report": "reports/scan-flip-flop.md"}
+RUN_D_TABLES = ("D_setup_rise", "D_setup_fall", "D_hold_rise", "D_hold_fall", "SCD_setup_rise", "SCD_setup_fall",
+                "SCD_hold_rise", "SCD_hold_fall", "SCE_setup_rise", "SCE_setup_fall", "SCE_hold_rise", "SCE_hold_fall")
+
 # the kit's CONSTRAINT_4x4 index of sg13g2_dfrbp_2, on both axes
 KIT_GRID = [0.0186, 0.51636, 1.263, 2.5074]
 
@@ -78,6 +88,36 @@ def source(run, report_revision, measured_from):
             "report": REPORT, "report_commit": report_revision}
 
 
+def measured_rounds(found):
+    rounds = [{part: entry[part] for part in ("round", "tests", "grid_points", "searches", "transients")}
+              for entry in found["rounds"]]
+    return {"grid": [len(found["grid"][0]), len(found["grid"][1])],
+            "start": {part: rounds[0][part] for part in ("searches", "transients")},
+            "refinement": {part: sum(entry[part] for entry in rounds[1:]) for part in ("searches", "transients")},
+            "rounds": rounds}
+
+
+def run_d_truth(path, run=RUN_D):
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractError(f"{path}: no run record of run {run['run']}")
+    record = json.loads(path.read_text())
+    if record.get("cell") != run["cell"] or record.get("corner") != run["corner"]:
+        raise ExtractError(f"{path} is the record of {record.get('cell')} at {record.get('corner')}, "
+                           f"not of {run['cell']} at {run['corner']}")
+    tables = {}
+    for name in RUN_D_TABLES:
+        found = record["constraint_tables"][name]
+        sides = {label: side["values"] for label, side in found["sides"].items()}
+        tables[name] = {"index_1": found["grid"][0], "index_2": found["grid"][1], "sides": sides,
+                        "start_grid": found["start_grid"], "measured": measured_rounds(found)}
+    made = {"written_by": "tests/cases/replay/extract.py", "run": run["run"], "command": run["command"],
+            "run_commit": run["run_commit"], "corner": run["corner"], "cell": run["cell"], "file": run["file"],
+            "file_commit": "not committed", "measured_from": "the rounds of the run record",
+            "report": run["report"]}
+    return {"source": made, "tables": tables}
+
+
 def run_a_truth(repository, run, report_revision):
     record = json.loads(git_show(repository, run["file_commit"], run["file"]))
     reported = report_rows(repository, report_revision)
@@ -85,13 +125,7 @@ def run_a_truth(repository, run, report_revision):
     for key in TABLES:
         name = truth_name(key)
         found = record["constraint_tables"][name]
-        rounds = [{part: entry[part] for part in ("round", "tests", "grid_points", "searches", "transients")}
-                  for entry in found["rounds"]]
-        measured = {"grid": [len(found["grid"][0]), len(found["grid"][1])],
-                    "start": {part: rounds[0][part] for part in ("searches", "transients")},
-                    "refinement": {part: sum(entry[part] for entry in rounds[1:])
-                                   for part in ("searches", "transients")},
-                    "rounds": rounds}
+        measured = measured_rounds(found)
 
         # run record checked against the report
         row = reported.get((run["corner"], key[:2]))
@@ -141,6 +175,9 @@ def parser():
     command.add_argument("--record-commit", default=RUN_A["file_commit"], help="commit holding run A's run record")
     command.add_argument("--liberty-commit", default=RUN_B["file_commit"], help="commit holding run B's Liberty")
     command.add_argument("--report-commit", default=REPORT_REVISION, help=f"commit holding {REPORT}")
+    command.add_argument("--run-d-record", metavar="FILE",
+                         help=f"run D's record, read from {RUN_D['file']} where the run left it; "
+                              f"only {RUN_D['out']} is written")
     command.add_argument("--out", default=str(HERE))
     return command
 
@@ -150,7 +187,11 @@ def main(argv=None):
     runs = ((dict(RUN_A, file_commit=arguments.record_commit), run_a_truth),
             (dict(RUN_B, file_commit=arguments.liberty_commit), run_b_truth))
     try:
-        truths = [(run["out"], extract(arguments.repository, run, arguments.report_commit)) for run, extract in runs]
+        if arguments.run_d_record:
+            truths = [(RUN_D["out"], run_d_truth(arguments.run_d_record))]
+        else:
+            truths = [(run["out"], extract(arguments.repository, run, arguments.report_commit))
+                      for run, extract in runs]
     except (ExtractError, check.CheckError, KeyError, ValueError) as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1
