@@ -294,6 +294,70 @@ def test_parts_follow_the_edge_miss(miss, parts):
     assert parts_for(miss, REFINE_BOUND) == parts
 
 
+@pytest.mark.parametrize(("miss", "parts"), [
+    pytest.param(2.0 * REFINE_BOUND, 2, id="a kink halved reaches the bound"),
+    pytest.param(2.01 * REFINE_BOUND, 3, id="just past needs thirds"),
+    pytest.param(4.01 * REFINE_BOUND, 5, id="where a parabola needs thirds"),
+    pytest.param(1000 * REFINE_BOUND, MOST_PARTS, id="most"),
+])
+def test_fold_parts_fall_with_the_part_not_its_square(miss, parts):
+    assert parts_for(miss, REFINE_BOUND, fold=True) == parts
+
+
+def sided(first, second):
+    """A point searched in two side states, the larger governing."""
+    sides = {(("D", 1),): constraints.SideResult(first), (("D", 0),): constraints.SideResult(second)}
+    governing = max(sides, key=lambda side: sides[side].value)
+    return PointResult(max(first, second), sides=sides, governing=governing)
+
+
+@pytest.mark.parametrize("order", ["first governs the start", "second governs the start"])
+def test_fold_is_found_on_the_edges_where_the_governing_state_changes(order):
+    # the states swap between x = 0 and x = 1 on both related slews, and not along the related axis
+    table = ConstraintTable(TABLE, [0.0, 1.0], [0.0, 1.0], sides=[(("D", 1),), (("D", 0),)])
+    for x in (0.0, 1.0):
+        for y in (0.0, 1.0):
+            lead = 0.01 * (1.0 - 2.0 * x)
+            first, second = (0.2 + lead, 0.2) if order.startswith("first") else (0.2, 0.2 + lead)
+            table.points[(x, y)] = sided(first + 0.001 * y, second + 0.001 * y)
+
+    assert refinement.folded(table, (0.0, 1.0, 0.0, 1.0), "constrained")
+    assert not refinement.folded(table, (0.0, 1.0, 0.0, 1.0), "related")
+
+
+def test_fold_rule_cuts_a_folded_edge_as_a_kink():
+    # the larger of two planes that cross at x = 0.5 misses the edge middle by 10 ps, which the
+    # parabola's rule cuts in three and the kink's in as many parts as the rule allows
+    def first(x, y):
+        return 0.2 + 0.04 * x
+
+    def second(x, y):
+        return 0.22
+
+    table = ConstraintTable(TABLE, [0.0, 1.0], [0.0, 1.0], sides=[(("D", 1),), (("D", 0),)])
+    for x in (0.0, 1.0):
+        for y in (0.0, 1.0):
+            table.points[(x, y)] = sided(first(x, y), second(x, y))
+
+    def evaluate(jobs, stage):
+        found = []
+        for _, point, seeds, decide in jobs:
+            result = sided(first(*point), second(*point))
+            if decide is not None:
+                result.within = abs(result.value - seeds.main[0]) <= decide or None
+                if result.within:
+                    result = PointResult(None, within=True)
+                else:
+                    result.within = False
+            found.append(result)
+        return found
+
+    Refinement([table], evaluate, rounds=1, **refinement.RULES["folds"]).run()
+
+    assert len(table.rounds[1]["inserted_constrained"]) == MOST_PARTS - 1
+    assert table.rounds[1]["inserted_related"] == []
+
+
 def test_cut_values_keep_the_tested_middle():
     assert cut_values(0.0186, 0.51636, 2) == [0.26748]
     assert cut_values(0.0186, 0.51636, 4) == pytest.approx([0.14304, 0.26748, 0.39192])

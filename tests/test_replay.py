@@ -138,3 +138,98 @@ def test_counts_add_up(tmp_path, monkeypatch):
             assert table.start[part] + table.refinement[part] == table.total[part]
         assert table.start["searches"] == len(START) ** 2
     assert sum(table.total["transients"] for table in result.tables) == len(outcomes)
+
+
+def cubic(x, y):
+    return 0.2 + 0.15 * x - 0.05 * x ** 2 + 0.01 * x ** 3 + 0.03 * y + 0.02 * x * y - 0.004 * y ** 3
+
+
+CUBIC_INDEX_1 = [0.0, 0.4, 1.1, 1.9, 2.5]
+CUBIC_INDEX_2 = [0.0, 0.3, 0.8, 1.6, 2.0, 3.0]
+
+
+def test_cubic_truth_is_exact_on_a_cubic_surface_off_the_grid():
+    values = [[cubic(x, y) for y in CUBIC_INDEX_2] for x in CUBIC_INDEX_1]
+    truth = replay.TruthTable(TableKey("setup", "rise", "D"), CUBIC_INDEX_1, CUBIC_INDEX_2, values, "cubic")
+    flat = replay.TruthTable(TableKey("setup", "rise", "D"), CUBIC_INDEX_1, CUBIC_INDEX_2, values)
+
+    # the corners all differ, and the last point lies in the last interval of both axes
+    corners = [values[i][j] for i in (0, -1) for j in (0, -1)]
+    assert len(set(corners)) == 4
+    for x, y in [(0.7, 0.5), (2.2, 2.6), (0.1, 2.9)]:
+        assert truth.value(x, y) == pytest.approx(cubic(x, y), abs=1e-12)
+    assert abs(flat.value(2.2, 2.6) - cubic(2.2, 2.6)) > 1e-3
+    assert truth.value(1.1, 0.8) == pytest.approx(values[2][2], abs=1e-12)
+
+
+@pytest.mark.parametrize(("index_1", "shape", "point", "message"), [
+    pytest.param([0.0, 1.1, 2.5], "cubic", (1.0, 1.0), "four points on each axis", id="three points"),
+    pytest.param(CUBIC_INDEX_1, "cubic", (2.6, 1.0), "not extended past its grid", id="past the grid"),
+    pytest.param(CUBIC_INDEX_1, "spline", (1.0, 1.0), "none of bilinear, cubic", id="unknown shape"),
+])
+def test_cubic_truth_refuses_what_it_cannot_interpolate(index_1, shape, point, message):
+    values = [[cubic(x, y) for y in CUBIC_INDEX_2] for x in index_1]
+    with pytest.raises(replay.ReplayError, match=message):
+        replay.TruthTable(TableKey("setup", "rise", "D"), index_1, CUBIC_INDEX_2, values, shape).value(*point)
+
+
+def high_first(x, y):
+    return bent(x, y) + 0.02 * (1.2 - x)
+
+
+def low_first(x, y):
+    return bent(x, y) - 0.02 * (1.2 - x)
+
+
+def side_entry(first, second):
+    entry = truth_entry(first)
+    del entry["values"]
+    entry["sides"] = {label: [[formula(x, y) for y in TRUTH_INDEX] for x in TRUTH_INDEX]
+                      for label, formula in (("D=1 SCD=0", first), ("D=0 SCD=1", second))}
+    return entry
+
+
+@pytest.mark.parametrize("order", [(high_first, low_first), (low_first, high_first)])
+def test_side_truths_write_the_larger_state(tmp_path, order):
+    path = write_truth(tmp_path, {"SCE_setup_fall": side_entry(*order)})
+    tables = []
+
+    class Kept(Refinement):
+        def __init__(self, started, evaluate, **given):
+            tables.extend(started)
+            super().__init__(started, evaluate, **given)
+
+    result = replay.replay(path, refinement=Kept)
+
+    assert [table.name for table in result.tables] == ["SCE_setup_fall"]
+    (table,) = tables
+    assert table.sides == [(("D", 1), ("SCD", 0)), (("D", 0), ("SCD", 1))]
+    for (x, y), point in table.points.items():
+        # each state's value lies within the 0.25 ps resolution above its own truth
+        larger = max(high_first(x, y), low_first(x, y))
+        assert larger <= point.value <= larger + 0.25e-3
+        assert point.governing == table.sides[0 if (order[0](x, y) > order[1](x, y)) else 1]
+
+
+@pytest.mark.parametrize(("tables", "message"), [
+    pytest.param({"SCE_setup_up": truth_entry(bent)}, "SCE_setup_up is none of", id="unknown edge"),
+    pytest.param({"SCE_lag_fall": truth_entry(bent)}, "SCE_lag_fall is none of", id="unknown search"),
+    pytest.param({"SCE_setup_fall": dict(side_entry(bent, bent), sides={"D=1": [[0.1]]})},
+                 "not two or more tables", id="one side state"),
+    pytest.param({"SCE_setup_fall": dict(side_entry(bent, bent), sides={"D1": [[0.1]], "D=0": [[0.1]]})},
+                 "'D1' is not pin=level pairs", id="garbled side state"),
+    pytest.param({"SCE_setup_fall": {key: value for key, value in side_entry(bent, bent).items()
+                                     if key != "sides"}}, "SCE_setup_fall lacks values", id="no sides"),
+])
+def test_garbled_side_truth_fails_clearly(tmp_path, tables, message):
+    with pytest.raises(replay.ReplayError, match=message):
+        replay.replay(write_truth(tmp_path, tables))
+
+
+def test_replay_command_names_its_rule_truth_and_rounds(tmp_path, capsys):
+    path = write_truth(tmp_path, {"setup_rise": truth_entry(bent)})
+
+    assert replay.main([str(path), "--truth", "cubic", "--rounds", "2"]) == 0
+    printed = capsys.readouterr().out
+    assert "rule searched-middles, cubic truth, 2 rounds" in printed
+    assert "| replayed: missed tests by round |" in printed

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import RectBivariateSpline
 
 from ..arcs import TableKey
 from . import constraints, grid, refinement
@@ -28,8 +29,11 @@ TABLES = tuple(TableKey(search, edge, "D") for search, edge in (("setup", "rise"
 
 
 def truth_name(key):
-    key = TableKey(*key)
-    return f"{key.search}_{key.edge}" if key in TABLES else key.name
+    """The name of a table in a truth file: search and edge for pin D, as runs A and B wrote them,
+    and the table's own name for other pins."""
+    if len(key) == 2 or TableKey(*key) in TABLES:
+        return f"{key[0]}_{key[1]}"
+    return TableKey(*key).name
 
 
 TABLE_KEYS = {truth_name(key): key for key in TABLES}
@@ -58,14 +62,23 @@ class ReplayError(Exception):
     pass
 
 
+SHAPES = ("bilinear", "cubic")
+
+
 @dataclass
 class TruthTable:
-    """A refined table taken as the truth, in ns, whose value anywhere is its bilinear interpolation."""
+    """A refined table taken as the truth, in ns, whose value anywhere is its bilinear interpolation,
+    or with the cubic shape, the interpolating bicubic spline through its points.
+
+    The bilinear truth has no bend inside a refined cell, so it shows less curvature than the cell
+    had. The cubic truth bends inside each cell as its neighbours do.
+    """
 
     table: tuple
     index_1: list
     index_2: list
     values: list
+    shape: str = "bilinear"
 
     def __post_init__(self):
         try:
@@ -73,8 +86,21 @@ class TruthTable:
             grid.bilinear(self.index_1, self.index_2, self.values, self.index_1[0], self.index_2[0])
         except (grid.GridError, ValueError, TypeError, IndexError) as error:
             raise ReplayError(f"{truth_name(self.table)}: {error}") from error
+        if self.shape not in SHAPES:
+            raise ReplayError(f"{truth_name(self.table)}: the truth's shape {self.shape!r} is none of {', '.join(SHAPES)}")
+        self.spline = None
+        if self.shape == "cubic":
+            if min(self.values.shape) < 4:
+                raise ReplayError(f"{truth_name(self.table)}: a cubic truth needs four points on each axis, "
+                                  f"and the table has {self.values.shape[0]} by {self.values.shape[1]}")
+            self.spline = RectBivariateSpline(self.index_1, self.index_2, self.values, kx=3, ky=3, s=0)
 
     def value(self, x, y):
+        if self.spline is not None:
+            if not (self.index_1[0] <= x <= self.index_1[-1] and self.index_2[0] <= y <= self.index_2[-1]):
+                raise ReplayError(f"{truth_name(self.table)}: the cubic truth is not extended past its grid "
+                                  f"to {x:.6g} ns, {y:.6g} ns")
+            return float(self.spline(x, y)[0][0])
         return grid.bilinear(self.index_1, self.index_2, self.values, x, y)
 
 
@@ -143,7 +169,7 @@ def measured_figures(path, name, measured):
     return dict(measured, grid=grid_size, **figures)
 
 
-def read_truth(path):
+def read_truth(path, shape="bilinear"):
     path = Path(path)
     if not path.is_file():
         raise ReplayError(f"{path}: no such truth file")
@@ -171,14 +197,14 @@ def read_truth(path):
             raise ReplayError(f"{path}: {name} lacks {', '.join(missing)}")
         try:
             if values == "values":
-                truths[key] = TruthTable(key, entry["index_1"], entry["index_2"], entry["values"])
+                truths[key] = TruthTable(key, entry["index_1"], entry["index_2"], entry["values"], shape)
                 sides[key] = [()]
             else:
                 if not isinstance(entry["sides"], dict) or len(entry["sides"]) < 2:
                     raise ReplayError(f"{name}: the side states are not two or more tables")
                 sides[key] = [side_state(label) for label in entry["sides"]]
                 for side, table in zip(sides[key], entry["sides"].values()):
-                    truths[(key, side)] = TruthTable(key, entry["index_1"], entry["index_2"], table)
+                    truths[(key, side)] = TruthTable(key, entry["index_1"], entry["index_2"], table, shape)
         except ReplayError as error:
             raise ReplayError(f"{path}: {error}") from error
         start_grids[key] = starting_grid(path, name, entry["start_grid"])
@@ -211,6 +237,10 @@ class TableReplay:
         return {part: sum(entry[part] for entry in self.rounds[1:]) for part in COUNTS}
 
     @property
+    def misses(self):
+        return [entry["misses"] for entry in self.rounds[1:]]
+
+    @property
     def total(self):
         return {part: sum(entry[part] for entry in self.rounds) for part in COUNTS}
 
@@ -224,12 +254,12 @@ class Replay:
     note: str = NOT_MODELLED
 
 
-def replay(path, refinement=refinement.Refinement, scale=FIGURE_SCALE, **options):
+def replay(path, refinement=refinement.Refinement, scale=FIGURE_SCALE, shape="bilinear", **options):
     """Replay the starting grid and the refinement rounds of every table of one truth file.
 
     refinement is the rule replayed, called as refinement.Refinement is, with options passed to it.
     """
-    truth = read_truth(path)
+    truth = read_truth(path, shape)
     open_session = truth_opener(truth.truths, scale)
 
     # starting grid in snake order
@@ -246,7 +276,8 @@ def replay(path, refinement=refinement.Refinement, scale=FIGURE_SCALE, **options
 
     tables = []
     for table in started:
-        rounds = [{part: entry[part] for part in ("round", "tests", "grid_points", *COUNTS)} for entry in table.rounds]
+        rounds = [{part: entry[part] for part in ("round", "tests", "misses", "grid_points", *COUNTS)}
+                  for entry in table.rounds]
         tables.append(TableReplay(truth_name(table.table), list(table.index_1), list(table.index_2), rounds,
                                   truth.measured[table.table]))
     return Replay(truth.path, truth.source, tables, worst)
@@ -264,18 +295,19 @@ def described_source(source):
             f"are from {source.get('measured_from')}.")
 
 
-def markdown(result, rule=None):
+def markdown(result, rule=None, shape="bilinear", rounds=None):
     title = result.path.name if rule is None else f"{result.path.name}, rule {rule}"
+    title += f", {shape} truth" + ("" if rounds is None else f", {rounds} rounds")
     lines = [f"### {title}", "", described_source(result.source), "",
              "| table | measured grid | replayed grid | measured: starting grid | measured: refinement "
-             "| replayed: starting grid | replayed: refinement |",
-             "|---|---|---|---|---|---|---|"]
+             "| replayed: starting grid | replayed: refinement | replayed: missed tests by round |",
+             "|---|---|---|---|---|---|---|---|"]
     for table in result.tables:
         measured = table.measured
         lines.append(f"| {table.name} | {measured['grid'][0]} by {measured['grid'][1]} "
                      f"| {table.grid[0]} by {table.grid[1]} "
                      f"| {pair(measured['start'])} | {pair(measured['refinement'])} "
-                     f"| {pair(table.start)} | {pair(table.refinement)} |")
+                     f"| {pair(table.start)} | {pair(table.refinement)} | {', '.join(map(str, table.misses))} |")
     lines += ["", f"Counts are given as searches, transients. {result.note}"]
     if result.worst:
         worst = result.worst
@@ -291,11 +323,16 @@ def main(argv=None):
     command.add_argument("files", nargs="+", metavar="FILE")
     command.add_argument("--rule", choices=sorted(refinement.RULES), default=refinement.ADOPTED_RULE,
                          help=f"the refinement rule replayed (default: {refinement.ADOPTED_RULE}, the adopted one)")
+    command.add_argument("--truth", choices=SHAPES, default="bilinear",
+                         help="how the truth is interpolated between its points (default: bilinear)")
+    command.add_argument("--rounds", type=int, choices=range(0, 10), default=refinement.CONSTRAINT_ROUNDS,
+                         metavar="N", help=f"rounds of insertion (default: {refinement.CONSTRAINT_ROUNDS}, the method's)")
     arguments = command.parse_args(argv)
     texts = []
     for path in arguments.files:
         try:
-            texts.append(markdown(replay(path, **refinement.RULES[arguments.rule]), arguments.rule))
+            found = replay(path, shape=arguments.truth, rounds=arguments.rounds, **refinement.RULES[arguments.rule])
+            texts.append(markdown(found, arguments.rule, arguments.truth, arguments.rounds))
         except (ReplayError, constraints.ConstraintError) as error:
             print(f"replay: {error}", file=sys.stderr)
             return 1

@@ -25,8 +25,7 @@ RUN_B = {"run": "B", "command": "make sample", "run_commit": "8e3588c",
          "file_commit": "d780cb2", "out": "run_B_typ_1p20V_25C.json"}
 
 # Run D stopped in refinement at slow_0p90V_m40C, so its record stayed in the partial folder and was
-# never committed. Its truth keeps each side state's table of the four SCE tables, whose governing
-# state changes inside the table.
+# never committed. Its truth keeps each side state's table of all twelve tables.
 RUN_D = {"run": "D", "command": "anvet corner slow_0p90V_m40C sg13g2_sdfrbpq_1", "run_commit": "2165146",
          "corner": "slow_0p90V_m40C", "cell": "sg13g2_sdfrbpq_1",
          "file": "build/cells/slow_0p90V_m40C/partial/sg13g2_sdfrbpq_1.json", "file_commit": None,
@@ -108,7 +107,9 @@ def run_d_truth(path, run=RUN_D):
     tables = {}
     for name in RUN_D_TABLES:
         found = record["constraint_tables"][name]
-        sides = {label: side["values"] for label, side in found["sides"].items()}
+        # a femtosecond is far below the 0.25 ps resolution of the searches
+        sides = {label: [[round(value, 6) for value in row] for row in side["values"]]
+                 for label, side in found["sides"].items()}
         tables[name] = {"index_1": found["grid"][0], "index_2": found["grid"][1], "sides": sides,
                         "start_grid": found["start_grid"], "measured": measured_rounds(found)}
     made = {"written_by": "tests/cases/replay/extract.py", "run": run["run"], "command": run["command"],
@@ -187,10 +188,11 @@ def main(argv=None):
     runs = ((dict(RUN_A, file_commit=arguments.record_commit), run_a_truth),
             (dict(RUN_B, file_commit=arguments.liberty_commit), run_b_truth))
     try:
+        # run D's side-state tables are written on one line, which keeps the file a third the size
         if arguments.run_d_record:
-            truths = [(RUN_D["out"], run_d_truth(arguments.run_d_record))]
+            truths = [(RUN_D["out"], run_d_truth(arguments.run_d_record), None)]
         else:
-            truths = [(run["out"], extract(arguments.repository, run, arguments.report_commit))
+            truths = [(run["out"], extract(arguments.repository, run, arguments.report_commit), 1)
                       for run, extract in runs]
     except (ExtractError, check.CheckError, KeyError, ValueError) as error:
         print(f"extract: {error}", file=sys.stderr)
@@ -199,8 +201,8 @@ def main(argv=None):
     # nothing is written unless both runs were read
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    for name, truth in truths:
-        (out / name).write_text(json.dumps(truth, indent=1) + "\n")
+    for name, truth, indent in truths:
+        (out / name).write_text(json.dumps(truth, indent=indent) + "\n")
         print(f"wrote {out / name}")
     return 0
 
