@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the design review of the plan, made before any design work. The second holds a set of cases raised against the plan and the specification after the first slice, the third the findings DR-12 to DR-18, the fourth DR-19 to DR-24, the fifth DR-25 to DR-29, and the sixth DR-30. This page records each finding, what the project did about it, and the test, run or pending row that covers it. A finding whose part is not built yet stands on ``signoff/pending`` under the row named here, and its rule is written into that row.
+The first table holds the findings of the design review of the plan, made before any design work. The second holds a set of cases raised against the plan and the specification after the first slice, the third the findings DR-12 to DR-18, the fourth DR-19 to DR-24, the fifth DR-25 to DR-29, and the sixth DR-30 and DR-34. This page records each finding, what the project did about it, and the test, run or pending row that covers it. A finding whose part is not built yet stands on ``signoff/pending`` under the row named here, and its rule is written into that row.
 
 First review
 ------------
@@ -241,7 +241,7 @@ These cases were found when a new user's session on an earlier main killed an ng
 Scan flip-flop
 --------------
 
-DR-30 came from direct runs on the kit's own tables before the project had the scan flip-flop.
+DR-30 came from direct runs on the kit's own tables before the project had the scan flip-flop, and DR-34 from its refinement at slow_0p90V_m40C in run D of the scan flip-flop report.
 
 .. list-table::
    :header-rows: 1
@@ -257,3 +257,8 @@ DR-30 came from direct runs on the kit's own tables before the project had the s
      - The kit's SCE setup of sg13g2_sdfrbpq_1 with SCE falling, 216.5 ps at typ_1p20V_25C and 0.51636 ns on both axes, follows one side state. With D high and SCD low the cell still captures SCD's 0 at that separation instead of D's 1.
      - DR-21's rule. No value of the kit's tables is used as a seed or a bound.
      - Run D of ``reports/scan-flip-flop.md`` wrote 268.8 ps there, from D high and SCD low, where D low and SCD high gave 222.1 ps. ``tests/test_constraints.py`` searches that point and holds the state that the kit follows within 5% of the kit and the written value more than 40 ps above it.
+   * - DR-34
+     - high
+     - After three rounds of insertion, six constraint tables of sg13g2_sdfrbpq_1 at slow_0p90V_m40C still missed the 1.5 ps bound, by up to 2.69 ps in SCE setup falling. In the SCE tables the governing side state changes along a line that runs across both axes, and the written table, the larger of two surfaces, folds there. In D setup falling, SCD setup falling and SCD hold falling one state governs throughout, and cells made by the third insertion missed by 1.50 to 1.71 ps.
+     - A fourth round of insertion. It runs only for a table that still misses after the third, so every table that met the bound within three rounds, sg13g2_dfrbp_2 at both corners among them, is refined as before. A rule that cuts a folded edge as a kink needs, ``folds``, was replayed and not adopted. On run D's truth with the cubic shape it met the bound in three rounds with 64442 transients, where the adopted rule met it in four with 49414 (run J of the scan flip-flop report). It leaves the tables without a fold as they were, and those missed in run D.
+     - Run F of ``reports/scan-flip-flop.md``. ``tests/test_constraint_refinement.py`` holds a table that never settles to the four rounds and a last round of tests, and tests the fold rule's parts.

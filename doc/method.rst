@@ -185,11 +185,11 @@ Refinement
 
 The starting grid is the kit's 4 by 4 constraint index, with the constrained pin's slew on the first axis and the clock's on the second. Each table (setup and hold of each constrained pin, with the pin rising and falling) grows its own grid.
 
-Each grid cell is tested at one point inside it, at 0.3 of its constrained interval and 0.55 of its related one. A test only decides whether the written value at that point lies within 1.5 ps of the interpolated one. It takes the reference step and the two ends of a 3 ps bracket, and for a hold one output-still step at the upper end. A cell whose test misses has the middles of its four edges searched, and each is compared with the straight line along its edge. An axis whose edge middle misses by more than 1.5 ps gains index values in that interval, and where neither does, the axis with the larger miss gains them. The interval is cut into equal parts, as many as a parabola with that middle miss needs to miss by 1.5 ps or less, at least two and at most six. A miss that outlives a round shows that the parabola understated the bend of its interval, so the second round cuts for half of 1.5 ps and the third for a quarter. Every new grid point is searched in full.
+Each grid cell is tested at one point inside it, at 0.3 of its constrained interval and 0.55 of its related one. A test only decides whether the written value at that point lies within 1.5 ps of the interpolated one. It takes the reference step and the two ends of a 3 ps bracket, and for a hold one output-still step at the upper end. A cell whose test misses has the middles of its four edges searched, and each is compared with the straight line along its edge. An axis whose edge middle misses by more than 1.5 ps gains index values in that interval, and where neither does, the axis with the larger miss gains them. The interval is cut into equal parts, as many as a parabola with that middle miss needs to miss by 1.5 ps or less, at least two and at most six. A miss that outlives a round shows that the parabola understated the bend of its interval, so each round cuts for half the target of the round before, from 1.5 ps in the first to an eighth of it in the fourth. Every new grid point is searched in full.
 
 A hold test decides against the switching result. Where the output-still rule raised the written hold at a corner of a cell, that cell's test point is searched in full and compared with the written table instead.
 
-After an insertion, only the parts of the cells that missed are tested in the next round. The parts of a cell whose test passed are not tested again. There are three rounds of insertion and a last round of tests. A table that still misses then stops the cell, naming its worst point.
+After an insertion, only the parts of the cells that missed are tested in the next round. The parts of a cell whose test passed are not tested again. There are four rounds of insertion and a last round of tests. A table whose tests all pass ends there, so a table that meets the bound within three rounds is refined as it was with three. A table that still misses after the fourth stops the cell, naming its worst point. The architecture sets three rounds. The fourth was added when sg13g2_sdfrbpq_1 still missed after three at slow_0p90V_m40C (DR-34 of the design review).
 
 Runs A and B of the new-corner report first tested each edge middle against its straight line with a 3 ps bracket, and searched it only where that test missed. Most edge middles missed, so the test's two steps went before a search that fell back from the same 3 ps bracket. The rule adopted, ``searched-middles`` in ``refinement.RULES``, searches them at once. A rule is replayed before it is adopted (see Replay).
 
@@ -197,6 +197,8 @@ Replay
 ~~~~~~
 
 ``python -m anvet.fixed.replay [--rule NAME] FILE ...`` replays a refinement rule on refined tables taken as the truth, and prints the grid sizes, searches and transients that it would need beside those measured. ``tests/cases/replay/`` holds the truth of runs A and B of the new-corner report, written by ``extract.py`` from the run record of run A and the Liberty file of run B through ``git show``. A replayed point's boundary is the bilinear interpolation of the refined table, and a replayed step passes at or above it with the figure ``tanh`` of the separation from it over 12 ps. The replay runs the real starting-grid searches, refinement and bracket searches on that stand-in. It leaves out the reference runs and the preparing runs, and its truth has no bend inside a refined cell, so it needs less than a real run and serves to compare rules rather than to predict their cost. ``grid.knot`` fits a continuous two-piece line to an edge with at least two interior points besides its ends, and the rule ``knots`` places a single index value at that knot where an interval would otherwise be cut three ways or more. It was replayed and not adopted, because it saved no transients on either truth. The cost report gives the figures.
+
+A truth table may hold the values of each side state instead of one table. The replay then searches every state at every point against its own truth and writes the larger, as the characterisation does. ``extract.py --run-d-record FILE`` writes such a truth of all twelve tables of sg13g2_sdfrbpq_1 at slow_0p90V_m40C from the run record that run D of the scan flip-flop report left in its partial folder, which was never committed. Tables of pin D keep the names of runs A and B, and the others are named by pin, such as ``SCE_setup_fall``. With ``--truth cubic`` a replayed boundary is the interpolating bicubic spline through the truth's points instead of its bilinear interpolation. That truth bends inside each refined cell as its neighbours do, so it comes closer to a real run's curvature. ``--rounds N`` sets the rounds of insertion, four by default. The rule ``folds`` cuts an interval whose edge holds a fold, where the governing side state changes, into as many parts as a kink needs, since a kink's miss falls with the length of its part and a parabola's with its square. It was replayed and not adopted (DR-34).
 
 The run record ``build/cells/<corner>/<cell>.json`` keeps, for each table and round, the tests, the misses and the worst test error, the edge points, the new index values and grid points, the searches and the transients.
 

@@ -284,24 +284,19 @@ def test_tested_hold_point_needs_the_still_rule_at_the_upper_end(sessions, tmp_p
 
 # cutting an interval that misses
 
-@pytest.mark.parametrize(("miss", "parts"), [
-    pytest.param(4.0 * REFINE_BOUND, 2, id="a parabola halved reaches the bound"),
-    pytest.param(4.01 * REFINE_BOUND, 3, id="just past needs thirds"),
-    pytest.param(0.5 * REFINE_BOUND, 2, id="least"),
-    pytest.param(1000 * REFINE_BOUND, MOST_PARTS, id="most"),
+# a fold's miss falls with the length of its part, a parabola's with its square
+@pytest.mark.parametrize(("miss", "fold", "parts"), [
+    pytest.param(4.0 * REFINE_BOUND, False, 2, id="a parabola halved reaches the bound"),
+    pytest.param(4.01 * REFINE_BOUND, False, 3, id="just past needs thirds"),
+    pytest.param(0.5 * REFINE_BOUND, False, 2, id="least"),
+    pytest.param(1000 * REFINE_BOUND, False, MOST_PARTS, id="most"),
+    pytest.param(2.0 * REFINE_BOUND, True, 2, id="a kink halved reaches the bound"),
+    pytest.param(2.01 * REFINE_BOUND, True, 3, id="a kink just past needs thirds"),
+    pytest.param(4.01 * REFINE_BOUND, True, 5, id="a kink where a parabola needs thirds"),
+    pytest.param(1000 * REFINE_BOUND, True, MOST_PARTS, id="a kink at most"),
 ])
-def test_parts_follow_the_edge_miss(miss, parts):
-    assert parts_for(miss, REFINE_BOUND) == parts
-
-
-@pytest.mark.parametrize(("miss", "parts"), [
-    pytest.param(2.0 * REFINE_BOUND, 2, id="a kink halved reaches the bound"),
-    pytest.param(2.01 * REFINE_BOUND, 3, id="just past needs thirds"),
-    pytest.param(4.01 * REFINE_BOUND, 5, id="where a parabola needs thirds"),
-    pytest.param(1000 * REFINE_BOUND, MOST_PARTS, id="most"),
-])
-def test_fold_parts_fall_with_the_part_not_its_square(miss, parts):
-    assert parts_for(miss, REFINE_BOUND, fold=True) == parts
+def test_parts_follow_the_edge_miss(miss, fold, parts):
+    assert parts_for(miss, REFINE_BOUND, fold) == parts
 
 
 def sided(first, second):
