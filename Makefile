@@ -5,9 +5,7 @@ ANVET := $(VENV)/bin/anvet
 CORNER ?= typ_1p20V_25C
 SAMPLE_CORNERS := typ_1p20V_25C
 COMMITTED_CORNERS := slow_0p90V_m40C
-# corners whose sample library holds sg13g2_sdfrbpq_1; signoff/pending names the others
-SCAN_CORNERS := typ_1p20V_25C
-MAP_CELLS = sg13g2_dfrbp_2$(if $(filter $(CORNER),$(SCAN_CORNERS)), -unused sg13g2_sdfrbpq_1)
+MAP_CELLS = sg13g2_dfrbp_2 -unused sg13g2_sdfrbpq_1
 LIBERTY ?= build/lib/anvet_sg13g2_$(CORNER).lib
 
 # Copies the committed per-cell file and run record of each cell in the shell variable cells. A cell
@@ -79,7 +77,7 @@ map:
 
 path:
 	$(ANVET) path --corner $(CORNER) --liberty build/lib/anvet_sg13g2_$(CORNER).lib
-	$(if $(filter $(CORNER),$(SCAN_CORNERS)),$(ANVET) path --corner $(CORNER) --liberty build/lib/anvet_sg13g2_$(CORNER).lib --case scan)
+	$(ANVET) path --corner $(CORNER) --liberty build/lib/anvet_sg13g2_$(CORNER).lib --case scan
 
 sweep: setup
 	$(ANVET) sweep sg13g2_dfrbp_2 --arc CLK:Q --temp 125

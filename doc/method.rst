@@ -241,14 +241,14 @@ The verdict of each cell, with the SHA-256 of the file it judged, is written to 
 Mapping
 -------
 
-``make map`` synthesises ``synth/reset_register.v`` with Yosys 0.69+post (git sha1 v0.69) and maps its flip-flops onto the written library with ``dfflibmap``. The four registers, which have an asynchronous clear, map onto sg13g2_dfrbp_2, and sg13g2_sdfrbpq_1 stays unused, also in a design whose registers take their data through a multiplexer. ``dfflibmap`` skips the scan cell because its ``next_state``, ``(SCE*SCD)+(!SCE*D)``, is not one pin and does not hold ``IQ``, and it reports the skip only among its debug messages, without a warning. With the scan cell alone in the library, the register cannot be legalised and the mapping fails. ``make map`` therefore requires the scan cell in the library at each corner of ``SCAN_CORNERS`` in the Makefile, the corners whose sample holds it, and fails on any instance of it.
+``make map`` synthesises ``synth/reset_register.v`` with Yosys 0.69+post (git sha1 v0.69) and maps its flip-flops onto the written library with ``dfflibmap``. The four registers, which have an asynchronous clear, map onto sg13g2_dfrbp_2, and sg13g2_sdfrbpq_1 stays unused, also in a design whose registers take their data through a multiplexer. ``dfflibmap`` skips the scan cell because its ``next_state``, ``(SCE*SCD)+(!SCE*D)``, is not one pin and does not hold ``IQ``, and it reports the skip only among its debug messages, without a warning. With the scan cell alone in the library, the register cannot be legalised and the mapping fails. ``make map`` therefore requires the scan cell in the library at each corner and fails on any instance of it.
 
 Timed path
 ----------
 
 ``anvet path --corner CORNER --liberty FILE`` times two sg13g2_dfrbp_2 in series, u1's Q driving u2's D through an RC wire of 2 kOhm and 60 fF in four pi segments. ``tests/cases/path/wire.py`` writes the wire once as a SPEF and as SPICE elements. OpenSTA (``sta/path.tcl``) reads the library, the netlist ``tests/cases/path/path.v`` and the SPEF, and reports the arrival at u2/D for the rising and falling data edge. It writes the path's SDF with ``write_sdf``, and a second OpenSTA run reads the SDF back and must give the same arrivals. ngspice simulates the same netlist with the kit's cells. The clock and data slews are 0.1 ns at typ_1p20V_25C and scale with the corner's settling time.
 
-``--case scan`` times the same path into sg13g2_sdfrbpq_1 (``tests/cases/path/scan_path.v``), entered at D with SCE and SCD tied low, so that the path is the one that ``when`` "!SCE" selects. The gate refuses a netlist or deck that enters the scan cell elsewhere or leaves SCE untied, and OpenSTA must name the scan cell as the capturing cell. ``make path`` runs the scan case at the corners of ``SCAN_CORNERS``.
+``--case scan`` times the same path into sg13g2_sdfrbpq_1 (``tests/cases/path/scan_path.v``), entered at D with SCE and SCD tied low, so that the path is the one that ``when`` "!SCE" selects. The gate refuses a netlist or deck that enters the scan cell elsewhere or leaves SCE untied, and OpenSTA must name the scan cell as the capturing cell. ``make path`` runs the scan case at each corner.
 
 The arrival is taken from the clock's 50% crossing at u1/CLK to the 50% crossing at u2/D. Each edge passes when OpenSTA and ngspice agree within 10% of the ngspice path delay. Any warning or error line from OpenSTA, or a line that the gate does not parse, fails the gate.
 

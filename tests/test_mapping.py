@@ -11,10 +11,7 @@ SCRIPT = ROOT / "synth" / "map.tcl"
 CASES = ROOT / "tests" / "cases" / "mapping"
 CELL = "sg13g2_dfrbp_2"
 SCAN_CELL = "sg13g2_sdfrbpq_1"
-# sg13g2_sdfrbpq_1 is left out of the slow_0p90V_m40C sample, whose refinement missed in run D, so
-# the scan cases there are listed misses until its pending row goes
-CORNERS = ("typ_1p20V_25C", pytest.param("slow_0p90V_m40C", marks=pytest.mark.xfail(
-    strict=True, reason="anvet:liberty:sg13g2_sdfrbpq_1/slow_0p90V_m40C/present stands on signoff/pending")))
+CORNERS = ("typ_1p20V_25C", "slow_0p90V_m40C")
 
 
 def sample_library(corner):

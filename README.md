@@ -21,7 +21,7 @@ The Python packages are numpy, scipy, matplotlib, liberty-parser and pytest. `ma
 
 ## Use
 
-Two commands do all set-up on a fresh machine. The first builds the sample libraries of sg13g2_dfrbp_2 and the scan flip-flop sg13g2_sdfrbpq_1. It characterises sg13g2_dfrbp_2 at typ_1p20V_25C and takes the committed per-cell files of every other cell and corner. At each corner it checks the cells at points off their grids, merges them into `build/lib/anvet_sg13g2_<corner>.lib`, maps a small register design onto that library with Yosys and runs the timed-path gate through each cell. sg13g2_sdfrbpq_1 has no committed file at slow_0p90V_m40C, where its characterisation missed, and `signoff/pending` names it.
+Two commands do all set-up on a fresh machine. The first builds the sample libraries of sg13g2_dfrbp_2 and the scan flip-flop sg13g2_sdfrbpq_1. It characterises sg13g2_dfrbp_2 at typ_1p20V_25C and takes the committed per-cell files of every other cell and corner. At each corner it checks the cells at points off their grids, merges them into `build/lib/anvet_sg13g2_<corner>.lib`, maps a small register design onto that library with Yosys and runs the timed-path gate through each cell.
 
     make sample
 
@@ -67,6 +67,5 @@ Every command exits 2 with one line, before any folder is touched, when `ANVET_J
 ## Sign-off
 
     signoff run signoff/sample.toml
-    signoff run signoff/committed.toml
 
-`signoff/sample.toml` judges the typ_1p20V_25C sample library that `make sample` leaves in `build/lib/`, and `signoff/committed.toml` the slow_0p90V_m40C one, which holds sg13g2_dfrbp_2 alone, because `signoff` judges every cell of a configuration at each of its corners. `samples/` holds the merged library of each corner, `samples/cells/<corner>/` the per-cell files that it was merged from, and `samples/records/<corner>/` the run record that `anvet corner` wrote with each. `cells/sample.txt` lists the sample cells and `cells/rebuilt.txt` the ones that `make sample` characterises again at typ_1p20V_25C, where `signoff`'s `rebuilt` check compares the new library with the committed one. The other cell-corners take longer to characterise than CI may on two cores, so `make sample` checks, merges, maps and times their committed files with their run records, and `make lib CORNER=<corner>` characterises both cells again. `reports/cost.md` names the run that wrote both samples. `signoff/pending` lists every part of the specification that is not built yet and every unmet figure, and CI prints it. CI runs `.ci/run`, which installs what it uses, runs `make test` and `make sample`, and then runs `signoff` whole.
+`signoff/sample.toml` judges the sample libraries of both corners that `make sample` leaves in `build/lib/`. `samples/` holds the merged library of each corner, `samples/cells/<corner>/` the per-cell files that it was merged from, and `samples/records/<corner>/` the run record that `anvet corner` wrote with each. `cells/sample.txt` lists the sample cells and `cells/rebuilt.txt` the ones that `make sample` characterises again at typ_1p20V_25C, where `signoff`'s `rebuilt` check compares the new library with the committed one. The other cell-corners take longer to characterise than CI may on two cores, so `make sample` checks, merges, maps and times their committed files with their run records, and `make lib CORNER=<corner>` characterises both cells again. `reports/cost.md` and `reports/scan-flip-flop.md` name the runs that wrote the samples. `signoff/pending` lists every part of the specification that is not built yet and every unmet figure, and CI prints it. CI runs `.ci/run`, which installs what it uses, runs `make test` and `make sample`, and then runs `signoff` whole.
