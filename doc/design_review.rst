@@ -181,7 +181,7 @@ These cases were found at the review of the slow_0p90V_m40C corner, the sweep an
      - high
      - The worse side state of an unconditional scan constraint changes inside one table, so refining only the state that governed on the starting grid leaves new points low where the other governs.
      - Every allowed side state is searched at every grid point, each from its own predictions, and the larger written. The saving that leaves a state out of a grid cell where it trails by more than 3 ps at all four corners and the test point is not built, so every state is always searched.
-     - Built for sg13g2_sdfrbpq_1. In run D of ``reports/scan-flip-flop.md`` every SCE table changed its governing state inside the table at typ_1p20V_25C, by -120.3 ps to 52.9 ps between the states for SCE setup rising, and the check searched every state at every check point and passed. At slow_0p90V_m40C the refinement of six tables still missed after three rounds, the worst in a cell of SCE setup falling whose corners two states govern, and the cell stands under ``anvet:liberty:sg13g2_sdfrbpq_1/slow_0p90V_m40C/present``. ``tests/test_constraint_refinement.py`` holds the larger state in either order, and the planted fault ``first_side_state_only`` makes it fail. sg13g2_sdfbbp_1 stands under ``anvet:unbuilt:cell/sg13g2_sdfbbp_1``.
+     - Built for sg13g2_sdfrbpq_1. In run D of ``reports/scan-flip-flop.md`` every SCE table changed its governing state inside the table at typ_1p20V_25C, by -120.3 ps to 52.9 ps between the states for SCE setup rising, and the check searched every state at every check point and passed. At slow_0p90V_m40C the refinement of six tables still missed after three rounds, the worst in a cell of SCE setup falling whose corners two states govern (DR-34). With a fourth round, run F met the bound there and its check passed. ``tests/test_constraint_refinement.py`` holds the larger state in either order, and the planted fault ``first_side_state_only`` makes it fail. sg13g2_sdfbbp_1 stands under ``anvet:unbuilt:cell/sg13g2_sdfbbp_1``.
    * - DR-22
      - high
      - A final-state rule for SET_B against RESET_B passes on both sides of the band in which Q pulses, so it meets two passing ends and writes a hold 30 ps off.
