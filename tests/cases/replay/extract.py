@@ -24,10 +24,9 @@ RUN_B = {"run": "B", "command": "make sample", "run_commit": "8e3588c",
          "corner": "typ_1p20V_25C", "file": "samples/anvet_sg13g2_typ_1p20V_25C.lib",
          "file_commit": "d780cb2", "out": "run_B_typ_1p20V_25C.json"}
 
-# Run D stopped in refinement at slow_0p90V_m40C, so its record stayed in the partial folder and was
-# never committed, and it was later deleted. Its truth keeps each side state's table
-# of all twelve tables.
-RUN_D = {"run": "D", "command": "anvet corner slow_0p90V_m40C sg13g2_sdfrbpq_1", "run_commit": "2165146",
+# Run D stopped in refinement at slow_0p90V_m40C, so its record stayed in the partial folder. It was
+# never committed and was later deleted. Its truth keeps each side state's table of all twelve tables.
+RUN_D = {"run": "D", "command": "anvet corner --vdd 0.9 --temp -40 --process ss", "run_commit": "2165146",
          "corner": "slow_0p90V_m40C", "cell": "sg13g2_sdfrbpq_1",
          "file": "build/cells/slow_0p90V_m40C/partial/sg13g2_sdfrbpq_1.json", "file_commit": None,
          "out": "run_D_slow_0p90V_m40C.json", "report": "reports/scan-flip-flop.md"}
