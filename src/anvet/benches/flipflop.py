@@ -207,6 +207,11 @@ def side_label(side):
     return " ".join(f"{pin}={level}" for pin, level in side)
 
 
+def labelled_side(label):
+    """The side state of a label that side_label wrote; a ValueError where it is not pin=level pairs."""
+    return tuple((pin, int(level)) for pin, level in (part.split("=") for part in label.split()))
+
+
 def constraint_plan(structure, roles, table, variant, fast_slew, settle, side=()):
     """The preparing and tested edges of one search of one side state.
 

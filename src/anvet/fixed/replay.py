@@ -9,6 +9,7 @@ import numpy as np
 from scipy.interpolate import RectBivariateSpline
 
 from ..arcs import TableKey
+from ..benches.flipflop import labelled_side
 from . import constraints, grid, refinement
 from .search import Outcome
 
@@ -53,7 +54,7 @@ def table_key(name):
 
 def side_state(label):
     try:
-        return tuple((pin, int(level)) for pin, level in (part.split("=") for part in label.split()))
+        return labelled_side(label)
     except ValueError:
         raise ReplayError(f"side state {label!r} is not pin=level pairs") from None
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .. import kit, liberty
 from ..arcs import TABLE_PARTS, TIMING_TYPES, TableKey, built
-from ..benches.flipflop import side_label
+from ..benches.flipflop import labelled_side, side_label
 from ..benches.logic import Function
 from ..benches import bench_for
 from ..fixed import constraints, grid
@@ -178,7 +178,7 @@ def check_seeds(table, found, x, y):
 
 def side_key(label):
     try:
-        return tuple((pin, int(level)) for pin, level in (part.split("=") for part in label.split()))
+        return labelled_side(label)
     except ValueError:
         raise CheckError(f"side state {label!r} of the run record is not pin=level pairs") from None
 
