@@ -5,7 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import kit, liberty, spice
+from . import kit, liberty, peer, spice
 from .arcs import ArcError
 from .benches import BenchError
 from .benches.base import MeasureError
@@ -31,7 +31,7 @@ CELL_ERRORS = (CharacterisationError, ConstraintError, MeasureError, RunError, G
 SETTING_STATUS = 2
 LOCKED_STATUS = 4
 
-KIT_COMMANDS = ("corner", "check", "path", "sweep", "invert")
+KIT_COMMANDS = ("corner", "check", "path", "sweep", "invert", "peer")
 
 
 class CellListError(Exception):
@@ -370,6 +370,13 @@ def merge_cells(arguments, corner):
     return status
 
 
+def command_peer(arguments):
+    corner = parse_corner(arguments.corner)
+    if corner.warning():
+        print(corner.warning())
+    return peer.command(kit.kit_paths(), arguments.cell, corner.name)
+
+
 def ramp_options(command):
     command.add_argument("--process", choices=("tt", "ss", "ff"), default=sweep.PROCESS)
     command.add_argument("--vmin", type=positive_argument("supply", "volts"), default=sweep.VMIN)
@@ -425,6 +432,13 @@ def parser():
     merge.add_argument("corner")
     merge.add_argument("--cells")
     merge.set_defaults(handler=command_merge)
+
+    peer_command = commands.add_parser("peer", allow_abbrev=False,
+                                       help="run CharLib on the same cell and corner and compare its tables")
+    peer_command.add_argument("peer", choices=("charlib",))
+    peer_command.add_argument("cell")
+    peer_command.add_argument("--corner", default=peer.DEFAULT_CORNER)
+    peer_command.set_defaults(handler=command_peer)
     return top
 
 
