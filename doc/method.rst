@@ -35,6 +35,9 @@ The package's folders follow the two measurement paths and the cell kinds. A mod
    * - ``proof/``
      - proof
      - the project's own checks: ``check.py`` with its own stimulus in ``direct.py``, and ``timed_path.py``
+   * - ``peer.py``
+     - peer, at the level of proof
+     - the CharLib comparison, which reads the setting, the Liberty reader and the interpolation of the layers below and none of the proof modules
    * - ``cli.py``
      - command
      - the ``anvet`` command and its argument checks
@@ -251,6 +254,13 @@ Timed path
 ``--case scan`` times the same path into sg13g2_sdfrbpq_1 (``tests/cases/path/scan_path.v``), entered at D with SCE and SCD tied low, so that the path is the one that ``when`` "!SCE" selects. The gate refuses a netlist or deck that enters the scan cell elsewhere or leaves SCE untied, and OpenSTA must name the scan cell as the capturing cell. ``make path`` runs the scan case at each corner.
 
 The arrival is taken from the clock's 50% crossing at u1/CLK to the 50% crossing at u2/D. Each edge passes when OpenSTA and ngspice agree within 10% of the ngspice path delay. Any warning or error line from OpenSTA, or a line that the gate does not parse, fails the gate.
+
+Peer comparison
+---------------
+
+``anvet peer charlib CELL`` compares the cell's ANVET library with one that CharLib 1.0.0 writes for the same cell and corner. The ANVET library is the built per-cell file where there is one, and otherwise the committed sample. Its run record gives the setting, which is built again from the kit as ``anvet check`` builds it. CharLib's configuration takes the kit netlist, the model sections of the corner's process, the supply, the temperature, the kit's slew thresholds, and the delay grid of the setting as its slews and loads. The cell's clock, clear and preset pins come from the ``ff`` group, and each output's function is the group's ``next_state`` or its inverse, written with CharLib's operators. The configuration is JSON, which CharLib's YAML reader accepts. CharLib runs once in ``build/peer/<corner>/<cell>/`` with a ``.spiceinit`` that loads the kit's OSDI models and sets one thread. It runs serially, and the command sets no limit of its own on the run, since every search in CharLib ends after a fixed count of steps.
+
+Tables are matched by pin, ``related_pin``, ``timing_type``, ``when`` and table name. Each library's units and template variables are read, so that indices are compared in ns and pF and values in ps whatever the order of the axes. The difference is taken at each of CharLib's index points that lies inside ANVET's grid, where ANVET's table is interpolated bilinearly, as a timing tool reads it. A point outside ANVET's grid is not compared and is counted in the row's note. The percentage is the difference over ANVET's value. Each row gives the median of the magnitudes and the difference of largest magnitude with its sign, in percent and in ps. A CharLib table whose values are all equal is named as not simulated. A failed install, import or run of CharLib, a run that wrote no Liberty, and a Liberty that cannot be read or lacks the cell all end the command with ``CharLib did not run:`` and the first error that it saw, before any difference is printed.
 
 Ramp sweep
 ----------

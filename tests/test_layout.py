@@ -6,14 +6,14 @@ import pytest
 PACKAGE = Path(__file__).resolve().parents[1] / "src" / "anvet"
 
 # each layer may import its own and those below it, never one above
-LAYERS = {"bottom": 0, "benches": 1, "fixed": 2, "ramp": 2, "proof": 3, "cli": 4}
+LAYERS = {"bottom": 0, "benches": 1, "fixed": 2, "ramp": 2, "proof": 3, "peer": 3, "cli": 4}
 BOTTOM = {"kit", "corner", "setting", "spice", "jobs", "arcs", "liberty"}
 
 
 def layer_of(module):
     """The layer of a module named by its parts below the package, such as ("fixed", "delay")."""
-    if module[0] == "cli":
-        return "cli"
+    if module[0] in ("cli", "peer"):
+        return module[0]
     if module[0] in LAYERS:
         return module[0]
     if module[0] in BOTTOM:

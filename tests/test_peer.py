@@ -299,3 +299,13 @@ def test_point_just_past_the_grid_end_is_outside():
     assert table.value_at({"input_net_transition": 0.4 + 0.5 * span}) == pytest.approx(5.0)
     assert table.value_at({"input_net_transition": 0.4 + 2 * span}) is None
     assert table.value_at({"input_net_transition": 0.1 - 2 * span}) is None
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss in the peer report: a table of the configured hold plus the "
+                                       "data slew came from no search but is not all equal")
+def test_hold_table_of_the_range_end_plus_the_slew_is_named_not_simulated():
+    anvet = peer.PeerTable(("constrained_pin_transition", "related_pin_transition"),
+                           ([0.1, 0.4], [0.1, 0.4]), np.array([[0.02, 0.03], [0.05, 0.06]]))
+    charlib = peer.PeerTable(("related_pin_transition", "constrained_pin_transition"),
+                             ([0.1, 0.4], [0.1, 0.4]), np.array([[1.1, 1.1], [1.4, 1.4]]) * 1e3)
+    assert "not simulated" in peer.compare_tables(None, anvet, charlib).note

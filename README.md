@@ -14,6 +14,7 @@ The output is one Liberty library per corner, `build/lib/anvet_sg13g2_<corner>.l
 | Yosys | mapping a small design onto each written library |
 | OpenSTA (`sta`) | reading each written library, and timing the path of the timed-path gate |
 | `signoff` | the project's sign-off, which re-simulates the written libraries |
+| CharLib 1.0.0 with PySpice 1.5, from PyPI | the peer comparison only, in `build/peer-venv`, which `anvet peer charlib` makes on its first run |
 
 `signoff` is the machine's sign-off command and the project does not rebuild any of its checks. A library is signed off only when the last line of `signoff run` is `SIGNOFF PASS`.
 
@@ -45,6 +46,10 @@ The ramp sweep gives an arc's delay against VDD from one transient. `make sweep`
 
     .venv/bin/anvet invert sg13g2_dllrq_1 --temps -40,25,125
 
+`anvet peer charlib` runs the open-source characteriser CharLib on the same netlist, models, corner, slews and loads as the cell's ANVET library, the built one where there is one and otherwise the committed sample, and prints the difference of each table that both hold. `reports/peer.md` gives what it printed for both flip-flops.
+
+    .venv/bin/anvet peer charlib sg13g2_sdfrbpq_1
+
 `ANVET_JOBS` sets the number of worker processes, which defaults to the number of cores. Each worker runs one single-threaded ngspice process at a time in its own folder under `build/runs/`.
 
 ## Commands
@@ -55,10 +60,9 @@ The ramp sweep gives an arc's delay against VDD from one transient. `make sweep`
 | `anvet check CORNER [CELL ...] [--cells FILE] [--seed N]` | `build/check/<corner>/<cell>.json`, the errors at fixed points off each table's grid and the cell's verdict | 0, or 1 when a cell missed a bound or its check could not run; with `--seed` the report goes to `build/check/<corner>/seed_N/` as a score, no verdict is written, and the status is 0 when it ran |
 | `anvet merge CORNER [--cells FILE]` | `build/lib/anvet_sg13g2_<corner>.lib` from the cells whose check passed on their current file | 0, or 1 when no cell passed or a listed cell was left out with no `signoff/pending` row |
 | `anvet path --corner CORNER --liberty FILE [--case plain|scan] [--out FOLDER]` | `build/path/<corner>/report.json`, the arrival at the second flip-flop of a timed path by OpenSTA and by ngspice, or with `--case scan` at D of sg13g2_sdfrbpq_1 in `build/path/<corner>/scan/` | 0 when both edges agree within 10% of the path delay, 1 when either misses or the gate could not run, 2 on a usage error |
-
 | `anvet sweep CELL --arc FROM:TO --temp T [--process tt] [--vmin 0.7 --vmax 1.5] [--periods 200] [--load PF]` | `build/sweep/<cell>_<from>_<to>_<typ|slow|fast>_<temperature>C.csv` and `.png`, the delay of each output edge against the supply at its reference edge | 0, or 1 when a run failed or the quasi-static check missed; 2 on a usage error |
-
 | `anvet invert CELL [--arc FROM:TO] --temps -40,25,125` with the options of `sweep` | `build/invert/<cell>_<from>_<to>_<typ|slow|fast>.csv`, `_worst.csv` and `.png`, the curves at each temperature, the slowest temperature at each supply and the inversion supplies on two histories with their difference and sensitivity, which are also printed | 0, or 1 when a run failed, a sweep missed its quasi-static check or an inversion bracket of either history held no sign change; 2 on a usage error |
+| `anvet peer charlib CELL [--corner C]` | `build/peer/<corner>/<cell>/` with CharLib's configuration, `.spiceinit`, output and Liberty, and on standard output the median and worst difference of each table that both libraries hold, matched by pin, `related_pin`, `timing_type`, `when` and table name, and the tables that only one holds. The corner defaults to typ_1p20V_25C. | 0, or 3 with a line `CharLib did not run:` and the first error it saw when CharLib cannot be installed, imported or run or writes no Liberty that can be read; 1 when ANVET has no library of the cell at the corner |
 
 A cell list holds one cell name per line, and `#` starts a comment.
 
