@@ -309,3 +309,10 @@ def test_hold_table_of_the_range_end_plus_the_slew_is_named_not_simulated():
     charlib = peer.PeerTable(("related_pin_transition", "constrained_pin_transition"),
                              ([0.1, 0.4], [0.1, 0.4]), np.array([[1.1, 1.1], [1.4, 1.4]]) * 1e3)
     assert "not simulated" in peer.compare_tables(None, anvet, charlib).note
+
+
+def test_spaces_in_a_when_do_not_part_two_tables(tmp_path):
+    text = (CASES / "charlib.lib").read_text().replace('when : "!SCE";', 'when : "! SCE";')
+    (tmp_path / "charlib.lib").write_text(text)
+    keys = peer.library_tables(liberty.read_library(tmp_path / "charlib.lib"), CELL, "charlib.lib")
+    assert {key.when for key in keys} == {"", "!SCE"}

@@ -173,7 +173,8 @@ def library_tables(library, cell, where):
         for timing in pin.get_groups("timing"):
             for table in timing.groups:
                 key = PeerKey(_text(pin.args[0]), _text(timing.get("related_pin")) or "",
-                              _text(timing.get("timing_type")) or "combinational", _text(timing.get("when")) or "",
+                              _text(timing.get("timing_type")) or "combinational",
+                              "".join((_text(timing.get("when")) or "").split()),
                               table.group_name)
                 if key in tables:
                     raise PeerError(f"{where} holds {key.text()} twice")
@@ -247,7 +248,7 @@ def compare(anvet_tables, charlib_tables):
 
 
 def _figure(value, digits):
-    return "" if value is None else f"{value:+.{digits}f}" if value != 0 else f"{0:.{digits}f}"
+    return "" if value is None else f"{value:+.{digits}f}"
 
 
 def comparison_text(comparison):
@@ -470,7 +471,9 @@ def command(paths, cell, corner_name, build=Path("build"), samples=Path("samples
     except (FileNotFoundError, PeerError, json.JSONDecodeError, liberty.LibertyError) as error:
         print(f"anvet peer: {error}", file=sys.stderr)
         return 1
-    print(f"ANVET: {library_path}, {record.get('core_seconds', 0) / 60:.1f} core-minutes in its run record")
+    cost = record.get("core_seconds")
+    cost_text = "its run record states no cost" if cost is None else f"{cost / 60:.1f} core-minutes in its run record"
+    print(f"ANVET: {library_path}, {cost_text}")
 
     run = None
     try:
