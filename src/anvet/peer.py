@@ -312,11 +312,13 @@ def charlib_config(setting):
     """CharLib's settings and cell, from the kit and the setting of ANVET's run."""
     structure, corner = setting.structure, setting.corner
     if structure.state is None or structure.state.kind != "ff":
-        kind = structure.state.kind if structure.state else "no state"
+        kind = f"a {structure.state.kind} group" if structure.state else "no state group"
         raise PeerError(f"CharLib characterises combinational cells and flip-flops only, and "
-                        f"{structure.name} has a {kind} group")
+                        f"{structure.name} has {kind}")
     attributes = dict(structure.state.attributes)
-    stored, inverted = structure.state.args[:2]
+    if len(structure.state.args) != 2 or not attributes.get("next_state"):
+        raise PeerError(f"{structure.name}: its ff group names no two state variables and next_state")
+    stored, inverted = structure.state.args
     next_state = liberty_expression(attributes["next_state"])
     wrapped = next_state if re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", next_state) else f"({next_state})"
 
