@@ -210,6 +210,14 @@ def test_config_of_a_latch_is_refused():
         peer.charlib_config(dataclasses.replace(setting, structure=latch))
 
 
+def test_config_of_an_ff_group_without_two_state_variables_is_refused():
+    setting = committed_setting("sg13g2_dfrbp_2")
+    state = dataclasses.replace(setting.structure.state, args=["IQ"])
+    garbled = dataclasses.replace(setting.structure, state=state)
+    with pytest.raises(peer.PeerError, match="two state variables"):
+        peer.charlib_config(dataclasses.replace(setting, structure=garbled))
+
+
 # CharLib's output
 def test_first_error_of_a_charlib_run():
     assert peer.first_error(CHARLIB_LOG) == ("PySpice.Spice.NgSpice.Shared.NgSpiceCommandError: Command 'run' failed "
