@@ -30,8 +30,22 @@ RUN_D = {"run": "D", "command": "anvet corner --vdd 0.9 --temp -40 --process ss"
          "corner": "slow_0p90V_m40C", "cell": "sg13g2_sdfrbpq_1",
          "file": "build/cells/slow_0p90V_m40C/partial/sg13g2_sdfrbpq_1.json", "file_commit": None,
          "out": "run_D_slow_0p90V_m40C.json", "report": "reports/scan-flip-flop.md"}
-RUN_D_TABLES = ("D_setup_rise", "D_setup_fall", "D_hold_rise", "D_hold_fall", "SCD_setup_rise", "SCD_setup_fall",
+SCAN_TABLES = ("D_setup_rise", "D_setup_fall", "D_hold_rise", "D_hold_fall", "SCD_setup_rise", "SCD_setup_fall",
                 "SCD_hold_rise", "SCD_hold_fall", "SCE_setup_rise", "SCE_setup_fall", "SCE_hold_rise", "SCE_hold_fall")
+
+# Runs D and F of the scan flip-flop report, read from the commits that added their run records, where
+# every side state was searched at every point.
+COMMITTED_RUNS = {
+    "run_D_typ_1p20V_25C": {"run": "D", "command": "anvet corner --vdd 1.2 --temp 25 --process tt",
+                            "run_commit": "2165146", "corner": "typ_1p20V_25C", "cell": "sg13g2_sdfrbpq_1",
+                            "file": "samples/records/typ_1p20V_25C/sg13g2_sdfrbpq_1.json", "file_commit": "d40a9b5",
+                            "out": "run_D_typ_1p20V_25C.json", "report": "reports/scan-flip-flop.md"},
+    "run_F_slow_0p90V_m40C": {"run": "F", "command": "anvet corner --vdd 0.9 --temp -40 --process ss",
+                              "run_commit": "226d1ee", "corner": "slow_0p90V_m40C", "cell": "sg13g2_sdfrbpq_1",
+                              "file": "samples/records/slow_0p90V_m40C/sg13g2_sdfrbpq_1.json",
+                              "file_commit": "df16068", "out": "run_F_slow_0p90V_m40C.json",
+                              "report": "reports/scan-flip-flop.md"},
+}
 
 # the kit's CONSTRAINT_4x4 index of sg13g2_dfrbp_2, on both axes
 KIT_GRID = [0.0186, 0.51636, 1.263, 2.5074]
@@ -88,35 +102,62 @@ def source(run, report_revision, measured_from):
 
 
 def measured_rounds(found):
-    rounds = [{part: entry[part] for part in ("round", "tests", "grid_points", "searches", "transients")}
-              for entry in found["rounds"]]
+    # records before the scan flip-flop counted no fallbacks
+    parts = ("round", "tests", "grid_points", "searches", "transients", "fallbacks")
+    rounds = [{part: entry[part] for part in parts if part in entry} for entry in found["rounds"]]
     return {"grid": [len(found["grid"][0]), len(found["grid"][1])],
             "start": {part: rounds[0][part] for part in ("searches", "transients")},
             "refinement": {part: sum(entry[part] for entry in rounds[1:]) for part in ("searches", "transients")},
             "rounds": rounds}
 
 
+def searched_values(name, found, label, side):
+    """A side state's values, refused where a point holds no searched value, as where only a bound is known."""
+    index_1, index_2 = found["grid"]
+    values = side["values"]
+    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+        raise ExtractError(f"{name}: the values of {label} do not match its {len(index_1)} by {len(index_2)} grid")
+    for x, row in zip(index_1, values):
+        for y, value in zip(index_2, row):
+            if value is None:
+                raise ExtractError(f"{name}: {label} has no searched value at constrained slew {x:.6g} ns, "
+                                   f"related slew {y:.6g} ns")
+
+    # a femtosecond is far below the 0.25 ps resolution of the searches
+    return [[round(value, 6) for value in row] for row in values]
+
+
+def side_truth(record, run, origin, made):
+    """The truth of every side state of the scan flip-flop's twelve tables from one run record."""
+    if record.get("cell") != run["cell"] or record.get("corner") != run["corner"]:
+        raise ExtractError(f"{origin} is the record of {record.get('cell')} at {record.get('corner')}, "
+                           f"not of {run['cell']} at {run['corner']}")
+    tables = {}
+    for name in SCAN_TABLES:
+        found = record["constraint_tables"][name]
+        sides = {label: searched_values(name, found, label, side) for label, side in found["sides"].items()}
+        tables[name] = {"index_1": found["grid"][0], "index_2": found["grid"][1], "sides": sides,
+                        "start_grid": found["start_grid"], "measured": measured_rounds(found)}
+    source = {"written_by": "tests/cases/replay/extract.py", "run": run["run"], "command": run["command"],
+              "run_commit": run["run_commit"], "corner": run["corner"], "cell": run["cell"], "file": run["file"],
+              "file_commit": run["file_commit"] or "not committed", "measured_from": "the rounds of the run record",
+              "report": run["report"], **made}
+    return {"source": source, "tables": tables}
+
+
 def run_d_truth(path, run=RUN_D):
     path = Path(path)
     if not path.is_file():
         raise ExtractError(f"{path}: no run record of run {run['run']}")
-    record = json.loads(path.read_text())
-    if record.get("cell") != run["cell"] or record.get("corner") != run["corner"]:
-        raise ExtractError(f"{path} is the record of {record.get('cell')} at {record.get('corner')}, "
-                           f"not of {run['cell']} at {run['corner']}")
-    tables = {}
-    for name in RUN_D_TABLES:
-        found = record["constraint_tables"][name]
-        # a femtosecond is far below the 0.25 ps resolution of the searches
-        sides = {label: [[round(value, 6) for value in row] for row in side["values"]]
-                 for label, side in found["sides"].items()}
-        tables[name] = {"index_1": found["grid"][0], "index_2": found["grid"][1], "sides": sides,
-                        "start_grid": found["start_grid"], "measured": measured_rounds(found)}
-    made = {"written_by": "tests/cases/replay/extract.py", "run": run["run"], "command": run["command"],
-            "run_commit": run["run_commit"], "corner": run["corner"], "cell": run["cell"], "file": run["file"],
-            "file_commit": "not committed", "measured_from": "the rounds of the run record",
-            "report": run["report"]}
-    return {"source": made, "tables": tables}
+    return side_truth(json.loads(path.read_text()), run, path, {})
+
+
+def committed_truth(repository, name):
+    run = COMMITTED_RUNS[name]
+    record = json.loads(git_show(repository, run["file_commit"], run["file"]))
+    made = {"generated": f"written by python tests/cases/replay/extract.py --committed-run {name} from the file "
+                         f"at file_commit, and written again rather than edited"}
+    return side_truth(record, run, f"{run['file']} at {run['file_commit']}", made)
 
 
 def run_a_truth(repository, run, report_revision):
@@ -171,7 +212,8 @@ def run_b_truth(repository, run, report_revision):
 
 
 def parser():
-    command = argparse.ArgumentParser(description="Write the truth files of the refinement replay from runs A and B.")
+    command = argparse.ArgumentParser(description="Write the truth files of the refinement replay from the run "
+                                                  "records and Liberty files of named runs.")
     command.add_argument("--repository", default=str(REPOSITORY))
     command.add_argument("--record-commit", default=RUN_A["file_commit"], help="commit holding run A's run record")
     command.add_argument("--liberty-commit", default=RUN_B["file_commit"], help="commit holding run B's Liberty")
@@ -179,6 +221,9 @@ def parser():
     command.add_argument("--run-d-record", metavar="FILE",
                          help=f"run D's record, read from {RUN_D['file']} where the run left it; "
                               f"only {RUN_D['out']} is written")
+    command.add_argument("--committed-run", action="append", choices=sorted(COMMITTED_RUNS), metavar="NAME",
+                         help=f"write the truth NAME.json from a committed run record, one of "
+                              f"{', '.join(sorted(COMMITTED_RUNS))}; may be given more than once")
     command.add_argument("--out", default=str(HERE))
     return command
 
@@ -191,6 +236,9 @@ def main(argv=None):
         # run D's side-state tables are written on one line, which keeps the file a third the size
         if arguments.run_d_record:
             truths = [(RUN_D["out"], run_d_truth(arguments.run_d_record), None)]
+        elif arguments.committed_run:
+            truths = [(COMMITTED_RUNS[name]["out"], committed_truth(arguments.repository, name), None)
+                      for name in arguments.committed_run]
         else:
             truths = [(run["out"], extract(arguments.repository, run, arguments.report_commit), 1)
                       for run, extract in runs]
@@ -198,7 +246,7 @@ def main(argv=None):
         print(f"extract: {error}", file=sys.stderr)
         return 1
 
-    # nothing is written unless both runs were read
+    # nothing is written unless every run was read
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     for name, truth, indent in truths:
