@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from . import grid
+from . import grid, prediction
 from .constraints import ConstraintError, table_name
 
 PS = 1e-3  # table values are in ns
@@ -21,8 +21,19 @@ CONSTRAINT_ROUNDS = 4
 # parabola, was replayed and not adopted.
 RULES = {"tested-middles": {}, "searched-middles": {"edge_search": True},
          "knots": {"edge_search": True, "knots": True},
-         "folds": {"edge_search": True, "folds": True}}
+         "folds": {"edge_search": True, "folds": True},
+         "test-widths": {"edge_search": True, "widths": "test-miss"},
+         "side-predictions": {"edge_search": True, "predictions": "sides"},
+         "side-test-widths": {"edge_search": True, "predictions": "sides", "widths": "test-miss"}}
 ADOPTED_RULE = "searched-middles"
+
+# How a search at a new point is seeded. The grid's predictions interpolate the written table and
+# bend a new line by the written misses at its middles; the side states' predictions interpolate
+# each state's own values by monotone cubics and bend them by that state's own misses. A width
+# from the test's miss spans a multiple of how far the prediction missed at the test of the cell
+# that holds the point.
+PREDICTIONS = ("grid", "sides")
+WIDTHS = ("least", "test-miss")
 
 
 def edge_points(cell):
@@ -223,8 +234,12 @@ def knot_cuts(table, found, parts, bound, run_batch):
     return cuts
 
 
-def grown(table, found, cuts, record):
-    """Insert the cut values into a table's index and return the requests of its new grid points."""
+def grown(table, found, cuts, record, seeded=None):
+    """Insert the cut values into a table's index and return the requests of its new grid points.
+
+    seeded, where given, is called with a new point and the seeds of the grid bent by the written
+    misses, and returns the seeds that the point's search takes.
+    """
     old_cells = set(table.cells())
     added = {"constrained": set(), "related": set()}
     for (axis, _, _), values in cuts.items():
@@ -246,7 +261,8 @@ def grown(table, found, cuts, record):
             continue
         bend = bends.get(("constrained", point[0]), lambda at: 0.0)(point[1]) + \
             bends.get(("related", point[1]), lambda at: 0.0)(point[0])
-        requests.append((table, point, table.seeds(*point).shifted(bend), "points", None))
+        seeds = table.seeds(*point).shifted(bend)
+        requests.append((table, point, seeds if seeded is None else seeded(point, seeds), "points", None))
         record["grid_points"] += 1
     table.index_1, table.index_2 = index_1, index_2
 
@@ -265,7 +281,7 @@ class Refinement:
     """
 
     def __init__(self, tables, evaluate, bound=REFINE_BOUND, rounds=CONSTRAINT_ROUNDS, edge_search=False,
-                 knots=False, folds=False, log=None):
+                 knots=False, folds=False, predictions="grid", widths="least", log=None):
         self.tables = {t.table: t for t in tables}
         self.log = log or (lambda line: None)
         self.evaluate = evaluate
@@ -274,6 +290,11 @@ class Refinement:
         self.edge_search = edge_search
         self.knots = knots
         self.folds = folds
+        if predictions not in PREDICTIONS or widths not in WIDTHS:
+            raise ConstraintError(f"predictions {predictions!r} or widths {widths!r} is none of "
+                                  f"{', '.join(PREDICTIONS)} and {', '.join(WIDTHS)}")
+        self.predictions = predictions
+        self.widths = widths
         for table in self.tables.values():
             missing = [point for point in table.grid_points() if point not in table.points]
             if missing:
@@ -303,7 +324,7 @@ class Refinement:
                 # a test decides against the switching hold, so a cell whose written hold the output-still
                 # rule raised at a corner is searched in full and judged on the written values
                 decide = None if table.raised(cell) else self.bound
-                requests.append((table, point, table.seeds(*point), "extra", decide))
+                requests.append((table, point, self.test_seeds(table, point), "extra", decide))
         results = self.run_batch(requests, "test", round_number)
 
         misses = {}
@@ -322,18 +343,37 @@ class Refinement:
                                                            "predicted": predicted, "error": error})
         return misses
 
+    def test_seeds(self, table, point):
+        if self.predictions == "grid":
+            return table.seeds(*point)
+        return prediction.predicted_seeds(table, point, self.predicted(table), test=True)
+
+    def predicted(self, table):
+        return prediction.predictions(table) if self.predictions == "sides" else {}
+
+    def seeds_of(self, table, point, predicted, misses, present):
+        """Seeds of an edge middle or a new grid point: the present ones, or each side state's own
+        prediction, with brackets of the least width or sized from the misses of the tests around it."""
+        seeds = present() if self.predictions == "grid" else prediction.predicted_seeds(table, point, predicted)
+        return seeds if self.widths == "least" else prediction.widened(table, point, seeds, misses)
+
     def insert(self, misses, round_number):
         # edge middles, first only tested against the straight line along their edge
         requests = []
+        tested = {}
         for key, found in misses.items():
             table = self.tables[key]
+            predicted = self.predicted(table)
+            tested[key] = prediction.test_misses(table, found) if self.widths == "test-miss" else {}
             for miss in found:
                 for axis, points in edge_points(miss["cell"]).items():
                     for point in points:
                         queued = any(r[0] is table and r[1] == point for r in requests)
                         if not table.known(point) and not queued:
                             if self.edge_search:
-                                seeds = edge_seeds(table, point, axis, miss["measured"] - miss["predicted"])
+                                cell_miss = miss["measured"] - miss["predicted"]
+                                seeds = self.seeds_of(table, point, predicted, tested[key], lambda: edge_seeds(
+                                    table, point, axis, cell_miss))
                                 requests.append((table, point, seeds, "extra", None))
                             else:
                                 requests.append((table, point, table.seeds(*point), "extra", self.bound))
@@ -363,7 +403,9 @@ class Refinement:
             if self.knots:
                 cuts.update(knot_cuts(table, found, parts, self.bound,
                                       lambda batch: self.run_batch(batch, "knot", round_number)))
-            requests += grown(table, found, cuts, table.rounds[round_number])
+            predicted = self.predicted(table)
+            requests += grown(table, found, cuts, table.rounds[round_number],
+                              lambda point, seeds: self.seeds_of(table, point, predicted, tested[key], lambda: seeds))
         self.run_batch(requests, "insert", round_number)
 
     def run(self):

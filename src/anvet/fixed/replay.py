@@ -10,7 +10,7 @@ from scipy.interpolate import RectBivariateSpline
 
 from ..arcs import TableKey
 from ..benches.flipflop import labelled_side
-from . import constraints, grid, refinement
+from . import constraints, grid, refinement, search
 from .search import Outcome
 
 NS = 1e-9
@@ -22,6 +22,7 @@ FIGURE_SCALE = 12 * PS
 STILL_BELOW = 50 * PS
 
 COUNTS = ("searches", "transients")
+ROUND_COUNTS = ("searches", "transients", "fallbacks")
 NOT_MODELLED = ("The reference runs of the real sessions, one for each clock slew in each worker, are not modelled, "
                 "and nor is the preparing run that opens a session, so the replayed transients leave both out.")
 # the constraint tables of pin D of sg13g2_dfrbp_2, which the truths hold under the names of runs A and B
@@ -246,6 +247,22 @@ class TableReplay:
         return {part: sum(entry[part] for entry in self.rounds) for part in COUNTS}
 
 
+def by_round(rounds_of_tables):
+    """Searches, transients and fallbacks of each round number, added over the tables that reached it."""
+    found = {}
+    for rounds in rounds_of_tables:
+        for entry in rounds:
+            counts = found.setdefault(entry["round"], dict.fromkeys(ROUND_COUNTS, 0))
+            for part in ROUND_COUNTS:
+                counts[part] += entry.get(part, 0)
+    return dict(sorted(found.items()))
+
+
+def added(counts):
+    counts = list(counts)
+    return {part: sum(entry[part] for entry in counts) for part in ROUND_COUNTS}
+
+
 @dataclass
 class Replay:
     path: Path
@@ -254,13 +271,42 @@ class Replay:
     worst: dict | None
     note: str = NOT_MODELLED
 
+    @property
+    def rounds(self):
+        return by_round(table.rounds for table in self.tables)
 
-def replay(path, refinement=refinement.Refinement, scale=FIGURE_SCALE, shape="bilinear", **options):
+    @property
+    def measured_rounds(self):
+        """The measured counts by round, where the truth gives each round's fallbacks, or None."""
+        rounds = [table.measured.get("rounds") for table in self.tables]
+        if not all(rounds) or any("fallbacks" not in entry for found in rounds for entry in found):
+            return None
+        return by_round(rounds)
+
+    @property
+    def later(self):
+        """The counts of the rounds after the starting grid, added."""
+        return added(counts for number, counts in self.rounds.items() if number > 0)
+
+    @property
+    def missed(self):
+        """The tables whose last round of tests still missed the refinement bound."""
+        return [table.name for table in self.tables if table.rounds[-1]["misses"]]
+
+
+def replay(path, refinement=refinement.Refinement, scale=FIGURE_SCALE, shape="bilinear", bracket=None,
+           **options):
     """Replay the starting grid and the refinement rounds of every table of one truth file.
 
-    refinement is the rule replayed, called as refinement.Refinement is, with options passed to it.
+    refinement is the rule replayed, called as refinement.Refinement is, with options passed to it,
+    and bracket names the bracket rule of every search, the adopted one by default.
     """
     truth = read_truth(path, shape)
+    with search.bracket_rule(bracket or search.ADOPTED_BRACKET_RULE):
+        return replayed(truth, refinement, scale, options)
+
+
+def replayed(truth, refinement, scale, options):
     open_session = truth_opener(truth.truths, scale)
 
     # starting grid in snake order
@@ -277,7 +323,7 @@ def replay(path, refinement=refinement.Refinement, scale=FIGURE_SCALE, shape="bi
 
     tables = []
     for table in started:
-        rounds = [{part: entry[part] for part in ("round", "tests", "misses", "grid_points", *COUNTS)}
+        rounds = [{part: entry[part] for part in ("round", "tests", "misses", "grid_points", *ROUND_COUNTS)}
                   for entry in table.rounds]
         tables.append(TableReplay(truth_name(table.table), list(table.index_1), list(table.index_2), rounds,
                                   truth.measured[table.table]))
@@ -288,6 +334,35 @@ def pair(counts):
     return f"{counts['searches']}, {counts['transients']}"
 
 
+def round_cells(counts):
+    """Searches, transients, fallbacks, transients a search and the share that fell back, as table cells."""
+    searches = counts["searches"]
+    if not searches:
+        return f"0 | {counts['transients']} | 0 | |"
+    return (f"{searches} | {counts['transients']} | {counts['fallbacks']} | {counts['transients'] / searches:.2f} "
+            f"| {100 * counts['fallbacks'] / searches:.0f}%")
+
+
+def round_table(result):
+    measured = result.measured_rounds
+    header = "| round | searches | transients | fallbacks | transients a search | fell back |"
+    rule = "|---|---|---|---|---|---|"
+    if measured:
+        header += " measured: searches, transients, fallbacks |"
+        rule += "---|"
+    rows = [(str(number), counts, (measured or {}).get(number)) for number, counts in result.rounds.items()]
+    rows.append(("after the first", result.later,
+                 measured and added(counts for number, counts in measured.items() if number > 0)))
+    lines = [header, rule]
+    for name, counts, measured_counts in rows:
+        line = f"| {name} | {round_cells(counts)} |"
+        if measured:
+            line += (f" {measured_counts['searches']}, {measured_counts['transients']}, "
+                     f"{measured_counts['fallbacks']} |" if measured_counts else " |")
+        lines.append(line)
+    return lines
+
+
 def described_source(source):
     if not source:
         return "The file names no source."
@@ -296,8 +371,9 @@ def described_source(source):
             f"are from {source.get('measured_from')}.")
 
 
-def markdown(result, rule=None, shape="bilinear", rounds=None):
+def markdown(result, rule=None, shape="bilinear", rounds=None, bracket=None):
     title = result.path.name if rule is None else f"{result.path.name}, rule {rule}"
+    title += "" if bracket is None else f", bracket {bracket}"
     title += f", {shape} truth" + ("" if rounds is None else f", {rounds} rounds")
     lines = [f"### {title}", "", described_source(result.source), "",
              "| table | measured grid | replayed grid | measured: starting grid | measured: refinement "
@@ -312,9 +388,13 @@ def markdown(result, rule=None, shape="bilinear", rounds=None):
     lines += ["", f"Counts are given as searches, transients. {result.note}"]
     if result.worst:
         worst = result.worst
-        lines.append(f"The replayed rule still missed after its last round: {worst['table']} by "
-                     f"{worst['error'] * 1e3:.2f} ps at constrained slew {worst['point'][0]:.4g} ns, "
-                     f"related slew {worst['point'][1]:.4g} ns.")
+        lines.append(f"The replayed rule still missed after its last round in {', '.join(result.missed)}, worst "
+                     f"{worst['table']} by {worst['error'] * 1e3:.2f} ps at constrained slew "
+                     f"{worst['point'][0]:.4g} ns, related slew {worst['point'][1]:.4g} ns.")
+    else:
+        lines.append("Every table met the refinement bound.")
+    lines += ["", "By round, added over the tables. Round 0 is the starting grid, and a round's transients include "
+              "its tests. A search fell back where its first bracket held no boundary.", "", *round_table(result)]
     return "\n".join(lines) + "\n"
 
 
@@ -324,6 +404,9 @@ def main(argv=None):
     command.add_argument("files", nargs="+", metavar="FILE")
     command.add_argument("--rule", choices=sorted(refinement.RULES), default=refinement.ADOPTED_RULE,
                          help=f"the refinement rule replayed (default: {refinement.ADOPTED_RULE}, the adopted one)")
+    command.add_argument("--bracket", choices=sorted(search.BRACKET_RULES), default=search.ADOPTED_BRACKET_RULE,
+                         help=f"how a search widens a bracket that missed (default: {search.ADOPTED_BRACKET_RULE}, "
+                              f"the adopted one)")
     command.add_argument("--truth", choices=SHAPES, default="bilinear",
                          help="how the truth is interpolated between its points (default: bilinear)")
     command.add_argument("--rounds", type=int, choices=range(0, 10), default=refinement.CONSTRAINT_ROUNDS,
@@ -332,9 +415,10 @@ def main(argv=None):
     texts = []
     for path in arguments.files:
         try:
-            found = replay(path, shape=arguments.truth, rounds=arguments.rounds, **refinement.RULES[arguments.rule])
-            texts.append(markdown(found, arguments.rule, arguments.truth, arguments.rounds))
-        except (ReplayError, constraints.ConstraintError) as error:
+            found = replay(path, shape=arguments.truth, rounds=arguments.rounds, bracket=arguments.bracket,
+                           **refinement.RULES[arguments.rule])
+            texts.append(markdown(found, arguments.rule, arguments.truth, arguments.rounds, arguments.bracket))
+        except (ReplayError, constraints.ConstraintError, search.SearchError) as error:
             print(f"replay: {error}", file=sys.stderr)
             return 1
     print("\n".join(texts), end="")

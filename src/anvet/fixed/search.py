@@ -1,4 +1,5 @@
 import math
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 
 NS = 1e-9
@@ -14,6 +15,17 @@ STEP_LIMIT = 16
 TRUNCATION_SHARE = 0.05
 TRUNCATION_POWER = 2.0
 SLACK_STEPS = 1
+
+
+# Rules of widening a bracket that holds no boundary, by name. The first rule steps a narrow bracket
+# that missed by the 100 ps seed width from its failing end and then doubles. The geometric rule
+# doubles from the missed bracket's own width, so a near miss gives a narrow bracket. With known
+# ends, a step that the same search already ran, such as the test's step at the centre plus or
+# minus the bound, replaces the end of the starting bracket that it lies inside or beyond.
+BRACKET_RULES = {"seed-width": {"geometric": False, "known_ends": False},
+                 "geometric": {"geometric": True, "known_ends": False},
+                 "known-ends": {"geometric": True, "known_ends": True}}
+ADOPTED_BRACKET_RULE = "seed-width"
 
 
 class SearchError(Exception):
@@ -88,13 +100,23 @@ def extrapolated_step(low, high, low_outcome, high_outcome, step):
 
 
 class BracketSearch:
-    """Finds the least passing separation of a pass rule that fails below its boundary and passes above."""
+    """Finds the least passing separation of a pass rule that fails below its boundary and passes above.
 
-    def __init__(self, evaluate, resolution=RESOLUTION):
+    rule names one of BRACKET_RULES. Without one, the search takes the rule in force, which is the
+    adopted one unless a replay chose another with bracket_rule.
+    """
+
+    rule = ADOPTED_BRACKET_RULE
+
+    def __init__(self, evaluate, resolution=RESOLUTION, rule=None):
         self.evaluate = evaluate
         self.resolution = resolution
         self.history = []
         self.outcomes = {}
+        rule = rule or self.rule
+        if rule not in BRACKET_RULES:
+            raise SearchError(f"no bracket rule {rule!r}, only {', '.join(BRACKET_RULES)}")
+        self.settings = BRACKET_RULES[rule]
 
     def run(self, at):
         # a separation already simulated in this search is not simulated again
@@ -107,6 +129,27 @@ class BracketSearch:
         self.outcomes[at] = outcome
         return outcome
 
+    def known_ends(self, low, high):
+        """The starting bracket moved onto the steps already run: the highest failing step and the lowest
+        passing one, where they lie inside it, and the whole bracket shifted where one lies beyond it."""
+        failing = [at for at, outcome in self.outcomes.items() if not outcome.passes]
+        passing = [at for at, outcome in self.outcomes.items() if outcome.passes]
+        highest_failing = max(failing, default=None)
+        lowest_passing = min(passing, default=None)
+        if None not in (highest_failing, lowest_passing) and highest_failing >= lowest_passing:
+            raise SearchError(f"the step passes at {lowest_passing / PS:.1f} ps and fails at "
+                              f"{highest_failing / PS:.1f} ps, so the pass rule is not monotonic there")
+        width = high - low
+        if highest_failing is not None and highest_failing >= high:
+            return highest_failing, highest_failing + width
+        if lowest_passing is not None and lowest_passing <= low:
+            return lowest_passing - width, lowest_passing
+        if highest_failing is not None and highest_failing > low:
+            low = highest_failing
+        if lowest_passing is not None and lowest_passing < high:
+            high = lowest_passing
+        return low, high
+
     def bracket(self, seed, width, least_width=LEAST_WIDTH):
         span_low, span_high = search_span()
         if seed is None:
@@ -116,6 +159,8 @@ class BracketSearch:
             width = min(max(width or least_width, least_width), SEED_WIDTH)
             low, high = seed - width / 2, seed + width / 2
             fallback = width < SEED_WIDTH
+            if self.settings["known_ends"]:
+                low, high = self.known_ends(low, high)
         low_outcome, high_outcome = self.run(low), self.run(high)
         fell_back = False
 
@@ -124,11 +169,12 @@ class BracketSearch:
                 raise SearchError(f"the step passes at {low / PS:.1f} ps and fails at {high / PS:.1f} ps, "
                                   "so the pass rule is not monotonic there")
 
-            # a narrow bracket that misses falls back to the seed width, then doubles
+            # a narrow bracket that misses falls back to the seed width, or to twice its own, then doubles
+            step = 2 * (high - low)
             if fallback:
-                step, fallback, fell_back = SEED_WIDTH, False, True
-            else:
-                step = 2 * (high - low)
+                fallback, fell_back = False, True
+                if not self.settings["geometric"]:
+                    step = SEED_WIDTH
             step = extrapolated_step(low, high, low_outcome, high_outcome, step)
             if low_outcome.passes:
                 if low <= span_low:
@@ -182,3 +228,15 @@ def hold_value(capture_boundary, still_step, still_boundary):
         return capture, capture, None
     still = still_boundary()
     return max(capture, still), capture, still
+
+
+@contextmanager
+def bracket_rule(name):
+    """Run every search started inside the block by the bracket rule name, as a replay compares them."""
+    if name not in BRACKET_RULES:
+        raise SearchError(f"no bracket rule {name!r}, only {', '.join(BRACKET_RULES)}")
+    kept, BracketSearch.rule = BracketSearch.rule, name
+    try:
+        yield
+    finally:
+        BracketSearch.rule = kept
