@@ -21,12 +21,37 @@ def constraint_rows(record, corner):
         rounds = table["rounds"]
         transients = sum(entry["transients"] for entry in rounds)
         seconds = sum(entry["core_seconds"] for entry in rounds)
+        searches = sum(entry["searches"] for entry in rounds)
         sides = table.get("sides") or {"no side state": {"transients": transients, "core_seconds": seconds,
-                                                         "governs": len(table["grid"][0]) * len(table["grid"][1])}}
+                                                         "governs": len(table["grid"][0]) * len(table["grid"][1]),
+                                                         "searches": searches}}
         for label, side in sides.items():
             over = "" if budget is None or side["core_seconds"] / 60 <= budget else " (over)"
-            rows.append(f"| {corner} | {name} | {grid} | {label} | {side['governs']} | {side['transients']} | "
+            steps = f"{side.get('proof_steps', 0)} | {side.get('failed_proof_steps', 0)}"
+            rows.append(f"| {corner} | {name} | {grid} | {label} | {side['governs']} | {searched_points(side)} | "
+                        f"{side.get('searches', '')} | {steps} | {side['transients']} | "
                         f"{minutes(side['core_seconds'])}{over} |")
+    return rows
+
+
+def searched_points(side):
+    """Grid points at which a side state was searched, the others holding a proved bound."""
+    values = side.get("values")
+    if values is None:
+        return ""
+    return sum(1 for row in values for value in row if value is not None)
+
+
+def round_rows(record, corner):
+    rows = []
+    for name, table in record["constraint_tables"].items():
+        for entry in table["rounds"]:
+            searches, transients, fallbacks = entry["searches"], entry["transients"], entry["fallbacks"]
+            per_search = f"{transients / searches:.1f}" if searches else ""
+            share = f"{100 * fallbacks / searches:.0f}%" if searches else ""
+            rows.append(f"| {corner} | {name} | {entry['round']} | {searches} | {transients} | {per_search} | "
+                        f"{fallbacks} ({share}) | {entry.get('proof_steps', 0)} | "
+                        f"{entry.get('failed_proof_steps', 0)} | {entry.get('audits', 0)} |")
     return rows
 
 
@@ -60,11 +85,12 @@ def main():
     arguments = parser.parse_args()
     build = Path(arguments.build)
 
-    cost, governing, checked, totals = [], [], [], []
+    cost, governing, checked, totals, by_round = [], [], [], [], []
     for corner in arguments.corners:
         record = json.loads((build / "cells" / corner / f"{arguments.cell}.json").read_text())
         report = json.loads((build / "check" / corner / f"{arguments.cell}.json").read_text())
         cost += constraint_rows(record, corner)
+        by_round += round_rows(record, corner)
         governing += governing_rows(record, corner)
         checked += check_rows(report, corner)
         kinds = record["core_seconds_by_kind"]
@@ -77,7 +103,10 @@ def main():
     for header, rows in (
             (["corner", "delay transients", "delay core-min", "constraint transients", "constraint core-min",
               "total core-min", "wall min", "check delay transients", "check constraint transients"], totals),
-            (["corner", "table", "grid", "side state", "grid points governed", "transients", "core-min"], cost),
+            (["corner", "table", "grid", "side state", "grid points governed", "grid points searched", "searches",
+              "proof steps", "failed proof steps", "transients", "core-min"], cost),
+            (["corner", "table", "round", "searches", "transients", "transients a search", "fallbacks",
+              "proof steps", "failed proof steps", "full searches of drawn points"], by_round),
             (["corner", "table", "grid points governed by each side state"], governing),
             (["corner", "class", "worst table", "point", "error (ps)", "bound (ps)", "within"], checked)):
         print("| " + " | ".join(header) + " |")

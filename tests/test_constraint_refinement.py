@@ -8,6 +8,7 @@ from anvet.fixed.constraints import ConstraintError, ConstraintTable, PointResul
 from anvet.fixed.grid import TEST_SHARES, cell_test_point
 from anvet.fixed.refinement import (CONSTRAINT_ROUNDS, CUT_SHARE, MOST_PARTS, REFINE_BOUND, Refinement, cut_values,
                                     edge_points, parts_for)
+from anvet.benches.base import MeasureError
 from anvet.fixed.search import Outcome
 
 TABLE = TableKey("setup", "rise", "D")
@@ -581,3 +582,194 @@ def test_each_side_state_is_seeded_from_its_own_table():
     assert seeds.main[0] > max(seeds.for_side(side).main[0] for side in (LOW, HIGH))
     shifted = seeds.shifted(0.002, 0.004)
     assert shifted.for_side(LOW).main == (pytest.approx(seeds.for_side(LOW).main[0] + 0.002), 0.004)
+
+
+# side states by proof step
+
+def proved_point(table, sides, seeds=None, decide=None, tmp_path="."):
+    return constraints.point_job(None, table, 0.5, 0.5, seeds or Seeds(proof=True), tmp_path, decide=decide,
+                                 sides=list(sides))
+
+
+def lone_result(side_sessions, table, boundaries, side, tmp_path):
+    """The passing end that one state's search alone finds, which a proof step of another state meets."""
+    side_sessions(boundaries)
+    return proved_point(table, [side], tmp_path=tmp_path).value
+
+
+@pytest.mark.parametrize("order", [(LOW, HIGH), (HIGH, LOW)])
+@pytest.mark.parametrize(("offset", "searched"), [
+    pytest.param(0.001, True, id="other state 1 ps above: its step fails and it is searched"),
+    pytest.param(-0.001, False, id="other state 1 ps below: its step passes and nothing more runs"),
+])
+def test_proof_step_decides_the_other_state(side_sessions, tmp_path, order, offset, searched):
+    lead, other = order
+    made = side_sessions({(lead, "still"): 0.2000, (other, "still"): 0.2000 + offset})
+
+    result = proved_point(SCE_SETUP, [LOW, HIGH], Seeds(first=lead, proof=True), tmp_path=tmp_path)
+
+    assert result.proof_steps == 1 and result.failed_proof_steps == int(searched)
+    assert result.searches == 1 + int(searched)
+    if searched:
+        assert result.governing == other and result.value == pytest.approx(0.2010, abs=0.00025)
+        assert result.sides[lead].value == pytest.approx(0.2000, abs=0.00025)
+    else:
+        assert made[(other, "still")].runs == 1
+        assert result.governing == lead and result.value == pytest.approx(0.2000, abs=0.00025)
+        assert result.sides[other].value is None
+        assert result.sides[other].bound == result.value
+
+
+def test_state_that_governs_at_the_neighbour_but_not_here_is_searched_first(side_sessions, tmp_path):
+    side_sessions({(LOW, "still"): 0.2100, (HIGH, "still"): 0.2000})
+
+    result = proved_point(SCE_SETUP, [LOW, HIGH], Seeds(first=HIGH, proof=True), tmp_path=tmp_path)
+
+    assert result.governing == LOW and result.value == pytest.approx(0.2100, abs=0.00025)
+    assert result.sides[HIGH].value == pytest.approx(0.2000, abs=0.00025)
+    assert (result.proof_steps, result.failed_proof_steps, result.searches) == (1, 1, 2)
+
+
+@pytest.mark.parametrize(("past", "searched"), [
+    pytest.param(0.00001, True, id="0.01 ps past the result"),
+    pytest.param(-0.00001, False, id="0.01 ps short of the result"),
+])
+def test_boundary_within_the_resolution_of_the_result(side_sessions, tmp_path, past, searched):
+    result_alone = lone_result(side_sessions, SCE_SETUP, {(LOW, "still"): 0.2000}, LOW, tmp_path)
+    side_sessions({(LOW, "still"): 0.2000, (HIGH, "still"): result_alone + past})
+
+    result = proved_point(SCE_SETUP, [LOW, HIGH], Seeds(first=LOW, proof=True), tmp_path=tmp_path)
+
+    assert result.failed_proof_steps == int(searched)
+    assert result.value >= result_alone + past - 1e-12
+    assert result.value == pytest.approx(result_alone + max(past, 0.0), abs=0.00025)
+
+
+def test_hold_where_only_the_other_states_output_still_rule_fails(side_sessions, tmp_path):
+    made = side_sessions({(LOW, "capture"): -0.2000, (LOW, "still"): -0.2500,
+                          (HIGH, "capture"): -0.2100, (HIGH, "still"): -0.1900})
+
+    result = proved_point(SCE_HOLD, [LOW, HIGH], Seeds(first=LOW, proof=True), tmp_path=tmp_path)
+
+    # the switching rule of the other state passes at the result and keeps only a bound
+    assert result.governing == HIGH and result.value == pytest.approx(-0.1900, abs=0.00025)
+    assert result.sides[HIGH].capture is None and result.sides[HIGH].still == result.value
+    assert made[(HIGH, "capture")].runs == 1
+    assert (result.proof_steps, result.failed_proof_steps) == (2, 1)
+
+
+def test_hold_with_both_rules_of_the_other_state_passing_costs_one_search_and_three_steps(side_sessions, tmp_path):
+    made = side_sessions({(LOW, "capture"): -0.2000, (LOW, "still"): -0.2500,
+                          (HIGH, "capture"): -0.2100, (HIGH, "still"): -0.2600})
+
+    result = proved_point(SCE_HOLD, [LOW, HIGH], Seeds(first=LOW, proof=True), tmp_path=tmp_path)
+
+    assert result.governing == LOW and result.sides[HIGH].bound == result.value
+    assert result.searches == 1 and result.proof_steps == 2
+    assert made[(LOW, "still")].runs == 1
+    assert made[(HIGH, "capture")].runs == made[(HIGH, "still")].runs == 1
+
+
+class BrokenSession(FakeSession):
+    def outcome(self, separation):
+        self.runs += 1
+        raise MeasureError("ngspice printed an error line")
+
+
+def test_proof_step_that_fails_for_another_reason_fails_the_point(monkeypatch, tmp_path):
+    def session(context, table, variant, folder, side=()):
+        return (BrokenSession(0.2) if side == HIGH else FakeSession(0.2)), True
+    monkeypatch.setattr(constraints, "constraint_session", session)
+
+    with pytest.raises(ConstraintError, match=r"SCE_setup_fall \(still\) with D=0 SCD=1 at constrained slew "
+                                              r"0.5 ns, related slew 0.5 ns: ngspice printed an error line"):
+        proved_point(SCE_SETUP, [LOW, HIGH], Seeds(first=LOW, proof=True), tmp_path=tmp_path)
+
+
+class FalsePassSession(FakeSession):
+    """Passes at its boundary and above, and at the one separation given as well (DR-38)."""
+
+    def __init__(self, boundary, false_pass):
+        super().__init__(boundary)
+        self.false_pass = false_pass
+
+    def outcome(self, separation):
+        found = super().outcome(separation)
+        if abs(separation - self.false_pass * 1e-9) < 1e-18:
+            return Outcome(True, None)
+        return found
+
+
+@pytest.mark.parametrize("full", [False, True])
+def test_rule_passing_at_the_result_and_failing_above_is_caught_only_by_a_full_search(monkeypatch, tmp_path, full):
+    result_alone = None
+
+    def session(context, table, variant, folder, side=()):
+        if side == HIGH:
+            return FalsePassSession(0.2100, result_alone), True
+        return FakeSession(0.2000), True
+
+    monkeypatch.setattr(constraints, "constraint_session", lambda *a, **k: (FakeSession(0.2000), True))
+    result_alone = proved_point(SCE_SETUP, [LOW], tmp_path=tmp_path).value
+    monkeypatch.setattr(constraints, "constraint_session", session)
+
+    seeds = Seeds(first=LOW, proof=True, full=full)
+    if not full:
+        result = proved_point(SCE_SETUP, [LOW, HIGH], seeds, tmp_path=tmp_path)
+        assert result.value == result_alone and result.sides[HIGH].bound == result_alone
+    else:
+        with pytest.raises(ConstraintError, match="D=0 SCD=1 at constrained slew 0.5 ns.*is not monotonic"):
+            proved_point(SCE_SETUP, [LOW, HIGH], seeds, tmp_path=tmp_path)
+
+
+def test_full_point_searches_every_state_and_keeps_no_bound(side_sessions, tmp_path):
+    side_sessions({(LOW, "still"): 0.2000, (HIGH, "still"): 0.1900})
+
+    result = proved_point(SCE_SETUP, [LOW, HIGH], Seeds(first=LOW, proof=True, full=True), tmp_path=tmp_path)
+
+    assert result.sides[HIGH].value == pytest.approx(0.1900, abs=0.00025) and result.sides[HIGH].bound is None
+    assert (result.audits, result.searches) == (1, 2)
+
+
+def governed(first_value, second_value, x, y):
+    sides = {LOW: constraints.SideResult(first_value), HIGH: constraints.SideResult(second_value)}
+    return PointResult(max(first_value, second_value), sides=sides,
+                       governing=LOW if first_value >= second_value else HIGH)
+
+
+@pytest.mark.parametrize("listed", [(LOW, HIGH), (HIGH, LOW)])
+def test_governing_state_of_the_nearest_point_with_list_order_breaking_a_tie(listed):
+    table = ConstraintTable(SCE_SETUP, [0.0, 1.0], [0.0, 1.0], sides=list(listed))
+    table.points[(0.0, 0.0)] = governed(0.2, 0.1, 0.0, 0.0)
+    table.points[(1.0, 1.0)] = governed(0.1, 0.2, 1.0, 1.0)
+
+    assert table.governing_near(0.2, 0.1) == LOW
+    assert table.governing_near(0.9, 0.8) == HIGH
+
+    # the centre is equally near both, so the first listed state is searched first
+    assert table.governing_near(0.5, 0.5) == listed[0]
+
+
+def test_bound_never_governs_and_tie_of_searched_values_goes_to_the_first_listed(side_sessions, tmp_path):
+    side_sessions({(LOW, "still"): 0.2000, (HIGH, "still"): 0.2000})
+
+    for listed in ([LOW, HIGH], [HIGH, LOW]):
+        proved = proved_point(SCE_SETUP, listed, Seeds(first=HIGH, proof=True), tmp_path=tmp_path)
+        searched = proved_point(SCE_SETUP, listed, Seeds(), tmp_path=tmp_path)
+
+        assert proved.governing == HIGH and proved.sides[LOW].bound == proved.value
+        assert searched.sides[LOW].value == searched.sides[HIGH].value
+        assert searched.governing == listed[0]
+
+
+def test_one_point_in_twenty_is_drawn_in_every_batch():
+    points = [(x / 10, y / 10) for x in range(7) for y in range(6)]
+
+    drawn = constraints.drawn_points(points, "SCE_setup_fall:test_1")
+
+    assert len(drawn) == 3 and drawn <= set(points)
+    assert drawn == constraints.drawn_points(list(reversed(points)), "SCE_setup_fall:test_1")
+    assert len(constraints.drawn_points(points[:20], "x")) == 1
+    assert len(constraints.drawn_points(points[:21], "x")) == 2
+    assert len(constraints.drawn_points(points[:1], "x")) == 1
+    assert constraints.drawn_points([], "x") == set()

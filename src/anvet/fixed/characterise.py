@@ -1,4 +1,5 @@
 import json
+import math
 import time
 from collections import Counter
 from pathlib import Path
@@ -154,14 +155,24 @@ def table_record(table, start_1, start_2):
 
 
 def side_record(table, side):
-    """One side state's values, the grid points that it governs, and its share of the cost."""
+    """One side state's searched values and proved bounds, each null where the other stands, the
+    grid points that it governs, and its share of the cost."""
     results = list(table.points.values()) + list(table.extra.values())
+    parts = [result.sides[side] for result in results if side in result.sides]
     return {
-        "values": table.values(side=side).tolist(),
+        "values": nulled(table.values(side=side)),
+        "bounds": nulled(table.bounds(side)),
         "governs": sum(1 for result in table.points.values() if result.governing == side),
-        "transients": sum(result.sides[side].transients for result in results if side in result.sides),
-        "core_seconds": round(sum(result.sides[side].core_seconds for result in results if side in result.sides), 1),
+        "searches": sum(part.searches for part in parts),
+        "proof_steps": sum(part.proof_steps for part in parts),
+        "failed_proof_steps": sum(part.failed_proof_steps for part in parts),
+        "transients": sum(part.transients for part in parts),
+        "core_seconds": round(sum(part.core_seconds for part in parts), 1),
     }
+
+
+def nulled(values):
+    return [[None if math.isnan(value) else value for value in row] for row in values.tolist()]
 
 
 def cell_model(structure, derived, delays, tables, capacitances):

@@ -1,4 +1,7 @@
+import bisect
+import math
 import os
+import random
 from collections import Counter
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -14,11 +17,12 @@ from ..jobs import KeptSessions, at_point
 from ..spice import Session, cell_deck, edge_alter
 from . import grid
 from .prepared import MAXIMUM_STEP, PREPARED_LEAD, initial_conditions, loads_for, settled_state
-from .search import BracketSearch, Outcome, SearchError, hold_value
+from .search import RESOLUTION, BracketSearch, Outcome, SearchError, hold_value
 
 NS = 1e-9
 PS = 1e-3  # table values are in ns
 CHECK_BOUND = 3.0 * PS
+RESOLUTION_NS = RESOLUTION / NS
 
 # a step decided at its deadline runs on for this many times the reference output's settling time
 DECIDED_MARGIN_SHARE = 2.0
@@ -32,16 +36,35 @@ def table_name(table):
     return TableKey(*table).name
 
 
+def searched_corners(index_1, index_2, values, x, y):
+    """The bilinear interpolation of the cell around a point, or None where a corner is NaN."""
+    values = np.asarray(values, dtype=float)
+    i = min(max(bisect.bisect_right(index_1, x) - 1, 0), len(index_1) - 2)
+    j = min(max(bisect.bisect_right(index_2, y) - 1, 0), len(index_2) - 2)
+    corners = values[i:i + 2, j:j + 2]
+    if np.any(np.isnan(corners)):
+        return None
+    return grid.bilinear(index_1[i:i + 2], index_2[j:j + 2], corners, x, y)
+
+
 def side_folder(side):
     return "_".join(f"{pin}{level}" for pin, level in side)
 
 
 @dataclass
 class Seeds:
-    """Seeds of a point's searches, with the seeds of each side state where they differ."""
+    """Seeds of a point's searches, with the seeds of each side state where they differ.
+
+    With proof, a table of several side states searches first the state named first (or the first
+    listed), and decides each other state by one proof step at the result. With full as well, a
+    state that its proof step passed is searched in full too, and its value may not lie above its bound.
+    """
     main: tuple = (None, None)
     still: tuple = (None, None)
     by_side: dict = field(default_factory=dict)
+    first: tuple | None = None
+    proof: bool = False
+    full: bool = False
 
     def for_side(self, side):
         return self.by_side.get(side, self)
@@ -54,16 +77,23 @@ class Seeds:
             return Seeds(main, seeds.still)
         found = moved(self)
         found.by_side = {side: moved(seeds) for side, seeds in self.by_side.items()}
+        found.first, found.proof, found.full = self.first, self.proof, self.full
         return found
 
 
 @dataclass
 class SideResult:
+    """One side state at a point: its searched value, or where its proof step passed, only the bound
+    below which its boundary lies. A bound is never a value."""
     value: float | None
     capture: float | None = None
     still: float | None = None
     transients: int = 0
     core_seconds: float = 0.0
+    bound: float | None = None
+    searches: int = 0
+    proof_steps: int = 0
+    failed_proof_steps: int = 0
 
 
 @dataclass
@@ -79,6 +109,9 @@ class PointResult:
     core_seconds: float = 0.0
     sides: dict = field(default_factory=dict)
     governing: tuple | None = None
+    proof_steps: int = 0
+    failed_proof_steps: int = 0
+    audits: int = 0
 
 
 def separation_times(plan, separation, constrained_ramp, related_ramp):
@@ -249,6 +282,8 @@ def predicted_seed(values, index_1, index_2, order, position):
     i, j = order[position]
     k, m = order[position - 1]
     nearest = values[k][m]
+    if nearest is None:
+        return None
 
     # extrapolate along the line through the two points before this one
     if k == i:
@@ -271,6 +306,9 @@ def snake_order(rows, columns):
 
 
 SESSIONS = KeptSessions(8)
+
+# one proved point in this many of each table and round is searched in full as well (DR-38)
+AUDIT_SHARE = 20
 
 
 def close_sessions():
@@ -297,14 +335,16 @@ def point_job(setting, table, x, y, seeds, folder, decide=None, open_session=Non
 
     With decide, a bound in ns, the point is first only tested: where the written value lies
     within that bound of the main seed, no more is simulated and the value stays unknown.
-    open_session and sides stand in for the ngspice sessions and the bench's side states, as the
-    replay of a refinement rule needs.
+    With seeds.proof, one state is searched and every other is decided by a proof step at its
+    result. open_session and sides stand in for the ngspice sessions and the bench's side
+    states, as the replay of a refinement rule needs.
     """
     open_session = open_session or constraint_session
     table = TableKey(*table)
     sides = sides or bench_for(setting.structure).constraint_sides(table)
     used, searches, started = {}, {}, {}
     counts = Counter()
+    by_side = {side: Counter() for side in sides}
 
     def search(side, variant):
         if (side, variant) not in searches:
@@ -325,30 +365,46 @@ def point_job(setting, table, x, y, seeds, folder, decide=None, open_session=Non
             raise ConstraintError(f"{table.name} ({variant}){where} at constrained slew {x:.6g} ns, "
                                   f"related slew {y:.6g} ns: {error}") from error
 
-    def boundary(side, variant, seed, width, least_width=None):
+    def boundary(side, variant, seed, width, least_width=None, failing=None):
         seed = None if seed is None else seed * NS
         width = None if width is None else width * NS
         options = {} if least_width is None else {"least_width": least_width * NS}
+        if failing is not None:
+            options["failing"] = failing * NS
         found = guarded(side, variant, lambda run: run.find(seed, width, **options))
         counts["searches"] += 1
+        by_side[side]["searches"] += 1
         counts["fallbacks"] += int(found.fallback)
         return found.value / NS
 
     def passes(side, variant, at):
         return guarded(side, variant, lambda run: run.run(at * NS).passes)
 
+    def proof_step(side, variant, at):
+        passed = passes(side, variant, at)
+        for where in (counts, by_side[side]):
+            where["proof_steps"] += 1
+            where["failed_proof_steps"] += int(not passed)
+        return passed
+
     # a search with a second variant writes the later of the two boundaries, as hold does
     variants = search_variants(table.search)
     main_variant, raising_variant = variants[0], variants[1] if len(variants) > 1 else None
+    proof = seeds.proof and len(sides) > 1
+    lead = seeds.first if seeds.first in sides else sides[0]
+    order = [lead] + [side for side in sides if side != lead]
 
     def decided(centre, bound):
         # one side fails below the bound, and every side passes above it
-        likely = sorted(sides, key=lambda side: -(seeds.for_side(side).main[0] or float("-inf")))
+        if proof:
+            likely = order
+        else:
+            likely = sorted(sides, key=lambda side: -(seeds.for_side(side).main[0] or float("-inf")))
         if not any(not passes(side, main_variant, centre - bound) for side in likely):
             return False
-        if not all(passes(side, main_variant, centre + bound) for side in sides):
+        if not all(passes(side, main_variant, centre + bound) for side in likely):
             return False
-        return raising_variant is None or all(passes(side, raising_variant, centre + bound) for side in sides)
+        return raising_variant is None or all(passes(side, raising_variant, centre + bound) for side in likely)
 
     def side_value(side, main, least_width):
         own = seeds.for_side(side)
@@ -359,6 +415,43 @@ def point_job(setting, table, x, y, seeds, folder, decide=None, open_session=Non
                                            lambda at: passes(side, raising_variant, at),
                                            lambda: boundary(side, raising_variant, *own.still))
         return SideResult(value, capture, still)
+
+    def above(side, variant, at):
+        # the full search of a state whose proof step failed starts from that step as its failing end
+        own = seeds.for_side(side)
+        seed = own.main[0] if variant == main_variant else own.still[0]
+        width = None if seed is None or seed <= at else 2 * (seed - at)
+        return boundary(side, variant, None, width, failing=at)
+
+    def proved(side, at):
+        """Decide a state by a proof step at the written result so far: its bound where the step
+        passes, its searched value where it fails."""
+        if raising_variant is None:
+            if proof_step(side, main_variant, at):
+                return SideResult(None, bound=at)
+            return SideResult(above(side, main_variant, at))
+
+        # both hold rules are stepped, and the output-still rule keeps its own condition
+        if proof_step(side, main_variant, at):
+            if proof_step(side, raising_variant, at):
+                return SideResult(None, bound=at)
+            still = above(side, raising_variant, at)
+            return SideResult(still, None, still)
+        capture = above(side, main_variant, at)
+        if passes(side, raising_variant, capture):
+            return SideResult(capture, capture, None)
+        still = boundary(side, raising_variant, *seeds.for_side(side).still)
+        return SideResult(max(capture, still), capture, still)
+
+    def audited(side, bound):
+        """The full search of a state that its proof step passed, which may not lie above its bound."""
+        found = side_value(side, None, None)
+        counts["audits"] += 1
+        if found.value > bound + RESOLUTION_NS * (1 + 1e-6):
+            raise ConstraintError(f"{table.name} with {side_label(side)} at constrained slew {x:.6g} ns, "
+                                  f"related slew {y:.6g} ns is not monotonic: its proof step passed at "
+                                  f"{bound * 1e3:.2f} ps, and its full search found {found.value * 1e3:.2f} ps")
+        return found
 
     main, least_width = None, None
     found = {}
@@ -372,9 +465,20 @@ def point_job(setting, table, x, y, seeds, folder, decide=None, open_session=Non
             least_width = 2 * decide
             main = (centre, 2 * decide) if len(sides) == 1 else None
         if result is None:
-            for side in sides:
-                found[side] = side_value(side, main, least_width)
-            governing = max(sides, key=lambda side: found[side].value)
+            if proof:
+                found[lead] = side_value(lead, main, least_width)
+                for side in order[1:]:
+                    written = max(part.value for part in found.values() if part.value is not None)
+                    found[side] = proved(side, written)
+                    if seeds.full and found[side].value is None:
+                        found[side] = audited(side, found[side].bound)
+            else:
+                for side in sides:
+                    found[side] = side_value(side, main, least_width)
+
+            # list order breaks a tie between searched values
+            searched = [side for side in sides if found[side].value is not None]
+            governing = max(searched, key=lambda side: found[side].value)
             chosen = found[governing]
             result = PointResult(chosen.value, chosen.capture, chosen.still, governing=governing)
 
@@ -395,8 +499,13 @@ def point_job(setting, table, x, y, seeds, folder, decide=None, open_session=Non
             # a session that a failed point leaves behind is not trusted with the next one
             if not finished:
                 SESSIONS.drop(run)
-    result.searches, result.transients, result.fallbacks = counts["searches"], counts["transients"], counts["fallbacks"]
-    result.core_seconds = counts["core_seconds"]
+    for side, part in found.items():
+        part.searches += by_side[side]["searches"]
+        part.proof_steps += by_side[side]["proof_steps"]
+        part.failed_proof_steps += by_side[side]["failed_proof_steps"]
+    for name in ("searches", "transients", "fallbacks", "core_seconds", "proof_steps", "failed_proof_steps",
+                 "audits"):
+        setattr(result, name, counts[name])
     result.sides = found
     return result
 
@@ -411,6 +520,11 @@ class ConstraintTable:
     rounds: list = field(default_factory=list)
     pending: list = field(default_factory=list)
     sides: list = field(default_factory=lambda: [()])
+    start_grid: tuple | None = None
+
+    def __post_init__(self):
+        if self.start_grid is None:
+            self.start_grid = (list(self.index_1), list(self.index_2))
 
     @property
     def name(self):
@@ -420,16 +534,49 @@ class ConstraintTable:
         return [(x, y) for x in self.index_1 for y in self.index_2]
 
     def values(self, part="value", side=None):
+        """The written table, or one side state's searched values with NaN where it holds only a bound."""
         table = np.empty((len(self.index_1), len(self.index_2)))
         for i, x in enumerate(self.index_1):
             for j, y in enumerate(self.index_2):
                 result = self.points[(x, y)]
-                table[i, j] = self._part(result if side is None else result.sides[side], part)
+                value = self._part(result if side is None else result.sides[side], part)
+                table[i, j] = np.nan if value is None else value
+        return table
+
+    def bounds(self, side):
+        """One side state's proved bounds, with NaN where it was searched."""
+        table = np.full((len(self.index_1), len(self.index_2)), np.nan)
+        for i, x in enumerate(self.index_1):
+            for j, y in enumerate(self.index_2):
+                bound = self.points[(x, y)].sides[side].bound
+                if bound is not None:
+                    table[i, j] = bound
         return table
 
     @staticmethod
     def _part(result, part):
         return result.capture if part == "capture" else result.value
+
+    def searched_interpolation(self, x, y, part, side):
+        """A side state's own interpolation where the four corners of the cell around the point were
+        searched in that state, and None where any holds only a bound."""
+        return searched_corners(self.index_1, self.index_2, self.values(part, side), x, y)
+
+    def governing_near(self, x, y, grid_points=None):
+        """The state that governs at the grid point nearest to (x, y), list order breaking a tie
+        between equally near points, or None before any point was searched."""
+        grid_points = self.points if grid_points is None else grid_points
+        span_1 = self.index_1[-1] - self.index_1[0]
+        span_2 = self.index_2[-1] - self.index_2[0]
+        found = []
+        for (u, v), result in grid_points.items():
+            if result.governing is None or result.governing not in self.sides:
+                continue
+            distance = ((u - x) / span_1) ** 2 + ((v - y) / span_2) ** 2
+            found.append((round(distance, 12), self.sides.index(result.governing)))
+        if not found:
+            return None
+        return self.sides[min(found)[1]]
 
     def interpolate(self, x, y, part="value", side=None):
         return grid.bilinear(self.index_1, self.index_2, self.values(part, side), x, y)
@@ -455,42 +602,124 @@ class ConstraintTable:
         if len(self.sides) == 1:
             return Seeds((self.interpolate(x, y, part), None), (self.nearest_still(x, y), None))
 
-        # each side state is seeded from its own table, and a test decides against the written one
-        by_side = {side: Seeds((self.interpolate(x, y, part, side), None), (self.nearest_still(x, y, side), None))
-                   for side in self.sides}
+        # Each side state is seeded from its own searched values, and a test decides against the
+        # written table. A bound is never a seed, so a state that holds one at a corner of the cell
+        # takes the written table's seed, which is the governing state's.
+        written = self.interpolate(x, y, part)
+        by_side = {}
+        for side in self.sides:
+            own = self.searched_interpolation(x, y, part, side)
+            by_side[side] = Seeds((written if own is None else own, None), (self.nearest_still(x, y, side), None))
         return Seeds((self.interpolate(x, y), None), (None, None), by_side)
 
     def raised(self, cell):
         x0, x1, y0, y1 = cell
         corners = [self.points[(x, y)] for x in (x0, x1) for y in (y0, y1)]
         parts = [part for result in corners for part in (result.sides.values() if len(self.sides) > 1 else [result])]
-        return any(part.capture is not None and part.value != part.capture for part in parts)
+
+        # a state whose switching hold holds only a bound was raised by its output-still search
+        return any((part.capture is not None and part.value != part.capture)
+                   or (part.capture is None and part.still is not None and part.value is not None)
+                   for part in parts)
 
     def cells(self):
         return [(x0, x1, y0, y1) for x0, x1 in zip(self.index_1, self.index_1[1:])
                 for y0, y1 in zip(self.index_2, self.index_2[1:])]
 
 
+def kit_point(index_1, index_2):
+    """The starting grid point at which the kit test compares every side state with the kit's
+    typical table, the second value of each axis."""
+    return index_1[1], index_2[1]
+
+
+def drawn_points(points, label):
+    """One point in twenty of a table's batch, at least one, drawn with a seed fixed by the label."""
+    points = sorted(points)
+    if not points:
+        return set()
+    return set(random.Random(label).sample(points, math.ceil(len(points) / AUDIT_SHARE)))
+
+
+def planned(table, point, seeds, first, drawn):
+    """The seeds of a point of a table of several side states, with its proof step planned."""
+    if len(table.sides) < 2:
+        return seeds
+    full = point in drawn or point == kit_point(*table.start_grid)
+    return replace(seeds, first=first, proof=True, full=full)
+
+
 def grid_job(setting, table, index_1, index_2, folder, open_session=None, sides=None):
     """Search every point of the starting grid in snake order, each side state seeded from its own
-    points before it."""
+    points before it, and the state that governed at the nearest point searched first."""
     table = TableKey(*table)
     sides = sides or bench_for(setting.structure).constraint_sides(table)
     main = {side: [[None] * len(index_2) for _ in index_1] for side in sides}
+    written = [[None] * len(index_2) for _ in index_1]
     constraint = ConstraintTable(table, list(index_1), list(index_2), sides=list(sides))
     order = snake_order(len(index_1), len(index_2))
     part = "capture" if raised_search(table.search) else "value"
+    drawn = drawn_points(constraint.grid_points(), f"{table.name}:0")
     for position, (i, j) in enumerate(order):
         x, y = index_1[i], index_2[j]
-        by_side = {side: Seeds((predicted_seed(main[side], index_1, index_2, order, position), None),
-                               (constraint.nearest_still(x, y, None if len(sides) == 1 else side), None))
-                   for side in sides}
+        fallback = predicted_seed(written, index_1, index_2, order, position)
+        by_side = {}
+        for side in sides:
+            own = predicted_seed(main[side], index_1, index_2, order, position)
+            by_side[side] = Seeds((fallback if own is None else own, None),
+                                  (constraint.nearest_still(x, y, None if len(sides) == 1 else side), None))
         seeds = by_side[sides[0]] if len(sides) == 1 else Seeds(by_side=by_side)
+        seeds = planned(constraint, (x, y), seeds, constraint.governing_near(x, y), drawn)
         result = at_point(table.name, f"constrained slew {x:.6g} ns, related slew {y:.6g} ns",
                           lambda: point_job(setting, table, x, y, seeds, folder, open_session=open_session,
                                             sides=sides))
         for side in sides:
             found = result if len(sides) == 1 else result.sides[side]
             main[side][i][j] = ConstraintTable._part(found, part)
+        written[i][j] = ConstraintTable._part(result, part)
         constraint.points[(x, y)] = result
     return constraint
+
+
+def recorded_sides(name, entry):
+    """Each side state's searched values and proved bounds of a table in a run record, as arrays with
+    NaN where the other stands. A point with neither, or with both, is refused by name."""
+    sides = entry.get("sides")
+    if sides is None:
+        return {}
+    try:
+        index_1, index_2 = ([float(value) for value in axis] for axis in entry["grid"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ConstraintError(f"{name}: the run record's grid cannot be read: {error!r}") from None
+    if not isinstance(sides, dict):
+        raise ConstraintError(f"{name}: the run record's side states are not a table of states")
+    shape = (len(index_1), len(index_2))
+
+    def array(label, side, part):
+        rows = side.get(part)
+        if rows is None and part == "bounds":
+            return np.full(shape, np.nan)
+        try:
+            found = np.array([[np.nan if value is None else float(value) for value in row] for row in rows])
+        except (TypeError, ValueError) as error:
+            raise ConstraintError(f"{name}: the {part} of side state {label} cannot be read: {error}") from None
+        if found.shape != shape:
+            raise ConstraintError(f"{name}: the {part} of side state {label} cannot be read: they are "
+                                  f"{found.shape[0]} by {found.shape[1] if found.ndim > 1 else 0}, not {shape[0]} "
+                                  f"by {shape[1]}")
+        return found
+
+    found = {}
+    for label, side in sides.items():
+        if not isinstance(side, dict) or "values" not in side:
+            raise ConstraintError(f"{name}: side state {label} has no values")
+        values, bounds = array(label, side, "values"), array(label, side, "bounds")
+        for i, x in enumerate(index_1):
+            for j, y in enumerate(index_2):
+                known = (not np.isnan(values[i, j]), not np.isnan(bounds[i, j]))
+                if known != (True, False) and known != (False, True):
+                    which = "neither a searched value nor a bound" if not any(known) else "both a value and a bound"
+                    raise ConstraintError(f"{name}: side state {label} has {which} at constrained slew "
+                                          f"{x:.6g} ns, related slew {y:.6g} ns")
+        found[label] = (values, bounds)
+    return found

@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from . import grid
-from .constraints import ConstraintError, table_name
+from .constraints import ConstraintError, drawn_points, planned, table_name
 
 PS = 1e-3  # table values are in ns
 REFINE_BOUND = 1.5 * PS
@@ -69,7 +69,8 @@ def edge_error(table, cell, axis, point):
 def new_record(number):
     return {"round": number, "tests": 0, "misses": 0, "worst_test_error": None, "edge_points": 0,
             "inserted_constrained": [], "inserted_related": [], "grid_points": 0,
-            "searches": 0, "transients": 0, "fallbacks": 0, "core_seconds": 0.0}
+            "searches": 0, "transients": 0, "fallbacks": 0, "core_seconds": 0.0,
+            "proof_steps": 0, "failed_proof_steps": 0, "audits": 0}
 
 
 def grid_record(table):
@@ -81,7 +82,7 @@ def grid_record(table):
 
 
 def counted(record, result):
-    for name in ("searches", "transients", "fallbacks", "core_seconds"):
+    for name in ("searches", "transients", "fallbacks", "core_seconds", "proof_steps", "failed_proof_steps", "audits"):
         record[name] += getattr(result, name)
 
 
@@ -274,6 +275,7 @@ class Refinement:
         self.edge_search = edge_search
         self.knots = knots
         self.folds = folds
+        self.round_points = {}
         for table in self.tables.values():
             missing = [point for point in table.grid_points() if point not in table.points]
             if missing:
@@ -284,7 +286,16 @@ class Refinement:
 
     def run_batch(self, requests, stage, round_number):
         # each request is (table, point, seeds, where the result is kept, decision bound or None)
-        jobs = [(table.table, point, seeds, decide) for table, point, seeds, _, decide in requests]
+        drawn = {}
+        for table, point, _, _, _ in requests:
+            drawn.setdefault(table.table, []).append(point)
+        drawn = {key: drawn_points(points, f"{table_name(key)}:{stage}_{round_number}") for key, points in drawn.items()}
+
+        # the state searched first is the one that governed nearest as the round began
+        jobs = []
+        for table, point, seeds, _, decide in requests:
+            first = table.governing_near(*point, self.round_points.get(table.table))
+            jobs.append((table.table, point, planned(table, point, seeds, first, drawn[table.table]), decide))
         results = self.evaluate(jobs, f"{stage}_{round_number}") if jobs else []
         if len(results) != len(jobs):
             raise ConstraintError(f"{stage} round {round_number}: {len(jobs)} searches gave {len(results)} results")
@@ -295,6 +306,7 @@ class Refinement:
 
     def test(self, round_number):
         requests = []
+        self.round_points = {key: dict(table.points) for key, table in self.tables.items()}
         for table in self.tables.values():
             table.rounds.append(new_record(round_number))
             for cell in table.pending:

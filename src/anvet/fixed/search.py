@@ -107,9 +107,14 @@ class BracketSearch:
         self.outcomes[at] = outcome
         return outcome
 
-    def bracket(self, seed, width, least_width=LEAST_WIDTH):
+    def bracket(self, seed, width, least_width=LEAST_WIDTH, failing=None):
         span_low, span_high = search_span()
-        if seed is None:
+        if failing is not None:
+            # a separation known to fail is the low end, and the bracket reaches up from it
+            width = min(max(width or least_width, least_width), SEED_WIDTH)
+            low, high = failing, failing + width
+            fallback = width < SEED_WIDTH
+        elif seed is None:
             low, high = FIRST_BRACKET
             fallback = False
         else:
@@ -146,8 +151,8 @@ class BracketSearch:
                               f"{span_high / PS:.0f} ps (last {low / PS:.1f} ps to {high / PS:.1f} ps)")
         return low, high, low_outcome, high_outcome, fell_back
 
-    def find(self, seed=None, width=None, least_width=LEAST_WIDTH):
-        low, high, low_outcome, high_outcome, fell_back = self.bracket(seed, width, least_width)
+    def find(self, seed=None, width=None, least_width=LEAST_WIDTH, failing=None):
+        low, high, low_outcome, high_outcome, fell_back = self.bracket(seed, width, least_width, failing)
         bracket_steps = len(self.history)
         first_width = high - low
         limit = itp_step_limit(first_width, self.resolution)

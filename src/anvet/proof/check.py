@@ -4,6 +4,8 @@ import random
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from .. import kit, liberty
 from ..arcs import TABLE_PARTS, TIMING_TYPES, TableKey, built
 from ..benches.flipflop import labelled_side, side_label
@@ -11,10 +13,12 @@ from ..benches.logic import Function
 from ..benches import bench_for
 from ..fixed import constraints, grid
 from ..fixed.characterise import describe_point
+from ..fixed.search import SEED_WIDTH
 from ..jobs import JobPool, run_jobs
 from ..setting import SettingRecordError, setting_from_record
 from . import direct
 
+NS = 1e-9
 GATE_SEED = 1
 DELAY_POINTS = 8
 CONSTRAINT_POINTS = 4
@@ -163,16 +167,27 @@ def starting_table(table, start_grid):
 
 def check_seeds(table, found, x, y):
     """Seeds of a check search from the written table, and for each side state from its own values in
-    the run record, which only shortens the searches."""
+    the run record, which only shortens the searches.
+
+    A state that holds a bound at a corner of the point's cell is seeded with a bracket whose
+    passing end is the interpolated bound, never centred on it.
+    """
     predicted = table.interpolate(x, y)
     seeds = constraints.Seeds((predicted, None), (predicted, None))
-    for label, side in found.get("sides", {}).items():
-        try:
-            value = grid.bilinear(*found["grid"], side["values"], x, y)
-        except (grid.GridError, KeyError, TypeError, ValueError) as error:
-            raise CheckError(f"{table.label}: the run record's values of side state {label} cannot be read: "
-                             f"{error}") from error
-        seeds.by_side[side_key(label)] = constraints.Seeds((value, None), (value, None))
+    try:
+        recorded = constraints.recorded_sides(table.label, found)
+        for label, (values, bounds) in recorded.items():
+            own = constraints.searched_corners(*found["grid"], values, x, y)
+            if own is not None:
+                seeds.by_side[side_key(label)] = constraints.Seeds((own, None), (own, None))
+                continue
+            passing = grid.bilinear(*found["grid"], np.where(np.isnan(values), bounds, values), x, y)
+            width = SEED_WIDTH / NS
+            seeds.by_side[side_key(label)] = constraints.Seeds((passing - width / 2, width), (passing, None))
+    except constraints.ConstraintError as error:
+        raise CheckError(f"the run record of {error}") from error
+    except (grid.GridError, KeyError, TypeError, ValueError) as error:
+        raise CheckError(f"{table.label}: the run record's side states cannot be read: {error}") from error
     return seeds
 
 
@@ -239,6 +254,12 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
     unknown = [t.label for t in tables if not measured_as(t, "delay") and not measured_as(t, "constraint")]
     if unknown:
         raise CheckError(f"{library_path}: no check measures {unknown[0]}")
+
+    for name, found_table in refinement.items():
+        try:
+            constraints.recorded_sides(name, found_table)
+        except constraints.ConstraintError as error:
+            raise CheckError(f"{record_path}: {error}") from error
 
     run_folder = Path(run_folder)
 
