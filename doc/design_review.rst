@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the design review of the plan, made before any design work. The second holds a set of cases raised against the plan and the specification after the first slice, the third the findings DR-12 to DR-18, the fourth DR-19 to DR-24, the fifth DR-25 to DR-29, and the sixth DR-30 and DR-34. This page records each finding, what the project did about it, and the test, run or pending row that covers it. A finding whose part is not built yet stands on ``signoff/pending`` under the row named here, and its rule is written into that row.
+The first table holds the findings of the design review of the plan, made before any design work. The second holds a set of cases raised against the plan and the specification after the first slice, the third the findings DR-12 to DR-18, the fourth DR-19 to DR-24, the fifth DR-25 to DR-29, the sixth DR-30 and DR-34, and the seventh DR-35 to DR-39. This page records each finding, what the project did about it, and the test, run or pending row that covers it. A finding whose part is not built yet stands on ``signoff/pending`` under the row named here, and its rule is written into that row.
 
 First review
 ------------
@@ -262,3 +262,43 @@ DR-30 came from direct runs on the kit's own tables before the project had the s
      - After three rounds of insertion, six constraint tables of sg13g2_sdfrbpq_1 at slow_0p90V_m40C still missed the 1.5 ps bound, by up to 2.69 ps in SCE setup falling. In the SCE tables the governing side state changes along a line that runs across both axes, and the written table, the larger of two surfaces, folds there. In D setup falling, SCD setup falling and SCD hold falling one state governs throughout, and cells made by the third insertion missed by 1.50 to 1.71 ps.
      - A fourth round of insertion. It runs only for a table that still misses after the third, so every table that met the bound within three rounds, sg13g2_dfrbp_2 at both corners among them, is refined as before. A rule that cuts a folded edge as a kink needs, ``folds``, was replayed and not adopted. On run D's truth with the cubic shape it met the bound in three rounds with 64442 transients, where the adopted rule met it in four with 49414 (run J of the scan flip-flop report). It leaves the tables without a fold as they were, and those missed in run D.
      - Run F of ``reports/scan-flip-flop.md``. ``tests/test_constraint_refinement.py`` holds a table that never settles to the four rounds and a last round of tests, and tests the fold rule's parts.
+
+Side states by proof step
+-------------------------
+
+DR-35 to DR-39 are the sixth round of the shared design review, raised against the proof step and the predictions for new points before either was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-35
+     - high
+     - A state decided by a proof step keeps only a bound. At the point of DR-30 the state that the kit follows would hold a bound, so the kit test would read a bound or nothing, the replay would take the bound as that state's truth, and the check would centre its bracket on it.
+     - Every state is searched in full at each table's kit-comparison point, the second starting index value on both axes. The run record keeps bounds apart from searched values. Predictions, the replay's truths and the report's differences between states read searched values only, and the check takes a bound as the passing end of a 100 ps bracket, never as a centre.
+     - ``tests/test_proof_step.py`` reads the kit test's point from the committed record of sg13g2_sdfrbpq_1 at typ_1p20V_25C, seeds a check search from a record that holds bounds, and refuses a record with neither. The replay's extractor refuses a truth with a missing side value.
+   * - DR-36
+     - medium
+     - A bound equals the result it was proved at, so every proved point ties, and list order would name the first listed state as governing although it trails.
+     - The governing state is the one whose searched value was written. A bound never governs. List order breaks a tie only between searched values and between equally near points.
+     - ``tests/test_proof_step.py`` rebuilds a table whose second listed state governs everywhere, in both list orders, with one search a point after the first and the searched state named in the record. ``tests/test_constraint_refinement.py`` holds the nearest-point rule and both ties in both orders.
+   * - DR-37
+     - high
+     - With four transients a search and one a step, the grids of run F would still cost about 176 core-minutes against 120 for twelve tables of two states.
+     - Figures are counted by table and side state, with searches, proof steps and failed proof steps. The budget row stays with its measured figures.
+     - The runs of the proof step in ``reports/cost.md``, by table and side state, and the budget row of ``signoff/pending``.
+   * - DR-38
+     - medium
+     - A proof step has no bracket, so a rule that passes at the result and fails above it would write the result with no error.
+     - One point in twenty of each table's batch in every round, at least one, drawn with a fixed seed, is searched in full as well. A value more than 0.25 ps above its bound fails the table as not monotonic, naming the state and point.
+     - ``tests/test_constraint_refinement.py`` holds a stand-in rule that passes at the result and fails above it, passed by the proof step alone and caught by the full search.
+   * - DR-39
+     - low
+     - A pulse-width state decided by a proof step has no first bracket, whose passing end the plan defines as the reference run.
+     - A proved pulse-width state keeps its own reference run at each slew.
+     - Open until the pulse-width tables are built, under ``anvet:unbuilt:arc/min_pulse_width``.

@@ -181,7 +181,13 @@ Side states
 
 A side state holds every other pin of ``next_state`` at a level under which the captured value follows the constrained pin. D of sg13g2_sdfrbpq_1 is searched with SCE low and SCD at either level, SCD with SCE high and D at either level, and SCE with D and SCD at opposite levels. For SCE the old value is the one selected before its edge and the new value the one selected after it. The setup of SCE rising therefore passes when SCD's value is captured, and its hold when D's value is kept, under both hold rules. sg13g2_dfrbp_2 has one side state, with no other pin.
 
-The kit's constraint tables have no ``when``, so each holds for every side state. Every side state is searched at every grid point, each in its own ngspice session and from its own predictions, and the larger result is written. The state that governs can change inside one table, as DR-21 of the design review records. A refinement test decides whether the larger result lies within 1.5 ps of the written table's interpolation. It holds when one side state fails 1.5 ps below it and every side state passes 1.5 ps above it, and otherwise every side state is searched in full. The architecture allows a state to be left out of a grid cell where it trails the other by more than 3 ps at all four corners and at the test point. That saving is not built, so both states are always searched. The run record keeps each side state's values, the grid points that it governs, and its transients and core seconds. The planted fault ``first_side_state_only`` searches only the first side state of a point, and ``tests/test_constraint_refinement.py`` fails on it where the later state is the larger.
+The kit's constraint tables have no ``when``, so each holds for every side state, and the larger result is written. The state that governs can change inside one table, as DR-21 of the design review records. Each state has its own ngspice session and its own predictions.
+
+A table of several side states is decided point by point with a proof step. Every pass rule passes at every separation above its boundary, so one step of a state at another state's result decides whether that state can be larger. At each grid point, test point and edge middle, the state that governed at the nearest grid point is searched first. On the starting grid that is the nearest point already searched, and in refinement the nearest point of the grid as the round began. The governing state is the one whose searched value was written. A bound never governs, and the order of the cell's side-state list breaks a tie between searched values and between equally near points, so a rebuild makes the same choices whatever the order in which the workers finish (DR-36). Every other state is then stepped once at the result. A pass proves that its boundary lies at or below the result, and it is not searched. A fail starts its full search from that step as the failing end of the bracket, and the larger result is written. For a hold, the switching rule of the other state is stepped first and then its output-still rule. A state whose switching step fails is searched, and its output-still rule follows its own condition at that result. A point of a hold table therefore costs one search and up to three steps where the first state governs. A step that fails for any reason other than the pass rule fails the point by name.
+
+Every state is searched in full at the kit-comparison point of each table, the second index value on both axes of the starting grid (0.51636 ns on both axes of the kit's 4 by 4 template), so that the comparison with the kit's typical table reads searched values of every state (DR-35). In every table, round and stage of refinement, one point in twenty of the batch, at least one, is drawn with a seed fixed by the table's name, the stage and the round, and searched in full as well. At such a point a state that its proof step passed is also searched from its own predictions, and a result more than the 0.25 ps resolution above its bound fails the table as not monotonic, naming the state and the point (DR-38). These searches count in the table's cost.
+
+A refinement test decides whether the larger result lies within 1.5 ps of the written table's interpolation. It holds when one side state fails 1.5 ps below it and every side state passes 1.5 ps above it, the state that governed nearest stepped first. The run record keeps, for each state at each grid point, its searched value or the bound that its proof step gave, each null where the other stands, and its searches, proof steps, failed proof steps, transients and core seconds. A bound is never read as a value. A state's prediction comes from its own searched values only, and where a corner of the point's cell holds a bound, from the written table, which is the governing state's. ``anvet check`` refuses a record in which a grid point of a state holds neither a value nor a bound, or both, with one line naming the table, the state and the point, before any run. The planted fault ``first_side_state_only`` searches only the first side state of a point, and ``proof_step_without_simulation`` takes every proof step as a pass without simulating it. ``tests/test_constraint_refinement.py`` fails on both.
 
 Refinement
 ~~~~~~~~~~
@@ -203,7 +209,7 @@ Replay
 
 A truth table may hold the values of each side state instead of one table. The replay then searches every state at every point against its own truth and writes the larger, as the characterisation does. ``extract.py --run-d-record FILE`` wrote such a truth of all twelve tables of sg13g2_sdfrbpq_1 at slow_0p90V_m40C from the run record that run D of the scan flip-flop report left in its partial folder. That record was never committed and is no longer kept, so the truth file is the only copy of its tables, rounded to 1 fs. Tables of pin D keep the names of runs A and B, and the others are named by pin, such as ``SCE_setup_fall``. With ``--truth cubic`` a replayed boundary is the interpolating bicubic spline through the truth's points instead of its bilinear interpolation. That truth bends inside each refined cell as its neighbours do, so it comes closer to a real run's curvature. ``--rounds N`` sets the rounds of insertion, four by default. The rule ``folds`` cuts an interval whose edge holds a fold, where the governing side state changes, into as many parts as a kink needs, since a kink's miss falls with the length of its part and a parabola's with its square. It was replayed and not adopted (DR-34).
 
-The run record ``build/cells/<corner>/<cell>.json`` keeps, for each table and round, the tests, the misses and the worst test error, the edge points, the new index values and grid points, the searches and the transients.
+The run record ``build/cells/<corner>/<cell>.json`` keeps, for each table and round, the tests, the misses and the worst test error, the edge points, the new index values and grid points, the searches, transients and fallbacks, the proof steps and failed proof steps, and the full searches of drawn points.
 
 Pin capacitance
 ---------------
@@ -235,7 +241,7 @@ Checks before the merge
      - a full search at the point, seeded from the table
      - 3 ps
 
-The delay runs share nothing with the characterisation's delay plan, neither its prepared states nor its windows, so that a fault of that plan shows in the check. Each run starts with the cell held in clear, releases it, and moves the other inputs one at a time to the measured edge's state. Each move, and the measured edge after the last one, starts one spacing after the previous move. The spacing is half the corner's settling time and never less than the setup rule's reference separation of 2 ns, so it is 2 ns at typ_1p20V_25C and 5.33 ns at slow_0p90V_m40C. The clock is measured under every level of the ``next_state`` pins, and the clear under every level of the clock and every other input, the clock moving first. Each table takes the slowest of the edges that its ``when`` allows. For setup and hold, every side state is searched at each point, each seeded from its own values in the run record, and the larger is judged. The report gives each side state's result and the one that governs. Where an output of the measured edge is more than 2% of the supply away from its rail when the edge starts, or has not finished within one spacing after it, the run is made again with the spacing doubled, up to three runs, and then the check fails.
+The delay runs share nothing with the characterisation's delay plan, neither its prepared states nor its windows, so that a fault of that plan shows in the check. Each run starts with the cell held in clear, releases it, and moves the other inputs one at a time to the measured edge's state. Each move, and the measured edge after the last one, starts one spacing after the previous move. The spacing is half the corner's settling time and never less than the setup rule's reference separation of 2 ns, so it is 2 ns at typ_1p20V_25C and 5.33 ns at slow_0p90V_m40C. The clock is measured under every level of the ``next_state`` pins, and the clear under every level of the clock and every other input, the clock moving first. Each table takes the slowest of the edges that its ``when`` allows. For setup and hold, every side state is searched in full at each point with no proof step, and the larger is judged. Each state is seeded from its own searched values in the run record. Where a corner of the point's cell holds only a bound for that state, its first bracket is 100 ps wide and ends at the interpolated bound, which is taken as a known passing end and never as a centre. The report gives each side state's result and the one that governs. Where an output of the measured edge is more than 2% of the supply away from its rail when the edge starts, or has not finished within one spacing after it, the run is made again with the spacing doubled, up to three runs, and then the check fails.
 
 The table's value at a point is its bilinear interpolation, and a point outside the grid would be extrapolated from the end interval. For setup and hold the report also gives the error of the kit's 4 by 4 grid, read from the refined table, as the error before refinement. A missing or garbled table, a missing run record or a direct run that measures nothing fails the check. ``--seed N`` draws other lists and writes their report under ``build/check/<corner>/seed_N/`` as a score. It leaves the verdicts alone and exits 0 when it ran.
 
