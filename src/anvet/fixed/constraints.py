@@ -305,7 +305,10 @@ def snake_order(rows, columns):
     return order
 
 
-SESSIONS = KeptSessions(8)
+# A session that is closed and opened again repeats its preparing run and its reference steps, so a
+# worker keeps every session of a cell. sg13g2_sdfrbpq_1 needs 36, six setup tables of one variant
+# and six hold tables of two, each in two side states, about 22 MB each.
+SESSIONS = KeptSessions(48)
 
 # one proved point in this many of each table and round is searched in full as well (DR-38)
 AUDIT_SHARE = 20
