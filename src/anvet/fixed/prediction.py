@@ -13,19 +13,19 @@ MISS_WIDTHS = 2.0
 
 
 def side_part(table, result, side):
-    """The searched value of one side state at a point, or None where that state was not searched there.
+    """One side state's value at a point, or None where the point has no written value.
 
-    A hold's main search finds the output-switching boundary, which the output-still search may
-    raise, so a hold is predicted from its switching values, as its seeds are.
+    A state that was proved there and not searched takes the written value, which its bound equals
+    and its own value lies below, so the prediction follows the state that governs there. A hold's
+    main search finds the output-switching boundary, which the output-still search may raise, so a
+    hold is predicted from its switching values, as its seeds are.
     """
     if result is None or result.value is None:
         return None
-    found = result
-    if result.sides:
-        found = result.sides.get(side)
-        if found is None:
-            return None
-    return found.capture if raised_search(table.table[0]) else found.value
+    found = result.sides.get(side) if result.sides else None
+    if found is None or found.value is None:
+        found = result
+    return found.capture if raised_search(table.table[0]) and found.capture is not None else found.value
 
 
 class Surface:

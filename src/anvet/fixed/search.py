@@ -150,17 +150,22 @@ class BracketSearch:
             high = lowest_passing
         return low, high
 
-    def bracket(self, seed, width, least_width=LEAST_WIDTH):
+    def bracket(self, seed, width, least_width=LEAST_WIDTH, failing=None):
         span_low, span_high = search_span()
-        if seed is None:
+        if failing is not None:
+            # a separation known to fail is the low end, and the bracket reaches up from it
+            width = min(max(width or least_width, least_width), SEED_WIDTH)
+            low, high = failing, failing + width
+            fallback = width < SEED_WIDTH
+        elif seed is None:
             low, high = FIRST_BRACKET
             fallback = False
         else:
             width = min(max(width or least_width, least_width), SEED_WIDTH)
             low, high = seed - width / 2, seed + width / 2
             fallback = width < SEED_WIDTH
-            if self.settings["known_ends"]:
-                low, high = self.known_ends(low, high)
+        if seed is not None or failing is not None:
+            low, high = self.known_ends(low, high) if self.settings["known_ends"] else (low, high)
         low_outcome, high_outcome = self.run(low), self.run(high)
         fell_back = False
 
@@ -192,8 +197,8 @@ class BracketSearch:
                               f"{span_high / PS:.0f} ps (last {low / PS:.1f} ps to {high / PS:.1f} ps)")
         return low, high, low_outcome, high_outcome, fell_back
 
-    def find(self, seed=None, width=None, least_width=LEAST_WIDTH):
-        low, high, low_outcome, high_outcome, fell_back = self.bracket(seed, width, least_width)
+    def find(self, seed=None, width=None, least_width=LEAST_WIDTH, failing=None):
+        low, high, low_outcome, high_outcome, fell_back = self.bracket(seed, width, least_width, failing)
         bracket_steps = len(self.history)
         first_width = high - low
         limit = itp_step_limit(first_width, self.resolution)
