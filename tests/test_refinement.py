@@ -1,8 +1,11 @@
 import math
 
+import numpy as np
 import pytest
 
-from anvet.fixed import grid
+from anvet.arcs import TableKey
+from anvet.fixed import grid, prediction
+from anvet.fixed.constraints import ConstraintTable, PointResult
 from anvet.fixed.grid import cell_test_point
 from anvet.fixed.delay import DelayGrid
 
@@ -125,3 +128,35 @@ def test_knot_of_a_garbled_edge_fails():
         grid.knot([0.0, 0.3, 0.6, 1.0], [1.0, float("nan"), 3.0, 4.0])
     with pytest.raises(grid.GridError):
         grid.knot([0.0, 0.3, 0.6, 1.0], [1.0, 2.0, 3.0])
+
+
+# predictions of a side state
+
+def test_hole_of_a_proved_state_is_filled_from_its_own_line_below_its_bound():
+    index = [0.0, 1.0, 2.0, 3.0]
+    values = np.array([[x + 2 * y for y in index] for x in index])
+    values[2, 3], values[3, 3] = np.nan, np.nan
+    bounds = np.full(values.shape, 100.0)
+    bounds[3, 3] = 8.5
+
+    found = prediction.filled(index, index, values, bounds)
+
+    # the plane continues through the first hole, and the second stops at its bound
+    assert found[2, 3] == pytest.approx(8.0)
+    assert found[3, 3] == pytest.approx(8.5)
+    assert found[0, 0] == 0.0
+
+
+def test_side_prediction_bends_a_new_line_by_its_measured_middle():
+    table = ConstraintTable(TableKey("setup", "rise", "D"), [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0, 3.0])
+    for x in table.index_1:
+        for y in table.index_2:
+            table.points[(x, y)] = PointResult(0.1 * x + 0.05 * y, searches=1)
+
+    # the middle of the interval from 1 to 2 lies 2 ps above the plane along the whole line
+    for y in table.index_2:
+        table.extra[(1.5, y)] = PointResult(0.1 * 1.5 + 0.05 * y + 0.002, searches=1)
+    (predicted,) = prediction.predictions(table).values()
+
+    assert predicted(1.5, 2.5) == pytest.approx(0.1 * 1.5 + 0.05 * 2.5 + 0.002)
+    assert predicted(1.25, 0.0) == pytest.approx(0.1 * 1.25 + 0.75 * 0.002)

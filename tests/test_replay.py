@@ -1,5 +1,7 @@
+import importlib.util
 import json
 import math
+from pathlib import Path
 
 import pytest
 
@@ -220,6 +222,10 @@ def test_side_truths_write_the_larger_state(tmp_path, order):
                  "'D1' is not pin=level pairs", id="garbled side state"),
     pytest.param({"SCE_setup_fall": {key: value for key, value in side_entry(bent, bent).items()
                                      if key != "sides"}}, "SCE_setup_fall lacks values", id="no sides"),
+    pytest.param({"SCE_setup_fall": dict(side_entry(bent, bent), sides={
+        "D=1 SCD=0": [[None if (x, y) == (0.3, 0.9) else bent(x, y) for y in TRUTH_INDEX] for x in TRUTH_INDEX],
+        "D=0 SCD=1": [[bent(x, y) for y in TRUTH_INDEX] for x in TRUTH_INDEX]})},
+                 "SCE_setup_fall: table holds a value that is not a number", id="null side value"),
 ])
 def test_garbled_side_truth_fails_clearly(tmp_path, tables, message):
     with pytest.raises(replay.ReplayError, match=message):
@@ -231,5 +237,97 @@ def test_replay_command_names_its_rule_truth_and_rounds(tmp_path, capsys):
 
     assert replay.main([str(path), "--truth", "cubic", "--rounds", "2"]) == 0
     printed = capsys.readouterr().out
-    assert "rule searched-middles, bracket seed-width, cubic truth, 2 rounds" in printed
+    assert "rule searched-middles, bracket known-ends, cubic truth, 2 rounds" in printed
     assert "| replayed: missed tests by round |" in printed
+
+
+# counts by round
+
+def test_counts_by_round_add_up_over_tables_and_rounds(tmp_path):
+    path = write_truth(tmp_path, {"SCE_setup_fall": side_entry(high_first, low_first), "setup_rise": truth_entry(bent)})
+    found = {}
+
+    class Counted(Refinement):
+        def run_batch(self, requests, stage, round_number):
+            results = super().run_batch(requests, stage, round_number)
+            for result in results:
+                counts = found.setdefault(round_number, dict.fromkeys(("searches", "transients", "fallbacks"), 0))
+                for part in counts:
+                    counts[part] += getattr(result, part)
+            return results
+
+    result = replay.replay(path, refinement=Counted, rounds=2)
+
+    # the starting grid is searched outside the refinement's batches
+    found[0] = {part: sum(table.rounds[0][part] for table in result.tables)
+                for part in ("searches", "transients", "fallbacks")}
+    assert sorted(result.rounds) == sorted(found) == [0, 1, 2, 3]
+    for number, counts in result.rounds.items():
+        assert {part: counts[part] for part in found[number]} == found[number]
+        assert 0 < counts["search_transients"] <= counts["transients"] or counts["searches"] == 0
+    assert result.rounds[0]["fallbacks"] > 0
+    assert result.later == {part: sum(result.rounds[number][part] for number in (1, 2, 3))
+                            for part in replay.REPLAYED_COUNTS}
+
+
+def test_round_table_gives_transients_a_search_and_the_share_that_fell_back(tmp_path):
+    path = write_truth(tmp_path, {"setup_rise": truth_entry(bent)})
+    result = replay.replay(path, rounds=2)
+
+    printed = replay.markdown(result, "searched-middles")
+    later = result.later
+    row = next(line for line in printed.splitlines() if line.startswith("| after the first |"))
+
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    assert cells[1:4] == [str(later["searches"]), str(later["transients"]), str(later["fallbacks"])]
+    assert cells[4] == f"{later['transients'] / later['searches']:.2f}"
+    assert cells[5] == f"{100 * later['fallbacks'] / later['searches']:.0f}%"
+    assert "Every table met the refinement bound." in printed
+
+
+# truths from run records
+
+def extractor():
+    spec = importlib.util.spec_from_file_location(
+        "extract", Path(__file__).parent / "cases" / "replay" / "extract.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def scan_record(extract, hole=None):
+    """A run record of the scan flip-flop's twelve tables on a 2 by 2 grid, with one side state's value
+    left out where hole names a table, state and point."""
+    index = [0.0186, 2.5074]
+    tables = {}
+    for name in extract.SCAN_TABLES:
+        sides = {label: {"values": [[0.1, 0.2], [0.3, 0.4]]} for label in ("D=1 SCD=0", "D=0 SCD=1")}
+        if hole and hole[0] == name:
+            sides[hole[1]]["values"][hole[2][0]][hole[2][1]] = None
+        tables[name] = {"grid": [index, index], "start_grid": [index, index], "sides": sides,
+                        "rounds": [{"round": 0, "tests": 0, "grid_points": 4, "searches": 8, "transients": 70,
+                                    "fallbacks": 6}]}
+    return {"cell": "sg13g2_sdfrbpq_1", "corner": "typ_1p20V_25C", "constraint_tables": tables}
+
+
+def test_extractor_writes_every_side_state_of_a_record():
+    extract = extractor()
+    run = extract.COMMITTED_RUNS["run_D_typ_1p20V_25C"]
+
+    truth = extract.side_truth(scan_record(extract), run, "record", {})
+
+    assert list(truth["tables"]) == list(extract.SCAN_TABLES)
+    assert truth["tables"]["SCE_setup_fall"]["sides"]["D=0 SCD=1"] == [[0.1, 0.2], [0.3, 0.4]]
+    assert truth["tables"]["D_hold_rise"]["measured"]["rounds"][0]["fallbacks"] == 6
+    assert truth["source"]["file_commit"] == run["file_commit"]
+
+
+def test_extractor_refuses_a_side_state_without_a_searched_value():
+    extract = extractor()
+    record = scan_record(extract, ("SCD_hold_fall", "D=0 SCD=1", (1, 0)))
+
+    # a proved state holds a bound beside its values, and no value
+    record["constraint_tables"]["SCD_hold_fall"]["sides"]["D=0 SCD=1"]["bounds"] = [[None, None], [0.3, None]]
+    with pytest.raises(extract.ExtractError, match=r"SCD_hold_fall: D=0 SCD=1 has no searched value at "
+                                                   r"constrained slew 2.5074 ns, related slew 0.0186 ns"):
+        extract.side_truth(record, extract.COMMITTED_RUNS["run_D_typ_1p20V_25C"], "record", {})

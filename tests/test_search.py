@@ -3,16 +3,19 @@ import math
 import pytest
 
 from anvet.fixed.search import (
+    ADOPTED_BRACKET_RULE,
     EXTRAPOLATION_LEAST_STEP,
     FIRST_BRACKET,
     LEAST_WIDTH,
     RESOLUTION,
     SEED_WIDTH,
     STEP_LIMIT,
+    BRACKET_RULES,
     BracketSearch,
     extrapolated_step,
     Outcome,
     SearchError,
+    bracket_rule,
     hold_value,
     itp_point,
     itp_step_limit,
@@ -43,7 +46,11 @@ class Boundary:
 
 
 def found(rule, seed=None, width=None):
-    result = BracketSearch(rule).find(seed, width)
+    return found_by(rule, None, seed, width)
+
+
+def found_by(rule, name, seed=None, width=None):
+    result = BracketSearch(rule, rule=name).find(seed, width)
     assert rule.boundary <= result.value <= rule.boundary + RESOLUTION * (1 + 1e-9)
     assert result.steps == len(rule.calls)
     return result
@@ -185,6 +192,62 @@ def test_rule_without_a_boundary_fails(everywhere, seed):
 def test_garbled_step_result_fails():
     with pytest.raises(SearchError, match="not an outcome"):
         BracketSearch(lambda separation: True).find(0.0)
+
+
+# geometric widening from the failing end
+
+@pytest.mark.parametrize("direction", [1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("widenings", [1, 2, 3, 4])
+def test_geometric_rule_widens_from_the_failing_end_by_twice_the_last_width(direction, widenings):
+    # Without a figure, each step is twice the last bracket's width: 6, 12, 24 and 48 ps from the
+    # 3 ps starting bracket. The boundary lies 0.1 ps past the end that the widening before the last
+    # one reached, so the last widening is the first to hold it.
+    near_end = direction * LEAST_WIDTH / 2
+    reached = [near_end + direction * LEAST_WIDTH * 2 * (2 ** count - 1) for count in range(widenings + 1)]
+    rule = Boundary(reached[-2] + direction * 0.1 * PS, figure=False)
+
+    result = found_by(rule, "geometric", 0.0)
+
+    assert rule.calls[2:2 + widenings] == pytest.approx(reached[1:])
+    assert result.fallback
+
+
+@pytest.mark.parametrize("direction", [1, -1], ids=["above", "below"])
+def test_seed_width_rule_steps_the_seed_width_at_once(direction):
+    rule = Boundary(direction * 6.1 * PS, figure=False)
+
+    found_by(rule, "seed-width", 0.0)
+
+    assert rule.calls[2] == pytest.approx(direction * (LEAST_WIDTH / 2 + SEED_WIDTH))
+
+
+def test_known_failing_step_above_the_seed_bracket_becomes_its_low_end():
+    rule = Boundary(40.0 * PS)
+    search = BracketSearch(rule, rule="known-ends")
+    search.run(30 * PS)
+
+    result = search.find(0.0)
+
+    # the bracket reaches up from the known failing step, so the seed bracket is never simulated
+    assert rule.calls[1] == pytest.approx(30 * PS + LEAST_WIDTH)
+    assert rule.boundary <= result.value <= rule.boundary + RESOLUTION * (1 + 1e-9)
+
+
+def test_known_steps_that_pass_below_a_failing_one_are_refused():
+    search = BracketSearch(lambda at: Outcome(at < 0, None), rule="known-ends")
+    search.run(-5 * PS)
+    search.run(5 * PS)
+
+    with pytest.raises(SearchError, match="not monotonic"):
+        search.find(0.0)
+
+
+def test_rule_in_force_is_chosen_by_name_and_restored():
+    with bracket_rule("geometric"):
+        assert BracketSearch(Boundary(0.0)).settings == BRACKET_RULES["geometric"]
+    assert BracketSearch.rule == ADOPTED_BRACKET_RULE
+    with pytest.raises(SearchError, match="no bracket rule 'halving'"):
+        BracketSearch(Boundary(0.0), rule="halving")
 
 
 # widening from the figures of two ends on one side

@@ -12,20 +12,55 @@ NS = 1e-9
 MISS_WIDTHS = 2.0
 
 
-def side_part(table, result, side):
-    """One side state's value at a point, or None where the point has no written value.
+def side_part(table, result, side, bounded=False):
+    """One side state's searched value at a point, or None where it was not searched there.
 
-    A state that was proved there and not searched takes the written value, which its bound equals
-    and its own value lies below, so the prediction follows the state that governs there. A hold's
-    main search finds the output-switching boundary, which the output-still search may raise, so a
-    hold is predicted from its switching values, as its seeds are.
+    With bounded, a state that was proved there takes the written value, which its bound equals and
+    its own value lies below. A hold's main search finds the output-switching boundary, which the
+    output-still search may raise, so a hold is predicted from its switching values, as its seeds are.
     """
     if result is None or result.value is None:
         return None
-    found = result.sides.get(side) if result.sides else None
+    found = result.sides.get(side) if result.sides else result
     if found is None or found.value is None:
+        if not bounded:
+            return None
         found = result
     return found.capture if raised_search(table.table[0]) and found.capture is not None else found.value
+
+
+def filled(index_1, index_2, values, bounds):
+    """A side state's values on a grid with each point that it holds only a bound at filled in from
+    its own searched values along both axes, straight lines through the nearest two on each side
+    or beyond the last two, and never above the bound.
+
+    The fill keeps a state's own surface across a fold, where the other state governs and the
+    written value lies above it.
+    """
+    values = np.array(values, dtype=float)
+    guesses = [np.full(values.shape, np.nan) for _ in range(2)]
+    for axis, index in ((0, index_1), (1, index_2)):
+        lines = values if axis == 0 else values.T
+        found = guesses[axis] if axis == 0 else guesses[axis].T
+        for line, guess in zip(lines.T, found.T):
+            known = ~np.isnan(line)
+            if known.sum() < 2:
+                continue
+            at, known_values = np.asarray(index)[known], line[known]
+            for place in np.flatnonzero(~known):
+                below = np.flatnonzero(at < index[place])[-2:]
+                above = np.flatnonzero(at > index[place])[:2]
+                pair = [below[-1], above[0]] if len(below) and len(above) else (below if len(below) == 2 else above)
+                if len(pair) < 2:
+                    continue
+                (a, b), (u, v) = at[list(pair)], known_values[list(pair)]
+                guess[place] = u + (v - u) * (index[place] - a) / (b - a)
+    stacked = np.stack(guesses)
+    counts = np.sum(~np.isnan(stacked), axis=0)
+    guess = np.where(counts > 0, np.nansum(stacked, axis=0) / np.maximum(counts, 1), np.nan)
+    holes = np.isnan(values)
+    values[holes] = np.where(np.isnan(guess[holes]), bounds[holes], np.minimum(guess[holes], bounds[holes]))
+    return values
 
 
 class Surface:
@@ -62,10 +97,13 @@ class Prediction:
         self.table = table
         self.side = side
         self.index = (list(index_1), list(index_2))
-        values = [[side_part(table, table.points.get((x, y)), side) for y in index_2] for x in index_1]
+        points = [[table.points.get((x, y)) for y in index_2] for x in index_1]
+        values = [[side_part(table, point, side) for point in row] for row in points]
+        bounds = [[side_part(table, point, side, bounded=True) for point in row] for row in points]
         self.surface = None
-        if all(value is not None for row in values for value in row):
-            self.surface = Surface(index_1, index_2, values)
+        if all(bound is not None for row in bounds for bound in row):
+            values = np.array([[np.nan if value is None else value for value in row] for row in values])
+            self.surface = Surface(index_1, index_2, filled(index_1, index_2, values, np.array(bounds, dtype=float)))
         self.bends = {}
 
     def bend(self, axis, start, end):
@@ -110,14 +148,15 @@ def predictions(table):
 
 
 def test_misses(table, found):
-    """How far each side state's interpolation missed at the test of each missed cell, in ns, where the
-    test searched that state."""
+    """How far each side state's interpolation missed at the test of each missed cell, in ns. A state
+    that the test proved and did not search is measured by the written value, which bounds it."""
     misses = {}
     for miss in found:
         result = table.known(miss["point"])
         for side in table.sides:
-            values = [[side_part(table, table.points.get((x, y)), side) for y in table.index_2] for x in table.index_1]
-            value = side_part(table, result, side)
+            values = [[side_part(table, table.points.get((x, y)), side, bounded=True) for y in table.index_2]
+                      for x in table.index_1]
+            value = side_part(table, result, side, bounded=True)
             if value is not None and all(part is not None for row in values for part in row):
                 line = grid.bilinear(table.index_1, table.index_2, values, *miss["point"])
                 misses.setdefault(miss["cell"], {})[side] = abs(value - line)
@@ -128,10 +167,20 @@ def holds(cell, point):
     return grid.inside((point[0], point[0], point[1], point[1]), cell)
 
 
+def crosses(cell, point):
+    """Whether a cell holds the point or spans it on either axis, as for a point of a new line through it."""
+    x, y = point
+    return holds(cell, point) or cell[0] < x < cell[1] or cell[2] < y < cell[3]
+
+
 def miss_width(point, side, misses):
-    """A bracket width from the largest miss of a test whose cell holds the point, or None, the least
-    width, where no missed cell holds it."""
-    found = [by_side[side] for cell, by_side in misses.items() if side in by_side and holds(cell, point)]
+    """A bracket width from the largest miss of the tests whose cells the point lies in or on a line
+    through, or None, the least width, where it lies on no such line.
+
+    A new line's bend is measured only at the middles of the missed cells that it crosses, and is
+    carried along the line from there, so a point far along it is as uncertain as the point inside.
+    """
+    found = [by_side[side] for cell, by_side in misses.items() if side in by_side and crosses(cell, point)]
     if not found:
         return None
     return min(max(MISS_WIDTHS * max(found), LEAST_WIDTH / NS), SEED_WIDTH / NS)

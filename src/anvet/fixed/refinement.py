@@ -18,7 +18,9 @@ CONSTRAINT_ROUNDS = 4
 # its straight line before searching it; the adopted rule searches it at once, with a bracket from the
 # miss of its cell's test, since most edge middles miss; the knot rule was replayed and not adopted.
 # The fold rule, which cuts an edge on which the governing side state changes as a kink and not as a
-# parabola, was replayed and not adopted.
+# parabola, was replayed and not adopted. The rules that seed new points from each side state's own
+# prediction, or size their brackets from the test's miss, were replayed and not adopted: they cost
+# more transients, or missed the refinement bound in SCE_setup_fall at slow_0p90V_m40C.
 RULES = {"tested-middles": {}, "searched-middles": {"edge_search": True},
          "knots": {"edge_search": True, "knots": True},
          "folds": {"edge_search": True, "folds": True},
@@ -30,8 +32,8 @@ ADOPTED_RULE = "searched-middles"
 # How a search at a new point is seeded. The grid's predictions interpolate the written table and
 # bend a new line by the written misses at its middles; the side states' predictions interpolate
 # each state's own values by monotone cubics and bend them by that state's own misses. A width
-# from the test's miss spans a multiple of how far the prediction missed at the test of the cell
-# that holds the point.
+# from the test's miss spans a multiple of how far the interpolation missed at the tests of the
+# missed cells that the point lies in or on a new line through.
 PREDICTIONS = ("grid", "sides")
 WIDTHS = ("least", "test-miss")
 

@@ -2,6 +2,7 @@ import argparse
 import json
 import math
 import sys
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -22,7 +23,9 @@ FIGURE_SCALE = 12 * PS
 STILL_BELOW = 50 * PS
 
 COUNTS = ("searches", "transients")
-ROUND_COUNTS = ("searches", "transients", "fallbacks")
+ROUND_COUNTS = ("searches", "transients", "fallbacks", "proof_steps")
+# the replay alone counts the steps that searches ran themselves
+REPLAYED_COUNTS = (*ROUND_COUNTS, "search_transients")
 NOT_MODELLED = ("The reference runs of the real sessions, one for each clock slew in each worker, are not modelled, "
                 "and nor is the preparing run that opens a session, so the replayed transients leave both out.")
 # the constraint tables of pin D of sg13g2_dfrbp_2, which the truths hold under the names of runs A and B
@@ -248,19 +251,19 @@ class TableReplay:
 
 
 def by_round(rounds_of_tables):
-    """Searches, transients and fallbacks of each round number, added over the tables that reached it."""
+    """The counts of each round number, added over the tables that reached it."""
     found = {}
     for rounds in rounds_of_tables:
         for entry in rounds:
-            counts = found.setdefault(entry["round"], dict.fromkeys(ROUND_COUNTS, 0))
-            for part in ROUND_COUNTS:
+            counts = found.setdefault(entry["round"], dict.fromkeys(REPLAYED_COUNTS, 0))
+            for part in REPLAYED_COUNTS:
                 counts[part] += entry.get(part, 0)
     return dict(sorted(found.items()))
 
 
 def added(counts):
     counts = list(counts)
-    return {part: sum(entry[part] for entry in counts) for part in ROUND_COUNTS}
+    return {part: sum(entry[part] for entry in counts) for part in REPLAYED_COUNTS}
 
 
 @dataclass
@@ -308,23 +311,35 @@ def replay(path, refinement=refinement.Refinement, scale=FIGURE_SCALE, shape="bi
 
 def replayed(truth, refinement, scale, options):
     open_session = truth_opener(truth.truths, scale)
+    own_steps = Counter()
 
-    # starting grid in snake order
-    started = [constraints.grid_job(None, key, *truth.start_grids[key], None, open_session=open_session,
-                                    sides=truth.sides[key])
-               for key in truth.sides]
+    def steps_of(key, number, job):
+        # the steps that the searches of one job ran themselves, by table and round
+        before = steps["transients"]
+        result = job()
+        own_steps[(TableKey(*key), number)] += steps["transients"] - before
+        return result
 
-    def evaluate(requests, stage):
-        return [constraints.point_job(None, key, x, y, seeds, None, decide, open_session=open_session,
-                                      sides=truth.sides[TableKey(*key)])
+    with search.search_steps() as steps:
+        # starting grid in snake order
+        started = [steps_of(key, 0, lambda key=key: constraints.grid_job(
+            None, key, *truth.start_grids[key], None, open_session=open_session, sides=truth.sides[key]))
+            for key in truth.sides]
+
+        def evaluate(requests, stage):
+            number = int(stage.rsplit("_", 1)[1])
+            return [steps_of(key, number, lambda key=key, x=x, y=y, seeds=seeds, decide=decide: constraints.point_job(
+                None, key, x, y, seeds, None, decide, open_session=open_session, sides=truth.sides[TableKey(*key)]))
                 for key, (x, y), seeds, decide in requests]
 
-    worst = refinement(started, evaluate, **options).run()
+        worst = refinement(started, evaluate, **options).run()
 
     tables = []
     for table in started:
-        rounds = [{part: entry[part] for part in ("round", "tests", "misses", "grid_points", *ROUND_COUNTS)}
+        rounds = [{part: entry.get(part, 0) for part in ("round", "tests", "misses", "grid_points", *ROUND_COUNTS)}
                   for entry in table.rounds]
+        for entry in rounds:
+            entry["search_transients"] = own_steps[(TableKey(*table.table), entry["round"])]
         tables.append(TableReplay(truth_name(table.table), list(table.index_1), list(table.index_2), rounds,
                                   truth.measured[table.table]))
     return Replay(truth.path, truth.source, tables, worst)
@@ -335,18 +350,21 @@ def pair(counts):
 
 
 def round_cells(counts):
-    """Searches, transients, fallbacks, transients a search and the share that fell back, as table cells."""
+    """Searches, transients, fallbacks, transients a search, the share that fell back, the steps that the
+    searches ran themselves a search, and the proof steps, as table cells."""
     searches = counts["searches"]
     if not searches:
-        return f"0 | {counts['transients']} | 0 | |"
+        return f"0 | {counts['transients']} | 0 | | | | {counts['proof_steps']}"
     return (f"{searches} | {counts['transients']} | {counts['fallbacks']} | {counts['transients'] / searches:.2f} "
-            f"| {100 * counts['fallbacks'] / searches:.0f}%")
+            f"| {100 * counts['fallbacks'] / searches:.0f}% | {counts['search_transients'] / searches:.2f} "
+            f"| {counts['proof_steps']}")
 
 
 def round_table(result):
     measured = result.measured_rounds
-    header = "| round | searches | transients | fallbacks | transients a search | fell back |"
-    rule = "|---|---|---|---|---|---|"
+    header = ("| round | searches | transients | fallbacks | transients a search | fell back "
+              "| own steps a search | proof steps |")
+    rule = "|---|---|---|---|---|---|---|---|"
     if measured:
         header += " measured: searches, transients, fallbacks |"
         rule += "---|"
@@ -394,7 +412,9 @@ def markdown(result, rule=None, shape="bilinear", rounds=None, bracket=None):
     else:
         lines.append("Every table met the refinement bound.")
     lines += ["", "By round, added over the tables. Round 0 is the starting grid, and a round's transients include "
-              "its tests. A search fell back where its first bracket held no boundary.", "", *round_table(result)]
+              "its tests and proof steps. A search fell back where its first bracket held no boundary. Its own steps "
+              "leave out the steps of a test or proof step that it took up as an end of its bracket.", "",
+              *round_table(result)]
     return "\n".join(lines) + "\n"
 
 

@@ -1,4 +1,5 @@
 import math
+from collections import Counter
 from contextlib import contextmanager
 from dataclasses import dataclass, field
 
@@ -17,15 +18,17 @@ TRUNCATION_POWER = 2.0
 SLACK_STEPS = 1
 
 
-# Rules of widening a bracket that holds no boundary, by name. The first rule steps a narrow bracket
-# that missed by the 100 ps seed width from its failing end and then doubles. The geometric rule
-# doubles from the missed bracket's own width, so a near miss gives a narrow bracket. With known
-# ends, a step that the same search already ran, such as the test's step at the centre plus or
-# minus the bound, replaces the end of the starting bracket that it lies inside or beyond.
+# Bracket rules by name. The seed-width rule steps a narrow bracket that missed by the 100 ps seed
+# width from its failing end and then doubles. The geometric rule doubles from the missed bracket's
+# own width, so a near miss gives a narrow bracket. With known ends, a step that the same search
+# already ran, such as the test's step at the centre plus or minus the bound or a failed proof
+# step, replaces the end of the starting bracket that it lies inside or beyond. The adopted rule
+# was the cheapest of them in the replay of runs D and F (method, section Replay).
 BRACKET_RULES = {"seed-width": {"geometric": False, "known_ends": False},
                  "geometric": {"geometric": True, "known_ends": False},
-                 "known-ends": {"geometric": True, "known_ends": True}}
-ADOPTED_BRACKET_RULE = "seed-width"
+                 "known-ends": {"geometric": False, "known_ends": True},
+                 "geometric-known-ends": {"geometric": True, "known_ends": True}}
+ADOPTED_BRACKET_RULE = "known-ends"
 
 
 class SearchError(Exception):
@@ -108,6 +111,9 @@ class BracketSearch:
 
     rule = ADOPTED_BRACKET_RULE
 
+    # the steps that searches run themselves, counted only where a replay asks for them
+    tally = None
+
     def __init__(self, evaluate, resolution=RESOLUTION, rule=None):
         self.evaluate = evaluate
         self.resolution = resolution
@@ -131,7 +137,13 @@ class BracketSearch:
 
     def known_ends(self, low, high):
         """The starting bracket moved onto the steps already run: the highest failing step and the lowest
-        passing one, where they lie inside it, and the whole bracket shifted where one lies beyond it."""
+        passing one, where they lie inside it or within the resolution of its ends, and the whole
+        bracket shifted where one lies beyond it.
+
+        A test's step at the centre less the bound and a seed bracket's low end are computed apart and
+        may differ by a rounding error, which would otherwise run the same step twice or leave a
+        bracket of no width.
+        """
         failing = [at for at, outcome in self.outcomes.items() if not outcome.passes]
         passing = [at for at, outcome in self.outcomes.items() if outcome.passes]
         highest_failing = max(failing, default=None)
@@ -139,14 +151,14 @@ class BracketSearch:
         if None not in (highest_failing, lowest_passing) and highest_failing >= lowest_passing:
             raise SearchError(f"the step passes at {lowest_passing / PS:.1f} ps and fails at "
                               f"{highest_failing / PS:.1f} ps, so the pass rule is not monotonic there")
-        width = high - low
-        if highest_failing is not None and highest_failing >= high:
+        width, near = high - low, self.resolution
+        if highest_failing is not None and highest_failing >= high - near:
             return highest_failing, highest_failing + width
-        if lowest_passing is not None and lowest_passing <= low:
+        if lowest_passing is not None and lowest_passing <= low + near:
             return lowest_passing - width, lowest_passing
-        if highest_failing is not None and highest_failing > low:
+        if highest_failing is not None and highest_failing >= low - near:
             low = highest_failing
-        if lowest_passing is not None and lowest_passing < high:
+        if lowest_passing is not None and lowest_passing <= high + near:
             high = lowest_passing
         return low, high
 
@@ -175,7 +187,7 @@ class BracketSearch:
                                   "so the pass rule is not monotonic there")
 
             # a narrow bracket that misses falls back to the seed width, or to twice its own, then doubles
-            step = 2 * (high - low)
+            step = max(2 * (high - low), least_width)
             if fallback:
                 fallback, fell_back = False, True
                 if not self.settings["geometric"]:
@@ -198,6 +210,7 @@ class BracketSearch:
         return low, high, low_outcome, high_outcome, fell_back
 
     def find(self, seed=None, width=None, least_width=LEAST_WIDTH, failing=None):
+        before = len(self.history)
         low, high, low_outcome, high_outcome, fell_back = self.bracket(seed, width, least_width, failing)
         bracket_steps = len(self.history)
         first_width = high - low
@@ -219,6 +232,9 @@ class BracketSearch:
             else:
                 low, figure_low = at, outcome.usable_figure()
             step += 1
+        if BracketSearch.tally is not None:
+            BracketSearch.tally["searches"] += 1
+            BracketSearch.tally["transients"] += len(self.history) - before
         return Boundary(high, len(self.history), bracket_steps, fell_back, list(self.history))
 
 
@@ -245,3 +261,14 @@ def bracket_rule(name):
         yield
     finally:
         BracketSearch.rule = kept
+
+
+@contextmanager
+def search_steps():
+    """Count the searches inside the block and the steps that they ran themselves, leaving out the
+    steps of tests and proof steps that a search takes up as ends of its bracket."""
+    kept, BracketSearch.tally = BracketSearch.tally, Counter()
+    try:
+        yield BracketSearch.tally
+    finally:
+        BracketSearch.tally = kept
