@@ -122,7 +122,7 @@ class Prediction:
         return self.bends[key]
 
     def __call__(self, x, y):
-        """The predicted value in ns, or None where the side state lacks a searched value at a grid point."""
+        """The predicted value in ns, or None where a grid point holds no written value."""
         if self.surface is None:
             return None
         value = self.surface(x, y)
@@ -151,13 +151,14 @@ def test_misses(table, found):
     """How far each side state's interpolation missed at the test of each missed cell, in ns. A state
     that the test proved and did not search is measured by the written value, which bounds it."""
     misses = {}
-    for miss in found:
-        result = table.known(miss["point"])
-        for side in table.sides:
-            values = [[side_part(table, table.points.get((x, y)), side, bounded=True) for y in table.index_2]
-                      for x in table.index_1]
-            value = side_part(table, result, side, bounded=True)
-            if value is not None and all(part is not None for row in values for part in row):
+    for side in table.sides:
+        values = [[side_part(table, table.points.get((x, y)), side, bounded=True) for y in table.index_2]
+                  for x in table.index_1]
+        if any(part is None for row in values for part in row):
+            continue
+        for miss in found:
+            value = side_part(table, table.known(miss["point"]), side, bounded=True)
+            if value is not None:
                 line = grid.bilinear(table.index_1, table.index_2, values, *miss["point"])
                 misses.setdefault(miss["cell"], {})[side] = abs(value - line)
     return misses
