@@ -28,7 +28,7 @@ The package's folders follow the two measurement paths and the cell kinds. A mod
      - the choice of bench, and one module for each cell kind (``flipflop.py``, ``latch.py``, ``clock_gate.py``) with its roles, plans, pass rules and ramp stimulus, beside the reading of state groups and their functions (``logic.py``) and the ramp shapes that the kinds share (``shapes.py``)
    * - ``fixed/``
      - measurement
-     - the fixed-supply path: ``characterise.py``, ``delay.py``, ``constraints.py``, ``refinement.py``, ``search.py``, ``grid.py``, ``capacitance.py``, ``prepared.py`` and the refinement replay
+     - the fixed-supply path: ``characterise.py``, ``delay.py``, ``constraints.py``, ``refinement.py``, ``search.py``, ``grid.py``, ``capacitance.py``, ``prepared.py``, the side-state predictions that the replay compares (``prediction.py``) and the refinement replay
    * - ``ramp/``
      - measurement
      - the ramp path: ``sweep.py``, ``edges.py``, ``invert.py``, ``one_edge.py`` and ``seed_deck.py``
@@ -170,7 +170,7 @@ A setup or switching-hold step is decided at its deadline, the clock's 50% time 
 Brackets
 ~~~~~~~~
 
-A search that has a prediction starts from a bracket 3 ps wide around it, or for an edge middle from one that spans its prediction (see below), 3 ps wide at least. Both ends are simulated first. Where they lie on one side of the boundary, the next end is placed twice as far as the straight line through the two ends' figures reaches zero, at least 2 ps and at most the usual widening step. The usual step is 100 ps after a narrow bracket and then twice the last width. Each widening keeps the end already simulated. A search with no prediction starts from -1.5 ns to 2 ns. No widening passes -5.0 ns or 5.5 ns, the first bracket plus its width on either side. A search that still holds no failing and passing end there fails.
+A search that has a prediction starts from a bracket 3 ps wide around it, or for an edge middle from one that spans its prediction (see below), 3 ps wide at least. Both ends are simulated first. A step that the search already ran at the point, the test's step at the interpolation plus or minus 1.5 ps or a failed proof step, takes the place of the end that it lies inside or within 0.25 ps of, and where it lies beyond the bracket, the bracket of the same width starts from it, so that such a step is never run twice. Where the two ends lie on one side of the boundary, the next end is placed twice as far as the straight line through the two ends' figures reaches zero, at least 2 ps and at most the usual widening step. The usual step is 100 ps after a narrow bracket and then twice the last width. Each widening keeps the end already simulated. A search with no prediction starts from -1.5 ns to 2 ns. No widening passes -5.0 ns or 5.5 ns, the first bracket plus its width on either side. A search that still holds no failing and passing end there fails.
 
 Inside the bracket the split points are chosen by ITP (interpolate, truncate, project), with a truncation of 0.05 times the first width times the square of the width's share of it, and one step of slack. A step whose figure is missing, or whose sign disagrees with its pass rule, leaves the false position out, and the next split is the middle. The search ends when the bracket is 0.25 ps wide and writes the passing end. The resolution stays 0.25 ps. From a 3 ps bracket that holds the boundary, ITP's second step leaves the bracket 0.11 to 0.17 ps wide on the figure of these rules (five probe searches in the cost report), so a coarser resolution would save no step in most searches and would only move the written values. ITP's bound on the steps, the halvings of the first width plus one, must not exceed 16, and a search that reaches it fails.
 
@@ -205,9 +205,13 @@ Runs A and B of the new-corner report first tested each edge middle against its 
 Replay
 ~~~~~~
 
-``python -m anvet.fixed.replay [--rule NAME] FILE ...`` replays a refinement rule on refined tables taken as the truth, and prints the grid sizes, searches and transients that it would need beside those measured. ``tests/cases/replay/`` holds the truth of runs A and B of the new-corner report, written by ``extract.py`` from the run record of run A and the Liberty file of run B through ``git show``. A replayed point's boundary is the bilinear interpolation of the refined table, and a replayed step passes at or above it with the figure ``tanh`` of the separation from it over 12 ps. The replay runs the real starting-grid searches, refinement and bracket searches on that stand-in. It leaves out the reference runs and the preparing runs, and its truth has no bend inside a refined cell, so it needs less than a real run and serves to compare rules rather than to predict their cost. ``grid.knot`` fits a continuous two-piece line to an edge with at least two interior points besides its ends, and the rule ``knots`` places a single index value at that knot where an interval would otherwise be cut three ways or more. It was replayed and not adopted, because it saved no transients on either truth. The cost report gives the figures.
+``python -m anvet.fixed.replay [--rule NAME] [--bracket NAME] FILE ...`` replays a refinement rule on refined tables taken as the truth, and prints the grid sizes, searches and transients that it would need beside those measured. ``tests/cases/replay/`` holds the truth of runs A and B of the new-corner report, written by ``extract.py`` from the run record of run A and the Liberty file of run B through ``git show``. A replayed point's boundary is the bilinear interpolation of the refined table, and a replayed step passes at or above it with the figure ``tanh`` of the separation from it over 12 ps. The replay runs the real starting-grid searches, refinement and bracket searches on that stand-in. It leaves out the reference runs and the preparing runs, and its truth has no bend inside a refined cell, so it needs less than a real run and serves to compare rules rather than to predict their cost. ``grid.knot`` fits a continuous two-piece line to an edge with at least two interior points besides its ends, and the rule ``knots`` places a single index value at that knot where an interval would otherwise be cut three ways or more. It was replayed and not adopted, because it saved no transients on either truth. The cost report gives the figures.
 
 A truth table may hold the values of each side state instead of one table. The replay then searches every state at every point against its own truth and writes the larger, as the characterisation does. ``extract.py --run-d-record FILE`` wrote such a truth of all twelve tables of sg13g2_sdfrbpq_1 at slow_0p90V_m40C from the run record that run D of the scan flip-flop report left in its partial folder. That record was never committed and is no longer kept, so the truth file is the only copy of its tables, rounded to 1 fs. Tables of pin D keep the names of runs A and B, and the others are named by pin, such as ``SCE_setup_fall``. With ``--truth cubic`` a replayed boundary is the interpolating bicubic spline through the truth's points instead of its bilinear interpolation. That truth bends inside each refined cell as its neighbours do, so it comes closer to a real run's curvature. ``--rounds N`` sets the rounds of insertion, four by default. The rule ``folds`` cuts an interval whose edge holds a fold, where the governing side state changes, into as many parts as a kink needs, since a kink's miss falls with the length of its part and a parabola's with its square. It was replayed and not adopted (DR-34).
+
+``extract.py --committed-run NAME`` writes a side-state truth from the committed run record of run D at typ_1p20V_25C or of run F at slow_0p90V_m40C of the scan flip-flop report, read through ``git show`` at the commit that added it. The file's source names the record, its commit and the command that wrote it, and the file is written again rather than edited. A truth takes searched values only, so the extractor refuses a table in which a side state holds no searched value at a point, naming the table, the state and the point. ``--bracket NAME`` sets the bracket rule of every search, one of ``search.BRACKET_RULES``. Beside the grids, the replay prints by round the searches, the transients, the fallbacks, the transients a search, the share of searches that fell back from their first bracket, the steps that the searches ran themselves a search, and the proof steps. A round's transients include its tests and proof steps, and a search's own steps leave out a test's or proof step's step that it took up as an end of its bracket.
+
+Prediction and bracket rules were replayed on both truths of the scan flip-flop with both shapes, the proof step included. The adopted bracket rule is ``known-ends``. A search takes a step that it already ran at the point, such as the test's step 1.5 ps below or above the interpolation or a failed proof step, as an end of its first bracket where the step lies inside that bracket or within the 0.25 ps resolution of one of its ends, and starts the bracket from that step where it lies beyond. A bracket that misses still widens by the 100 ps seed width. Over the four replays it needed 107740 transients against 109567 for the seed-width rule before it, fewer in each, and it was the cheapest rule that met the refinement bound in every table of all four. After the starting grid it made 2207 and 2343 searches on run D's truth (bilinear and cubic) and 3989 and 4510 on run F's, with 41%, 43%, 24% and 23% of the searches falling back, and 8.21, 8.20, 7.18 and 7.18 transients a search, of which the searches' own steps were 4.59, 4.63, 4.37 and 4.36. Geometric widening, predictions from each side state's own values and brackets sized from the test's miss were replayed and not adopted. Each state's own predictions with brackets sized from the test's miss brought the fallbacks to 6% to 10% at a higher count of transients, and every rule that seeds each state from its own values missed the bound in an SCE setup table on run F's truth. The replay leaves out the reference runs and the preparing runs. The cost report gives the figures by round and rule.
 
 The run record ``build/cells/<corner>/<cell>.json`` keeps, for each table and round, the tests, the misses and the worst test error, the edge points, the new index values and grid points, the searches, transients and fallbacks, the proof steps and failed proof steps, and the full searches of drawn points.
 

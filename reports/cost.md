@@ -231,3 +231,104 @@ Runs G and H compare the CPU time before and after the change on disjoint cores 
 | G | before the change | 5585 | 33.9, 17.2 |
 | H | after the change | 5586 | 34.5, 17.6 |
 
+## Prediction replay
+
+Rules of prediction and of the first bracket of a search were replayed with `python -m anvet.fixed.replay` at commit 6516987, which runs the proof step, on the truths of run D at typ_1p20V_25C and run F at slow_0p90V_m40C of the scan flip-flop report. `extract.py --committed-run` wrote both truths from the run records that the two runs committed, and each was replayed with its bilinear and its cubic shape and four rounds of insertion. Every figure of this section comes from those replays unless it names a run. The replay leaves out the reference runs and the preparing runs, and a replayed step's figure is `tanh` of the separation from the boundary over 12 ps.
+
+The refinement rules differ only in how a search at a new point is seeded. `searched-middles` is the rule in use. `test-widths` sizes each bracket at twice the miss of the interpolation at the tests of the missed cells that the point lies in or on a new line through. `side-predictions` seeds each side state from its own values, interpolated by monotone cubics and bent along a new line by that state's own misses at the line's searched middles, with a proved state's values filled in from its own lines below its bound. `side-test-widths` does both. The bracket rules differ in how a search widens a first bracket that missed and in whether it takes up steps already run at the point. `seed-width` is the rule in use, `geometric` doubles from the missed bracket's own width, `known-ends` takes a test's step or a failed proof step as an end of its first bracket, and `geometric-known-ends` does both.
+
+Transients over all rounds, with "missed" where a table still missed the refinement bound after the last round:
+
+| rule | bracket | run D, bilinear | run D, cubic | run F, bilinear | run F, cubic | all four replays | bound met in every table |
+|---|---|---|---|---|---|---|---|
+| searched-middles | seed-width | 20699 | 21814 | 31618 | 35436 | 109567 | yes |
+| searched-middles | geometric | 20685 | 22193 | 33019 | 35721 | 111618 | yes |
+| searched-middles | known-ends | 20389 | 21468 | 31062 | 34821 | 107740 | yes |
+| searched-middles | geometric-known-ends | 20418 | 22098 | 32509 | 35389 | 110414 | yes |
+| test-widths | seed-width | 21514 | 22287 | 33060 | 37132 | 113993 | yes |
+| test-widths | geometric | 21387 | 22766 | 33529 | 37274 | 114956 | yes |
+| test-widths | known-ends | 21096 | 21945 | 32464 | 35846 | 111351 | yes |
+| test-widths | geometric-known-ends | 21072 | 22451 | 33104 | 36347 | 112974 | yes |
+| side-predictions | seed-width | 20266 | 20923 | 31430 (missed) | 34478 (missed) | 107097 | no |
+| side-predictions | geometric | 20451 | 21804 | 31829 (missed) | 35019 (missed) | 109103 | no |
+| side-predictions | known-ends | 19962 | 20611 | 30970 (missed) | 33929 (missed) | 105472 | no |
+| side-predictions | geometric-known-ends | 20139 | 21481 | 31361 (missed) | 34454 (missed) | 107435 | no |
+| side-test-widths | seed-width | 21056 | 22275 | 33069 (missed) | 37056 | 113456 | no |
+| side-test-widths | geometric | 21503 | 22660 | 33652 (missed) | 37287 | 115102 | no |
+| side-test-widths | known-ends | 20720 | 21941 | 32677 (missed) | 36322 | 111660 | no |
+| side-test-widths | geometric-known-ends | 21159 | 22326 | 33325 (missed) | 36543 | 113353 | no |
+
+Every miss was on run F's truth, in SCE_setup_fall or SCE_setup_rise, tables whose governing state changes inside them. The rule in use met the bound in SCE_setup_fall only after its fourth round of insertion. Where a rule missed there, its worst test lay 1.66 to 1.80 ps from the interpolation at constrained slew 1.693 ns and related slew 0.3309 ns. In SCE_setup_rise the misses of `side-test-widths` were tests whose steps at the interpolation plus or minus the bound did not decide, while their searched values lay 1.37 to 1.50 ps from it, within the resolution of the bound. The verdict in these tables turns on differences within the search resolution. With every truth point moved by up to 0.05 ps, drawn with three seeds, on run F's bilinear truth, `searched-middles` with `seed-width` met the bound under all three, `side-predictions` with `seed-width` missed it under all three, and `side-test-widths` with `geometric-known-ends` met it under one and missed it under two, once in SCE_setup_rise as well.
+
+The rounds after the starting grid, added (searches, share that fell back from the first bracket, transients a search, and the steps that the searches ran themselves a search):
+
+| rule | bracket | run D, bilinear | run D, cubic | run F, bilinear | run F, cubic |
+|---|---|---|---|---|---|
+| searched-middles | seed-width | 2207, 46%, 8.34, 4.72 | 2348, 49%, 8.31, 4.76 | 3990, 29%, 7.30, 4.50 | 4504, 29%, 7.32, 4.50 |
+| searched-middles | geometric | 2182, 47%, 8.28, 4.65 | 2362, 49%, 8.29, 4.70 | 4137, 31%, 7.27, 4.52 | 4499, 29%, 7.29, 4.49 |
+| searched-middles | known-ends | 2207, 41%, 8.21, 4.59 | 2343, 43%, 8.20, 4.63 | 3989, 24%, 7.18, 4.37 | 4510, 23%, 7.18, 4.36 |
+| searched-middles | geometric-known-ends | 2182, 41%, 8.18, 4.55 | 2380, 43%, 8.20, 4.60 | 4138, 26%, 7.17, 4.42 | 4527, 23%, 7.19, 4.38 |
+| test-widths | seed-width | 2227, 21%, 8.63, 5.04 | 2304, 21%, 8.68, 5.11 | 4018, 17%, 7.61, 4.83 | 4509, 16%, 7.68, 4.80 |
+| test-widths | geometric | 2185, 21%, 8.59, 5.01 | 2325, 21%, 8.66, 5.10 | 4034, 17%, 7.59, 4.82 | 4478, 17%, 7.67, 4.79 |
+| test-widths | known-ends | 2210, 15%, 8.52, 4.92 | 2304, 15%, 8.54, 4.98 | 4015, 12%, 7.48, 4.70 | 4419, 11%, 7.56, 4.65 |
+| test-widths | geometric-known-ends | 2185, 15%, 8.46, 4.88 | 2325, 15%, 8.55, 4.98 | 4045, 12%, 7.48, 4.70 | 4438, 11%, 7.55, 4.67 |
+| side-predictions | seed-width | 2205, 35%, 8.15, 4.58 | 2264, 36%, 8.23, 4.63 | 4075, 22%, 7.10, 4.36 | 4432, 20%, 7.22, 4.36 |
+| side-predictions | geometric | 2194, 35%, 8.13, 4.55 | 2338, 35%, 8.21, 4.59 | 4079, 21%, 7.09, 4.34 | 4448, 20%, 7.22, 4.35 |
+| side-predictions | known-ends | 2205, 34%, 8.02, 4.46 | 2264, 35%, 8.10, 4.51 | 4075, 21%, 7.00, 4.26 | 4433, 19%, 7.10, 4.25 |
+| side-predictions | geometric-known-ends | 2194, 34%, 8.01, 4.43 | 2338, 34%, 8.09, 4.48 | 4080, 21%, 6.99, 4.24 | 4449, 19%, 7.10, 4.24 |
+| side-test-widths | seed-width | 2183, 9%, 8.60, 5.02 | 2312, 10%, 8.64, 5.07 | 4085, 7%, 7.49, 4.71 | 4574, 7%, 7.56, 4.70 |
+| side-test-widths | geometric | 2194, 9%, 8.61, 5.02 | 2320, 10%, 8.64, 5.06 | 4103, 7%, 7.49, 4.72 | 4558, 7%, 7.54, 4.70 |
+| side-test-widths | known-ends | 2183, 9%, 8.45, 4.88 | 2312, 9%, 8.51, 4.94 | 4093, 6%, 7.39, 4.61 | 4547, 6%, 7.45, 4.59 |
+| side-test-widths | geometric-known-ends | 2194, 8%, 8.47, 4.89 | 2320, 9%, 8.51, 4.94 | 4146, 6%, 7.35, 4.59 | 4532, 7%, 7.43, 4.59 |
+
+The transients a search count every transient of the rounds, the tests, proof steps and output-still steps included, over the searches. The searches' own steps leave out a test's or proof step's step that a search took up as an end of its bracket. The rows add every round after the starting grid, the last round of tests included.
+
+`known-ends` with `searched-middles` is adopted. It is the cheapest rule that met the bound in every table of all four replays, and it needed fewer transients than the rule in use in each of them, 1.7% fewer over the four. By round, against the rule in use (searches, transients and fallbacks, then transients a search and the searches' own steps a search):
+
+Run D's truth, bilinear:
+
+| round | seed-width: searches, transients, fallbacks | transients a search | own steps a search | known-ends: searches, transients, fallbacks | transients a search | own steps a search |
+|---|---|---|---|---|---|---|
+| 0 | 233, 2293, 216 | 9.84 | 8.14 | 233, 2267, 216 | 9.73 | 8.03 |
+| 1 | 997, 7211, 650 | 7.23 | 5.21 | 997, 7111, 615 | 7.13 | 5.12 |
+| 2 | 1083, 8784, 361 | 8.11 | 4.33 | 1083, 8624, 274 | 7.96 | 4.18 |
+| 3 | 127, 2277, 15 | 17.93 | 4.14 | 127, 2253, 8 | 17.74 | 3.96 |
+| 4 | 0, 134, 0 |  |  | 0, 134, 0 |  |  |
+| after the first | 2207, 18406, 1026 | 8.34 | 4.72 | 2207, 18122, 897 | 8.21 | 4.59 |
+
+Run D's truth, cubic:
+
+| round | seed-width: searches, transients, fallbacks | transients a search | own steps a search | known-ends: searches, transients, fallbacks | transients a search | own steps a search |
+|---|---|---|---|---|---|---|
+| 0 | 233, 2293, 216 | 9.84 | 8.14 | 233, 2267, 216 | 9.73 | 8.03 |
+| 1 | 1025, 7401, 662 | 7.22 | 5.21 | 1025, 7287, 626 | 7.11 | 5.10 |
+| 2 | 1187, 9617, 464 | 8.10 | 4.42 | 1197, 9533, 370 | 7.96 | 4.29 |
+| 3 | 136, 2417, 21 | 17.77 | 4.19 | 121, 2305, 10 | 19.05 | 4.01 |
+| 4 | 0, 86, 0 |  |  | 0, 76, 0 |  |  |
+| after the first | 2348, 19521, 1147 | 8.31 | 4.76 | 2343, 19201, 1006 | 8.20 | 4.63 |
+
+Run F's truth, bilinear:
+
+| round | seed-width: searches, transients, fallbacks | transients a search | own steps a search | known-ends: searches, transients, fallbacks | transients a search | own steps a search |
+|---|---|---|---|---|---|---|
+| 0 | 231, 2487, 211 | 10.77 | 9.05 | 231, 2438, 209 | 10.55 | 8.84 |
+| 1 | 1253, 8554, 537 | 6.83 | 4.96 | 1252, 8386, 500 | 6.70 | 4.83 |
+| 2 | 1244, 9948, 363 | 8.00 | 4.32 | 1244, 9733, 233 | 7.82 | 4.15 |
+| 3 | 839, 6514, 201 | 7.76 | 4.33 | 839, 6444, 177 | 7.68 | 4.25 |
+| 4 | 654, 3973, 64 | 6.07 | 4.17 | 654, 3919, 57 | 5.99 | 4.09 |
+| 5 | 0, 142, 0 |  |  | 0, 142, 0 |  |  |
+| after the first | 3990, 29131, 1165 | 7.30 | 4.50 | 3989, 28624, 967 | 7.18 | 4.37 |
+
+Run F's truth, cubic:
+
+| round | seed-width: searches, transients, fallbacks | transients a search | own steps a search | known-ends: searches, transients, fallbacks | transients a search | own steps a search |
+|---|---|---|---|---|---|---|
+| 0 | 231, 2487, 211 | 10.77 | 9.05 | 231, 2438, 209 | 10.55 | 8.84 |
+| 1 | 1253, 8590, 533 | 6.86 | 4.99 | 1251, 8397, 494 | 6.71 | 4.84 |
+| 2 | 1521, 11645, 408 | 7.66 | 4.36 | 1544, 11485, 251 | 7.44 | 4.15 |
+| 3 | 1127, 8497, 305 | 7.54 | 4.30 | 1112, 8343, 247 | 7.50 | 4.22 |
+| 4 | 603, 4103, 56 | 6.80 | 4.20 | 603, 4044, 51 | 6.71 | 4.12 |
+| 5 | 0, 114, 0 |  |  | 0, 114, 0 |  |  |
+| after the first | 4504, 32949, 1302 | 7.32 | 4.50 | 4510, 32383, 1043 | 7.18 | 4.36 |
+
+The rule reaches neither target set for the predictions. The share of searches that fell back after the starting grid is 23% to 43% against at most 10%, and the transients a search are 7.18 to 8.21 against at most 5.0, or 4.36 to 4.63 counted in the searches' own steps. Only the rules that size brackets from the test's miss brought the fallbacks near 10%, and they cost more transients than they saved. A replayed fallback costs about one step more than a search whose first bracket held the boundary, because the figure is nearly straight across a 3 ps bracket, so the first widening step, extrapolated from the two ends, lands about as far past the boundary as the nearer end lay before it. A search whose first bracket holds the boundary still runs its two ends and two steps of ITP, so its own steps stay near four. Whether a real step's figure extrapolates as well is not measured, so the replay cannot tell whether narrower fallbacks would pay in a real run. For comparison, the run records of runs D and F, in which every side state was searched at every point, count 4368 and 9028 searches after the starting grid, 48% and 26% of them falling back, and 7.15 and 6.62 transients a search with the reference runs and preparing runs.
