@@ -15,6 +15,7 @@ from anvet.fixed.constraints import ConstraintError, ConstraintTable, PointResul
 from anvet.fixed.refinement import RULES, ADOPTED_RULE, Refinement
 from anvet.jobs import JobPool, run_jobs
 from anvet.proof import check
+from anvet.setting import setting_from_record
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 TYPICAL = "typ_1p20V_25C"
@@ -185,3 +186,23 @@ def test_kit_point_of_the_scan_enable_setup_holds_both_states_searched():
     assert not math.isnan(follows) and not math.isnan(governs)
     assert follows == pytest.approx(kit_value, rel=0.05)
     assert governs > kit_value + 0.040
+
+
+# a proved point against a second simulation
+
+def test_proved_state_of_the_scan_enable_setup_lies_at_or_below_its_bound(tmp_path):
+    cell, corner = "sg13g2_sdfrbpq_1", "slow_0p90V_m40C"
+    record = json.loads((REPOSITORY / "samples" / "records" / corner / f"{cell}.json").read_text())
+    found = record["constraint_tables"]["SCE_setup_fall"]
+    index_1, index_2 = found["grid"]
+    proved = [(label, index_1[i], index_2[j], float(bounds[i, j]))
+              for label, (_, bounds) in constraints.recorded_sides("SCE_setup_fall", found).items()
+              for i in range(len(index_1)) for j in range(len(index_2)) if not math.isnan(bounds[i, j])]
+    assert proved, "the record holds no proved point of SCE_setup_fall"
+    label, x, y, bound = proved[0]
+
+    setting = setting_from_record(kit.kit_paths(), record)
+    result = constraints.point_job(setting, TABLE, x, y, Seeds(), tmp_path, sides=[check.side_key(label)])
+    constraints.close_sessions()
+
+    assert result.value <= bound + constraints.RESOLUTION_NS
