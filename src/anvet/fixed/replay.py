@@ -425,8 +425,8 @@ def main(argv=None):
     command.add_argument("--rule", choices=sorted(refinement.RULES), default=refinement.ADOPTED_RULE,
                          help=f"the refinement rule replayed (default: {refinement.ADOPTED_RULE}, the adopted one)")
     command.add_argument("--bracket", choices=sorted(search.BRACKET_RULES), default=search.ADOPTED_BRACKET_RULE,
-                         help=f"how a search widens a bracket that missed (default: {search.ADOPTED_BRACKET_RULE}, "
-                              f"the adopted one)")
+                         help=f"how a search sets and widens its first bracket "
+                              f"(default: {search.ADOPTED_BRACKET_RULE}, the adopted one)")
     command.add_argument("--truth", choices=SHAPES, default="bilinear",
                          help="how the truth is interpolated between its points (default: bilinear)")
     command.add_argument("--rounds", type=int, choices=range(0, 10), default=refinement.CONSTRAINT_ROUNDS,
