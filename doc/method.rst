@@ -170,7 +170,7 @@ A setup or switching-hold step is decided at its deadline, the clock's 50% time 
 Brackets
 ~~~~~~~~
 
-A search that has a prediction starts from a bracket 3 ps wide around it, or for an edge middle from one that spans its prediction (see below), 3 ps wide at least. Both ends are simulated first. A step that the search already ran at the point, the test's step at the interpolation plus or minus 1.5 ps or a failed proof step, takes the place of the end that it lies inside or within 0.25 ps of, and where it lies beyond the bracket, the bracket of the same width starts from it, so that such a step is never run twice. Where the two ends lie on one side of the boundary, the next end is placed twice as far as the straight line through the two ends' figures reaches zero, at least 2 ps and at most the usual widening step. The usual step is 100 ps after a narrow bracket and then twice the last width. Each widening keeps the end already simulated. A search with no prediction starts from -1.5 ns to 2 ns. No widening passes -5.0 ns or 5.5 ns, the first bracket plus its width on either side. A search that still holds no failing and passing end there fails.
+A search that has a prediction starts from a bracket 3 ps wide around it, or for an edge middle from one that spans its prediction (see below), 3 ps wide at least. Both ends are simulated first. A step that the search already ran at the same separation, such as a test's step at an end of a 3 ps bracket, is not run again, and a search that follows a failed proof step starts from that step as its failing end. Where the two ends lie on one side of the boundary, the next end is placed twice as far as the straight line through the two ends' figures reaches zero, at least 2 ps and at most the usual widening step. The usual step is 100 ps after a narrow bracket and then twice the last width. Each widening keeps the end already simulated. A search with no prediction starts from -1.5 ns to 2 ns. No widening passes -5.0 ns or 5.5 ns, the first bracket plus its width on either side. A search that still holds no failing and passing end there fails.
 
 Inside the bracket the split points are chosen by ITP (interpolate, truncate, project), with a truncation of 0.05 times the first width times the square of the width's share of it, and one step of slack. A step whose figure is missing, or whose sign disagrees with its pass rule, leaves the false position out, and the next split is the middle. The search ends when the bracket is 0.25 ps wide and writes the passing end. The resolution stays 0.25 ps. From a 3 ps bracket that holds the boundary, ITP's second step leaves the bracket 0.11 to 0.17 ps wide on the figure of these rules (five probe searches in the cost report), so a coarser resolution would save no step in most searches and would only move the written values. ITP's bound on the steps, the halvings of the first width plus one, must not exceed 16, and a search that reaches it fails.
 
@@ -211,7 +211,7 @@ A truth table may hold the values of each side state instead of one table. The r
 
 ``extract.py --committed-run NAME`` writes a side-state truth from the committed run record of run D at typ_1p20V_25C or of run F at slow_0p90V_m40C of the scan flip-flop report, read through ``git show`` at the commit that added it. The file's source names the record, its commit and the command that wrote it, and the file is written again rather than edited. A truth takes searched values only, so the extractor refuses a table in which a side state holds no searched value at a point, naming the table, the state and the point. ``--bracket NAME`` sets the bracket rule of every search, one of ``search.BRACKET_RULES``. Beside the grids, the replay prints by round the searches, the transients, the fallbacks, the transients a search, the share of searches that fell back from their first bracket, the steps that the searches ran themselves a search, and the proof steps. A round's transients include its tests and proof steps, and a search's own steps leave out a test's or proof step's step that it took up as an end of its bracket.
 
-Prediction and bracket rules were replayed on both truths of the scan flip-flop with both shapes, the proof step included. The adopted bracket rule is ``known-ends``. A search takes a step that it already ran at the point, such as the test's step 1.5 ps below or above the interpolation or a failed proof step, as an end of its first bracket where the step lies inside that bracket or within the 0.25 ps resolution of one of its ends, and starts the bracket from that step where it lies beyond. A bracket that misses still widens by the 100 ps seed width. Over the four replays it needed 107740 transients against 109567 for the seed-width rule before it, fewer in each, and it was the cheapest rule that met the refinement bound in every table of all four. After the starting grid it made 2207 and 2343 searches on run D's truth (bilinear and cubic) and 3989 and 4510 on run F's, with 41%, 43%, 24% and 23% of the searches falling back, and 8.21, 8.20, 7.18 and 7.18 transients a search, of which the searches' own steps were 4.59, 4.63, 4.37 and 4.36. Geometric widening, predictions from each side state's own values and brackets sized from the test's miss were replayed and not adopted. Each state's own predictions with brackets sized from the test's miss brought the fallbacks to 6% to 10% at a higher count of transients, and every rule that seeds each state from its own values missed the bound in an SCE setup table on run F's truth. The replay leaves out the reference runs and the preparing runs. The cost report gives the figures by round and rule.
+Prediction and bracket rules were replayed on both truths of the scan flip-flop with both shapes, the proof step included. The cheapest rule that met the refinement bound in every table of all four replays was the bracket rule ``known-ends``. A search takes a step that it already ran at the point, such as the test's step 1.5 ps below or above the interpolation or a failed proof step, as an end of its first bracket where the step lies inside that bracket or within the 0.25 ps resolution of one of its ends, and starts the bracket from that step where it lies beyond. A bracket that misses still widens by the 100 ps seed width. Over the four replays it needed 107740 transients against 109567 for ``seed-width``, fewer in each. It is not adopted yet. The characterisation runs of the proof step, runs AA, AB and AC of the cost report, were made with ``seed-width`` before the replay ended, and a saving of 1.7% did not justify making them again within the same change, so ``seed-width`` stays the rule in force and the samples are those of its runs. After the starting grid it made 2207 and 2343 searches on run D's truth (bilinear and cubic) and 3989 and 4510 on run F's, with 41%, 43%, 24% and 23% of the searches falling back, and 8.21, 8.20, 7.18 and 7.18 transients a search, of which the searches' own steps were 4.59, 4.63, 4.37 and 4.36. Geometric widening, predictions from each side state's own values and brackets sized from the test's miss were replayed and not adopted. Each state's own predictions with brackets sized from the test's miss brought the fallbacks to 6% to 10% at a higher count of transients, and every rule that seeds each state from its own values missed the bound in an SCE setup table on run F's truth. The replay leaves out the reference runs and the preparing runs. The cost report gives the figures by round and rule.
 
 The run record ``build/cells/<corner>/<cell>.json`` keeps, for each table and round, the tests, the misses and the worst test error, the edge points, the new index values and grid points, the searches, transients and fallbacks, the proof steps and failed proof steps, and the full searches of drawn points.
 

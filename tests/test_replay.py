@@ -237,7 +237,7 @@ def test_replay_command_names_its_rule_truth_and_rounds(tmp_path, capsys):
 
     assert replay.main([str(path), "--truth", "cubic", "--rounds", "2"]) == 0
     printed = capsys.readouterr().out
-    assert "rule searched-middles, bracket known-ends, cubic truth, 2 rounds" in printed
+    assert "rule searched-middles, bracket seed-width, cubic truth, 2 rounds" in printed
     assert "| replayed: missed tests by round |" in printed
 
 

@@ -22,13 +22,14 @@ SLACK_STEPS = 1
 # width from its failing end and then doubles. The geometric rule doubles from the missed bracket's
 # own width, so a near miss gives a narrow bracket. With known ends, a step that the same search
 # already ran, such as the test's step at the centre plus or minus the bound or a failed proof
-# step, replaces the end of the starting bracket that it lies inside or beyond. The adopted rule
-# was the cheapest of them in the replay of runs D and F (method, section Replay).
+# step, replaces the end of the starting bracket that it lies inside or beyond. Known ends replayed
+# cheapest on runs D and F by 1.7%, and seed-width stays in force until the samples are made again
+# with it (method, section Replay).
 BRACKET_RULES = {"seed-width": {"geometric": False, "known_ends": False},
                  "geometric": {"geometric": True, "known_ends": False},
                  "known-ends": {"geometric": False, "known_ends": True},
                  "geometric-known-ends": {"geometric": True, "known_ends": True}}
-ADOPTED_BRACKET_RULE = "known-ends"
+ADOPTED_BRACKET_RULE = "seed-width"
 
 
 class SearchError(Exception):

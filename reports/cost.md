@@ -283,7 +283,7 @@ The rounds after the starting grid, added (searches, share that fell back from t
 
 The transients a search count every transient of the rounds, the tests, proof steps and output-still steps included, over the searches. The searches' own steps leave out a test's or proof step's step that a search took up as an end of its bracket. The rows add every round after the starting grid, the last round of tests included.
 
-`known-ends` with `searched-middles` is adopted. It is the cheapest rule that met the bound in every table of all four replays, and it needed fewer transients than the rule in use in each of them, 1.7% fewer over the four. By round, against the rule in use (searches, transients and fallbacks, then transients a search and the searches' own steps a search):
+`known-ends` with `searched-middles` is the cheapest rule that met the bound in every table of all four replays, and it needed fewer transients than the rule in use in each of them, 1.7% fewer over the four. It is not adopted yet. Runs AA, AB and AC below were made with `seed-width` before the replay ended, and the saving did not justify making them again within the same change, so `seed-width` stays in force. By round, against the rule in use (searches, transients and fallbacks, then transients a search and the searches' own steps a search):
 
 Run D's truth, bilinear:
 
