@@ -281,7 +281,7 @@ DR-35 to DR-39 are the sixth round of the shared design review, raised against t
      - high
      - A state decided by a proof step keeps only a bound. At the point of DR-30 the state that the kit follows would hold a bound, so the kit test would read a bound or nothing, the replay would take the bound as that state's truth, and the check would centre its bracket on it.
      - Every state is searched in full at each table's kit-comparison point, the second starting index value on both axes. The run record keeps bounds apart from searched values. Predictions, the replay's truths and the report's differences between states read searched values only, and the check takes a bound as the passing end of a 100 ps bracket, never as a centre.
-     - ``tests/test_proof_step.py`` reads the kit test's point from the committed record of sg13g2_sdfrbpq_1 at typ_1p20V_25C, seeds a check search from a record that holds bounds, and refuses a record with neither. The replay's extractor refuses a truth with a missing side value.
+     - ``tests/test_proof_step.py`` reads the kit test's point from the record of run AA, made with proof steps, seeds a check search from a record that holds bounds, and refuses a record with neither. It also searches a proved state of SCE setup falling in run AB's record in full, 1321.0 ps against its bound of 1322.7 ps at 1.22152 ns and 0.118152 ns. ``tests/test_replay.py`` holds the extractor's refusal of a truth with a missing side value.
    * - DR-36
      - medium
      - A bound equals the result it was proved at, so every proved point ties, and list order would name the first listed state as governing although it trails.
@@ -291,7 +291,7 @@ DR-35 to DR-39 are the sixth round of the shared design review, raised against t
      - high
      - With four transients a search and one a step, the grids of run F would still cost about 176 core-minutes against 120 for twelve tables of two states.
      - Figures are counted by table and side state, with searches, proof steps and failed proof steps. The budget row stays with its measured figures.
-     - The runs of the proof step in ``reports/cost.md``, by table and side state, and the budget row of ``signoff/pending``.
+     - Runs AA and AB of ``reports/cost.md``, by table and side state with searches, proof steps and failed proof steps: 26390 constraint transients at typ_1p20V_25C and 43630 at slow_0p90V_m40C, against targets of 19000 and 34000. The budget row of ``signoff/pending`` gives them.
    * - DR-38
      - medium
      - A proof step has no bracket, so a rule that passes at the result and fails above it would write the result with no error.

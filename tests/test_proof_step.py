@@ -156,12 +156,16 @@ def test_check_refuses_a_record_with_deleted_values_before_any_run(tmp_path):
     folder.mkdir()
     shutil.copy(REPOSITORY / "samples" / "cells" / TYPICAL / f"{cell}.lib", folder)
     record = json.loads((REPOSITORY / "samples" / "records" / TYPICAL / f"{cell}.json").read_text())
-    side = record["constraint_tables"]["SCE_setup_fall"]["sides"]["D=0 SCD=1"]
+    found = record["constraint_tables"]["SCE_setup_fall"]
+    side = found["sides"]["D=0 SCD=1"]
+    first = next((x, y) for i, x in enumerate(found["grid"][0]) for j, y in enumerate(found["grid"][1])
+                 if side["values"][i][j] is not None)
     side["values"] = [[None] * len(row) for row in side["values"]]
     (folder / f"{cell}.json").write_text(json.dumps(record))
 
-    with pytest.raises(check.CheckError, match="SCE_setup_fall: side state D=0 SCD=1 has neither a searched value "
-                                               "nor a bound at constrained slew 0.0186 ns, related slew 0.0186 ns"):
+    with pytest.raises(check.CheckError, match=f"SCE_setup_fall: side state D=0 SCD=1 has neither a searched value "
+                                               f"nor a bound at constrained slew {first[0]:.6g} ns, related slew "
+                                               f"{first[1]:.6g} ns"):
         check.check_cell(kit.kit_paths(), parse_corner(TYPICAL), cell, folder, tmp_path / "runs")
     assert not (tmp_path / "runs").exists()
 

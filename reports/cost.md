@@ -28,6 +28,9 @@ Runs A and B are those of the new-corner report, made on an earlier host. Runs K
 | G | 1090b59 | `anvet corner` at typ_1p20V_25C under `taskset -c 4,5`, at the same time as H | 2 |
 | H | ed64de5 | `anvet corner` at typ_1p20V_25C under `taskset -c 6,7`, at the same time as G | 2 |
 | C | 80453ed | `anvet corner`, `anvet check` and `anvet merge` of sg13g2_dfrbp_2 at both corners at once, while the tests ran | 3 at typ_1p20V_25C, 5 at slow_0p90V_m40C |
+| AA | ab4ec5d | `anvet corner` and `anvet check` of sg13g2_sdfrbpq_1 at typ_1p20V_25C under `taskset -c 0-5`, while the tests and the prediction replay ran on the other two cores | 6 |
+| AB | 902a78a | `anvet corner` and `anvet check` of sg13g2_sdfrbpq_1 at slow_0p90V_m40C under `taskset -c 0-5`, at the same time as AC | 6 |
+| AC | 902a78a | `anvet corner` and `anvet check` of sg13g2_dfrbp_2 at typ_1p20V_25C and then at slow_0p90V_m40C under `taskset -c 6,7`, at the same time as AB | 2 |
 
 Run K is the method of the new-corner report on this host. Between K and L the delay edges moved to prepared states, the constraint steps began to stop once decided, the tested edges began to move by `alter` without `reset`, and the refinement rule began to search edge middles at once. Between L and M the delay grid began to be refined by cell tests, and the delay windows began to count from the edge. Between M and S only the CPU accounting by table and edge was added. Run S wrote the samples of sg13g2_dfrbp_2 that stood until the scan flip-flop was added. Run C wrote the same tables of sg13g2_dfrbp_2 as run S at both corners, to the last digit, after the constraint tables were keyed by pin, and the committed slow_0p90V_m40C library is byte for byte that of run S. The per-cell files and run records of sg13g2_dfrbp_2 under `samples/` are those of run C, and its counts and CPU times, on a loaded host, are in the scan flip-flop report.
 
@@ -332,3 +335,109 @@ Run F's truth, cubic:
 | after the first | 4504, 32949, 1302 | 7.32 | 4.50 | 4510, 32383, 1043 | 7.18 | 4.36 |
 
 The rule reaches neither target set for the predictions. The share of searches that fell back after the starting grid is 23% to 43% against at most 10%, and the transients a search are 7.18 to 8.21 against at most 5.0, or 4.36 to 4.63 counted in the searches' own steps. Only the rules that size brackets from the test's miss brought the fallbacks near 10%, and they cost more transients than they saved. A replayed fallback costs about one step more than a search whose first bracket held the boundary, because the figure is nearly straight across a 3 ps bracket, so the first widening step, extrapolated from the two ends, lands about as far past the boundary as the nearer end lay before it. A search whose first bracket holds the boundary still runs its two ends and two steps of ITP, so its own steps stay near four. Whether a real step's figure extrapolates as well is not measured, so the replay cannot tell whether narrower fallbacks would pay in a real run. For comparison, the run records of runs D and F, in which every side state was searched at every point, count 4368 and 9028 searches after the starting grid, 48% and 26% of them falling back, and 7.15 and 6.62 transients a search with the reference runs and preparing runs.
+
+## Proof step
+
+Runs AA, AB and AC made the samples with the proof step of section Side states of the method and with the rule `seed-width` in force. Commits ab4ec5d and 902a78a hold the same code under `src/`, and both keep every constraint session of a cell open in each worker, where earlier runs kept eight and opened a session again, with its preparing run and reference steps, whenever a point needed one that had been closed. Runs D and F of the scan flip-flop report searched every state in full at every point. sg13g2_dfrbp_2 has one side state, so the proof step does not touch it. Run AC wrote the libraries of sg13g2_dfrbp_2 byte for byte as run C did at both corners, with 5611 constraint transients at typ_1p20V_25C and 8583 at slow_0p90V_m40C against run C's 5706 and 8983. Its searches are those of run C, so the difference is in the preparing runs and reference steps of sessions that were opened again in run C. Its check passed at both corners.
+
+| figure | run D or F | run AA or AB | target | missed by |
+|---|---|---|---|---|
+| sg13g2_sdfrbpq_1 constraint transients at slow_0p90V_m40C | 63830 (F) | 43630 (AB) | at most 34000 | 9630 |
+| sg13g2_sdfrbpq_1 constraint transients at typ_1p20V_25C | 35216 (D) | 26390 (AA) | at most 19000 | 7390 |
+| transients a search, rounds after the first | 7.15 (D), 6.62 (F) | 9.97 (AA), 8.30 (AB) | at most 5.0 | 4.97 (AA), 3.30 (AB) |
+| share of searches that fell back from their first bracket, rounds after the first | 48% (D), 26% (F) | 48% (AA), 28% (AB) | at most 10% | 38 points (AA), 18 points (AB) |
+
+The proof step halved the searches after the starting grid, from 4368 to 2377 at typ_1p20V_25C and from 9028 to 4929 at slow_0p90V_m40C, at the cost of 3213 and 6101 proof steps, of which 69 and 189 failed and started a search. The transients fell by 25% and 32%. They fell less than the searches because the transients of a round count every test step, proof step, output-still step, reference step and preparing run, and only the searches count in the divisor. Taken without the proof steps, a search costs 8.62 transients in run AA and 7.06 in run AB. The share of fallbacks did not move, since the predictions and the brackets are those of runs D and F. The prediction replay above found no rule that meets either target for the predictions, and the one that replayed cheapest, `known-ends`, is not in force in these runs.
+
+Every table met the refinement bound, after three rounds of insertion at typ_1p20V_25C and four at slow_0p90V_m40C, and `anvet check` passed both corners with every side state searched in full at its points. At typ_1p20V_25C every table but SCE_hold_fall (15 by 13, against 14 by 14) kept the size of run D's grid. The largest difference at a grid point shared with run D was 0.238 ps, in SCE_hold_fall. At slow_0p90V_m40C the grids differ from run F's in size. Of the shared grid points, one differs by more than the 0.25 ps resolution: SCE_hold_rise at 0.26748 ns and 0.295133 ns, -443.07 ps in run F and -442.82 ps in run AB. Each is a passing end of the larger state's boundary, found from different brackets, and run AB's lies at most 0.25 ps above a boundary that its proof step showed to be the larger.
+
+| run | corner | check delay transients | check constraint transients | worst setup error (ps) | worst hold error (ps) | bound (ps) |
+|---|---|---|---|---|---|---|
+| AA | typ_1p20V_25C | 192 | 883 | 1.11, D setup_rising fall_constraint | 2.59, SCE hold_rising fall_constraint | 3.00 |
+| AB | slow_0p90V_m40C | 192 | 852 | 1.27, D setup_rising fall_constraint | 0.84, SCE hold_rising fall_constraint | 3.00 |
+
+By round, for the twelve constraint tables of sg13g2_sdfrbpq_1 together. Transients a search count every transient of the round over its searches, and the next column leaves the proof steps out of the transients. The full searches are those of the kit-comparison point and of the points drawn one in twenty.
+
+| run, corner | round | searches | transients | transients a search | without proof steps | fallbacks | proof steps | failed proof steps | full searches |
+|---|---|---|---|---|---|---|---|---|---|
+| D, typ_1p20V_25C | 0 | 384 | 3989 | 10.39 | 10.39 | 360 (94%) | 0 | 0 | 0 |
+| D, typ_1p20V_25C | 1 | 1940 | 12984 | 6.69 | 6.69 | 1251 (64%) | 0 | 0 | 0 |
+| D, typ_1p20V_25C | 2 | 2244 | 14935 | 6.66 | 6.66 | 848 (38%) | 0 | 0 | 0 |
+| D, typ_1p20V_25C | 3 | 184 | 3207 | 17.43 | 17.43 | 6 (3%) | 0 | 0 | 0 |
+| D, typ_1p20V_25C | 4 | 0 | 101 |  |  | 0 | 0 | 0 | 0 |
+| D, typ_1p20V_25C | after the first | 4368 | 31227 | 7.15 | 7.15 | 2105 (48%) | 0 | 0 | 0 |
+| AA, typ_1p20V_25C | 0 | 233 | 2694 | 11.56 | 10.37 | 216 (93%) | 278 | 18 | 23 |
+| AA, typ_1p20V_25C | 1 | 1061 | 9240 | 8.71 | 7.39 | 670 (63%) | 1402 | 33 | 58 |
+| AA, typ_1p20V_25C | 2 | 1215 | 11478 | 9.45 | 8.09 | 467 (38%) | 1649 | 32 | 61 |
+| AA, typ_1p20V_25C | 3 | 101 | 2892 | 28.63 | 27.03 | 12 (12%) | 162 | 4 | 7 |
+| AA, typ_1p20V_25C | 4 | 0 | 86 |  |  | 0 | 0 | 0 | 0 |
+| AA, typ_1p20V_25C | after the first | 2377 | 23696 | 9.97 | 8.62 | 1149 (48%) | 3213 | 69 | 126 |
+| F, slow_0p90V_m40C | 0 | 384 | 4032 | 10.50 | 10.50 | 360 (94%) | 0 | 0 | 0 |
+| F, slow_0p90V_m40C | 1 | 2220 | 14849 | 6.69 | 6.69 | 1053 (47%) | 0 | 0 | 0 |
+| F, slow_0p90V_m40C | 2 | 2896 | 19834 | 6.85 | 6.85 | 771 (27%) | 0 | 0 | 0 |
+| F, slow_0p90V_m40C | 3 | 2210 | 15121 | 6.84 | 6.84 | 466 (21%) | 0 | 0 | 0 |
+| F, slow_0p90V_m40C | 4 | 1702 | 9592 | 5.64 | 5.64 | 43 (3%) | 0 | 0 | 0 |
+| F, slow_0p90V_m40C | 5 | 0 | 402 |  |  | 0 | 0 | 0 | 0 |
+| F, slow_0p90V_m40C | after the first | 9028 | 59798 | 6.62 | 6.62 | 2333 (26%) | 0 | 0 | 0 |
+| AB, slow_0p90V_m40C | 0 | 231 | 2723 | 11.79 | 10.57 | 211 (91%) | 281 | 16 | 23 |
+| AB, slow_0p90V_m40C | 1 | 1248 | 10026 | 8.03 | 6.77 | 534 (43%) | 1578 | 69 | 69 |
+| AB, slow_0p90V_m40C | 2 | 1573 | 13816 | 8.78 | 7.52 | 410 (26%) | 1989 | 60 | 82 |
+| AB, slow_0p90V_m40C | 3 | 1259 | 10748 | 8.54 | 7.27 | 347 (28%) | 1598 | 32 | 72 |
+| AB, slow_0p90V_m40C | 4 | 849 | 6062 | 7.14 | 6.04 | 78 (9%) | 936 | 28 | 45 |
+| AB, slow_0p90V_m40C | 5 | 0 | 255 |  |  | 0 | 0 | 0 | 0 |
+| AB, slow_0p90V_m40C | after the first | 4929 | 40907 | 8.30 | 7.06 | 1369 (28%) | 6101 | 189 | 268 |
+The proof steps of round 0 include those of the kit-comparison point, where the second state is stepped and then searched in full.
+
+By table and side state, from `python reports/cell_tables.py sg13g2_sdfrbpq_1 typ_1p20V_25C slow_0p90V_m40C` on the records and check reports of runs AA and AB. A state's grid points searched count the points where the record holds its searched value, and every other point holds its bound. Every table and state still misses its per-table budget, at both corners, except SCE_hold_fall with D high and SCD low at slow_0p90V_m40C.
+
+| corner | table | grid | side state | grid points governed | grid points searched | searches | proof steps | failed proof steps | transients | core-min |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | D_setup_rise | 11 by 11 | SCD=1 SCE=0 | 0 | 10 | 12 | 150 | 0 | 440 | 3.7 (over) |
+| typ_1p20V_25C | D_setup_rise | 11 by 11 | SCD=0 SCE=0 | 121 | 121 | 151 | 1 | 1 | 1070 | 8.1 (over) |
+| typ_1p20V_25C | D_setup_fall | 13 by 14 | SCD=1 SCE=0 | 182 | 182 | 240 | 0 | 0 | 1603 | 12.9 (over) |
+| typ_1p20V_25C | D_setup_fall | 13 by 14 | SCD=0 SCE=0 | 0 | 9 | 14 | 240 | 0 | 663 | 5.9 (over) |
+| typ_1p20V_25C | D_hold_rise | 12 by 10 | SCD=1 SCE=0 | 120 | 120 | 170 | 0 | 0 | 1488 | 11.2 (over) |
+| typ_1p20V_25C | D_hold_rise | 12 by 10 | SCD=0 SCE=0 | 0 | 7 | 13 | 340 | 0 | 785 | 6.0 (over) |
+| typ_1p20V_25C | D_hold_fall | 12 by 12 | SCD=1 SCE=0 | 0 | 10 | 12 | 362 | 0 | 749 | 5.3 (over) |
+| typ_1p20V_25C | D_hold_fall | 12 by 12 | SCD=0 SCE=0 | 144 | 144 | 182 | 1 | 1 | 1400 | 9.2 (over) |
+| typ_1p20V_25C | SCD_setup_rise | 11 by 11 | D=1 SCE=1 | 0 | 10 | 12 | 150 | 0 | 446 | 3.6 (over) |
+| typ_1p20V_25C | SCD_setup_rise | 11 by 11 | D=0 SCE=1 | 121 | 121 | 151 | 1 | 1 | 1073 | 7.9 (over) |
+| typ_1p20V_25C | SCD_setup_fall | 13 by 15 | D=1 SCE=1 | 195 | 195 | 254 | 0 | 0 | 1678 | 12.8 (over) |
+| typ_1p20V_25C | SCD_setup_fall | 13 by 15 | D=0 SCE=1 | 0 | 14 | 16 | 254 | 0 | 683 | 5.8 (over) |
+| typ_1p20V_25C | SCD_hold_rise | 11 by 10 | D=1 SCE=1 | 110 | 110 | 160 | 0 | 0 | 1426 | 10.2 (over) |
+| typ_1p20V_25C | SCD_hold_rise | 11 by 10 | D=0 SCE=1 | 0 | 8 | 11 | 320 | 0 | 737 | 5.4 (over) |
+| typ_1p20V_25C | SCD_hold_fall | 12 by 12 | D=1 SCE=1 | 0 | 11 | 12 | 362 | 0 | 738 | 5.5 (over) |
+| typ_1p20V_25C | SCD_hold_fall | 12 by 12 | D=0 SCE=1 | 144 | 144 | 182 | 1 | 1 | 1401 | 9.9 (over) |
+| typ_1p20V_25C | SCE_setup_rise | 12 by 15 | D=1 SCD=0 | 96 | 111 | 138 | 107 | 14 | 1155 | 11.6 (over) |
+| typ_1p20V_25C | SCE_setup_rise | 12 by 15 | D=0 SCD=1 | 84 | 96 | 118 | 116 | 8 | 1091 | 9.9 (over) |
+| typ_1p20V_25C | SCE_setup_fall | 12 by 12 | D=1 SCD=0 | 105 | 116 | 161 | 41 | 6 | 1275 | 11.5 (over) |
+| typ_1p20V_25C | SCE_setup_fall | 12 by 12 | D=0 SCD=1 | 39 | 51 | 60 | 152 | 12 | 781 | 7.6 (over) |
+| typ_1p20V_25C | SCE_hold_rise | 15 by 12 | D=1 SCD=0 | 135 | 142 | 194 | 123 | 11 | 1732 | 14.8 (over) |
+| typ_1p20V_25C | SCE_hold_rise | 15 by 12 | D=0 SCD=1 | 45 | 64 | 85 | 344 | 8 | 1301 | 10.9 (over) |
+| typ_1p20V_25C | SCE_hold_fall | 15 by 13 | D=1 SCD=0 | 49 | 68 | 86 | 304 | 8 | 1175 | 10.2 (over) |
+| typ_1p20V_25C | SCE_hold_fall | 15 by 13 | D=0 SCD=1 | 146 | 154 | 176 | 122 | 16 | 1500 | 11.5 (over) |
+| slow_0p90V_m40C | D_setup_rise | 11 by 15 | SCD=1 SCE=0 | 57 | 81 | 119 | 101 | 1 | 1060 | 9.5 (over) |
+| slow_0p90V_m40C | D_setup_rise | 11 by 15 | SCD=0 SCE=0 | 108 | 114 | 135 | 114 | 28 | 1067 | 9.4 (over) |
+| slow_0p90V_m40C | D_setup_fall | 16 by 19 | SCD=1 SCE=0 | 304 | 304 | 403 | 0 | 0 | 2348 | 20.1 (over) |
+| slow_0p90V_m40C | D_setup_fall | 16 by 19 | SCD=0 SCE=0 | 0 | 23 | 30 | 403 | 0 | 992 | 9.1 (over) |
+| slow_0p90V_m40C | D_hold_rise | 16 by 12 | SCD=1 SCE=0 | 192 | 192 | 238 | 0 | 0 | 1842 | 14.5 (over) |
+| slow_0p90V_m40C | D_hold_rise | 16 by 12 | SCD=0 SCE=0 | 0 | 14 | 17 | 476 | 0 | 945 | 7.7 (over) |
+| slow_0p90V_m40C | D_hold_fall | 12 by 13 | SCD=1 SCE=0 | 0 | 13 | 21 | 492 | 0 | 1047 | 8.0 (over) |
+| slow_0p90V_m40C | D_hold_fall | 12 by 13 | SCD=0 SCE=0 | 156 | 156 | 247 | 1 | 1 | 1939 | 14.0 (over) |
+| slow_0p90V_m40C | SCD_setup_rise | 11 by 15 | D=1 SCE=1 | 119 | 136 | 188 | 32 | 0 | 1364 | 11.5 (over) |
+| slow_0p90V_m40C | SCD_setup_rise | 11 by 15 | D=0 SCE=1 | 46 | 54 | 64 | 186 | 21 | 778 | 6.8 (over) |
+| slow_0p90V_m40C | SCD_setup_fall | 16 by 20 | D=1 SCE=1 | 320 | 320 | 411 | 0 | 0 | 2388 | 20.4 (over) |
+| slow_0p90V_m40C | SCD_setup_fall | 16 by 20 | D=0 SCE=1 | 0 | 22 | 30 | 411 | 0 | 992 | 9.1 (over) |
+| slow_0p90V_m40C | SCD_hold_rise | 15 by 11 | D=1 SCE=1 | 165 | 165 | 211 | 0 | 0 | 1669 | 13.9 (over) |
+| slow_0p90V_m40C | SCD_hold_rise | 15 by 11 | D=0 SCE=1 | 0 | 13 | 17 | 422 | 0 | 872 | 7.3 (over) |
+| slow_0p90V_m40C | SCD_hold_fall | 12 by 14 | D=1 SCE=1 | 0 | 14 | 21 | 520 | 0 | 1096 | 8.5 (over) |
+| slow_0p90V_m40C | SCD_hold_fall | 12 by 14 | D=0 SCE=1 | 168 | 168 | 261 | 1 | 1 | 2011 | 14.8 (over) |
+| slow_0p90V_m40C | SCE_setup_rise | 21 by 30 | D=1 SCD=0 | 309 | 356 | 402 | 324 | 11 | 2875 | 29.9 (over) |
+| slow_0p90V_m40C | SCE_setup_rise | 21 by 30 | D=0 SCD=1 | 321 | 344 | 379 | 373 | 35 | 2811 | 28.6 (over) |
+| slow_0p90V_m40C | SCE_setup_fall | 29 by 30 | D=1 SCD=0 | 621 | 671 | 739 | 223 | 5 | 4264 | 39.8 (over) |
+| slow_0p90V_m40C | SCE_setup_fall | 29 by 30 | D=0 SCD=1 | 249 | 287 | 307 | 721 | 46 | 2725 | 27.3 (over) |
+| slow_0p90V_m40C | SCE_hold_rise | 24 by 28 | D=1 SCD=0 | 468 | 508 | 561 | 366 | 10 | 4053 | 36.3 (over) |
+| slow_0p90V_m40C | SCE_hold_rise | 24 by 28 | D=0 SCD=1 | 204 | 242 | 263 | 1039 | 45 | 3234 | 28.7 (over) |
+| slow_0p90V_m40C | SCE_hold_fall | 8 by 9 | D=1 SCD=0 | 0 | 7 | 7 | 176 | 0 | 452 | 4.4 |
+| slow_0p90V_m40C | SCE_hold_fall | 8 by 9 | D=0 SCD=1 | 72 | 72 | 89 | 1 | 1 | 806 | 7.2 (over) |
+Where one state governed throughout a table, the other was searched at 7 to 23 grid points. These are the kit-comparison point, the drawn points and the points where its proof step failed, and its cost is then mostly its proof steps, its preparing run and the reference steps of each worker. Where the governing state changes inside a table, as in every SCE table but SCE_hold_fall at slow_0p90V_m40C and in D and SCD setup with the data rising at slow_0p90V_m40C, each state was searched at a third of the grid points or more. SCE_setup_fall at slow_0p90V_m40C, 29 by 30, took 6989 transients and 67.1 core-minutes over both states, against a budget of 10 core-minutes a state (DR-37).

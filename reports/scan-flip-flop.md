@@ -159,7 +159,7 @@ Run F ran alone on the host with seven workers, and run D beside other runs, so 
 | slow_0p90V_m40C | SCE_hold_rise | 24 by 28 | 43.7 | 44.6 |
 | slow_0p90V_m40C | SCE_hold_fall | 8 by 9 | 8.4 | 7.8 |
 
-The first state of each table is the one named first in the table of side states. Every table and state misses its budget at both corners, and the delay grid misses its own by a factor of 5 to 7. The delay plan measures 24 edges, against 6 for sg13g2_dfrbp_2: the clock under each of the 8 levels of D, SCD and SCE, and the clear under each of the 16 levels of the clock and those pins. Each side state of a constraint table costs as much as a whole table of sg13g2_dfrbp_2 in run C, or up to twice as much. The saving that the architecture allows, leaving a state out of a grid cell where it trails the other by more than 3 ps at all four corners and at the test point, is not built. On the governing counts above it would save most of the second state's searches in the D and SCD tables at typ_1p20V_25C, where one state trails throughout, and little in the SCE tables. These figures stand under `anvet:budget:cell-corner` on `signoff/pending`. The characterisation does not fit CI, which takes the committed files of run D at typ_1p20V_25C and run F at slow_0p90V_m40C.
+The first state of each table is the one named first in the table of side states. Every table and state misses its budget at both corners, and the delay grid misses its own by a factor of 5 to 7. The delay plan measures 24 edges, against 6 for sg13g2_dfrbp_2: the clock under each of the 8 levels of D, SCD and SCE, and the clear under each of the 16 levels of the clock and those pins. Each side state of a constraint table costs as much as a whole table of sg13g2_dfrbp_2 in run C, or up to twice as much. Runs D and F searched every state in full at every point. The proof step that replaced that search, and its runs, are in the cost report, whose runs AA and AB wrote the per-cell files and run records of sg13g2_sdfrbpq_1 that `samples/` now holds.
 
 ## Mapping and the timed path
 
