@@ -657,6 +657,15 @@ def test_hold_where_only_the_other_states_output_still_rule_fails(side_sessions,
     assert made[(HIGH, "capture")].runs == 1
     assert (result.proof_steps, result.failed_proof_steps) == (2, 1)
 
+    # the written switching part seeds later searches from the state that searched it
+    assert result.capture == result.sides[LOW].capture
+    table = ConstraintTable(SCE_HOLD, [0.0, 1.0], [0.0, 1.0], sides=[LOW, HIGH])
+    for x in (0.0, 1.0):
+        for y in (0.0, 1.0):
+            table.points[(x, y)] = result
+    assert table.seeds(0.4, 0.6).main[0] == pytest.approx(result.value)
+    assert table.seeds(0.4, 0.6).for_side(LOW).main[0] == pytest.approx(result.capture)
+
 
 def test_hold_with_both_rules_of_the_other_state_passing_costs_one_search_and_three_steps(side_sessions, tmp_path):
     made = side_sessions({(LOW, "capture"): -0.2000, (LOW, "still"): -0.2500,

@@ -483,7 +483,14 @@ def point_job(setting, table, x, y, seeds, folder, decide=None, open_session=Non
             searched = [side for side in sides if found[side].value is not None]
             governing = max(searched, key=lambda side: found[side].value)
             chosen = found[governing]
-            result = PointResult(chosen.value, chosen.capture, chosen.still, governing=governing)
+
+            # A governing state whose switching rule passed its proof step has no switching hold of its
+            # own, and the written table's switching part, which only seeds later searches, takes the
+            # largest that was searched.
+            capture = chosen.capture
+            if capture is None and raising_variant is not None:
+                capture = max(found[side].capture for side in sides if found[side].capture is not None)
+            result = PointResult(chosen.value, capture, chosen.still, governing=governing)
 
         # the test decides, since the passing end may lie up to the resolution past the true boundary
         if decide is not None and result.within is None:
