@@ -1,6 +1,6 @@
 # Cost of a cell-corner
 
-This report gives the cost of characterising sg13g2_dfrbp_2 at typ_1p20V_25C and slow_0p90V_m40C before and after the changes of the cost repair, the accuracy of the result, and the time that CI takes. Each figure names the run that made it.
+This report gives the cost of characterising sg13g2_dfrbp_2 at typ_1p20V_25C and slow_0p90V_m40C before and after the changes of the cost repair, the accuracy of the result, and the time that CI takes. Its last two sections give the replay of prediction rules and the cost of sg13g2_sdfrbpq_1 with side states decided by proof step. Each figure names the run that made it.
 
 ## Runs
 
