@@ -189,6 +189,19 @@ Every state is searched in full at the kit-comparison point of each table, the s
 
 A refinement test decides whether the larger result lies within 1.5 ps of the written table's interpolation. It holds when one side state fails 1.5 ps below it and every side state passes 1.5 ps above it, the state that governed nearest stepped first. The run record keeps, for each state at each grid point, its searched value or the bound that its proof step gave, each null where the other stands, and its searches, proof steps, failed proof steps, transients and core seconds. A bound is never read as a value. A state's prediction comes from its own searched values only, and where a corner of the point's cell holds a bound, from the written table, which is the governing state's. ``anvet check`` refuses a record in which a grid point of a state holds neither a value nor a bound, or both, with one line naming the table, the state and the point, before any run. The planted fault ``first_side_state_only`` searches only the first side state of a point, and ``proof_step_without_simulation`` takes every proof step as a pass without simulating it. ``tests/test_constraint_refinement.py`` fails on both.
 
+Preparing histories
+~~~~~~~~~~~~~~~~~~~
+
+Every step starts from the state that its preparing edges leave, and a net that no conducting path holds at a full level keeps the charge that those edges left on it. ``benches.floating.history_nets`` lists such nets for a side state from the kit's subcircuit. Every input is at its level before the tested edges and every other net at the logic level of the prepared state, read against half the supply. A low net is full where a chain of conducting NMOS transistors joins it to VSS or to an input at 0, and a high net where a chain of conducting PMOS transistors joins it to VDD or to an input at 1. Every other net is history-dependent. In sg13g2_sdfrbpq_1 with D high and SCD low, net62 is one, since XP4 passes the low of Db to it through a PMOS (DR-41).
+
+Each listed net has two ends, found by simulation at the corner that is built (DR-42). The idle end is its voltage in the present preparation, the held state's DC point. For the other end, the preparation is run once more for each data pin of the ``ff`` group (D, SCD and SCE, the clock and the asynchronous pins never) with one more pulse on that pin, whose return edge's 50% point lies 2 ns, the reference separation, before the first tested edge of a step. The other end is the voltage furthest from the idle end over these pulses. A pulse that moves an output fails the study.
+
+A net is kept where it moves the boundary at the table's kit-comparison point by more than 0.3 ps, a tenth of the check bound. The boundary is searched in the present preparation, and again with the net forced by ``.ic`` to its other end, both to 0.05 ps, since at the tables' 0.25 ps the difference of two searches could stray by as much as the limit. Ends that lie within 1 mV of each other are not searched and count as no shift. The run record keeps, under ``floating``, every listed net of every table, side state and search variant with its two ends, the pulsed pin, the other pins whose pulse leaves it within 5 mV of the same end, its shift and whether it was kept.
+
+A side state with kept nets gains one preparing history for each pulse of the fewest pulses that leave each kept net of every variant at its other end, chosen greedily, a tie going to the pin that the record lists first. A history is a side state of its own, labelled with its pulsed pin, such as ``D=1 SCD=0 history=SCE``, with its own session, predictions and proof steps. It is decided as any side state is, and the largest result is written, so the record's ``governs`` count names the history that governs. A table of sg13g2_dfrbp_2 whose one state has a kept net thus has two states, the present one, labelled with an empty label, and its history.
+
+The check does not reuse the pulses (DR-43). Its own state at the other end of a side state is the present preparation with every kept net set by ``.ic`` to its recorded other end, labelled ``history=forced``, and it is searched at every check point with the other states. At each check point, each kept net is also forced alone to each of its two ends, and one step of each search variant runs at the written value plus the 3 ps check bound. A step that fails is a miss of the table, and its boundary is searched from a 20 ps bracket above the step and reported with its error. A step at the written value itself would fail wherever the interpolation lies a fraction of a picosecond below the boundary, which the check bound allows. The check builds the other end by ``.ic`` and not by an input sequence of its own, which ``signoff/pending`` lists.
+
 Refinement
 ~~~~~~~~~~
 

@@ -39,7 +39,7 @@ def cell_folder(tmp_path):
     shutil.copy(SAMPLE, folder / f"{CELL}.lib")
     record = {"cell": CELL, "corner": CORNER.name, "constraint_tables": {name: {"start_grid": [START, START], "tested": [[0.1679, 0.2926]]}
                                     for name in ("D_setup_rise", "D_setup_fall", "D_hold_rise", "D_hold_fall")},
-              "delay_tested": [[0.0420, 0.00414]]}
+              "delay_tested": [[0.0420, 0.00414]], "floating": {}}
     (folder / f"{CELL}.json").write_text(json.dumps(record))
     return folder
 
@@ -47,17 +47,19 @@ def cell_folder(tmp_path):
 class Direct:
     """Stands in for the direct runs: each answers the written table's value plus a chosen offset."""
 
-    def __init__(self, library, offsets=None, drop=None):
+    def __init__(self, library, offsets=None, drop=None, forced=None):
         self.tables = {(t.pin, t.related_pin, t.timing_type, t.name): t for t in check.written_tables(library, CELL)}
         self.offsets = offsets or {}
         self.drop = drop
+        self.forced = forced or {}
+        self.forced_jobs = []
 
     def value(self, key, x, y):
         written = self.tables[key].interpolate(x, y)
         offset = self.offsets.get(key, 0.0)
         return offset(written) if callable(offset) else written + offset
 
-    def __call__(self, setting, run_folder, delay_points, jobs):
+    def __call__(self, setting, run_folder, delay_points, jobs, forced_jobs=()):
         delays = {}
         for x, y in delay_points:
             measured = {}
@@ -76,9 +78,19 @@ class Direct:
             results.append(PointResult(self.value((table.pin, "CLK", timing_type, f"{table.edge}_constraint"), x, y),
                                        searches=1, transients=5))
 
+        # a forced step passes unless its table names a boundary above the written value and the bound
+        forced = []
+        self.forced_jobs = list(forced_jobs)
+        for _, table, x, y, written, _, ends in forced_jobs:
+            above = self.forced.get(table.name, 0.0)
+            rows = [{"side": label, "net": net, "end": end, "variant": variant, "volts": value,
+                     "at_ns": written + 3 * PS, "passed": above <= 3 * PS}
+                    for label, net, end, volts in ends for variant, value in volts.items()]
+            forced.append((rows, len(rows)))
+
         # every direct edge answers every arc, so the slowest over them is the written value
         edges = bench_for(setting.structure).check_edges()
-        return [delays] * len(edges), len(delay_points), results
+        return [delays] * len(edges), len(delay_points), results, forced
 
 
 def run_check(monkeypatch, cell_folder, tmp_path, direct, seed=check.GATE_SEED):
@@ -115,6 +127,53 @@ def test_bounds_of_the_check(monkeypatch, cell_folder, tmp_path, key, offset, pa
     assert report["passed"] is passed
     missed = [t["table"] for t in report["tables"] if not t["passed"]]
     assert missed == ([] if passed else [f"{key[0]} {key[2]} from {key[1]} {key[3]}"])
+
+
+def studied(cell_folder, table_name):
+    """The run record with one kept net in one table, net5 at 0.1 V and 0.4 V."""
+    path = cell_folder / f"{CELL}.json"
+    record = json.loads(path.read_text())
+    nets = {"net5": {"idle": 0.1, "other": 0.4, "pin": "D", "shift_ps": 4.0}}
+    record["floating"] = {table_name: {"": {"setup": {"boundary_ns": 0.1, "nets": nets, "kept": ["net5"]}}}}
+    path.write_text(json.dumps(record))
+
+
+@pytest.mark.parametrize(("above", "passed"), [(3.01 * PS, False), (2.99 * PS, True)])
+def test_forced_step_just_past_the_bound(monkeypatch, cell_folder, tmp_path, above, passed):
+    studied(cell_folder, "D_setup_rise")
+    direct = Direct(cell_folder / f"{CELL}.lib", forced={"D_setup_rise": above})
+
+    report = run_check(monkeypatch, cell_folder, tmp_path, direct)
+
+    # four points, each with a step at both ends of the one kept net
+    assert len(direct.forced_jobs) == 4
+    assert report["passed"] is passed
+    missed = [t["table"] for t in report["tables"] if not t["passed"]]
+    assert missed == ([] if passed else ["D setup_rising from CLK rise_constraint"])
+    rows = [row for t in report["tables"] for row in t["points"] if "forced_steps" in row]
+    assert len(rows) == 4
+    assert {(step["end"], step["volts"]) for step in rows[0]["forced_steps"]} == {("idle", 0.1), ("other", 0.4)}
+
+
+def test_record_without_a_history_study_fails(monkeypatch, cell_folder, tmp_path):
+    path = cell_folder / f"{CELL}.json"
+    record = json.loads(path.read_text())
+    del record["floating"]
+    path.write_text(json.dumps(record))
+
+    with pytest.raises(check.CheckError, match="no history study"):
+        run_check(monkeypatch, cell_folder, tmp_path, Direct(cell_folder / f"{CELL}.lib"))
+
+
+def test_garbled_history_study_fails(monkeypatch, cell_folder, tmp_path):
+    studied(cell_folder, "D_setup_rise")
+    path = cell_folder / f"{CELL}.json"
+    record = json.loads(path.read_text())
+    del record["floating"]["D_setup_rise"][""]["setup"]["nets"]["net5"]["other"]
+    path.write_text(json.dumps(record))
+
+    with pytest.raises(check.CheckError, match="history study cannot be read"):
+        run_check(monkeypatch, cell_folder, tmp_path, Direct(cell_folder / f"{CELL}.lib"))
 
 
 def test_transition_just_past_two_picoseconds(monkeypatch, cell_folder, tmp_path):

@@ -14,6 +14,8 @@ from .jobs import (CornerLock, Interrupted, LockError, SettingError, StepError, 
                    worker_count)
 from .fixed.characterise import CharacterisationError, characterise_cell
 from .fixed.constraints import ConstraintError
+from .fixed.floating import FloatingError
+from .fixed.histories import HistoryError
 from .fixed.grid import GridError
 from .proof import check, timed_path
 from .ramp import invert, sweep
@@ -25,7 +27,7 @@ PENDING = Path("signoff/pending")
 
 
 CELL_ERRORS = (CharacterisationError, ConstraintError, MeasureError, RunError, GridError, ArcError, BenchError, kit.KitError,
-               liberty.LibertyError, check.CheckError, StepError)
+               liberty.LibertyError, check.CheckError, StepError, FloatingError, HistoryError)
 
 # exit statuses other than 0 and 1
 SETTING_STATUS = 2

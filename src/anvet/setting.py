@@ -20,6 +20,7 @@ class RunSetting:
     delay_grid: tuple
     constraint_grid: tuple
     settle: float
+    histories: tuple = ()
 
     @property
     def cell(self):
@@ -37,7 +38,7 @@ class RunSetting:
     @property
     def key(self):
         """What tells one setting from another where a session is kept for it."""
-        return (self.corner, self.cell, self.fast_slew, self.settle, self.thresholds)
+        return (self.corner, self.cell, self.fast_slew, self.settle, self.thresholds, self.histories)
 
     def record(self):
         return {"kit": str(self.paths.root), "cell": self.cell, "corner": self.corner.name,

@@ -185,3 +185,6 @@ class Bench:
 
     def check_edges(self):
         raise self.refused("check stimulus")
+
+    def history_pins(self):
+        raise self.refused("preparing histories")

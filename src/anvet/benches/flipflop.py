@@ -203,13 +203,19 @@ def searched_tables(structure, roles):
     return constraint_tables(flipflop_arcs(structure, roles))
 
 
+# a side state's preparing history, where it is not the present one, follows its pin levels
+HISTORY = "history"
+
+
 def side_label(side):
     return " ".join(f"{pin}={level}" for pin, level in side)
 
 
 def labelled_side(label):
-    """The side state of a label that side_label wrote; a ValueError where it is not pin=level pairs."""
-    return tuple((pin, int(level)) for pin, level in (part.split("=") for part in label.split()))
+    """The side state of a label that side_label wrote, its history last where it has one; a ValueError
+    where it is not pin=level pairs."""
+    return tuple((pin, level if pin == HISTORY else int(level))
+                 for pin, level in (part.split("=") for part in label.split()))
 
 
 def constraint_plan(structure, roles, table, variant, fast_slew, settle, side=()):
@@ -442,3 +448,6 @@ class FlipFlop(Bench):
 
     def check_edges(self):
         return check_edges(self.structure, self.roles)
+
+    def history_pins(self):
+        return self.roles.constrained

@@ -2,17 +2,18 @@ import json
 import math
 import time
 from collections import Counter
+from dataclasses import replace
 from pathlib import Path
 
 from .. import arcs as arc_rules
 from .. import kit, liberty
 from ..arcs import raised_search
 from ..benches import bench_for
-from ..benches.flipflop import side_label
+from ..benches.flipflop import labelled_side, side_label
 from ..jobs import JobPool, run_jobs
 from ..setting import run_setting
 from ..spice import child_cpu_seconds
-from . import constraints, grid
+from . import constraints, floating, grid
 from .capacitance import capacitance_job, describe_capacitance
 from .delay import DELAY_SESSIONS, DelayGrid, DelayRuns
 from .refinement import ADOPTED_RULE, CONSTRAINT_ROUNDS, RULES, Refinement
@@ -86,6 +87,19 @@ def characterise_cell(paths, corner, cell, out_folder, run_folder, log=print):
     if worst:
         stop_at(worst, grid.REFINE_ROUNDS, "slew", ("load", "pF"))
     log(f"{cell}: delay grid {len(delays.index_1)} by {len(delays.index_2)}")
+
+    # preparing histories of each constraint table's side states
+    with JobPool() as pool:
+        study, study_transients = floating.study_cell(setting, run_folder / "histories", pool)
+    setting = replace(setting, histories=floating.study_histories(study, labelled_side))
+    counts["history study"] += study_transients
+    record["floating"] = study
+    since = phase("history study", since)
+    for table_name, sides in study.items():
+        for label, variants in sides.items():
+            kept = sorted({net for found in variants.values() for net in found["kept"]})
+            if kept:
+                log(f"{cell}: {table_name} with {label or 'its one state'} keeps {', '.join(kept)}")
 
     # setup and hold, refined
     tables, worst = refine_constraints(setting, run_folder / "constraint", lambda line: log(f"{cell}: {line}"))

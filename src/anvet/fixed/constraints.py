@@ -16,6 +16,7 @@ from ..benches.base import (DISTURB_SHARE, PASS_PUSH_OUT, REFERENCE_SEPARATION, 
 from ..jobs import KeptSessions, at_point
 from ..spice import Session, cell_deck, edge_alter
 from . import grid
+from .histories import history_named, pulsed, split_side, with_histories
 from .prepared import MAXIMUM_STEP, PREPARED_LEAD, initial_conditions, loads_for, settled_state
 from .search import RESOLUTION, BracketSearch, Outcome, SearchError, hold_value
 
@@ -150,12 +151,19 @@ class ConstraintSearch:
     tested edges, which makes it several times shorter.
     """
 
-    def __init__(self, setting, plan, folder):
+    def __init__(self, setting, plan, folder, overrides=None):
         paths, corner, structure = setting.paths, setting.corner, setting.structure
         self.corner = corner
         folder = Path(folder)
         state, self.prepare_seconds = prepared_state(setting, plan, folder / "prepare")
         self.prepare_runs = 1
+        self.state = dict(state)
+
+        # a net forced by .ic replaces what the preparing edges left on it
+        for node, volts in (overrides or {}).items():
+            if node not in state:
+                raise MeasureError(f"{plan.title}: {node} is not a net of the prepared state")
+            state[node] = volts
 
         # inputs held at their prepared levels, the tested edges from parameters after a short lead
         self.plan = replace(plan, prepared=0.0, gap=min(plan.gap, PREPARED_LEAD),
@@ -306,9 +314,11 @@ def snake_order(rows, columns):
 
 
 # A session that is closed and opened again repeats its preparing run and its reference steps, so a
-# worker keeps every session of a cell. sg13g2_sdfrbpq_1 needs 36, six setup tables of one variant
-# and six hold tables of two, each in two side states, about 22 MB each.
+# worker keeps every session of a cell, about 22 MB each. sg13g2_sdfrbpq_1 needs 36 without
+# histories, six setup tables of one variant and six hold tables of two, each in two side states,
+# and the pool grows to what a cell's tables, variants, side states and histories need.
 SESSIONS = KeptSessions(48)
+NEEDED_SESSIONS = {}
 
 # one proved point in this many of each table and round is searched in full as well (DR-38)
 AUDIT_SHARE = 20
@@ -318,17 +328,42 @@ def close_sessions():
     SESSIONS.close()
 
 
-def constraint_session(setting, table, variant, folder, side=()):
-    """The ngspice session of this process for one search kind and side state, kept from one point
-    to the next, and whether this call opened it."""
+def table_sides(setting, table):
+    """The side states of a table, each followed by the preparing histories that its run gives it."""
     table = TableKey(*table)
-    key = (str(Path(folder).resolve()), setting.key, table, variant, side)
+    return with_histories(bench_for(setting.structure).constraint_sides(table), setting, table.name)
+
+
+def needed_sessions(setting):
+    """The sessions of every table, search variant, side state and history of a cell."""
+    if setting.key not in NEEDED_SESSIONS:
+        tables = bench_for(setting.structure).constraint_tables()
+        NEEDED_SESSIONS[setting.key] = sum(len(table_sides(setting, table)) * len(search_variants(table.search))
+                                           for table in tables)
+    return NEEDED_SESSIONS[setting.key]
+
+
+def constraint_session(setting, table, variant, folder, side=(), overrides=None):
+    """The ngspice session of this process for one search kind, side state and history, kept from one
+    point to the next, and whether this call opened it. Overrides, node to volts, force nets by .ic."""
+    table = TableKey(*table)
+    SESSIONS.kept = max(SESSIONS.kept, needed_sessions(setting))
+    forced = tuple(sorted((overrides or {}).items()))
+    key = (str(Path(folder).resolve()), setting.key, table, variant, side, forced)
 
     def open_session():
+        levels, name = split_side(side)
         plan = bench_for(setting.structure).constraint_plan(table, variant, setting.fast_slew * NS,
-                                                            setting.constraint_settle, side)
-        name = f"{table.name}_{variant}" + (f"_{side_folder(side)}" if side else "")
-        return ConstraintSearch(setting, plan, Path(folder) / f"worker_{os.getpid()}" / name)
+                                                            setting.constraint_settle, levels)
+        found = dict(overrides or {})
+        if name is not None:
+            history = history_named(setting, table.name, levels, name)
+            if history.pin is not None:
+                plan = pulsed(plan, history.pin)
+            found = {**history.overrides(variant), **found}
+        folder_name = f"{table.name}_{variant}" + (f"_{side_folder(side)}" if side else "")
+        folder_name += "".join(f"_{node.split('.')[-1]}{volts:.4f}" for node, volts in forced)
+        return ConstraintSearch(setting, plan, Path(folder) / f"worker_{os.getpid()}" / folder_name, found)
     return SESSIONS.get(key, open_session)
 
 
@@ -344,7 +379,7 @@ def point_job(setting, table, x, y, seeds, folder, decide=None, open_session=Non
     """
     open_session = open_session or constraint_session
     table = TableKey(*table)
-    sides = sides or bench_for(setting.structure).constraint_sides(table)
+    sides = sides or table_sides(setting, table)
     used, searches, started = {}, {}, {}
     counts = Counter()
     by_side = {side: Counter() for side in sides}
@@ -663,7 +698,7 @@ def grid_job(setting, table, index_1, index_2, folder, open_session=None, sides=
     """Search every point of the starting grid in snake order, each side state seeded from its own
     points before it, and the state that governed at the nearest point searched first."""
     table = TableKey(*table)
-    sides = sides or bench_for(setting.structure).constraint_sides(table)
+    sides = sides or table_sides(setting, table)
     main = {side: [[None] * len(index_2) for _ in index_1] for side in sides}
     written = [[None] * len(index_2) for _ in index_1]
     constraint = ConstraintTable(table, list(index_1), list(index_2), sides=list(sides))

@@ -1,17 +1,18 @@
 import hashlib
 import json
 import random
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from .. import kit, liberty
 from ..arcs import TABLE_PARTS, TIMING_TYPES, TableKey, built
-from ..benches.flipflop import labelled_side, side_label
+from ..benches.flipflop import HISTORY, labelled_side, side_label
 from ..benches.logic import Function
 from ..benches import bench_for
-from ..fixed import constraints, grid
+from ..fixed import constraints, floating, grid
+from ..fixed.histories import FORCED
 from ..fixed.characterise import describe_point
 from ..fixed.search import SEED_WIDTH
 from ..jobs import JobPool, run_jobs
@@ -192,10 +193,15 @@ def check_seeds(table, found, x, y):
 
 
 def side_key(label):
+    """The check's side state for a side state of the run record. A history of the record stands for the
+    check's own state at the same ends, which is forced by .ic."""
     try:
-        return labelled_side(label)
+        side = labelled_side(label)
     except ValueError:
         raise CheckError(f"side state {label!r} of the run record is not pin=level pairs") from None
+    if side and side[-1][0] == HISTORY:
+        side = side[:-1] + ((HISTORY, FORCED),)
+    return side
 
 
 def library_digest(path):
@@ -206,7 +212,12 @@ def describe_edge(job):
     return job[1].label, "its points"
 
 
-def direct_runs(setting, run_folder, delay_points, constraint_jobs):
+def describe_forced(job):
+    return constraints.table_name(job[1]), (f"forced steps at constrained slew {job[2]:.6g} ns, related slew "
+                                            f"{job[3]:.6g} ns")
+
+
+def direct_runs(setting, run_folder, delay_points, constraint_jobs, forced_jobs=()):
     """The delay and transition of each output edge at each point for each direct edge, their
     transient count, and the constraint searches.
 
@@ -220,8 +231,9 @@ def direct_runs(setting, run_folder, delay_points, constraint_jobs):
         found = run_jobs(direct.edge_job, edge_jobs, pool=pool, describe=describe_edge)
         constraint_results = run_jobs(constraints.point_job, constraint_jobs, pool=pool,
                                       describe=describe_point)
+        forced = run_jobs(floating.forced_step_job, list(forced_jobs), pool=pool, describe=describe_forced)
     constraints.close_sessions()
-    return [values for values, _, _ in found], sum(count for _, count, _ in found), constraint_results
+    return [values for values, _, _ in found], sum(count for _, count, _ in found), constraint_results, forced
 
 
 def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log=print):
@@ -243,6 +255,16 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
         setting = setting_from_record(paths, record)
     except SettingRecordError as error:
         raise CheckError(f"{record_path}: {error}") from error
+
+    # the check's own state at the other end of each kept net, forced by .ic
+    study = record.get("floating")
+    if not isinstance(study, dict):
+        raise CheckError(f"{record_path} has no history study of its constraint tables")
+    try:
+        setting = replace(setting, histories=floating.forced_histories(study, labelled_side))
+        ends = {name: floating.forced_ends(study, name) for name in refinement}
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise CheckError(f"{record_path}: the history study cannot be read: {error!r}") from error
 
     structure = setting.structure
     tables = written_tables(library_path, cell)
@@ -272,7 +294,7 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
     delay_points = check_points(index_1, index_2, DELAY_POINTS, seed, f"{cell}:delay", delay_tested)
 
     # constraint points, a list for each table
-    constraint_tables, constraint_points, jobs = [], [], []
+    constraint_tables, constraint_points, jobs, forced_jobs = [], [], [], []
     for table in tables:
         if not measured_as(table, "constraint"):
             continue
@@ -286,8 +308,12 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
         for n, (x, y) in enumerate(points):
             jobs.append((setting, key, x, y, check_seeds(table, refinement[name], x, y), run_folder / "constraint"))
             constraint_points.append((table, (x, y)))
+            if ends[name]:
+                forced_jobs.append((setting, key, x, y, table.interpolate(x, y), run_folder / "forced", ends[name]))
 
-    by_edge, delay_transients, constraint_results = direct_runs(setting, run_folder, delay_points, jobs)
+    by_edge, delay_transients, constraint_results, forced = direct_runs(setting, run_folder, delay_points, jobs,
+                                                                        forced_jobs)
+    forced_by_point = {(job[1], job[2], job[3]): rows for job, (rows, _) in zip(forced_jobs, forced)}
     edges = bench_for(structure).check_edges()
 
     # delay and transition against their tables, each the slowest of the edges that its when allows
@@ -320,10 +346,19 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
             if len(result.sides) > 1:
                 row["sides_ns"] = {side_label(side): part.value for side, part in result.sides.items()}
                 row["governing"] = side_label(result.governing)
+
+        # a kept net forced to either end may not move the boundary past the written value and the bound
+        for row, (x, y) in zip(report["points"], points):
+            steps = forced_by_point.get((key, x, y))
+            if steps is not None:
+                row["forced_steps"] = steps
+                row["passed"] = row["passed"] and all(step["passed"] for step in steps)
+        report["passed"] = all(row["passed"] for row in report["points"])
         reports.append(report)
 
     transients = {"delay": delay_transients,
-                  "constraint": sum(result.transients for result in constraint_results)}
+                  "constraint": sum(result.transients for result in constraint_results),
+                  "forced": sum(count for _, count in forced)}
     return {"cell": cell, "corner": corner.name, "seed": seed, "library": str(library_path),
             "sha256": library_digest(library_path), "transients": transients, "tables": reports,
             "passed": all(report["passed"] for report in reports)}

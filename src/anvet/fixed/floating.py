@@ -1,0 +1,244 @@
+from pathlib import Path
+
+from ..arcs import TableKey, search_variants
+from ..benches import bench_for
+from ..benches.base import MeasureError
+from ..benches.flipflop import labelled_side as labelled_side_of
+from ..benches.flipflop import side_label
+from ..benches.floating import FloatingError, Levels, history_nets, transistors
+from ..jobs import run_jobs
+from .constraints import (CHECK_BOUND, NS, ConstraintSearch, constraint_session, kit_point, prepared_state,
+                          side_folder)
+from .histories import FORCED, History, pulsed
+from .search import BracketSearch, SearchError
+
+PS = 1e-12
+
+# a net is kept where its two ends move the boundary by more than a tenth of the check bound
+KEEP_SHIFT_PS = CHECK_BOUND * 1e3 / 10
+
+# ends closer than this in volts cannot move a step, and no forced search is run for them
+SAME_END = 1e-3
+
+# the forced search starts from a bracket this wide around the present boundary
+FORCED_WIDTH = 10 * PS
+
+# Both searches of the filter end this close to the boundary. At the 0.25 ps of the tables, the
+# difference of two searches could stray by as much as the limit itself.
+FILTER_RESOLUTION = 0.05 * PS
+
+# a pulse leaves a net at its other end where it comes this close to the furthest pulse
+SAME_OTHER_END = 5e-3
+
+# a failed forced step of the check is searched from a bracket this wide above it
+FAILED_WIDTH = 20 * PS
+
+
+def node_levels(state, vdd):
+    """The logic level of every net of a prepared state, named as in the subcircuit."""
+    return {node.split(".")[-1]: int(volts > vdd / 2) for node, volts in state.items()}
+
+
+def other_ends(idle, pulses, nets):
+    """For each net, the pulse that leaves it furthest from its idle end, its voltage there, and every
+    pulse that comes as close to it."""
+    found = {}
+    for net in nets:
+        node = f"xdut.{net}"
+        if node not in idle:
+            raise FloatingError(f"net {net} is not in the prepared state")
+        best = None
+        for pin, state in pulses.items():
+            if node not in state:
+                raise FloatingError(f"net {net} is not in the state after the {pin} pulse")
+            distance = abs(state[node] - idle[node])
+            if best is None or distance > best[0]:
+                best = (distance, pin, state[node])
+        found[net] = {"idle": idle[node], "other": idle[node] if best is None else best[2],
+                      "pin": None if best is None else best[1],
+                      "pins": [] if best is None else [pin for pin, state in pulses.items()
+                                                       if abs(state[node] - best[2]) <= SAME_OTHER_END]}
+    return found
+
+
+def kept_nets(nets):
+    return [net for net, found in nets.items() if abs(found["shift_ps"]) > KEEP_SHIFT_PS]
+
+
+def outputs_unmoved(idle, state, structure, vdd, pin):
+    for output in structure.outputs:
+        node = output.name.lower()
+        if (idle[node] > vdd / 2) != (state[node] > vdd / 2):
+            raise FloatingError(f"a {pin} pulse before the tested edges moves {output.name}")
+
+
+def study_job(setting, table, side, folder):
+    """The history-dependent nets of one side state of a table, their two ends and how far each moves
+    the boundary of each search variant at the table's kit-comparison point, each found by a search
+    with the net forced by .ic to its other end."""
+    table = TableKey(*table)
+    structure, corner = setting.structure, setting.corner
+    bench = bench_for(structure)
+    devices = transistors(setting.paths.netlist, structure.name)
+    x, y = kit_point(*setting.constraint_grid)
+    folder = Path(folder) / f"{table.name}" / (side_folder(side) or "alone")
+    found = {}
+    transients = 0
+    for variant in search_variants(table.search):
+        where = f"{table.name} ({variant})" + (f" with {side_label(side)}" if side else "")
+        try:
+            plan = bench.constraint_plan(table, variant, setting.fast_slew * NS, setting.constraint_settle, side)
+            idle, _ = prepared_state(setting, plan, folder / variant / "idle")
+            levels = node_levels(idle, corner.vdd)
+            levels.update({pin: wave.level for pin, wave in plan.waves.items()})
+            nets = history_nets(devices, Levels(levels, plan.waves))
+            pulses = {}
+            for pin in bench.history_pins():
+                pulses[pin], _ = prepared_state(setting, pulsed(plan, pin), folder / variant / f"after_{pin}")
+                outputs_unmoved(idle, pulses[pin], structure, corner.vdd, pin)
+            ends = other_ends(idle, pulses, nets)
+            transients += 1 + len(pulses)
+
+            # the boundary of the present history at the kit point
+            present = ConstraintSearch(setting, plan, folder / variant / "present")
+            try:
+                present.use_point(x * NS, y * NS)
+                # the first bracket is too wide for the finer resolution, so it is searched at the tables' first
+                search = BracketSearch(present.outcome)
+                coarse = search.find().value
+                search.resolution = FILTER_RESOLUTION
+                boundary = search.find(coarse, FORCED_WIDTH).value
+            finally:
+                transients += present.runs
+                present.close()
+
+            # each net forced to its other end in a session of its own
+            for net, end in ends.items():
+                end["shift_ps"] = 0.0
+                if abs(end["other"] - end["idle"]) < SAME_END:
+                    continue
+                forced = ConstraintSearch(setting, plan, folder / variant / f"forced_{net}",
+                                          {f"xdut.{net}": end["other"]})
+                try:
+                    forced.use_point(x * NS, y * NS)
+                    moved = BracketSearch(forced.outcome, FILTER_RESOLUTION).find(boundary - FORCED_WIDTH / 2,
+                                                                                  FORCED_WIDTH).value
+                    end["shift_ps"] = (moved - boundary) / PS
+                finally:
+                    transients += forced.runs
+                    forced.close()
+        except (FloatingError, MeasureError, SearchError) as error:
+            raise FloatingError(f"{where}: {error}") from error
+        found[variant] = {"boundary_ns": boundary / NS, "nets": ends, "kept": kept_nets(ends)}
+    return {"table": table.name, "side": side_label(side), "point": [x, y], "variants": found,
+            "transients": transients}
+
+
+def describe_study(job):
+    return TableKey(*job[1]).name, f"the history study of {side_label(job[2]) or 'its one state'}"
+
+
+def study_cell(setting, folder, pool=None):
+    """The history study of every constraint table and side state of a cell at its corner, and its
+    transient count."""
+    bench = bench_for(setting.structure)
+    jobs = [(setting, table, side, folder) for table in bench.constraint_tables()
+            for side in bench.constraint_sides(table)]
+    found = run_jobs(study_job, jobs, pool=pool, describe=describe_study)
+    record = {}
+    for (_, table, side, _), study in zip(jobs, found):
+        record.setdefault(TableKey(*table).name, {})[side_label(side)] = study["variants"]
+    return record, sum(study["transients"] for study in found)
+
+
+def covering_pins(reaching):
+    """The fewest pins, taken greedily, of which one reaches each net, where reaching gives for each
+    kept net the pins whose pulse leaves it at its other end. Ties go to the pin named first."""
+    left = {net: pins for net, pins in reaching.items()}
+    for net, pins in left.items():
+        if not pins:
+            raise FloatingError(f"kept net {net} has no pulse that leaves it at its other end")
+    order = []
+    for pins in left.values():
+        order.extend(pin for pin in pins if pin not in order)
+    chosen = []
+    while left:
+        pin = max(order, key=lambda pin: (sum(pin in pins for pins in left.values()), -order.index(pin)))
+        chosen.append(pin)
+        left = {net: pins for net, pins in left.items() if pin not in pins}
+    return chosen
+
+
+def study_histories(record, labelled_side):
+    """The preparing histories that a study gives: for each side state with kept nets, the fewest
+    pulses that leave each of them at its other end, one history each."""
+    found = []
+    for table_name, sides in record.items():
+        for label, variants in sides.items():
+            reaching = {f"{net} ({variant})": study["nets"][net]["pins"]
+                        for variant, study in variants.items() for net in study["kept"]}
+            try:
+                pins = covering_pins(reaching)
+            except FloatingError as error:
+                raise FloatingError(f"{table_name} with {label or 'its one state'}: {error}") from None
+            found.extend((table_name, labelled_side(label), History(pin, pin=pin)) for pin in pins)
+    return tuple(found)
+
+
+def forced_histories(record, labelled_side):
+    """The check's own state for each side state with kept nets: the present preparation with every
+    kept net set by .ic to its other end."""
+    found = []
+    for table_name, sides in record.items():
+        for label, variants in sides.items():
+            forced = tuple((variant, f"xdut.{net}", study["nets"][net]["other"])
+                           for variant, study in variants.items() for net in study["kept"])
+            if forced:
+                found.append((table_name, labelled_side(label), History(FORCED, forced=forced)))
+    return tuple(found)
+
+
+def forced_ends(record, table_name):
+    """Each kept net of a table's side states with its two measured ends, for the check's steps:
+    (side label, net, end name, {variant: volts})."""
+    found = []
+    for label, variants in record.get(table_name, {}).items():
+        nets = []
+        for study in variants.values():
+            nets.extend(net for net in study["kept"] if net not in nets)
+        for net in nets:
+            for end in ("idle", "other"):
+                volts = {variant: study["nets"][net][end] for variant, study in variants.items()
+                         if net in study["nets"]}
+                found.append((label, net, end, volts))
+    return found
+
+
+def forced_step_job(setting, table, x, y, written, folder, ends):
+    """The check's steps at one point: one step at the written value plus the check bound for each kept
+    net at each measured end, and for a step that fails, the boundary searched in that state. Returns
+    the rows and the transient count."""
+    table = TableKey(*table)
+    at = written + CHECK_BOUND
+    rows, transients = [], 0
+    for label, net, end, volts in ends:
+        side = labelled_side_of(label)
+        for variant, value in volts.items():
+            run, _ = constraint_session(setting, table, variant, folder, side, {f"xdut.{net}": value})
+            before = run.runs
+            try:
+                run.use_point(x * NS, y * NS)
+                passed = run.passes(at * NS)
+                row = {"side": label, "net": net, "end": end, "variant": variant, "volts": value, "at_ns": at,
+                       "passed": passed}
+                if not passed:
+                    found = BracketSearch(run.outcome).find(None, FAILED_WIDTH, failing=at * NS).value / NS
+                    row.update(ngspice_ns=found, error_ns=found - written)
+            except (MeasureError, SearchError) as error:
+                raise FloatingError(f"{table.name} ({variant}) with {label or 'its one state'}, {net} at its "
+                                    f"{end} end, at constrained slew {x:.6g} ns, related slew {y:.6g} ns: "
+                                    f"{error}") from error
+            finally:
+                transients += run.runs - before
+            rows.append(row)
+    return rows, transients

@@ -1,0 +1,75 @@
+import copy
+from dataclasses import dataclass, replace
+
+from ..benches.base import REFERENCE_SEPARATION, full_ramp
+from ..benches.flipflop import HISTORY
+from .prepared import PREPARED_LEAD
+
+# the check's own state, the present preparation with the kept nets set by .ic
+FORCED = "forced"
+
+
+class HistoryError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class History:
+    """One preparing history of a side state: a pulse on an input pin whose return edge comes the
+    reference separation before the tested edges, or the present preparation with nets set by .ic,
+    each as (variant, node, volts)."""
+    name: str
+    pin: str | None = None
+    forced: tuple = ()
+
+    def overrides(self, variant):
+        return {node: volts for found, node, volts in self.forced if found == variant}
+
+
+def history_side(side, name):
+    return tuple(side) + ((HISTORY, name),)
+
+
+def split_side(side):
+    """A side state's pin levels and the name of its history, None for the present one."""
+    side = tuple(side)
+    if side and side[-1][0] == HISTORY:
+        return side[:-1], side[-1][1]
+    return side, None
+
+
+def histories_of(setting, table_name, side):
+    return [history for name, found, history in setting.histories if name == table_name and found == tuple(side)]
+
+
+def history_named(setting, table_name, side, name):
+    for history in histories_of(setting, table_name, side):
+        if history.name == name:
+            return history
+    raise HistoryError(f"{table_name}: no history {name!r} for side state {side!r}")
+
+
+def with_histories(sides, setting, table_name):
+    """The side states of a table, each followed by its own histories."""
+    found = []
+    for side in sides:
+        found.append(tuple(side))
+        found.extend(history_side(side, history.name) for history in histories_of(setting, table_name, side))
+    return found
+
+
+def pulsed(plan, pin):
+    """The plan with one more pulse on pin at the end of its preparing edges. The state is read so that
+    the return edge's midpoint lies the reference separation before the first tested edge of a step."""
+    if pin not in plan.waves:
+        raise HistoryError(f"{plan.title}: {pin} is not an input")
+    if pin == plan.clock:
+        raise HistoryError(f"{plan.title}: a clock pulse is not a preparing history")
+    waves = copy.deepcopy(plan.waves)
+    level = waves[pin].level
+    fast = full_ramp(plan.fast_slew)
+    waves[pin].move(plan.prepared, 1 - level, fast)
+    back = plan.prepared + fast + plan.gap
+    waves[pin].move(back, level, fast)
+    read = back + fast / 2 + REFERENCE_SEPARATION - min(plan.gap, PREPARED_LEAD)
+    return replace(plan, waves=waves, prepared=read - plan.gap, title=f"{plan.title}, after a {pin} pulse")

@@ -1,0 +1,326 @@
+import json
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from anvet import kit
+from anvet.arcs import TableKey
+from anvet.benches import bench_for
+from anvet.benches.base import DISTURB_SHARE, PASS_PUSH_OUT, REFERENCE_SEPARATION, full_ramp
+from anvet.benches.flipflop import labelled_side, side_label
+from anvet.benches.floating import FloatingError, Levels, history_nets, transistors
+from anvet.corner import parse_corner
+from anvet.fixed import floating
+from anvet.fixed.constraints import (NS, Seeds, point_job, prepared_state, separation_times, table_sides,
+                                    tested_sources)
+from anvet.fixed.histories import History, history_side, pulsed, split_side, with_histories
+from anvet.fixed.prepared import PREPARED_LEAD, loads_for
+from anvet.setting import run_setting
+from anvet.spice import cell_deck, parse_measures, run_batch
+
+ROOT = Path(__file__).resolve().parents[1]
+SMALL = ROOT / "tests" / "cases" / "floating" / "small.spice"
+SCAN = "sg13g2_sdfrbpq_1"
+SCE_HOLD_RISE = TableKey("hold", "rise", "SCE")
+D_HIGH_SCD_LOW = (("D", 1), ("SCD", 0))
+
+
+def small_levels(**inputs):
+    levels = {"off_stack": 0, "top": 1, "on_node": 0, "low_source": 0, "weak_low": 0, "strong_low": 0,
+              "stack_low": 0, "stack_high": 1, "y": 1}
+    levels.update(inputs)
+    return Levels(levels, inputs)
+
+
+# the finder on a netlist written for it
+
+def test_finder_lists_each_net_that_no_path_gives_its_level():
+    devices = transistors(SMALL, "small")
+
+    found = history_nets(devices, small_levels(A=0, B=0, C=1))
+
+    # a stack with both off, a PMOS passing a low, an NMOS passing a high below an off device
+    assert found == ["off_stack", "weak_low", "stack_high"]
+
+
+def test_finder_follows_the_gates():
+    devices = transistors(SMALL, "small")
+
+    # with A high, XN1 ties the stack to VSS and XP1 no longer passes a low
+    found = history_nets(devices, small_levels(A=1, B=0, C=1, top=0, stack_high=0, stack_low=0))
+
+    assert "off_stack" not in found
+    assert "stack_high" not in found
+    assert "weak_low" in found
+
+
+def test_a_net_without_a_level_fails():
+    devices = transistors(SMALL, "small")
+    levels = small_levels(A=0, B=0, C=1)
+    del levels["weak_low"]
+
+    with pytest.raises(FloatingError, match="net weak_low has no level"):
+        history_nets(devices, levels)
+
+
+def test_missing_subcircuit_fails_by_name():
+    with pytest.raises(FloatingError, match="subcircuit nokit_cell not found"):
+        transistors(SMALL, "nokit_cell")
+
+
+def test_garbled_subcircuit_fails_by_name():
+    with pytest.raises(FloatingError, match="subcircuit garbled .* not a four-terminal transistor line"):
+        transistors(SMALL, "garbled")
+
+
+def test_unreadable_netlist_fails():
+    with pytest.raises(FloatingError, match="cannot be read"):
+        transistors(SMALL.with_name("absent.spice"), "small")
+
+
+# the sensitivity filter and the ends
+
+@pytest.mark.parametrize(("shift", "kept"), [(0.31, True), (0.29, False), (-0.31, True), (-0.29, False)])
+def test_filter_just_past_its_limit(shift, kept):
+    nets = {"net62": {"idle": 0.19, "other": 0.4, "pin": "SCE", "shift_ps": shift}}
+
+    assert floating.kept_nets(nets) == (["net62"] if kept else [])
+
+
+@pytest.mark.parametrize("order", [("D", "SCE"), ("SCE", "D")])
+def test_other_end_is_the_furthest_pulse_in_either_order(order):
+    idle = {"xdut.net62": 0.19}
+    pulses = {"D": {"xdut.net62": 0.36}, "SCE": {"xdut.net62": 0.40}}
+
+    found = floating.other_ends(idle, {pin: pulses[pin] for pin in order}, ["net62"])
+
+    assert found["net62"] == {"idle": 0.19, "other": 0.40, "pin": "SCE", "pins": ["SCE"]}
+
+
+@pytest.mark.parametrize("order", [("D", "SCE"), ("SCE", "D")])
+def test_every_pulse_as_close_as_the_furthest_reaches_the_other_end(order):
+    idle = {"xdut.net7": 0.809}
+    pulses = {"D": {"xdut.net7": 1.3891}, "SCE": {"xdut.net7": 1.3894}}
+
+    found = floating.other_ends(idle, {pin: pulses[pin] for pin in order}, ["net7"])
+
+    assert found["net7"]["other"] == 1.3894
+    assert sorted(found["net7"]["pins"]) == ["D", "SCE"]
+
+
+@pytest.mark.parametrize(("reaching", "chosen"), [
+    ({"net62": ["SCE"], "net7": ["D", "SCE"]}, ["SCE"]),
+    ({"net7": ["D", "SCE"], "net62": ["SCE"]}, ["SCE"]),
+    ({"net62": ["SCE"], "net9": ["D"]}, ["SCE", "D"]),
+    ({"net9": ["D"], "net62": ["SCE"]}, ["D", "SCE"]),
+])
+def test_fewest_pulses_reach_every_kept_net(reaching, chosen):
+    assert floating.covering_pins(reaching) == chosen
+
+
+def test_a_kept_net_that_no_pulse_reaches_fails():
+    with pytest.raises(FloatingError, match="net62 has no pulse"):
+        floating.covering_pins({"net62": []})
+
+
+def test_other_end_of_a_net_missing_from_the_state_fails():
+    with pytest.raises(FloatingError, match="net62 is not in the prepared state"):
+        floating.other_ends({"xdut.net7": 0.8}, {"D": {"xdut.net7": 1.3}}, ["net62"])
+
+
+def test_histories_of_a_study():
+    nets = {"net62": {"idle": 0.19, "other": 0.4, "pin": "SCE", "pins": ["SCE"], "shift_ps": 3.3},
+            "net63": {"idle": 0.0, "other": -0.24, "pin": "SCD", "pins": ["SCD"], "shift_ps": 0.1}}
+    study = {"SCE_hold_rise": {"D=1 SCD=0": {"capture": {"boundary_ns": -0.18, "nets": nets, "kept": ["net62"]},
+                                             "still": {"boundary_ns": -0.22, "nets": nets, "kept": ["net62"]}},
+                               "D=0 SCD=1": {"capture": {"boundary_ns": -0.2, "nets": {}, "kept": []}}}}
+
+    found = floating.study_histories(study, labelled_side)
+
+    assert found == (("SCE_hold_rise", D_HIGH_SCD_LOW, History("SCE", pin="SCE")),)
+    forced = floating.forced_histories(study, labelled_side)
+    assert forced[0][2].overrides("still") == {"xdut.net62": 0.4}
+    assert floating.forced_ends(study, "SCE_hold_rise") == [
+        ("D=1 SCD=0", "net62", "idle", {"capture": 0.19, "still": 0.19}),
+        ("D=1 SCD=0", "net62", "other", {"capture": 0.4, "still": 0.4})]
+
+
+def test_history_side_labels_read_back():
+    side = history_side(D_HIGH_SCD_LOW, "SCE")
+
+    assert side_label(side) == "D=1 SCD=0 history=SCE"
+    assert labelled_side(side_label(side)) == side
+    assert split_side(side) == (D_HIGH_SCD_LOW, "SCE")
+    assert split_side(D_HIGH_SCD_LOW) == (D_HIGH_SCD_LOW, None)
+
+
+def test_each_side_state_is_followed_by_its_histories():
+    class Setting:
+        histories = (("SCE_hold_rise", D_HIGH_SCD_LOW, History("SCE", pin="SCE")),)
+
+    sides = with_histories([(("D", 0), ("SCD", 1)), D_HIGH_SCD_LOW], Setting, "SCE_hold_rise")
+
+    assert sides == [(("D", 0), ("SCD", 1)), D_HIGH_SCD_LOW, history_side(D_HIGH_SCD_LOW, "SCE")]
+
+
+# the kit's scan flip-flop
+
+@pytest.fixture(scope="module")
+def typical():
+    return run_setting(kit.kit_paths(), parse_corner("typ_1p20V_25C"), SCAN)
+
+
+def scan_plan(setting, variant="capture"):
+    return bench_for(setting.structure).constraint_plan(SCE_HOLD_RISE, variant, setting.fast_slew * NS,
+                                                        setting.constraint_settle, D_HIGH_SCD_LOW)
+
+
+def test_pulse_returns_the_reference_separation_before_the_tested_edges(typical):
+    plan = scan_plan(typical)
+
+    found = pulsed(plan, "SCE")
+
+    start, end = found.waves["SCE"].points[-2][0], found.waves["SCE"].points[-1][0]
+    middle = (start + end) / 2
+    read = found.prepared + found.gap
+
+    # a step starts from the state read here, its first tested edge no sooner than the lead
+    ramp = full_ramp(0.1 * NS)
+    step = type(plan)(**{**plan.__dict__, "prepared": 0.0, "gap": min(plan.gap, PREPARED_LEAD)})
+    clock_start, data_start, _ = separation_times(step, 0.0, ramp, ramp)
+    assert min(clock_start, data_start) == pytest.approx(PREPARED_LEAD, abs=1e-15)
+    assert read + PREPARED_LEAD - middle == pytest.approx(REFERENCE_SEPARATION)
+    assert found.waves["SCE"].level == plan.waves["SCE"].level
+    assert len(plan.waves["SCE"].points) + 4 == len(found.waves["SCE"].points)
+
+
+def test_clock_pulse_is_refused(typical):
+    with pytest.raises(Exception, match="clock pulse"):
+        pulsed(scan_plan(typical), "CLK")
+
+
+def test_finder_on_the_scan_flip_flop(typical, tmp_path):
+    plan = scan_plan(typical)
+    state, _ = prepared_state(typical, plan, tmp_path)
+    levels = floating.node_levels(state, typical.corner.vdd)
+    levels.update({pin: wave.level for pin, wave in plan.waves.items()})
+
+    found = history_nets(transistors(typical.paths.netlist, SCAN), Levels(levels, plan.waves))
+
+    # XP4 passes Db's low to net62 through a PMOS, and XN3 and XN4 are both off around net63
+    assert "net62" in found
+    assert "net63" in found
+    assert "db" not in found
+
+
+@pytest.mark.parametrize(("corner", "idle"), [("typ_1p20V_25C", 0.189), ("slow_0p90V_m40C", 0.175)])
+def test_both_ends_of_net62(corner, idle, tmp_path):
+    setting = run_setting(kit.kit_paths(), parse_corner(corner), SCAN)
+    plan = scan_plan(setting)
+
+    present, _ = prepared_state(setting, plan, tmp_path / "idle")
+    after, _ = prepared_state(setting, pulsed(plan, "SCE"), tmp_path / "after")
+
+    # the held state's DC point, and a level well above it and below the rail 2 ns after SCE last
+    # pulled net62 to VDD
+    assert present["xdut.net62"] == pytest.approx(idle, abs=0.002)
+    assert idle + 0.1 < after["xdut.net62"] < setting.corner.vdd - 0.1
+
+
+def test_study_keeps_net62_and_drops_net63(typical, tmp_path):
+    found = floating.study_job(typical, SCE_HOLD_RISE, D_HIGH_SCD_LOW, tmp_path)
+
+    capture = found["variants"]["capture"]
+    assert "net62" in capture["kept"]
+    assert "net63" not in capture["kept"]
+    assert capture["nets"]["net62"]["shift_ps"] > floating.KEEP_SHIFT_PS
+    assert abs(capture["nets"]["net63"]["shift_ps"]) <= floating.KEEP_SHIFT_PS
+    assert found["point"] == [0.51636, 0.51636]
+    assert json.loads(json.dumps(found)) == found
+
+
+# the check's forced steps on the committed record of the scan flip-flop
+
+RECORD = ROOT / "samples" / "records" / "typ_1p20V_25C" / f"{SCAN}.json"
+POINT = (2.0926, 0.88968)
+
+
+def test_forced_steps_catch_a_dropped_history(typical, tmp_path):
+    study = json.loads(RECORD.read_text())["floating"]
+    setting = replace(typical, histories=floating.study_histories(study, labelled_side))
+    sides = [side for side in table_sides(setting, SCE_HOLD_RISE) if split_side(side)[0] == D_HIGH_SCD_LOW]
+    ends = [end for end in floating.forced_ends(study, SCE_HOLD_RISE.name) if end[0] == "D=1 SCD=0"]
+    assert {end[1] for end in ends} >= {"net62"}
+
+    # every history of the state searched in full, seeded near the value of DR-40
+    seed = -0.2852
+    result = point_job(setting, SCE_HOLD_RISE, *POINT, Seeds((seed, None), (seed, None)), tmp_path / "search",
+                       sides=sides)
+    rows, transients = floating.forced_step_job(typical, SCE_HOLD_RISE, *POINT, result.value, tmp_path / "forced",
+                                                ends)
+
+    assert transients > 0
+    assert {(row["net"], row["end"]) for row in rows} >= {("net62", "idle"), ("net62", "other")}
+    assert all(row["passed"] for row in rows), [row for row in rows if not row["passed"]]
+
+
+def plain_step(setting, plan, separation, slews, folder):
+    """One batch transient from time zero through the preparing edges, any history pulse and the tested
+    edges, with no .ic, and what the pass rules read from it."""
+    corner, structure = setting.corner, setting.structure
+    vdd = corner.vdd
+
+    # the tested edges keep the lead that a step of a prepared session gives them
+    plan = replace(plan, prepared=plan.prepared + min(plan.gap, PREPARED_LEAD))
+    ramps = [full_ramp(slew) for slew in slews]
+    clock_start, data_start, stop = separation_times(plan, separation, *ramps)
+    params = {"load": 1e-15, "tc": clock_start, "td": data_start, "rc": ramps[1], "rd": ramps[0]}
+    deck = cell_deck(setting.paths, corner, structure.name, structure.ports, tested_sources(plan, vdd),
+                     loads_for(structure), params, "plain deck")
+    node = plan.output.lower()
+    direction = "rise" if plan.target_level == 1 else "fall"
+    lines = [f".tran 5e-12 {stop:.9e}",
+             f".meas tran clock_mid when v({plan.clock.lower()})={vdd / 2:.6g} cross=1 td={clock_start:.6e}",
+             f".meas tran output_max max v({node}) from={clock_start:.6e} to={stop:.6e}",
+             f".meas tran output_min min v({node}) from={clock_start:.6e} to={stop:.6e}",
+             f".meas tran output_end find v({node}) at={stop - 1e-12:.9e}"]
+    if plan.target_level != plan.start_level:
+        lines.append(f".meas tran output_mid when v({node})={vdd / 2:.6g} {direction}=1 td={clock_start:.6e}")
+    head, tail = deck.rsplit(".end", 1)
+    output, _ = run_batch(setting.paths, folder, "plain", head + "\n".join(lines) + "\n.end" + tail)
+    values = parse_measures(output)
+    end = values["output_end"] / vdd
+    return {"captured": end > 0.9 if plan.target_level == 1 else end < 0.1,
+            "clock_to_output": values["output_mid"] - values["clock_mid"] if "output_mid" in values else None,
+            "excursion": values["output_max"] if plan.start_level == 0 else vdd - values["output_min"]}
+
+
+def plain_hold_passes(setting, plans, separation, slews, folder):
+    capture, still = plans
+    reference = plain_step(setting, capture, REFERENCE_SEPARATION, (setting.fast_slew * NS, slews[1]),
+                           folder / "reference")
+    found = plain_step(setting, capture, separation, slews, folder / "capture")
+    kept = plain_step(setting, still, separation, slews, folder / "still")
+    return (found["captured"] and found["clock_to_output"] is not None
+            and found["clock_to_output"] <= PASS_PUSH_OUT * reference["clock_to_output"]
+            and kept["excursion"] <= DISTURB_SHARE * setting.corner.vdd)
+
+
+def test_written_hold_agrees_with_a_plain_deck(typical, tmp_path):
+    table = json.loads(RECORD.read_text())["constraint_tables"][SCE_HOLD_RISE.name]
+    i, j = table["grid"][0].index(POINT[0]), table["grid"][1].index(POINT[1])
+    written = table["values"][i][j]
+    governing = [label for label, side in table["sides"].items() if side["values"][i][j] == written]
+    side, history = split_side(labelled_side(governing[0]))
+
+    plans = []
+    for variant in ("capture", "still"):
+        plan = bench_for(typical.structure).constraint_plan(SCE_HOLD_RISE, variant, typical.fast_slew * NS,
+                                                            typical.constraint_settle, side)
+        plans.append(plan if history is None else pulsed(plan, history))
+    slews = (POINT[0] * NS, POINT[1] * NS)
+
+    # the plain deck's boundary lies within 0.5 ps of the written value
+    assert plain_hold_passes(typical, plans, (written + 0.0005) * NS, slews, tmp_path / "above")
+    assert not plain_hold_passes(typical, plans, (written - 0.0005) * NS, slews, tmp_path / "below")
