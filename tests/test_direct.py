@@ -192,7 +192,7 @@ def test_delay_plan_agrees_with_the_checks_own_stimulus(tmp_path):
     plan = delay.DelayGrid(*setting.delay_grid, delay.DelayRuns(setting, tmp_path / "plan"))
     plan.simulate([(slew, load)], "test")
     delay.DELAY_SESSIONS.close()
-    by_edge, _, _ = check.direct_runs(setting, tmp_path / "check", [(slew, load)], [])
+    by_edge, _, _, _ = check.direct_runs(setting, tmp_path / "check", [(slew, load)], [])
     edges = FlipFlop(setting.structure).check_edges()
 
     misses = []

@@ -256,16 +256,6 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
     except SettingRecordError as error:
         raise CheckError(f"{record_path}: {error}") from error
 
-    # the check's own state at the other end of each kept net, forced by .ic
-    study = record.get("floating")
-    if not isinstance(study, dict):
-        raise CheckError(f"{record_path} has no history study of its constraint tables")
-    try:
-        setting = replace(setting, histories=floating.forced_histories(study, labelled_side))
-        ends = {name: floating.forced_ends(study, name) for name in refinement}
-    except (KeyError, TypeError, ValueError, AttributeError) as error:
-        raise CheckError(f"{record_path}: the history study cannot be read: {error!r}") from error
-
     structure = setting.structure
     tables = written_tables(library_path, cell)
     found = {(t.pin, t.related_pin, t.timing_type, t.when, t.name): t for t in tables}
@@ -282,6 +272,16 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
             constraints.recorded_sides(name, found_table)
         except constraints.ConstraintError as error:
             raise CheckError(f"{record_path}: {error}") from error
+
+    # the check's own state at the other end of each kept net, forced by .ic
+    study = record.get("floating")
+    if not isinstance(study, dict):
+        raise CheckError(f"{record_path} has no history study of its constraint tables")
+    try:
+        setting = replace(setting, histories=floating.forced_histories(study, labelled_side))
+        ends = {name: floating.forced_ends(study, name) for name in refinement}
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise CheckError(f"{record_path}: the history study cannot be read: {error!r}") from error
 
     run_folder = Path(run_folder)
 
