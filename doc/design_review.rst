@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the design review of the plan, made before any design work. The second holds a set of cases raised against the plan and the specification after the first slice, the third the findings DR-12 to DR-18, the fourth DR-19 to DR-24, the fifth DR-25 to DR-29, the sixth DR-30 and DR-34, and the seventh DR-35 to DR-39. This page records each finding, what the project did about it, and the test, run or pending row that covers it. A finding whose part is not built yet stands on ``signoff/pending`` under the row named here, and its rule is written into that row.
+The first table holds the findings of the design review of the plan, made before any design work. The second holds a set of cases raised against the plan and the specification after the first slice, the third the findings DR-12 to DR-18, the fourth DR-19 to DR-24, the fifth DR-25 to DR-29, the sixth DR-30 and DR-34, the seventh DR-35 to DR-39, and the eighth DR-40 to DR-44. This page records each finding, what the project did about it, and the test, run or pending row that covers it. A finding whose part is not built yet stands on ``signoff/pending`` under the row named here, and its rule is written into that row.
 
 First review
 ------------
@@ -302,3 +302,43 @@ DR-35 to DR-39 are the sixth round of the shared design review, raised against t
      - A pulse-width state decided by a proof step has no first bracket, whose passing end the plan defines as the reference run.
      - A proved pulse-width state keeps its own reference run at each slew.
      - Open until the pulse-width tables are built, under ``anvet:unbuilt:arc/min_pulse_width``.
+
+Floating nodes
+--------------
+
+DR-40 came from direct runs of the committed samples of sg13g2_sdfrbpq_1 with a deck written apart from the project's, and from the project's own search with one node of its prepared state overridden. DR-41 to DR-44 are the seventh round of the shared design review, raised against the plan's section on floating nodes and the preparing history before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-40
+     - high
+     - The SCE rising tables of sg13g2_sdfrbpq_1 with D high and SCD low followed the charge that the preparing edges left on the scan mux node net62, 0.189 V at typ_1p20V_25C and 0.175 V at slow_0p90V_m40C. Over 0 V to VDD that charge moves the SCE rising hold by 10.4 ps at typ_1p20V_25C and 28.3 ps at slow_0p90V_m40C, and the check shared the preparation.
+     - History-dependent nets are found from the netlist, each side state with kept nets gains the preparing histories that leave them at their other ends, each history is decided as a side state and the largest result is written, and the check forces the kept nets to both ends (method, section Preparing histories).
+     - POINTS40
+   * - DR-41
+     - high
+     - A rule of cut channel paths misses net62, which XP4 joins to Db through a PMOS, lists net63 and net7, and misses net3 and net12.
+     - A net is history-dependent where no conducting path gives it a full level, NMOS to a low and PMOS to a high, with every input at its level before the tested edges. It is kept where forcing it to its other end moves the boundary at the kit-comparison point by more than 0.3 ps, searched to 0.05 ps.
+     - ``tests/test_floating.py`` runs the finder on a netlist written for it and on the kit's cell, where it lists net62 and net63 with D high and SCD low, and the study of SCE hold rising at typ_1p20V_25C keeps net62 and drops net63. The filter is tested 0.01 ps past its limit on both sides and in both signs. ``reports/floating-nodes.md`` lists every net with its measured shift.
+   * - DR-42
+     - high
+     - The preparation leaves net62 at the held state's DC point, and a fixed set of histories with no age could write anything across the span.
+     - The idle end is the present preparation's voltage. The other end is the voltage furthest from it over one more pulse on each data pin, whose return edge's 50% point lies 2 ns before the first tested edge. Both are found at every corner that is built.
+     - ``tests/test_floating.py`` reads both ends of net62 back at both sample corners. ENDS42
+   * - DR-43
+     - high
+     - The check searched the histories that it checked, and a 10%-of-VDD guard lets a net 0.12 V outside the histories move the hold by 3 ps.
+     - The check searches each side state with its own state at the other ends, the present preparation with the kept nets forced by ``.ic``, and at each check point steps once with each kept net forced alone to each end at the written value plus the 3 ps bound. A failing step is a check miss of the table, searched and reported with its error. The check reaches the other ends by ``.ic`` and runs no input sequence of its own, which ``signoff/pending`` lists as ``anvet:unbuilt:check/history-sequences``.
+     - The planted fault ``history_dropped`` drops the histories from the side states. ``tests/test_floating.py`` searches SCE hold rising at typ_1p20V_25C and (2.0926, 0.88968) ns with the histories of the committed record and steps the check's forced states at the result, which fails under the fault. ``tests/test_check.py`` holds a forced step 0.01 ps past the bound on either side, and a record with no history study or a garbled one. CHECK43
+   * - DR-44
+     - medium
+     - Two to sixteen histories a side state would grow the cost and overfill a pool of eight sessions.
+     - Histories count inside their side state's budget line. A side state gets the fewest pulses that leave every kept net of every variant at its other end. The kept-session pool grows to the sessions of every table, variant, side state and history of the cell, and preparing runs and the study's transients are counted.
+     - COST44

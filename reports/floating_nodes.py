@@ -2,13 +2,18 @@ import argparse
 import json
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 from anvet import kit
+from anvet.arcs import TableKey
+from anvet.benches.flipflop import labelled_side, side_label
 from anvet.corner import parse_corner
-from anvet.fixed.floating import KEEP_SHIFT_PS, study_cell
-from anvet.jobs import JobPool
-from anvet.setting import run_setting
+from anvet.fixed import constraints
+from anvet.fixed.floating import KEEP_SHIFT_PS, forced_histories, study_cell
+from anvet.fixed.grid import bilinear
+from anvet.jobs import JobPool, run_jobs
+from anvet.setting import run_setting, setting_from_record
 from anvet.spice import child_cpu_seconds
 
 
@@ -22,6 +27,48 @@ def run_study(corner_name, cell, out, run):
     found = {"cell": cell, "corner": corner_name, "run": run, "floating": study, "transients": transients,
              "core_seconds": round(child_cpu_seconds() - cpu, 1), "wall_seconds": round(time.time() - started, 1)}
     Path(out).write_text(json.dumps(found, indent=1) + "\n")
+
+
+# the points of DR-40 in the design review, in ns
+ISSUE_POINTS = {"SCE_hold_rise": (2.0926, 0.88968), "SCE_setup_rise": (0.14304, 0.14304)}
+
+
+def point_job_of(setting, table, x, y, folder):
+    return constraints.point_job(setting, table, x, y, constraints.Seeds(), folder)
+
+
+def run_points(record_path, out, run):
+    """Every side state of the SCE rising tables, with the check's own state at the other ends forced by
+    .ic, searched in full at the points of DR-40, beside the written value there."""
+    record = json.loads(Path(record_path).read_text())
+    setting = setting_from_record(kit.kit_paths(), record)
+    setting = replace(setting, histories=forced_histories(record["floating"], labelled_side))
+    jobs, written = [], []
+    for name, (x, y) in ISSUE_POINTS.items():
+        table = record["constraint_tables"][name]
+        pin, search, edge = name.split("_")
+        key = TableKey(search, edge, pin)
+        jobs.append((setting, key, x, y, Path("build") / "histories" / "points" / record["corner"]))
+        written.append(bilinear(table["grid"][0], table["grid"][1], table["values"], x, y))
+    found = run_jobs(point_job_of, jobs)
+    rows = []
+    for (_, key, x, y, _), value, result in zip(jobs, written, found):
+        rows.append({"table": key.name, "point": [x, y], "written_ns": value, "governing": side_label(result.governing),
+                     "states_ns": {side_label(side): part.value for side, part in result.sides.items()},
+                     "transients": result.transients})
+    Path(out).write_text(json.dumps({"cell": record["cell"], "corner": record["corner"], "run": run,
+                                     "points": rows}, indent=1) + "\n")
+
+
+def point_rows(found):
+    rows = []
+    for row in found["points"]:
+        worst = max(row["states_ns"].values())
+        states = ", ".join(f"{label} {value * 1e3:.2f}" for label, value in row["states_ns"].items())
+        rows.append(f"| {row['table']} | ({row['point'][0]:.5g}, {row['point'][1]:.5g}) | "
+                    f"{row['written_ns'] * 1e3:.2f} | {worst * 1e3:.2f} | {(row['written_ns'] - worst) * 1e3:+.2f} | "
+                    f"{states} |")
+    return rows
 
 
 def volts(value):
@@ -69,17 +116,48 @@ def spreads(record):
     return rows
 
 
-def report(records, studies):
+def governing_at(table, i, j):
+    """The label of the side state whose searched value was written at a grid point."""
+    written = table["values"][i][j]
+    for label, side in (table.get("sides") or {}).items():
+        if side["values"][i][j] == written:
+            return label or "the one state"
+    return "the one state"
+
+
+def moves(before, after):
+    """The largest move of each written table between two records at their common grid points, with the
+    state that governs there after the move."""
+    rows = []
+    for name, table in after["constraint_tables"].items():
+        old = before["constraint_tables"][name]
+        index_1, index_2 = table["grid"]
+        worst, common = None, 0
+        for i, x in enumerate(index_1):
+            for j, y in enumerate(index_2):
+                if x not in old["grid"][0] or y not in old["grid"][1]:
+                    continue
+                common += 1
+                was = old["values"][old["grid"][0].index(x)][old["grid"][1].index(y)]
+                move = table["values"][i][j] - was
+                if worst is None or abs(move) > abs(worst[2]):
+                    worst = (x, y, move, governing_at(table, i, j))
+        if worst is not None:
+            rows.append(f"| {name} | {common} | ({worst[0]:.5g}, {worst[1]:.5g}) | {worst[2] * 1e3:+.2f} | "
+                        f"{worst[3]} |")
+    return rows
+
+
+def report(records, studies, befores=(), points=()):
     lines = ["# Floating nodes and the preparing history", "",
              "The tables below come from the history study that `anvet corner` runs before the constraint "
              "tables, and from `reports/floating_nodes.py study` at a user corner that is not characterised. "
              "The idle end of a net is its voltage in the present preparation, and the other end its voltage "
              "when a pulse on the named pin returns 2 ns before the tested edges. The shift is the move of the "
              "boundary at the table's kit-comparison point with the net forced by `.ic` to its other end, "
-             f"found by a search to 0.25 ps. A net is kept where the shift exceeds {KEEP_SHIFT_PS:.1f} ps.", ""]
-    for path in records + studies:
+             f"found by searches to 0.05 ps. A setup search has one variant, named `still` for the output that starts at the old value, and a hold search has `capture` and `still`. A net is kept where the shift exceeds {KEEP_SHIFT_PS:.1f} ps.", ""]
+    for run, path in records + studies:
         found = json.loads(Path(path).read_text())
-        run = found.get("run") or path
         lines += [f"## {found['cell']} at {found['corner']}", "",
                   f"Run {run}. The study ran {found.get('transients', found.get('runs', {}).get('history study'))} "
                   "transients.", "",
@@ -87,6 +165,14 @@ def report(records, studies):
                   "|---|---|---|---|---|---|---|---|---|"]
         lines += net_rows(found["floating"])
         if "constraint_tables" in found:
+            for before_run, before_path in befores:
+                before = json.loads(Path(before_path).read_text())
+                if (before["cell"], before["corner"]) != (found["cell"], found["corner"]):
+                    continue
+                lines += ["", f"The largest move of each written table from run {before_run}, at the "
+                          "grid points that both runs hold, and the state that governs there now:", "",
+                          "| table | common points | point (ns) | move (ps) | governing state |",
+                          "|---|---|---|---|---|"] + moves(before, found)
             rows = spreads(found)
             if rows:
                 lines += ["", "The largest difference between a history and the present one, at the grid points "
@@ -94,7 +180,21 @@ def report(records, studies):
                           "| table | history | points searched | point (ns) | difference (ps) |",
                           "|---|---|---|---|---|"] + rows
         lines.append("")
+    for run, path in points:
+        found = json.loads(Path(path).read_text())
+        lines += [f"## Points of DR-40, {found['cell']} at {found['corner']}", "",
+                  f"Run {run}. Every side state is searched in full with no proof step, each with the check's own "
+                  "state at the other ends of its kept nets, forced by `.ic`. Values are in ps.", "",
+                  "| table | point (ns) | written | largest state | written less largest | every state |",
+                  "|---|---|---|---|---|---|"] + point_rows(found) + [""]
     return "\n".join(lines)
+
+
+def named_path(text):
+    run, separator, path = text.partition("=")
+    if not separator or not run or not path:
+        raise argparse.ArgumentTypeError(f"{text!r} is not RUN=PATH")
+    return run, path
 
 
 def main(argv=None):
@@ -105,14 +205,23 @@ def main(argv=None):
     study.add_argument("cell")
     study.add_argument("out")
     study.add_argument("--run", required=True)
+    points = commands.add_parser("points")
+    points.add_argument("record")
+    points.add_argument("out")
+    points.add_argument("--run", required=True)
     written = commands.add_parser("report")
-    written.add_argument("--records", nargs="*", default=[])
-    written.add_argument("--studies", nargs="*", default=[])
+    written.add_argument("--records", nargs="*", type=named_path, default=[], help="RUN=PATH of run records")
+    written.add_argument("--studies", nargs="*", type=named_path, default=[], help="RUN=PATH of studies alone")
+    written.add_argument("--before", nargs="*", type=named_path, default=[],
+                         help="RUN=PATH of earlier run records of the same cells and corners")
+    written.add_argument("--points", nargs="*", type=named_path, default=[], help="RUN=PATH of point searches")
     arguments = parser.parse_args(argv)
     if arguments.command == "study":
         run_study(arguments.corner, arguments.cell, arguments.out, arguments.run)
+    elif arguments.command == "points":
+        run_points(arguments.record, arguments.out, arguments.run)
     else:
-        sys.stdout.write(report(arguments.records, arguments.studies))
+        sys.stdout.write(report(arguments.records, arguments.studies, arguments.before, arguments.points))
 
 
 if __name__ == "__main__":
