@@ -241,6 +241,102 @@ def test_replay_command_names_its_rule_truth_and_rounds(tmp_path, capsys):
     assert "| replayed: missed tests by round |" in printed
 
 
+# preparing histories
+
+def net(shift, pins=("SCE",)):
+    return {"idle": 1.2, "other": 0.8, "pin": pins[0] if pins else None, "pins": list(pins), "shift_ps": shift}
+
+
+def variant(**shifts):
+    """One search variant of a side state's study, a net kept where its shift exceeds 0.3 ps."""
+    return {"boundary_ns": 0.25, "nets": {name: net(shift) for name, shift in shifts.items()},
+            "kept": [name for name, shift in shifts.items() if abs(shift) > 0.3]}
+
+
+def write_study(folder, study, **more):
+    path = folder / "study.json"
+    path.write_text(json.dumps({"source": "tests/test_replay.py", "floating": study, **more}))
+    return path
+
+
+SCE_FALL = TableKey("setup", "fall", "SCE")
+HIGH, LOW = (("D", 1), ("SCD", 0)), (("D", 0), ("SCD", 1))
+HIGH_AFTER_SCE = HIGH + (("history", "SCE"),)
+RAISED = {"SCE_setup_fall": {"D=1 SCD=0": {"still": variant(net7=2.0, net9=0.1)},
+                             "D=0 SCD=1": {"still": variant(net9=0.2)}}}
+
+
+def test_history_follows_its_state_with_its_truth_moved_by_the_shift(tmp_path):
+    truth = replay.read_truth(write_truth(tmp_path, {"SCE_setup_fall": side_entry(high_first, low_first)}))
+
+    moved = replay.with_study(truth, replay.read_study(write_study(tmp_path, RAISED), truth))
+
+    assert moved.sides[SCE_FALL] == [HIGH, HIGH_AFTER_SCE, LOW]
+    # 0.7 ns and 1.2 ns lie inside the truth's intervals on both axes
+    assert moved.truths[(SCE_FALL, HIGH_AFTER_SCE)].value(0.7, 1.2) == pytest.approx(high_first(0.7, 1.2) + 2e-3)
+    assert moved.truths[(SCE_FALL, HIGH)].value(0.7, 1.2) == pytest.approx(high_first(0.7, 1.2))
+
+
+def test_history_is_decided_as_a_side_state_and_counted(tmp_path):
+    truth_path = write_truth(tmp_path, {"SCE_setup_fall": side_entry(high_first, low_first)})
+    tables = []
+
+    class Kept(Refinement):
+        def __init__(self, started, evaluate, **given):
+            tables.extend(started)
+            super().__init__(started, evaluate, **given)
+
+    without = replay.replay(truth_path, rounds=1)
+    result = replay.replay(truth_path, refinement=Kept, rounds=1, histories=write_study(tmp_path, RAISED))
+
+    (table,) = tables
+    assert table.sides == [HIGH, HIGH_AFTER_SCE, LOW]
+    for (x, y), point in table.points.items():
+        larger = max(high_first(x, y) + 2e-3, low_first(x, y))
+        assert larger <= point.value <= larger + 0.25e-3
+    assert result.rounds[0]["proof_steps"] > without.rounds[0]["proof_steps"]
+    assert "moved by the study's shift at the kit-comparison point" in replay.markdown(result)
+
+
+@pytest.mark.parametrize("shifts", [(-4.0, 3.0), (3.0, -4.0)])
+def test_largest_shift_is_the_largest_magnitude_in_either_order(shifts):
+    variants = {"capture": variant(net62=shifts[0], net9=0.1), "still": variant(net7=shifts[1])}
+
+    assert replay.largest_shift(variants) == -4.0
+    assert replay.largest_shift({"still": variant(net9=0.2)}) is None
+
+
+@pytest.mark.parametrize(("content", "message"), [
+    pytest.param(None, "no such history study", id="missing"),
+    pytest.param("{", "not JSON", id="not JSON"),
+    pytest.param({"source": "tests"}, "holds no history study under floating", id="no study"),
+    pytest.param({"floating": {"SCE_setup_fall": {"D=1 SCD=0": {"still": {"kept": ["net7"]}}}}},
+                 "not a history study", id="no nets"),
+    pytest.param({"floating": {"SCE_setup_fall": {"D=1 SCD=0": {"still": dict(variant(net7=2.0), nets={
+        "net7": {"pins": ["SCE"]}})}}}}, "not a history study", id="no shift"),
+    pytest.param({"floating": {"SCE_setup_fall": {"D=1 SCD=0": {"still": dict(variant(net7=2.0), nets={
+        "net7": net(2.0, pins=())})}}}}, "net7 .still. has no pulse", id="no pulse"),
+    pytest.param({"floating": {"SCE_setup_fall": {"D1 SCD=0": {"still": variant(net7=2.0)}}}},
+                 "'D1 SCD=0' is not pin=level pairs", id="garbled side state"),
+    pytest.param({"floating": {"SCE_hold_fall": {"D=1 SCD=0": {"still": variant(net7=2.0)}}}},
+                 "SCE_hold_fall is not a table of the truth", id="table not in the truth"),
+    pytest.param({"floating": {"SCE_setup_fall": {"D=1 SCD=1": {"still": variant(net7=2.0)}}}},
+                 "has no side state 'D=1 SCD=1'", id="state not in the truth"),
+    pytest.param({"corner": "typ_1p20V_25C", "floating": RAISED},
+                 "the study is of typ_1p20V_25C, and the truth truth.json of slow_0p90V_m40C", id="other corner"),
+])
+def test_garbled_or_missing_study_fails_clearly(tmp_path, content, message):
+    truth_path = tmp_path / "truth.json"
+    truth_path.write_text(json.dumps({"source": {"corner": "slow_0p90V_m40C"},
+                                      "tables": {"SCE_setup_fall": side_entry(high_first, low_first)}}))
+    study = tmp_path / "study.json"
+    if content is not None:
+        study.write_text(content if isinstance(content, str) else json.dumps(content))
+
+    with pytest.raises(replay.ReplayError, match=message):
+        replay.replay(truth_path, histories=study)
+
+
 # counts by round
 
 def test_counts_by_round_add_up_over_tables_and_rounds(tmp_path):

@@ -3,15 +3,17 @@ import json
 import math
 import sys
 from collections import Counter
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 from scipy.interpolate import RectBivariateSpline
 
 from ..arcs import TableKey
-from ..benches.flipflop import labelled_side
-from . import constraints, grid, refinement, search
+from ..benches.flipflop import labelled_side, side_label
+from . import constraints, floating, grid, refinement, search
+from .histories import histories_of, history_side, with_histories
 from .search import Outcome
 
 NS = 1e-9
@@ -174,17 +176,23 @@ def measured_figures(path, name, measured):
     return dict(measured, grid=grid_size, **figures)
 
 
-def read_truth(path, shape="bilinear"):
+def read_json(path, kind, key, holds):
+    """The path, the content of a JSON file and the mapping under key, or a ReplayError naming the file."""
     path = Path(path)
     if not path.is_file():
-        raise ReplayError(f"{path}: no such truth file")
+        raise ReplayError(f"{path}: no such {kind}")
     try:
         content = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise ReplayError(f"{path}: not JSON: {error}") from error
-    tables = content.get("tables") if isinstance(content, dict) else None
-    if not tables or not isinstance(tables, dict):
-        raise ReplayError(f"{path}: the file holds no tables")
+    found = content.get(key) if isinstance(content, dict) else None
+    if not found or not isinstance(found, dict):
+        raise ReplayError(f"{path}: the file holds no {holds}")
+    return path, content, found
+
+
+def read_truth(path, shape="bilinear"):
+    path, content, tables = read_json(path, "truth file", "tables", "tables")
 
     truths, start_grids, measured, sides = {}, {}, {}, {}
     for name, entry in tables.items():
@@ -219,6 +227,79 @@ def read_truth(path, shape="bilinear"):
     order = [key for key in TABLES if key in sides] + [key for key in sides if key not in TABLES]
     return TruthFile(path, content.get("source", {}), truths, {key: start_grids[key] for key in order},
                      {key: measured[key] for key in order}, {key: sides[key] for key in order})
+
+
+@dataclass
+class HistoryStudy:
+    """The preparing histories that a history study gives, each with the shift in ps that moves its
+    state's truth into its own."""
+    path: Path
+    source: str
+    histories: tuple
+    shifts: dict
+
+    @property
+    def note(self):
+        tables = len({table for table, _, _ in self.histories})
+        return (f"The history study {self.path.name} ({self.source}) gives {len(self.histories)} preparing "
+                f"histories in {tables} tables. A history's truth is its state's truth moved by the study's "
+                f"shift at the kit-comparison point, the kept shift of largest magnitude over the state's search "
+                f"variants. That truth is a stand-in, since the study measured the shift at that point alone.")
+
+
+def largest_shift(variants):
+    """The kept shift of largest magnitude over the search variants of one side state, in ps, the first
+    of equal magnitudes, or None where no net is kept."""
+    shifts = [float(study["nets"][net]["shift_ps"]) for study in variants.values() for net in study["kept"]]
+    return max(shifts, key=abs) if shifts else None
+
+
+def read_study(path, truth):
+    """The histories of a history study, checked against the tables and side states of a truth."""
+    path, content, record = read_json(path, "history study", "floating", "history study under floating")
+
+    # a study of another cell or corner than the truth's
+    for part in ("cell", "corner"):
+        if content.get(part) and truth.source.get(part) and content[part] != truth.source[part]:
+            raise ReplayError(f"{path}: the study is of {content[part]}, and the truth {truth.path.name} "
+                              f"of {truth.source[part]}")
+
+    try:
+        histories = floating.study_histories(record, side_state)
+        shifts = {(table_name, side_state(label)): largest_shift(variants)
+                  for table_name, sides in record.items() for label, variants in sides.items()}
+        keys = [table_key(table_name) for table_name, _, _ in histories]
+    except (ReplayError, floating.FloatingError) as error:
+        raise ReplayError(f"{path}: {error}") from error
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ReplayError(f"{path}: not a history study of tables, side states and search variants "
+                          f"with kept nets and their pins and shifts ({error!r})") from error
+
+    for key, (table_name, side, _) in zip(keys, histories):
+        if key not in truth.sides:
+            raise ReplayError(f"{path}: {table_name} is not a table of the truth {truth.path.name}")
+        if side not in truth.sides[key]:
+            raise ReplayError(f"{path}: {table_name} of the truth {truth.path.name} has no side state "
+                              f"{side_label(side)!r}")
+    return HistoryStudy(path, content.get("source", "no source named"), histories, shifts)
+
+
+def with_study(truth, study):
+    """The truth with each history of the study as one more side state after its own, whose truth is
+    its state's truth moved by the state's largest shift."""
+    # the histories as a run's setting holds them
+    setting = SimpleNamespace(histories=study.histories)
+    truths, sides = dict(truth.truths), {}
+    for key, found in truth.sides.items():
+        table_name = TableKey(*key).name
+        sides[key] = with_histories(found, setting, table_name)
+        for side in found:
+            present = truth.truths[(key, side)] if side else truth.truths[key]
+            for history in histories_of(setting, table_name, side):
+                moved = present.values + study.shifts[(table_name, side)] * PS / NS
+                truths[(key, history_side(side, history.name))] = TruthTable(
+                    key, present.index_1, present.index_2, moved, present.shape)
+    return replace(truth, truths=truths, sides=sides)
 
 
 @dataclass
@@ -272,7 +353,11 @@ class Replay:
     source: dict
     tables: list
     worst: dict | None
-    note: str = NOT_MODELLED
+    study: HistoryStudy | None = None
+
+    @property
+    def note(self):
+        return NOT_MODELLED if self.study is None else f"{NOT_MODELLED} {self.study.note}"
 
     @property
     def rounds(self):
@@ -298,15 +383,19 @@ class Replay:
 
 
 def replay(path, refinement=refinement.Refinement, scale=FIGURE_SCALE, shape="bilinear", bracket=None,
-           **options):
+           histories=None, **options):
     """Replay the starting grid and the refinement rounds of every table of one truth file.
 
     refinement is the rule replayed, called as refinement.Refinement is, with options passed to it,
-    and bracket names the bracket rule of every search, the adopted one by default.
+    and bracket names the bracket rule of every search, the adopted one by default. histories names
+    a history study whose histories join the side states of their tables.
     """
     truth = read_truth(path, shape)
+    study = None if histories is None else read_study(histories, truth)
+    if study is not None:
+        truth = with_study(truth, study)
     with search.bracket_rule(bracket or search.ADOPTED_BRACKET_RULE):
-        return replayed(truth, refinement, scale, options)
+        return replace(replayed(truth, refinement, scale, options), study=study)
 
 
 def replayed(truth, refinement, scale, options):
@@ -393,6 +482,7 @@ def markdown(result, rule=None, shape="bilinear", rounds=None, bracket=None):
     title = result.path.name if rule is None else f"{result.path.name}, rule {rule}"
     title += "" if bracket is None else f", bracket {bracket}"
     title += f", {shape} truth" + ("" if rounds is None else f", {rounds} rounds")
+    title += "" if result.study is None else f", histories of {result.study.path.name}"
     lines = [f"### {title}", "", described_source(result.source), "",
              "| table | measured grid | replayed grid | measured: starting grid | measured: refinement "
              "| replayed: starting grid | replayed: refinement | replayed: missed tests by round |",
@@ -431,12 +521,15 @@ def main(argv=None):
                          help="how the truth is interpolated between its points (default: bilinear)")
     command.add_argument("--rounds", type=int, choices=range(0, 10), default=refinement.CONSTRAINT_ROUNDS,
                          metavar="N", help=f"rounds of insertion (default: {refinement.CONSTRAINT_ROUNDS}, the method's)")
+    command.add_argument("--histories", metavar="STUDY.json",
+                         help="a history study, under the key floating, whose preparing histories join the side "
+                              "states, each truth its state's moved by the state's largest kept shift")
     arguments = command.parse_args(argv)
     texts = []
     for path in arguments.files:
         try:
             found = replay(path, shape=arguments.truth, rounds=arguments.rounds, bracket=arguments.bracket,
-                           **refinement.RULES[arguments.rule])
+                           histories=arguments.histories, **refinement.RULES[arguments.rule])
             texts.append(markdown(found, arguments.rule, arguments.truth, arguments.rounds, arguments.bracket))
         except (ReplayError, constraints.ConstraintError, search.SearchError) as error:
             print(f"replay: {error}", file=sys.stderr)
