@@ -222,6 +222,8 @@ Replay
 
 A truth table may hold the values of each side state instead of one table. The replay then searches every state at every point against its own truth and writes the larger, as the characterisation does. ``extract.py --run-d-record FILE`` wrote such a truth of all twelve tables of sg13g2_sdfrbpq_1 at slow_0p90V_m40C from the run record that run D of the scan flip-flop report left in its partial folder. That record was never committed and is no longer kept, so the truth file is the only copy of its tables, rounded to 1 fs. Tables of pin D keep the names of runs A and B, and the others are named by pin, such as ``SCE_setup_fall``. With ``--truth cubic`` a replayed boundary is the interpolating bicubic spline through the truth's points instead of its bilinear interpolation. That truth bends inside each refined cell as its neighbours do, so it comes closer to a real run's curvature. ``--rounds N`` sets the rounds of insertion, four by default. The rule ``folds`` cuts an interval whose edge holds a fold, where the governing side state changes, into as many parts as a kink needs, since a kink's miss falls with the length of its part and a parabola's with its square. It was replayed and not adopted (DR-34).
 
+``--histories STUDY.json`` adds each preparing history of a history study as one more side state after its own, whose truth is its state's truth moved by the state's kept shift of largest magnitude at the kit-comparison point, a stand-in, since no history was searched at any other point. The cost report gives the replay of runs D and F with the studies of both sample corners.
+
 ``extract.py --committed-run NAME`` writes a side-state truth from the committed run record of run D at typ_1p20V_25C or of run F at slow_0p90V_m40C of the scan flip-flop report, read through ``git show`` at the commit that added it. The file's source names the record, its commit and the command that wrote it, and the file is written again rather than edited. A truth takes searched values only, so the extractor refuses a table in which a side state holds no searched value at a point, naming the table, the state and the point. ``--bracket NAME`` sets the bracket rule of every search, one of ``search.BRACKET_RULES``. Beside the grids, the replay prints by round the searches, the transients, the fallbacks, the transients a search, the share of searches that fell back from their first bracket, the steps that the searches ran themselves a search, and the proof steps. A round's transients include its tests and proof steps, and a search's own steps leave out a test's or proof step's step that it took up as an end of its bracket.
 
 Prediction and bracket rules were replayed on both truths of the scan flip-flop with both shapes, the proof step included. The cheapest rule that met the refinement bound in every table of all four replays was the bracket rule ``known-ends``. A search takes a step that it already ran at the point, such as the test's step 1.5 ps below or above the interpolation or a failed proof step, as an end of its first bracket where the step lies inside that bracket or within the 0.25 ps resolution of one of its ends, and starts the bracket from that step where it lies beyond. A bracket that misses still widens by the 100 ps seed width. Over the four replays it needed 107740 transients against 109567 for ``seed-width``, fewer in each. After the starting grid it made 2207 and 2343 searches on run D's truth (bilinear and cubic) and 3989 and 4510 on run F's, with 41%, 43%, 24% and 23% of the searches falling back, and 8.21, 8.20, 7.18 and 7.18 transients a search, of which the searches' own steps were 4.59, 4.63, 4.37 and 4.36. ``known-ends`` is not adopted yet. The characterisation runs of the proof step, runs AA, AB and AC of the cost report, were made with ``seed-width`` before the replay ended, and a saving of 1.7% did not justify making them again within the same change, so ``seed-width`` stays the rule in force and the samples are those of its runs. Geometric widening, predictions from each side state's own values and brackets sized from the test's miss were replayed and not adopted. Each state's own predictions with brackets sized from the test's miss brought the fallbacks to 6% to 10% at a higher count of transients, and every rule that seeds each state from its own values missed the bound in an SCE setup table on run F's truth. The replay leaves out the reference runs and the preparing runs. The cost report gives the figures by round and rule.

@@ -12,8 +12,8 @@ from anvet.benches.flipflop import labelled_side, side_label
 from anvet.benches.floating import FloatingError, Levels, history_nets, transistors
 from anvet.corner import parse_corner
 from anvet.fixed import floating
-from anvet.fixed.constraints import (NS, Seeds, point_job, prepared_state, separation_times, table_sides,
-                                    tested_sources)
+from anvet.fixed import constraints
+from anvet.fixed.constraints import NS, Seeds, point_job, prepared_state, separation_times, table_sides
 from anvet.fixed.histories import History, history_side, pulsed, split_side, with_histories
 from anvet.fixed.prepared import PREPARED_LEAD, loads_for
 from anvet.setting import run_setting
@@ -276,7 +276,7 @@ def plain_step(setting, plan, separation, slews, folder):
     ramps = [full_ramp(slew) for slew in slews]
     clock_start, data_start, stop = separation_times(plan, separation, *ramps)
     params = {"load": 1e-15, "tc": clock_start, "td": data_start, "rc": ramps[1], "rd": ramps[0]}
-    deck = cell_deck(setting.paths, corner, structure.name, structure.ports, tested_sources(plan, vdd),
+    deck = cell_deck(setting.paths, corner, structure.name, structure.ports, constraints.tested_sources(plan, vdd),
                      loads_for(structure), params, "plain deck")
     node = plan.output.lower()
     direction = "rise" if plan.target_level == 1 else "fall"

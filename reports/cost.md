@@ -441,3 +441,75 @@ By table and side state, from `python reports/cell_tables.py sg13g2_sdfrbpq_1 ty
 | slow_0p90V_m40C | SCE_hold_fall | 8 by 9 | D=1 SCD=0 | 0 | 7 | 7 | 176 | 0 | 452 | 4.4 |
 | slow_0p90V_m40C | SCE_hold_fall | 8 by 9 | D=0 SCD=1 | 72 | 72 | 89 | 1 | 1 | 806 | 7.2 (over) |
 Where one state governed throughout a table, the other was searched at 7 to 23 grid points. These are the kit-comparison point, the drawn points and the points where its proof step failed, and its cost is then mostly its proof steps, its preparing run and the reference steps of each worker. Where the governing state changes inside a table, as in every SCE table but SCE_hold_fall at slow_0p90V_m40C and in D and SCD setup with the data rising at slow_0p90V_m40C, each state was searched at a third of the grid points or more. SCE_setup_fall at slow_0p90V_m40C, 29 by 30, took 6989 transients and 67.1 core-minutes over both states, against a budget of 10 core-minutes a state (DR-37).
+
+## Preparing histories
+
+RUNS_HISTORIES
+
+### Replay
+
+The rule of section Preparing histories of the method was replayed with `python -m anvet.fixed.replay --bracket seed-width --histories STUDY.json` at commit 80415ec, with the refinement rule `searched-middles` and four rounds of insertion, on the two truths of section Prediction replay in both shapes. Run D's truth at typ_1p20V_25C was paired with `tests/cases/replay/study_typ_1p20V_25C.json`, the history study of sg13g2_sdfrbpq_1 that `reports/floating_nodes.py study` made at typ_1p20V_25C and that run AD repeats. Run F's truth at slow_0p90V_m40C was paired with `tests/cases/replay/study_slow_0p90V_m40C.json`, which the same command made at slow_0p90V_m40C for the replay. Each truth was also replayed without histories. Every figure of this section comes from those eight replays.
+
+Each history of a study is one more side state of its table, placed after the state that it prepares, and the replay decides it by a proof step or a full search as it decides any state. Its truth is its state's truth moved by a constant, the kept shift of largest magnitude over the state's search variants, as the study measured it at the kit-comparison point. That truth is a stand-in, since no history was searched at any other point. The typical study gives 24 histories from 20 side states, with shifts from -4.53 ps to 5.00 ps. The slow study gives 24 histories from 24 side states, with shifts from -20.10 ps to 19.30 ps. A history with a negative shift lies below its state at every point, so its proof step passes wherever it is not searched in full. A history with a positive shift lies above its state at every point, so that state never governs. In 22 of the 23 hold states of the two studies that keep a net, the largest shift is that of the output-still rule, and the stand-in moves the switching boundary by it as well.
+
+Transients over all rounds:
+
+| truth | shape | without histories | with histories | added |
+|---|---|---|---|---|
+| run D | bilinear | 20699 | 31381 | 51.6% |
+| run D | cubic | 21814 | 33741 | 54.7% |
+| run F | bilinear | 31618 | 48061 | 52.0% |
+| run F | cubic | 35436 | 54925 | 55.0% |
+| all four replays | | 109567 | 168108 | 53.4% |
+
+The histories added more than half again to the transients of each replay. After the starting grid the searches rose by 6.0% to 9.6% and the proof steps about threefold, and the added proof steps make up about three fifths of the added transients. Every table met the refinement bound by the replay's tests in all eight replays. On run D's truth, SCE_hold_rise needed a fourth round of insertion with histories, where three sufficed without them. SCE_hold_fall of run D's truth ended at 8 by 10 with histories on the bilinear truth and 9 by 10 on the cubic one, against 15 by 13 and 15 by 11 without. Its test in the cell from 1.263 ns to 2.5074 ns of constrained slew and from 0.0186 ns to 0.51636 ns of related slew passed in the first round, and no part of that cell was tested again.
+
+By round (searches, transients and proof steps). Round 0 is the starting grid, and a round's transients include its tests and proof steps.
+
+Run D's truth, bilinear:
+
+| round | without: searches, transients, proof steps | with: searches, transients, proof steps |
+|---|---|---|
+| 0 | 233, 2293, 278 | 294, 3346, 889 |
+| 1 | 997, 7211, 1298 | 1109, 10855, 4004 |
+| 2 | 1083, 8784, 1486 | 1103, 13392, 4308 |
+| 3 | 127, 2277, 215 | 75, 3068, 333 |
+| 4 | 0, 134, 0 | 52, 648, 251 |
+| 5 |  | 0, 72, 0 |
+| after the first | 2207, 18406, 2999 | 2339, 28035, 8896 |
+
+Run D's truth, cubic:
+
+| round | without: searches, transients, proof steps | with: searches, transients, proof steps |
+|---|---|---|
+| 0 | 233, 2293, 278 | 294, 3346, 889 |
+| 1 | 1025, 7401, 1335 | 1140, 11133, 4114 |
+| 2 | 1187, 9617, 1615 | 1243, 14911, 4885 |
+| 3 | 136, 2417, 180 | 119, 3698, 385 |
+| 4 | 0, 86, 0 | 49, 581, 233 |
+| 5 |  | 0, 72, 0 |
+| after the first | 2348, 19521, 3130 | 2551, 30395, 9617 |
+
+Run F's truth, bilinear:
+
+| round | without: searches, transients, proof steps | with: searches, transients, proof steps |
+|---|---|---|
+| 0 | 231, 2487, 281 | 290, 3592, 846 |
+| 1 | 1253, 8554, 1579 | 1420, 13280, 4835 |
+| 2 | 1244, 9948, 1533 | 1376, 15994, 4613 |
+| 3 | 839, 6514, 1021 | 850, 9455, 2631 |
+| 4 | 654, 3973, 718 | 658, 5514, 1862 |
+| 5 | 0, 142, 0 | 0, 226, 0 |
+| after the first | 3990, 29131, 4851 | 4304, 44469, 13941 |
+
+Run F's truth, cubic:
+
+| round | without: searches, transients, proof steps | with: searches, transients, proof steps |
+|---|---|---|
+| 0 | 231, 2487, 281 | 290, 3592, 846 |
+| 1 | 1253, 8590, 1578 | 1421, 13298, 4826 |
+| 2 | 1521, 11645, 1894 | 1710, 18860, 5804 |
+| 3 | 1127, 8497, 1401 | 1246, 13619, 4183 |
+| 4 | 603, 4103, 674 | 558, 5404, 1510 |
+| 5 | 0, 114, 0 | 0, 152, 0 |
+| after the first | 4504, 32949, 5547 | 4935, 51333, 16323 |
