@@ -24,7 +24,8 @@ def run_study(corner_name, cell, out, run):
     folder = Path("build") / "histories" / corner_name / cell
     with JobPool() as pool:
         study, transients = study_cell(setting, folder, pool)
-    found = {"cell": cell, "corner": corner_name, "run": run, "floating": study, "transients": transients,
+    found = {"source": f"written by reports/floating_nodes.py study {corner_name} {cell}", "cell": cell,
+             "corner": corner_name, "run": run, "floating": study, "transients": transients,
              "core_seconds": round(child_cpu_seconds() - cpu, 1), "wall_seconds": round(time.time() - started, 1)}
     Path(out).write_text(json.dumps(found, indent=1) + "\n")
 
@@ -56,7 +57,8 @@ def run_points(record_path, out, run):
         rows.append({"table": key.name, "point": [x, y], "written_ns": value, "governing": side_label(result.governing),
                      "states_ns": {side_label(side): part.value for side, part in result.sides.items()},
                      "transients": result.transients})
-    Path(out).write_text(json.dumps({"cell": record["cell"], "corner": record["corner"], "run": run,
+    Path(out).write_text(json.dumps({"source": f"written by reports/floating_nodes.py points from {record_path}",
+                                     "cell": record["cell"], "corner": record["corner"], "run": run,
                                      "points": rows}, indent=1) + "\n")
 
 
