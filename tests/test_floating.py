@@ -324,3 +324,64 @@ def test_written_hold_agrees_with_a_plain_deck(typical, tmp_path):
     # the plain deck's boundary lies within 0.5 ps of the written value
     assert plain_hold_passes(typical, plans, (written + 0.0005) * NS, slews, tmp_path / "above")
     assert not plain_hold_passes(typical, plans, (written - 0.0005) * NS, slews, tmp_path / "below")
+
+
+# the figures of reports/floating-nodes.md
+
+def report_module():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("floating_nodes", ROOT / "reports" / "floating_nodes.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def record_of(values, sides=None, grid=((0.1, 0.2), (0.3, 0.4))):
+    table = {"grid": [list(grid[0]), list(grid[1])], "values": values}
+    if sides:
+        table["sides"] = sides
+    return {"cell": SCAN, "corner": "typ_1p20V_25C", "constraint_tables": {"SCE_hold_rise": table}}
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_largest_move_in_either_order(flip):
+    before = [[0.0, 0.0], [0.0, 0.0]]
+    after = [[0.002, -0.003], [0.001, 0.0]]
+    if flip:
+        after = [row[::-1] for row in after[::-1]]
+
+    rows = report_module().moves(record_of(before), record_of(after))
+
+    point = "(0.2, 0.3)" if flip else "(0.1, 0.4)"
+    assert rows == [f"| SCE_hold_rise | 4 | {point} | -3.00 | the one state |"]
+
+
+def test_moves_count_only_common_points():
+    before = record_of([[0.0, 0.0], [0.0, 0.0]])
+    after = record_of([[0.0, 0.5, 0.0], [0.001, 0.9, 0.0]], grid=((0.1, 0.2), (0.3, 0.35, 0.4)))
+
+    rows = report_module().moves(before, after)
+
+    assert rows == ["| SCE_hold_rise | 4 | (0.2, 0.3) | +1.00 | the one state |"]
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_spread_of_a_history_in_either_order(flip):
+    present = [[-0.2, -0.1], [None, -0.3]]
+    history = [[-0.198, -0.1005], [-0.25, None]]
+    if flip:
+        present, history = [row[::-1] for row in present[::-1]], [row[::-1] for row in history[::-1]]
+    sides = {"D=1 SCD=0": {"values": present}, "D=1 SCD=0 history=SCE": {"values": history}}
+    record = record_of([[0.0, 0.0], [0.0, 0.0]], sides)
+
+    rows = report_module().spreads(record)
+
+    point = "(0.2, 0.4)" if flip else "(0.1, 0.3)"
+    assert rows == [f"| SCE_hold_rise | D=1 SCD=0 history=SCE | 3 | {point} | +2.00 |"]
+
+
+def test_governing_state_is_the_one_written():
+    sides = {"D=1 SCD=0": {"values": [[-0.2]]}, "D=1 SCD=0 history=SCE": {"values": [[-0.19]]}}
+    table = {"values": [[-0.19]], "sides": sides}
+
+    assert report_module().governing_at(table, 0, 0) == "D=1 SCD=0 history=SCE"
