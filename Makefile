@@ -8,11 +8,13 @@ COMMITTED_CORNERS := slow_0p90V_m40C
 MAP_CELLS = sg13g2_dfrbp_2 -unused sg13g2_sdfrbpq_1
 LIBERTY ?= build/lib/anvet_sg13g2_$(CORNER).lib
 
-# Copies the committed per-cell file and run record of each cell in the shell variable cells. A cell
-# with no committed file is left to the check and the merge, which fail unless its pending row stands.
-copy_committed = mkdir -p build/cells/$(CORNER) && for cell in $$cells; do \
+# Copies the committed per-cell file, run record and check verdict of each cell in the shell variable
+# cells. A cell with no committed file or verdict is left to the merge, which fails unless its pending
+# row stands, and merge takes a verdict only for the very file that it judged.
+copy_committed = mkdir -p build/cells/$(CORNER) build/check/$(CORNER) && for cell in $$cells; do \
 	  [ ! -f samples/cells/$(CORNER)/$$cell.lib ] || \
 	  cp samples/cells/$(CORNER)/$$cell.lib samples/records/$(CORNER)/$$cell.json build/cells/$(CORNER)/ || exit 1; \
+	  [ ! -f samples/checks/$(CORNER)/$$cell.json ] || cp samples/checks/$(CORNER)/$$cell.json build/check/$(CORNER)/ || exit 1; \
 	done
 
 corner_args = $(shell $(VENV)/bin/python -c "from anvet.corner import parse_corner; c = parse_corner('$(1)'); print(f'--vdd {c.vdd:g} --temp {c.temp:g} --process {c.process}')")
@@ -47,26 +49,23 @@ sample: setup
 	  $(MAKE) --no-print-directory committed-corner CORNER=$$corner || exit 1; \
 	done
 
-# At a sample corner the cells of cells/rebuilt.txt are characterised again, and the other sample
-# cells are taken from their committed per-cell files. Status 1 of corner and check is left to
-# merge, as in lib.
+# At a sample corner the cells of cells/rebuilt.txt are characterised and checked again, and the
+# other sample cells are taken from their committed per-cell files and verdicts. Status 1 of corner
+# and check is left to merge, as in lib.
 sample-corner:
 	$(ANVET) corner $(call corner_args,$(CORNER)) --cells cells/rebuilt.txt || [ $$? -eq 1 ]
 	cells="$$(sed 's/#.*//' cells/sample.txt | grep -vxF -f <(sed 's/#.*//' cells/rebuilt.txt | xargs -n1) | xargs)"; \
 	$(copy_committed)
-	$(ANVET) check $(CORNER) --cells cells/sample.txt || [ $$? -eq 1 ]
+	$(ANVET) check $(CORNER) --cells cells/rebuilt.txt || [ $$? -eq 1 ]
 	$(ANVET) merge $(CORNER) --cells cells/sample.txt
 	$(MAKE) --no-print-directory map LIBERTY=build/lib/anvet_sg13g2_$(CORNER).lib
 	$(MAKE) --no-print-directory path CORNER=$(CORNER)
 
-# At a committed corner no cell is characterised again, because the characterisation does not fit
-# the CI budget. Each committed per-cell file is checked, merged, mapped and timed with its run record.
+# At a committed corner no cell is characterised or checked again, because neither fits the CI budget.
+# Each committed per-cell file is merged with its committed verdict, mapped and timed.
 committed-corner:
 	cells="$$(sed 's/#.*//' cells/sample.txt | xargs)"; \
 	$(copy_committed)
-
-	# a miss is left to merge, which fails unless the cell's pending row stands
-	$(ANVET) check $(CORNER) --cells cells/sample.txt || [ $$? -eq 1 ]
 	$(ANVET) merge $(CORNER) --cells cells/sample.txt
 	$(MAKE) --no-print-directory map LIBERTY=build/lib/anvet_sg13g2_$(CORNER).lib
 	$(MAKE) --no-print-directory path CORNER=$(CORNER)

@@ -98,11 +98,14 @@ def main():
         totals.append(f"| {corner} | {runs.get('delay', 0) + runs.get('refinement', 0)} | {minutes(kinds['delay'])} | "
                       f"{runs.get('constraint step', 0)} | {minutes(kinds['constraint'])} | "
                       f"{minutes(record['core_seconds'])} | {record['wall_seconds'] / 60:.1f} | "
-                      f"{report['transients']['delay']} | {report['transients']['constraint']} |")
+                      f"{report['transients']['delay']} | {report['transients']['constraint']} | "
+                      f"{runs.get('history study', 0)} | {minutes(kinds.get('history study', 0))} | "
+                      f"{report['transients'].get('forced', 0)} |")
 
     for header, rows in (
             (["corner", "delay transients", "delay core-min", "constraint transients", "constraint core-min",
-              "total core-min", "wall min", "check delay transients", "check constraint transients"], totals),
+              "total core-min", "wall min", "check delay transients", "check constraint transients",
+              "history study transients", "history study core-min", "check forced-step transients"], totals),
             (["corner", "table", "grid", "side state", "grid points governed", "grid points searched", "searches",
               "proof steps", "failed proof steps", "transients", "core-min"], cost),
             (["corner", "table", "round", "searches", "transients", "transients a search", "fallbacks",

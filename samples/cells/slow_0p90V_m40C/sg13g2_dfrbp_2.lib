@@ -49,11 +49,11 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
       "0.0186, 0.0739067, 0.129213, 0.18452, 0.239827, 0.295133, 0.35044, 0.4334, 0.51636, 0.76524, 1.01412, 1.263, 1.6778, 2.0926, 2.5074" \
     );
   }
-  lu_table_template (constraint_template_16x27_1) {
+  lu_table_template (constraint_template_18x27_1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
     index_1 ( \
-      "0.0186, 0.26748, 0.39192, 0.51636, 0.6408, 0.76524, 0.88968, 1.01412, 1.13856, 1.263, 1.41855, 1.5741, 1.72965, 1.8852, 2.1963, 2.5074" \
+      "0.0186, 0.26748, 0.39192, 0.51636, 0.6408, 0.76524, 0.88968, 1.01412, 1.0556, 1.09708, 1.13856, 1.263, 1.41855, 1.5741, 1.72965, 1.8852, 2.1963, 2.5074" \
     );
     index_2 ( \
       "0.0186, 0.10156, 0.18452, 0.26748, 0.3297, 0.39192, 0.45414, 0.51636, 0.57858, 0.6408, 0.70302, 0.76524, 0.82746, 0.88968, 0.9519, 1.01412, 1.07634, 1.13856, 1.20078, 1.263, 1.34077, 1.41855, 1.49633, 1.5741, 1.8852, 2.1963, 2.5074" \
@@ -397,28 +397,30 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         sdf_edges : both_edges;
-        rise_constraint (constraint_template_16x27_1) {
+        rise_constraint (constraint_template_18x27_1) {
           index_1 ( \
-            "0.0186, 0.26748, 0.39192, 0.51636, 0.6408, 0.76524, 0.88968, 1.01412, 1.13856, 1.263, 1.41855, 1.5741, 1.72965, 1.8852, 2.1963, 2.5074" \
+            "0.0186, 0.26748, 0.39192, 0.51636, 0.6408, 0.76524, 0.88968, 1.01412, 1.0556, 1.09708, 1.13856, 1.263, 1.41855, 1.5741, 1.72965, 1.8852, 2.1963, 2.5074" \
           );
           index_2 ( \
             "0.0186, 0.10156, 0.18452, 0.26748, 0.3297, 0.39192, 0.45414, 0.51636, 0.57858, 0.6408, 0.70302, 0.76524, 0.82746, 0.88968, 0.9519, 1.01412, 1.07634, 1.13856, 1.20078, 1.263, 1.34077, 1.41855, 1.49633, 1.5741, 1.8852, 2.1963, 2.5074" \
           );
           values ( \
-            "-0.063664, -0.0310852, 0.00396957, 0.0428217, 0.0725421, 0.0991795, 0.1222, 0.141262, 0.156832, 0.169215, 0.179666, 0.190335, 0.201644, 0.213842, 0.226123, 0.238798, 0.251451, 0.264129, 0.276858, 0.28951, 0.305282, 0.321049, 0.336703, 0.352687, 0.415093, 0.476612, 0.536897", \
-            "-0.19159, -0.160365, -0.126788, -0.0871327, -0.0574468, -0.0303866, -0.0067743, 0.0129896, 0.0289758, 0.0418081, 0.0519293, 0.0619746, 0.0729049, 0.0848379, 0.0969577, 0.109431, 0.122174, 0.134734, 0.147548, 0.160268, 0.176157, 0.191972, 0.207873, 0.223683, 0.286325, 0.347893, 0.408214", \
-            "-0.253163, -0.221504, -0.188419, -0.14933, -0.11932, -0.0923016, -0.0685175, -0.0488349, -0.0320194, -0.0189083, -0.0086082, 0.000415298, 0.00974231, 0.0204013, 0.0322064, 0.0446079, 0.0567879, 0.0694493, 0.0819468, 0.0946223, 0.110451, 0.126339, 0.14218, 0.157886, 0.220778, 0.282235, 0.342699", \
-            "-0.31207, -0.280378, -0.247489, -0.208775, -0.178755, -0.151924, -0.128176, -0.108056, -0.0911406, -0.0768436, -0.0661001, -0.0576342, -0.0501691, -0.0410301, -0.0307689, -0.0194274, -0.00744977, 0.00477815, 0.0170448, 0.0297031, 0.0452925, 0.0610651, 0.0768505, 0.0926751, 0.155236, 0.216841, 0.277189", \
-            "-0.366946, -0.335508, -0.303159, -0.265606, -0.236334, -0.209658, -0.186279, -0.165889, -0.14837, -0.133586, -0.121713, -0.112785, -0.106241, -0.0999024, -0.0915832, -0.0814036, -0.0703722, -0.0587069, -0.0466644, -0.0344926, -0.0190354, -0.00350023, 0.01216, 0.0277604, 0.0903317, 0.151868, 0.212367", \
-            "-0.418706, -0.387873, -0.355919, -0.318987, -0.290201, -0.264049, -0.241131, -0.221174, -0.203904, -0.189647, -0.176646, -0.166323, -0.158945, -0.154205, -0.148975, -0.140424, -0.130555, -0.119905, -0.108497, -0.0965387, -0.0817225, -0.066288, -0.0508319, -0.0351581, 0.0267335, 0.0882725, 0.148522", \
-            "-0.468, -0.436902, -0.405963, -0.369914, -0.341669, -0.316016, -0.293436, -0.273947, -0.256818, -0.241933, -0.229368, -0.218779, -0.211658, -0.205603, -0.201715, -0.19585, -0.187488, -0.177854, -0.167238, -0.15601, -0.141438, -0.126589, -0.111465, -0.0960675, -0.0347005, 0.0266206, 0.0868751", \
-            "-0.515345, -0.48522, -0.454311, -0.418729, -0.391222, -0.365849, -0.343757, -0.324564, -0.307636, -0.292973, -0.280331, -0.269505, -0.261539, -0.25634, -0.253341, -0.248302, -0.241474, -0.232823, -0.222956, -0.212434, -0.198371, -0.183976, -0.169172, -0.154195, -0.0937041, -0.0329525, 0.0269558", \
-            "-0.561268, -0.531194, -0.500795, -0.465853, -0.438636, -0.413797, -0.392065, -0.373402, -0.356989, -0.342596, -0.329836, -0.319254, -0.310448, -0.30446, -0.301004, -0.298748, -0.294072, -0.286704, -0.277286, -0.267101, -0.25344, -0.239431, -0.224846, -0.210183, -0.15033, -0.0902695, -0.0308908", \
-            "-0.605897, -0.576077, -0.545846, -0.511249, -0.484319, -0.460011, -0.43879, -0.420501, -0.404814, -0.390528, -0.378237, -0.367084, -0.358262, -0.351489, -0.347907, -0.346765, -0.343768, -0.337914, -0.329762, -0.320293, -0.307384, -0.293636, -0.279233, -0.264694, -0.205481, -0.145872, -0.086852", \
-            "-0.65974, -0.630342, -0.600477, -0.56631, -0.539749, -0.515937, -0.49517, -0.477439, -0.462261, -0.4486, -0.43661, -0.425836, -0.416914, -0.41003, -0.405581, -0.404122, -0.402849, -0.399446, -0.393054, -0.384576, -0.37247, -0.359111, -0.345314, -0.33115, -0.272476, -0.21317, -0.154367", \
-            "-0.712106, -0.682952, -0.653503, -0.619364, -0.593158, -0.569825, -0.549495, -0.532307, -0.517647, -0.504621, -0.493127, -0.482702, -0.473543, -0.466983, -0.461619, -0.459485, -0.459946, -0.458174, -0.453566, -0.446406, -0.435217, -0.422826, -0.409427, -0.395612, -0.337658, -0.27888, -0.21998", \
+            "-0.063664, -0.0310968, 0.00397036, 0.04279, 0.0724519, 0.0991793, 0.122201, 0.141262, 0.156843, 0.169277, 0.179642, 0.190345, 0.201642, 0.213809, 0.226121, 0.238798, 0.251462, 0.26413, 0.276859, 0.28951, 0.305282, 0.321048, 0.336703, 0.352687, 0.415093, 0.476612, 0.536897", \
+            "-0.19159, -0.160369, -0.126788, -0.087164, -0.0575965, -0.0303852, -0.00677528, 0.0129269, 0.0289879, 0.0418289, 0.0520078, 0.061954, 0.0729006, 0.0848477, 0.0969684, 0.109431, 0.122125, 0.134729, 0.147548, 0.160268, 0.176157, 0.191972, 0.207873, 0.223683, 0.286325, 0.347893, 0.408214", \
+            "-0.253163, -0.221501, -0.188417, -0.149332, -0.119325, -0.0923289, -0.0685434, -0.048835, -0.0320406, -0.0189215, -0.00876574, 0.000421046, 0.00952841, 0.020427, 0.0322108, 0.0443635, 0.0567878, 0.069449, 0.0819469, 0.0946226, 0.110472, 0.12634, 0.14218, 0.157887, 0.220799, 0.282239, 0.34272", \
+            "-0.31207, -0.280376, -0.247494, -0.208774, -0.178813, -0.151935, -0.128065, -0.107987, -0.0910065, -0.0768637, -0.0659695, -0.0576046, -0.0501687, -0.0410305, -0.0307689, -0.0194269, -0.00745101, 0.00477824, 0.0170491, 0.0297031, 0.0452925, 0.0610651, 0.0768505, 0.0926751, 0.155236, 0.216841, 0.277189", \
+            "-0.366945, -0.335508, -0.303159, -0.265606, -0.23633, -0.20966, -0.186318, -0.165804, -0.148419, -0.133586, -0.121665, -0.112787, -0.106281, -0.100012, -0.0915826, -0.081401, -0.0703723, -0.0587069, -0.0466644, -0.0344926, -0.0190354, -0.00350028, 0.01216, 0.0277604, 0.0903318, 0.151868, 0.212367", \
+            "-0.418706, -0.387873, -0.355919, -0.318988, -0.290241, -0.264242, -0.241116, -0.221298, -0.20396, -0.189651, -0.176639, -0.166315, -0.159017, -0.154111, -0.1489, -0.140606, -0.130554, -0.119905, -0.108497, -0.0965387, -0.0817225, -0.066288, -0.0508319, -0.0351581, 0.0267335, 0.0882725, 0.148522", \
+            "-0.468001, -0.437111, -0.405963, -0.369914, -0.341677, -0.316074, -0.29343, -0.27394, -0.256817, -0.241942, -0.229368, -0.21878, -0.211622, -0.205425, -0.201721, -0.1958, -0.187523, -0.177875, -0.167238, -0.15601, -0.141438, -0.126589, -0.111465, -0.0960675, -0.0347004, 0.0266207, 0.0868751", \
+            "-0.515345, -0.485208, -0.454323, -0.418753, -0.391098, -0.365854, -0.343758, -0.324565, -0.307636, -0.292973, -0.280331, -0.269531, -0.261549, -0.256353, -0.253193, -0.248228, -0.241456, -0.232806, -0.222955, -0.212434, -0.198371, -0.183976, -0.169172, -0.154195, -0.0937041, -0.0329524, 0.0269558", \
+            "-0.530743, -0.50054, -0.470122, -0.434513, -0.407041, -0.381966, -0.359883, -0.340881, -0.324462, -0.309852, -0.296784, -0.286206, -0.277937, -0.272447, -0.269571, -0.266426, -0.259453, -0.250891, -0.241241, -0.230778, -0.216975, -0.20257, -0.187858, -0.173069, -0.11306, -0.0524952, 0.00729316", \
+            "-0.546096, -0.515968, -0.485358, -0.450118, -0.422809, -0.397943, -0.376058, -0.357105, -0.340841, -0.326375, -0.313282, -0.302644, -0.294291, -0.288297, -0.284858, -0.282535, -0.277145, -0.269212, -0.259375, -0.248981, -0.235246, -0.221111, -0.206461, -0.191688, -0.131889, -0.071605, -0.0119493", \
+            "-0.561268, -0.5312, -0.500795, -0.465854, -0.438565, -0.413794, -0.392061, -0.373402, -0.356984, -0.34257, -0.329822, -0.319254, -0.310443, -0.304458, -0.301131, -0.298781, -0.294049, -0.286705, -0.277283, -0.267101, -0.25344, -0.239431, -0.224847, -0.210183, -0.15033, -0.0902695, -0.0308908", \
+            "-0.605897, -0.576077, -0.545846, -0.51125, -0.484319, -0.460011, -0.43879, -0.420501, -0.404814, -0.390528, -0.378237, -0.367084, -0.358262, -0.351489, -0.347907, -0.346764, -0.343768, -0.337914, -0.329762, -0.320293, -0.307384, -0.293636, -0.279233, -0.264694, -0.205481, -0.145872, -0.086852", \
+            "-0.65974, -0.630341, -0.600477, -0.56631, -0.539749, -0.515937, -0.49517, -0.477439, -0.462261, -0.4486, -0.43661, -0.425836, -0.416914, -0.41003, -0.405581, -0.404121, -0.402849, -0.399446, -0.393054, -0.384576, -0.37247, -0.359111, -0.345314, -0.33115, -0.272476, -0.21317, -0.154367", \
+            "-0.712106, -0.682952, -0.653503, -0.619364, -0.593158, -0.569825, -0.549495, -0.532307, -0.517647, -0.504621, -0.493127, -0.482702, -0.473544, -0.466983, -0.461619, -0.459485, -0.459946, -0.458174, -0.453566, -0.446406, -0.435217, -0.422826, -0.409427, -0.395612, -0.337658, -0.27888, -0.21998", \
             "-0.762805, -0.734193, -0.704868, -0.671298, -0.645321, -0.622142, -0.602209, -0.585678, -0.571473, -0.558962, -0.547884, -0.537862, -0.529011, -0.521954, -0.516832, -0.513663, -0.514007, -0.514664, -0.5121, -0.50666, -0.496405, -0.484582, -0.471615, -0.458154, -0.401213, -0.342928, -0.284536", \
-            "-0.812193, -0.783958, -0.754733, -0.721517, -0.69574, -0.673176, -0.653491, -0.637211, -0.623785, -0.611636, -0.60106, -0.591527, -0.583252, -0.5756, -0.570827, -0.567732, -0.567068, -0.56912, -0.568211, -0.564579, -0.555775, -0.544887, -0.532331, -0.519176, -0.46325, -0.405457, -0.347526", \
+            "-0.812193, -0.783958, -0.754733, -0.721517, -0.69574, -0.673176, -0.653491, -0.637211, -0.623786, -0.611636, -0.60106, -0.591527, -0.583252, -0.5756, -0.570827, -0.567732, -0.567068, -0.56912, -0.568211, -0.564579, -0.555775, -0.544887, -0.532331, -0.519176, -0.46325, -0.405457, -0.347526", \
             "-0.907717, -0.880359, -0.851537, -0.818665, -0.793303, -0.771154, -0.752022, -0.736496, -0.72384, -0.71285, -0.703555, -0.694716, -0.687335, -0.680799, -0.675408, -0.671458, -0.67074, -0.671929, -0.67446, -0.675098, -0.669839, -0.660889, -0.649405, -0.637263, -0.583299, -0.526446, -0.46918", \
             "-0.999207, -0.972485, -0.944299, -0.911781, -0.88671, -0.865013, -0.846451, -0.831735, -0.819524, -0.809733, -0.800903, -0.793063, -0.786665, -0.780938, -0.776026, -0.772662, -0.770507, -0.771363, -0.774375, -0.777867, -0.777531, -0.771249, -0.761663, -0.750619, -0.698296, -0.64284, -0.586373" \
           );

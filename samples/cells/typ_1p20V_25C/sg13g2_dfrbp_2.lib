@@ -437,7 +437,7 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "-0.113651, -0.0928402, -0.0763522, -0.0516127, -0.0324938, -0.0170043, 0.0197312, 0.0483585, 0.0872676, 0.119951", \
             "-0.141903, -0.12348, -0.108185, -0.0846862, -0.0661836, -0.0509165, -0.0148702, 0.013398, 0.051989, 0.0845318", \
             "-0.164347, -0.148315, -0.134453, -0.112385, -0.0943979, -0.0797249, -0.0445076, -0.0166792, 0.0217069, 0.0540619", \
-            "-0.198821, -0.187588, -0.176652, -0.157482, -0.141306, -0.127546, -0.0942015, -0.0675969, -0.0301249, 0.00203646", \
+            "-0.198821, -0.187588, -0.176652, -0.157482, -0.141306, -0.127546, -0.0942015, -0.0675368, -0.0299835, 0.00203646", \
             "-0.225651, -0.218456, -0.210444, -0.194477, -0.179915, -0.167346, -0.136084, -0.110353, -0.0738505, -0.0421778", \
             "-0.248223, -0.244405, -0.239073, -0.225878, -0.212933, -0.201507, -0.17232, -0.147626, -0.112291, -0.0811916", \
             "-0.264699, -0.262945, -0.25977, -0.248937, -0.237275, -0.226774, -0.199336, -0.175815, -0.141165, -0.110756", \

@@ -31,6 +31,10 @@ Runs A and B are those of the new-corner report, made on an earlier host. Runs K
 | AA | ab4ec5d | `anvet corner` and `anvet check` of sg13g2_sdfrbpq_1 at typ_1p20V_25C under `taskset -c 0-5`, while the tests and the prediction replay ran on the other two cores | 6 |
 | AB | 902a78a | `anvet corner` and `anvet check` of sg13g2_sdfrbpq_1 at slow_0p90V_m40C under `taskset -c 0-5`, at the same time as AC | 6 |
 | AC | 902a78a | `anvet corner` and `anvet check` of sg13g2_dfrbp_2 at typ_1p20V_25C and then at slow_0p90V_m40C under `taskset -c 6,7`, at the same time as AB | 2 |
+| AD | a27e0a2 | `anvet corner` and `anvet check` of sg13g2_sdfrbpq_1 at typ_1p20V_25C under `taskset -c 4-6`, at the same time as AE and AF | 3 |
+| AE | a27e0a2 | `anvet corner` and `anvet check` of sg13g2_sdfrbpq_1 at slow_0p90V_m40C under `taskset -c 0-3`, at the same time as AD and AF | 4 |
+| AG | a27e0a2 | `anvet corner` and `anvet check` of sg13g2_dfrbp_2 at slow_0p90V_m40C under `taskset -c 4-6` once run AD had ended, at the same time as AE | 3 |
+| AF | a27e0a2 | `anvet corner` and `anvet check` of sg13g2_dfrbp_2 at typ_1p20V_25C under `taskset -c 7`, at the same time as AD and AE, and for 46 minutes of its corner run with the replay's history study on the same core | 1 |
 
 Run K is the method of the new-corner report on this host. Between K and L the delay edges moved to prepared states, the constraint steps began to stop once decided, the tested edges began to move by `alter` without `reset`, and the refinement rule began to search edge middles at once. Between L and M the delay grid began to be refined by cell tests, and the delay windows began to count from the edge. Between M and S only the CPU accounting by table and edge was added. Run S wrote the samples of sg13g2_dfrbp_2 that stood until the scan flip-flop was added. Run C wrote the same tables of sg13g2_dfrbp_2 as run S at both corners, to the last digit, after the constraint tables were keyed by pin, and the committed slow_0p90V_m40C library is byte for byte that of run S. The per-cell files and run records of sg13g2_dfrbp_2 under `samples/` are those of run C, and its counts and CPU times, on a loaded host, are in the scan flip-flop report.
 
