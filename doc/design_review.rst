@@ -321,7 +321,7 @@ DR-40 came from direct runs of the committed samples of sg13g2_sdfrbpq_1 with a 
      - high
      - The SCE rising tables of sg13g2_sdfrbpq_1 with D high and SCD low followed the charge that the preparing edges left on the scan mux node net62, 0.189 V at typ_1p20V_25C and 0.175 V at slow_0p90V_m40C. Over 0 V to VDD that charge moves the SCE rising hold by 10.4 ps at typ_1p20V_25C and 28.3 ps at slow_0p90V_m40C, and the check shared the preparation.
      - History-dependent nets are found from the netlist, each side state with kept nets gains the preparing histories that leave them at their other ends, each history is decided as a side state and the largest result is written, and the check forces the kept nets to both ends (method, section Preparing histories).
-     - POINTS40
+     - ``reports/floating-nodes.md`` gives the study of runs AD to AH. At DR-40's points the written SCE rising hold and setup lie within 0.69 ps of the largest state at both sample corners, the check's own state at the other ends included (runs AI and AJ). The checks of runs AD to AG passed.
    * - DR-41
      - high
      - A rule of cut channel paths misses net62, which XP4 joins to Db through a PMOS, lists net63 and net7, and misses net3 and net12.
@@ -331,14 +331,14 @@ DR-40 came from direct runs of the committed samples of sg13g2_sdfrbpq_1 with a 
      - high
      - The preparation leaves net62 at the held state's DC point, and a fixed set of histories with no age could write anything across the span.
      - The idle end is the present preparation's voltage. The other end is the voltage furthest from it over one more pulse on each data pin, whose return edge's 50% point lies 2 ns before the first tested edge. Both are found at every corner that is built.
-     - ``tests/test_floating.py`` reads both ends of net62 back at both sample corners. ENDS42
+     - ``tests/test_floating.py`` reads both ends of net62 back at both sample corners.  The study gives both ends of every kept net at both sample corners (runs AD to AG) and at slow_0p90V_125C (run AH), where net62 ends at 0.172 V and 0.350 V.
    * - DR-43
      - high
      - The check searched the histories that it checked, and a 10%-of-VDD guard lets a net 0.12 V outside the histories move the hold by 3 ps.
      - The check searches each side state with its own state at the other ends, the present preparation with the kept nets forced by ``.ic``, and at each check point steps once with each kept net forced alone to each end at the written value plus the 3 ps bound. A failing step is a check miss of the table, searched and reported with its error. The check reaches the other ends by ``.ic`` and runs no input sequence of its own, which ``signoff/pending`` lists as ``anvet:unbuilt:check/history-sequences``.
-     - The planted fault ``history_dropped`` drops the histories from the side states. ``tests/test_floating.py`` searches SCE hold rising at typ_1p20V_25C and (2.0926, 0.88968) ns with the histories of the committed record and steps the check's forced states at the result, which fails under the fault. ``tests/test_check.py`` holds a forced step 0.01 ps past the bound on either side, and a record with no history study or a garbled one. CHECK43
+     - The planted fault ``history_dropped`` drops the histories from the side states. ``tests/test_floating.py`` searches SCE hold rising at typ_1p20V_25C and (2.0926, 0.88968) ns with the histories of the committed record and steps the check's forced states at the result, which fails under the fault. ``tests/test_check.py`` holds a forced step 0.01 ps past the bound on either side, and a record with no history study or a garbled one.  The checks of runs AD to AG ran the forced steps and passed.
    * - DR-44
      - medium
      - Two to sixteen histories a side state would grow the cost and overfill a pool of eight sessions.
      - Histories count inside their side state's budget line. A side state gets the fewest pulses that leave every kept net of every variant at its other end. The kept-session pool grows to the sessions of every table, variant, side state and history of the cell, and preparing runs and the study's transients are counted.
-     - COST44
+     - Runs AD to AG of ``reports/cost.md``, with the history study's transients, against runs AA to AC, and the replay of runs D and F with and without histories. The budget rows of ``signoff/pending`` give the figures with histories.

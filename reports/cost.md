@@ -448,7 +448,20 @@ Where one state governed throughout a table, the other was searched at 7 to 23 g
 
 ## Preparing histories
 
-RUNS_HISTORIES
+Runs AD to AG made the samples with the preparing histories of section Preparing histories of the method, from commit a27e0a2, and with the rule `seed-width` in force. Each ran the history study of its cell before the constraint tables, then searched every history as a side state. The figures below come from their run records and check reports. Runs AA to AC, the samples before, are the comparison.
+
+| cell and corner | constraint transients before | with histories | added | history study transients | history study core-min | core-min of the run | wall min and workers |
+|---|---|---|---|---|---|---|---|
+| sg13g2_sdfrbpq_1, typ_1p20V_25C | 26390 (AA) | 40257 (AD) | 52.5% | 2061 | 22.0 | 351.5 | 120.8 on 3 |
+| sg13g2_sdfrbpq_1, slow_0p90V_m40C | 43630 (AB) | 65740 (AE) | 50.7% | 1865 | 22.8 | 599.8 | 157.4 on 4 |
+| sg13g2_dfrbp_2, typ_1p20V_25C | 5611 (AC) | 6434 (AF) | 14.7% | 243 | 1.8 | 44.4 | 77.2 on 1 |
+| sg13g2_dfrbp_2, slow_0p90V_m40C | 8583 (AC) | 13196 (AG) | 53.7% | 211 | 2.0 | 80.4 | 29.8 on 3 |
+
+The constraint transients of the scan flip-flop rose by about half, as the replay below predicted (52% to 55%), since its 24 side states gained 24 histories at each corner, most of them decided by a proof step at each point. sg13g2_dfrbp_2 gained one history in two of its four tables at typ_1p20V_25C and in all four at slow_0p90V_m40C, which the counts follow. The written libraries of sg13g2_dfrbp_2 at typ_1p20V_25C moved by 0.14 ps at most, in D hold falling, and the floating-nodes report gives the moves of the other cell-corners.
+
+The check grew as well. Its constraint searches cover each side state with kept nets twice, in the present preparation and in the check's own state at the other ends, and its forced steps add a session for each kept net, end and search variant. The check of run AD ran 192 delay, 1520 constraint and 568 forced-step transients, where that of run AA ran 192 and 883. CI therefore checks again only the cell that it characterises again (section CI time and the row `anvet:budget:ci-sample`).
+
+The kept-session pool held every session of a cell in each worker, 75 for sg13g2_sdfrbpq_1 at typ_1p20V_25C, and the runs held some 520 ngspice processes at once with 7 GB of memory in use.
 
 ### Replay
 
