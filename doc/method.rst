@@ -260,7 +260,7 @@ Checks before the merge
      - a full search at the point, seeded from the table
      - 3 ps
 
-The delay runs share nothing with the characterisation's delay plan, neither its prepared states nor its windows, so that a fault of that plan shows in the check. Each run starts with the cell held in clear, releases it, and moves the other inputs one at a time to the measured edge's state. Each move, and the measured edge after the last one, starts one spacing after the previous move. The spacing is half the corner's settling time and never less than the setup rule's reference separation of 2 ns, so it is 2 ns at typ_1p20V_25C and 5.33 ns at slow_0p90V_m40C. The clock is measured under every level of the ``next_state`` pins, and the clear under every level of the clock and every other input, the clock moving first. Each table takes the slowest of the edges that its ``when`` allows. For setup and hold, every side state is searched in full at each point with no proof step, and the larger is judged. Each state is seeded from its own searched values in the run record. Where a corner of the point's cell holds only a bound for that state, its first bracket is 100 ps wide and ends at the interpolated bound, which is taken as a known passing end and never as a centre. The report gives each side state's result and the one that governs. Where an output of the measured edge is more than 2% of the supply away from its rail when the edge starts, or has not finished within one spacing after it, the run is made again with the spacing doubled, up to three runs, and then the check fails.
+The delay runs share nothing with the characterisation's delay plan, neither its prepared states nor its windows, so that a fault of that plan shows in the check. Each run starts with the cell held in clear, releases it, and moves the other inputs one at a time to the measured edge's state. Each move, and the measured edge after the last one, starts one spacing after the previous move. The spacing is half the corner's settling time and never less than the setup rule's reference separation of 2 ns, so it is 2 ns at typ_1p20V_25C and 5.33 ns at slow_0p90V_m40C. The clock is measured under every level of the ``next_state`` pins, and the clear under every level of the clock and every other input, the clock moving first. Each table takes the slowest of the edges that its ``when`` allows. For setup and hold, every side state is searched in full at each point with no proof step, and the larger is judged. Each state is seeded from its own searched values in the run record. Where a corner of the point's cell holds only a bound for that state, its first bracket is 100 ps wide and ends at the interpolated bound, which is taken as a known passing end and never as a centre. The report gives each side state's result and the one that governs. A side state with kept nets is also searched in the check's own state at their other ends, and its forced steps run at each point (section Preparing histories). Where an output of the measured edge is more than 2% of the supply away from its rail when the edge starts, or has not finished within one spacing after it, the run is made again with the spacing doubled, up to three runs, and then the check fails.
 
 The table's value at a point is its bilinear interpolation, and a point outside the grid would be extrapolated from the end interval. For setup and hold the report also gives the error of the kit's 4 by 4 grid, read from the refined table, as the error before refinement. A missing or garbled table, a missing run record or a direct run that measures nothing fails the check. ``--seed N`` draws other lists and writes their report under ``build/check/<corner>/seed_N/`` as a score. It leaves the verdicts alone and exits 0 when it ran.
 
