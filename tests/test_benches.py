@@ -170,12 +170,26 @@ def test_scan_arcs_carry_when_and_sdf_cond_as_the_kit_has_them(paths):
     assert clock_arcs == kit_arcs == [("SCE", "SCE == 1'b1"), ("!SCE", "SCE == 1'b0"), (None, None)]
 
 
-def test_scan_constraint_tables_are_twelve(paths):
+def test_scan_constraint_tables_are_fourteen(paths):
     bench = bench_for(kit.read_cell(paths, SCAN))
 
     tables = bench.constraint_tables()
-    assert len(tables) == 12
-    assert {table.pin for table in tables} == {"D", "SCD", "SCE"}
+    assert len(tables) == 14
+    assert {table.pin for table in tables if table.search in ("setup", "hold")} == {"D", "SCD", "SCE"}
+    assert [table for table in tables if table.pin == "RESET_B"] == [
+        TableKey("recovery", "rise", "RESET_B"), TableKey("removal", "rise", "RESET_B")]
+
+
+@pytest.mark.parametrize(("cell", "sides"), [
+    ("sg13g2_dfrbp_2", [(("D", 1),)]),
+    # the scan data pin that is not selected takes both levels
+    (SCAN, [(("D", 1), ("SCD", 1), ("SCE", 0)), (("D", 1), ("SCD", 0), ("SCE", 0))]),
+])
+def test_release_side_states_select_the_data_pin_against_the_cleared_value(paths, cell, sides):
+    bench = bench_for(kit.read_cell(paths, cell))
+
+    for search in ("recovery", "removal"):
+        assert bench.constraint_sides(TableKey(search, "rise", "RESET_B")) == sides
 
 
 @pytest.mark.parametrize(("pin", "sides"), [
@@ -260,7 +274,8 @@ def test_scan_check_edges_cover_every_level_of_the_next_state_pins(paths):
 def test_constraint_tables_of_the_plain_flip_flop(paths):
     bench = bench_for(kit.read_cell(paths, "sg13g2_dfrbp_2"))
 
-    assert bench.constraint_tables() == [TableKey("setup", "rise", "D"), TableKey("setup", "fall", "D"),
+    assert bench.constraint_tables() == [TableKey("recovery", "rise", "RESET_B"), TableKey("removal", "rise", "RESET_B"),
+                                         TableKey("setup", "rise", "D"), TableKey("setup", "fall", "D"),
                                          TableKey("hold", "rise", "D"), TableKey("hold", "fall", "D")]
 
 

@@ -82,7 +82,7 @@ def test_each_conditional_arc_holds_its_own_table(written):
     assert len(set(found.values())) == 3
 
 
-def test_twelve_constraint_tables_each_from_its_pin(written):
+def test_fourteen_constraint_tables_each_from_its_pin(written):
     path, _, _, tables = written
     group = kit.find_cell_group(liberty.read_library(path), CELL)
 
@@ -90,12 +90,12 @@ def test_twelve_constraint_tables_each_from_its_pin(written):
     for pin in group.get_groups("pin"):
         for timing in pin.get_groups("timing"):
             timing_type = str(timing.get("timing_type"))
-            if timing_type.startswith(("setup", "hold")):
+            if timing_type.startswith(("setup", "hold", "recovery", "removal")):
                 for table in timing.groups:
                     key = TableKey(timing_type.split("_")[0], table.group_name.split("_")[0], str(pin.args[0]))
                     found[key] = float(table.get_array("values")[0][0])
     assert found == pytest.approx({key: table.value for key, table in tables.items()})
-    assert len(found) == 12
+    assert len(found) == 14
 
 
 def test_test_cell_and_supply_pins_are_written(written):

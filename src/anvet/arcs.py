@@ -27,6 +27,10 @@ CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 SETUP_VARIANTS = (("still", "capture"),)
 HOLD_VARIANTS = (("capture", "capture"), ("still", "still"))
 
+# removal keeps one output-still search, since the output cannot start opposite to the forced value
+RECOVERY_VARIANTS = (("still", "capture"),)
+REMOVAL_VARIANTS = (("still", "still"),)
+
 TIMING_TYPES = {
     "rising_edge": TimingType("delay", DELAY_TABLES, sdf_edges="start_edge"),
     "falling_edge": TimingType("delay", DELAY_TABLES, sdf_edges="start_edge"),
@@ -36,10 +40,10 @@ TIMING_TYPES = {
     "setup_falling": TimingType("constraint", CONSTRAINT_TABLES, "setup", SETUP_VARIANTS, "both_edges"),
     "hold_rising": TimingType("constraint", CONSTRAINT_TABLES, "hold", HOLD_VARIANTS, "both_edges"),
     "hold_falling": TimingType("constraint", CONSTRAINT_TABLES, "hold", HOLD_VARIANTS, "both_edges"),
-    "recovery_rising": TimingType("constraint", CONSTRAINT_TABLES, "recovery", built=False),
-    "recovery_falling": TimingType("constraint", CONSTRAINT_TABLES, "recovery", built=False),
-    "removal_rising": TimingType("constraint", CONSTRAINT_TABLES, "removal", built=False),
-    "removal_falling": TimingType("constraint", CONSTRAINT_TABLES, "removal", built=False),
+    "recovery_rising": TimingType("constraint", CONSTRAINT_TABLES, "recovery", RECOVERY_VARIANTS, "both_edges"),
+    "recovery_falling": TimingType("constraint", CONSTRAINT_TABLES, "recovery", RECOVERY_VARIANTS, "both_edges"),
+    "removal_rising": TimingType("constraint", CONSTRAINT_TABLES, "removal", REMOVAL_VARIANTS, "both_edges"),
+    "removal_falling": TimingType("constraint", CONSTRAINT_TABLES, "removal", REMOVAL_VARIANTS, "both_edges"),
     "min_pulse_width": TimingType("pulse", CONSTRAINT_TABLES, built=False),
     "combinational": TimingType("delay", DELAY_TABLES, built=False),
 }

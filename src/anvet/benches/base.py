@@ -7,6 +7,9 @@ PASS_PUSH_OUT = 1.10
 DISTURB_SHARE = 0.10
 REFERENCE_SEPARATION = 2.0 * NS
 
+# searches whose constrained edge comes the separation before the clock edge, the others after it
+LEADING_SEARCHES = ("setup", "recovery")
+
 
 class BenchError(Exception):
     pass
@@ -76,7 +79,8 @@ class ConstraintPlan:
 
     The tested edges take their times and ramps from the deck parameters tc, td, rc and rd, so one
     deck serves every point. The output starts at start_level and is judged against target_level
-    by the rule, "capture" or "still".
+    by the rule, "capture" or "still". With watch_both_edges the output is watched from the earlier
+    of the two tested edges, not from the clock edge alone.
     """
     title: str
     kind: str
@@ -97,6 +101,11 @@ class ConstraintPlan:
     settle: float
     gap: float
     fast_slew: float
+    watch_both_edges: bool = False
+
+    @property
+    def leads(self):
+        return self.kind in LEADING_SEARCHES
 
 
 @dataclass(frozen=True)

@@ -43,6 +43,28 @@ class FlipFlopRoles:
             raise BenchError(f"the next state never follows {pin}")
         return found
 
+    def forced(self, pin):
+        """The output value that an asynchronous pin forces, 0 for the clear and 1 for the preset."""
+        if pin is not None and pin == self.clear:
+            return 0
+        if pin is not None and pin == self.preset:
+            return 1
+        raise BenchError(f"{pin} is neither the clear nor the preset of the ff group")
+
+    def released_sides(self, pin):
+        """Every level of the next_state pins under which the data pin is selected and the captured
+        value is opposite to the one that pin forces, so that a capture after its release moves the
+        output. A scan data pin that is not selected takes both levels."""
+        forced = self.forced(pin)
+        found = []
+        for levels in self.assignments():
+            flipped = {**levels, self.data: 1 - levels[self.data]}
+            if self.captured(levels) != forced and self.captured(flipped) == forced:
+                found.append(tuple(sorted(levels.items())))
+        if not found:
+            raise BenchError(f"no level of the next_state pins captures the value opposite to what {pin} forces")
+        return found
+
     def assignments(self):
         """Every level of the next_state pins, the captured value first at one."""
         pins = self.next_state.pins
@@ -206,6 +228,9 @@ def searched_tables(structure, roles):
 # a side state's preparing history, where it is not the present one, follows its pin levels
 HISTORY = "history"
 
+# searches on the release of an asynchronous pin
+RELEASE_SEARCHES = ("recovery", "removal")
+
 
 def side_label(side):
     return " ".join(f"{pin}={level}" for pin, level in side)
@@ -286,6 +311,67 @@ def constraint_plan(structure, roles, table, variant, fast_slew, settle, side=()
         constrained=pin, old_level=old_level, new_level=new_level, output=output,
         start_level=start, target_level=target, waves=waves, prepared=now, clock_tail=clock_tail,
         data_tail=data_tail, settle=settle, gap=gap, fast_slew=fast_slew)
+
+
+def release_plan(structure, roles, table, variant, fast_slew, settle, side=()):
+    """The preparing and tested edges of one recovery or removal search of an asynchronous pin.
+
+    The cell is cleared (or preset) at power-up, released, clocked to the opposite value and forced
+    again, so that the tested release starts from a forced value that replaced a stored one. The side
+    state holds the data pin at the value opposite to the forced one.
+    """
+    kind, release_edge, pin = table
+    edge = "rising" if roles.clock_edge == "rise" else "falling"
+    rules = dict(TIMING_TYPES[f"{kind}_{edge}"].variants)
+    if variant not in rules:
+        raise BenchError(f"{structure.name}: {kind} has no {variant!r} search")
+    if pin not in (roles.clear, roles.preset):
+        raise BenchError(f"{structure.name}: {pin} is not an asynchronous pin of its ff group")
+    active = roles.clear_level if pin == roles.clear else roles.preset_level
+    if edge_name(1 - active) != release_edge:
+        raise BenchError(f"{structure.name}: the {release_edge} edge of {pin} does not release it")
+    if tuple(side) not in roles.released_sides(pin):
+        raise BenchError(f"{structure.name}: {side_label(side) or 'no side state'} is not a side state of {pin}")
+    held = dict(side)
+    forced = roles.forced(pin)
+    inactive_clock = 0 if roles.clock_edge == "rise" else 1
+    fast = full_ramp(fast_slew)
+    gap = settle / 3
+
+    # forced at power-up, with the other asynchronous pin released
+    waves = {name.name: Wave(held.get(name.name, 0)) for name in structure.inputs}
+    waves[roles.clock] = Wave(inactive_clock)
+    for other, level in ((roles.clear, roles.clear_level), (roles.preset, roles.preset_level)):
+        if other is not None:
+            waves[other] = Wave(active if other == pin else 1 - level)
+
+    # released, clocked to the opposite value and forced again
+    now = gap
+    for moved, level in ((pin, 1 - active), (roles.clock, 1 - inactive_clock), (roles.clock, inactive_clock),
+                         (pin, active)):
+        waves[moved].move(now, level, fast)
+        now += fast + gap
+
+    vdd_symbol = "{vdd}"
+    clock_levels = (inactive_clock, 1 - inactive_clock)
+    clock_tail = [f"{{tc}} {vdd_symbol if clock_levels[0] else 0}",
+                  f"{{tc+rc}} {vdd_symbol if clock_levels[1] else 0}"]
+    data_tail = [f"{{td}} {vdd_symbol if active else 0}",
+                 f"{{td+rd}} {vdd_symbol if 1 - active else 0}"]
+
+    # recovery watches for the captured value, removal for the forced one kept
+    target = 1 - forced if kind == "recovery" else forced
+    start = forced
+    output = (roles.true_outputs or roles.inverted_outputs)[0]
+    if not roles.true_outputs:
+        target, start = 1 - target, 1 - start
+    title = f"{structure.name} {kind} of {pin} {release_edge}"
+    return ConstraintPlan(
+        title=title + (f" with {side_label(side)}" if side else ""),
+        kind=kind, variant=variant, rule=rules[variant], clock=roles.clock, clock_levels=clock_levels,
+        constrained=pin, old_level=active, new_level=1 - active, output=output,
+        start_level=start, target_level=target, waves=waves, prepared=now, clock_tail=clock_tail,
+        data_tail=data_tail, settle=settle, gap=gap, fast_slew=fast_slew, watch_both_edges=True)
 
 
 def resting_levels(structure, roles):
@@ -438,9 +524,13 @@ class FlipFlop(Bench):
         return searched_tables(self.structure, self.roles)
 
     def constraint_sides(self, table):
+        if table.search in RELEASE_SEARCHES:
+            return self.roles.released_sides(table.pin)
         return self.roles.sides(table.pin)
 
     def constraint_plan(self, table, variant, fast_slew, settle, side=()):
+        if TableKey(*table).search in RELEASE_SEARCHES:
+            return release_plan(self.structure, self.roles, table, variant, fast_slew, settle, side)
         return constraint_plan(self.structure, self.roles, table, variant, fast_slew, settle, side)
 
     def capacitance_plan(self, pin, slew, settle):

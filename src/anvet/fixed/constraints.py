@@ -116,8 +116,9 @@ class PointResult:
 
 
 def separation_times(plan, separation, constrained_ramp, related_ramp):
-    # data's midpoint sits `separation` before the clock's midpoint for setup, after it for hold
-    offset = -separation if plan.kind == "setup" else separation
+    # data's midpoint sits `separation` before the clock's midpoint for setup and recovery, after it for
+    # hold and removal
+    offset = -separation if plan.leads else separation
     half_data, half_clock = constrained_ramp / 2, related_ramp / 2
     clock_mid = max(plan.prepared + plan.gap + half_clock,
                     plan.prepared + plan.gap + half_data - offset)
@@ -218,12 +219,17 @@ class ConstraintSearch:
     def cpu_seconds(self):
         return self.session.cpu_seconds() + self.prepare_seconds
 
-    def step_measures(self, clock_start, stop, deadline):
+    def step_measures(self, clock_start, stop, deadline, data_start=None):
         plan, vdd, node = self.plan, self.corner.vdd, self.plan.output.lower()
+        watched = clock_start
+        if plan.watch_both_edges:
+            if data_start is None:
+                raise MeasureError(f"{plan.title}: the output is watched from both edges, and no data edge is given")
+            watched = min(clock_start, data_start)
         measures = [
             f"meas tran clock_mid when v({plan.clock.lower()})={vdd / 2:.6g} cross=1 td={clock_start:.6e}",
-            f"meas tran output_max max v({node}) from={clock_start:.6e} to={stop:.6e}",
-            f"meas tran output_min min v({node}) from={clock_start:.6e} to={stop:.6e}",
+            f"meas tran output_max max v({node}) from={watched:.6e} to={stop:.6e}",
+            f"meas tran output_min min v({node}) from={watched:.6e} to={stop:.6e}",
             f"meas tran output_end find v({node}) at={stop - 1e-12:.9e}",
         ]
         if deadline is not None:
@@ -253,7 +259,7 @@ class ConstraintSearch:
             deadline = clock_mid + deadline_after_clock
             if deadline >= stop - 1e-12:
                 raise MeasureError(f"the deadline {deadline:.3e} s lies past the end of the run at {stop:.3e} s")
-        measures, may_fail = self.step_measures(clock_start, stop, deadline)
+        measures, may_fail = self.step_measures(clock_start, stop, deadline, data_start)
         step = min(related_ramp, constrained_ramp) / 20
         step = min(max(step, 0.2e-12), 5e-12)
         alters = [edge_alter(f"v{plan.clock.lower()}", clock_start, related_ramp, *self.clock_levels),
