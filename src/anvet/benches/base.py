@@ -195,5 +195,5 @@ class Bench:
     def check_edges(self):
         raise self.refused("check stimulus")
 
-    def history_pins(self):
+    def history_pins(self, table):
         raise self.refused("preparing histories")

@@ -316,9 +316,10 @@ def constraint_plan(structure, roles, table, variant, fast_slew, settle, side=()
 def release_plan(structure, roles, table, variant, fast_slew, settle, side=()):
     """The preparing and tested edges of one recovery or removal search of an asynchronous pin.
 
-    The cell is cleared (or preset) at power-up, released, clocked to the opposite value and forced
-    again, so that the tested release starts from a forced value that replaced a stored one. The side
-    state holds the data pin at the value opposite to the forced one.
+    The cell is cleared (or preset) from power-up with no preparing edge, so that the present history
+    is the operating point, and the side state holds the data pin at the value opposite to the forced
+    one. Nets that the forced state leaves floating take other levels after a clock pulse or a release
+    pulse, which the history study gives as preparing histories.
     """
     kind, release_edge, pin = table
     edge = "rising" if roles.clock_edge == "rise" else "falling"
@@ -335,7 +336,6 @@ def release_plan(structure, roles, table, variant, fast_slew, settle, side=()):
     held = dict(side)
     forced = roles.forced(pin)
     inactive_clock = 0 if roles.clock_edge == "rise" else 1
-    fast = full_ramp(fast_slew)
     gap = settle / 3
 
     # forced at power-up, with the other asynchronous pin released
@@ -345,12 +345,7 @@ def release_plan(structure, roles, table, variant, fast_slew, settle, side=()):
         if other is not None:
             waves[other] = Wave(active if other == pin else 1 - level)
 
-    # released, clocked to the opposite value and forced again
     now = gap
-    for moved, level in ((pin, 1 - active), (roles.clock, 1 - inactive_clock), (roles.clock, inactive_clock),
-                         (pin, active)):
-        waves[moved].move(now, level, fast)
-        now += fast + gap
 
     vdd_symbol = "{vdd}"
     clock_levels = (inactive_clock, 1 - inactive_clock)
@@ -539,5 +534,8 @@ class FlipFlop(Bench):
     def check_edges(self):
         return check_edges(self.structure, self.roles)
 
-    def history_pins(self):
+    def history_pins(self, table):
+        # while an asynchronous pin is held, neither a clock pulse nor its own release pulse captures
+        if TableKey(*table).search in RELEASE_SEARCHES:
+            return self.roles.constrained + (self.roles.clock, table.pin)
         return self.roles.constrained

@@ -93,7 +93,7 @@ def study_job(setting, table, side, folder):
             levels.update({pin: wave.level for pin, wave in plan.waves.items()})
             nets = history_nets(devices, Levels(levels, plan.waves))
             pulses = {}
-            for pin in bench.history_pins():
+            for pin in bench.history_pins(table):
                 pulses[pin], _ = prepared_state(setting, pulsed(plan, pin), folder / variant / f"after_{pin}")
                 outputs_unmoved(idle, pulses[pin], structure, corner.vdd, pin)
             ends = other_ends(idle, pulses, nets)

@@ -2,7 +2,7 @@ import copy
 from dataclasses import dataclass, replace
 
 from ..benches.base import REFERENCE_SEPARATION, full_ramp
-from ..benches.flipflop import HISTORY
+from ..benches.flipflop import HISTORY, RELEASE_SEARCHES
 from .prepared import PREPARED_LEAD
 
 # the check's own state, the present preparation with the kept nets set by .ic
@@ -63,8 +63,8 @@ def pulsed(plan, pin):
     the return edge's midpoint lies the reference separation before the first tested edge of a step."""
     if pin not in plan.waves:
         raise HistoryError(f"{plan.title}: {pin} is not an input")
-    if pin == plan.clock:
-        raise HistoryError(f"{plan.title}: a clock pulse is not a preparing history")
+    if pin == plan.clock and plan.kind not in RELEASE_SEARCHES:
+        raise HistoryError(f"{plan.title}: a clock pulse is not a preparing history of a data pin")
     waves = copy.deepcopy(plan.waves)
     level = waves[pin].level
     fast = full_ramp(plan.fast_slew)
