@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the design review of the plan, made before any design work. The second holds a set of cases raised against the plan and the specification after the first slice, the third the findings DR-12 to DR-18, the fourth DR-19 to DR-24, the fifth DR-25 to DR-29, the sixth DR-30 and DR-34, the seventh DR-35 to DR-39, and the eighth DR-40 to DR-44. This page records each finding, what the project did about it, and the test, run or pending row that covers it. A finding whose part is not built yet stands on ``signoff/pending`` under the row named here, and its rule is written into that row.
+The first table holds the findings of the design review of the plan, made before any design work. The second holds a set of cases raised against the plan and the specification after the first slice, the third the findings DR-12 to DR-18, the fourth DR-19 to DR-24, the fifth DR-25 to DR-29, the sixth DR-30 and DR-34, the seventh DR-35 to DR-39, the eighth DR-40 to DR-44, and the ninth DR-31 to DR-33. This page records each finding, what the project did about it, and the test, run or pending row that covers it. A finding whose part is not built yet stands on ``signoff/pending`` under the row named here, and its rule is written into that row.
 
 First review
 ------------
@@ -146,7 +146,7 @@ These cases were found after the first slice landed, DR-12 and DR-13 by measurem
      - high
      - The two-search hold rule applied to RESET_B removal can never capture the opposite value, so the cell would fail at every corner once removal is built.
      - The second search belongs to data-pin hold only. Removal keeps the single output-still rule.
-     - Removal is not built yet. The rule stands in the row ``anvet:unbuilt:arc/removal``.
+     - ``tests/test_release.py`` holds that removal runs one search, and runs the switching search of hold on the removal of sg13g2_dfrbp_2 at typ_1p20V_25C, whose reference step does not capture. The removal tables of runs AK to AN are written from the one search.
    * - DR-18
      - medium
      - Confirming an inversion crossing by fixed runs 20 mV either side fails on crossings that exist, because the quasi-static bound lets the ramp's crossing sit up to about 80 mV off, and two crossings closer than 40 mV can never both be confirmed.
@@ -342,3 +342,33 @@ DR-40 came from direct runs of the committed samples of sg13g2_sdfrbpq_1 with a 
      - Two to sixteen histories a side state would grow the cost and overfill a pool of eight sessions.
      - Histories count inside their side state's budget line. A side state gets the fewest pulses that leave every kept net of every variant at its other end. The kept-session pool grows to the sessions of every table, variant, side state and history of the cell, and preparing runs and the study's transients are counted.
      - Runs AD to AG of ``reports/cost.md``, with the history study's transients, against runs AA to AC, and the replay of runs D and F with and without histories. The budget rows of ``signoff/pending`` give the figures with histories.
+
+Recovery, removal and pulse width
+---------------------------------
+
+DR-31 to DR-33 are the fifth round of the shared design review, raised against the plan's sections on recovery, removal and minimum pulse width before any of them was built. Recovery and removal of both flip-flops were built first, and none of the three findings concerns them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-31
+     - high
+     - In sg13g2_dlhrq_1 at typ_1p20V_25C, first slews, D high and Q cleared, RESET_B released 2 ns before GATE falls raises Q about 1.9 ns before the gate's edge, because the reset acts on the output gate while the latch is open. A recovery rule that compares clock-to-output finds no output edge after the gate edge, and both latches would fail at every corner. Against the opening edge, removal never passes.
+     - Recovery and removal are searched against the edge that the timing type names, the closing edge for a latch. A latch's recovery passes on the stored value and the release-to-output delay, and its removal on the stored forced value with a still output after the close.
+     - The latches are not built yet. The rule stands in their rows ``anvet:unbuilt:cell/sg13g2_dlhrq_1`` and ``anvet:unbuilt:cell/sg13g2_dllrq_1``, and one latch recovery point is to be compared with the kit's typical table at typ_1p20V_25C when they are built.
+   * - DR-32
+     - high
+     - In sg13g2_dfrbp_2 at slow_0p90V_m40C with a CLK slew of 2.5074 ns, a full edge lasts 4.18 ns, so a 2 ns reference pulse peaks at 0.665 V and captures nothing, and the pulse-width search stops at the last slew.
+     - The reference pulse reaches the rail and holds it for 2 ns, a 50% width of the slew divided by 0.6 plus 2 ns, and is the passing end of the first bracket.
+     - Pulse widths are not built yet. The rule stands in the row ``anvet:unbuilt:arc/min_pulse_width``, and a pulse-width search at slow_0p90V_m40C at the last slew is to cover it.
+   * - DR-33
+     - medium
+     - The budget counted six tables for sg13g2_dfrbp_2, where with pulse widths it has nine, and sg13g2_sdfbbp_1 has eighteen constraint and four pulse-width tables. At the per-table rates the CI sample would need about 120 core-minutes against its 60.
+     - Pulse-width tables get a budget line of their own by side state, each cell's tables are counted from the kit, and the CI sample is sized from the counted tables of what it rebuilds.
+     - Pulse widths are not built yet, and the row ``anvet:unbuilt:arc/min_pulse_width`` carries the rule. ``reports/recovery-removal.md`` counts the recovery and removal tables by side state in runs AK to AN.

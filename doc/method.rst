@@ -106,7 +106,7 @@ A cell's bench is chosen once from its state group. An ``ff`` group takes the fl
 
 The bench reads each pin's role by evaluating the group's functions, never from the pin's name. Each function is parsed with Liberty's operators and precedence and evaluated over every level of its pins. ``clocked_on``, ``clear`` and ``preset`` must each depend on one pin, and the level at which the function is true gives the active level. ``next_state`` must equal one input, the data pin, or select between two. A function that selects passes one input while a third is low and the other while it is high, at every level of all three. The third pin is the scan enable, the pin passed while it is low is the data pin, and the other is the scan data pin. For ``(SCE*SCD)+(!SCE*D)`` of sg13g2_sdfrbpq_1 and sg13g2_sdfbbp_1 this gives SCE, D and SCD. A function that parses to neither, and one that does not parse, stops the cell with its text.
 
-The arc list is derived from the roles and compared with the kit's list. ``clocked_on`` gives the clock edge arcs to every output that the group drives. A scan flip-flop has three of them to each output, one with ``when`` set to the scan enable and ``sdf_cond`` "SCE == 1'b1", one with its inverse and "SCE == 1'b0", and one without ``when``, as the kit writes them. ``clear`` and ``preset`` give the asynchronous arcs, with ``positive_unate`` from an active-low clear to the true output and ``negative_unate`` to the inverted one. Each pin of ``next_state`` gives setup and hold, so sg13g2_sdfrbpq_1 has twelve constraint tables against the four of sg13g2_dfrbp_2, and each asynchronous pin gives recovery, removal and a minimum pulse width. Arcs are matched with the kit's by pin, related pin, timing type and ``when``. A kit arc that the group does not give, and a sense or ``sdf_cond`` that differs from the kit's, stop the cell. An arc that the group gives and the kit lacks is reported.
+The arc list is derived from the roles and compared with the kit's list. ``clocked_on`` gives the clock edge arcs to every output that the group drives. A scan flip-flop has three of them to each output, one with ``when`` set to the scan enable and ``sdf_cond`` "SCE == 1'b1", one with its inverse and "SCE == 1'b0", and one without ``when``, as the kit writes them. ``clear`` and ``preset`` give the asynchronous arcs, with ``positive_unate`` from an active-low clear to the true output and ``negative_unate`` to the inverted one. Each pin of ``next_state`` gives setup and hold, and each asynchronous pin gives recovery, removal and a minimum pulse width, so sg13g2_sdfrbpq_1 has fourteen constraint tables against the six of sg13g2_dfrbp_2. Arcs are matched with the kit's by pin, related pin, timing type and ``when``. A kit arc that the group does not give, and a sense or ``sdf_cond`` that differs from the kit's, stop the cell. An arc that the group gives and the kit lacks is reported.
 
 One table in ``arcs.py`` holds each timing type's measurement kind, its tables, its constraint search with the pass rule of each variant, and its ``sdf_edges``. The writer, the check and the plans read it. A timing type marked not built is left out of the written library, and its row stands on ``signoff/pending``.
 
@@ -194,7 +194,7 @@ Preparing histories
 
 Every step starts from the state that its preparing edges leave, and a net that no conducting path holds at a full level keeps the charge that those edges left on it. ``benches.floating.history_nets`` lists such nets for a side state from the kit's subcircuit. Every input is at its level before the tested edges and every other net at the logic level of the prepared state, read against half the supply. A low net is full where a chain of conducting NMOS transistors joins it to VSS or to an input at 0, and a high net where a chain of conducting PMOS transistors joins it to VDD or to an input at 1. Every other net is history-dependent. In sg13g2_sdfrbpq_1 with D high and SCD low, net62 is one, since XP4 passes the low of Db to it through a PMOS (DR-41).
 
-Each listed net has two ends, found by simulation at the corner that is built (DR-42). The idle end is its voltage in the present preparation, the held state's DC point. For the other end, the preparation is run once more for each data pin of the ``ff`` group (D, SCD and SCE, the clock and the asynchronous pins never) with one more pulse on that pin, whose return edge's 50% point lies 2 ns, the reference separation, before the first tested edge of a step. The other end is the voltage furthest from the idle end over these pulses. A pulse that moves an output fails the study.
+Each listed net has two ends, found by simulation at the corner that is built (DR-42). The idle end is its voltage in the present preparation, the held state's DC point. For the other end, the preparation is run once more for each data pin of the ``ff`` group (D, SCD and SCE), and for a recovery or removal table also for the clock and the released pin, with one more pulse on that pin, whose return edge's 50% point lies 2 ns, the reference separation, before the first tested edge of a step. The other end is the voltage furthest from the idle end over these pulses. A pulse that moves an output fails the study.
 
 A net is kept where it moves the boundary at the table's kit-comparison point by more than 0.3 ps, a tenth of the check bound. The boundary is searched in the present preparation, and again with the net forced by ``.ic`` to its other end, both to 0.05 ps, since at the tables' 0.25 ps the difference of two searches could stray by as much as the limit. Ends that lie within 1 mV of each other are not searched and count as no shift. The run record keeps, under ``floating``, every listed net of every table, side state and search variant with its two ends, the pulsed pin, the other pins whose pulse leaves it within 5 mV of the same end, its shift and whether it was kept.
 
@@ -202,10 +202,36 @@ A side state with kept nets gains one preparing history for each pulse of the fe
 
 The check does not reuse the pulses (DR-43). Its own state at the other end of a side state is the present preparation with every kept net set by ``.ic`` to its recorded other end, labelled ``history=forced``, and it is searched at every check point with the other states. At each check point, each kept net is also forced alone to each of its two ends, and one step of each search variant runs at the written value plus the 3 ps check bound. A step that fails is a miss of the table, and its boundary is searched from a 20 ps bracket above the step and reported with its error. A step at the written value itself would fail wherever the interpolation lies a fraction of a picosecond below the boundary, which the check bound allows. The check builds the other end by ``.ic`` and not by an input sequence of its own, which ``signoff/pending`` lists.
 
+Recovery and removal
+~~~~~~~~~~~~~~~~~~~~
+
+Recovery and removal of an asynchronous pin are constraints on the separation between the 50% crossings of its release edge and of the active clock edge. They are found by the same bracket search, steps, side states, histories and refinement as setup and hold. Recovery releases the pin the separation before the clock edge and removal the separation after it, so a negative removal is a release before the clock that the cell still ignores. The kit writes RESET_B of both flip-flops with ``recovery_rising`` and ``removal_rising`` to CLK, each holding a ``rise_constraint`` for the release edge on the setup template, and the written tables follow it.
+
+Each step starts from the operating point with the pin asserted, the clock inactive and the data pin at the value opposite to the one that the pin forces, so that a capture after the release moves the output. The output is watched from the earlier of the two tested edges, since a release before the clock could move it before the clock edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - search
+     - output before the tested edges
+     - a step passes when
+   * - recovery
+     - the forced value
+     - the data is captured and clock-to-output is at most 10% above its value at a 2 ns recovery
+   * - removal
+     - the forced value
+     - no output moves by more than 10% of VDD
+
+Removal is one search. The output cannot start opposite to the forced value while the pin holds it, so the switching search of hold, applied to removal, has a reference step that never captures and no passing end (DR-17). ``tests/test_release.py`` runs that search on sg13g2_dfrbp_2 and expects the reference to fail.
+
+A side state holds every pin of ``next_state`` at a level under which the data pin is selected and carries the value opposite to the forced one. sg13g2_dfrbp_2 has one, D high. sg13g2_sdfrbpq_1 holds D high and SCE low, and SCD takes both levels, so each of its tables has two. The states in which SCE selects SCD are not searched.
+
+The asserted pin leaves nets of both latches floating, and their charge depends on what the cell did before the pin was asserted. A first version prepared each search by releasing the pin, clocking the opposite value in and asserting the pin again. Its recovery of sg13g2_dfrbp_2 at typ_1p20V_25C, 0.51636 ns on both axes, came out 1.84 ps below that of a deck written by hand from power-up (the probes of ``reports/recovery-removal.md``), and net10 was 0.787 V after that preparation against 1.030 V at the operating point. The present preparation is therefore the operating point, and the history study pulses the clock and the released pin on these tables as well as the data pins, since neither pulse captures while the pin is held. The report gives the nets that the study kept and the histories that they added.
+
 Refinement
 ~~~~~~~~~~
 
-The starting grid is the kit's 4 by 4 constraint index, with the constrained pin's slew on the first axis and the clock's on the second. Each table (setup and hold of each constrained pin, with the pin rising and falling) grows its own grid.
+The starting grid is the kit's 4 by 4 constraint index, with the constrained pin's slew on the first axis and the clock's on the second. Each table (setup and hold of each constrained pin with the pin rising and falling, and recovery and removal of each asynchronous pin) grows its own grid.
 
 Each grid cell is tested at one point inside it, at 0.3 of its constrained interval and 0.55 of its related one. A test only decides whether the written value at that point lies within 1.5 ps of the interpolated one. It takes the reference step and the two ends of a 3 ps bracket, and for a hold one output-still step at the upper end. A cell whose test misses has the middles of its four edges searched, and each is compared with the straight line along its edge. An axis whose edge middle misses by more than 1.5 ps gains index values in that interval, and where neither does, the axis with the larger miss gains them. The interval is cut into equal parts, as many as a parabola with that middle miss needs to miss by 1.5 ps or less, at least two and at most six. A miss that outlives a round shows that the parabola understated the bend of its interval, so each round cuts for half the target of the round before, from 1.5 ps in the first to an eighth of it in the fourth. Every new grid point is searched in full.
 
