@@ -77,6 +77,8 @@ map:
 path:
 	$(ANVET) path --corner $(CORNER) --liberty build/lib/anvet_sg13g2_$(CORNER).lib
 	$(ANVET) path --corner $(CORNER) --liberty build/lib/anvet_sg13g2_$(CORNER).lib --case scan
+	$(ANVET) reset --corner $(CORNER) --liberty build/lib/anvet_sg13g2_$(CORNER).lib
+	$(ANVET) reset --corner $(CORNER) --liberty build/lib/anvet_sg13g2_$(CORNER).lib --case scan
 
 sweep: setup
 	$(ANVET) sweep sg13g2_dfrbp_2 --arc CLK:Q --temp 125

@@ -17,7 +17,7 @@ from .fixed.constraints import ConstraintError
 from .fixed.floating import FloatingError
 from .fixed.histories import HistoryError
 from .fixed.grid import GridError
-from .proof import check, timed_path
+from .proof import check, reset_release, timed_path
 from .ramp import invert, sweep
 from .ramp.edges import ScanError
 from .spice import RunError
@@ -33,7 +33,7 @@ CELL_ERRORS = (CharacterisationError, ConstraintError, MeasureError, RunError, G
 SETTING_STATUS = 2
 LOCKED_STATUS = 4
 
-KIT_COMMANDS = ("corner", "check", "path", "sweep", "invert", "peer")
+KIT_COMMANDS = ("corner", "check", "path", "reset", "sweep", "invert", "peer")
 
 
 class CellListError(Exception):
@@ -410,9 +410,12 @@ def parser():
     check_command.add_argument("--seed", type=int, help="draw another list of points, as a score and not the gate")
     check_command.set_defaults(handler=command_check)
 
-    # listed for the help only, since main hands the whole command line to the timed-path gate
+    # listed for the help only, since main hands the whole command line to the timed-path gates
     commands.add_parser("path", add_help=False,
                         help="time two flip-flops joined by an RC wire with OpenSTA and with ngspice")
+    commands.add_parser("reset", add_help=False,
+                        help="time a reset release through an RC wire with OpenSTA against the written recovery "
+                             "and removal tables")
 
     sweep_command = commands.add_parser("sweep", allow_abbrev=False,
                                         help="delay against VDD from one transient with a slow supply ramp")
@@ -489,6 +492,8 @@ def main(argv=None):
 def dispatch(argv):
     if argv[:1] == ["path"]:
         return timed_path.main(argv[1:])
+    if argv[:1] == ["reset"]:
+        return reset_release.main(argv[1:])
 
     # argparse reads a value that starts with a minus sign as an option, so --temps -40,25,125 is joined
     argv = [f"{word}={argv[k + 1]}" if word == "--temps" and k + 1 < len(argv) else word

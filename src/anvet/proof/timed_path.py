@@ -290,12 +290,12 @@ def check_wire(case):
     return spice
 
 
-def parse_sta(text):
+def parse_sta(text, lines=STA_LINES):
     found = {}
     for line in text.splitlines():
         if "warning" in line.lower() or "error" in line.lower():
             raise PathError(f"sta printed {line.strip()!r}")
-        parsed = next(((pattern.match(line), kind) for pattern, kind in STA_LINES if pattern.match(line)), None)
+        parsed = next(((pattern.match(line), kind) for pattern, kind in lines if pattern.match(line)), None)
         if parsed is None:
             raise PathError(f"sta printed a line that the gate does not parse: {line!r}")
         match, kind = parsed
@@ -340,13 +340,13 @@ def tcl_settings(values, script):
     return "\n".join(lines) + "\n"
 
 
-def run_sta(values, folder, name):
+def run_sta(values, folder, name, script=None, lines=STA_LINES):
     sta = shutil.which("sta")
     if sta is None:
         raise PathError("OpenSTA (sta) not found on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.tcl").write_text(tcl_settings(values, STA_SCRIPT))
+    (folder / f"{name}.tcl").write_text(tcl_settings(values, script or STA_SCRIPT))
     try:
         result = subprocess.run([sta, "-no_init", "-no_splash", "-threads", "1", "-exit", f"{name}.tcl"],
                                 cwd=folder, capture_output=True, text=True, timeout=STA_TIMEOUT)
@@ -354,7 +354,7 @@ def run_sta(values, folder, name):
         raise PathError(f"sta {name} did not finish within {STA_TIMEOUT} s") from error
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
-    found = parse_sta(output)
+    found = parse_sta(output, lines)
     if result.returncode != 0:
         raise PathError(f"sta {name} exited with status {result.returncode}")
     return found

@@ -28,6 +28,8 @@ class End:
 DRIVER = End("*I", "u1:Q", "O", "sg13g2_dfrbp_2")
 LOAD = End("*I", "u2:D", "I", "sg13g2_dfrbp_2")
 SCAN_LOAD = End("*I", "u2:D", "I", "sg13g2_sdfrbpq_1")
+RESET_LOAD = End("*I", "u2:RESET_B", "I", "sg13g2_dfrbp_2")
+SCAN_RESET_LOAD = End("*I", "u2:RESET_B", "I", "sg13g2_sdfrbpq_1")
 
 
 def spice_node(name):
@@ -92,6 +94,12 @@ def main():
     (HERE / "wire.spef").write_text(spef_text("path", NET, DRIVER, LOAD, RESISTANCE, CAPACITANCE, SEGMENTS))
     (HERE / "scan_wire.spef").write_text(spef_text("scan_path", NET, DRIVER, SCAN_LOAD, RESISTANCE, CAPACITANCE,
                                                    SEGMENTS))
+
+    # the reset-release gate runs the same wire into RESET_B and simulates nothing
+    (HERE / "reset_wire.spef").write_text(spef_text("reset_path", NET, DRIVER, RESET_LOAD, RESISTANCE, CAPACITANCE,
+                                                    SEGMENTS))
+    (HERE / "scan_reset_wire.spef").write_text(spef_text("scan_reset_path", NET, DRIVER, SCAN_RESET_LOAD, RESISTANCE,
+                                                         CAPACITANCE, SEGMENTS))
 
     # the SPICE wire names nodes and no cells, so both cases share it
     (HERE / "wire.sp").write_text(spice_text(NET, DRIVER, LOAD, RESISTANCE, CAPACITANCE, SEGMENTS))
