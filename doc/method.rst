@@ -271,7 +271,7 @@ The writer repeats the kit's header for units, thresholds, slew derate and the t
 Checks before the merge
 -----------------------
 
-``anvet check CORNER`` compares every table of each per-cell file with direct runs at fixed points off its grid. Each table's list holds one point in the last interval of both axes, one in the last interval of each axis alone, and the rest in cells drawn at random, at shares of their intervals between 0.15 and 0.85. The lists come from a fixed seed and never hold a point that refinement tested. The delay and transition tables of a cell share one list of eight points, and each setup and hold table has its own list of four.
+``anvet check CORNER`` compares every table of each per-cell file with direct runs at fixed points off its grid. Each table's list holds one point in the last interval of both axes, one in the last interval of each axis alone, and the rest in cells drawn at random, at shares of their intervals between 0.15 and 0.85. The lists come from a fixed seed and never hold a point that refinement tested. The delay and transition tables of a cell share one list of eight points, and each constraint table has its own list of four.
 
 .. list-table::
    :header-rows: 1
@@ -282,13 +282,13 @@ Checks before the merge
    * - delay and transition
      - one transient from time zero for each measured edge at the point's slew and load, with a stimulus of the check's own
      - 5% of the direct value or 2 ps, whichever is larger
-   * - setup and hold
+   * - setup, hold, recovery and removal
      - a full search at the point, seeded from the table
-     - 3 ps
+     - 3 ps, the specification's bound for setup and hold, applied to recovery and removal too
 
-The delay runs share nothing with the characterisation's delay plan, neither its prepared states nor its windows, so that a fault of that plan shows in the check. Each run starts with the cell held in clear, releases it, and moves the other inputs one at a time to the measured edge's state. Each move, and the measured edge after the last one, starts one spacing after the previous move. The spacing is half the corner's settling time and never less than the setup rule's reference separation of 2 ns, so it is 2 ns at typ_1p20V_25C and 5.33 ns at slow_0p90V_m40C. The clock is measured under every level of the ``next_state`` pins, and the clear under every level of the clock and every other input, the clock moving first. Each table takes the slowest of the edges that its ``when`` allows. For setup and hold, every side state is searched in full at each point with no proof step, and the larger is judged. Each state is seeded from its own searched values in the run record. Where a corner of the point's cell holds only a bound for that state, its first bracket is 100 ps wide and ends at the interpolated bound, which is taken as a known passing end and never as a centre. The report gives each side state's result and the one that governs. A side state with kept nets is also searched in the check's own state at their other ends, and its forced steps run at each point (section Preparing histories). Where an output of the measured edge is more than 2% of the supply away from its rail when the edge starts, or has not finished within one spacing after it, the run is made again with the spacing doubled, up to three runs, and then the check fails.
+The delay runs share nothing with the characterisation's delay plan, neither its prepared states nor its windows, so that a fault of that plan shows in the check. Each run starts with the cell held in clear, releases it, and moves the other inputs one at a time to the measured edge's state. Each move, and the measured edge after the last one, starts one spacing after the previous move. The spacing is half the corner's settling time and never less than the setup rule's reference separation of 2 ns, so it is 2 ns at typ_1p20V_25C and 5.33 ns at slow_0p90V_m40C. The clock is measured under every level of the ``next_state`` pins, and the clear under every level of the clock and every other input, the clock moving first. Each table takes the slowest of the edges that its ``when`` allows. For a constraint table, every side state is searched in full at each point with no proof step, and the larger is judged. Each state is seeded from its own searched values in the run record. Where a corner of the point's cell holds only a bound for that state, its first bracket is 100 ps wide and ends at the interpolated bound, which is taken as a known passing end and never as a centre. The report gives each side state's result and the one that governs. A side state with kept nets is also searched in the check's own state at their other ends, and its forced steps run at each point (section Preparing histories). Where an output of the measured edge is more than 2% of the supply away from its rail when the edge starts, or has not finished within one spacing after it, the run is made again with the spacing doubled, up to three runs, and then the check fails.
 
-The table's value at a point is its bilinear interpolation, and a point outside the grid would be extrapolated from the end interval. For setup and hold the report also gives the error of the kit's 4 by 4 grid, read from the refined table, as the error before refinement. A missing or garbled table, a missing run record or a direct run that measures nothing fails the check. ``--seed N`` draws other lists and writes their report under ``build/check/<corner>/seed_N/`` as a score. It leaves the verdicts alone and exits 0 when it ran.
+The table's value at a point is its bilinear interpolation, and a point outside the grid would be extrapolated from the end interval. For a constraint table the report also gives the error of the kit's 4 by 4 grid, read from the refined table, as the error before refinement. A missing or garbled table, a missing run record or a direct run that measures nothing fails the check. ``--seed N`` draws other lists and writes their report under ``build/check/<corner>/seed_N/`` as a score. It leaves the verdicts alone and exits 0 when it ran.
 
 The verdict of each cell, with the SHA-256 of the file it judged, is written to ``build/check/<corner>/<cell>.json``. ``anvet merge`` merges only the cells whose verdict passed on that very file, so a cell written again after its check is left out until it is checked again. A left-out cell needs its row ``NAME:liberty:CELL/CORNER/present`` in ``signoff/pending``, or the merge fails.
 
@@ -305,6 +305,13 @@ Timed path
 ``--case scan`` times the same path into sg13g2_sdfrbpq_1 (``tests/cases/path/scan_path.v``), entered at D with SCE and SCD tied low, so that the path is the one that ``when`` "!SCE" selects. The gate refuses a netlist or deck that enters the scan cell elsewhere or leaves SCE untied, and OpenSTA must name the scan cell as the capturing cell. ``make path`` runs the scan case at each corner.
 
 The arrival is taken from the clock's 50% crossing at u1/CLK to the 50% crossing at u2/D. Each edge passes when OpenSTA and ngspice agree within 10% of the ngspice path delay. Any warning or error line from OpenSTA, or a line that the gate does not parse, fails the gate.
+
+Reset release
+-------------
+
+``anvet reset --corner CORNER --liberty FILE`` times the release of a clear. A register u1, sg13g2_dfrbp_2 with its own clear tied inactive, drives RESET_B of u2 through the timed path's RC wire (``tests/cases/path/reset_path.v`` and ``reset_wire.spef``), and both are clocked by clk. OpenSTA (``sta/reset_release.tcl``) reports the recovery check of the path's latest arrival and the removal check of its earliest in the ``asynchronous`` path group, with the slews at u2/RESET_B and u2/CLK that it used. The gate reads the written ``recovery_rising`` and ``removal_rising`` tables of u2's cell, interpolates each by hand at those slews with the variables of its template, and compares the requirement that OpenSTA reports. OpenSTA prints the recovery time negated, since it is subtracted from the clock edge, and the removal time as it stands.
+
+A check passes when the two agree within half a unit of the sixth printed decimal of a nanosecond plus a part in 2\ :sup:`20` of the table values around the point, since OpenSTA interpolates in single precision. A missing check, a missing table, a line that the gate does not parse and a warning from OpenSTA fail the gate. ``--case scan`` releases sg13g2_sdfrbpq_1 with SCE and SCD tied low (``scan_reset_path.v``), and ``make path`` runs both cases at each corner. No ngspice run is made, since the tables themselves are checked by ``anvet check``.
 
 Peer comparison
 ---------------

@@ -106,13 +106,14 @@ def history_rows(cell, corner, record):
     return rows
 
 
-def sta_rows(corner, report):
+def sta_rows(corner, cell, report):
     rows = []
     for check in ("recovery", "removal"):
         found = report.get("checks", {}).get(check)
         if found is None:
-            raise ReportError(f"the reset-release report at {corner} has no {check} check")
-        rows.append(row(corner, check, ps(found["required_ns"]), ps(found["hand_ns"]), ps(found["slack_ns"])))
+            raise ReportError(f"the reset-release report of {cell} at {corner} has no {check} check")
+        rows.append(row(corner, cell, check, ps(found["reported_ns"]), ps(found["hand_ns"]), ps(found["slack_ns"]),
+                        "yes" if found["agrees"] else "no"))
     return rows
 
 
@@ -147,7 +148,8 @@ def main(argv=None):
                 histories += history_rows(cell, corner, record)
                 if corner == TYPICAL:
                     compared += kit_rows(cell, record, kit_paths)
-            timed += sta_rows(corner, json.loads((paths / corner / "reset" / "report.json").read_text()))
+            for cell, folder in zip(CELLS, (paths / corner / "reset", paths / corner / "reset" / "scan")):
+                timed += sta_rows(corner, cell, json.loads((folder / "report.json").read_text()))
     except (OSError, ValueError, KeyError, ReportError, kit.KitError) as error:
         print(f"recovery_removal: {error}", file=sys.stderr)
         return 1
@@ -160,7 +162,8 @@ def main(argv=None):
               "core-min", "budget", "within"), states),
             (("corner", "cell", "table", "side state", "net", "idle end (V)", "other end (V)", "pulsed pin",
               "shift (ps)", "kept"), histories),
-            (("corner", "check", "required (ps)", "table by hand (ps)", "slack (ps)"), timed)):
+            (("corner", "capture cell", "check", "OpenSTA (ps)", "table by hand (ps)", "slack (ps)", "agrees"),
+             timed)):
         print(table_text(header, rows))
         print()
     return 0

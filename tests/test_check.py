@@ -392,6 +392,11 @@ def test_side_state_label_read_back():
     assert check.side_key("D=1 SCD=0") == (("D", 1), ("SCD", 0))
 
 
+def test_history_of_the_record_becomes_the_checks_own_sequence():
+    assert check.side_key("D=1 SCD=0 history=SCE") == (("D", 1), ("SCD", 0), ("history", "own-SCE"))
+    assert check.side_key("history=RESET_B") == (("history", "own-RESET_B"),)
+
+
 @pytest.mark.parametrize("label", ["D=1 SCD", "D=high"])
 def test_garbled_side_state_label_fails(label):
     with pytest.raises(check.CheckError, match="is not pin=level pairs"):

@@ -15,7 +15,7 @@ from anvet.corner import parse_corner
 from anvet.fixed import constraints, floating
 from anvet.fixed.constraints import NS, Seeds, point_job, prepared_state, separation_times, table_sides
 from anvet.fixed.grid import bilinear
-from anvet.fixed.histories import History, history_side, pulsed, split_side, with_histories
+from anvet.fixed.histories import History, history_side, own_pulse, pulsed, split_side, with_histories
 from anvet.fixed.prepared import PREPARED_LEAD, loads_for
 from anvet.setting import run_setting
 from anvet.spice import cell_deck, parse_measures, run_batch
@@ -140,8 +140,8 @@ def test_histories_of_a_study():
     found = floating.study_histories(study, labelled_side)
 
     assert found == (("SCE_hold_rise", D_HIGH_SCD_LOW, History("SCE", pin="SCE")),)
-    forced = floating.forced_histories(study, labelled_side)
-    assert forced[0][2].overrides("still") == {"xdut.net62": 0.4}
+    assert floating.own_histories(study, labelled_side) == (
+        ("SCE_hold_rise", D_HIGH_SCD_LOW, History("own-SCE", pin="SCE", own=True)),)
     assert floating.forced_ends(study, "SCE_hold_rise") == [
         ("D=1 SCD=0", "net62", "idle", {"capture": 0.19, "still": 0.19}),
         ("D=1 SCD=0", "net62", "other", {"capture": 0.4, "still": 0.4})]
@@ -194,6 +194,20 @@ def test_pulse_returns_the_reference_separation_before_the_tested_edges(typical)
     assert read + PREPARED_LEAD - middle == pytest.approx(REFERENCE_SEPARATION)
     assert found.waves["SCE"].level == plan.waves["SCE"].level
     assert len(plan.waves["SCE"].points) + 4 == len(found.waves["SCE"].points)
+
+
+def test_checks_own_pulse_is_held_for_the_reference_separation(typical):
+    plan = scan_plan(typical)
+
+    study, own = pulsed(plan, "SCE"), own_pulse(plan, "SCE")
+
+    # both return the reference separation before the tested edges, and only the width differs
+    study_points, own_points = study.waves["SCE"].points, own.waves["SCE"].points
+    fast = full_ramp(plan.fast_slew)
+    assert own_points[-2][0] - own_points[-3][0] == pytest.approx(REFERENCE_SEPARATION)
+    assert study_points[-2][0] - study_points[-3][0] == pytest.approx(plan.gap)
+    assert own.prepared - own_points[-2][0] == pytest.approx(study.prepared - study_points[-2][0])
+    assert REFERENCE_SEPARATION != pytest.approx(plan.gap + fast)
 
 
 def test_clock_pulse_is_refused(typical):

@@ -16,7 +16,7 @@ from ..benches.base import (DISTURB_SHARE, PASS_PUSH_OUT, REFERENCE_SEPARATION, 
 from ..jobs import KeptSessions, at_point
 from ..spice import Session, cell_deck, edge_alter
 from . import grid
-from .histories import history_named, pulsed, split_side, with_histories
+from .histories import history_named, own_pulse, pulsed, split_side, with_histories
 from .prepared import MAXIMUM_STEP, PREPARED_LEAD, initial_conditions, loads_for, settled_state
 from .search import RESOLUTION, BracketSearch, Outcome, SearchError, hold_value
 
@@ -365,7 +365,7 @@ def constraint_session(setting, table, variant, folder, side=(), overrides=None)
         if name is not None:
             history = history_named(setting, table.name, levels, name)
             if history.pin is not None:
-                plan = pulsed(plan, history.pin)
+                plan = (own_pulse if history.own else pulsed)(plan, history.pin)
             found = {**history.overrides(variant), **found}
         folder_name = f"{table.name}_{variant}" + (f"_{side_folder(side)}" if side else "")
         folder_name += "".join(f"_{node.split('.')[-1]}{volts:.4f}" for node, volts in forced)

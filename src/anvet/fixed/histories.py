@@ -5,8 +5,8 @@ from ..benches.base import REFERENCE_SEPARATION, full_ramp
 from ..benches.flipflop import HISTORY, RELEASE_SEARCHES
 from .prepared import PREPARED_LEAD
 
-# the check's own state, the present preparation with the kept nets set by .ic
-FORCED = "forced"
+# the check's own history of a pulsed pin is named by this prefix and the pin
+OWN = "own-"
 
 
 class HistoryError(Exception):
@@ -16,11 +16,12 @@ class HistoryError(Exception):
 @dataclass(frozen=True)
 class History:
     """One preparing history of a side state: a pulse on an input pin whose return edge comes the
-    reference separation before the tested edges, or the present preparation with nets set by .ic,
-    each as (variant, node, volts)."""
+    reference separation before the tested edges, the check's own longer pulse where own is set, or the
+    present preparation with nets set by .ic, each as (variant, node, volts)."""
     name: str
     pin: str | None = None
     forced: tuple = ()
+    own: bool = False
 
     def overrides(self, variant):
         return {node: volts for found, node, volts in self.forced if found == variant}
@@ -58,9 +59,10 @@ def with_histories(sides, setting, table_name):
     return found
 
 
-def pulsed(plan, pin):
-    """The plan with one more pulse on pin at the end of its preparing edges. The state is read so that
-    the return edge's midpoint lies the reference separation before the first tested edge of a step."""
+def pulsed(plan, pin, width=None):
+    """The plan with one more pulse on pin at the end of its preparing edges, held for width after its
+    first edge's ramp, or for the plan's gap. The state is read so that the return edge's midpoint lies
+    the reference separation before the first tested edge of a step."""
     if pin not in plan.waves:
         raise HistoryError(f"{plan.title}: {pin} is not an input")
     if pin == plan.clock and plan.kind not in RELEASE_SEARCHES:
@@ -69,7 +71,14 @@ def pulsed(plan, pin):
     level = waves[pin].level
     fast = full_ramp(plan.fast_slew)
     waves[pin].move(plan.prepared, 1 - level, fast)
-    back = plan.prepared + fast + plan.gap
+    back = plan.prepared + fast + (plan.gap if width is None else width)
     waves[pin].move(back, level, fast)
     read = back + fast / 2 + REFERENCE_SEPARATION - min(plan.gap, PREPARED_LEAD)
     return replace(plan, waves=waves, prepared=read - plan.gap, title=f"{plan.title}, after a {pin} pulse")
+
+
+def own_pulse(plan, pin):
+    """The check's own sequence to a history's ends: the pin held at its other level for the reference
+    separation, where the characterisation's pulse holds it for the plan's gap."""
+    found = pulsed(plan, pin, REFERENCE_SEPARATION)
+    return replace(found, title=f"{plan.title}, after the check's {pin} pulse")

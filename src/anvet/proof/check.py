@@ -12,7 +12,7 @@ from ..benches.flipflop import HISTORY, labelled_side, side_label
 from ..benches.logic import Function
 from ..benches import bench_for
 from ..fixed import constraints, floating, grid
-from ..fixed.histories import FORCED
+from ..fixed.histories import OWN
 from ..fixed.characterise import describe_point
 from ..fixed.search import SEED_WIDTH
 from ..jobs import JobPool, run_jobs
@@ -194,13 +194,13 @@ def check_seeds(table, found, x, y):
 
 def side_key(label):
     """The check's side state for a side state of the run record. A history of the record stands for the
-    check's own state at the same ends, which is forced by .ic."""
+    check's own sequence on the same pin."""
     try:
         side = labelled_side(label)
     except ValueError:
         raise CheckError(f"side state {label!r} of the run record is not pin=level pairs") from None
     if side and side[-1][0] == HISTORY:
-        side = side[:-1] + ((HISTORY, FORCED),)
+        side = side[:-1] + ((HISTORY, OWN + side[-1][1]),)
     return side
 
 
@@ -273,14 +273,14 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
         except constraints.ConstraintError as error:
             raise CheckError(f"{record_path}: {error}") from error
 
-    # the check's own state at the other end of each kept net, forced by .ic
+    # the check's own sequence for each history, and each kept net's ends for the forced steps
     study = record.get("floating")
     if not isinstance(study, dict):
         raise CheckError(f"{record_path} has no history study of its constraint tables")
     try:
-        setting = replace(setting, histories=floating.forced_histories(study, labelled_side))
+        setting = replace(setting, histories=floating.own_histories(study, labelled_side))
         ends = {name: floating.forced_ends(study, name) for name in refinement}
-    except (KeyError, TypeError, ValueError, AttributeError) as error:
+    except (KeyError, TypeError, ValueError, AttributeError, floating.FloatingError) as error:
         raise CheckError(f"{record_path}: the history study cannot be read: {error!r}") from error
 
     run_folder = Path(run_folder)
