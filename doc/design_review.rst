@@ -335,8 +335,8 @@ DR-40 came from direct runs of the committed samples of sg13g2_sdfrbpq_1 with a 
    * - DR-43
      - high
      - The check searched the histories that it checked, and a 10%-of-VDD guard lets a net 0.12 V outside the histories move the hold by 3 ps.
-     - The check searches each side state with its own state at the other ends, the present preparation with the kept nets forced by ``.ic``, and at each check point steps once with each kept net forced alone to each end at the written value plus the 3 ps bound. A failing step is a check miss of the table, searched and reported with its error. The check reaches the other ends by ``.ic`` and runs no input sequence of its own, which ``signoff/pending`` lists as ``anvet:unbuilt:check/history-sequences``.
-     - The planted fault ``history_dropped`` drops the histories from the side states. ``tests/test_floating.py`` searches SCE hold rising at typ_1p20V_25C and (2.0926, 0.88968) ns with the histories of the committed record and steps the check's forced states at the result, which fails under the fault. ``tests/test_check.py`` holds a forced step 0.01 ps past the bound on either side, and a record with no history study or a garbled one.  The checks of runs AD to AG ran the forced steps and passed.
+     - The check prepares each history of the run record with a sequence of its own, the same pin held for the 2 ns reference separation, and searches it at every check point with the other states. At each check point it also steps once with each kept net forced alone to each end at the written value plus the 3 ps bound. A failing step is a check miss of the table, searched and reported with its error. A first version searched one state with every kept net forced by ``.ic``, which mixed the ends of different pulses and missed the removal of sg13g2_dfrbp_2 in run AM by 3.13 ps (method, section Preparing histories).
+     - The planted fault ``history_dropped`` drops the histories from the side states. ``tests/test_floating.py`` searches SCE hold rising at typ_1p20V_25C and (2.0926, 0.88968) ns with the histories of the committed record and steps the check's forced states at the result, which fails under the fault, and holds the check's own pulse against the characterisation's. ``tests/test_check.py`` holds a forced step 0.01 ps past the bound on either side, the mapping of a record's history to the check's own, and a record with no history study or a garbled one. The checks of runs AK to AN ran the own sequences and the forced steps.
    * - DR-44
      - medium
      - Two to sixteen histories a side state would grow the cost and overfill a pool of eight sessions.

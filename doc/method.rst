@@ -200,7 +200,9 @@ A net is kept where it moves the boundary at the table's kit-comparison point by
 
 A side state with kept nets gains one preparing history for each pulse of the fewest pulses that leave each kept net of every variant at its other end, chosen greedily, a tie going to the pin that the record lists first. A history is a side state of its own, labelled with its pulsed pin, such as ``D=1 SCD=0 history=SCE``, with its own session, predictions and proof steps. It is decided as any side state is, and the largest result is written, so the record's ``governs`` count names the history that governs. A table of sg13g2_dfrbp_2 whose one state has a kept net thus has two states, the present one, labelled with an empty label, and its history.
 
-The check does not reuse the pulses (DR-43). Its own state at the other end of a side state is the present preparation with every kept net set by ``.ic`` to its recorded other end, labelled ``history=forced``, and it is searched at every check point with the other states. At each check point, each kept net is also forced alone to each of its two ends, and one step of each search variant runs at the written value plus the 3 ps check bound. A step that fails is a miss of the table, and its boundary is searched from a 20 ps bracket above the step and reported with its error. A step at the written value itself would fail wherever the interpolation lies a fraction of a picosecond below the boundary, which the check bound allows. The check builds the other end by ``.ic`` and not by an input sequence of its own, which ``signoff/pending`` lists.
+The check does not reuse the pulses (DR-43). It prepares each history of the run record with a sequence of its own, the same pin held at its other level for the 2 ns reference separation, where the characterisation's pulse holds it for a sixth of the corner's settling time. The return edge comes 2 ns before the first tested edge in both. Such a state is labelled like ``D=1 SCD=0 history=own-SCE`` and is searched at every check point with the other states. At each check point, each kept net is also forced alone to each of its two ends, and one step of each search variant runs at the written value plus the 3 ps check bound. A step that fails is a miss of the table, and its boundary is searched from a 20 ps bracket above the step and reported with its error. A step at the written value itself would fail wherever the interpolation lies a fraction of a picosecond below the boundary, which the check bound allows.
+
+A first version searched one state of its own for each side state, the present preparation with every kept net set by ``.ic`` to its recorded other end. In run AM it missed the removal of sg13g2_dfrbp_2 at typ_1p20V_25C by 3.13 ps at (0.6523, 0.08045) ns, where the release pulse governs the table. The recorded other end of net9 is the 0.384 V that a clock pulse leaves, while the release pulse leaves net9 at -0.251 V, on the other side of its idle 0.064 V. With net9 and net10 forced together, the boundary there lay 2.55 ps below the one after a release pulse, in the probes of ``reports/recovery-removal.md``. A state that mixes the ends of two pulses is not a history of the cell, so the check now follows each pulse with a sequence of its own.
 
 Recovery and removal
 ~~~~~~~~~~~~~~~~~~~~
@@ -286,7 +288,7 @@ Checks before the merge
      - a full search at the point, seeded from the table
      - 3 ps, the specification's bound for setup and hold, applied to recovery and removal too
 
-The delay runs share nothing with the characterisation's delay plan, neither its prepared states nor its windows, so that a fault of that plan shows in the check. Each run starts with the cell held in clear, releases it, and moves the other inputs one at a time to the measured edge's state. Each move, and the measured edge after the last one, starts one spacing after the previous move. The spacing is half the corner's settling time and never less than the setup rule's reference separation of 2 ns, so it is 2 ns at typ_1p20V_25C and 5.33 ns at slow_0p90V_m40C. The clock is measured under every level of the ``next_state`` pins, and the clear under every level of the clock and every other input, the clock moving first. Each table takes the slowest of the edges that its ``when`` allows. For a constraint table, every side state is searched in full at each point with no proof step, and the larger is judged. Each state is seeded from its own searched values in the run record. Where a corner of the point's cell holds only a bound for that state, its first bracket is 100 ps wide and ends at the interpolated bound, which is taken as a known passing end and never as a centre. The report gives each side state's result and the one that governs. A side state with kept nets is also searched in the check's own state at their other ends, and its forced steps run at each point (section Preparing histories). Where an output of the measured edge is more than 2% of the supply away from its rail when the edge starts, or has not finished within one spacing after it, the run is made again with the spacing doubled, up to three runs, and then the check fails.
+The delay runs share nothing with the characterisation's delay plan, neither its prepared states nor its windows, so that a fault of that plan shows in the check. Each run starts with the cell held in clear, releases it, and moves the other inputs one at a time to the measured edge's state. Each move, and the measured edge after the last one, starts one spacing after the previous move. The spacing is half the corner's settling time and never less than the setup rule's reference separation of 2 ns, so it is 2 ns at typ_1p20V_25C and 5.33 ns at slow_0p90V_m40C. The clock is measured under every level of the ``next_state`` pins, and the clear under every level of the clock and every other input, the clock moving first. Each table takes the slowest of the edges that its ``when`` allows. For a constraint table, every side state is searched in full at each point with no proof step, and the larger is judged. Each state is seeded from its own searched values in the run record. Where a corner of the point's cell holds only a bound for that state, its first bracket is 100 ps wide and ends at the interpolated bound, which is taken as a known passing end and never as a centre. The report gives each side state's result and the one that governs. Each history of a side state is also searched after the check's own sequence on its pin, and the forced steps of its kept nets run at each point (section Preparing histories). Where an output of the measured edge is more than 2% of the supply away from its rail when the edge starts, or has not finished within one spacing after it, the run is made again with the spacing doubled, up to three runs, and then the check fails.
 
 The table's value at a point is its bilinear interpolation, and a point outside the grid would be extrapolated from the end interval. For a constraint table the report also gives the error of the kit's 4 by 4 grid, read from the refined table, as the error before refinement. A missing or garbled table, a missing run record or a direct run that measures nothing fails the check. ``--seed N`` draws other lists and writes their report under ``build/check/<corner>/seed_N/`` as a score. It leaves the verdicts alone and exits 0 when it ran.
 

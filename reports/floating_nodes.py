@@ -39,8 +39,9 @@ def point_job_of(setting, table, x, y, folder):
 
 
 def run_points(record_path, out, run):
-    """Every side state of the SCE rising tables, with the check's own state at the other ends forced by
-    .ic, searched in full at the points of DR-40, beside the written value there."""
+    """Every side state of the SCE rising tables, with a state at the other ends forced by .ic, which was
+    the check's own state when runs AI and AJ were made, searched in full at the points of DR-40, beside
+    the written value there."""
     record = json.loads(Path(record_path).read_text())
     setting = setting_from_record(kit.kit_paths(), record)
     setting = replace(setting, histories=forced_histories(record["floating"], labelled_side))

@@ -13,7 +13,7 @@ from anvet.setting import run_setting
 from anvet.corner import parse_corner
 
 ROOT = Path(__file__).resolve().parents[1]
-# the first slice's library, on the kit's 4 by 4 constraint grid
+# the first slice's library, on the kit's 4 by 4 constraint grid, with recovery and removal of run AM
 SAMPLE = ROOT / "tests" / "cases" / "check" / "sg13g2_dfrbp_2.lib"
 CELL = "sg13g2_dfrbp_2"
 CORNER = parse_corner("typ_1p20V_25C")
@@ -38,7 +38,8 @@ def cell_folder(tmp_path):
     folder.mkdir()
     shutil.copy(SAMPLE, folder / f"{CELL}.lib")
     record = {"cell": CELL, "corner": CORNER.name, "constraint_tables": {name: {"start_grid": [START, START], "tested": [[0.1679, 0.2926]]}
-                                    for name in ("D_setup_rise", "D_setup_fall", "D_hold_rise", "D_hold_fall")},
+                                    for name in ("D_setup_rise", "D_setup_fall", "D_hold_rise", "D_hold_fall",
+                                                 "RESET_B_recovery_rise", "RESET_B_removal_rise")},
               "delay_tested": [[0.0420, 0.00414]], "floating": {}}
     (folder / f"{CELL}.json").write_text(json.dumps(record))
     return folder
@@ -104,8 +105,8 @@ def test_tables_equal_to_their_runs_pass(monkeypatch, cell_folder, tmp_path):
     report = run_check(monkeypatch, cell_folder, tmp_path, Direct(cell_folder / f"{CELL}.lib"))
 
     assert report["passed"]
-    assert {t["kind"] for t in report["tables"]} == {"delay", "transition", "setup", "hold"}
-    assert len(report["tables"]) == 12 + 4
+    assert {t["kind"] for t in report["tables"]} == {"delay", "transition", "setup", "hold", "recovery", "removal"}
+    assert len(report["tables"]) == 12 + 6
 
 
 DELAY_KEY = ("Q", "CLK", "rising_edge", "cell_rise")
@@ -118,6 +119,12 @@ SETUP_KEY = ("D", "CLK", "setup_rising", "rise_constraint")
     pytest.param(SETUP_KEY, 3.01 * PS, False, id="setup just past 3 ps"),
     pytest.param(SETUP_KEY, -2.99 * PS, True, id="setup just inside 3 ps"),
     pytest.param(("D", "CLK", "hold_rising", "fall_constraint"), -3.01 * PS, False, id="hold just past 3 ps"),
+    pytest.param(("RESET_B", "CLK", "recovery_rising", "rise_constraint"), 3.01 * PS, False,
+                 id="recovery just past 3 ps"),
+    pytest.param(("RESET_B", "CLK", "removal_rising", "rise_constraint"), -3.01 * PS, False,
+                 id="removal just past 3 ps"),
+    pytest.param(("RESET_B", "CLK", "removal_rising", "rise_constraint"), 2.99 * PS, True,
+                 id="removal just inside 3 ps"),
 ])
 def test_bounds_of_the_check(monkeypatch, cell_folder, tmp_path, key, offset, passed):
     direct = Direct(cell_folder / f"{CELL}.lib", {key: offset})
@@ -133,7 +140,7 @@ def studied(cell_folder, table_name):
     """The run record with one kept net in one table, net5 at 0.1 V and 0.4 V."""
     path = cell_folder / f"{CELL}.json"
     record = json.loads(path.read_text())
-    nets = {"net5": {"idle": 0.1, "other": 0.4, "pin": "D", "shift_ps": 4.0}}
+    nets = {"net5": {"idle": 0.1, "other": 0.4, "pin": "D", "pins": ["D"], "shift_ps": 4.0}}
     record["floating"] = {table_name: {"": {"setup": {"boundary_ns": 0.1, "nets": nets, "kept": ["net5"]}}}}
     path.write_text(json.dumps(record))
 

@@ -142,6 +142,8 @@ def test_histories_of_a_study():
     assert found == (("SCE_hold_rise", D_HIGH_SCD_LOW, History("SCE", pin="SCE")),)
     assert floating.own_histories(study, labelled_side) == (
         ("SCE_hold_rise", D_HIGH_SCD_LOW, History("own-SCE", pin="SCE", own=True)),)
+    forced = floating.forced_histories(study, labelled_side)
+    assert forced[0][2].overrides("still") == {"xdut.net62": 0.4}
     assert floating.forced_ends(study, "SCE_hold_rise") == [
         ("D=1 SCD=0", "net62", "idle", {"capture": 0.19, "still": 0.19}),
         ("D=1 SCD=0", "net62", "other", {"capture": 0.4, "still": 0.4})]

@@ -29,11 +29,31 @@ library (anvet_sg13g2_typ_1p20V_25C) {
     temperature : 25;
     voltage : 1.2;
   }
+  lu_table_template (constraint_template_10x11_1) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ( \
+      "0.0186, 0.18452, 0.35044, 0.51636, 0.76524, 1.01412, 1.263, 1.5741, 1.8852, 2.5074" \
+    );
+    index_2 ( \
+      "0.0186, 0.06008, 0.10156, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074" \
+    );
+  }
   lu_table_template (constraint_template_11x11_1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
     index_1 ( \
       "0.0186, 0.18452, 0.26748, 0.35044, 0.51636, 0.76524, 1.01412, 1.263, 1.6778, 2.0926, 2.5074" \
+    );
+    index_2 ( \
+      "0.0186, 0.06008, 0.10156, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074" \
+    );
+  }
+  lu_table_template (constraint_template_11x11_2) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ( \
+      "0.0186, 0.18452, 0.26748, 0.35044, 0.51636, 0.76524, 1.01412, 1.263, 1.5741, 1.8852, 2.5074" \
     );
     index_2 ( \
       "0.0186, 0.06008, 0.10156, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074" \
@@ -454,6 +474,57 @@ library (anvet_sg13g2_typ_1p20V_25C) {
       rise_capacitance : 0.00376403;
       fall_capacitance : 0.00376613;
       max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        sdf_edges : both_edges;
+        rise_constraint (constraint_template_10x11_1) {
+          index_1 ( \
+            "0.0186, 0.18452, 0.35044, 0.51636, 0.76524, 1.01412, 1.263, 1.5741, 1.8852, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.06008, 0.10156, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074" \
+          );
+          values ( \
+            "0.125886, 0.109036, 0.0982856, 0.0908508, 0.075676, 0.0646034, 0.0553897, 0.033285, 0.0153761, -0.00780915, -0.0262956", \
+            "0.184855, 0.167839, 0.156967, 0.14932, 0.133366, 0.121984, 0.112533, 0.0898146, 0.0719531, 0.0485234, 0.029743", \
+            "0.236239, 0.219349, 0.207838, 0.199513, 0.182232, 0.170031, 0.159942, 0.13639, 0.118232, 0.0945509, 0.0756449", \
+            "0.279254, 0.262192, 0.250076, 0.241148, 0.222506, 0.209484, 0.198829, 0.174234, 0.155602, 0.131685, 0.112608", \
+            "0.333963, 0.316661, 0.303927, 0.294459, 0.274278, 0.260055, 0.248629, 0.222477, 0.202862, 0.177965, 0.158638", \
+            "0.381849, 0.364134, 0.350996, 0.341053, 0.319779, 0.304553, 0.292523, 0.264851, 0.2444, 0.218608, 0.198786", \
+            "0.424814, 0.407103, 0.393668, 0.383337, 0.360854, 0.345128, 0.332276, 0.30376, 0.282463, 0.255957, 0.235546", \
+            "0.474366, 0.456344, 0.442636, 0.43189, 0.408656, 0.392184, 0.378726, 0.348883, 0.32685, 0.299136, 0.278383", \
+            "0.520022, 0.501759, 0.487833, 0.476771, 0.452801, 0.435596, 0.421725, 0.390703, 0.367858, 0.339815, 0.318461", \
+            "0.603273, 0.584874, 0.570607, 0.559205, 0.533794, 0.515736, 0.501072, 0.468321, 0.444243, 0.414852, 0.392653" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        sdf_edges : both_edges;
+        rise_constraint (constraint_template_11x11_2) {
+          index_1 ( \
+            "0.0186, 0.18452, 0.26748, 0.35044, 0.51636, 0.76524, 1.01412, 1.263, 1.5741, 1.8852, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.06008, 0.10156, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074" \
+          );
+          values ( \
+            "-0.1005, -0.0869645, -0.0790137, -0.0728977, -0.0599886, -0.0503236, -0.04225, -0.0226875, -0.007125, 0.0136458, 0.0309167", \
+            "-0.158751, -0.145256, -0.136845, -0.13052, -0.116773, -0.106667, -0.0982347, -0.078466, -0.0630306, -0.0419368, -0.0245097", \
+            "-0.185096, -0.171356, -0.162691, -0.156103, -0.141834, -0.131365, -0.122688, -0.102804, -0.0872948, -0.0659758, -0.0486568", \
+            "-0.208338, -0.194316, -0.18536, -0.178472, -0.163882, -0.153253, -0.144531, -0.124357, -0.1086, -0.0875966, -0.0699264", \
+            "-0.248511, -0.234343, -0.224757, -0.217503, -0.202064, -0.190943, -0.18189, -0.161112, -0.145333, -0.124083, -0.106833", \
+            "-0.299513, -0.284721, -0.274637, -0.267009, -0.250688, -0.238898, -0.229593, -0.207826, -0.191517, -0.170165, -0.152602", \
+            "-0.343078, -0.328475, -0.317982, -0.3101, -0.293169, -0.28109, -0.271199, -0.249066, -0.23235, -0.210472, -0.192671", \
+            "-0.382207, -0.367534, -0.356974, -0.349027, -0.331759, -0.319251, -0.308957, -0.286333, -0.269332, -0.247253, -0.22929", \
+            "-0.426776, -0.412043, -0.401301, -0.39305, -0.375501, -0.362915, -0.352518, -0.329488, -0.312007, -0.289604, -0.271644", \
+            "-0.467256, -0.452722, -0.442057, -0.433763, -0.415934, -0.403269, -0.392768, -0.369334, -0.351872, -0.329145, -0.311188", \
+            "-0.540446, -0.526122, -0.515557, -0.507253, -0.489476, -0.476616, -0.466172, -0.442367, -0.424885, -0.402172, -0.383885" \
+          );
+        }
+      }
     }
   }
 }

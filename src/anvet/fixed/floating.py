@@ -9,7 +9,7 @@ from ..benches.floating import FloatingError, Levels, history_nets, transistors
 from ..jobs import run_jobs
 from .constraints import (CHECK_BOUND, NS, ConstraintSearch, constraint_session, kit_point, prepared_state,
                           side_folder)
-from .histories import OWN, History, pulsed
+from .histories import FORCED, OWN, History, pulsed
 from .search import BracketSearch, SearchError
 
 PS = 1e-12
@@ -190,6 +190,19 @@ def own_histories(record, labelled_side):
     sequence."""
     return tuple((table_name, side, History(OWN + history.pin, pin=history.pin, own=True))
                  for table_name, side, history in study_histories(record, labelled_side))
+
+
+def forced_histories(record, labelled_side):
+    """For each side state with kept nets, the present preparation with every kept net set by .ic to its
+    other end, the state that the points of DR-40 were searched in."""
+    found = []
+    for table_name, sides in record.items():
+        for label, variants in sides.items():
+            forced = tuple((variant, f"xdut.{net}", study["nets"][net]["other"])
+                           for variant, study in variants.items() for net in study["kept"])
+            if forced:
+                found.append((table_name, labelled_side(label), History(FORCED, forced=forced)))
+    return tuple(found)
 
 
 def forced_ends(record, table_name):

@@ -8,6 +8,9 @@ from .prepared import PREPARED_LEAD
 # the check's own history of a pulsed pin is named by this prefix and the pin
 OWN = "own-"
 
+# the present preparation with every kept net set by .ic to its other end
+FORCED = "forced"
+
 
 class HistoryError(Exception):
     pass

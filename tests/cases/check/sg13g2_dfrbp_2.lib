@@ -1,4 +1,5 @@
 /* Generated file, written by "anvet merge typ_1p20V_25C" from per-cell files of "anvet corner". */
+/* Recovery and removal of RESET_B added by tests/cases/check/release_tables.py from the run record of run AM at the starting grid points. */
 library (anvet_sg13g2_typ_1p20V_25C) {
   comment : "Every timing value and capacitance in this library was measured with ngspice by ANVET at corner typ_1p20V_25C, using the tt models at 1.2 V and 25 C.";
   delay_model : table_lookup;
@@ -393,6 +394,44 @@ library (anvet_sg13g2_typ_1p20V_25C) {
       rise_capacitance : 0.00376403;
       fall_capacitance : 0.00376613;
       max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        sdf_edges : both_edges;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ( \
+            "0.0186, 0.51636, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.125886, 0.0553897, 0.0153761, -0.0262956", \
+            "0.279254, 0.198829, 0.155602, 0.112608", \
+            "0.424814, 0.332276, 0.282463, 0.235546", \
+            "0.603273, 0.501072, 0.444243, 0.392653" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        sdf_edges : both_edges;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ( \
+            "0.0186, 0.51636, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 1.263, 2.5074" \
+          );
+          values ( \
+            "-0.1005, -0.04225, -0.007125, 0.0309167", \
+            "-0.248511, -0.18189, -0.145333, -0.106833", \
+            "-0.382207, -0.308957, -0.269332, -0.22929", \
+            "-0.540446, -0.466172, -0.424885, -0.383885" \
+          );
+        }
+      }
     }
   }
 }
