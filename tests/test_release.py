@@ -17,7 +17,7 @@ from anvet.fixed.search import BracketSearch
 from anvet.setting import run_setting
 from anvet.spice import cell_deck, parse_measures, run_batch
 
-from test_constraint_refinement import FakeSession
+from test_constraint_refinement import side_sessions  # a fixture, used by its name
 
 ROOT = Path(__file__).resolve().parents[1]
 PLAIN = "sg13g2_dfrbp_2"
@@ -128,19 +128,6 @@ def test_missing_or_garbled_measure_fails(typical, table, result):
 # side states and searches
 
 SCD_HIGH, SCD_LOW = (("D", 1), ("SCD", 1), ("SCE", 0)), (("D", 1), ("SCD", 0), ("SCE", 0))
-
-
-@pytest.fixture
-def side_sessions(monkeypatch):
-    made = {}
-
-    def boundaries(values):
-        def session(context, table, variant, folder, side=()):
-            made[(side, variant)] = FakeSession(values[(side, variant)])
-            return made[(side, variant)], True
-        monkeypatch.setattr(constraints, "constraint_session", session)
-        return made
-    return boundaries
 
 
 @pytest.mark.parametrize("order", [(SCD_HIGH, SCD_LOW), (SCD_LOW, SCD_HIGH)])

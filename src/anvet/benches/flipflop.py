@@ -243,6 +243,35 @@ def labelled_side(label):
                  for pin, level in (part.split("=") for part in label.split()))
 
 
+def tested_plan(structure, roles, search, pin, levels, values, waves, prepared, timing, side, title,
+                watch_both_edges=False):
+    """A search's plan from its preparing edges, with the tested edges of the clock and the constrained pin
+    and the output's start and target values, given for a true output."""
+    kind, variant, rule = search
+    old_level, new_level = levels
+    start, target = values
+    settle, gap, fast_slew = timing
+    inactive_clock = 0 if roles.clock_edge == "rise" else 1
+
+    # the tested edges take their times and ramps from parameters, so one deck serves every point
+    vdd_symbol = "{vdd}"
+    clock_levels = (inactive_clock, 1 - inactive_clock)
+    clock_tail = [f"{{tc}} {vdd_symbol if clock_levels[0] else 0}",
+                  f"{{tc+rc}} {vdd_symbol if clock_levels[1] else 0}"]
+    data_tail = [f"{{td}} {vdd_symbol if old_level else 0}",
+                 f"{{td+rd}} {vdd_symbol if new_level else 0}"]
+
+    output = (roles.true_outputs or roles.inverted_outputs)[0]
+    if not roles.true_outputs:
+        target, start = 1 - target, 1 - start
+    return ConstraintPlan(
+        title=title + (f" with {side_label(side)}" if side else ""),
+        kind=kind, variant=variant, rule=rule, clock=roles.clock, clock_levels=clock_levels,
+        constrained=pin, old_level=old_level, new_level=new_level, output=output,
+        start_level=start, target_level=target, waves=waves, prepared=prepared, clock_tail=clock_tail,
+        data_tail=data_tail, settle=settle, gap=gap, fast_slew=fast_slew, watch_both_edges=watch_both_edges)
+
+
 def constraint_plan(structure, roles, table, variant, fast_slew, settle, side=()):
     """The preparing and tested edges of one search of one side state.
 
@@ -290,27 +319,12 @@ def constraint_plan(structure, roles, table, variant, fast_slew, settle, side=()
         if waves[moved].move(now, level, fast):
             now += fast + gap
 
-    # the tested edges take their times and ramps from parameters, so one deck serves every point
-    vdd_symbol = "{vdd}"
-    clock_levels = (inactive_clock, 1 - inactive_clock)
-    clock_tail = [f"{{tc}} {vdd_symbol if clock_levels[0] else 0}",
-                  f"{{tc+rc}} {vdd_symbol if clock_levels[1] else 0}"]
-    data_tail = [f"{{td}} {vdd_symbol if old_level else 0}",
-                 f"{{td+rd}} {vdd_symbol if new_level else 0}"]
-
     # the output is watched for the captured value in setup, the kept value in hold
     target = new_value if kind == "setup" else old_value
     start = new_value if variant == "capture" else old_value
-    output = (roles.true_outputs or roles.inverted_outputs)[0]
-    if not roles.true_outputs:
-        target, start = 1 - target, 1 - start
-    title = f"{structure.name} {kind} of {pin} {edge_name(new_level)}"
-    return ConstraintPlan(
-        title=title + (f" with {side_label(side)}" if side else ""),
-        kind=kind, variant=variant, rule=rules[variant], clock=roles.clock, clock_levels=clock_levels,
-        constrained=pin, old_level=old_level, new_level=new_level, output=output,
-        start_level=start, target_level=target, waves=waves, prepared=now, clock_tail=clock_tail,
-        data_tail=data_tail, settle=settle, gap=gap, fast_slew=fast_slew)
+    return tested_plan(structure, roles, (kind, variant, rules[variant]), pin, (old_level, new_level),
+                       (start, target), waves, now, (settle, gap, fast_slew), side,
+                       f"{structure.name} {kind} of {pin} {edge_name(new_level)}")
 
 
 def release_plan(structure, roles, table, variant, fast_slew, settle, side=()):
@@ -345,28 +359,11 @@ def release_plan(structure, roles, table, variant, fast_slew, settle, side=()):
         if other is not None:
             waves[other] = Wave(active if other == pin else 1 - level)
 
-    now = gap
-
-    vdd_symbol = "{vdd}"
-    clock_levels = (inactive_clock, 1 - inactive_clock)
-    clock_tail = [f"{{tc}} {vdd_symbol if clock_levels[0] else 0}",
-                  f"{{tc+rc}} {vdd_symbol if clock_levels[1] else 0}"]
-    data_tail = [f"{{td}} {vdd_symbol if active else 0}",
-                 f"{{td+rd}} {vdd_symbol if 1 - active else 0}"]
-
     # recovery watches for the captured value, removal for the forced one kept
     target = 1 - forced if kind == "recovery" else forced
-    start = forced
-    output = (roles.true_outputs or roles.inverted_outputs)[0]
-    if not roles.true_outputs:
-        target, start = 1 - target, 1 - start
-    title = f"{structure.name} {kind} of {pin} {release_edge}"
-    return ConstraintPlan(
-        title=title + (f" with {side_label(side)}" if side else ""),
-        kind=kind, variant=variant, rule=rules[variant], clock=roles.clock, clock_levels=clock_levels,
-        constrained=pin, old_level=active, new_level=1 - active, output=output,
-        start_level=start, target_level=target, waves=waves, prepared=now, clock_tail=clock_tail,
-        data_tail=data_tail, settle=settle, gap=gap, fast_slew=fast_slew, watch_both_edges=True)
+    return tested_plan(structure, roles, (kind, variant, rules[variant]), pin, (active, 1 - active),
+                       (forced, target), waves, gap, (settle, gap, fast_slew), side,
+                       f"{structure.name} {kind} of {pin} {release_edge}", watch_both_edges=True)
 
 
 def resting_levels(structure, roles):

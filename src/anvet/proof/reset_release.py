@@ -8,9 +8,8 @@ from pathlib import Path
 from .. import kit, liberty
 from ..benches.base import BenchError
 from ..benches.flipflop import roles
-from ..corner import CornerError, parse_corner
-from .timed_path import (BUILD, CASE_FOLDER, CELL, FF, NS, NUMBER, ROOT, SCAN_CELL, Parser, PathError, UsageError,
-                         check_liberty, read_spef_wire, run_sta, stimulus_for, verilog_instance)
+from .timed_path import (CASE_FOLDER, CELL, FF, NS, NUMBER, ROOT, SCAN_CELL, Parser, PathError, check_liberty,
+                         gate_command, read_spef_wire, run_sta, stimulus_for, verilog_instance)
 
 STA_SCRIPT = ROOT / "sta" / "reset_release.tcl"
 CHECKS = {"recovery": "max", "removal": "min"}
@@ -367,24 +366,12 @@ def parser():
 
 
 def main(argv=None):
-    command = parser()
-    try:
-        arguments = command.parse_args(argv)
-        corner = parse_corner(arguments.corner)
-    except (UsageError, CornerError) as error:
-        print(command.format_usage().rstrip(), file=sys.stderr)
-        print(f"anvet reset: {error}", file=sys.stderr)
+    found = gate_command(parser(), argv, "reset")
+    if found is None:
         return 2
-    if corner.warning():
-        print(corner.warning())
+    arguments, corner, out = found
     case = RESET_CASES[arguments.case]
-    out = BUILD / "path" / corner.name / "reset"
-    if case is not RESET_CASE:
-        out = out / arguments.case
-    if arguments.out:
-        out = Path(arguments.out)
     report_path = out / "report.json"
-    report_path.unlink(missing_ok=True)
     try:
         report = run_release(kit.kit_paths(), corner, Path(arguments.liberty), out, case=case)
     except (PathError, kit.KitError) as error:

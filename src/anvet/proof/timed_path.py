@@ -550,25 +550,34 @@ def parser():
     return command
 
 
-def main(argv=None):
-    command = parser()
+def gate_command(command, argv, folder):
+    """The arguments, corner and output folder of a gate's command line, the plain case in folder under
+    build/path/CORNER and any other in a subfolder named by it, or None after a usage error."""
     try:
         arguments = command.parse_args(argv)
         corner = parse_corner(arguments.corner)
     except (UsageError, CornerError) as error:
         print(command.format_usage().rstrip(), file=sys.stderr)
-        print(f"anvet path: {error}", file=sys.stderr)
-        return 2
+        print(f"{command.prog}: {error}", file=sys.stderr)
+        return None
     if corner.warning():
         print(corner.warning())
-    case = PATH_CASES[arguments.case]
-    out = BUILD / "path" / corner.name
-    if case is not PATH_CASE:
+    out = BUILD / "path" / corner.name / folder
+    if arguments.case != "plain":
         out = out / arguments.case
     if arguments.out:
         out = Path(arguments.out)
+    (out / "report.json").unlink(missing_ok=True)
+    return arguments, corner, out
+
+
+def main(argv=None):
+    found = gate_command(parser(), argv, "")
+    if found is None:
+        return 2
+    arguments, corner, out = found
+    case = PATH_CASES[arguments.case]
     report_path = out / "report.json"
-    report_path.unlink(missing_ok=True)
     try:
         report = run_path(kit.kit_paths(), corner, Path(arguments.liberty), out, case=case)
     except (PathError, kit.KitError) as error:
