@@ -29,6 +29,16 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
     temperature : -40;
     voltage : 0.9;
   }
+  lu_table_template (constraint_template_10x13_1) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ( \
+      "0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.4704, 1.6778, 2.0926, 2.5074" \
+    );
+    index_2 ( \
+      "0.0186, 0.06008, 0.10156, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.6778, 2.0926, 2.5074" \
+    );
+  }
   lu_table_template (constraint_template_10x15_1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -57,6 +67,16 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
     );
     index_2 ( \
       "0.0186, 0.10156, 0.18452, 0.26748, 0.3297, 0.39192, 0.45414, 0.51636, 0.57858, 0.6408, 0.70302, 0.76524, 0.82746, 0.88968, 0.9519, 1.01412, 1.07634, 1.13856, 1.20078, 1.263, 1.34077, 1.41855, 1.49633, 1.5741, 1.8852, 2.1963, 2.5074" \
+    );
+  }
+  lu_table_template (constraint_template_8x13_1) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ( \
+      "0.0186, 0.26748, 0.51636, 0.88968, 1.263, 1.6778, 2.0926, 2.5074" \
+    );
+    index_2 ( \
+      "0.0186, 0.118152, 0.167928, 0.217704, 0.317256, 0.416808, 0.51636, 0.76524, 1.01412, 1.263, 1.6778, 2.0926, 2.5074" \
     );
   }
   lu_table_template (constraint_template_9x17_1) {
@@ -458,6 +478,54 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
       rise_capacitance : 0.00328873;
       fall_capacitance : 0.00329417;
       max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        sdf_edges : both_edges;
+        rise_constraint (constraint_template_8x13_1) {
+          index_1 ( \
+            "0.0186, 0.26748, 0.51636, 0.88968, 1.263, 1.6778, 2.0926, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.118152, 0.167928, 0.217704, 0.317256, 0.416808, 0.51636, 0.76524, 1.01412, 1.263, 1.6778, 2.0926, 2.5074" \
+          );
+          values ( \
+            "0.480994, 0.412271, 0.382627, 0.356894, 0.317719, 0.287331, 0.260304, 0.190312, 0.120384, 0.0551853, -0.044467, -0.13725, -0.224821", \
+            "0.621838, 0.553135, 0.523335, 0.49776, 0.458542, 0.42817, 0.40116, 0.332563, 0.26335, 0.197958, 0.0972094, 0.00388003, -0.0841209", \
+            "0.757997, 0.689321, 0.659506, 0.633984, 0.594683, 0.563578, 0.535778, 0.467375, 0.399319, 0.334658, 0.234401, 0.140733, 0.0524468", \
+            "0.95927, 0.890527, 0.860909, 0.835248, 0.794931, 0.762056, 0.732762, 0.664738, 0.598771, 0.53519, 0.435681, 0.342166, 0.253723", \
+            "1.15524, 1.08647, 1.05685, 1.03093, 0.98927, 0.954977, 0.924496, 0.855876, 0.791175, 0.728699, 0.629697, 0.536229, 0.447582", \
+            "1.3673, 1.29917, 1.26939, 1.24308, 1.19967, 1.16358, 1.13164, 1.06072, 0.995979, 0.934311, 0.83567, 0.742238, 0.65336", \
+            "1.57136, 1.50309, 1.47297, 1.44608, 1.40085, 1.3632, 1.33015, 1.25683, 1.19126, 1.12984, 1.03195, 0.938572, 0.849529", \
+            "1.76703, 1.69894, 1.66846, 1.641, 1.5944, 1.55528, 1.5207, 1.44522, 1.37818, 1.31619, 1.21886, 1.12566, 1.0365" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        sdf_edges : both_edges;
+        rise_constraint (constraint_template_10x13_1) {
+          index_1 ( \
+            "0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.4704, 1.6778, 2.0926, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.06008, 0.10156, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.6778, 2.0926, 2.5074" \
+          );
+          values ( \
+            "-0.358, -0.330856, -0.307019, -0.287239, -0.264278, -0.245068, -0.211047, -0.1765, -0.0719912, 0.02175, 0.117677, 0.207483, 0.292667", \
+            "-0.428619, -0.401482, -0.377651, -0.357877, -0.334752, -0.315626, -0.282011, -0.247997, -0.143935, -0.049203, 0.0471195, 0.137195, 0.222525", \
+            "-0.497036, -0.469654, -0.44608, -0.426313, -0.403247, -0.383931, -0.349671, -0.315689, -0.213075, -0.118228, -0.0215101, 0.0688364, 0.154312", \
+            "-0.632583, -0.605258, -0.581438, -0.561872, -0.538678, -0.518752, -0.483427, -0.449283, -0.348549, -0.254583, -0.157879, -0.0670452, 0.0186667", \
+            "-0.833167, -0.805975, -0.782094, -0.762274, -0.738177, -0.717348, -0.679908, -0.645392, -0.547313, -0.454368, -0.357866, -0.267305, -0.181186", \
+            "-1.02821, -1.00142, -0.977644, -0.957634, -0.932384, -0.910402, -0.871531, -0.835958, -0.738521, -0.646583, -0.550113, -0.459404, -0.372958", \
+            "-1.13345, -1.1066, -1.08289, -1.06232, -1.03685, -1.01439, -0.974663, -0.938585, -0.840653, -0.749305, -0.653017, -0.561986, -0.475709", \
+            "-1.23516, -1.20842, -1.1847, -1.16398, -1.13778, -1.11485, -1.07477, -1.03819, -0.939761, -0.849002, -0.752898, -0.662042, -0.575436", \
+            "-1.43064, -1.40431, -1.38054, -1.35934, -1.33242, -1.30877, -1.26729, -1.23009, -1.13002, -1.03928, -0.944203, -0.853611, -0.767255", \
+            "-1.61767, -1.59148, -1.56774, -1.54646, -1.51856, -1.49443, -1.45194, -1.41392, -1.31229, -1.22117, -1.12653, -1.03611, -0.949917" \
+          );
+        }
+      }
     }
   }
 }
