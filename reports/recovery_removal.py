@@ -99,10 +99,10 @@ def history_rows(cell, corner, record):
     for name in TABLES:
         for label, variants in study.get(name, {}).items():
             for variant, found in variants.items():
-                for net, end in found["nets"].items():
+                for net in found["kept"]:
+                    end = found["nets"][net]
                     rows.append(row(corner, cell, name, label or "present", net, f"{end['idle']:.3f}",
-                                    f"{end['other']:.3f}", end["pin"], f"{end['shift_ps']:.2f}",
-                                    "yes" if net in found["kept"] else "no"))
+                                    f"{end['other']:.3f}", end["pin"], f"{end['shift_ps']:.2f}"))
     return rows
 
 
@@ -160,8 +160,8 @@ def main(argv=None):
             (("cell", "table", "state", "point (ns)", "value (ps)", "kit typical (ps)", "difference (ps)"), compared),
             (("corner", "cell", "table", "grid", "side state", "grid points governed", "searches", "transients",
               "core-min", "budget", "within"), states),
-            (("corner", "cell", "table", "side state", "net", "idle end (V)", "other end (V)", "pulsed pin",
-              "shift (ps)", "kept"), histories),
+            (("corner", "cell", "table", "side state", "kept net", "idle end (V)", "other end (V)", "pulsed pin",
+              "shift (ps)"), histories),
             (("corner", "capture cell", "check", "OpenSTA (ps)", "table by hand (ps)", "slack (ps)", "agrees"),
              timed)):
         print(table_text(header, rows))
