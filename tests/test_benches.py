@@ -234,8 +234,33 @@ def test_scan_plan_sets_the_start_value_through_the_selected_pin(paths):
     plan = bench.constraint_plan(TableKey("hold", "rise", "SCD"), "capture", 18.6e-12, 1e-9, (("D", 0), ("SCE", 1)))
 
     assert plan.start_level == 1 and plan.target_level == 0
-    assert [level for _, level in plan.waves["SCD"].points] == [0, 0, 1, 1, 0]
-    assert plan.waves["SCE"].points == [(0.0, 1)] and plan.waves["D"].points == [(0.0, 0)]
+    assert plan.setting == (("SCD", 1), ("CLK", 1), ("CLK", 0), ("SCD", 0))
+    assert [level for _, level in plan.stored["SCD"].points] == [0, 0, 1, 1, 0]
+    assert [level for _, level in plan.stored["CLK"].points] == [0, 0, 1, 1, 0]
+    assert [level for _, level in plan.stored["RESET_B"].points] == [0, 0, 1]
+    assert plan.stored["SCE"].points == [(0.0, 1)] and plan.stored["D"].points == [(0.0, 0)]
+
+
+@pytest.mark.parametrize(("table", "variant", "setting"), [
+    # the old value stored by a clock pulse alone, and the new one with D moved around it
+    (TableKey("setup", "fall", "D"), "still", (("CLK", 1), ("CLK", 0))),
+    (TableKey("hold", "rise", "D"), "still", (("CLK", 1), ("CLK", 0))),
+    (TableKey("hold", "rise", "D"), "capture", (("D", 1), ("CLK", 1), ("CLK", 0), ("D", 0))),
+    (TableKey("hold", "fall", "D"), "capture", (("D", 0), ("CLK", 1), ("CLK", 0), ("D", 1))),
+])
+def test_every_input_rests_at_its_level_before_the_tested_edges(paths, table, variant, setting):
+    bench = bench_for(kit.read_cell(paths, "sg13g2_dfrbp_2"))
+
+    plan = bench.constraint_plan(table, variant, 18.6e-12, 1e-9)
+
+    # the present history is the stored state at rest, so no input moves before the tested edges
+    old = 1 if table.edge == "fall" else 0
+    assert {pin: wave.points for pin, wave in plan.waves.items()} == {
+        "CLK": [(0.0, 0)], "D": [(0.0, old)], "RESET_B": [(0.0, 1)]}
+    assert plan.setting == setting
+    assert {pin: wave.level for pin, wave in plan.stored.items()} == {"CLK": 0, "D": old, "RESET_B": 1}
+    last = max(time for wave in plan.stored.values() for time, _ in wave.points)
+    assert plan.stored_until - last == pytest.approx(2 * plan.gap)
 
 
 def test_side_state_the_function_does_not_allow_is_refused(paths):

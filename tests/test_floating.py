@@ -16,7 +16,7 @@ from anvet.fixed import constraints, floating
 from anvet.fixed.constraints import NS, Seeds, point_job, prepared_state, separation_times, table_sides
 from anvet.fixed.grid import bilinear
 from anvet.fixed.histories import History, history_side, own_pulse, pulsed, split_side, with_histories
-from anvet.fixed.prepared import PREPARED_LEAD, loads_for
+from anvet.fixed.prepared import PREPARED_LEAD, initial_conditions, loads_for, settled_state
 from anvet.setting import run_setting
 from anvet.spice import cell_deck, parse_measures, run_batch
 
@@ -125,6 +125,53 @@ def test_a_kept_net_that_no_pulse_reaches_fails():
         floating.covering_pins({"net62": []})
 
 
+@pytest.mark.parametrize("order", [("CLK", "D", "SCE"), ("SCE", "D", "CLK")])
+def test_each_side_of_the_idle_end_keeps_its_furthest_pulse_in_either_order(order):
+    # at rest net7 lies between the low that a clock pulse leaves and the high that a data pulse leaves
+    idle = {"xdut.net7": 0.871}
+    pulses = {"CLK": {"xdut.net7": 0.747}, "D": {"xdut.net7": 1.085}, "SCE": {"xdut.net7": 1.087}}
+
+    found = floating.other_ends(idle, {pin: pulses[pin] for pin in order}, ["net7"])
+
+    assert (found["net7"]["other"], found["net7"]["pin"], sorted(found["net7"]["pins"])) == (1.087, "SCE", ["D", "SCE"])
+    assert found["net7"]["opposite"] == {"other": 0.747, "pin": "CLK", "pins": ["CLK"]}
+
+
+@pytest.mark.parametrize(("low", "opposite"), [(0.8695, True), (0.8705, False)])
+def test_opposite_end_just_past_the_least_move(low, opposite):
+    found = floating.other_ends({"xdut.net7": 0.871}, {"CLK": {"xdut.net7": low}, "D": {"xdut.net7": 1.087}},
+                                ["net7"])
+
+    assert ("opposite" in found["net7"]) == opposite
+
+
+@pytest.mark.parametrize(("shifts", "ends"), [((0.1, 4.0), ["opposite"]), ((4.0, 0.1), ["other"]),
+                                             ((-4.0, 4.0), ["other", "opposite"]), ((0.1, -0.2), [])])
+def test_an_end_is_kept_by_its_own_shift(shifts, ends):
+    found = {"idle": 0.871, "other": 1.087, "pin": "D", "pins": ["D"], "shift_ps": shifts[0],
+             "opposite": {"other": 0.747, "pin": "CLK", "pins": ["CLK"], "shift_ps": shifts[1]}}
+
+    assert floating.kept_ends(found) == ends
+    assert floating.kept_nets({"net7": found}) == (["net7"] if ends else [])
+
+
+def test_a_kept_opposite_end_gains_its_own_history_and_forced_steps():
+    nets = {"net7": {"idle": 0.871, "other": 1.087, "pin": "D", "pins": ["D", "SCE"], "shift_ps": -14.6,
+                     "opposite": {"other": 0.747, "pin": "CLK", "pins": ["CLK"], "shift_ps": 5.7}},
+            "net62": {"idle": 0.175, "other": 0.488, "pin": "SCE", "pins": ["D", "SCE"], "shift_ps": -16.1}}
+    study = {"D_setup_fall": {"SCD=0 SCE=0": {"still": {"boundary_ns": 0.698, "nets": nets,
+                                                        "kept": ["net7", "net62"]}}}}
+
+    found = floating.study_histories(study, labelled_side)
+
+    side = (("SCD", 0), ("SCE", 0))
+    assert found == (("D_setup_fall", side, History("D", pin="D")), ("D_setup_fall", side, History("CLK", pin="CLK")))
+    assert floating.forced_ends(study, "D_setup_fall") == [
+        ("SCD=0 SCE=0", "net7", "idle", {"still": 0.871}), ("SCD=0 SCE=0", "net7", "other", {"still": 1.087}),
+        ("SCD=0 SCE=0", "net7", "opposite", {"still": 0.747}), ("SCD=0 SCE=0", "net62", "idle", {"still": 0.175}),
+        ("SCD=0 SCE=0", "net62", "other", {"still": 0.488})]
+
+
 def test_other_end_of_a_net_missing_from_the_state_fails():
     with pytest.raises(FloatingError, match="net62 is not in the prepared state"):
         floating.other_ends({"xdut.net7": 0.8}, {"D": {"xdut.net7": 1.3}}, ["net62"])
@@ -212,14 +259,9 @@ def test_checks_own_pulse_is_held_for_the_reference_separation(typical):
     assert REFERENCE_SEPARATION != pytest.approx(plan.gap + fast)
 
 
-def test_clock_pulse_is_refused(typical):
-    with pytest.raises(Exception, match="clock pulse"):
-        pulsed(scan_plan(typical), "CLK")
-
-
 def test_finder_on_the_scan_flip_flop(typical, tmp_path):
     plan = scan_plan(typical)
-    state, _ = prepared_state(typical, plan, tmp_path)
+    state, _, _ = prepared_state(typical, plan, tmp_path)
     levels = floating.node_levels(state, typical.corner.vdd)
     levels.update({pin: wave.level for pin, wave in plan.waves.items()})
 
@@ -236,8 +278,8 @@ def test_both_ends_of_net62(corner, idle, tmp_path):
     setting = run_setting(kit.kit_paths(), parse_corner(corner), SCAN)
     plan = scan_plan(setting)
 
-    present, _ = prepared_state(setting, plan, tmp_path / "idle")
-    after, _ = prepared_state(setting, pulsed(plan, "SCE"), tmp_path / "after")
+    present, _, _ = prepared_state(setting, plan, tmp_path / "idle")
+    after, _, _ = prepared_state(setting, pulsed(plan, "SCE"), tmp_path / "after")
 
     # the held state's DC point, and a level well above it and below the rail 2 ns after SCE last
     # pulled net62 to VDD
@@ -284,17 +326,21 @@ def test_forced_steps_catch_a_dropped_history(typical, tmp_path):
 
 def plain_step(setting, plan, separation, slews, folder):
     """One batch transient from time zero through the preparing edges, any history pulse and the tested
-    edges, with no .ic, and what the pass rules read from it."""
+    edges, with no .ic, and what the pass rules read from it. Its operating point is drawn by .nodeset
+    toward the state that the plan's stored sequence leaves."""
     corner, structure = setting.corner, setting.structure
     vdd = corner.vdd
+    stored, _ = settled_state(setting, constraints.tested_sources(replace(plan, waves=plan.stored), vdd),
+                              plan.stored_until, constraints.waiting(plan.stored_until), "stored", folder / "stored")
 
     # the tested edges keep the lead that a step of a prepared session gives them
     plan = replace(plan, prepared=plan.prepared + min(plan.gap, PREPARED_LEAD))
     ramps = [full_ramp(slew) for slew in slews]
     clock_start, data_start, stop = separation_times(plan, separation, *ramps)
     params = {"load": 1e-15, "tc": clock_start, "td": data_start, "rc": ramps[1], "rd": ramps[0]}
-    deck = cell_deck(setting.paths, corner, structure.name, structure.ports, constraints.tested_sources(plan, vdd),
-                     loads_for(structure), params, "plain deck")
+    sources = constraints.tested_sources(plan, vdd) + [initial_conditions(stored, ".nodeset")]
+    deck = cell_deck(setting.paths, corner, structure.name, structure.ports, sources, loads_for(structure), params,
+                     "plain deck")
     node = plan.output.lower()
     direction = "rise" if plan.target_level == 1 else "fall"
     lines = [f".tran 5e-12 {stop:.9e}",

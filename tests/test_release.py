@@ -77,19 +77,32 @@ def test_release_starts_from_the_operating_point_with_the_clear_held(typical):
 
 
 @pytest.mark.parametrize(("table", "pins"), [(RECOVERY, ("D", "CLK", "RESET_B")),
-                                             (TableKey("hold", "rise", "D"), ("D",))])
-def test_clock_and_release_pulses_are_histories_of_release_tables_only(typical, table, pins):
+                                             (TableKey("hold", "rise", "D"), ("D", "CLK"))])
+def test_release_pulses_are_histories_of_release_tables_only(typical, table, pins):
     assert bench_for(typical.structure).history_pins(table) == pins
 
 
-def test_clock_pulse_is_a_history_of_the_release_and_not_of_data(typical):
+def test_clock_history_of_a_release_is_a_bare_pulse_and_of_data_the_setting_moves(typical):
     bench = bench_for(typical.structure)
     release = pulsed(release_plan(typical, RECOVERY), "CLK")
     assert [level for _, level in release.waves["CLK"].points] == [0, 0, 1, 1, 0]
-    hold = bench.constraint_plan(TableKey("hold", "rise", "D"), "still", typical.fast_slew * NS,
+    assert release.waves["D"].points == [(0.0, 1)]
+
+    # the capture search of hold starts Q at 1 with D at 0, so its clock history stores the 1 again
+    hold = bench.constraint_plan(TableKey("hold", "rise", "D"), "capture", typical.fast_slew * NS,
                                  typical.constraint_settle)
-    with pytest.raises(HistoryError, match="a clock pulse is not a preparing history of a data pin"):
-        pulsed(hold, "CLK")
+    found = pulsed(hold, "CLK")
+    assert [level for _, level in found.waves["CLK"].points] == [0, 0, 1, 1, 0]
+    assert [level for _, level in found.waves["D"].points] == [0, 0, 1, 1, 0]
+    assert found.waves["D"].points[2][0] < found.waves["CLK"].points[1][0]
+    assert found.waves["CLK"].points[-1][0] < found.waves["D"].points[-2][0]
+
+
+def test_clock_history_needs_setting_moves(typical):
+    hold = bench_for(typical.structure).constraint_plan(TableKey("hold", "rise", "D"), "still",
+                                                       typical.fast_slew * NS, typical.constraint_settle)
+    with pytest.raises(HistoryError, match="no clock pulse stores its start value"):
+        pulsed(replace(hold, setting=()), "CLK")
 
 
 # pass rules just past each limit

@@ -12,7 +12,11 @@ class SettingRecordError(Exception):
 
 @dataclass(frozen=True)
 class RunSetting:
-    """The facts that every job of one cell at one corner reads, fixed before the first job."""
+    """The facts that every job of one cell at one corner reads, fixed before the first job.
+
+    rest is None where a stored state rests at its held levels by the DC operating point, and otherwise
+    the length of the transient that rests it, the check's own route to the same state.
+    """
     paths: kit.KitPaths
     corner: Corner
     structure: kit.CellStructure
@@ -21,6 +25,7 @@ class RunSetting:
     constraint_grid: tuple
     settle: float
     histories: tuple = ()
+    rest: float | None = None
 
     @property
     def cell(self):
@@ -38,7 +43,7 @@ class RunSetting:
     @property
     def key(self):
         """What tells one setting from another where a session is kept for it."""
-        return (self.corner, self.cell, self.fast_slew, self.settle, self.thresholds, self.histories)
+        return (self.corner, self.cell, self.fast_slew, self.settle, self.thresholds, self.histories, self.rest)
 
     def record(self):
         return {"kit": str(self.paths.root), "cell": self.cell, "corner": self.corner.name,

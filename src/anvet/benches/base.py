@@ -81,6 +81,10 @@ class ConstraintPlan:
     deck serves every point. The output starts at start_level and is judged against target_level
     by the rule, "capture" or "still". With watch_both_edges the output is watched from the earlier
     of the two tested edges, not from the clock edge alone.
+
+    Where stored is given, its edges store the output's start value in a run of their own, read at
+    stored_until, and the held levels of waves then rest on that state before their own edges run.
+    setting holds the moves, from the held levels, that store the output by a clock edge.
     """
     title: str
     kind: str
@@ -102,6 +106,9 @@ class ConstraintPlan:
     gap: float
     fast_slew: float
     watch_both_edges: bool = False
+    stored: dict | None = None
+    stored_until: float = 0.0
+    setting: tuple = ()
 
     @property
     def leads(self):

@@ -1,5 +1,5 @@
 import itertools
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from ..arcs import TIMING_TYPES, TableKey, constraint_tables
 from ..kit import Arc
@@ -277,7 +277,8 @@ def constraint_plan(structure, roles, table, variant, fast_slew, settle, side=()
 
     The side state holds every other next_state pin at a level under which the captured value
     follows the constrained pin, so that the old value is kept on one side of the boundary and the
-    new one captured on the other.
+    new one captured on the other. The stored sequence leaves the output at its start value, and the
+    present history is that state rested at the held levels, the held state's DC point.
     """
     kind, data_edge, pin = table
     edge = "rising" if roles.clock_edge == "rise" else "falling"
@@ -299,32 +300,40 @@ def constraint_plan(structure, roles, table, variant, fast_slew, settle, side=()
     # the capture variant of hold starts the output at the new value, so that the clock
     # edge must flip it back to the old one while the constrained pin is already moving
     start_q = old_value if variant == "still" else new_value
+    setting_level = old_level if roles.captured({**held, pin: old_level}) == start_q else new_level
+
+    # every input rests at its level before the tested edges
     waves = {name.name: Wave(held.get(name.name, 0)) for name in structure.inputs}
+    waves[pin] = Wave(old_level)
     waves[roles.clock] = Wave(inactive_clock)
-    if roles.clear:
-        waves[roles.clear] = Wave(roles.clear_level)
-    if roles.preset:
-        waves[roles.preset] = Wave(1 - roles.preset_level)
+    for other, level in ((roles.clear, roles.clear_level), (roles.preset, roles.preset_level)):
+        if other is not None:
+            waves[other] = Wave(1 - level)
+
+    # a clock pulse stores the start value, with the constrained pin moved around it where it must be
+    setting = [(pin, setting_level), (roles.clock, 1 - inactive_clock), (roles.clock, inactive_clock),
+               (pin, old_level)]
+    if setting_level == old_level:
+        setting = setting[1:3]
+
+    # the stored sequence starts in clear, where the cell has one, so that its state is known
+    stored = {name: Wave(wave.level) for name, wave in waves.items()}
     now = gap
     if roles.clear:
-        waves[roles.clear].move(now, 1 - roles.clear_level, fast)
+        stored[roles.clear] = Wave(roles.clear_level)
+        stored[roles.clear].move(now, 1 - roles.clear_level, fast)
         now += fast + gap
-
-    # a clock pulse sets the output unless the clear already left it at its start value
-    setting_level = old_level if roles.captured({**held, pin: old_level}) == start_q else new_level
-    pulse = [(pin, setting_level), (roles.clock, 1 - inactive_clock), (roles.clock, inactive_clock)]
-    if roles.clear and start_q == 0:
-        pulse = []
-    for moved, level in pulse + [(pin, old_level)]:
-        if waves[moved].move(now, level, fast):
-            now += fast + gap
+    for moved, level in setting:
+        stored[moved].move(now, level, fast)
+        now += fast + gap
 
     # the output is watched for the captured value in setup, the kept value in hold
     target = new_value if kind == "setup" else old_value
     start = new_value if variant == "capture" else old_value
-    return tested_plan(structure, roles, (kind, variant, rules[variant]), pin, (old_level, new_level),
-                       (start, target), waves, now, (settle, gap, fast_slew), side,
+    plan = tested_plan(structure, roles, (kind, variant, rules[variant]), pin, (old_level, new_level),
+                       (start, target), waves, gap, (settle, gap, fast_slew), side,
                        f"{structure.name} {kind} of {pin} {edge_name(new_level)}")
+    return replace(plan, stored=stored, stored_until=now + gap, setting=tuple(setting))
 
 
 def release_plan(structure, roles, table, variant, fast_slew, settle, side=()):
@@ -535,4 +544,6 @@ class FlipFlop(Bench):
         # while an asynchronous pin is held, neither a clock pulse nor its own release pulse captures
         if TableKey(*table).search in RELEASE_SEARCHES:
             return self.roles.constrained + (self.roles.clock, table.pin)
-        return self.roles.constrained
+
+        # the clock's history stores the start value again by the plan's own clock pulse
+        return self.roles.constrained + (self.roles.clock,)

@@ -28,6 +28,9 @@ RESOLUTION_NS = RESOLUTION / NS
 # a step decided at its deadline runs on for this many times the reference output's settling time
 DECIDED_MARGIN_SHARE = 2.0
 
+# the print step of a transient rest is its length over this count, and ngspice steps freely within it
+REST_STEPS = 200
+
 
 class ConstraintError(Exception):
     pass
@@ -134,14 +137,43 @@ def tested_sources(plan, vdd):
     return [f"v{pin.lower()} {pin.lower()} 0 {wave.pwl(vdd, parked.get(pin))}" for pin, wave in plan.waves.items()]
 
 
-def prepared_state(setting, plan, folder):
-    settled = plan.prepared + plan.gap
+def waiting(until):
+    """Parameters under which the tested edges wait past the end of a preparing run."""
     ramp = full_ramp(0.1 * NS)
+    return {"load": 1e-15, "tc": 2 * until, "td": 2 * until, "rc": ramp, "rd": ramp}
 
-    # the tested edges wait past the end of this run
-    params = {"load": 1e-15, "tc": 2 * settled, "td": 2 * settled, "rc": ramp, "rd": ramp}
-    return settled_state(setting, tested_sources(plan, setting.corner.vdd), settled, params,
-                         f"{setting.cell} prepared for {plan.kind} ({plan.variant}), {setting.corner.name}", folder)
+
+def prepared_state(setting, plan, folder):
+    """The state that a plan's preparing edges leave, with its core seconds and ngspice runs.
+
+    A plan with a stored sequence runs it first. Its state then rests at the held levels, by the
+    DC operating point that .nodeset draws toward it, or by a transient of setting.rest where that is
+    given, and the preparing edges start from there.
+    """
+    vdd, folder = setting.corner.vdd, Path(folder)
+    title = f"{setting.cell} prepared for {plan.kind} ({plan.variant}), {setting.corner.name}"
+    sources = tested_sources(plan, vdd)
+    seconds, runs = 0.0, 1
+    if plan.stored is not None and setting.rest is not None and not setting.rest > 0:
+        raise MeasureError(f"{plan.title}: a rest of {setting.rest:g} s cannot rest the stored state")
+    if plan.stored is not None:
+        stored, seconds = settled_state(setting, tested_sources(replace(plan, waves=plan.stored), vdd),
+                                        plan.stored_until, waiting(plan.stored_until),
+                                        f"{title}, storing its start value", folder / "stored")
+        runs += 1
+        if setting.rest is None:
+            sources.append(initial_conditions(stored, ".nodeset"))
+        else:
+            held = replace(plan, waves={pin: Wave(wave.points[0][1]) for pin, wave in plan.waves.items()})
+            rested, more = settled_state(setting, tested_sources(held, vdd) + [initial_conditions(stored)],
+                                         setting.rest, waiting(setting.rest), f"{title}, resting",
+                                         folder / "rested", step=setting.rest / REST_STEPS, maximum_step=None)
+            sources.append(initial_conditions(rested))
+            seconds += more
+            runs += 1
+    settled = plan.prepared + plan.gap
+    state, more = settled_state(setting, sources, settled, waiting(settled), title, folder)
+    return state, seconds + more, runs
 
 
 class ConstraintSearch:
@@ -156,8 +188,7 @@ class ConstraintSearch:
         paths, corner, structure = setting.paths, setting.corner, setting.structure
         self.corner = corner
         folder = Path(folder)
-        state, self.prepare_seconds = prepared_state(setting, plan, folder / "prepare")
-        self.prepare_runs = 1
+        state, self.prepare_seconds, self.prepare_runs = prepared_state(setting, plan, folder / "prepare")
         self.state = dict(state)
 
         # a net forced by .ic replaces what the preparing edges left on it

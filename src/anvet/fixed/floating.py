@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 from ..arcs import TableKey, search_variants
@@ -40,29 +41,66 @@ def node_levels(state, vdd):
 
 
 def other_ends(idle, pulses, nets):
-    """For each net, the pulse that leaves it furthest from its idle end, its voltage there, and every
-    pulse that comes as close to it."""
+    """For each net, the pulse that leaves it furthest from its idle end, its voltage there and every pulse
+    that comes as close, and under opposite the same on the other side of the idle end, where a pulse
+    moves it there by SAME_END or more."""
     found = {}
     for net in nets:
         node = f"xdut.{net}"
         if node not in idle:
             raise FloatingError(f"net {net} is not in the prepared state")
-        best = None
+        moved = {}
         for pin, state in pulses.items():
             if node not in state:
                 raise FloatingError(f"net {net} is not in the state after the {pin} pulse")
-            distance = abs(state[node] - idle[node])
-            if best is None or distance > best[0]:
-                best = (distance, pin, state[node])
-        found[net] = {"idle": idle[node], "other": idle[node] if best is None else best[2],
-                      "pin": None if best is None else best[1],
-                      "pins": [] if best is None else [pin for pin, state in pulses.items()
-                                                       if abs(state[node] - best[2]) <= SAME_OTHER_END]}
+            moved[pin] = state[node] - idle[node]
+
+        def end(pins):
+            pin = max(pins, key=lambda pin: abs(moved[pin]), default=None)
+            if pin is None:
+                return {"other": idle[node], "pin": None, "pins": []}
+            volts = pulses[pin][node]
+            return {"other": volts, "pin": pin,
+                    "pins": [other for other in pulses if abs(pulses[other][node] - volts) <= SAME_OTHER_END]}
+
+        furthest = end(moved)
+        found[net] = {"idle": idle[node], **furthest}
+        if furthest["pin"] is not None:
+            sign = math.copysign(1.0, moved[furthest["pin"]])
+            opposite = [pin for pin in moved if -sign * moved[pin] >= SAME_END]
+            if opposite:
+                found[net]["opposite"] = end(opposite)
     return found
 
 
+def end_shifts(found):
+    """The shift of each end of a net that the study searched: its other end and its opposite one."""
+    shifts = {"other": found["shift_ps"]}
+    if "opposite" in found:
+        shifts["opposite"] = found["opposite"]["shift_ps"]
+    return shifts
+
+
+def kept_ends(found):
+    return [end for end, shift in end_shifts(found).items() if abs(shift) > KEEP_SHIFT_PS]
+
+
 def kept_nets(nets):
-    return [net for net, found in nets.items() if abs(found["shift_ps"]) > KEEP_SHIFT_PS]
+    return [net for net, found in nets.items() if kept_ends(found)]
+
+
+def end_of(found, end):
+    """The measured voltage, pulsed pin and reaching pins of one end of a net."""
+    return found if end == "other" else found[end]
+
+
+def end_volts(found, end):
+    """The voltage of a net at one of its ends, idle, other or opposite, or None where it has no such end."""
+    if end == "idle":
+        return found["idle"]
+    if end == "opposite" and end not in found:
+        return None
+    return end_of(found, end)["other"]
 
 
 def outputs_unmoved(idle, state, structure, vdd, pin):
@@ -88,16 +126,17 @@ def study_job(setting, table, side, folder):
         where = f"{table.name} ({variant})" + (f" with {side_label(side)}" if side else "")
         try:
             plan = bench.constraint_plan(table, variant, setting.fast_slew * NS, setting.constraint_settle, side)
-            idle, _ = prepared_state(setting, plan, folder / variant / "idle")
+            idle, _, runs = prepared_state(setting, plan, folder / variant / "idle")
+            transients += runs
             levels = node_levels(idle, corner.vdd)
             levels.update({pin: wave.level for pin, wave in plan.waves.items()})
             nets = history_nets(devices, Levels(levels, plan.waves))
             pulses = {}
             for pin in bench.history_pins(table):
-                pulses[pin], _ = prepared_state(setting, pulsed(plan, pin), folder / variant / f"after_{pin}")
+                pulses[pin], _, runs = prepared_state(setting, pulsed(plan, pin), folder / variant / f"after_{pin}")
+                transients += runs
                 outputs_unmoved(idle, pulses[pin], structure, corner.vdd, pin)
             ends = other_ends(idle, pulses, nets)
-            transients += 1 + len(pulses)
 
             # the boundary of the present history at the kit point
             present = ConstraintSearch(setting, plan, folder / variant / "present")
@@ -112,21 +151,24 @@ def study_job(setting, table, side, folder):
                 transients += present.runs
                 present.close()
 
-            # each net forced to its other end in a session of its own
-            for net, end in ends.items():
-                end["shift_ps"] = 0.0
-                if abs(end["other"] - end["idle"]) < SAME_END:
-                    continue
-                forced = ConstraintSearch(setting, plan, folder / variant / f"forced_{net}",
-                                          {f"xdut.{net}": end["other"]})
-                try:
-                    forced.use_point(x * NS, y * NS)
-                    moved = BracketSearch(forced.outcome, FILTER_RESOLUTION).find(boundary - FORCED_WIDTH / 2,
-                                                                                  FORCED_WIDTH).value
-                    end["shift_ps"] = (moved - boundary) / PS
-                finally:
-                    transients += forced.runs
-                    forced.close()
+            # each net forced to each end in a session of its own
+            for net, found_net in ends.items():
+                for name, end in (("other", found_net), ("opposite", found_net.get("opposite"))):
+                    if end is None:
+                        continue
+                    end["shift_ps"] = 0.0
+                    if abs(end["other"] - found_net["idle"]) < SAME_END:
+                        continue
+                    forced = ConstraintSearch(setting, plan, folder / variant / f"forced_{net}_{name}",
+                                              {f"xdut.{net}": end["other"]})
+                    try:
+                        forced.use_point(x * NS, y * NS)
+                        moved = BracketSearch(forced.outcome, FILTER_RESOLUTION).find(boundary - FORCED_WIDTH / 2,
+                                                                                      FORCED_WIDTH).value
+                        end["shift_ps"] = (moved - boundary) / PS
+                    finally:
+                        transients += forced.runs
+                        forced.close()
         except (FloatingError, MeasureError, SearchError) as error:
             raise FloatingError(f"{where}: {error}") from error
         found[variant] = {"boundary_ns": boundary / NS, "nets": ends, "kept": kept_nets(ends)}
@@ -175,8 +217,10 @@ def study_histories(record, labelled_side):
     found = []
     for table_name, sides in record.items():
         for label, variants in sides.items():
-            reaching = {f"{net} ({variant})": study["nets"][net]["pins"]
-                        for variant, study in variants.items() for net in study["kept"]}
+            reaching = {f"{net}{'' if end == 'other' else ' ' + end} ({variant})":
+                        end_of(study["nets"][net], end)["pins"]
+                        for variant, study in variants.items() for net in study["kept"]
+                        for end in kept_ends(study["nets"][net])}
             try:
                 pins = covering_pins(reaching)
             except FloatingError as error:
@@ -206,7 +250,7 @@ def forced_histories(record, labelled_side):
 
 
 def forced_ends(record, table_name):
-    """Each kept net of a table's side states with its two measured ends, for the check's steps:
+    """Each kept net of a table's side states with each of its measured ends, for the check's steps:
     (side label, net, end name, {variant: volts})."""
     found = []
     for label, variants in record.get(table_name, {}).items():
@@ -214,10 +258,12 @@ def forced_ends(record, table_name):
         for study in variants.values():
             nets.extend(net for net in study["kept"] if net not in nets)
         for net in nets:
-            for end in ("idle", "other"):
-                volts = {variant: study["nets"][net][end] for variant, study in variants.items()
+            for end in ("idle", "other", "opposite"):
+                volts = {variant: end_volts(study["nets"][net], end) for variant, study in variants.items()
                          if net in study["nets"]}
-                found.append((label, net, end, volts))
+                volts = {variant: value for variant, value in volts.items() if value is not None}
+                if volts:
+                    found.append((label, net, end, volts))
     return found
 
 

@@ -63,20 +63,30 @@ def with_histories(sides, setting, table_name):
 
 
 def pulsed(plan, pin, width=None):
-    """The plan with one more pulse on pin at the end of its preparing edges, held for width after its
-    first edge's ramp, or for the plan's gap. The state is read so that the return edge's midpoint lies
-    the reference separation before the first tested edge of a step."""
+    """The plan with one more pulse on pin at the end of its preparing edges, each level held for width
+    after its edge's ramp, or for the plan's gap. The state is read so that the last edge's midpoint lies
+    the reference separation before the first tested edge of a step.
+
+    On a setup or hold plan, the clock's pulse is the plan's own setting moves, which store the start
+    value again, since a bare clock pulse would capture the old value where the output starts at the new.
+    """
     if pin not in plan.waves:
         raise HistoryError(f"{plan.title}: {pin} is not an input")
+    level = plan.waves[pin].level
+    moves = ((pin, 1 - level), (pin, level))
     if pin == plan.clock and plan.kind not in RELEASE_SEARCHES:
-        raise HistoryError(f"{plan.title}: a clock pulse is not a preparing history of a data pin")
+        if not plan.setting:
+            raise HistoryError(f"{plan.title}: no clock pulse stores its start value")
+        moves = plan.setting
     waves = copy.deepcopy(plan.waves)
-    level = waves[pin].level
     fast = full_ramp(plan.fast_slew)
-    waves[pin].move(plan.prepared, 1 - level, fast)
-    back = plan.prepared + fast + (plan.gap if width is None else width)
-    waves[pin].move(back, level, fast)
-    read = back + fast / 2 + REFERENCE_SEPARATION - min(plan.gap, PREPARED_LEAD)
+    now = last = plan.prepared
+    for moved, moved_level in moves:
+        if not waves[moved].move(now, moved_level, fast):
+            raise HistoryError(f"{plan.title}: {moved} already rests at {moved_level}")
+        last = now
+        now += fast + (plan.gap if width is None else width)
+    read = last + fast / 2 + REFERENCE_SEPARATION - min(plan.gap, PREPARED_LEAD)
     return replace(plan, waves=waves, prepared=read - plan.gap, title=f"{plan.title}, after a {pin} pulse")
 
 

@@ -250,7 +250,8 @@ class HistoryStudy:
 def largest_shift(variants):
     """The kept shift of largest magnitude over the search variants of one side state, in ps, the first
     of equal magnitudes, or None where no net is kept."""
-    shifts = [float(study["nets"][net]["shift_ps"]) for study in variants.values() for net in study["kept"]]
+    shifts = [float(floating.end_shifts(study["nets"][net])[end]) for study in variants.values()
+              for net in study["kept"] for end in floating.kept_ends(study["nets"][net])]
     return max(shifts, key=abs) if shifts else None
 
 

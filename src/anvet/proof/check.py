@@ -26,6 +26,11 @@ CONSTRAINT_POINTS = 4
 SHARE_RANGE = (0.15, 0.85)
 SAME_POINT = 1e-9
 
+# The check rests a stored state by a transient of this many seconds, where the characterisation takes
+# the DC operating point. At slow_0p90V_m40C the setup of D falling with SCE and SCD low came within
+# 0.01 ps of the DC point's after 0.1 s of rest, and lay 1.39 ps above it after 10 ms.
+REST_SECONDS = 1.0
+
 
 class CheckError(Exception):
     pass
@@ -278,7 +283,7 @@ def check_cell(paths, corner, cell, cell_folder, run_folder, seed=GATE_SEED, log
     if not isinstance(study, dict):
         raise CheckError(f"{record_path} has no history study of its constraint tables")
     try:
-        setting = replace(setting, histories=floating.own_histories(study, labelled_side))
+        setting = replace(setting, histories=floating.own_histories(study, labelled_side), rest=REST_SECONDS)
         ends = {name: floating.forced_ends(study, name) for name in refinement}
     except (KeyError, TypeError, ValueError, AttributeError, floating.FloatingError) as error:
         raise CheckError(f"{record_path}: the history study cannot be read: {error!r}") from error
