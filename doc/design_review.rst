@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the design review of the plan, made before any design work. The second holds a set of cases raised against the plan and the specification after the first slice, the third the findings DR-12 to DR-18, the fourth DR-19 to DR-24, the fifth DR-25 to DR-29, the sixth DR-30 and DR-34, the seventh DR-35 to DR-39, the eighth DR-40 to DR-44, and the ninth DR-31 to DR-33. This page records each finding, what the project did about it, and the test, run or pending row that covers it. A finding whose part is not built yet stands on ``signoff/pending`` under the row named here, and its rule is written into that row.
+The first table holds the findings of the design review of the plan, made before any design work. The second holds a set of cases raised against the plan and the specification after the first slice, the third the findings DR-12 to DR-18, the fourth DR-19 to DR-24, the fifth DR-25 to DR-29, the sixth DR-30 and DR-34, the seventh DR-35 to DR-39, the eighth DR-40 to DR-44, the ninth DR-31 to DR-33, and the tenth DR-45 and DR-46. This page records each finding, what the project did about it, and the test, run or pending row that covers it. A finding whose part is not built yet stands on ``signoff/pending`` under the row named here, and its rule is written into that row.
 
 First review
 ------------
@@ -330,7 +330,7 @@ DR-40 came from direct runs of the committed samples of sg13g2_sdfrbpq_1 with a 
    * - DR-42
      - high
      - The preparation leaves net62 at the held state's DC point, and a fixed set of histories with no age could write anything across the span.
-     - The idle end is the present preparation's voltage. The other end is the voltage furthest from it over one more pulse on each data pin, whose return edge's 50% point lies 2 ns before the first tested edge. Both are found at every corner that is built.
+     - The idle end is the present preparation's voltage, the held state's DC point since DR-45. The other end is the voltage furthest from it over one more pulse on each data pin, whose return edge's 50% point lies 2 ns before the first tested edge, with an end on each side of the idle one since DR-46. Both are found at every corner that is built.
      - ``tests/test_floating.py`` reads both ends of net62 back at both sample corners.  The study gives both ends of every kept net at both sample corners (runs AD to AG) and at slow_0p90V_125C (run AH), where net62 ends at 0.172 V and 0.350 V.
    * - DR-43
      - high
@@ -372,3 +372,28 @@ DR-31 to DR-33 are the fifth round of the shared design review, raised against t
      - The budget counted six tables for sg13g2_dfrbp_2, where with pulse widths it has nine, and sg13g2_sdfbbp_1 has eighteen constraint and four pulse-width tables. At the per-table rates the CI sample would need about 120 core-minutes against its 60.
      - Pulse-width tables get a budget line of their own by side state, each cell's tables are counted from the kit, and the CI sample is sized from the counted tables of what it rebuilds.
      - Pulse widths are not built yet, and the row ``anvet:unbuilt:arc/min_pulse_width`` carries the rule. ``reports/recovery-removal.md`` counts the recovery and removal tables by side state in runs AK to AN.
+
+Rested inputs
+-------------
+
+DR-45 and DR-46 came from direct runs at the committed samples of sg13g2_sdfrbpq_1, with a deck that rests every input from the DC point, and from the project's own search with the stored state rested in several ways (issue 42).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-45
+     - high
+     - The setup tables of sg13g2_sdfrbpq_1 at slow_0p90V_m40C with D, SCD or SCE falling lay 8 to 19 ps below the setup of a cell whose inputs had rested at their levels from the DC point before one clock pulse stored the old value, and at typ_1p20V_25C the SCE table 6.8 ps below it. Each search started from the state that its preparing edges left a few nanoseconds after the constrained pin last moved, so DR-42's idle end was not the DC point that the plan names, and at -40 C net62 and net7 settle only after milliseconds.
+     - Every setup and hold search starts from the held state's DC point, which ``.nodeset`` draws toward the state that a stored sequence leaves, so that both latches keep their values. The clock is a history pin of every setup and hold table, and its pulse replays the plan's own setting moves. The check rests each stored state by a transient of 1 s instead of taking the DC point.
+     - ``tests/test_rested_inputs.py`` runs the issue's four points from the DC point with a deck written apart from the bench and holds each written setup within 3 ps of it, and the samples of runs AK and AL failed it. ``tests/test_prepared.py`` holds the DC point against a rest of 1 s by transient on every net within 2 mV, and the planted fault ``stored_state_not_rested`` fails it. ``reports/rested-inputs.md`` gives the issue's points for both sets of samples and the rests of run AS.
+   * - DR-46
+     - high
+     - With D high and SCD and SCE low at slow_0p90V_m40C, net7 of sg13g2_sdfrbpq_1 rests at 0.871 V between the 0.745 V that the storing clock pulse leaves and the 1.087 V that a D or SCE pulse leaves. The study recorded only the furthest end, which lowers setup of D falling by 14.6 ps at the kit-comparison point, and never searched the clock's end, which raises it by 5.6 ps. net9 of sg13g2_dfrbp_2 lies between the ends of a clock pulse and a release pulse alike in the removal tables of run AM (method, section Preparing histories).
+     - Each net keeps the furthest end on each side of its idle end. Each end is searched and kept on its own shift, each kept end gains a history that reaches it, and the check forces each kept net to each end.
+     - ``tests/test_floating.py`` holds both sides in either order of the pulses, an opposite end 0.5 mV either side of the least move and each end kept on its own shift, and the planted fault ``opposite_end_dropped`` fails it. The studies of the runs in ``reports/rested-inputs.md`` list the opposite ends that they kept.

@@ -151,7 +151,9 @@ The written hold is the larger result of the two hold searches. The switching se
 Steps
 ~~~~~
 
-The inputs that only prepare a state, such as releasing RESET_B or a clock pulse that sets Q, run once for each search kind, in a run of their own. The voltage of every net of the cell is read when they have settled. Every step then starts from that state through ``.ic``, so a step simulates only the two tested edges, 0.2 ns after its start. The state includes the charge stored on floating nets of the cell, so a step reproduces the same step run after its preparing edges. ``tests/test_prepared.py`` compares the two. Each worker keeps one ngspice session for each search kind and moves the tested edges with ``alter`` from one step to the next.
+Each search kind prepares its state once, in runs of its own. The stored sequence starts in clear, releases it and gives the clock pulse that stores the output's start value, with the constrained pin moved to the new level and back around the pulse where the start value is the new one. The voltage of every net of the cell is read when it has settled. A second run holds every input at its level before the tested edges from time zero. Its operating point, which ``.nodeset`` draws toward the stored state so that both latches keep their values, is the held state's DC point, the state that the cell reaches once every input has rested for as long as its leakage needs. A recovery or removal search has no stored sequence, since the asserted pin fixes the output and the operating point of its run is that DC point already. Every step then starts from the state that this run leaves through ``.ic``, so a step simulates only the two tested edges, 0.2 ns after its start. The state includes the charge stored on floating nets of the cell, so a step reproduces the same step run after its preparing edges. ``tests/test_prepared.py`` compares the two. Each worker keeps one ngspice session for each search kind and moves the tested edges with ``alter`` from one step to the next.
+
+Until issue 42 each step started from the state that its preparing edges left a few nanoseconds after the last of them, the constrained pin among them (DR-45). Nets that only leakage settles keep such a state for milliseconds at -40 C. In sg13g2_sdfrbpq_1 at slow_0p90V_m40C with D high and SCD and SCE low, net62 leaks toward the low of Db through XP4, and net7 recovers from the low that the storing clock pulse leaves on it. The samples of runs AK and AL lay up to 18.7 ps below the setup of a deck that rests every input from the DC point, and run AS gives the setup of D falling at the issue's first point after rests of 1 ms to 1 s by transient, which reach the DC point's value after 0.1 s (``reports/rested-inputs.md``). ``tests/test_prepared.py`` holds the DC point against a rest of 1 s by transient on every net within 2 mV.
 
 The setup and switching-hold rules compare clock-to-output with its value at a 2 ns separation, the reference. A session runs the reference step once for each clock slew, with the data pin at the first kit slew, and every point of that clock slew uses it. In a run at typ_1p20V_25C of the reference steps of setup with D rising and of hold with D falling, at the clock slews 0.0186 ns and 0.51636 ns and six data slews from 0.0186 ns to 2.5074 ns, the reference moved with the data slew by 0.07 ps at most, which moves a boundary by less than the 0.25 ps resolution. Every step also gives a figure that is positive where the step passes and negative where it fails.
 
@@ -194,13 +196,13 @@ Preparing histories
 
 Every step starts from the state that its preparing edges leave, and a net that no conducting path holds at a full level keeps the charge that those edges left on it. ``benches.floating.history_nets`` lists such nets for a side state from the kit's subcircuit. Every input is at its level before the tested edges and every other net at the logic level of the prepared state, read against half the supply. A low net is full where a chain of conducting NMOS transistors joins it to VSS or to an input at 0, and a high net where a chain of conducting PMOS transistors joins it to VDD or to an input at 1. Every other net is history-dependent. In sg13g2_sdfrbpq_1 with D high and SCD low, net62 is one, since XP4 passes the low of Db to it through a PMOS (DR-41).
 
-Each listed net has two ends, found by simulation at the corner that is built (DR-42). The idle end is its voltage in the present preparation, the held state's DC point. For the other end, the preparation is run once more for each data pin of the ``ff`` group (D, SCD and SCE), and for a recovery or removal table also for the clock and the released pin, with one more pulse on that pin, whose return edge's 50% point lies 2 ns, the reference separation, before the first tested edge of a step. The other end is the voltage furthest from the idle end over these pulses. A pulse that moves an output fails the study.
+Each listed net has its ends found by simulation at the corner that is built (DR-42). The idle end is its voltage in the present preparation, the held state's DC point. For the other ends, the preparation is run once more for each data pin of the ``ff`` group (D, SCD and SCE) and for the clock, and for a recovery or removal table for the released pin as well, with one more pulse on that pin, whose last edge's 50% point lies 2 ns, the reference separation, before the first tested edge of a step. On a setup or hold table the clock's pulse is the plan's own setting moves, the clock pulse that stores the start value with the constrained pin moved around it where it must be, since a bare clock pulse would capture the old value where the output starts at the new one. The other end is the voltage furthest from the idle end over these pulses. Where a pulse leaves the net 1 mV or more on the other side of the idle end, the furthest voltage on that side is its opposite end (DR-46). A pulse that moves an output fails the study.
 
-A net is kept where it moves the boundary at the table's kit-comparison point by more than 0.3 ps, a tenth of the check bound. The boundary is searched in the present preparation, and again with the net forced by ``.ic`` to its other end, both to 0.05 ps, since at the tables' 0.25 ps the difference of two searches could stray by as much as the limit. Ends that lie within 1 mV of each other are not searched and count as no shift. The run record keeps, under ``floating``, every listed net of every table, side state and search variant with its two ends, the pulsed pin, the other pins whose pulse leaves it within 5 mV of the same end, its shift and whether it was kept.
+A net is kept where either end moves the boundary at the table's kit-comparison point by more than 0.3 ps, a tenth of the check bound. The boundary is searched in the present preparation, and again with the net forced by ``.ic`` to each end, all to 0.05 ps, since at the tables' 0.25 ps the difference of two searches could stray by as much as the limit. An end that lies within 1 mV of the idle one is not searched and counts as no shift. The run record keeps, under ``floating``, every listed net of every table, side state and search variant with its ends, the pulsed pin of each, the other pins whose pulse leaves it within 5 mV of the same end, each end's shift and whether the net was kept.
 
-A side state with kept nets gains one preparing history for each pulse of the fewest pulses that leave each kept net of every variant at its other end, chosen greedily, a tie going to the pin that the record lists first. A history is a side state of its own, labelled with its pulsed pin, such as ``D=1 SCD=0 history=SCE``, with its own session, predictions and proof steps. It is decided as any side state is, and the largest result is written, so the record's ``governs`` count names the history that governs. A table of sg13g2_dfrbp_2 whose one state has a kept net thus has two states, the present one, labelled with an empty label, and its history.
+A side state with kept nets gains one preparing history for each pulse of the fewest pulses that leave the net at each kept end of every variant, an end being kept where its own shift exceeds 0.3 ps, chosen greedily, a tie going to the pin that the record lists first. A history is a side state of its own, labelled with its pulsed pin, such as ``D=1 SCD=0 history=SCE``, with its own session, predictions and proof steps. It is decided as any side state is, and the largest result is written, so the record's ``governs`` count names the history that governs. A table of sg13g2_dfrbp_2 whose one state has a kept net thus has two states, the present one, labelled with an empty label, and its history.
 
-The check does not reuse the pulses (DR-43). It prepares each history of the run record with a sequence of its own, the same pin held at its other level for the 2 ns reference separation, where the characterisation's pulse holds it for a sixth of the corner's settling time. The return edge comes 2 ns before the first tested edge in both. Such a state is labelled like ``D=1 SCD=0 history=own-SCE`` and is searched at every check point with the other states. At each check point, each kept net is also forced alone to each of its two ends, and one step of each search variant runs at the written value plus the 3 ps check bound. A step that fails is a miss of the table, and its boundary is searched from a 20 ps bracket above the step and reported with its error. A step at the written value itself would fail wherever the interpolation lies a fraction of a picosecond below the boundary, which the check bound allows.
+The check does not reuse the pulses (DR-43). It prepares each history of the run record with a sequence of its own, the same pin held at its other level for the 2 ns reference separation, where the characterisation's pulse holds it for a sixth of the corner's settling time. The last edge comes 2 ns before the first tested edge in both. Such a state is labelled like ``D=1 SCD=0 history=own-SCE`` and is searched at every check point with the other states. The check also rests each stored state by a transient of 1 s at the held levels, where the characterisation takes the DC point. At each check point, each kept net is also forced alone to each of its measured ends, idle, other and opposite, and one step of each search variant runs at the written value plus the 3 ps check bound. A step that fails is a miss of the table, and its boundary is searched from a 20 ps bracket above the step and reported with its error. A step at the written value itself would fail wherever the interpolation lies a fraction of a picosecond below the boundary, which the check bound allows.
 
 A first version searched one state of its own for each side state, the present preparation with every kept net set by ``.ic`` to its recorded other end. In run AM it missed the removal of sg13g2_dfrbp_2 at typ_1p20V_25C by 3.13 ps at (0.6523, 0.08045) ns, where the release pulse governs the table. The recorded other end of net9 is the 0.384 V that a clock pulse leaves, while the release pulse leaves net9 at -0.251 V, on the other side of its idle 0.064 V. With net9 and net10 forced together, the boundary there lay 2.55 ps below the one after a release pulse, in the probes of ``reports/recovery-removal.md``. A state that mixes the ends of two pulses is not a history of the cell, so the check now follows each pulse with a sequence of its own.
 

@@ -10,7 +10,7 @@ from anvet.arcs import TableKey
 from anvet.benches.flipflop import labelled_side, side_label
 from anvet.corner import parse_corner
 from anvet.fixed import constraints
-from anvet.fixed.floating import KEEP_SHIFT_PS, forced_histories, study_cell
+from anvet.fixed.floating import KEEP_SHIFT_PS, end_of, forced_histories, kept_ends, study_cell
 from anvet.fixed.grid import bilinear
 from anvet.jobs import JobPool, run_jobs
 from anvet.setting import run_setting, setting_from_record
@@ -84,10 +84,15 @@ def net_rows(study):
     for table, sides in study.items():
         for label, variants in sides.items():
             for variant, found in variants.items():
-                for net, end in found["nets"].items():
-                    kept = "kept" if net in found["kept"] else "dropped"
-                    rows.append(f"| {table} | {label or 'one state'} | {variant} | {net} | {volts(end['idle'])} | "
-                                f"{volts(end['other'])} | {end['pin'] or ''} | {end['shift_ps']:+.2f} | {kept} |")
+                for net, found_net in found["nets"].items():
+                    for name in ("other", "opposite"):
+                        if name == "opposite" and name not in found_net:
+                            continue
+                        end = end_of(found_net, name)
+                        kept = "kept" if name in kept_ends(found_net) else "dropped"
+                        rows.append(f"| {table} | {label or 'one state'} | {variant} | {net} | "
+                                    f"{volts(found_net['idle'])} | {volts(end['other'])} | {end['pin'] or ''} | "
+                                    f"{end['shift_ps']:+.2f} | {kept} |")
     return rows
 
 

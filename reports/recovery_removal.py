@@ -5,6 +5,7 @@ from pathlib import Path
 
 from anvet import kit
 from anvet.fixed.constraints import kit_point
+from anvet.fixed.floating import end_of, kept_ends
 
 CELLS = ("sg13g2_dfrbp_2", "sg13g2_sdfrbpq_1")
 CORNERS = ("typ_1p20V_25C", "slow_0p90V_m40C")
@@ -100,9 +101,11 @@ def history_rows(cell, corner, record):
         for label, variants in study.get(name, {}).items():
             for variant, found in variants.items():
                 for net in found["kept"]:
-                    end = found["nets"][net]
-                    rows.append(row(corner, cell, name, label or "present", net, f"{end['idle']:.3f}",
-                                    f"{end['other']:.3f}", end["pin"], f"{end['shift_ps']:.2f}"))
+                    ends = found["nets"][net]
+                    for kept in kept_ends(ends):
+                        end = end_of(ends, kept)
+                        rows.append(row(corner, cell, name, label or "present", net, f"{ends['idle']:.3f}",
+                                        f"{end['other']:.3f}", end["pin"], f"{end['shift_ps']:.2f}"))
     return rows
 
 

@@ -74,4 +74,4 @@ Every command exits 2 with one line, before any folder is touched, when `ANVET_J
 
     signoff run signoff/sample.toml
 
-`signoff/sample.toml` judges the sample libraries of both corners that `make sample` leaves in `build/lib/`. `samples/` holds the merged library of each corner, `samples/cells/<corner>/` the per-cell files that it was merged from, and `samples/records/<corner>/` the run record that `anvet corner` wrote with each, and `samples/checks/<corner>/` the verdict that `anvet check` gave on each. `cells/sample.txt` lists the sample cells and `cells/rebuilt.txt` the ones that `make sample` characterises again at typ_1p20V_25C, where `signoff`'s `rebuilt` check compares the new library with the committed one. The other cell-corners take longer to characterise than CI may on two cores, so `make sample` merges, maps and times their committed files with their run records and verdicts, and `make lib CORNER=<corner>` characterises and checks both cells again. `anvet merge` takes a verdict only for the very file that it judged. `reports/cost.md`, `reports/scan-flip-flop.md`, `reports/floating-nodes.md` and `reports/recovery-removal.md` name the runs that wrote the samples. `signoff/pending` lists every part of the specification that is not built yet and every unmet figure, and CI prints it. CI runs `.ci/run`, which installs what it uses, runs `make test` and `make sample`, and then runs `signoff` whole.
+`signoff/sample.toml` judges the sample libraries of both corners that `make sample` leaves in `build/lib/`. `samples/` holds the merged library of each corner, `samples/cells/<corner>/` the per-cell files that it was merged from, and `samples/records/<corner>/` the run record that `anvet corner` wrote with each, and `samples/checks/<corner>/` the verdict that `anvet check` gave on each. `cells/sample.txt` lists the sample cells and `cells/rebuilt.txt` the ones that `make sample` characterises again at typ_1p20V_25C, where `signoff`'s `rebuilt` check compares the new library with the committed one. The other cell-corners take longer to characterise than CI may on two cores, so `make sample` merges, maps and times their committed files with their run records and verdicts, and `make lib CORNER=<corner>` characterises and checks both cells again. `anvet merge` takes a verdict only for the very file that it judged. `reports/rested-inputs.md` names the runs that wrote the samples, and `reports/cost.md`, `reports/scan-flip-flop.md`, `reports/floating-nodes.md` and `reports/recovery-removal.md` the runs before them. `signoff/pending` lists every part of the specification that is not built yet and every unmet figure, and CI prints it. CI runs `.ci/run`, which installs what it uses, runs `make test` and `make sample`, and then runs `signoff` whole.
