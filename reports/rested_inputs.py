@@ -102,6 +102,55 @@ def run_rests(out, run, seed):
                                      "point": list(REST_POINT), "rows": rows}, indent=1) + "\n")
 
 
+# per-table budgets of the architecture's budget section, in core-minutes a table and side state
+BUDGET = {"typ_1p20V_25C": 3.0, "slow_0p90V_m40C": 5.0}
+DELAY_BUDGET = 4.0
+
+
+def base_state(label):
+    """The side state that a history belongs to, whose budget line counts it."""
+    return label.split("history=")[0].strip()
+
+
+def cost(records):
+    """Each run's counts, and the core-minutes of each table and side state with its histories against
+    the architecture's per-table budget."""
+    lines = ["| run | cell | corner | constraint transients | history study transients | core-min | wall min | "
+             "delay core-min | states within budget |", "|---|---|---|---|---|---|---|---|---|"]
+    states = ["| run | table | side state | histories | grid points governed | transients | core-min |",
+              "|---|---|---|---|---|---|---|"]
+    for run, path in records:
+        record = json.loads(Path(path).read_text())
+        budget = BUDGET[record["corner"]]
+        lines_of_run, within = [], 0
+        for name, table in record["constraint_tables"].items():
+            sides = table.get("sides") or {"": {"governs": len(table["grid"][0]) * len(table["grid"][1]),
+                                                "transients": sum(entry["transients"] for entry in table["rounds"]),
+                                                "core_seconds": sum(entry["core_seconds"]
+                                                                    for entry in table["rounds"])}}
+            grouped = {}
+            for label, side in sides.items():
+                found = grouped.setdefault(base_state(label), {"histories": [], "governs": 0, "transients": 0,
+                                                               "core_seconds": 0.0})
+                if label != base_state(label):
+                    found["histories"].append(label.split("history=")[1])
+                for part in ("governs", "transients", "core_seconds"):
+                    found[part] += side[part]
+            for label, found in grouped.items():
+                minutes = found["core_seconds"] / 60
+                within += minutes <= budget
+                lines_of_run.append(f"| {run} | {name} | {label or 'one state'} | "
+                                    f"{', '.join(found['histories']) or 'none'} | {found['governs']} | "
+                                    f"{found['transients']} | {minutes:.1f} |")
+        states += lines_of_run
+        kinds = record["core_seconds_by_kind"]
+        lines.append(f"| {run} | {record['cell']} | {record['corner']} | {record['runs']['constraint step']} | "
+                     f"{record['runs']['history study']} | {record['core_seconds'] / 60:.1f} | "
+                     f"{record['wall_seconds'] / 60:.1f} | {kinds['delay'] / 60:.1f} | "
+                     f"{within} of {len(lines_of_run)} |")
+    return "\n".join(lines + [""] + states) + "\n"
+
+
 def ps(value_ns):
     return f"{value_ns * 1e3:.1f}"
 
@@ -132,7 +181,7 @@ def report(points_path, rests_path):
 def named(text):
     label, separator, path = text.partition("=")
     if not separator or not label or not path:
-        raise argparse.ArgumentTypeError(f"{text!r} is not LABEL=FOLDER")
+        raise argparse.ArgumentTypeError(f"{text!r} is not LABEL=PATH")
     return label, path
 
 
@@ -148,6 +197,8 @@ def main(argv=None):
     rests.add_argument("out")
     rests.add_argument("--run", required=True)
     rests.add_argument("--seed", type=float, default=1.81, help="the first bracket's centre in ns")
+    counted = commands.add_parser("cost")
+    counted.add_argument("records", nargs="+", type=named, help="RUN=PATH of run records")
     written = commands.add_parser("report")
     written.add_argument("points")
     written.add_argument("rests")
@@ -156,6 +207,8 @@ def main(argv=None):
         run_points(arguments.out, arguments.run, arguments.written)
     elif arguments.command == "rests":
         run_rests(arguments.out, arguments.run, arguments.seed)
+    elif arguments.command == "cost":
+        sys.stdout.write(cost(arguments.records))
     else:
         sys.stdout.write(report(arguments.points, arguments.rests))
 

@@ -384,12 +384,12 @@ def governing_around(table, x, y):
     return labels
 
 
-# Run AD's grid does not hold (2.0926, 0.88968) ns, where run AA's did. Between the grid points 1.8852 ns
-# and 2.5074 ns of constrained slew the written value there lies 1.10 ps above the plain deck's
-# boundary, within the refinement bound but not within 0.5 ps, so the case is a listed miss.
+# Run AP's grid does not hold (2.0926, 0.88968) ns, where run AA's did. Between its grid points of
+# constrained slew the written value there lies 0.90 ps above the plain deck's boundary, within the
+# refinement bound but not within 0.5 ps, so the case is a listed miss, as it was in run AD by 1.10 ps.
 @pytest.mark.parametrize("point", [
-    pytest.param(POINT, marks=pytest.mark.xfail(strict=True, reason="written value 1.10 ps above the plain deck "
-                                                                  "between grid points, run AD")),
+    pytest.param(POINT, marks=pytest.mark.xfail(strict=True, reason="written value 0.90 ps above the plain deck "
+                                                                  "between grid points, run AP")),
     (1.8852, 0.88968)])
 def test_written_hold_agrees_with_a_plain_deck(typical, tmp_path, point):
     table = json.loads(RECORD.read_text())["constraint_tables"][SCE_HOLD_RISE.name]

@@ -59,14 +59,14 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
       "0.0186, 0.0739067, 0.129213, 0.18452, 0.239827, 0.295133, 0.35044, 0.4334, 0.51636, 0.76524, 1.01412, 1.263, 1.6778, 2.0926, 2.5074" \
     );
   }
-  lu_table_template (constraint_template_18x27_1) {
+  lu_table_template (constraint_template_16x24_1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
     index_1 ( \
-      "0.0186, 0.26748, 0.39192, 0.51636, 0.6408, 0.76524, 0.88968, 1.01412, 1.0556, 1.09708, 1.13856, 1.263, 1.41855, 1.5741, 1.72965, 1.8852, 2.1963, 2.5074" \
+      "0.0186, 0.26748, 0.39192, 0.51636, 0.6408, 0.76524, 0.88968, 1.01412, 1.13856, 1.263, 1.41855, 1.5741, 1.8852, 2.04075, 2.1963, 2.5074" \
     );
     index_2 ( \
-      "0.0186, 0.10156, 0.18452, 0.26748, 0.3297, 0.39192, 0.45414, 0.51636, 0.57858, 0.6408, 0.70302, 0.76524, 0.82746, 0.88968, 0.9519, 1.01412, 1.07634, 1.13856, 1.20078, 1.263, 1.34077, 1.41855, 1.49633, 1.5741, 1.8852, 2.1963, 2.5074" \
+      "0.0186, 0.10156, 0.18452, 0.26748, 0.3297, 0.39192, 0.45414, 0.51636, 0.591024, 0.665688, 0.815016, 0.88968, 0.964344, 1.03901, 1.11367, 1.18833, 1.263, 1.34077, 1.41855, 1.49633, 1.5741, 1.8852, 2.1963, 2.5074" \
     );
   }
   lu_table_template (constraint_template_8x13_1) {
@@ -381,15 +381,15 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
             "0.0186, 0.068376, 0.118152, 0.167928, 0.217704, 0.26748, 0.317256, 0.416808, 0.51636, 0.76524, 1.01412, 1.263, 1.4704, 1.6778, 1.8852, 2.0926, 2.5074" \
           );
           values ( \
-            "0.455788, 0.420508, 0.387148, 0.357496, 0.331811, 0.310737, 0.292633, 0.262242, 0.234847, 0.164239, 0.0948277, 0.0299225, -0.0209706, -0.069613, -0.116823, -0.162412, -0.250006", \
-            "0.520551, 0.485242, 0.451902, 0.422235, 0.396555, 0.375515, 0.357415, 0.32701, 0.299843, 0.230216, 0.1605, 0.0951943, 0.044137, -0.00498593, -0.052116, -0.0978584, -0.185557", \
-            "0.587092, 0.551758, 0.518443, 0.488784, 0.463126, 0.442143, 0.424071, 0.393421, 0.365463, 0.296483, 0.227704, 0.162573, 0.111212, 0.0621509, 0.0146973, -0.0311179, -0.119055", \
-            "0.721278, 0.685963, 0.652668, 0.622814, 0.59742, 0.576378, 0.557945, 0.526055, 0.496866, 0.427681, 0.361042, 0.296997, 0.246035, 0.197085, 0.149489, 0.103461, 0.0151436", \
-            "0.921102, 0.885705, 0.852329, 0.822725, 0.797172, 0.775386, 0.756051, 0.721734, 0.691114, 0.621396, 0.556112, 0.493947, 0.443766, 0.395186, 0.347871, 0.301935, 0.213404", \
-            "1.11564, 1.08045, 1.04733, 1.01807, 0.992122, 0.969565, 0.949303, 0.91309, 0.880956, 0.809268, 0.743365, 0.68147, 0.631639, 0.583444, 0.536201, 0.490148, 0.401333", \
-            "1.32628, 1.29149, 1.25871, 1.22912, 1.20273, 1.17906, 1.15758, 1.11913, 1.08503, 1.00998, 0.942395, 0.879611, 0.829533, 0.781023, 0.733825, 0.687606, 0.598354", \
-            "1.52608, 1.49134, 1.45862, 1.42866, 1.40156, 1.37704, 1.35462, 1.31444, 1.27863, 1.20021, 1.13105, 1.06704, 1.01622, 0.967507, 0.919955, 0.873603, 0.784265", \
-            "1.71656, 1.68236, 1.64964, 1.6192, 1.59152, 1.56628, 1.54306, 1.50144, 1.46431, 1.38296, 1.31135, 1.24587, 1.19437, 1.14498, 1.09694, 1.05038, 0.960413" \
+            "0.455563, 0.420211, 0.386942, 0.357303, 0.331569, 0.310484, 0.292502, 0.262173, 0.234788, 0.164227, 0.0948062, 0.029868, -0.0209946, -0.069643, -0.116854, -0.162411, -0.250044", \
+            "0.520314, 0.484954, 0.451678, 0.42203, 0.396362, 0.375353, 0.357301, 0.326935, 0.299801, 0.230172, 0.160475, 0.0951358, 0.0441202, -0.00499737, -0.0521354, -0.0978708, -0.185586", \
+            "0.586873, 0.551513, 0.518237, 0.488578, 0.462935, 0.442031, 0.423937, 0.393335, 0.365434, 0.29644, 0.227681, 0.162515, 0.111133, 0.0621285, 0.0146821, -0.0311604, -0.119062", \
+            "0.721025, 0.685673, 0.652405, 0.622604, 0.597229, 0.576263, 0.557826, 0.5259, 0.496765, 0.427512, 0.3609, 0.297102, 0.246011, 0.197068, 0.149471, 0.103432, 0.0151154", \
+            "0.920865, 0.885465, 0.852148, 0.822515, 0.796969, 0.775223, 0.755928, 0.7216, 0.691053, 0.621367, 0.556064, 0.493779, 0.443741, 0.395027, 0.347775, 0.301902, 0.213274", \
+            "1.11542, 1.08018, 1.04709, 1.01785, 0.992023, 0.969421, 0.949191, 0.912997, 0.8809, 0.809251, 0.743331, 0.681386, 0.631619, 0.583423, 0.536175, 0.490125, 0.401315", \
+            "1.32606, 1.29124, 1.25849, 1.22895, 1.20254, 1.17883, 1.15744, 1.11906, 1.08497, 1.00997, 0.942363, 0.879557, 0.829517, 0.780999, 0.733813, 0.687588, 0.598324", \
+            "1.52588, 1.4911, 1.4584, 1.42849, 1.40123, 1.37681, 1.35465, 1.31436, 1.27856, 1.20032, 1.13102, 1.06697, 1.0162, 0.967484, 0.919926, 0.873611, 0.784235", \
+            "1.71636, 1.68211, 1.64943, 1.61899, 1.59131, 1.56599, 1.54288, 1.50134, 1.46405, 1.38294, 1.31124, 1.24581, 1.19433, 1.14494, 1.09691, 1.05038, 0.960395" \
           );
         }
         fall_constraint (constraint_template_10x15_1) {
@@ -400,16 +400,16 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
             "0.0186, 0.14304, 0.26748, 0.39192, 0.45414, 0.51636, 0.60969, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074" \
           );
           values ( \
-            "0.43752, 0.36392, 0.285102, 0.202886, 0.163003, 0.125378, 0.0730986, 0.0241707, -0.0672084, -0.152147, -0.232483, -0.358272, -0.476834, -0.589198, -0.696483", \
-            "0.580167, 0.506694, 0.427888, 0.345946, 0.30594, 0.267936, 0.215223, 0.165933, 0.0748431, -0.00982331, -0.0897829, -0.215356, -0.33328, -0.445326, -0.552438", \
-            "0.723736, 0.650202, 0.571735, 0.49079, 0.451231, 0.413239, 0.359881, 0.310018, 0.218201, 0.133154, 0.0529175, -0.0727708, -0.190675, -0.302645, -0.409714", \
-            "0.830651, 0.757147, 0.679063, 0.59891, 0.559676, 0.522013, 0.468343, 0.418129, 0.325522, 0.239892, 0.159237, 0.0330339, -0.0853155, -0.197568, -0.304759", \
-            "0.935573, 0.861974, 0.784282, 0.704922, 0.666195, 0.62868, 0.574872, 0.524265, 0.430863, 0.344523, 0.263318, 0.136572, 0.0177705, -0.0950604, -0.202608", \
-            "1.13965, 1.06605, 0.988948, 0.910955, 0.872936, 0.835903, 0.782308, 0.73147, 0.636428, 0.548878, 0.466755, 0.338855, 0.219092, 0.105363, -0.00284018", \
-            "1.35955, 1.2859, 1.20979, 1.13285, 1.09548, 1.05921, 1.00598, 0.955186, 0.859754, 0.77118, 0.688111, 0.558634, 0.437946, 0.323551, 0.214362", \
-            "1.57138, 1.49817, 1.42292, 1.34745, 1.31075, 1.27502, 1.2228, 1.17255, 1.07698, 0.987704, 0.903765, 0.77317, 0.651101, 0.535779, 0.425808", \
-            "1.67372, 1.60071, 1.52572, 1.45078, 1.41434, 1.37892, 1.32702, 1.27707, 1.18174, 1.09236, 1.0081, 0.876754, 0.754233, 0.638527, 0.52814", \
-            "1.77362, 1.70081, 1.62609, 1.55172, 1.51553, 1.48039, 1.42883, 1.37916, 1.28408, 1.19458, 1.11005, 0.978273, 0.855097, 0.739, 0.628381" \
+            "0.43766, 0.364134, 0.285355, 0.20322, 0.163353, 0.125746, 0.0734753, 0.0243566, -0.066815, -0.151723, -0.23205, -0.358006, -0.476374, -0.588714, -0.696119", \
+            "0.58039, 0.506941, 0.428184, 0.346268, 0.306297, 0.268306, 0.215608, 0.16631, 0.0752378, -0.00941093, -0.0893566, -0.214934, -0.332826, -0.44491, -0.552035", \
+            "0.723961, 0.650455, 0.572016, 0.491098, 0.451567, 0.413597, 0.360246, 0.310399, 0.218623, 0.133567, 0.0533366, -0.072158, -0.190212, -0.30218, -0.409135", \
+            "0.830876, 0.757385, 0.679332, 0.59921, 0.560003, 0.522334, 0.468725, 0.4185, 0.325949, 0.240305, 0.159672, 0.0334908, -0.0848529, -0.197084, -0.304256", \
+            "0.935783, 0.862216, 0.784548, 0.705223, 0.666517, 0.62897, 0.575249, 0.524637, 0.431267, 0.344943, 0.263758, 0.13704, 0.0182271, -0.0945685, -0.202103", \
+            "1.13987, 1.06628, 0.989209, 0.911241, 0.87325, 0.836252, 0.782698, 0.731843, 0.636818, 0.549299, 0.467191, 0.339335, 0.219538, 0.105856, -0.00252452", \
+            "1.35978, 1.28614, 1.21005, 1.13313, 1.09578, 1.05954, 1.00633, 0.955544, 0.860154, 0.771601, 0.688384, 0.559095, 0.438455, 0.324057, 0.214882", \
+            "1.57158, 1.49844, 1.42315, 1.34771, 1.31105, 1.27532, 1.22314, 1.1729, 1.07735, 0.988136, 0.9042, 0.773646, 0.651583, 0.536253, 0.426408", \
+            "1.67385, 1.6009, 1.5259, 1.45104, 1.41462, 1.37916, 1.32735, 1.27736, 1.18206, 1.09275, 1.00852, 0.877229, 0.754725, 0.639027, 0.528698", \
+            "1.77379, 1.70103, 1.62633, 1.55197, 1.51579, 1.48068, 1.42915, 1.3795, 1.28445, 1.19504, 1.11051, 0.978749, 0.855591, 0.739481, 0.628943" \
           );
         }
       }
@@ -417,32 +417,30 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         sdf_edges : both_edges;
-        rise_constraint (constraint_template_18x27_1) {
+        rise_constraint (constraint_template_16x24_1) {
           index_1 ( \
-            "0.0186, 0.26748, 0.39192, 0.51636, 0.6408, 0.76524, 0.88968, 1.01412, 1.0556, 1.09708, 1.13856, 1.263, 1.41855, 1.5741, 1.72965, 1.8852, 2.1963, 2.5074" \
+            "0.0186, 0.26748, 0.39192, 0.51636, 0.6408, 0.76524, 0.88968, 1.01412, 1.13856, 1.263, 1.41855, 1.5741, 1.8852, 2.04075, 2.1963, 2.5074" \
           );
           index_2 ( \
-            "0.0186, 0.10156, 0.18452, 0.26748, 0.3297, 0.39192, 0.45414, 0.51636, 0.57858, 0.6408, 0.70302, 0.76524, 0.82746, 0.88968, 0.9519, 1.01412, 1.07634, 1.13856, 1.20078, 1.263, 1.34077, 1.41855, 1.49633, 1.5741, 1.8852, 2.1963, 2.5074" \
+            "0.0186, 0.10156, 0.18452, 0.26748, 0.3297, 0.39192, 0.45414, 0.51636, 0.591024, 0.665688, 0.815016, 0.88968, 0.964344, 1.03901, 1.11367, 1.18833, 1.263, 1.34077, 1.41855, 1.49633, 1.5741, 1.8852, 2.1963, 2.5074" \
           );
           values ( \
-            "-0.063664, -0.0310968, 0.00397036, 0.04279, 0.0724519, 0.0991793, 0.122201, 0.141262, 0.156843, 0.169277, 0.179642, 0.190345, 0.201642, 0.213809, 0.226121, 0.238798, 0.251462, 0.26413, 0.276859, 0.28951, 0.305282, 0.321048, 0.336703, 0.352687, 0.415093, 0.476612, 0.536897", \
-            "-0.19159, -0.160369, -0.126788, -0.087164, -0.0575965, -0.0303852, -0.00677528, 0.0129269, 0.0289879, 0.0418289, 0.0520078, 0.061954, 0.0729006, 0.0848477, 0.0969684, 0.109431, 0.122125, 0.134729, 0.147548, 0.160268, 0.176157, 0.191972, 0.207873, 0.223683, 0.286325, 0.347893, 0.408214", \
-            "-0.253163, -0.221501, -0.188417, -0.149332, -0.119325, -0.0923289, -0.0685434, -0.048835, -0.0320406, -0.0189215, -0.00876574, 0.000421046, 0.00952841, 0.020427, 0.0322108, 0.0443635, 0.0567878, 0.069449, 0.0819469, 0.0946226, 0.110472, 0.12634, 0.14218, 0.157887, 0.220799, 0.282239, 0.34272", \
-            "-0.31207, -0.280376, -0.247494, -0.208774, -0.178813, -0.151935, -0.128065, -0.107987, -0.0910065, -0.0768637, -0.0659695, -0.0576046, -0.0501687, -0.0410305, -0.0307689, -0.0194269, -0.00745101, 0.00477824, 0.0170491, 0.0297031, 0.0452925, 0.0610651, 0.0768505, 0.0926751, 0.155236, 0.216841, 0.277189", \
-            "-0.366945, -0.335508, -0.303159, -0.265606, -0.23633, -0.20966, -0.186318, -0.165804, -0.148419, -0.133586, -0.121665, -0.112787, -0.106281, -0.100012, -0.0915826, -0.081401, -0.0703723, -0.0587069, -0.0466644, -0.0344926, -0.0190354, -0.00350028, 0.01216, 0.0277604, 0.0903318, 0.151868, 0.212367", \
-            "-0.418706, -0.387873, -0.355919, -0.318988, -0.290241, -0.264242, -0.241116, -0.221298, -0.20396, -0.189651, -0.176639, -0.166315, -0.159017, -0.154111, -0.1489, -0.140606, -0.130554, -0.119905, -0.108497, -0.0965387, -0.0817225, -0.066288, -0.0508319, -0.0351581, 0.0267335, 0.0882725, 0.148522", \
-            "-0.468001, -0.437111, -0.405963, -0.369914, -0.341677, -0.316074, -0.29343, -0.27394, -0.256817, -0.241942, -0.229368, -0.21878, -0.211622, -0.205425, -0.201721, -0.1958, -0.187523, -0.177875, -0.167238, -0.15601, -0.141438, -0.126589, -0.111465, -0.0960675, -0.0347004, 0.0266207, 0.0868751", \
-            "-0.515345, -0.485208, -0.454323, -0.418753, -0.391098, -0.365854, -0.343758, -0.324565, -0.307636, -0.292973, -0.280331, -0.269531, -0.261549, -0.256353, -0.253193, -0.248228, -0.241456, -0.232806, -0.222955, -0.212434, -0.198371, -0.183976, -0.169172, -0.154195, -0.0937041, -0.0329524, 0.0269558", \
-            "-0.530743, -0.50054, -0.470122, -0.434513, -0.407041, -0.381966, -0.359883, -0.340881, -0.324462, -0.309852, -0.296784, -0.286206, -0.277937, -0.272447, -0.269571, -0.266426, -0.259453, -0.250891, -0.241241, -0.230778, -0.216975, -0.20257, -0.187858, -0.173069, -0.11306, -0.0524952, 0.00729316", \
-            "-0.546096, -0.515968, -0.485358, -0.450118, -0.422809, -0.397943, -0.376058, -0.357105, -0.340841, -0.326375, -0.313282, -0.302644, -0.294291, -0.288297, -0.284858, -0.282535, -0.277145, -0.269212, -0.259375, -0.248981, -0.235246, -0.221111, -0.206461, -0.191688, -0.131889, -0.071605, -0.0119493", \
-            "-0.561268, -0.5312, -0.500795, -0.465854, -0.438565, -0.413794, -0.392061, -0.373402, -0.356984, -0.34257, -0.329822, -0.319254, -0.310443, -0.304458, -0.301131, -0.298781, -0.294049, -0.286705, -0.277283, -0.267101, -0.25344, -0.239431, -0.224847, -0.210183, -0.15033, -0.0902695, -0.0308908", \
-            "-0.605897, -0.576077, -0.545846, -0.51125, -0.484319, -0.460011, -0.43879, -0.420501, -0.404814, -0.390528, -0.378237, -0.367084, -0.358262, -0.351489, -0.347907, -0.346764, -0.343768, -0.337914, -0.329762, -0.320293, -0.307384, -0.293636, -0.279233, -0.264694, -0.205481, -0.145872, -0.086852", \
-            "-0.65974, -0.630341, -0.600477, -0.56631, -0.539749, -0.515937, -0.49517, -0.477439, -0.462261, -0.4486, -0.43661, -0.425836, -0.416914, -0.41003, -0.405581, -0.404121, -0.402849, -0.399446, -0.393054, -0.384576, -0.37247, -0.359111, -0.345314, -0.33115, -0.272476, -0.21317, -0.154367", \
-            "-0.712106, -0.682952, -0.653503, -0.619364, -0.593158, -0.569825, -0.549495, -0.532307, -0.517647, -0.504621, -0.493127, -0.482702, -0.473544, -0.466983, -0.461619, -0.459485, -0.459946, -0.458174, -0.453566, -0.446406, -0.435217, -0.422826, -0.409427, -0.395612, -0.337658, -0.27888, -0.21998", \
-            "-0.762805, -0.734193, -0.704868, -0.671298, -0.645321, -0.622142, -0.602209, -0.585678, -0.571473, -0.558962, -0.547884, -0.537862, -0.529011, -0.521954, -0.516832, -0.513663, -0.514007, -0.514664, -0.5121, -0.50666, -0.496405, -0.484582, -0.471615, -0.458154, -0.401213, -0.342928, -0.284536", \
-            "-0.812193, -0.783958, -0.754733, -0.721517, -0.69574, -0.673176, -0.653491, -0.637211, -0.623786, -0.611636, -0.60106, -0.591527, -0.583252, -0.5756, -0.570827, -0.567732, -0.567068, -0.56912, -0.568211, -0.564579, -0.555775, -0.544887, -0.532331, -0.519176, -0.46325, -0.405457, -0.347526", \
-            "-0.907717, -0.880359, -0.851537, -0.818665, -0.793303, -0.771154, -0.752022, -0.736496, -0.72384, -0.71285, -0.703555, -0.694716, -0.687335, -0.680799, -0.675408, -0.671458, -0.67074, -0.671929, -0.67446, -0.675098, -0.669839, -0.660889, -0.649405, -0.637263, -0.583299, -0.526446, -0.46918", \
-            "-0.999207, -0.972485, -0.944299, -0.911781, -0.88671, -0.865013, -0.846451, -0.831735, -0.819524, -0.809733, -0.800903, -0.793063, -0.786665, -0.780938, -0.776026, -0.772662, -0.770507, -0.771363, -0.774375, -0.777867, -0.777531, -0.771249, -0.761663, -0.750619, -0.698296, -0.64284, -0.586373" \
+            "-0.0635592, -0.0311358, 0.00378473, 0.042729, 0.0726012, 0.0991435, 0.122133, 0.141296, 0.159456, 0.173431, 0.199251, 0.213514, 0.228554, 0.243622, 0.258832, 0.274169, 0.289417, 0.305074, 0.320827, 0.336483, 0.352424, 0.414737, 0.476258, 0.536533", \
+            "-0.191553, -0.160323, -0.126811, -0.0873579, -0.0575061, -0.0304371, -0.00684323, 0.013, 0.0316736, 0.0463977, 0.070421, 0.0845047, 0.099365, 0.114384, 0.12949, 0.144796, 0.159982, 0.176019, 0.191725, 0.207615, 0.223476, 0.286008, 0.347541, 0.408031", \
+            "-0.253219, -0.22155, -0.18857, -0.149379, -0.119308, -0.0922839, -0.0685576, -0.0488786, -0.0291931, -0.0145389, 0.00746337, 0.0203329, 0.0344649, 0.0491206, 0.0641289, 0.0790986, 0.0943928, 0.110149, 0.125999, 0.141822, 0.157601, 0.220261, 0.281897, 0.342208", \
+            "-0.312079, -0.280421, -0.247493, -0.208819, -0.178838, -0.15196, -0.128259, -0.107997, -0.0884754, -0.0719856, -0.0518619, -0.0412138, -0.0286494, -0.0149131, -0.000241455, 0.0144434, 0.0294752, 0.0450631, 0.0608179, 0.076518, 0.0924016, 0.154895, 0.216551, 0.27679", \
+            "-0.366979, -0.335545, -0.303198, -0.265653, -0.236385, -0.209666, -0.186366, -0.165867, -0.145409, -0.128303, -0.107798, -0.100036, -0.0898357, -0.0772638, -0.0635076, -0.0492352, -0.0346309, -0.0192604, -0.00374227, 0.0119054, 0.0275054, 0.0899363, 0.151528, 0.211979", \
+            "-0.418706, -0.387742, -0.355868, -0.318863, -0.290275, -0.264238, -0.241368, -0.221265, -0.201032, -0.184118, -0.160294, -0.154366, -0.14771, -0.13705, -0.124592, -0.11114, -0.0967765, -0.0817767, -0.0665516, -0.0510479, -0.0354331, 0.0264701, 0.087914, 0.148172", \
+            "-0.468012, -0.43713, -0.405957, -0.369993, -0.341693, -0.316116, -0.293519, -0.274032, -0.253896, -0.23683, -0.213231, -0.205821, -0.20072, -0.192874, -0.182129, -0.169443, -0.15625, -0.141691, -0.126853, -0.111739, -0.0963503, -0.0349763, 0.0260973, 0.0863658", \
+            "-0.515382, -0.485192, -0.454384, -0.418776, -0.391259, -0.365878, -0.343807, -0.324655, -0.30473, -0.287813, -0.263012, -0.256532, -0.252829, -0.246195, -0.236968, -0.225216, -0.212661, -0.198678, -0.18422, -0.169433, -0.154463, -0.0940672, -0.0334304, 0.0265914", \
+            "-0.561327, -0.531126, -0.500871, -0.465904, -0.438478, -0.413834, -0.392272, -0.373499, -0.354233, -0.337198, -0.312007, -0.304508, -0.300525, -0.297762, -0.290399, -0.279452, -0.267322, -0.253689, -0.239687, -0.225118, -0.210408, -0.150777, -0.0907614, -0.031417", \
+            "-0.605939, -0.576105, -0.545852, -0.511256, -0.484371, -0.460017, -0.438833, -0.420574, -0.401724, -0.385325, -0.360412, -0.35167, -0.348221, -0.345872, -0.341054, -0.331831, -0.320492, -0.30763, -0.293921, -0.27946, -0.264817, -0.205788, -0.146224, -0.0872629", \
+            "-0.659781, -0.63037, -0.600456, -0.566357, -0.539728, -0.515935, -0.49521, -0.477476, -0.459578, -0.443534, -0.418452, -0.410078, -0.404973, -0.403898, -0.401631, -0.394767, -0.384746, -0.372522, -0.359346, -0.345566, -0.331396, -0.272785, -0.213535, -0.154789", \
+            "-0.712195, -0.682979, -0.653363, -0.619406, -0.593237, -0.569839, -0.549604, -0.532401, -0.515188, -0.500082, -0.475561, -0.467112, -0.461327, -0.459789, -0.459708, -0.455117, -0.446622, -0.435441, -0.422866, -0.409659, -0.395866, -0.337972, -0.279281, -0.22036", \
+            "-0.812359, -0.783991, -0.754749, -0.721529, -0.695655, -0.673014, -0.653605, -0.637429, -0.62118, -0.607312, -0.585115, -0.575934, -0.570682, -0.566977, -0.568343, -0.569561, -0.564956, -0.55591, -0.544962, -0.532562, -0.519436, -0.463442, -0.405828, -0.347909", \
+            "-0.860609, -0.832505, -0.803617, -0.770655, -0.745118, -0.722593, -0.703342, -0.687569, -0.67203, -0.658879, -0.637301, -0.62937, -0.6224, -0.619687, -0.620499, -0.623065, -0.620908, -0.613807, -0.60354, -0.591779, -0.579225, -0.524097, -0.466716, -0.409382", \
+            "-0.907673, -0.880387, -0.851372, -0.818706, -0.79354, -0.771165, -0.752105, -0.736769, -0.721698, -0.70883, -0.68883, -0.680929, -0.674662, -0.671643, -0.671312, -0.673803, -0.675294, -0.669919, -0.661015, -0.649435, -0.637562, -0.583497, -0.526709, -0.469569", \
+            "-0.999057, -0.972533, -0.944086, -0.911733, -0.886777, -0.864921, -0.846453, -0.831799, -0.817748, -0.805845, -0.7879, -0.780889, -0.774997, -0.771458, -0.771398, -0.773724, -0.778231, -0.777732, -0.771426, -0.761889, -0.750804, -0.69879, -0.643162, -0.586731" \
           );
         }
         fall_constraint (constraint_template_15x15_1) {
@@ -453,21 +451,21 @@ library (anvet_sg13g2_slow_0p90V_m40C) {
             "0.0186, 0.0739067, 0.129213, 0.18452, 0.239827, 0.295133, 0.35044, 0.4334, 0.51636, 0.76524, 1.01412, 1.263, 1.6778, 2.0926, 2.5074" \
           );
           values ( \
-            "-0.0373559, -0.00815087, 0.0207799, 0.0496913, 0.0783869, 0.107237, 0.136076, 0.178452, 0.219311, 0.333003, 0.43765, 0.536167, 0.69087, 0.836978, 0.975085", \
-            "-0.133002, -0.102505, -0.0726613, -0.0435991, -0.015121, 0.0135072, 0.0419792, 0.0839457, 0.124303, 0.236777, 0.340448, 0.438011, 0.590651, 0.733805, 0.869684", \
-            "-0.227392, -0.196775, -0.16696, -0.137608, -0.108519, -0.0795776, -0.0507576, -0.00870113, 0.0317285, 0.14439, 0.24798, 0.344857, 0.496663, 0.638769, 0.773359", \
-            "-0.319616, -0.289007, -0.259589, -0.230363, -0.201305, -0.172302, -0.143352, -0.100899, -0.0603329, 0.0528767, 0.156593, 0.253523, 0.404861, 0.546668, 0.680624", \
-            "-0.414709, -0.385133, -0.357132, -0.329251, -0.301368, -0.27299, -0.24439, -0.202268, -0.161444, -0.0484646, 0.0556488, 0.152862, 0.304298, 0.445845, 0.579697", \
-            "-0.497744, -0.469791, -0.444487, -0.419439, -0.393278, -0.366257, -0.338372, -0.296929, -0.256903, -0.14466, -0.0412939, 0.055686, 0.206685, 0.348005, 0.481458", \
-            "-0.572466, -0.545488, -0.522349, -0.501239, -0.477966, -0.453016, -0.426519, -0.386199, -0.346773, -0.23588, -0.13327, -0.0369674, 0.11374, 0.254374, 0.387454", \
-            "-0.643457, -0.616703, -0.594563, -0.575382, -0.556153, -0.534088, -0.509476, -0.471005, -0.432323, -0.323028, -0.221261, -0.125643, 0.0243984, 0.16475, 0.29717", \
-            "-0.700284, -0.674033, -0.652261, -0.633929, -0.616602, -0.597484, -0.575026, -0.538397, -0.500917, -0.393056, -0.292254, -0.196921, -0.0476552, 0.0921792, 0.224383", \
-            "-0.75536, -0.729498, -0.70821, -0.690475, -0.674149, -0.657385, -0.637427, -0.603214, -0.566894, -0.460932, -0.360953, -0.26623, -0.117599, 0.0217146, 0.153518", \
-            "-0.809085, -0.783523, -0.762625, -0.745115, -0.729471, -0.714224, -0.697008, -0.665356, -0.630936, -0.526862, -0.427891, -0.333879, -0.186082, -0.0473502, 0.0841362", \
-            "-0.861285, -0.836046, -0.815561, -0.798299, -0.783369, -0.769078, -0.753863, -0.725515, -0.692835, -0.591131, -0.49319, -0.399712, -0.252702, -0.114496, 0.0163276", \
-            "-0.912217, -0.887294, -0.867451, -0.850601, -0.835613, -0.822191, -0.808331, -0.783186, -0.752663, -0.65373, -0.556943, -0.464301, -0.318177, -0.180592, -0.0499887", \
-            "-0.962004, -0.937636, -0.917981, -0.901436, -0.88728, -0.873993, -0.861002, -0.838722, -0.810755, -0.714887, -0.619234, -0.527407, -0.382051, -0.245078, -0.11514", \
-            "-1.05856, -1.03502, -1.01601, -1.00051, -0.986842, -0.974459, -0.962629, -0.944329, -0.921557, -0.833013, -0.740302, -0.650114, -0.506602, -0.37075, -0.241939" \
+            "-0.0372818, -0.00815867, 0.020775, 0.0496869, 0.0783821, 0.107231, 0.136072, 0.17855, 0.219301, 0.333146, 0.437643, 0.536162, 0.690849, 0.836988, 0.975077", \
+            "-0.133007, -0.102507, -0.072668, -0.0436044, -0.0151271, 0.0135015, 0.0419735, 0.0839394, 0.124296, 0.23677, 0.34044, 0.438004, 0.59064, 0.733771, 0.869829", \
+            "-0.227395, -0.196775, -0.166963, -0.137607, -0.108518, -0.0795767, -0.0507422, -0.00870002, 0.0317298, 0.144391, 0.247981, 0.344858, 0.49667, 0.638766, 0.77335", \
+            "-0.319598, -0.289006, -0.259588, -0.23036, -0.201303, -0.172301, -0.143351, -0.100898, -0.0603183, 0.0528788, 0.156596, 0.253491, 0.404868, 0.546655, 0.680615", \
+            "-0.414707, -0.385132, -0.357131, -0.329243, -0.301361, -0.272988, -0.244389, -0.202267, -0.161439, -0.0484661, 0.0556013, 0.152854, 0.30429, 0.445839, 0.579688", \
+            "-0.49774, -0.469789, -0.444485, -0.419451, -0.393284, -0.36622, -0.338371, -0.296927, -0.256901, -0.144662, -0.0412949, 0.055449, 0.206682, 0.347996, 0.481461", \
+            "-0.572442, -0.545484, -0.522344, -0.501236, -0.477962, -0.453014, -0.426517, -0.386198, -0.34677, -0.235881, -0.133395, -0.0369588, 0.113738, 0.254375, 0.387462", \
+            "-0.643409, -0.616697, -0.594559, -0.575378, -0.556149, -0.534085, -0.509478, -0.471002, -0.432323, -0.323026, -0.221266, -0.125439, 0.0244024, 0.164751, 0.297182", \
+            "-0.70028, -0.674021, -0.652255, -0.633923, -0.616596, -0.59748, -0.575023, -0.538395, -0.500911, -0.393053, -0.292252, -0.196918, -0.0476529, 0.0921814, 0.224385", \
+            "-0.755357, -0.729489, -0.708204, -0.690469, -0.674142, -0.657381, -0.637424, -0.603211, -0.56689, -0.46093, -0.360962, -0.266225, -0.117598, 0.0217174, 0.153453", \
+            "-0.809074, -0.783516, -0.762618, -0.745108, -0.729464, -0.714219, -0.697003, -0.665352, -0.630932, -0.526859, -0.427888, -0.333876, -0.186078, -0.0473479, 0.0841378", \
+            "-0.861266, -0.83604, -0.815554, -0.798291, -0.783364, -0.769075, -0.753865, -0.725511, -0.69283, -0.591128, -0.493187, -0.399708, -0.2527, -0.114489, 0.0163268", \
+            "-0.912211, -0.887285, -0.867532, -0.850811, -0.835747, -0.822187, -0.808326, -0.783181, -0.752657, -0.653726, -0.556939, -0.464297, -0.318175, -0.180589, -0.0499854", \
+            "-0.961997, -0.937629, -0.917971, -0.901428, -0.88727, -0.873987, -0.860995, -0.838725, -0.810749, -0.714884, -0.61923, -0.527404, -0.382045, -0.245073, -0.115142", \
+            "-1.05855, -1.035, -1.016, -1.00055, -0.986833, -0.974444, -0.962622, -0.94432, -0.92155, -0.833008, -0.740297, -0.65011, -0.506441, -0.370859, -0.241934" \
           );
         }
       }

@@ -53,30 +53,30 @@ library (anvet_sg13g2_typ_1p20V_25C) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
     index_1 ( \
+      "0.0186, 0.18452, 0.35044, 0.51636, 0.6408, 0.76524, 1.01412, 1.263, 1.6778, 2.0926, 2.5074" \
+    );
+    index_2 ( \
+      "0.0186, 0.06008, 0.10156, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074" \
+    );
+  }
+  lu_table_template (constraint_template_11x11_3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ( \
       "0.0186, 0.18452, 0.26748, 0.35044, 0.51636, 0.76524, 1.01412, 1.263, 1.5741, 1.8852, 2.5074" \
     );
     index_2 ( \
       "0.0186, 0.06008, 0.10156, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074" \
     );
   }
-  lu_table_template (constraint_template_11x12_1) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ( \
-      "0.0186, 0.18452, 0.35044, 0.51636, 0.6408, 0.76524, 1.01412, 1.263, 1.6778, 2.0926, 2.5074" \
-    );
-    index_2 ( \
-      "0.0186, 0.06008, 0.10156, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074" \
-    );
-  }
-  lu_table_template (constraint_template_12x10_1) {
+  lu_table_template (constraint_template_12x11_1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
     index_1 ( \
       "0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.76524, 1.01412, 1.263, 1.4704, 1.6778, 2.0926, 2.5074" \
     );
     index_2 ( \
-      "0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074" \
+      "0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074" \
     );
   }
   lu_table_template (constraint_template_14x14_1) {
@@ -381,38 +381,38 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.0186, 0.06008, 0.10156, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074" \
           );
           values ( \
-            "0.116607, 0.0997801, 0.089023, 0.0815629, 0.0661853, 0.055218, 0.0459875, 0.023544, 0.00583638, -0.0173639, -0.0358403", \
-            "0.179619, 0.162549, 0.151832, 0.144097, 0.127597, 0.115817, 0.10602, 0.0827549, 0.064572, 0.0408441, 0.0218795", \
-            "0.208368, 0.191756, 0.180359, 0.172068, 0.154562, 0.14206, 0.131753, 0.107675, 0.0891014, 0.0650353, 0.0457913", \
-            "0.234023, 0.217263, 0.205399, 0.196688, 0.178207, 0.165039, 0.154507, 0.129309, 0.110298, 0.0858363, 0.0664778", \
-            "0.277695, 0.260615, 0.248017, 0.23856, 0.218338, 0.20396, 0.192313, 0.165725, 0.145822, 0.120647, 0.100934", \
-            "0.331362, 0.313741, 0.300375, 0.29013, 0.267892, 0.252136, 0.239345, 0.210524, 0.189278, 0.162786, 0.142458", \
-            "0.376059, 0.357777, 0.343892, 0.333071, 0.309437, 0.292494, 0.278917, 0.248285, 0.225655, 0.198033, 0.177054", \
-            "0.414274, 0.395761, 0.381495, 0.370145, 0.345224, 0.327586, 0.313187, 0.280923, 0.257435, 0.228825, 0.207348", \
-            "0.46903, 0.449907, 0.435154, 0.423328, 0.396817, 0.377984, 0.362658, 0.32839, 0.303616, 0.273263, 0.250923", \
-            "0.515806, 0.496161, 0.481016, 0.468666, 0.441262, 0.421281, 0.405426, 0.369053, 0.343217, 0.311783, 0.28872", \
-            "0.556449, 0.53671, 0.521206, 0.5086, 0.479966, 0.45942, 0.442773, 0.405268, 0.378208, 0.346171, 0.322398" \
+            "0.11659, 0.0997522, 0.0890099, 0.0815509, 0.0661586, 0.0552056, 0.0459813, 0.0235276, 0.00582046, -0.0173457, -0.0358588", \
+            "0.179602, 0.16274, 0.151816, 0.144089, 0.127592, 0.115805, 0.106008, 0.0827347, 0.0645531, 0.0408336, 0.0219336", \
+            "0.208363, 0.191733, 0.180345, 0.172051, 0.154558, 0.142049, 0.131755, 0.107667, 0.0890462, 0.0650116, 0.0458116", \
+            "0.234009, 0.217242, 0.205387, 0.19667, 0.178188, 0.165022, 0.154506, 0.129282, 0.110284, 0.0858171, 0.0664645", \
+            "0.277688, 0.260597, 0.248007, 0.238547, 0.218333, 0.203947, 0.192369, 0.165698, 0.145811, 0.12063, 0.100915", \
+            "0.331358, 0.313717, 0.300368, 0.290104, 0.26789, 0.252126, 0.239358, 0.210509, 0.189266, 0.162765, 0.142439", \
+            "0.376051, 0.357758, 0.343885, 0.333048, 0.309434, 0.292502, 0.278909, 0.248275, 0.225644, 0.198014, 0.177034", \
+            "0.414404, 0.395743, 0.381476, 0.370129, 0.345215, 0.327574, 0.313099, 0.280895, 0.257421, 0.228801, 0.207269", \
+            "0.469033, 0.449878, 0.435134, 0.423225, 0.396825, 0.377973, 0.362657, 0.328384, 0.303379, 0.273245, 0.250901", \
+            "0.515807, 0.496134, 0.480985, 0.468759, 0.441268, 0.421359, 0.405426, 0.369043, 0.3432, 0.311761, 0.288893", \
+            "0.556467, 0.536672, 0.521169, 0.508567, 0.480136, 0.459403, 0.442784, 0.405246, 0.378184, 0.346138, 0.322376" \
           );
         }
-        fall_constraint (constraint_template_11x12_1) {
+        fall_constraint (constraint_template_11x11_2) {
           index_1 ( \
             "0.0186, 0.18452, 0.35044, 0.51636, 0.6408, 0.76524, 1.01412, 1.263, 1.6778, 2.0926, 2.5074" \
           );
           index_2 ( \
-            "0.0186, 0.06008, 0.10156, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074" \
+            "0.0186, 0.06008, 0.10156, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074" \
           );
           values ( \
-            "0.119343, 0.100117, 0.0827367, 0.0686343, 0.0367926, 0.0128595, -0.00672488, -0.0309866, -0.0518996, -0.0861897, -0.13075, -0.166853", \
-            "0.188918, 0.169756, 0.152629, 0.138744, 0.107105, 0.0828998, 0.0630494, 0.0377683, 0.016799, -0.0183191, -0.0636447, -0.100072", \
-            "0.248727, 0.229897, 0.213071, 0.199266, 0.167729, 0.14349, 0.123333, 0.0979229, 0.0764079, 0.040879, -0.0052503, -0.0422265", \
-            "0.297562, 0.2789, 0.262271, 0.248586, 0.21732, 0.193307, 0.173172, 0.147795, 0.126247, 0.0904979, 0.043835, 0.00660474", \
-            "0.329204, 0.310469, 0.293936, 0.280279, 0.249297, 0.225436, 0.205425, 0.180077, 0.158598, 0.122849, 0.0760885, 0.0385954", \
-            "0.357631, 0.338916, 0.322386, 0.308758, 0.277966, 0.254351, 0.234464, 0.209223, 0.187735, 0.151987, 0.105128, 0.0675213", \
-            "0.408263, 0.3892, 0.372565, 0.358882, 0.328604, 0.305249, 0.285757, 0.260653, 0.239511, 0.203955, 0.15718, 0.119487", \
-            "0.45225, 0.433225, 0.416442, 0.402589, 0.372155, 0.349309, 0.329979, 0.305414, 0.284296, 0.249255, 0.202523, 0.164891", \
-            "0.516823, 0.497384, 0.480244, 0.466063, 0.435271, 0.412757, 0.393969, 0.369915, 0.349263, 0.314569, 0.268596, 0.231227", \
-            "0.573714, 0.553738, 0.53612, 0.521395, 0.49025, 0.46756, 0.449403, 0.425668, 0.405587, 0.371495, 0.326149, 0.289178", \
-            "0.624727, 0.604575, 0.586615, 0.57131, 0.539036, 0.516421, 0.498299, 0.475227, 0.455342, 0.421896, 0.377307, 0.340688" \
+            "0.119452, 0.100216, 0.0828388, 0.0687424, 0.0368989, 0.0129633, -0.00661839, -0.0517835, -0.0860535, -0.130845, -0.166717", \
+            "0.189256, 0.16986, 0.152679, 0.138742, 0.107272, 0.0830148, 0.0631617, 0.0169164, -0.0181894, -0.0635666, -0.0999254", \
+            "0.248816, 0.22999, 0.213169, 0.199381, 0.167841, 0.143586, 0.123449, 0.0765276, 0.0410075, -0.00511193, -0.0420754", \
+            "0.297642, 0.278988, 0.262367, 0.248694, 0.217521, 0.193419, 0.17329, 0.126381, 0.0906354, 0.0439694, 0.00676484", \
+            "0.329282, 0.310556, 0.29403, 0.280387, 0.24941, 0.225553, 0.205539, 0.158731, 0.122989, 0.0762388, 0.0387569", \
+            "0.357708, 0.339, 0.322478, 0.308865, 0.278084, 0.254472, 0.234573, 0.187866, 0.152129, 0.105294, 0.0676863", \
+            "0.40834, 0.389275, 0.372648, 0.358985, 0.328497, 0.305345, 0.285881, 0.23965, 0.2041, 0.157349, 0.119661", \
+            "0.452312, 0.433291, 0.416523, 0.402688, 0.372269, 0.349433, 0.330142, 0.284435, 0.249323, 0.202929, 0.165103", \
+            "0.516879, 0.497441, 0.480316, 0.466155, 0.435383, 0.412888, 0.394102, 0.349412, 0.314725, 0.268784, 0.231417", \
+            "0.57377, 0.553776, 0.536222, 0.52165, 0.490134, 0.467693, 0.449542, 0.405738, 0.371658, 0.326147, 0.289371", \
+            "0.624778, 0.604622, 0.586663, 0.571389, 0.539148, 0.516552, 0.498447, 0.455677, 0.422066, 0.377498, 0.34089" \
           );
         }
       }
@@ -428,42 +428,42 @@ library (anvet_sg13g2_typ_1p20V_25C) {
             "0.0186, 0.06008, 0.10156, 0.14304, 0.18452, 0.239827, 0.295133, 0.35044, 0.4334, 0.51636, 0.88968, 1.263, 1.8852, 2.5074" \
           );
           values ( \
-            "-0.0419502, -0.0320777, -0.0257767, -0.0215626, -0.0181535, -0.0141522, -0.0104999, -0.00707463, -0.002611, 0.00163007, 0.0180789, 0.0317069, 0.0507478, 0.066661", \
-            "-0.0863604, -0.0766724, -0.0707479, -0.0664147, -0.063036, -0.0588693, -0.0551778, -0.0518128, -0.0471269, -0.0426303, -0.0259459, -0.0122948, 0.00734407, 0.02354", \
-            "-0.102453, -0.0936359, -0.0883605, -0.0846531, -0.0815554, -0.0776264, -0.0741576, -0.0708476, -0.0662506, -0.0618972, -0.0454052, -0.0315124, -0.0120669, 0.00430389", \
-            "-0.115448, -0.107336, -0.102886, -0.0998518, -0.0969983, -0.0933598, -0.0899907, -0.0868058, -0.0824116, -0.0780876, -0.061788, -0.0482299, -0.0288648, -0.012554", \
-            "-0.135987, -0.128499, -0.126182, -0.124807, -0.122876, -0.119719, -0.116572, -0.113499, -0.109334, -0.105262, -0.0893125, -0.0757986, -0.0567381, -0.0406255", \
-            "-0.152384, -0.145062, -0.143933, -0.144742, -0.143733, -0.14126, -0.138659, -0.135931, -0.131864, -0.127981, -0.111902, -0.0987165, -0.0796981, -0.0636604", \
-            "-0.166078, -0.158864, -0.158238, -0.16067, -0.161183, -0.159656, -0.157593, -0.154996, -0.151321, -0.147516, -0.131855, -0.118547, -0.0995893, -0.0835828", \
-            "-0.177709, -0.170809, -0.170482, -0.173934, -0.175798, -0.175603, -0.174173, -0.171945, -0.168675, -0.164937, -0.149633, -0.136263, -0.117366, -0.101391", \
-            "-0.197338, -0.190726, -0.190879, -0.19529, -0.199484, -0.202033, -0.202194, -0.200812, -0.198326, -0.195255, -0.1807, -0.167527, -0.148775, -0.132899", \
-            "-0.213019, -0.206789, -0.207508, -0.212424, -0.217789, -0.222905, -0.224975, -0.224764, -0.223131, -0.220438, -0.207127, -0.194307, -0.175695, -0.159999", \
-            "-0.224036, -0.218109, -0.219273, -0.224791, -0.230613, -0.237129, -0.24091, -0.241956, -0.241158, -0.238981, -0.226677, -0.214143, -0.195723, -0.180095", \
-            "-0.233435, -0.22801, -0.229569, -0.235293, -0.241636, -0.249198, -0.254448, -0.256785, -0.257064, -0.255648, -0.244351, -0.232104, -0.213876, -0.198413", \
-            "-0.249372, -0.24489, -0.247025, -0.253716, -0.260618, -0.269197, -0.276484, -0.28136, -0.284225, -0.284455, -0.275724, -0.264323, -0.246744, -0.231554", \
-            "-0.261765, -0.257796, -0.260966, -0.268472, -0.275878, -0.285332, -0.293759, -0.300426, -0.306079, -0.308159, -0.30234, -0.292091, -0.275233, -0.260375" \
+            "-0.041932, -0.0321957, -0.0259159, -0.0216997, -0.0182955, -0.0142914, -0.0106631, -0.00720514, -0.00276111, 0.00148167, 0.0179255, 0.0315545, 0.0505898, 0.0664601", \
+            "-0.0864957, -0.0768101, -0.0707744, -0.0665635, -0.0632237, -0.0590107, -0.0553155, -0.0519657, -0.0472794, -0.042783, -0.0261054, -0.0122039, 0.00718555, 0.0233788", \
+            "-0.102622, -0.093818, -0.0884678, -0.084809, -0.0817326, -0.0777855, -0.0743089, -0.0710152, -0.0664088, -0.0620577, -0.0455451, -0.0316708, -0.0122338, 0.00414215", \
+            "-0.115658, -0.107552, -0.103079, -0.100051, -0.0971682, -0.0935297, -0.0901813, -0.0869913, -0.082587, -0.0782591, -0.0620163, -0.0483901, -0.0290108, -0.0126956", \
+            "-0.136238, -0.128902, -0.126458, -0.125023, -0.123085, -0.119885, -0.116746, -0.113693, -0.109518, -0.105442, -0.0894965, -0.0758224, -0.0569114, -0.0407909", \
+            "-0.152629, -0.145354, -0.144249, -0.144974, -0.143975, -0.141467, -0.138848, -0.136119, -0.132053, -0.128166, -0.112321, -0.0988948, -0.079878, -0.0638242", \
+            "-0.166311, -0.159301, -0.15858, -0.160985, -0.161445, -0.159852, -0.157755, -0.155211, -0.151512, -0.147653, -0.132049, -0.118657, -0.0996977, -0.0836785", \
+            "-0.177983, -0.17112, -0.17082, -0.174285, -0.176111, -0.175848, -0.174417, -0.172337, -0.168884, -0.165135, -0.149812, -0.136454, -0.117552, -0.101568", \
+            "-0.197619, -0.191057, -0.191244, -0.195747, -0.199866, -0.202311, -0.202406, -0.20106, -0.198544, -0.195458, -0.180909, -0.16773, -0.148971, -0.133085", \
+            "-0.213325, -0.207119, -0.207863, -0.212973, -0.218201, -0.223238, -0.225261, -0.225035, -0.223361, -0.220675, -0.207336, -0.194381, -0.175894, -0.160192", \
+            "-0.224123, -0.218556, -0.219595, -0.225192, -0.231026, -0.237377, -0.241091, -0.242226, -0.241398, -0.239202, -0.226887, -0.214274, -0.19592, -0.180281", \
+            "-0.23392, -0.228408, -0.229925, -0.235885, -0.242047, -0.249548, -0.254835, -0.257077, -0.257338, -0.255874, -0.244583, -0.232312, -0.21409, -0.198606", \
+            "-0.249634, -0.245199, -0.247297, -0.254112, -0.260921, -0.269598, -0.276898, -0.281719, -0.284513, -0.284705, -0.275939, -0.264537, -0.246959, -0.231762", \
+            "-0.262054, -0.258206, -0.261296, -0.268838, -0.276287, -0.285851, -0.294145, -0.300837, -0.306391, -0.308422, -0.302557, -0.292296, -0.275498, -0.2607" \
           );
         }
-        fall_constraint (constraint_template_12x10_1) {
+        fall_constraint (constraint_template_12x11_1) {
           index_1 ( \
             "0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.76524, 1.01412, 1.263, 1.4704, 1.6778, 2.0926, 2.5074" \
           );
           index_2 ( \
-            "0.0186, 0.08082, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074" \
+            "0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074" \
           );
           values ( \
-            "-0.0227809, -0.00116865, 0.0160179, 0.0412561, 0.0605859, 0.0763959, 0.113362, 0.141501, 0.179724, 0.211526", \
-            "-0.0749609, -0.0525156, -0.0351963, -0.00979934, 0.00972939, 0.0256777, 0.0626844, 0.091085, 0.129722, 0.161916", \
-            "-0.113651, -0.0928402, -0.0763522, -0.0516127, -0.0324938, -0.0170043, 0.0197312, 0.0483585, 0.0872676, 0.119951", \
-            "-0.141903, -0.12348, -0.108185, -0.0846862, -0.0661836, -0.0509165, -0.0148702, 0.013398, 0.051989, 0.0845318", \
-            "-0.164347, -0.148315, -0.134453, -0.112385, -0.0943979, -0.0797249, -0.0445076, -0.0166792, 0.0217069, 0.0540619", \
-            "-0.198821, -0.187588, -0.176652, -0.157482, -0.141306, -0.127546, -0.0942015, -0.0675368, -0.0299835, 0.00203646", \
-            "-0.225651, -0.218456, -0.210444, -0.194477, -0.179915, -0.167346, -0.136084, -0.110353, -0.0738505, -0.0421778", \
-            "-0.248223, -0.244405, -0.239073, -0.225878, -0.212933, -0.201507, -0.17232, -0.147626, -0.112291, -0.0811916", \
-            "-0.264699, -0.262945, -0.25977, -0.248937, -0.237275, -0.226774, -0.199336, -0.175815, -0.141165, -0.110756", \
-            "-0.27952, -0.279764, -0.27868, -0.27021, -0.259832, -0.250073, -0.224362, -0.201829, -0.168004, -0.137883", \
-            "-0.306052, -0.309298, -0.311992, -0.30758, -0.299724, -0.291916, -0.269528, -0.248897, -0.216961, -0.187722", \
-            "-0.329125, -0.334927, -0.34074, -0.340546, -0.334921, -0.328698, -0.309425, -0.290559, -0.260363, -0.232166" \
+            "-0.0230247, -0.00124576, 0.0159521, 0.0296931, 0.0411868, 0.0605124, 0.0763359, 0.113331, 0.141489, 0.179722, 0.211463", \
+            "-0.0749219, -0.0527798, -0.0352655, -0.0214448, -0.00987648, 0.00948762, 0.0255937, 0.0626263, 0.0910414, 0.129701, 0.161913", \
+            "-0.113783, -0.0931102, -0.0764623, -0.0631082, -0.0517273, -0.0326196, -0.0170492, 0.0196765, 0.0482885, 0.0872534, 0.119946", \
+            "-0.142077, -0.12359, -0.108324, -0.0956872, -0.0848265, -0.0663315, -0.0510616, -0.0149874, 0.0133052, 0.0519208, 0.0844838", \
+            "-0.164394, -0.148507, -0.134709, -0.122809, -0.112542, -0.094571, -0.0798918, -0.0446482, -0.0167945, 0.0216192, 0.0539807", \
+            "-0.199064, -0.187803, -0.176857, -0.167055, -0.157678, -0.141514, -0.127749, -0.0945703, -0.0675324, -0.0302258, 0.00193781", \
+            "-0.225858, -0.218712, -0.210648, -0.202642, -0.194685, -0.180152, -0.167573, -0.136296, -0.11055, -0.0740055, -0.0423006", \
+            "-0.248506, -0.244549, -0.239078, -0.232854, -0.226145, -0.21317, -0.201762, -0.172549, -0.148032, -0.112484, -0.081337", \
+            "-0.265005, -0.263197, -0.259957, -0.255047, -0.249178, -0.237577, -0.227031, -0.199581, -0.176038, -0.141612, -0.110765", \
+            "-0.279816, -0.280058, -0.278952, -0.27526, -0.270327, -0.260101, -0.250328, -0.224623, -0.202074, -0.168241, -0.13831", \
+            "-0.306411, -0.309656, -0.312237, -0.310941, -0.307859, -0.300036, -0.292204, -0.269797, -0.249161, -0.217203, -0.187941", \
+            "-0.329447, -0.335261, -0.341042, -0.342147, -0.340911, -0.335248, -0.328989, -0.309604, -0.290834, -0.260623, -0.232412" \
           );
         }
       }
@@ -503,7 +503,7 @@ library (anvet_sg13g2_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : removal_rising;
         sdf_edges : both_edges;
-        rise_constraint (constraint_template_11x11_2) {
+        rise_constraint (constraint_template_11x11_3) {
           index_1 ( \
             "0.0186, 0.18452, 0.26748, 0.35044, 0.51636, 0.76524, 1.01412, 1.263, 1.5741, 1.8852, 2.5074" \
           );
