@@ -104,7 +104,6 @@ def run_rests(out, run, seed):
 
 # per-table budgets of the architecture's budget section, in core-minutes a table and side state
 BUDGET = {"typ_1p20V_25C": 3.0, "slow_0p90V_m40C": 5.0}
-DELAY_BUDGET = 4.0
 
 
 def base_state(label):
